@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+export PIP_NO_CACHE_DIR = 1
+export PIP_DISABLE_PIP_VERSION_CHECK = 1
+
+.PHONY: setup tools tables channel lane pi test signoff pending clean
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# ngspice, iverilog and signoff come with the machine; stop at once if one is missing
+tools:
+	@for tool in ngspice iverilog vvp signoff patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models"; exit 1; }
+
+tables: setup tools
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+channel: setup tools
+	$(PYTHON) channel/board.py
+
+lane: setup tools
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+pi: setup tools
+	$(PYTHON) benches/pi.py --corner $(CORNER)
+
+test: setup tools
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff: setup tools
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run signoff/rx.toml -j $(JOBS) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,287 @@
+"""The receiver front end on transistors: termination codes, CTLE peaking, bias start and the PRBS
+eye at the post-amp output, for the lane bench and alone."""
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import prbs  # noqa: E402
+import spice  # noqa: E402
+
+UI = prbs.UI
+CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_ctle", "rx_postamp"]
+BOARD = ROOT / "channel" / "board.sp"
+
+# bench transmitter: 1.2 Vppd open circuit behind 50 ohm a side (0.6 Vppd into a matched load);
+# its common mode is the receiver's: the termination's centre tap has no stronger DC path
+TX_SWING = 1.2
+TX_COMMON = 0.55
+TX_EDGE = 15e-12
+TX_DELAY = 50e-12
+TX_OHMS = 50
+TX_PAD = 200e-15
+SEED = 0x7F
+
+# post-amp load: the input pairs of 4 data and 4 edge samplers, and their wire
+SAMPLERS = 8
+SAMPLER_FINS = 64  # cml_latch's default input pair, the samplers' size in demux4
+SAMPLER_TRACK_FINS = 12
+SAMPLER_WIRE = 10e-15
+
+LOGIC_OHMS = 100
+SETTLE_BITS = 40
+LATENCY_MAX = {True: 4e-9, False: 1e-9}  # board and front end, front end alone
+NYQUIST = 8e9
+NODES = ["rxp", "rxn", "pi", "ni", "vcm", "vbn", "a1p", "a1n", "a2p", "a2n", "dp", "dn"]
+
+
+def _device(name, drain, gate, source, model, fins):
+    return (f"{name} {drain} {gate} {source} 0 {model} l=21n nfin={fins} asej={{{fins}*aj}} "
+            f"adej={{{fins}*aj}} psej={{{fins}*pj}} pdej={{{fins}*pj}}")
+
+
+def _setup(folder, corner):
+    """Work folder, corner, header and netlist for a run at corner (None: signoff's)."""
+    folder = pathlib.Path(folder) / "frontend"
+    folder.mkdir(parents=True, exist_ok=True)
+    c = spice.corner(corner)
+    header = spice.header(folder, name=corner)
+    cells = None if spice.under_signoff() and corner is None else CELLS
+    netlist = spice.netlist(folder, cells=cells)
+    return folder, c, header, netlist
+
+
+def _head(title, header, netlist, channel=True):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if channel:
+        lines.append(f'.include "{BOARD}"')
+    return lines
+
+
+def transmitter(bits, ui=UI, channel=True):
+    """Bench transmitter, its 200 fF pad and the board, to the receiver pads rxp and rxn."""
+    text_p, text_n = prbs.pwl(bits, TX_SWING, TX_COMMON, edge=TX_EDGE, delay=TX_DELAY, ui=ui)
+    lines = [f"vtxp txp_s 0 {text_p}", f"vtxn txn_s 0 {text_n}"]
+    lines += _transmitter_load(channel)
+    return lines
+
+
+def _transmitter_ac(channel):
+    lines = [f"vtxp txp_s 0 dc {TX_COMMON} ac 0.5", f"vtxn txn_s 0 dc {TX_COMMON} ac -0.5"]
+    return lines + _transmitter_load(channel)
+
+
+def _transmitter_load(channel):
+    lines = [f"rtxp txp_s txp {TX_OHMS}", f"rtxn txn_s txn {TX_OHMS}",
+             f"ctxp txp 0 {TX_PAD:g}", f"ctxn txn 0 {TX_PAD:g}"]
+    if channel:
+        lines += ["xboardp txp rxp board", "xboardn txn rxn board"]
+    else:
+        lines += ["rboardp txp rxp 0.01", "rboardn txn rxn 0.01"]
+    return lines
+
+
+def sampler_load(p="dp", n="dn"):
+    """Input pairs of the 8 samplers while tracking, on a supply of their own, and wire."""
+    lines = ["vsample vsample 0 {vdd}", f"cwire_{p} {p} 0 {SAMPLER_WIRE:g}",
+             f"cwire_{n} {n} 0 {SAMPLER_WIRE:g}"]
+    for k in range(SAMPLERS):
+        lines += [_device(f"nsample{k}p", "vsample", p, f"track{k}", "nmos_slvt", SAMPLER_FINS),
+                  _device(f"nsample{k}n", "vsample", n, f"track{k}", "nmos_slvt", SAMPLER_FINS),
+                  _device(f"ntrack{k}", f"track{k}", "vsample", "0", "nmos_slvt",
+                          SAMPLER_TRACK_FINS)]
+    return lines
+
+
+def frontend_deck_lines(vdd, trim, load=True, en=True):
+    """Supply vfront, trim and enable, pads to post-amp with the level's wire loads, and the
+    sampler load on dp dn; the transmitter (transmitter()) drives rxp and rxn."""
+    lines = ["vfront vdd 0 {vdd}"]
+    for bit in range(4):
+        level = vdd if (trim >> bit) & 1 else 0.0
+        lines += [f"vt{bit} t{bit}_s 0 {level}", f"rt{bit} t{bit}_s t{bit} {LOGIC_OHMS}"]
+    lines += [f"ven en_s 0 {vdd if en else 0.0}", f"ren en_s en {LOGIC_OHMS}"]
+    lines += ["xpad rxp rxn pi ni vdd 0 rx_pad",
+              "xterm pi ni t0 t1 t2 t3 vcm vdd 0 rx_term",
+              "xbias en vbn vdd 0 rx_bias",
+              "xctle1 pi ni vbn a1p a1n vdd 0 rx_ctle",
+              "xctle2 a1p a1n vbn a2p a2n vdd 0 rx_ctle",
+              "xpost a2p a2n vbn dp dn vdd 0 rx_postamp"]
+    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in NODES]
+    if load:
+        lines += sampler_load()
+    return lines
+
+
+def term_ohms(folder, corner=None):
+    """Resistance of each side, pad to centre tap, at the 16 trim codes: one DC run."""
+    folder, c, header, netlist = _setup(folder, corner)
+    lines = _head("termination, every code", header, netlist, channel=False)
+    lines += ["vfront vdd 0 {vdd}",
+              f"vp pi 0 {TX_COMMON + 0.05}", f"vn ni 0 {TX_COMMON - 0.05}",
+              "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0",
+              "xterm pi ni t0 t1 t2 t3 vcm vdd 0 rx_term", ".control"]
+    for code in range(16):
+        lines += [f"alter vt{bit} dc={c['vdd'] if (code >> bit) & 1 else 0}" for bit in range(4)]
+        lines += ["op", f"let rp{code} = (v(pi) - v(vcm)) / (-i(vp))",
+                  f"let rn{code} = (v(vcm) - v(ni)) / i(vn)", f"print rp{code} rn{code}"]
+    lines += [".endc", ".end"]
+    found = spice.run("\n".join(lines) + "\n", "term", folder)
+    try:
+        return [(found[f"rp{code}"], found[f"rn{code}"]) for code in range(16)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"term: no value {missing}") from None
+
+
+def nearest_50(ohms):
+    return int(np.argmin([abs(0.5 * (p + n) - 50.0) for p, n in ohms]))
+
+
+def ctle_peaking(folder, corner=None, trim=8):
+    """Gain at 8 GHz over gain at DC of each CTLE and of the pair, loaded as in the lane."""
+    folder, c, header, netlist = _setup(folder, corner)
+    lines = _head("ctle peaking", header, netlist, channel=False)
+    lines += _transmitter_ac(channel=False) + frontend_deck_lines(c["vdd"], trim)
+    lines += [".control", "ac dec 40 1e7 4e10", "set wr_singlescale",
+              "wrdata ctle.txt vdb(pi,ni) vdb(a1p,a1n) vdb(a2p,a2n) vdb(dp,dn)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "ctle", folder)
+    data = spice.read_data(folder / "ctle.txt", columns=5)
+    freq, pads, first, second, post = data.T
+    gains = {"stage1": first - pads, "stage2": second - first, "pair": second - pads,
+             "postamp": post - second}
+    result = {}
+    for name, gain in gains.items():
+        at = float(np.interp(NYQUIST, freq, gain))
+        result[f"{name}_dc_db"] = float(gain[0])
+        result[f"{name}_peaking_db"] = at - float(gain[0])
+        result[f"{name}_peak_ghz"] = float(freq[np.argmax(gain)] / 1e9)
+    return result
+
+
+def operating_point(folder, corner=None, trim=8):
+    """Common modes of the chain and the front end's supply power, with the TX at rest."""
+    folder, c, header, netlist = _setup(folder, corner)
+    lines = _head("operating point", header, netlist, channel=False)
+    lines += _transmitter_ac(channel=False) + frontend_deck_lines(c["vdd"], trim)
+    lines += [".control", "op"]
+    probes = {"vcm": "v(vcm)", "vbn": "v(vbn)", "ctle1_cm": "(v(a1p)+v(a1n))/2",
+              "ctle2_cm": "(v(a2p)+v(a2n))/2", "postamp_cm": "(v(dp)+v(dn))/2",
+              "power_mw": "-1000*i(vfront)*v(vdd)"}
+    for name, expression in probes.items():
+        lines += [f"let {name} = {expression}", f"print {name}"]
+    lines += [".endc", ".end"]
+    found = spice.run("\n".join(lines) + "\n", "op", folder)
+    missing = [name for name in probes if name not in found]
+    if missing:
+        raise spice.SimulationError(f"operating point: no value for {', '.join(missing)}")
+    return {name: found[name] for name in probes}
+
+
+def bias_start(folder, corner=None):
+    """Time from en rising, the bias at zero current, to vbn within 1 % of its final value; and
+    vbn after a supply ramp with en high, which must start without en."""
+    folder, c, header, netlist = _setup(folder, corner)
+    vdd = c["vdd"]
+    tstop = 40e-9
+    lines = _head("bias start", header, netlist, channel=False)
+    lines += [f"vsupply vdd 0 pwl(0 0 2n 0 3n {vdd})",
+              f"vfront vdd2 0 {vdd}",
+              f"ven en 0 pwl(0 0 10n 0 10.02n {vdd})",
+              f"ven2 en2 0 {vdd}",
+              "xbias en vbn vdd2 0 rx_bias",
+              "xramp en2 vbnr vdd 0 rx_bias"]
+    # the tails that vbn drives in the front end and the two interpolator cores
+    lines += [_device("nload", "vdd2", "vbn", "0", "nmos_slvt", 520),
+              _device("nloadr", "vdd", "vbnr", "0", "nmos_slvt", 520)]
+    lines += [f".tran 0.5p {tstop:g}", ".control", "run", "set wr_singlescale",
+              "wrdata bias.txt v(vbn) v(vbnr)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "bias", folder, tstop=tstop, data="bias.txt")
+    t, vbn, ramped = spice.read_data(folder / "bias.txt", columns=3).T
+    final = vbn[-1]
+    if final < 0.1 or ramped[-1] < 0.1:
+        raise spice.SimulationError(f"bias did not start: vbn {final:.3f} V after en, "
+                                    f"{ramped[-1]:.3f} V after the supply ramp")
+    outside = np.flatnonzero(np.abs(vbn - final) > 0.01 * final)
+    settle = t[outside[-1] + 1] - 10e-9
+    return {"settle_ns": settle * 1e9, "vbn": float(final), "vbn_off": float(vbn[t < 10e-9].max()),
+            "vbn_ramped": float(ramped[-1])}
+
+
+def latency(t, vdiff, bits, first):
+    """Delay from launch to the middle of a received bit, by the best match on a 1 ps grid."""
+    launch = TX_DELAY + np.arange(first, len(bits)) * UI
+    delays = np.arange(0, t[-1] - launch[-1], 1e-12)
+    score = np.array([np.mean((np.interp(launch + d, t, vdiff) > 0) == bits[first:])
+                      for d in delays])
+    best = np.flatnonzero(score >= score.max() - 1e-9)
+    return float(np.mean(delays[best]))
+
+
+def prbs_run(folder, corner=None, trim=8, channel=True):
+    """PRBS7 through the channel to the post-amp output: waveform, eye and supply power."""
+    folder, c, header, netlist = _setup(folder, corner)
+    count = SETTLE_BITS + 8 + prbs.PERIOD + 8
+    bits = prbs.prbs7(count, seed=SEED)
+    tstop = TX_DELAY + count * UI + LATENCY_MAX[channel]
+    lines = _head("front end prbs", header, netlist, channel=channel)
+    lines += transmitter(bits, channel=channel) + frontend_deck_lines(c["vdd"], trim)
+    lines += [f".tran 0.5p {tstop:.6g}", ".control", "run",
+              "wrdata prbs.txt v(dp) v(dn) i(vfront)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "prbs", folder, tstop=tstop, data="prbs.txt")
+    data = spice.read_data(folder / "prbs.txt", columns=6)
+    t, p, n, supply = measure.traces(data, 3)
+    vdiff = p - n
+    delay = latency(t, vdiff, bits, SETTLE_BITS)
+    first = SETTLE_BITS + 4
+    t0 = TX_DELAY + first * UI + delay - UI / 2
+    eye = measure.eye(t, vdiff, UI, t0, prbs.PERIOD, bits=bits, lag=first)
+    window = (t >= t0) & (t <= t0 + prbs.PERIOD * UI)
+    power = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0]) * c["vdd"]
+    return {"t": t, "vdiff": vdiff, "eye": eye, "latency": delay, "power_mw": power * 1e3,
+            "trim": trim}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--no-channel", action="store_true")
+    args = parser.parse_args()
+    name = None if spice.under_signoff() else (args.corner or "tt")
+    folder = spice.workdir("frontend", name)
+    ohms = term_ohms(folder, name)
+    trim = nearest_50(ohms)
+    print(f"trim_code = {trim}")
+    print(f"term_p_ohm = {ohms[trim][0]:.2f}")
+    print(f"term_n_ohm = {ohms[trim][1]:.2f}")
+    print(f"term_code0_ohm = {ohms[0][0]:.2f}")
+    print(f"term_code15_ohm = {ohms[15][0]:.2f}")
+    sides = np.array([p for p, _ in ohms])
+    print(f"term_step_max_pct = {100 * np.max(np.diff(sides) / sides[:-1]):.2f}")
+    print(f"term_step_min_pct = {100 * np.min(np.diff(sides) / sides[:-1]):.2f}")
+    start = bias_start(folder, name)
+    print(f"bias_settle_ns = {start['settle_ns']:.2f}")
+    print(f"bias_vbn_v = {start['vbn']:.4f}")
+    print(f"bias_vbn_off_v = {start['vbn_off']:.4f}")
+    print(f"bias_vbn_ramped_v = {start['vbn_ramped']:.4f}")
+    point = operating_point(folder, name, trim)
+    for key, value in point.items():
+        print(f"{key} = {value:.4f}")
+    peaking = ctle_peaking(folder, name, trim)
+    for key in ("stage1", "stage2", "pair"):
+        print(f"{key}_peaking_db = {peaking[key + '_peaking_db']:.2f}")
+        print(f"{key}_dc_db = {peaking[key + '_dc_db']:.2f}")
+    print(f"stage1_peak_ghz = {peaking['stage1_peak_ghz']:.1f}")
+    print(f"postamp_dc_db = {peaking['postamp_dc_db']:.2f}")
+    run = prbs_run(folder, name, trim, channel=not args.no_channel)
+    print(f"eye_height_mv = {run['eye']['height'] * 1e3:.1f}")
+    print(f"eye_width_ui = {run['eye']['width_ui']:.3f}")
+    print(f"latency_ps = {run['latency'] * 1e12:.1f}")
+    print(f"frontend_power_mw = {run['power_mw']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,234 @@
+"""Both interpolator cores over all 64 codes from rx_pi_dec, each through its clk_buf into clk_div2."""
+import functools
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import clocks  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = clocks.PERIOD
+CODES = 64
+CELLS = ["rx_bias", "clk_pi", "clk_buf"]
+LEVELS = ["circuits/clk_div2.sp"]
+DECODER = ["rtl/rx_pi_dec.sv", "benches/pi_dec_list.sv"]
+
+# code steps: each code dwells two periods; phases are read over its last 1.25, the duty
+# cycle over its last 1.5
+START = 0.5e-9
+DWELL = 2 * PERIOD
+PHASE_READ = 1.25 * PERIOD
+DUTY_READ = 1.5 * PERIOD
+LOGIC_OHMS = 100
+LOGIC_EDGE = 20e-12
+RELEASE = 0.2e-9
+OUTPUT_LOAD = "1f"
+
+# supplies measured apart
+SUPPLIES = {"vddpii": "pi core i", "vddpiq": "pi core q", "vddbuf": "clk_buf, both",
+            "vdddiv": "clk_div2, both", "vddbias": "rx_bias"}
+
+
+@functools.lru_cache(maxsize=None)
+def _listing(folder):
+    """{code: {net: 0 or 1}} from the Icarus listing of rx_pi_dec, made afresh once a process."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "pi_dec.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / p) for p in DECODER],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                         text=True).stdout
+    (folder / "pi_dec.txt").write_text(out)
+    levels = {}
+    for match in re.finditer(r"^(\d+) ([01]{16}) ([01]{2})$", out, re.MULTILINE):
+        code, units, signs = int(match.group(1)), match.group(2), match.group(3)
+        row = {f"pi_t{k}": int(units[15 - k]) for k in range(16)}
+        row["pi_si"], row["pi_sq"] = int(signs[1]), int(signs[0])
+        levels[code] = row
+    if sorted(levels) != list(range(CODES)):
+        raise spice.SimulationError(f"rx_pi_dec listing holds codes {sorted(levels)}")
+    return levels
+
+
+def code_levels(code, folder):
+    """Control levels (pi_t0..pi_t15, pi_si, pi_sq as 0 or 1) of a code, from rx_pi_dec."""
+    return dict(_listing(str(pathlib.Path(folder).resolve()))[code])
+
+
+def code_sources(folder, vdd, codes, start, dwell):
+    """PWL sources stepping the control nets through codes, one every dwell from start."""
+    rows = [code_levels(code, folder) for code in codes]
+    lines = []
+    for net in rows[0]:
+        points = [(0.0, rows[0][net])]
+        for index in range(1, len(rows)):
+            before, after = rows[index - 1][net], rows[index][net]
+            if before != after:
+                at = start + index * dwell
+                points += [(at, before), (at + LOGIC_EDGE, after)]
+        wave = " ".join(f"{t:.6g} {vdd * level:.6g}" for t, level in points)
+        lines += [f"v{net} {net}_s 0 pwl({wave})", f"r{net} {net}_s {net} {LOGIC_OHMS}"]
+    return lines
+
+
+def deck(folder, corner, header, netlist):
+    vdd = corner["vdd"]
+    units = " ".join(f"pi_t{k}" for k in range(16))
+    lines = [f"* pi bench, {corner['name']}", f".include {header}", f".include {netlist}"]
+    if ".subckt cml_latch" not in pathlib.Path(netlist).read_text().lower():
+        lines.append(f'.include "{ROOT / "circuits" / "cml_latch.sp"}"')
+    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
+    lines += clocks.quadrature()
+    lines += code_sources(folder, vdd, range(CODES), START, DWELL)
+    lines += [f"ven en_s 0 {vdd}", f"ren en_s en {LOGIC_OHMS}",
+              f"vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",
+              f"vdivrst div_rst_s 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + LOGIC_EDGE:.6g} 0)",
+              f"rdivrst div_rst_s div_rst {LOGIC_OHMS}"]
+    lines += [
+        "xbias en vbn vddbias 0 rx_bias",
+        # the q core's inputs are turned by 90 degrees: bench q on its i port, bench i inverted on q
+        f"xpii cip cin cqp cqn {units} pi_si pi_sq vbn pip pin vddpii 0 clk_pi",
+        f"xpiq cqp cqn cin cip {units} pi_si pi_sq vbn pqp pqn vddpiq 0 clk_pi",
+        "xbufi pip pin idle ckip ckin vddbuf 0 clk_buf",
+        "xbufq pqp pqn idle ckqp ckqn vddbuf 0 clk_buf",
+        "xdivi ckip ckin div_rst rsti ci0 ci90 ci180 ci270 vdddiv 0 clk_div2",
+        "xdivq ckqp ckqn rsti rstq cq0 cq90 cq180 cq270 vdddiv 0 clk_div2"]
+    wired = ["cip", "cin", "cqp", "cqn", "vbn", "pip", "pin", "pqp", "pqn", "ckip", "ckin",
+             "ckqp", "ckqn", "rsti", "rstq"]
+    outputs = [f"c{side}{angle}" for side in "iq" for angle in (0, 90, 180, 270)]
+    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in wired + outputs]
+    lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
+    return lines
+
+
+SIGNALS = ["v(cip)", "v(cin)", "v(pip)", "v(pin)", "v(pqp)", "v(pqn)", "v(ckip)", "v(ckin)",
+           "v(ckqp)", "v(ckqn)"] + [f"i(v{name})" for name in SUPPLIES]
+
+
+def simulate(folder, corner, header, netlist):
+    tstop = START + CODES * DWELL
+    text = "\n".join(deck(folder, corner, header, netlist) + [
+        f".tran 1p {tstop:.6g}",
+        ".control", "run", f"wrdata pi.txt {' '.join(SIGNALS)}", ".endc", ".end"]) + "\n"
+    spice.run(text, "pi", folder, tstop=tstop, data="pi.txt")
+    data = spice.read_data(folder / "pi.txt", columns=2 * len(SIGNALS))
+    t, *values = measure.traces(data, len(SIGNALS))
+    return t, dict(zip(SIGNALS, values))
+
+
+def windows(length):
+    """Start and stop of each code's read window, the last length of its dwell."""
+    stops = START + (np.arange(CODES) + 1) * DWELL
+    return stops - length, stops
+
+
+def circular_mean(values, period=PERIOD):
+    angle = 2 * np.pi * np.asarray(values) / period
+    return float(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)) % period
+
+
+def phases(t, v, reference):
+    """Each code's phase of the rising crossings of v against the reference's, in s."""
+    rising = measure.crossings(t, v, 0.0, "rise")
+    result = []
+    for code, (a, b) in enumerate(zip(*windows(PHASE_READ))):
+        inside = rising[(rising >= a) & (rising < b)]
+        if len(inside) == 0:
+            raise spice.SimulationError(f"code {code}: no output crossing")
+        before = [reference[reference <= x] for x in inside]
+        if any(len(r) == 0 for r in before):
+            raise spice.SimulationError(f"code {code}: no reference crossing before the output")
+        result.append(circular_mean([x - r[-1] for x, r in zip(inside, before)]))
+    return np.array(result)
+
+
+def duty_errors(t, p, n, level):
+    """Worst |high time - PERIOD/2| of p and of n, and of the gaps between their rises, per code."""
+    rise_p = measure.crossings(t, p, level, "rise")
+    fall_p = measure.crossings(t, p, level, "fall")
+    rise_n = measure.crossings(t, n, level, "rise")
+    fall_n = measure.crossings(t, n, level, "fall")
+    worst = []
+    for code, (a, b) in enumerate(zip(*windows(DUTY_READ))):
+        errors = []
+        for rises, later in ((rise_p, fall_p), (rise_n, fall_n), (rise_p, rise_n),
+                             (rise_n, rise_p)):
+            for x in rises[(rises >= a) & (rises < b)]:
+                following = later[later > x]
+                if len(following) and following[0] < b:
+                    errors.append(abs(following[0] - x - PERIOD / 2))
+        if len(errors) < 3:
+            raise spice.SimulationError(f"code {code}: clock edges missing for the duty cycle")
+        worst.append(max(errors))
+    return np.array(worst)
+
+
+def edge_times(t, v, vdd):
+    """Mean 20-80 % rise and fall times of a rail-to-rail clock over the read windows."""
+    lows = (measure.crossings(t, v, 0.2 * vdd, "rise"), measure.crossings(t, v, 0.8 * vdd, "fall"))
+    highs = (measure.crossings(t, v, 0.8 * vdd, "rise"), measure.crossings(t, v, 0.2 * vdd, "fall"))
+    result = []
+    for first, second in zip(lows, highs):
+        spans = [second[second > x][0] - x for x in first if np.any(second > x)]
+        result.append(float(np.median(spans)))
+    return result
+
+
+def main():
+    name = None if spice.under_signoff() else (sys.argv[1] if len(sys.argv) > 1 else "tt")
+    corner = spice.corner(name)
+    folder = spice.workdir("pi", None if spice.under_signoff() else corner["name"])
+    header = spice.header(folder, name=name)
+    netlist = spice.netlist(folder, cells=None if spice.under_signoff() else CELLS)
+    vdd = corner["vdd"]
+
+    t, v = simulate(folder, corner, header, netlist)
+    reference = measure.crossings(t, v["v(cip)"] - v["v(cin)"], 0.0, "rise")
+    clock_i = v["v(ckip)"] - v["v(ckin)"]
+    clock_q = v["v(ckqp)"] - v["v(ckqn)"]
+    phase_i = phases(t, clock_i, reference)
+    phase_q = phases(t, clock_q, reference)
+    phase_pi = phases(t, v["v(pip)"] - v["v(pin)"], reference)
+    steps = measure.pi_steps(phase_i * 1e12, PERIOD * 1e12, CODES)
+    steps_q = measure.pi_steps(phase_q * 1e12, PERIOD * 1e12, CODES)
+    if steps["turns"] != 1 or steps_q["turns"] != 1:
+        print(f"codes go round {steps['turns']} and {steps_q['turns']} periods, not 1")
+    gap = measure.iq_gap(phase_i * 1e12, phase_q * 1e12, PERIOD * 1e12)
+    duty = np.maximum(duty_errors(t, v["v(ckip)"], v["v(ckin)"], vdd / 2),
+                      duty_errors(t, v["v(ckqp)"], v["v(ckqn)"], vdd / 2))
+    delay = (phase_i - phase_pi) % PERIOD
+    rise, fall = edge_times(t, v["v(ckip)"], vdd)
+    start = START + DWELL
+    power = {label: -vdd * float(np.mean(v[f"i(v{name})"][t >= start])) * 1e3
+             for name, label in SUPPLIES.items()}
+
+    with open(folder / "pi_phases.csv", "w") as f:
+        f.write(f"# {corner['name']}, schematic: phase of each code at the clk_buf outputs and at "
+                f"the i core's pi output, against the bench i clock's rising crossing\n")
+        f.write("code,phase_i_ps,phase_q_ps,pi_output_i_ps\n")
+        for code in range(CODES):
+            f.write(f"{code},{phase_i[code] * 1e12:.3f},{phase_q[code] * 1e12:.3f},"
+                    f"{phase_pi[code] * 1e12:.3f}\n")
+
+    print(f"corner {corner['name']}, schematic; steps of the q core: max {steps_q['step_max']:.3f}"
+          f" ps, min {steps_q['step_min']:.3f} ps")
+    print(f"clk_buf delay {np.mean(delay) * 1e12:.2f} ps (range {np.ptp(delay) * 1e12:.2f} ps), "
+          f"ckp 20-80 % rise {rise * 1e12:.2f} ps, fall {fall * 1e12:.2f} ps")
+    for label, milliwatts in power.items():
+        print(f"power {label}: {milliwatts:.3f} mW")
+    print(f"step_max_ps = {max(steps['step_max'], steps_q['step_max']):.3f}")
+    print(f"step_min_ps = {min(steps['step_min'], steps_q['step_min']):.3f}")
+    print(f"iq_gap_error_ps = {np.max(np.abs(gap - PERIOD / 4 * 1e12)):.3f}")
+    print(f"duty_error_ps = {np.max(duty) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,56 @@
+.subckt clk_buf inp inn rst ckp ckn vdd vss
+* input coupling: each first inverter sits at its own trip point, so the duty cycle follows the crossing
+ccp inp in1p {5f*cscale} ; 6 times the first gate, 0.85 of the swing passes
+ccn inn in1n {5f*cscale}
+rfp in1p s1p {20k*rscale} ; with cc, 1.6 ghz high-pass, and settles within a period after a code step
+rfn in1n s1n {20k*rscale}
+nidlep in1p rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; idle: input low, no crowbar current
+nidlen in1n rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nidlep
+
+* gain stages
+ns1p_n s1p in1p vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: fo1 3.9 ps (delay_tt.csv), light load on the pi
+ns1p_p s1p in1p vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_n
+ns1n_n s1n in1n vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_n
+ns1n_p s1n in1n vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_n
+ns2p_n s2p s1p vss vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; 3 fins: fanout 2 from stage 1
+ns2p_p s2p s1p vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as ns2p_n
+ns2n_n s2n s1n vss vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as ns2p_n
+ns2n_p s2n s1n vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as ns2p_n
+
+* cross-coupled keepers hold the two sides opposite
+nkeepp_n s2n s2p vss vss nmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; 1 fin: a third of stage 2, aligns without stalling it
+nkeepp_p s2n s2p vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkeepp_n
+nkeepn_n s2p s2n vss vss nmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkeepp_n
+nkeepn_p s2p s2n vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkeepp_n
+
+* gate: rst high holds ckp and ckn low
+nrstb_n rstb rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
+nrstb_p rstb rst vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
+ns3p_na s3p s2p stackp vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; 6 fins a side of the stack: falls with a 4-fin pmos rise
+ns3p_nb stackp rstb vss vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
+ns3p_pa s3p s2p vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: fanout 2 into the output stage
+ns3p_pb s3p rstb vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static pull-up in reset
+ns3n_na s3n s2n stackn vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
+ns3n_nb stackn rstb vss vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
+ns3n_pa s3n s2n vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns3p_pa
+ns3n_pb s3n rstb vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as ns3p_pb
+
+* output
+nckp_n ckp s3p vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; 7 fins: p to n 5 to 7 evens rise and fall
+nckp_p ckp s3p vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; 5 fins: the divider's clock gates in about 6 ps
+nckn_n ckn s3n vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; as nckp_n
+nckn_p ckn s3n vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as nckp_p
+
+* wire loads
+cw_in1p in1p vss {cwire}
+cw_in1n in1n vss {cwire}
+cw_s1p s1p vss {cwire}
+cw_s1n s1n vss {cwire}
+cw_s2p s2p vss {cwire}
+cw_s2n s2n vss {cwire}
+cw_s3p s3p vss {cwire}
+cw_s3n s3n vss {cwire}
+cw_stackp stackp vss {cwire}
+cw_stackn stackn vss {cwire}
+cw_rstb rstb vss {cwire}
+.ends

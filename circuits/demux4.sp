@@ -1,0 +1,34 @@
+.subckt demux4 d db k0 k90 k180 k270 q0 q1 q2 q3 vdd vss
+xm0 d db k270 k90 vss m0 m0b vdd vss cml_latch
+xs0 m0 m0b k90 k270 vss s0 s0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4
+xa0 s0 s0b k270 k90 vss a0 a0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4
+xld0 a0 a0b k0 k180 vss q0 q0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6
+xm1 d db k0 k180 vss m1 m1b vdd vss cml_latch
+xs1 m1 m1b k180 k0 vss s1 s1b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4
+xld1 s1 s1b k0 k180 vss q1 q1b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6
+xm2 d db k90 k270 vss m2 m2b vdd vss cml_latch
+xs2 m2 m2b k270 k90 vss s2 s2b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4
+xld2 s2 s2b k0 k180 vss q2 q2b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6
+xm3 d db k180 k0 vss m3 m3b vdd vss cml_latch
+xs3 m3 m3b k0 k180 vss q3 q3b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6
+cw_m0 m0 vss {cwire}
+cw_m0b m0b vss {cwire}
+cw_s0 s0 vss {cwire}
+cw_s0b s0b vss {cwire}
+cw_a0 a0 vss {cwire}
+cw_a0b a0b vss {cwire}
+cw_m1 m1 vss {cwire}
+cw_m1b m1b vss {cwire}
+cw_s1 s1 vss {cwire}
+cw_s1b s1b vss {cwire}
+cw_m2 m2 vss {cwire}
+cw_m2b m2b vss {cwire}
+cw_s2 s2 vss {cwire}
+cw_s2b s2b vss {cwire}
+cw_m3 m3 vss {cwire}
+cw_m3b m3b vss {cwire}
+cw_q0b q0b vss {cwire}
+cw_q1b q1b vss {cwire}
+cw_q2b q2b vss {cwire}
+cw_q3b q3b vss {cwire}
+.ends

@@ -1,0 +1,25 @@
+.subckt rx_bias en vbn vdd vss
+npinv enb en vdd vdd pmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ logic inverter
+nninv enb en vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+npa vbn vbp vdd vdd pmos_slvt l=21n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj} $ 5.8 ua/fin, |vgs| 0.32 (gmid_tt.csv)
+npb vbp vbp vdd vdd pmos_slvt l=21n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
+nref1 vbn vbn vss vss nmos_slvt l=21n nfin=14 asej={14*aj} adej={14*aj} psej={14*pj} pdej={14*pj} $ 10 ua/fin at vgs 0.34 (gmid_tt.csv): every tail's reference
+nref2 vbp vbn src vss nmos_slvt l=21n nfin=56 asej={56*aj} adej={56*aj} psej={56*pj} pdej={56*pj} $ k = 4: 2.5 ua/fin, vgs 0.235 (gmid_tt.csv)
+rb src vss {740*rscale} $ 0.105 v / 140 ua; two branches near 0.2 mw
+noffn vbn enb vss vss nmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ en low: vbn to 0
+noffp vbp en vdd vdd pmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ en low: mirror off
+nsu vbp sx vbn vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ start-up: pulls vbp down, vbn up
+nsw1 s1 vss vdd vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ weak pull-up stack
+nsw2 s2 vss s1 vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nsw3 s3 vss s2 vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nsw4 sx vss s3 vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nsx sx vbn vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ running: 40 ua pulls sx low
+nsoff sx enb vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ en low: start-up off
+cw_enb enb vss {cwire}
+cw_vbp vbp vss {cwire}
+cw_src src vss {cwire}
+cw_sx sx vss {cwire}
+cw_s1 s1 vss {cwire}
+cw_s2 s2 vss {cwire}
+cw_s3 s3 vss {cwire}
+.ends

@@ -1,0 +1,80 @@
+# Board channel
+
+The channel is a 100 Ω differential stripline on the board with a via stub at each end. Each
+side is modelled as a 50 Ω single-ended line to ground, which is the pair's odd-mode impedance,
+and the two sides are not coupled. A differential signal therefore sees exactly the response of
+one side (Sdd21 = S21 of one side), and each side of the lane gets its own instance. The 200 fF
+of pad and ESD capacitance per side at each end is not part of the channel: the bench's TX pad
+and the receiver's rx_pad provide it.
+
+## Board
+
+| item | value |
+|---|---|
+| trace | stripline, 127 µm (5 mil) wide, 17.5 µm (half-ounce) copper |
+| length | 0.365 m (14.4 in) |
+| laminate | FR-4 class, Dk 4.0 and Df 0.018 at 8 GHz |
+| impedance, delay | 50 Ω per side at 8 GHz, 6.7 ps/mm |
+| copper loss | 7.74 Ω/m at DC, 170 Ω/m at 8 GHz (skin effect on rough copper, both conductors) |
+| via stub | 1.6 mm open stub below the stripline layer, 45 Ω, quarter-wave at 23.4 GHz |
+| insertion loss | 16.0 dB at 8 GHz, 32.9 dB at 16 GHz (ladder) |
+
+The trace resistance follows Rdc·sqrt(1 + jf/f0), which rises as sqrt(f) above a few MHz and
+carries the matching internal inductance. The laminate is a wideband Debye model with one
+relaxation per decade from 1 MHz to 1 THz, set to Dk and Df at 8 GHz. Df stays between 0.015
+and 0.018 from 10 MHz to 40 GHz, and Dk falls from 4.29 at 10 MHz to 3.91 at 60 GHz, as
+causality requires.
+The stubs shape the loss above 10 GHz while their resonance stays above 16 GHz.
+
+## Models
+
+| file | subcircuit | contents |
+|---|---|---|
+| board_ladder.sp | `board_ladder a b` | RLGC ladder: 1500 LC cells of 0.24 mm, a series chain of R-L parallel skin cells every three cells, series R-C Debye branches at each junction, a stub of 8 cells at each end |
+| board.sp | `board a b` | the stubs of the ladder, the trace as a vector fit with its delay taken out, and a lossless line (`rel=10`) for that delay |
+| board.s2p | | S-parameters of the ladder, 50 MHz to 40 GHz in 50 MHz steps, 50 Ω, ports a and b of one side |
+
+The lane uses `board`. A 20 ns transient of one side, pads included, takes about 3 s at a 1 ps
+step. The ladder is the reference and costs about 16 s a nanosecond of transient.
+
+The fit covers the trace alone. Its S21 from ngspice, with the delay of the trace at infinite
+frequency taken out (2.353 ns), is fitted by scikit-rf with 20 poles and written as a matched
+two-port of controlled sources with S21 = S12. The trace's own reflection is left out, since
+the ladder's trace reflects less than -27 dB at any frequency and less than -43 dB from 1 to
+16 GHz. The stubs stay in their ladder form at the ports. A fit of the whole channel ahead of
+one delay line would have to place the reflection of the stub at port b ahead of the delay,
+which is not causal. With port b matched instead, the loss with 200 fF at each end misses the
+ladder's by 1.1 dB (continuous-line model of both), while `board` misses it by 0.064 dB. The fit
+is passive, since |S21| stays below 0.973 from 100 kHz to 10 THz, and every pole is stable.
+
+LTRA stalls in transient, and TXL and CPL have no valid .ac in ngspice, so none is used.
+scikit-rf 2.3 exports `VectorFitting` from `skrf.vectorFitting`, not from the package itself.
+
+## Generating and checking
+
+`python3 channel/board.py` writes board_ladder.sp, board.sp and board.s2p. It takes about a
+minute of ngspice .ac runs and gives the same files on every run. It prints these checks:
+
+| check | result |
+|---|---|
+| ladder against the continuous line with the same RLGC, to 16 GHz | 0.17 dB (0.02 dB at 8 GHz) |
+| trace fit against the trace's S21, 10 MHz to 16 GHz | 0.00002 dB |
+| `board` against `board_ladder`, to 16 GHz | 0.041 dB |
+| the same with 200 fF at each end | 0.064 dB |
+
+The bench `python3 benches/channel.py` reads the committed files and gives the channel's rows
+(model):
+
+| figure | meaning | result |
+|---|---|---|
+| loss_8g_db | differential insertion loss of the ladder at 8 GHz | 15.994 dB |
+| fit_error_db | worst dB difference of S21, ladder against `board`, 10 MHz to 16 GHz, both from ngspice .ac | 0.041 dB |
+| pulse_error_pct | each model's 62.5 ps pulse in an ngspice transient against the pulse from an FFT of its own S21, the worse of the two | 0.67 % (ladder; `board` 0.03 %) |
+
+The pulse has 15 ps edges and 1 V incident amplitude and passes through 50 Ω at both ends in the
+transient and the FFT alike. The FFT uses the .ac grid of 50 MHz to 40 GHz, which gives a 20 ns
+period, and S21 at 1 Hz as its DC value. The two pulses share one time axis, since the delay is in
+the phase of S21 and nothing is shifted. The error is the largest difference over the whole
+record (0 to 6 ns), divided by the FFT pulse's peak. The ladder's 0.67 % is mostly the
+trapezoidal rule at the 1 ps step on the rising edge. `--plot docs/channel_loss.png` also draws
+the loss of both models.
