@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup tools tables channel lane pi test signoff pending clean
+.PHONY: setup tools build tables channel lane pi test signoff clean
 
 setup: build/.setup
 
@@ -19,12 +19,15 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models"; exit 1; }
 
+# generated files are rebuilt into build/ and compared with the committed ones by signoff
+build: tables channel
+
 tables: setup tools
-	$(PYTHON) sizing/gmid.py
-	$(PYTHON) sizing/delay.py
+	$(PYTHON) sizing/gmid.py --out build/sizing/tables
+	$(PYTHON) sizing/delay.py --out build/sizing/tables
 
 channel: setup tools
-	$(PYTHON) channel/board.py
+	$(PYTHON) channel/board.py --out build/channel
 
 lane: setup tools
 	$(PYTHON) benches/lane.py --corner $(CORNER)
@@ -32,7 +35,7 @@ lane: setup tools
 pi: setup tools
 	$(PYTHON) benches/pi.py --corner $(CORNER)
 
-test: setup tools
+test: setup tools build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

@@ -182,33 +182,35 @@ def operating_point(folder, corner=None, trim=8):
 
 
 def bias_start(folder, corner=None):
-    """Time from en rising, the bias at zero current, to vbn within 1 % of its final value; and
-    vbn after a supply ramp with en high, which must start without en."""
+    """From zero current: time from en rising to vbn within 1 % of its final value, vbn held
+    at 0 while en is low, vbn after a supply ramp with en high, and the bias's power."""
     folder, c, header, netlist = _setup(folder, corner)
     vdd = c["vdd"]
-    tstop = 40e-9
+    rise = 10e-9
+    tstop = rise + 30e-9
     lines = _head("bias start", header, netlist, channel=False)
-    lines += [f"vsupply vdd 0 pwl(0 0 2n 0 3n {vdd})",
-              f"vfront vdd2 0 {vdd}",
-              f"ven en 0 pwl(0 0 10n 0 10.02n {vdd})",
-              f"ven2 en2 0 {vdd}",
-              "xbias en vbn vdd2 0 rx_bias",
-              "xramp en2 vbnr vdd 0 rx_bias"]
-    # the tails that vbn drives in the front end and the two interpolator cores
-    lines += [_device("nload", "vdd2", "vbn", "0", "nmos_slvt", 520),
-              _device("nloadr", "vdd", "vbnr", "0", "nmos_slvt", 520)]
+    lines += ["vfront vdd 0 {vdd}",
+              f"ven en 0 pwl(0 0 {rise:g} 0 {rise + 20e-12:g} {vdd})",
+              "xbias en vbn vdd 0 rx_bias",
+              f"vramp vdd_ramp 0 pwl(0 0 2n 0 3n {vdd})",
+              "xramp vdd_ramp vbn_ramp vdd_ramp 0 rx_bias"]
+    # the tails on vbn: 6 x 86 fins in the front end, 2 x 16 x 10 in the interpolator cores
+    lines += ["vtail tail 0 0.25", _device("nload", "tail", "vbn", "0", "nmos_slvt", 836),
+              _device("nload_ramp", "vdd_ramp", "vbn_ramp", "0", "nmos_slvt", 836)]
     lines += [f".tran 0.5p {tstop:g}", ".control", "run", "set wr_singlescale",
-              "wrdata bias.txt v(vbn) v(vbnr)", ".endc", ".end"]
+              "wrdata bias.txt v(vbn) v(vbn_ramp) i(vfront) i(vtail)", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "bias", folder, tstop=tstop, data="bias.txt")
-    t, vbn, ramped = spice.read_data(folder / "bias.txt", columns=3).T
+    t, vbn, ramped, supply, load = spice.read_data(folder / "bias.txt", columns=5).T
     final = vbn[-1]
     if final < 0.1 or ramped[-1] < 0.1:
         raise spice.SimulationError(f"bias did not start: vbn {final:.3f} V after en, "
                                     f"{ramped[-1]:.3f} V after the supply ramp")
     outside = np.flatnonzero(np.abs(vbn - final) > 0.01 * final)
-    settle = t[outside[-1] + 1] - 10e-9
-    return {"settle_ns": settle * 1e9, "vbn": float(final), "vbn_off": float(vbn[t < 10e-9].max()),
-            "vbn_ramped": float(ramped[-1])}
+    settle = t[outside[-1] + 1] - rise
+    power = -supply[-1] * vdd
+    return {"settle_ns": float(settle * 1e9), "vbn": float(final), "vbn_off": float(vbn[t < rise].max()),
+            "vbn_ramped": float(ramped[-1]), "power_mw": float(power * 1e3),
+            "tail_ua_per_fin": float(-load[-1] / 836 * 1e6)}
 
 
 def latency(t, vdiff, bits, first):
@@ -267,6 +269,8 @@ def main():
     print(f"bias_vbn_v = {start['vbn']:.4f}")
     print(f"bias_vbn_off_v = {start['vbn_off']:.4f}")
     print(f"bias_vbn_ramped_v = {start['vbn_ramped']:.4f}")
+    print(f"bias_power_mw = {start['power_mw']:.3f}")
+    print(f"tail_ua_per_fin = {start['tail_ua_per_fin']:.2f}")
     point = operating_point(folder, name, trim)
     for key, value in point.items():
         print(f"{key} = {value:.4f}")

@@ -1,7 +1,11 @@
-"""The receiver lane on transistors: block runs, the codes they give, and the whole PRBS deck."""
+"""The receiver lane on transistors: block runs, the codes they give, and the whole PRBS deck.
+
+    python3 benches/lane.py [--corner tt] [--plot docs/eye_tt.png]
+"""
 import argparse
 import concurrent.futures
 import pathlib
+import resource
 import sys
 import time
 
@@ -17,42 +21,51 @@ import prbs  # noqa: E402
 import spice  # noqa: E402
 
 UI = prbs.UI
-PERIOD = clocks.PERIOD
 CODES = pi.CODES
-LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp", "channel/board.sp"]
 SEED = frontend.SEED
+LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp", "channel/board.sp"]
+STEP = "1p"
 
-# logic inputs: a flop's output, 100 ohm and 20 ps edges; each output drives a flop input
+# logic inputs come from flops: 100 ohm, 20 ps edges; every output drives a flop input
 LOGIC_OHMS = 100
 LOGIC_EDGE = 20e-12
 OUTPUT_LOAD = "1f"
 RELEASE = 0.3e-9
 
-# whole lane: bits before SETTLE_BITS are not compared
-SETTLE_BITS = 64
-COMPARE_WORDS = 20
-FLIGHT_BITS = 48
-TAIL_BITS = 40
+# front-end eye: bits from EYE_FIRST on, after the channel's flight and its memory
+EYE_FIRST = 64
+FLIGHT = 3.0e-9
 
-# clock chain: codes step after both dividers have left reset
-CODE_START = 1.5e-9
-CODE_DWELL = 3 * UI * 2
+# whole lane: bits launched before SETTLE_BITS are not compared; PIPELINE covers the DEMUX
+# and the rank from a bit's sampling to its word
+SETTLE_BITS = 56
+COMPARE_WORDS = 20
+PIPELINE = 1.5e-9
+
+# clock chain: codes step once both the divider and the rank have left reset; each code's
+# phase is read over the last 4 GHz period of its dwell
+CODE_START = 1.0e-9
+CODE_DWELL = 5 * UI
 
 # switching point: the transmitter's UI is longer by VERNIER
 VERNIER = 0.5e-12
-VERNIER_BITS = 200
-VERNIER_START = 2.0e-9
+VERNIER_BITS = 176
+VERNIER_START = 1.5e-9
+VERNIER_CODE = 0
 
 
 def wrap(values, period=UI):
-    """Into (-period/2, period/2]."""
+    """Into [-period/2, period/2)."""
     values = np.asarray(values, dtype=float)
-    return values - period * np.ceil(values / period - 0.5)
+    return values - period * np.floor(values / period + 0.5)
 
 
 def circular_mean(values, period=UI):
-    angle = 2 * np.pi * np.asarray(values) / period
-    return float(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi))
+    """Mean of times modulo period, in [-period/2, period/2)."""
+    angle = 2 * np.pi * np.asarray(values, dtype=float) / period
+    if angle.size == 0:
+        raise ValueError("no values")
+    return float(wrap(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi), period))
 
 
 class Bench:
@@ -65,31 +78,32 @@ class Bench:
         self.netlist = spice.netlist(self.folder)
         self.pattern = prbs.prbs7(prbs.PERIOD, seed=SEED)
 
-    def head(self, title):
+    def head(self, title, channel=True):
         lines = [f"* {title}, {self.corner['name']}", f".include {self.header}",
                  f".include {self.netlist}"]
-        return lines + [f'.include "{ROOT / level}"' for level in LEVELS]
+        levels = LEVELS if channel else LEVELS[:-1]
+        return lines + [f'.include "{ROOT / level}"' for level in levels]
 
     def logic(self, node, value):
         return [f"v{node} {node}_s 0 {self.vdd if value else 0.0}",
                 f"r{node} {node}_s {node} {LOGIC_OHMS}"]
 
-    def slice(self, code, trim, release=RELEASE, code_lines=None):
-        """The slice on its own supply vslice, with its logic inputs and output loads."""
-        lines = ["vslice vdd 0 {vdd}"]
+    def reset(self, release):
+        return [f"vdiv_rst div_rst_s 0 pwl(0 {self.vdd} {release:.6g} {self.vdd} "
+                f"{release + LOGIC_EDGE:.6g} 0)", f"rdiv_rst div_rst_s div_rst {LOGIC_OHMS}"]
+
+    def codes(self, code):
+        lines = []
+        for node, value in pi.code_levels(code, self.folder).items():
+            lines += self.logic(node, value)
+        return lines
+
+    def slice(self, code, trim):
+        """The whole slice on its own supply vslice, its logic inputs and its output loads."""
+        lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + self.reset(RELEASE)
         for bit in range(4):
             lines += self.logic(f"t{bit}", (trim >> bit) & 1)
-        if code_lines is None:
-            for node, value in pi.code_levels(code, self.folder).items():
-                lines += self.logic(node, value)
-        else:
-            lines += code_lines
         lines += self.logic("en", 1) + self.logic("idle", 0)
-        if release is None:
-            lines += self.logic("div_rst", 1)
-        else:
-            lines += [f"vdiv_rst div_rst_s 0 pwl(0 {self.vdd} {release:.6g} {self.vdd} "
-                      f"{release + LOGIC_EDGE:.6g} 0)", f"rdiv_rst div_rst_s div_rst {LOGIC_OHMS}"]
         outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)] + ["ck2", "clk_ref"]
         pins = ["rxp rxn cip cin cqp cqn t0 t1 t2 t3", " ".join(f"pi_t{k}" for k in range(16)),
                 "pi_si pi_sq en idle div_rst", " ".join(outputs), "vdd 0 rx_slice"]
@@ -99,9 +113,28 @@ class Bench:
                   for node in ["rxp", "rxn", "cip", "cin", "cqp", "cqn"] + outputs]
         return lines
 
+    def data_side(self):
+        """The slice's data clock chain, DEMUX and rank as in rx_slice, for the block runs.
+
+        The edge side and the q interpolator are left out; vbn, dp and dn come from the deck.
+        """
+        units = " ".join(f"pi_t{k}" for k in range(16))
+        lines = [f"xpii cip cin cqp cqn {units} pi_si pi_sq vbn pip pin vdd 0 clk_pi",
+                 "xbufi pip pin idle bip bin vdd 0 clk_buf",
+                 "xdivi bip bin div_rst rsti ci0 ci90 ci180 ci270 vdd 0 clk_div2",
+                 "xb4i ci0 ci90 ci180 ci270 ki0 ki90 ki180 ki270 vdd 0 clk_buf4",
+                 "xdmd dp dn ki0 ki90 ki180 ki270 qd0 qd1 qd2 qd3 vdd 0 demux4",
+                 "xrkd qd0 qd1 qd2 qd3 ki0 rsti ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 rank2"]
+        nets = ["cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin", "rsti", "ck2"]
+        nets += [f"{kind}{angle}" for kind in ("ci", "ki") for angle in (0, 90, 180, 270)]
+        nets += [f"qd{k}" for k in range(4)] + [f"d{k}" for k in range(8)]
+        lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
+        lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in [f"d{k}" for k in range(8)]]
+        return lines + self.logic("idle", 0)
+
     def run(self, lines, name, tstop, signals):
         deck = "\n".join(lines + [
-            f".tran 0.5p {tstop:.6g}",
+            f".tran {STEP} {tstop:.6g}",
             ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", ".endc", ".end"]) + "\n"
         spice.run(deck, name, self.folder, tstop=tstop, data=f"{name}.txt")
         data = spice.read_data(self.folder / f"{name}.txt", columns=2 * len(signals))
@@ -110,127 +143,135 @@ class Bench:
     # block runs
 
     def frontend(self):
-        """Termination codes, CTLE peaking and the front end's eye, with its centre's phase."""
+        """Termination codes, CTLE peaking and the front end's PRBS eye at the post-amp output."""
         ohms = frontend.term_ohms(self.folder, self.name)
         trim = frontend.nearest_50(ohms)
         peaking = frontend.ctle_peaking(self.folder, self.name, trim)
-        run = frontend.prbs_run(self.folder, self.name, trim)
-        eye = run["eye"]
-        # the eye's UI k starts a half UI before launch + latency
-        centre = frontend.TX_DELAY + run["latency"] + UI * (0.5 * (eye["left_ui"] + eye["right_ui"])
-                                                            - 0.5)
-        return {"ohms": ohms, "trim": trim, "peaking": peaking, "eye": eye,
-                "latency": run["latency"], "centre": float(wrap(centre))}
+
+        count = EYE_FIRST + prbs.PERIOD + 4
+        bits = prbs.prbs7(count, seed=SEED)
+        lines = self.head("front end prbs") + frontend.transmitter(bits)
+        lines += frontend.frontend_deck_lines(self.vdd, trim)
+        tstop = frontend.TX_DELAY + count * UI + FLIGHT
+        t, vdiff = self.run(lines, "frontend", tstop, ["v(dp,dn)"])
+        latency = frontend.latency(t, vdiff, bits, EYE_FIRST)
+        t0 = frontend.TX_DELAY + EYE_FIRST * UI + latency - UI / 2
+        eye = measure.eye(t, vdiff, UI, t0, prbs.PERIOD, bits=bits, lag=EYE_FIRST)
+        # the eye's horizontal middle, from the launch of the bit it carries
+        middle = latency + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
+        return {"ohms": ohms, "trim": trim, "peaking": peaking, "eye": eye, "latency": latency,
+                "middle": middle, "centre": float(wrap(frontend.TX_DELAY + middle))}
 
     def clock_sweep(self):
-        """Phase, modulo a UI, of the latch clocks' crossings at every code, both DEMUXes."""
-        code_lines = pi.code_sources(self.folder, self.vdd, range(CODES), CODE_START, CODE_DWELL)
-        lines = self.head("clock chain, every code") + frontend.transmitter([0, 0], channel=False)
-        lines += clocks.quadrature() + self.slice(0, 8, code_lines=code_lines)
+        """Phase, modulo a UI, of the data latch clocks' crossings at every code."""
+        lines = self.head("clock chain, every code", channel=False)
+        lines += ["vslice vdd 0 {vdd}"] + self.logic("en", 1) + self.reset(RELEASE)
+        lines += pi.code_sources(self.folder, self.vdd, range(CODES), CODE_START, CODE_DWELL)
+        lines += clocks.quadrature() + ["xbias en vbn vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}"]
+        # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
+        lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
+        lines += self.data_side()
         tstop = CODE_START + CODES * CODE_DWELL
-        signals = [f"v(xslice.k{side}{a},xslice.k{side}{b})"
-                   for side in "iq" for a, b in ((0, 180), (90, 270))]
+        signals = ["v(ki0,ki180)", "v(ki90,ki270)"]
         t, *waves = self.run(lines, "clocks", tstop, signals)
-        stops = CODE_START + (np.arange(CODES) + 1) * CODE_DWELL
-        phases = np.zeros((2, CODES))
-        for side in range(2):
-            crossings = [measure.crossings(t, w) for w in waves[2 * side:2 * side + 2]]
-            for code, stop in enumerate(stops):
-                edges = np.concatenate([c[(c >= stop - 2 * PERIOD) & (c < stop)]
-                                        for c in crossings])
-                if len(edges) != 8:
-                    raise spice.SimulationError(f"code {code}: {len(edges)} latch clock "
-                                                f"crossings in two periods, not 8")
-                phases[side, code] = circular_mean(edges)
+        crossings = np.sort(np.concatenate([measure.crossings(t, w) for w in waves]))
+        phases = np.zeros(CODES)
+        for code in range(CODES):
+            stop = CODE_START + (code + 1) * CODE_DWELL
+            edges = crossings[crossings < stop][-4:]
+            if len(edges) < 4 or edges[0] < stop - CODE_DWELL + UI / 2:
+                raise spice.SimulationError(f"code {code}: the latch clocks miss a crossing")
+            phases[code] = circular_mean(edges)
         return phases
 
-    def switching(self, code):
-        """Decision instant of the samplers less their clocks' crossings (R6), from a data-step
-        sweep: the transmitter sends PRBS7 with a UI longer by VERNIER, so each sampler's instant
-        slides through the bits by 4 VERNIER a sample. Each DEMUX output is matched against the
-        post-amp's own waveform read at a latch clock crossing plus an offset; the offset that
-        matches best, the median over the 8 outputs, is the switching point.
+    def switching(self, code, trim):
+        """Decision instant of the data samplers less their clocks' crossing (R6).
+
+        A data-step sweep: the transmitter sends PRBS7 straight into the pads with a UI longer
+        by VERNIER, so every sampler's instant slides through the bits by 4 VERNIER a sample.
+        Each DEMUX output is matched against the post-amp's own waveform read at a latch clock
+        crossing plus an offset; the offset in the middle of the best-matching span is that
+        output's, and the median over the four outputs is the switching point.
         """
         ui = UI + VERNIER
         bits = prbs.prbs7(VERNIER_BITS, seed=SEED)
-        lines = self.head("sampler switching point")
+        lines = self.head("sampler switching point", channel=False)
         lines += frontend.transmitter(bits, ui=ui, channel=False)
-        lines += clocks.quadrature() + self.slice(code, 8)
+        lines += frontend.frontend_deck_lines(self.vdd, trim, load=False)
+        lines += self.codes(code) + self.reset(RELEASE) + clocks.quadrature() + self.data_side()
         tstop = frontend.TX_DELAY + VERNIER_BITS * ui
-        signals = ["v(xslice.dp,xslice.dn)"]
-        signals += [f"v(xslice.k{side}{a},xslice.k{side}{b})"
-                    for side in "iq" for a, b in ((0, 180), (90, 270))]
-        signals += [f"v(xslice.q{side}{k})" for side in "de" for k in range(4)]
-        t, vdiff, *rest = self.run(lines, "switching", tstop, signals)
-        waves, outputs = rest[:4], rest[4:]
-        offsets = np.arange(-UI / 2, UI / 2, 0.25e-12)
-        found = []
-        for side in range(2):
-            edges = np.sort(np.concatenate([measure.crossings(t, w)
-                                            for w in waves[2 * side:2 * side + 2]]))
-            edges = edges[edges > VERNIER_START - 4 * UI]
-            for output in outputs[4 * side:4 * side + 4]:
-                found.append(self.fit_switching(t, vdiff, edges, output, offsets))
-        return float(np.median([f[0] for f in found])), found
-
-    def fit_switching(self, t, vdiff, edges, output, offsets):
-        """(offset, share of bits matched) of one DEMUX output."""
-        half = self.vdd / 2
-        cycle = 4 * UI
-        cross = measure.crossings(t, output, half)
-        cross = cross[cross > VERNIER_START]
-        if len(cross) < 8:
-            raise spice.SimulationError("a DEMUX output hardly switches in the sweep")
-        phase = np.sort(np.mod(cross, cycle))
-        gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
-        middle = phase[np.argmax(gaps)] + gaps.max() / 2
-        times = np.arange(VERNIER_START + cycle, t[-1] - cycle, cycle)
-        times = times - np.mod(times, cycle) + middle
-        values = measure.sample_bits(t, output, times, half)
-        best = (0.0, -1.0)
-        for back in range(1, 24):
-            index = np.searchsorted(edges, times) - back
-            if index.min() < 0:
-                break
-            for offset in offsets:
-                predicted = (np.interp(edges[index] + offset, t, vdiff) > 0).astype(int)
-                score = float(np.mean(predicted == values))
-                if score > best[1] + 1e-9 or (abs(score - best[1]) < 1e-9 and
-                                               abs(offset) < abs(best[0])):
-                    best = (float(offset), score)
-        return best
+        signals = ["v(dp,dn)", "v(ki0,ki180)", "v(ki90,ki270)"]
+        signals += [f"v(qd{k})" for k in range(4)]
+        t, vdiff, first, second, *outputs = self.run(lines, "switching", tstop, signals)
+        edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
+        found = [fit_switching(t, vdiff, edges, output, self.vdd / 2) for output in outputs]
+        return float(np.median([offset for offset, _ in found])), found
 
     # whole lane
 
-    def lane(self, code, trim):
-        count = FLIGHT_BITS + SETTLE_BITS + 8 * COMPARE_WORDS + TAIL_BITS
-        bits = prbs.prbs7(count, seed=SEED)
+    def lane(self, code, trim, latency):
+        count = SETTLE_BITS + 8 * COMPARE_WORDS + 16
+        tstop = frontend.TX_DELAY + count * UI + latency + PIPELINE
+        bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=SEED)
         lines = self.head("whole lane") + frontend.transmitter(bits)
         lines += clocks.quadrature() + self.slice(code, trim)
-        tstop = frontend.TX_DELAY + count * UI
         signals = ["v(xslice.dp,xslice.dn)", "v(ck2)"]
         signals += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
         signals += ["v(xslice.ci0,xslice.ci180)", "v(xslice.cq0,xslice.cq180)", "i(vslice)"]
         return bits, self.run(lines, "lane", tstop, signals)
 
 
-def choose_code(sample_phases, centre):
-    """Code whose sampling instant, modulo a UI, is nearest the eye centre.
+def fit_switching(t, vdiff, edges, output, half):
+    """(offset, share matched) of one DEMUX output against vdiff read at edges + offset.
 
-    sample_phases: each code's mean latch-clock crossing plus the switching point. Codes 32
-    apart land 2 UI apart and read the same; the lower code wins a tie.
+    The output is read once a 4 GHz cycle at the phase farthest from its transitions; each
+    reading is matched to the latch clock crossing some whole number of UIs before it.
     """
-    error = np.abs(wrap(np.asarray(sample_phases) - centre))
+    cycle = 4 * UI
+    cross = measure.crossings(t, output, half)
+    cross = cross[cross > VERNIER_START]
+    if len(cross) < 8:
+        raise spice.SimulationError("a DEMUX output hardly switches in the sweep")
+    phase = np.sort(np.mod(cross, cycle))
+    gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
+    middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
+    times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(t[-1] / cycle)) * cycle + middle
+    times = times[times < t[-1]]
+    values = measure.sample_bits(t, output, times, half)
+    offsets = np.arange(-UI / 2, UI / 2, 0.25e-12)
+    edges = edges[edges > VERNIER_START - 4 * UI]
+    best = (-1.0, None)
+    for back in range(1, 24):
+        index = np.searchsorted(edges, times) - back
+        if index.min() < 0:
+            break
+        read = edges[index][None, :] + offsets[:, None]
+        score = np.mean((np.interp(read, t, vdiff) > 0).astype(int) == values[None, :], axis=1)
+        top = np.flatnonzero(score >= score.max() - 1e-9)
+        if score.max() > best[0] + 1e-9:
+            best = (float(score.max()), float(offsets[top].mean()))
+    return best[1], best[0]
+
+
+def choose_code(sample_phases, centre):
+    """Code whose sampling instant, modulo a UI, is nearest the eye's centre.
+
+    Codes 32 apart land 2 UI apart and read the same bits' phase; the lower code wins a tie.
+    """
+    error = np.abs(wrap(np.asarray(sample_phases, dtype=float) - centre))
     return int(np.argmin(error)), float(error.min())
 
 
 def words(t, ck2, outputs, half):
-    """Rank outputs read once a ck2 cycle, at the phase farthest from their transitions."""
+    """Rank outputs read once a ck2 cycle, at the phase farthest from their transitions.
+
+    Returns the reading times and a (words, outputs) array of bits.
+    """
     rises = measure.crossings(t, ck2, half, "rise")
     if len(rises) < 4:
         raise spice.SimulationError("ck2 does not run")
     cycle = float(np.median(np.diff(rises)))
-    phase = np.concatenate([np.mod(measure.crossings(t, v, half) - rises[-1], cycle)
+    phase = np.concatenate([np.mod(measure.crossings(t, v, half) - rises[0], cycle)
                             for v in outputs])
     if len(phase) == 0:
         raise spice.SimulationError("the rank outputs never switch")
@@ -242,43 +283,171 @@ def words(t, ck2, outputs, half):
     return times, np.array([measure.sample_bits(t, v, times, half) for v in outputs]).T
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    name = args.corner or "tt"
-    folder = spice.workdir("lane", None if spice.under_signoff() else name)
-    bench = Bench(name, folder)
-    clock = time.time()
+def edge_balance(edges, data):
+    """Edge samples against the data bits around them (R6).
 
+    edges[i] lies between data[i + shift] and data[i + shift + 1]; the shift (-8 to 8) is the
+    one where edge samples agree best with the data between equal bits, the smallest on a tie
+    (an edge sample always early or always late also fits one bit over). Returns the shift,
+    the disagreements there (edge errors), the transitions, and the share of transitions
+    whose edge sample equals the following bit (the sampler late in the eye).
+    """
+    edges = np.asarray(edges, dtype=int)
+    data = np.asarray(data, dtype=int)
+    best = None
+    for shift in sorted(range(-8, 9), key=abs):
+        index = np.arange(len(edges)) + shift
+        keep = (index >= 0) & (index + 1 < len(data))
+        if keep.sum() < len(edges) // 2:
+            continue
+        before, after, sample = data[index[keep]], data[index[keep] + 1], edges[keep]
+        steady = before == after
+        errors = int(np.sum(sample[steady] != before[steady]))
+        if best is None or errors / max(steady.sum(), 1) < best[0]:
+            moving = ~steady
+            late = float(np.mean(sample[moving] == after[moving])) if moving.any() else np.nan
+            best = (errors / max(steady.sum(), 1), shift, errors, int(moving.sum()), late)
+    if best is None:
+        raise ValueError("too few edge samples")
+    _, shift, errors, transitions, late = best
+    return {"shift": shift, "errors": errors, "transitions": transitions, "late": late}
+
+
+def clock_gap(t, data_clock, edge_clock, start, stop, period=4 * UI):
+    """Median delay from each rising crossing of data_clock to the next of edge_clock."""
+    data_rises = measure.crossings(t, data_clock, 0.0, "rise")
+    edge_rises = measure.crossings(t, edge_clock, 0.0, "rise")
+    data_rises = data_rises[(data_rises >= start) & (data_rises < stop)]
+    gaps = []
+    for x in data_rises:
+        later = edge_rises[edge_rises > x]
+        if len(later):
+            gaps.append(later[0] - x)
+    if not gaps:
+        raise spice.SimulationError("no divider edges to compare")
+    return float(np.median(np.mod(gaps, period)))
+
+
+def plot_eye(path, t, vdiff, t0, count, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
+    for k in range(count):
+        start = t0 + (k - 0.5) * UI
+        keep = (t >= start) & (t <= start + 2 * UI)
+        axes.plot((t[keep] - t0 - k * UI) / UI, vdiff[keep] * 1e3, color="tab:blue",
+                  linewidth=0.4, alpha=0.4)
+    axes.set_xlim(-0.5, 1.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("post-amp output (mV, differential)")
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def block_runs(bench):
+    """Front end, clock chain at every code and switching point, two runs at a time."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(bench.clock_sweep)
-        front = pool.submit(bench.frontend)
-        switch = pool.submit(bench.switching, 0)
+        front = pool.submit(bench.frontend).result()
+        switch = pool.submit(bench.switching, VERNIER_CODE, front["trim"])
         phases = sweep.result()
-        front = front.result()
         offset, found = switch.result()
-    print(f"# block runs {time.time() - clock:.0f} s")
+    return {**front, "phases": phases, "offset": offset, "found": found}
 
-    trim = front["trim"]
-    code, miss = choose_code(phases[0] + offset, front["centre"])
-    print(f"# eye centre {front['centre'] * 1e12:.2f} ps, switching {offset * 1e12:.2f} ps, "
-          f"code {code} off by {miss * 1e12:.2f} ps")
-    print("# switching " + " ".join(f"{o * 1e12:.1f}/{s:.2f}" for o, s in found))
 
-    bits, waves = bench.lane(code, trim)
+def choose(bench, blocks):
+    """Trim nearest 50 ohm from the DC run; PI code whose data sampling instant, the latch
+    clocks' mean crossing plus the switching point, lies nearest the middle of the front
+    end's eye, modulo a UI."""
+    code, miss = choose_code(blocks["phases"] + blocks["offset"], blocks["centre"])
+    with open(bench.folder / "lane_codes.csv", "w") as f:
+        f.write(f"# {bench.corner['name']}, schematic: data latch clocks' mean crossing modulo a "
+                f"UI from the launch origin; switching point {blocks['offset'] * 1e12:.3f} ps\n")
+        f.write("code,clock_phase_ps,sample_phase_ps\n")
+        for k, phase in enumerate(blocks["phases"]):
+            f.write(f"{k},{phase * 1e12:.3f},{wrap(phase + blocks['offset']) * 1e12:.3f}\n")
+    return blocks["trim"], code, miss
+
+
+def whole_lane(bench, blocks, trim, code, plot=None):
+    """Run the whole lane and print its figures."""
+    middle = blocks["middle"]
+    bits, waves = bench.lane(code, trim, middle)
     t, vdiff, ck2, *rest = waves
     data, edge, clock_i, clock_q, supply = rest[:8], rest[8:16], rest[16], rest[17], rest[18]
     half = bench.vdd / 2
     times, received = words(t, ck2, data, half)
-    _, edges = words(t, ck2, edge, half)
+    _, edge_words = words(t, ck2, edge, half)
+    if len(times) < COMPARE_WORDS + 2:
+        raise spice.SimulationError(f"only {len(times)} words from the rank")
+
+    # the last words carry settled bits; their lag fixes the launch of their first bit up to
+    # a PRBS period, and the latest such launch sampled before the word is the one
     stream = received[-COMPARE_WORDS:].reshape(-1)
     result = measure.compare_bits(stream, bench.pattern)
-    print(f"prbs_errors = {result['errors']}")
-    print(f"prbs_bits = {result['bits']}")
+    word_time = times[-COMPARE_WORDS]
+    first = result["lag"]
+    while frontend.TX_DELAY + (first + prbs.PERIOD) * UI + middle < word_time:
+        first += prbs.PERIOD
+    if first < SETTLE_BITS:
+        raise spice.SimulationError(f"compared bits start at launch {first}, before {SETTLE_BITS}")
+    count = len(stream)
+    balance = edge_balance(edge_words[-COMPARE_WORDS:].reshape(-1), stream)
+
+    t0 = frontend.TX_DELAY + first * UI + middle - UI / 2
+    eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
+    window = (t >= t0) & (t <= t0 + count * UI)
+    energy = -bench.vdd * np.trapezoid(supply[window], t[window]) / count
+    gap = clock_gap(t, clock_i, clock_q, t0, t0 + count * UI)
+    if plot:
+        plot_eye(plot, t, vdiff, t0, count,
+                 f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
+    return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
+            "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--plot", default=None, help="eye plot to write, e.g. docs/eye_tt.png")
+    args = parser.parse_args()
+    name = args.corner or "tt"
+    folder = spice.workdir("lane", None if spice.under_signoff() else name)
+    bench = Bench(name, folder)
+    start = time.time()
+    blocks = block_runs(bench)
+    middle = time.time()
+    trim, code, miss = choose(bench, blocks)
+    lane = whole_lane(bench, blocks, trim, code, args.plot)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    print(f"# {bench.corner['name']}, schematic: block runs {middle - start:.0f} s, whole lane "
+          f"{time.time() - middle:.0f} s, ngspice {cpu:.0f} cpu s")
+    print(f"# eye middle {blocks['centre'] * 1e12:.2f} ps from the launch phase, switching point "
+          f"{blocks['offset'] * 1e12:.2f} ps, code {code} off by {miss * 1e12:.2f} ps; first "
+          f"compared bit launched {lane['first']}, edge shift {lane['balance']['shift']} bits")
+    peaking = blocks["peaking"]
+    print(f"prbs_errors = {lane['errors']}")
+    print(f"prbs_bits = {lane['bits']}")
+    print(f"eye_height_mv = {lane['eye']['height'] * 1e3:.1f}")
+    print(f"eye_width_ui = {lane['eye']['width_ui']:.3f}")
+    print(f"energy_pj_per_bit = {lane['energy'] * 1e12:.3f}")
+    print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
+    print(f"early_late_balance = {lane['balance']['late']:.3f}")
+    print(f"edge_errors = {lane['balance']['errors']}")
     print(f"trim_code = {trim}")
     print(f"pi_code = {code}")
-    print(f"ctle_peaking_8g_db = {front['peaking']['pair_peaking_db']:.2f}")
+    print(f"ctle_peaking_8g_db = {peaking['pair_peaking_db']:.2f}")
+    print(f"ctle1_peaking_8g_db = {peaking['stage1_peaking_db']:.2f}")
+    print(f"ctle2_peaking_8g_db = {peaking['stage2_peaking_db']:.2f}")
+    print(f"frontend_eye_height_mv = {blocks['eye']['height'] * 1e3:.1f}")
+    print(f"frontend_eye_width_ui = {blocks['eye']['width_ui']:.3f}")
+    print(f"switching_point_ps = {blocks['offset'] * 1e12:.2f}")
+    print(f"lane_cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

@@ -19,11 +19,15 @@ CELLS = ["rx_bias", "clk_pi", "clk_buf"]
 LEVELS = ["circuits/clk_div2.sp"]
 DECODER = ["rtl/rx_pi_dec.sv", "benches/pi_dec_list.sv"]
 
-# code steps: each code dwells two periods; phases are read over its last 1.25, the duty
-# cycle over its last 1.5
+# code steps: a code dwells two periods, three where a sign turns (an emptied pair's current
+# dies away slowly); its phase is the last output crossing before the next code's edge has
+# passed through (LAG), at least 0.95 period after its own; the duty cycle is read over the
+# last 1.5 periods of the dwell
 START = 0.5e-9
 DWELL = 2 * PERIOD
-PHASE_READ = 1.25 * PERIOD
+SIGN_DWELL = 3 * PERIOD
+LAG = 0.05 * PERIOD
+PHASE_READ = 1.1 * PERIOD
 DUTY_READ = 1.5 * PERIOD
 LOGIC_OHMS = 100
 LOGIC_EDGE = 20e-12
@@ -62,16 +66,24 @@ def code_levels(code, folder):
     return dict(_listing(str(pathlib.Path(folder).resolve()))[code])
 
 
-def code_sources(folder, vdd, codes, start, dwell):
-    """PWL sources stepping the control nets through codes, one every dwell from start."""
+def schedule(codes=CODES):
+    """Times at which each code starts and ends."""
+    dwell = [SIGN_DWELL if code % 16 == 0 else DWELL for code in range(codes)]
+    stops = START + np.cumsum(dwell)
+    return stops - dwell, stops
+
+
+def code_sources(folder, vdd, codes):
+    """PWL sources stepping the control nets through the codes on the schedule."""
     rows = [code_levels(code, folder) for code in codes]
+    starts, _ = schedule(len(rows))
     lines = []
     for net in rows[0]:
         points = [(0.0, rows[0][net])]
         for index in range(1, len(rows)):
             before, after = rows[index - 1][net], rows[index][net]
             if before != after:
-                at = start + index * dwell
+                at = starts[index]
                 points += [(at, before), (at + LOGIC_EDGE, after)]
         wave = " ".join(f"{t:.6g} {vdd * level:.6g}" for t, level in points)
         lines += [f"v{net} {net}_s 0 pwl({wave})", f"r{net} {net}_s {net} {LOGIC_OHMS}"]
@@ -87,7 +99,7 @@ def deck(folder, corner, header, netlist):
     lines += [f'.include "{ROOT / level}"' for level in LEVELS]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
     lines += clocks.quadrature()
-    lines += code_sources(folder, vdd, range(CODES), START, DWELL)
+    lines += code_sources(folder, vdd, range(CODES))
     lines += [f"ven en_s 0 {vdd}", f"ren en_s en {LOGIC_OHMS}",
               f"vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",
               f"vdivrst div_rst_s 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + LOGIC_EDGE:.6g} 0)",
@@ -114,7 +126,7 @@ SIGNALS = ["v(cip)", "v(cin)", "v(pip)", "v(pin)", "v(pqp)", "v(pqn)", "v(ckip)"
 
 
 def simulate(folder, corner, header, netlist):
-    tstop = START + CODES * DWELL
+    tstop = schedule()[1][-1]
     text = "\n".join(deck(folder, corner, header, netlist) + [
         f".tran 1p {tstop:.6g}",
         ".control", "run", f"wrdata pi.txt {' '.join(SIGNALS)}", ".endc", ".end"]) + "\n"
@@ -124,29 +136,24 @@ def simulate(folder, corner, header, netlist):
     return t, dict(zip(SIGNALS, values))
 
 
-def windows(length):
-    """Start and stop of each code's read window, the last length of its dwell."""
-    stops = START + (np.arange(CODES) + 1) * DWELL
+def windows(length, lag=0.0):
+    """Start and stop of each code's read window, the last length of its dwell, moved by lag."""
+    stops = schedule()[1] + lag
     return stops - length, stops
 
 
-def circular_mean(values, period=PERIOD):
-    angle = 2 * np.pi * np.asarray(values) / period
-    return float(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)) % period
-
-
 def phases(t, v, reference):
-    """Each code's phase of the rising crossings of v against the reference's, in s."""
+    """Each code's phase, its last rising crossing of v in the window, against the reference."""
     rising = measure.crossings(t, v, 0.0, "rise")
     result = []
-    for code, (a, b) in enumerate(zip(*windows(PHASE_READ))):
+    for code, (a, b) in enumerate(zip(*windows(PHASE_READ, LAG))):
         inside = rising[(rising >= a) & (rising < b)]
         if len(inside) == 0:
             raise spice.SimulationError(f"code {code}: no output crossing")
-        before = [reference[reference <= x] for x in inside]
-        if any(len(r) == 0 for r in before):
+        before = reference[reference <= inside[-1]]
+        if len(before) == 0:
             raise spice.SimulationError(f"code {code}: no reference crossing before the output")
-        result.append(circular_mean([x - r[-1] for x, r in zip(inside, before)]))
+        result.append((inside[-1] - before[-1]) % PERIOD)
     return np.array(result)
 
 
@@ -206,7 +213,7 @@ def main():
                       duty_errors(t, v["v(ckqp)"], v["v(ckqn)"], vdd / 2))
     delay = (phase_i - phase_pi) % PERIOD
     rise, fall = edge_times(t, v["v(ckip)"], vdd)
-    start = START + DWELL
+    start = schedule()[0][1]
     power = {label: -vdd * float(np.mean(v[f"i(v{name})"][t >= start])) * 1e3
              for name, label in SUPPLIES.items()}
 

@@ -1,3 +1,4 @@
+import argparse
 import pathlib
 import sys
 
@@ -301,14 +302,18 @@ def write_touchstone(path, freq, s):
 
 
 def main():
-    folder = ROOT / "build" / "channel"
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(HERE), help="folder for the generated files")
+    out = pathlib.Path(parser.parse_args().out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    folder = ROOT / "build" / "channel" / "work"
     folder.mkdir(parents=True, exist_ok=True)
     db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
 
     full = ladder("board_ladder")
-    (HERE / "board_ladder.sp").write_text(GENERATED + "\n" + full)
+    (out / "board_ladder.sp").write_text(GENERATED + "\n" + full)
     freq, s = run_sparameters(full, "board_ladder", "ladder", "lin 800 50meg 40g", folder)
-    write_touchstone(HERE / "board.s2p", freq, s)
+    write_touchstone(out / "board.s2p", freq, s)
     band = freq <= 16e9
     lumped = np.max(np.abs(db(s[band, 1, 0]) - db(distributed(freq[band])[:, 1, 0])))
     print(f"ladder against the continuous line to 16 GHz: {lumped:.3f} dB")
@@ -328,12 +333,12 @@ def main():
     peak = np.max(np.abs(fit_response(poles, residues, dense)))
     if peak >= 1 or np.any(poles.real >= 0):
         raise SystemExit(f"trace fit is not passive and stable: |s21| up to {peak:.4f}")
-    (HERE / "board.sp").write_text(board(poles, residues, delay))
+    (out / "board.sp").write_text(board(poles, residues, delay))
 
     responses = {}
     for cell in ("board_ladder", "board"):
         for pad in (0, PAD):
-            text = (HERE / f"{cell}.sp").read_text() + (
+            text = (out / f"{cell}.sp").read_text() + (
                 f".subckt padded a b\nca a 0 {pad:g}\nx1 a b {cell}\ncb b 0 {pad:g}\n.ends padded\n")
             name = f"{cell}_pads" if pad else cell
             _, s = run_sparameters(text, "padded", name, "lin 320 50meg 16g", folder)

@@ -4,14 +4,18 @@ ccp inp in1p {5f*cscale} ; 6 times the first gate, 0.85 of the swing passes
 ccn inn in1n {5f*cscale}
 rfp in1p s1p {20k*rscale} ; with cc, 1.6 ghz high-pass, and settles within a period after a code step
 rfn in1n s1n {20k*rscale}
-nidlep in1p rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; idle: input low, no crowbar current
-nidlen in1n rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nidlep
 
-* gain stages
-ns1p_n s1p in1p vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: fo1 3.9 ps (delay_tt.csv), light load on the pi
-ns1p_p s1p in1p vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_n
-ns1n_n s1n in1n vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_n
-ns1n_p s1n in1n vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_n
+* gain stages; in idle stage 1 is cut off and its output held, and rf takes the input to a rail
+ns1p_h head1p rst vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: twice the inverter, little lost in the stack
+ns1p_p s1p in1p head1p vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: fo1 3.9 ps (delay_tt.csv), light load on the pi
+ns1p_n s1p in1p foot1p vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_p
+ns1p_f foot1p rstb vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns1p_h
+ns1n_h head1n rst vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns1p_h
+ns1n_p s1n in1n head1n vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_p
+ns1n_n s1n in1n foot1n vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as ns1p_p
+ns1n_f foot1n rstb vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns1p_h
+nidlep s1p rstb vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level; holds the two sides opposite, as the keepers want
+nidlen s1n rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nidlep
 ns2p_n s2p s1p vss vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; 3 fins: fanout 2 from stage 1
 ns2p_p s2p s1p vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as ns2p_n
 ns2n_n s2n s1n vss vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as ns2p_n
@@ -44,6 +48,10 @@ nckn_p ckn s3n vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj
 * wire loads
 cw_in1p in1p vss {cwire}
 cw_in1n in1n vss {cwire}
+cw_head1p head1p vss {cwire}
+cw_head1n head1n vss {cwire}
+cw_foot1p foot1p vss {cwire}
+cw_foot1n foot1n vss {cwire}
 cw_s1p s1p vss {cwire}
 cw_s1n s1n vss {cwire}
 cw_s2p s2p vss {cwire}

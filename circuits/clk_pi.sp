@@ -13,10 +13,10 @@ npairqp on gateqp commonq vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} 
 npairqn op gateqn commonq vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
 
 * sign select: si and sq swap their pair's inputs
-nsib_n sib si vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
-nsib_p sib si vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
-nsqb_n sqb sq vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
-nsqb_p sqb sq vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
+nsib_n sib si vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: turns the sign within a period after a code step
+nsib_p sib si vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
+nsqb_n sqb sq vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
+nsqb_p sqb sq vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
 npassip_n gateip sib ip vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; 8 fins: under 1 ps into the pair gate; the pmos carries the 0.55 v common mode
 npassip_p gateip si ip vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
 npassin_n gatein sib in vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n

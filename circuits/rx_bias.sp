@@ -14,6 +14,7 @@ nsw2 s2 vss s1 vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pde
 nsw3 s3 vss s2 vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 nsw4 sx vss s3 vdd pmos_rvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 nsx sx vbn vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ running: 40 ua pulls sx low
+cvbn vbn vss {300f*cscale} $ holds vbn against the tails' kickback; settles in 5 ns at ss
 nsoff sx enb vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ en low: start-up off
 cw_enb enb vss {cwire}
 cw_vbp vbp vss {cwire}

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+import lane
+import prbs
+import spice
+
+UI = 62.5e-12
+
+
+def square(t, period, delay, low=0.0, high=0.7, edge=10e-12):
+    """A clock between low and high, rising through its middle at delay + k period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+# phases modulo a UI
+
+def test_wrap_into_half_ui_either_side():
+    assert lane.wrap(0.6 * UI) == pytest.approx(-0.4 * UI)
+    assert lane.wrap(-0.6 * UI) == pytest.approx(0.4 * UI)
+    assert lane.wrap(2.25 * UI) == pytest.approx(0.25 * UI)
+
+
+def test_circular_mean_across_the_wrap():
+    assert lane.circular_mean([0.1 * UI, 0.2 * UI, 1.3 * UI]) == pytest.approx(0.2 * UI)
+    assert lane.circular_mean([0.4 * UI, 0.7 * UI]) == pytest.approx(-0.45 * UI)
+    assert lane.circular_mean([-0.3 * UI, 3.7 * UI]) == pytest.approx(-0.3 * UI)
+
+
+def test_circular_mean_of_nothing_fails():
+    with pytest.raises(ValueError):
+        lane.circular_mean([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_code_takes_the_nearest_in_either_order(order):
+    phases = np.array([0.0, 0.10, 0.31, 0.45]) * UI
+    centre = 0.30 * UI
+    if order < 0:
+        phases = phases[::-1]
+    code, miss = lane.choose_code(phases, centre)
+    assert phases[code] == pytest.approx(0.31 * UI)
+    assert miss == pytest.approx(0.01 * UI)
+
+
+def test_choose_code_sees_through_the_wrap():
+    phases = np.array([0.2, -0.48, 0.0]) * UI
+    code, miss = lane.choose_code(phases, 0.49 * UI)
+    assert code == 1
+    assert miss == pytest.approx(0.03 * UI)
+
+
+def test_choose_code_refuses_a_garbled_phase():
+    with pytest.raises(ValueError):
+        lane.choose_code(["a", 0.1], 0.0)
+
+
+# words from the rank
+
+def test_words_reads_each_output_between_its_transitions():
+    cycle = 8 * UI
+    t = np.arange(0, 12 * cycle, 0.5e-12)
+    ck2 = square(t, cycle, 0.3 * cycle)
+    rng = np.random.default_rng(5)
+    sent = rng.integers(0, 2, size=(12, 8))
+    outputs = []
+    for bit in range(8):
+        # output k changes to sent[k] 80 ps after the k-th ck2 rise, with a 20 ps ramp
+        change = 0.3 * cycle + np.arange(12) * cycle + 80e-12
+        corners = np.concatenate([[0.0], np.ravel(np.column_stack([change, change + 20e-12]))])
+        levels = np.concatenate([[sent[0, bit]], np.ravel(np.column_stack(
+            [np.concatenate([[sent[0, bit]], sent[:-1, bit]]), sent[:, bit]]))])
+        outputs.append(np.interp(t, corners, 0.7 * levels))
+    times, bits = lane.words(t, ck2, outputs, 0.35)
+    phase = np.mod(times - 0.3 * cycle, cycle)
+    assert np.allclose(phase, 90e-12 + cycle / 2, atol=2e-12)
+    assert np.array_equal(bits, sent[:len(bits)])
+    assert len(bits) == 12
+
+
+def test_words_fails_without_ck2():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(spice.SimulationError):
+        lane.words(t, np.zeros_like(t), [np.zeros_like(t)], 0.35)
+
+
+# edge samples against data
+
+def edge_samples(data, shift, late_share, rng):
+    """Edge sample i between data[i + shift] and data[i + shift + 1], late on a share."""
+    edges = []
+    for i in range(len(data) - shift - 1):
+        before, after = data[i + shift], data[i + shift + 1]
+        if before == after:
+            edges.append(before)
+        else:
+            edges.append(after if rng.random() < late_share else before)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("shift,share", [(0, 0.5), (1, 0.2), (2, 0.9)])
+def test_edge_balance_finds_shift_and_share(shift, share):
+    rng = np.random.default_rng(11)
+    data = prbs.prbs7(400, seed=0x35)
+    edges = edge_samples(data, shift, share, rng)
+    result = lane.edge_balance(edges, data)
+    assert result["shift"] == shift
+    assert result["errors"] == 0
+    assert result["late"] == pytest.approx(share, abs=0.08)
+
+
+def test_edge_balance_all_late_and_all_early():
+    data = prbs.prbs7(254, seed=0x11)
+    late = lane.edge_balance(edge_samples(data, 0, 1.0, np.random.default_rng(1)), data)
+    early = lane.edge_balance(edge_samples(data, 0, 0.0, np.random.default_rng(1)), data)
+    assert late["late"] == 1.0
+    assert early["late"] == 0.0
+
+
+def test_edge_balance_counts_wrong_steady_samples():
+    data = prbs.prbs7(254, seed=0x11)
+    edges = edge_samples(data, 0, 0.5, np.random.default_rng(2))
+    steady = np.flatnonzero(data[:-1] == data[1:])[:3]
+    edges[steady] ^= 1
+    assert lane.edge_balance(edges, data)["errors"] == 3
+
+
+def test_edge_balance_refuses_garbled_bits():
+    with pytest.raises(ValueError):
+        lane.edge_balance(["x", 1], [0, 1, 0])
+
+
+# divider gap
+
+@pytest.mark.parametrize("lag", [0.5 * UI, 2.5 * UI])
+def test_clock_gap_reads_the_lag(lag):
+    t = np.arange(0, 3e-9, 0.5e-12)
+    data = square(t, 4 * UI, 0.1e-9, -0.3, 0.3)
+    edge = square(t, 4 * UI, 0.1e-9 + lag, -0.3, 0.3)
+    assert lane.clock_gap(t, data, edge, 0.5e-9, 2.5e-9) == pytest.approx(lag, abs=0.2e-12)
+
+
+def test_clock_gap_fails_without_edges():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(spice.SimulationError):
+        lane.clock_gap(t, np.full_like(t, -0.3), square(t, 4 * UI, 0), 0.5e-9, 2.5e-9)

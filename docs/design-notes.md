@@ -21,3 +21,59 @@ was the bench's. Each latch now has its own clock drivers at a fanout of 2.
 
 **Measure on an expression.** `.meas ... when v(qb)-v(q)=...` failed with "no such vector", because
 ngspice's measure takes no expression there. The difference is defined with `let` first.
+
+## Channel
+
+**Ladder accuracy.** 400 uniform RLGC sections gave 1.47 dB too much loss at 16 GHz against the
+continuous line. Lumped LC cells add loss as the frequency nears their cutoff, with an error that
+grows as the square of frequency times cell delay. The ladder now has 1500 cells of 0.24 mm and lies
+within 0.17 dB of the continuous line at 16 GHz (0.02 dB at 8 GHz).
+
+**Ladder transient cost.** A 10 ns transient of the ladder took 266 s, because every section carried
+13 dielectric (Debye) branches and 10 skin-effect cells. Seven of each, placed once every three LC
+cells, cut 6 ns to 94 s with no visible change in loss.
+
+**Vector fit would not converge.** The fit error stayed near 0.02 to 0.03 whatever the pole count,
+and passivity enforcement diverged. The delay taken out was the phase delay at the top of the band,
+which is longer than the line's front delay, so the remainder was not causal. The front delay (from
+L and the high-frequency C) is taken out instead, and 20 poles fit to 0.00002 dB.
+
+**One delay line behind the whole fit.** A fit of the whole channel followed by a single T line was
+1.1 dB off the ladder once the 200 fF pads were attached, because the far via stub's reflection
+would have to sit ahead of the delay. The lane's model keeps each via stub at its own port, fits
+only the matched trace, and puts the T line behind that; it lies within 0.064 dB of the ladder with
+pads.
+
+**Vector fitting import.** `skrf.VectorFitting` is not exported at the top level of scikit-rf 2.3;
+the generator imports it from `skrf.vectorFitting`.
+
+## Front end
+
+**Trim steps too large.** A binary-weighted set of parallel legs gave steps of up to 5.2 % over
+38 to 67 Ohm. A conductance linear in the code adds the same conductance each step, so the steps are
+largest at the high-resistance end. rx_term now has fine legs tiered by code range (all codes, below
+12, below 8, below 4) through a small static decoder; the largest step is 4.3 %.
+
+**Code 0 too high at ss.** A nominal 38 Ohm code 0 read about 47 Ohm at ss, because the PMOS switch
+resistance grows 1.43 times there against the resistors' 1.2. The nominal span was widened to 36.9
+to 68 Ohm with 35 % of each leg in its switch, which keeps the added capacitance under 15 fF; code 0
+reads 45.5 Ohm at ss and code 15 54.4 Ohm at ff.
+
+**Capacitance read three times too high.** A net named `pi` shadowed ngspice's constant pi inside
+`.control` expressions. The bench computes in Python instead and uses no `pi` in `.control`.
+
+**Second CTLE stage short of peaking at ss.** Stage 2 gave 6.1 dB at 8 GHz at ss. The first stage's
+output common mode falls to 0.44 V there, since the constant-gm current stays nearly flat when hot
+while R grows 20 %, which starves the second stage's tail. The degeneration capacitor went from
+170 to 210 fF, moving the zero lower: 6.5 dB at ss.
+
+**Post-amplifier gain at ss.** The post-amplifier gave 4.5 dB at ss with 62 Ohm of degeneration;
+40 Ohm gives 6.1 dB at tt and 5.2 dB at ss.
+
+**Bias settling.** With 1 pF on vbn the bias took 15 ns to settle at ss, close to its 20 ns budget.
+300 fF settles in 4.9 ns.
+
+**Transmitter common mode.** A first lane set the transmitter's common mode to vdd - 0.3 V (0.365 V
+at ss). The first CTLE's tails then leave saturation and its peaking at ss drops below 6 dB. The
+bench transmitter's open-circuit common mode is 0.55 V at every corner, and the lane takes it from
+the front-end bench.
