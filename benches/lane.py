@@ -4,6 +4,7 @@
 """
 import argparse
 import concurrent.futures
+import io
 import pathlib
 import resource
 import sys
@@ -14,6 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import clocks  # noqa: E402
+import demux  # noqa: E402
 import frontend  # noqa: E402
 import measure  # noqa: E402
 import pi  # noqa: E402
@@ -36,9 +38,10 @@ RELEASE = 0.3e-9
 EYE_FIRST = 64
 FLIGHT = 3.0e-9
 
-# whole lane: bits launched before SETTLE_BITS are not compared; PIPELINE covers the DEMUX
-# and the rank from a bit's sampling to its word
-SETTLE_BITS = 56
+# whole lane: bits launched before SETTLE_BITS are not compared (40 are in flight through the
+# channel, 8 fill its memory); PIPELINE covers the DEMUX and rank from a bit's sampling to its
+# word
+SETTLE_BITS = 48
 COMPARE_WORDS = 20
 PIPELINE = 1.5e-9
 
@@ -98,6 +101,20 @@ class Bench:
             lines += self.logic(node, value)
         return lines
 
+    def code_steps(self):
+        """Code k from CODE_START + k CODE_DWELL on (code 0 from the start), 20 ps edges."""
+        rows = [pi.code_levels(code, self.folder) for code in range(CODES)]
+        lines = []
+        for node in rows[0]:
+            points = [(0.0, rows[0][node])]
+            for code in range(1, CODES):
+                if rows[code][node] != rows[code - 1][node]:
+                    at = CODE_START + code * CODE_DWELL
+                    points += [(at, rows[code - 1][node]), (at + LOGIC_EDGE, rows[code][node])]
+            wave = " ".join(f"{t:.6g} {self.vdd * level:.6g}" for t, level in points)
+            lines += [f"v{node} {node}_s 0 pwl({wave})", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
+        return lines
+
     def slice(self, code, trim):
         """The whole slice on its own supply vslice, its logic inputs and its output loads."""
         lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + self.reset(RELEASE)
@@ -114,27 +131,25 @@ class Bench:
         return lines
 
     def data_side(self):
-        """The slice's data clock chain, DEMUX and rank as in rx_slice, for the block runs.
+        """The data side of rx_slice for the block runs: the i interpolator and clk_buf, then
+        the DEMUX lane (divider, clk_buf4, demux4, rank2) as benches/demux.py wires it.
 
         The edge side and the q interpolator are left out; vbn, dp and dn come from the deck.
         """
         units = " ".join(f"pi_t{k}" for k in range(16))
+        outputs = [f"d{k}" for k in range(8)]
         lines = [f"xpii cip cin cqp cqn {units} pi_si pi_sq vbn pip pin vdd 0 clk_pi",
-                 "xbufi pip pin idle bip bin vdd 0 clk_buf",
-                 "xdivi bip bin div_rst rsti ci0 ci90 ci180 ci270 vdd 0 clk_div2",
-                 "xb4i ci0 ci90 ci180 ci270 ki0 ki90 ki180 ki270 vdd 0 clk_buf4",
-                 "xdmd dp dn ki0 ki90 ki180 ki270 qd0 qd1 qd2 qd3 vdd 0 demux4",
-                 "xrkd qd0 qd1 qd2 qd3 ki0 rsti ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 rank2"]
-        nets = ["cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin", "rsti", "ck2"]
-        nets += [f"{kind}{angle}" for kind in ("ci", "ki") for angle in (0, 90, 180, 270)]
-        nets += [f"qd{k}" for k in range(4)] + [f"d{k}" for k in range(8)]
+                 "xbufi pip pin idle bip bin vdd 0 clk_buf"]
+        lines += demux.lane_lines("d", "dp", "dn", "bip", "bin", "div_rst", "rsti", "ck2", "ck2",
+                                  outputs)
+        nets = ["cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin", "rsti", "ck2"] + outputs
         lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
-        lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in [f"d{k}" for k in range(8)]]
+        lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
         return lines + self.logic("idle", 0)
 
     def run(self, lines, name, tstop, signals):
         deck = "\n".join(lines + [
-            f".tran {STEP} {tstop:.6g}",
+            ".options klu", f".tran {STEP} {tstop:.6g}",
             ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", ".endc", ".end"]) + "\n"
         spice.run(deck, name, self.folder, tstop=tstop, data=f"{name}.txt")
         data = spice.read_data(self.folder / f"{name}.txt", columns=2 * len(signals))
@@ -166,13 +181,13 @@ class Bench:
         """Phase, modulo a UI, of the data latch clocks' crossings at every code."""
         lines = self.head("clock chain, every code", channel=False)
         lines += ["vslice vdd 0 {vdd}"] + self.logic("en", 1) + self.reset(RELEASE)
-        lines += pi.code_sources(self.folder, self.vdd, range(CODES), CODE_START, CODE_DWELL)
+        lines += self.code_steps()
         lines += clocks.quadrature() + ["xbias en vbn vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}"]
         # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
         lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
         lines += self.data_side()
         tstop = CODE_START + CODES * CODE_DWELL
-        signals = ["v(ki0,ki180)", "v(ki90,ki270)"]
+        signals = ["v(k0_d,k180_d)", "v(k90_d,k270_d)"]
         t, *waves = self.run(lines, "clocks", tstop, signals)
         crossings = np.sort(np.concatenate([measure.crossings(t, w) for w in waves]))
         phases = np.zeros(CODES)
@@ -187,30 +202,32 @@ class Bench:
     def switching(self, code, trim):
         """Decision instant of the data samplers less their clocks' crossing (R6).
 
-        A data-step sweep: the transmitter sends PRBS7 straight into the pads with a UI longer
-        by VERNIER, so every sampler's instant slides through the bits by 4 VERNIER a sample.
-        Each DEMUX output is matched against the post-amp's own waveform read at a latch clock
-        crossing plus an offset; the offset in the middle of the best-matching span is that
-        output's, and the median over the four outputs is the switching point.
+        A data-step sweep: the transmitter sends bits that change at 7 boundaries in 8 straight
+        into the pads, with a UI longer by VERNIER, so every sampler's instant slides through
+        the bits by 4 VERNIER a sample; fit_switching finds where the four DEMUX outputs' bits
+        say the post-amp's own waveform was read. Returns the offset, the share matched and
+        each output's own (offset, share).
         """
         ui = UI + VERNIER
-        bits = prbs.prbs7(VERNIER_BITS, seed=SEED)
+        bits = dense_bits(VERNIER_BITS)
         lines = self.head("sampler switching point", channel=False)
         lines += frontend.transmitter(bits, ui=ui, channel=False)
         lines += frontend.frontend_deck_lines(self.vdd, trim, load=False)
         lines += self.codes(code) + self.reset(RELEASE) + clocks.quadrature() + self.data_side()
         tstop = frontend.TX_DELAY + VERNIER_BITS * ui
-        signals = ["v(dp,dn)", "v(ki0,ki180)", "v(ki90,ki270)"]
-        signals += [f"v(qd{k})" for k in range(4)]
+        signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]
+        signals += [f"v(q{k}_d)" for k in range(4)]
         t, vdiff, first, second, *outputs = self.run(lines, "switching", tstop, signals)
         edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
-        found = [fit_switching(t, vdiff, edges, output, self.vdd / 2) for output in outputs]
-        return float(np.median([offset for offset, _ in found])), found
+        half = self.vdd / 2
+        found = [fit_switching(t, vdiff, edges, [output], half) for output in outputs]
+        offset, matched = fit_switching(t, vdiff, edges, outputs, half)
+        return offset, matched, found
 
     # whole lane
 
     def lane(self, code, trim, latency):
-        count = SETTLE_BITS + 8 * COMPARE_WORDS + 16
+        count = SETTLE_BITS + 8 * COMPARE_WORDS
         tstop = frontend.TX_DELAY + count * UI + latency + PIPELINE
         bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=SEED)
         lines = self.head("whole lane") + frontend.transmitter(bits)
@@ -221,42 +238,60 @@ class Bench:
         return bits, self.run(lines, "lane", tstop, signals)
 
 
-def fit_switching(t, vdiff, edges, output, half):
-    """(offset, share matched) of one DEMUX output against vdiff read at edges + offset.
+def dense_bits(count, seed=SEED):
+    """Bits that change at every boundary but where three PRBS7 bits in a row are ones."""
+    source = prbs.prbs7(count + 2, seed=seed)
+    hold = source[:-2] & source[1:-1] & source[2:]
+    return np.cumsum(1 - hold) % 2
 
-    The output is read once a 4 GHz cycle at the phase farthest from its transitions; each
-    reading is matched to the latch clock crossing some whole number of UIs before it.
+
+def fit_switching(t, vdiff, edges, outputs, half):
+    """Offset from a latch clock crossing to the decision, common to the outputs, and the share
+    of readings it matches.
+
+    Each output is read once a 4 GHz cycle at the phase farthest from its transitions, and
+    matched to vdiff read at the crossing some whole number of UIs before plus the offset;
+    the offsets that match best over all outputs span the decision instant, and their middle
+    is returned.
     """
     cycle = 4 * UI
-    cross = measure.crossings(t, output, half)
-    cross = cross[cross > VERNIER_START]
-    if len(cross) < 8:
-        raise spice.SimulationError("a DEMUX output hardly switches in the sweep")
-    phase = np.sort(np.mod(cross, cycle))
-    gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
-    middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
-    times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(t[-1] / cycle)) * cycle + middle
-    times = times[times < t[-1]]
-    values = measure.sample_bits(t, output, times, half)
     offsets = np.arange(-UI / 2, UI / 2, 0.25e-12)
-    edges = edges[edges > VERNIER_START - 4 * UI]
-    best = (-1.0, None)
-    for back in range(1, 24):
-        index = np.searchsorted(edges, times) - back
-        if index.min() < 0:
-            break
-        read = edges[index][None, :] + offsets[:, None]
-        score = np.mean((np.interp(read, t, vdiff) > 0).astype(int) == values[None, :], axis=1)
-        top = np.flatnonzero(score >= score.max() - 1e-9)
-        if score.max() > best[0] + 1e-9:
-            best = (float(score.max()), float(offsets[top].mean()))
-    return best[1], best[0]
+    total = np.zeros(len(offsets))
+    readings = 0
+    for output in outputs:
+        cross = measure.crossings(t, output, half)
+        cross = cross[cross > VERNIER_START]
+        if len(cross) < 8:
+            raise spice.SimulationError("a DEMUX output hardly switches in the sweep")
+        phase = np.sort(np.mod(cross, cycle))
+        gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
+        middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
+        times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(t[-1] / cycle)) * cycle
+        times = times + middle
+        times = times[(times < t[-1]) & (times > edges[0] + 24 * UI)]
+        values = measure.sample_bits(t, output, times, half)
+        best = None
+        for back in range(1, 24):
+            index = np.searchsorted(edges, times) - back
+            if index.min() < 0:
+                break
+            read = edges[index][None, :] + offsets[:, None]
+            score = np.mean((np.interp(read, t, vdiff) > 0) == values[None, :], axis=1)
+            if best is None or score.max() > best.max():
+                best = score
+        if best is None:
+            raise spice.SimulationError("the sweep holds too few latch clock crossings")
+        total += best * len(values)
+        readings += len(values)
+    score = total / readings
+    top = offsets[score >= score.max() - 1e-9]
+    return float(top.mean()), float(score.max())
 
 
 def choose_code(sample_phases, centre):
     """Code whose sampling instant, modulo a UI, is nearest the eye's centre.
 
-    Codes 32 apart land 2 UI apart and read the same bits' phase; the lower code wins a tie.
+    Codes 32 apart land a UI apart, at the same phase of the bits; the lower code wins a tie.
     """
     error = np.abs(wrap(np.asarray(sample_phases, dtype=float) - centre))
     return int(np.argmin(error)), float(error.min())
@@ -328,24 +363,31 @@ def clock_gap(t, data_clock, edge_clock, start, stop, period=4 * UI):
     return float(np.median(np.mod(gaps, period)))
 
 
-def plot_eye(path, t, vdiff, t0, count, title):
+def plot_eye(path, t, vdiff, t0, count, sample, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
+    figure, axes = plt.subplots(figsize=(4.0, 2.8), dpi=100)
     for k in range(count):
         start = t0 + (k - 0.5) * UI
         keep = (t >= start) & (t <= start + 2 * UI)
         axes.plot((t[keep] - t0 - k * UI) / UI, vdiff[keep] * 1e3, color="tab:blue",
-                  linewidth=0.4, alpha=0.4)
+                  linewidth=0.5)
+    for x in (sample, sample + 1):
+        axes.axvline(x, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlim(-0.5, 1.5)
-    axes.set_xlabel("time (UI)")
-    axes.set_ylabel("post-amp output (mV, differential)")
+    axes.set_xlabel("time (UI); dashed: data sampling instant")
+    axes.set_ylabel("DEMUX input, differential (mV)")
     axes.set_title(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    # a 32-colour palette keeps the committed plot small
+    from PIL import Image
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
 def block_runs(bench):
@@ -355,8 +397,8 @@ def block_runs(bench):
         front = pool.submit(bench.frontend).result()
         switch = pool.submit(bench.switching, VERNIER_CODE, front["trim"])
         phases = sweep.result()
-        offset, found = switch.result()
-    return {**front, "phases": phases, "offset": offset, "found": found}
+        offset, matched, found = switch.result()
+    return {**front, "phases": phases, "offset": offset, "matched": matched, "found": found}
 
 
 def choose(bench, blocks):
@@ -374,7 +416,7 @@ def choose(bench, blocks):
 
 
 def whole_lane(bench, blocks, trim, code, plot=None):
-    """Run the whole lane and print its figures."""
+    """Run the whole lane and take its figures."""
     middle = blocks["middle"]
     bits, waves = bench.lane(code, trim, middle)
     t, vdiff, ck2, *rest = waves
@@ -404,7 +446,8 @@ def whole_lane(bench, blocks, trim, code, plot=None):
     energy = -bench.vdd * np.trapezoid(supply[window], t[window]) / count
     gap = clock_gap(t, clock_i, clock_q, t0, t0 + count * UI)
     if plot:
-        plot_eye(plot, t, vdiff, t0, count,
+        sample = np.mod(blocks["phases"][code] + blocks["offset"] - t0, UI) / UI
+        plot_eye(plot, t, vdiff, t0, count, sample,
                  f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0}

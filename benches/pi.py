@@ -15,20 +15,18 @@ import spice  # noqa: E402
 
 PERIOD = clocks.PERIOD
 CODES = 64
-CELLS = ["rx_bias", "clk_pi", "clk_buf"]
+CELLS = ["rx_bias", "clk_pi", "clk_buf", "cml_latch"]
 LEVELS = ["circuits/clk_div2.sp"]
 DECODER = ["rtl/rx_pi_dec.sv", "benches/pi_dec_list.sv"]
 
-# code steps: a code dwells two periods, three where a sign turns (an emptied pair's current
-# dies away slowly); its phase is the last output crossing before the next code's edge has
-# passed through (LAG), at least 0.95 period after its own; the duty cycle is read over the
-# last 1.5 periods of the dwell
+# code steps: a code dwells 2.5 periods; its phase is the last output crossing before the next
+# code's edge has passed through (LAG), so at least 1.45 periods after its own edge; the duty
+# cycle is read over the last 1.75 periods of the dwell
 START = 0.5e-9
-DWELL = 2 * PERIOD
-SIGN_DWELL = 3 * PERIOD
+DWELL = 2.5 * PERIOD
 LAG = 0.05 * PERIOD
 PHASE_READ = 1.1 * PERIOD
-DUTY_READ = 1.5 * PERIOD
+DUTY_READ = 1.75 * PERIOD
 LOGIC_OHMS = 100
 LOGIC_EDGE = 20e-12
 RELEASE = 0.2e-9
@@ -68,9 +66,8 @@ def code_levels(code, folder):
 
 def schedule(codes=CODES):
     """Times at which each code starts and ends."""
-    dwell = [SIGN_DWELL if code % 16 == 0 else DWELL for code in range(codes)]
-    stops = START + np.cumsum(dwell)
-    return stops - dwell, stops
+    starts = START + DWELL * np.arange(codes)
+    return starts, starts + DWELL
 
 
 def code_sources(folder, vdd, codes):
@@ -94,14 +91,12 @@ def deck(folder, corner, header, netlist):
     vdd = corner["vdd"]
     units = " ".join(f"pi_t{k}" for k in range(16))
     lines = [f"* pi bench, {corner['name']}", f".include {header}", f".include {netlist}"]
-    if ".subckt cml_latch" not in pathlib.Path(netlist).read_text().lower():
-        lines.append(f'.include "{ROOT / "circuits" / "cml_latch.sp"}"')
     lines += [f'.include "{ROOT / level}"' for level in LEVELS]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
     lines += clocks.quadrature()
     lines += code_sources(folder, vdd, range(CODES))
     lines += [f"ven en_s 0 {vdd}", f"ren en_s en {LOGIC_OHMS}",
-              f"vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",
+              "vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",
               f"vdivrst div_rst_s 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + LOGIC_EDGE:.6g} 0)",
               f"rdivrst div_rst_s div_rst {LOGIC_OHMS}"]
     lines += [
@@ -179,7 +174,7 @@ def duty_errors(t, p, n, level):
 
 
 def edge_times(t, v, vdd):
-    """Mean 20-80 % rise and fall times of a rail-to-rail clock over the read windows."""
+    """Median 20-80 % rise and fall times of a rail-to-rail clock."""
     lows = (measure.crossings(t, v, 0.2 * vdd, "rise"), measure.crossings(t, v, 0.8 * vdd, "fall"))
     highs = (measure.crossings(t, v, 0.8 * vdd, "rise"), measure.crossings(t, v, 0.2 * vdd, "fall"))
     result = []

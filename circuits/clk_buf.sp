@@ -2,7 +2,7 @@
 * input coupling: each first inverter sits at its own trip point, so the duty cycle follows the crossing
 ccp inp in1p {5f*cscale} ; 6 times the first gate, 0.85 of the swing passes
 ccn inn in1n {5f*cscale}
-rfp in1p s1p {20k*rscale} ; with cc, 1.6 ghz high-pass, and settles within a period after a code step
+rfp in1p s1p {20k*rscale} ; with cc, 1.6 ghz high-pass; a code step settles in two periods
 rfn in1n s1n {20k*rscale}
 
 * gain stages; in idle stage 1 is cut off and its output held, and rf takes the input to a rail
@@ -30,9 +30,9 @@ nkeepn_p s2p s2n vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pd
 * gate: rst high holds ckp and ckn low
 nrstb_n rstb rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
 nrstb_p rstb rst vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
-ns3p_na s3p s2p stackp vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; 6 fins a side of the stack: falls with a 4-fin pmos rise
+ns3p_na s3p s2p stackp vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; 6 fins: the two-high stack pulls down as fast as the 4-fin pmos pulls up
 ns3p_nb stackp rstb vss vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
-ns3p_pa s3p s2p vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: fanout 2 into the output stage
+ns3p_pa s3p s2p vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: drives the 12-fin output stage
 ns3p_pb s3p rstb vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static pull-up in reset
 ns3n_na s3n s2n stackn vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
 ns3n_nb stackn rstb vss vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
@@ -40,7 +40,7 @@ ns3n_pa s3n s2n vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*p
 ns3n_pb s3n rstb vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as ns3p_pb
 
 * output
-nckp_n ckp s3p vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; 7 fins: p to n 5 to 7 evens rise and fall
+nckp_n ckp s3p vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; 7 fins: p to n of 5 to 7 evens the rise and fall delays, so the duty cycle
 nckp_p ckp s3p vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; 5 fins: the divider's clock gates in about 6 ps
 nckn_n ckn s3n vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; as nckp_n
 nckn_p ckn s3n vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as nckp_p

@@ -1,12 +1,17 @@
 .subckt clk_div2 ckp ckn rst rsto c0 c90 c180 c270 vdd vss
-xsync1 vdd vss ckp ckn rst s1 s1b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2
-xsync2 s1 s1b ckn ckp rst s2 s2b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2
-xsync3 s2 s2b ckp ckn rst s3 s3b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2
-xsync4 s3 s3b ckn ckp rst s4 s4b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2
-xsync5 s4 s4b ckp ckn rst s5 rsto vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2
-xsync6 s5 rsto ckn ckp rst s6 hold vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2
-xcore0 c270 c90 ckp ckn hold c0 c180 vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4
-xcore90 c0 c180 ckn ckp hold c90 c270 vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4
+* rst is retimed through sync1..sync6, one 8 ghz half-cycle each, with an asynchronous assert.
+* the core is let go on a ckn edge, so c0 first rises on the next ckp edge. rsto leaves sync5
+* on a ckp edge, and the next divider's sync1 (on its own ckp, 31.25 ps later) takes it with
+* 60 ps to spare on either side; five half-cycles later that core starts 4.5 ui after this one,
+* which the 4 ui period of c0 makes 0.5 ui
+xsync1 vdd vss ckp ckn rst s1 s1b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; d held high: q is the release
+xsync2 s1 s1b ckn ckp rst s2 s2b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync3 s2 s2b ckp ckn rst s3 s3b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync4 s3 s3b ckn ckp rst s4 s4b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync5 s4 s4b ckp ckn rst s5 rsto vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync6 s5 rsto ckn ckp rst s6 hold vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xcore0 c270 c90 ckp ckn hold c0 c180 vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4 ; 8 ghz toggle, clk-q 6.9 ps (delay_tt.csv); 4-fin reset beats the pair
+xcore90 c0 c180 ckn ckp hold c90 c270 vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4 ; as xcore0
 cw_s1 s1 vss {cwire}
 cw_s1b s1b vss {cwire}
 cw_s2 s2 vss {cwire}

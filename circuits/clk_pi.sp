@@ -1,13 +1,13 @@
 .subckt clk_pi ip in qp qn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + si sq vbn op on vdd vss
 * load
-rp vdd op {150*rscale} ; 0.2 v swing at 1.4 ma
+rp vdd op {150*rscale} ; 0.2 v swing at 1.5 ma
 rn vdd on {150*rscale}
-cp op vss {40f*cscale} ; 6 ps with the load: keeps the steps even for input edges down to 30 ps
+cp op vss {40f*cscale} ; 6 ps with the load: smooths the summed currents, so the steps stay even
 cn on vss {40f*cscale}
 
 * input pairs
-npairip on gateip commoni vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; 64 fins: 11 ua/fin, gm/id 8.3 at balance; 0.45 v gate-source with all units on one side (gmid_tt.csv)
+npairip on gateip commoni vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; 64 fins: 11.7 ua/fin, gm/id 8 at balance; 23 ua/fin at 0.47 v with every unit on one side (gmid_tt.csv)
 npairin op gatein commoni vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
 npairqp on gateqp commonq vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
 npairqn op gateqn commonq vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
@@ -17,7 +17,7 @@ nsib_n sib si vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj}
 nsib_p sib si vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
 nsqb_n sqb sq vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
 nsqb_p sqb sq vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
-npassip_n gateip sib ip vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; 8 fins: under 1 ps into the pair gate; the pmos carries the 0.55 v common mode
+npassip_n gateip sib ip vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; 8 fins: 5 ps into the pair gate, part of the input edge shaping; the pmos carries the 0.55 v common mode
 npassip_p gateip si ip vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
 npassin_n gatein sib in vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
 npassin_p gatein si in vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
@@ -36,8 +36,8 @@ ncrossqn_p gateqp sqb qn vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej
 
 * units: t high steers the unit to the q pair
 ntail0 unit0 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; 10 fins at vbn: 10 ua/fin as the rx_bias reference, gm/id 8.9 (gmid_tt.csv)
-nsteeri0 commoni t0b unit0 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; 12 fins: 30 mv at 100 ua keeps the tail saturated at ss
-nsteerq0 commonq t0 unit0 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; 12 fins: 30 mv at 100 ua keeps the tail saturated at ss
+nsteeri0 commoni t0b unit0 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; 12 fins: 50 mv at 90 ua leaves the tail 0.14 v at ss
+nsteerq0 commonq t0 unit0 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; 12 fins: 50 mv at 90 ua leaves the tail 0.14 v at ss
 nt0b_n t0b t0 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
 nt0b_p t0b t0 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
 ntail1 unit1 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0

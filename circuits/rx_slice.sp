@@ -1,7 +1,7 @@
 .subckt rx_slice rxp rxn cip cin cqp cqn t0 t1 t2 t3
 + pi_t0 pi_t1 pi_t2 pi_t3 pi_t4 pi_t5 pi_t6 pi_t7 pi_t8 pi_t9 pi_t10 pi_t11 pi_t12 pi_t13 pi_t14 pi_t15
 + pi_si pi_sq en idle div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck2 clk_ref vdd vss
-* rxp rxn: pads; cip cin cqp cqn: bench 8 GHz I and Q clocks
+* rxp rxn: pads; cip cin cqp cqn: the bench 8 ghz i and q clocks
 * t0..t3: termination trim, t0 the lsb; pi_t0..pi_t15, pi_si, pi_sq: interpolator code, both cores
 * en: bias enable; idle: clock buffers off; div_rst: dividers and rank divide-by-2 held in reset
 * d0..d7, e0..e7: data and edge words on ck2, d0 the earliest; clk_ref: 500 MHz, never gated
@@ -31,8 +31,8 @@ xb4q cq0 cq90 cq180 cq270 kq0 kq90 kq180 kq270 vdd vss clk_buf4
 * data and edge samplers, one ck2 from the data rank
 xdmd dp dn ki0 ki90 ki180 ki270 qd0 qd1 qd2 qd3 vdd vss demux4
 xdme dp dn kq0 kq90 kq180 kq270 qe0 qe1 qe2 qe3 vdd vss demux4
-xrkd qd0 qd1 qd2 qd3 ki0 rsti ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rank2
-xrke qe0 qe1 qe2 qe3 kq0 rstq ck2 ck2e e0 e1 e2 e3 e4 e5 e6 e7 vdd vss rank2
+xrkd qd0 qd1 qd2 qd3 ki180 div_rst ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rank2
+xrke qe0 qe1 qe2 qe3 kq180 rsti ck2 ck2e e0 e1 e2 e3 e4 e5 e6 e7 vdd vss rank2
 xref cip cin clk_ref vdd vss clk_refdiv
 
 * wire loads

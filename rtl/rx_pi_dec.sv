@@ -1,6 +1,7 @@
 // pi_t[k] high steers unit k to the q pair; pi_s[0] inverts the i pair, pi_s[1] the q pair.
 // units on q count up in quadrants 0 and 2 and down in 1 and 3, so every step, the 63 -> 0
-// wrap included, moves one unit, and a sign only changes while its pair has no unit.
+// wrap included, moves one unit, and a pair's sign only turns on a step into or out of a code
+// that leaves the pair empty.
 module rx_pi_dec (
   input  logic        clk,
   input  logic        rst_n,

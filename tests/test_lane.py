@@ -147,3 +147,57 @@ def test_clock_gap_fails_without_edges():
     t = np.arange(0, 3e-9, 0.5e-12)
     with pytest.raises(spice.SimulationError):
         lane.clock_gap(t, np.full_like(t, -0.3), square(t, 4 * UI, 0), 0.5e-9, 2.5e-9)
+
+
+# switching point from the data-step sweep
+
+def test_dense_bits_change_at_seven_boundaries_in_eight():
+    bits = lane.dense_bits(127 * 8)
+    share = np.mean(bits[1:] != bits[:-1])
+    assert share == pytest.approx(7 / 8, abs=0.03)
+    assert set(np.unique(bits)) == {0, 1}
+
+
+def sweep_case(delta, latency_cycles=2, vernier=0.5e-12):
+    """Dense bits at UI + vernier, latch clock crossings every UI from 10 ps, output j deciding
+    at crossing 4k + j plus delta[j] and showing the bit latency_cycles 4 GHz cycles later."""
+    ui = UI + vernier
+    times, p, n = prbs.waveform(lane.dense_bits(200), 0.4, 0.0, edge=20e-12, ui=ui)
+    t = np.arange(0, times[-1], 0.25e-12)
+    vdiff = np.interp(t, times, p - n)
+    edges = 10e-12 + np.arange(int(t[-1] / UI)) * UI
+    outputs = []
+    for j, offset in enumerate(delta):
+        instants = edges[j::4] + offset
+        instants = instants[instants + (latency_cycles + 1) * 4 * UI < t[-1]]
+        decided = (np.interp(instants, t, vdiff) > 0).astype(float)
+        # each output changes 30 ps after its crossing, latency_cycles later, with 15 ps ramps
+        change = instants - offset + latency_cycles * 4 * UI + 30e-12
+        corners = np.concatenate([[0.0], np.ravel(np.column_stack([change, change + 15e-12]))])
+        levels = np.concatenate([[0.0], np.ravel(np.column_stack(
+            [np.concatenate([[0.0], decided[:-1]]), decided]))])
+        outputs.append(0.7 * np.interp(t, corners, levels))
+    return t, vdiff, edges, outputs
+
+
+@pytest.mark.parametrize("delta", [-5e-12, 8e-12])
+def test_fit_switching_recovers_the_offset(delta):
+    t, vdiff, edges, outputs = sweep_case([delta] * 4)
+    offset, matched = lane.fit_switching(t, vdiff, edges, outputs, 0.35)
+    assert matched == 1.0
+    assert offset == pytest.approx(delta, abs=1.0e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_switching_splits_unequal_outputs(order):
+    delta = [-6e-12, -6e-12, 2e-12, 2e-12][::order]
+    t, vdiff, edges, outputs = sweep_case(delta)
+    offset, matched = lane.fit_switching(t, vdiff, edges, outputs, 0.35)
+    assert matched < 1.0
+    assert -6e-12 <= offset <= 2e-12
+
+
+def test_fit_switching_fails_on_a_stuck_output():
+    t, vdiff, edges, outputs = sweep_case([0.0] * 4)
+    with pytest.raises(spice.SimulationError):
+        lane.fit_switching(t, vdiff, edges, outputs[:3] + [np.zeros_like(t)], 0.35)

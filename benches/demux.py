@@ -1,0 +1,409 @@
+"""Block checks of the DEMUX path at one corner: sampler, dividers, demux4 with rank2, clk_refdiv.
+
+    python3 benches/demux.py [CORNER [CHECK ...]]
+
+prints `name = value` figures (schematic); checks: sampler offset divider chain refdiv.
+"""
+import concurrent.futures
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import clocks  # noqa: E402
+import prbs  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+UI = 62.5e-12
+CLOCK = 2 * UI  # 8 GHz
+STEP = 0.5e-12
+LEAVES = ["cml_latch", "clk_buf4", "rank2", "clk_refdiv"]
+LEVELS = ["clk_div2", "demux4"]
+# rx_postamp's 233 ohm loads drop 0.2 V at tt: its outputs sit 0.2 V * rscale below vdd
+DATA_DROP = 0.2
+DATA_OHMS = 233
+DATA_SWING = 0.2  # the eye target at ss; the post-amp gives up to 0.5 Vppd
+# clk_buf's rail-to-rail 8 GHz outputs
+CLOCK_OHMS = 200
+CLOCK_EDGE = 12e-12  # 0 to 100 %
+CK4 = 2  # rank2's ck4 is k180: its cki edges land mid-window in both ranks
+SIGMA_2FIN = 10e-3  # sigma(Vth) = 10 mV * sqrt(2/nfin)
+RESOLVED = 0.2  # sampler output, differential, counted as a decision
+SAMPLER = ""  # the sampler is cml_latch at its defaults
+FOLLOWER = "nin=4 nx=4 nl=2 nt=4 nh=4"  # demux4's slave latch
+
+
+def data_cm(c):
+    return c["vdd"] - DATA_DROP * c["rscale"]
+
+
+def data_lines(p_text, n_text):
+    return [f"vdp d_src 0 {p_text}", f"vdn db_src 0 {n_text}",
+            f"rdp d_src d {{{DATA_OHMS}*rscale}}", f"rdn db_src db {{{DATA_OHMS}*rscale}}"]
+
+
+def clock_lines(name, p, n, period=CLOCK, delay=0.0):
+    """A rail-to-rail pair with real edges behind the source impedance."""
+    high = period / 2 - CLOCK_EDGE
+    timing = f"{delay:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {period:.6g}"
+    return [f"v{name}p {name}_srcp 0 pulse(0 {{vdd}} {timing})",
+            f"v{name}n {name}_srcn 0 pulse({{vdd}} 0 {timing})",
+            f"r{name}p {name}_srcp {p} {CLOCK_OHMS}", f"r{name}n {name}_srcn {n} {CLOCK_OHMS}"]
+
+
+def head(folder, corner):
+    """Header, leaf netlist (signoff's own under signoff), then the levels."""
+    cells = None if spice.under_signoff() and corner is None else LEAVES
+    lines = [f".include {spice.header(folder, name=corner)}",
+             f".include {spice.netlist(folder, cells=cells)}"]
+    return lines + [f'.include "{ROOT / "circuits" / (level + ".sp")}"' for level in LEVELS]
+
+
+def wire(*nets, vss="0"):
+    return [f"cw_{net} {net} {vss} {{cwire}}" for net in nets]
+
+
+def lane_lines(tag, d, db, ckp, ckn, rst, rsto, cki, ck2, outputs, rank_rst=None,
+               supply=None, vss="0"):
+    """SPICE lines of one lane: clk_div2, clk_buf4, demux4 and rank2, with wire loads on the
+    nets between them (the caller loads the nets it passes in).
+
+    The data lane takes rst = div_rst, gives rsto to the edge lane's rst, and its ck2 drives
+    cki of both lanes; the edge lane's ck2 is left unloaded. rank2's ck4 is the lane's k180.
+    supply maps div, buf, dmx, rank to supply nets ("vdd" by default).
+    """
+    if len(outputs) != 8:
+        raise ValueError("rank2 has eight outputs")
+    supply = {"div": "vdd", "buf": "vdd", "dmx": "vdd", "rank": "vdd", **(supply or {})}
+    c = [f"c{p}_{tag}" for p in (0, 90, 180, 270)]
+    k = [f"k{p}_{tag}" for p in (0, 90, 180, 270)]
+    q = [f"q{i}_{tag}" for i in range(4)]
+    return [f"xdiv_{tag} {ckp} {ckn} {rst} {rsto} {' '.join(c)} {supply['div']} {vss} clk_div2",
+            f"xbuf_{tag} {' '.join(c)} {' '.join(k)} {supply['buf']} {vss} clk_buf4",
+            f"xdmx_{tag} {d} {db} {' '.join(k)} {' '.join(q)} {supply['dmx']} {vss} demux4",
+            f"xrank_{tag} {' '.join(q)} {k[CK4]} {rank_rst or rst} {cki} {ck2} "
+            f"{' '.join(outputs)} {supply['rank']} {vss} rank2"] + wire(*c, *k, *q, vss=vss)
+
+
+def crossings(t, v, level, direction):
+    y = v - level
+    if direction == "rise":
+        k = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
+    else:
+        k = np.flatnonzero((y[:-1] > 0) & (y[1:] <= 0))
+    return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
+def mean(t, v, keep):
+    return np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+
+def transient(deck, name, folder, tstop, vectors):
+    tstop = float(f"{tstop:.9g}")
+    deck = deck + [f".tran {STEP:.3g} {tstop:.9g}", ".control", "run",
+                   f"wrdata {name}.dat {' '.join(vectors)}", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", name, folder, tstop=tstop, data=f"{name}.dat")
+    data = spice.read_data(pathlib.Path(folder) / f"{name}.dat", columns=2 * len(vectors))
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(len(vectors))]
+
+
+def sampler(folder, corner=None):
+    """The sampler and its slave on a 4 GHz clock: each decision is +-10 mV for the last UI
+    before the falling clock edge, after a UI of the other sign at the full 0.5 Vppd."""
+    c = spice.corner(corner)
+    folder = pathlib.Path(folder)
+    period, cycles, cm = 2 * CLOCK, 8, data_cm(c)
+    points = []
+    for k in range(cycles):
+        edge, sign = k * period + period / 2, (-1) ** k
+        points += [(edge - 2 * UI + 2e-12, -sign * 0.25), (edge - UI - 4e-12, -sign * 0.25),
+                   (edge - UI + 4e-12, sign * 0.01), (edge + UI - 2e-12, sign * 0.01)]
+    points = [(0.0, 0.0)] + sorted(p for p in points if p[0] > 0)
+    p_text = "pwl(" + " ".join(f"{t:.6g} {cm + v / 2:.6g}" for t, v in points) + ")"
+    n_text = "pwl(" + " ".join(f"{t:.6g} {cm - v / 2:.6g}" for t, v in points) + ")"
+    deck = head(folder, corner) + ["vdd vdd 0 {vdd}"] + clock_lines("ck", "ck", "ckb", period)
+    deck += data_lines(p_text, n_text) + [
+        f"xsample d db ck ckb 0 m mb vdd 0 cml_latch {SAMPLER}",
+        f"xslave m mb ckb ck 0 s sb vdd 0 cml_latch {FOLLOWER}",
+        f"xnext s sb ck ckb 0 n nb vdd 0 cml_latch {FOLLOWER}"]
+    deck += wire("ck", "ckb", "d", "db", "m", "mb", "s", "sb", "n", "nb")
+    t, (ck, m, mb, s, sb) = transient(deck, "sampler", folder, cycles * period,
+                                      ["v(ck)", "v(m)", "v(mb)", "v(s)", "v(sb)"])
+    resolve, swing, errors = [], [], 0
+    for edge in crossings(t, ck, c["vdd"] / 2, "fall")[1:]:
+        if edge + period / 2 > t[-1]:
+            break
+        sign = (-1) ** int(round((edge - period / 2) / period))
+        window = (t > edge) & (t < edge + period / 2)
+        out = sign * (m - mb)[window]
+        reached = np.flatnonzero(out >= RESOLVED)
+        resolve.append(t[window][reached[0]] - edge if reached.size else np.inf)
+        swing.append(out[-1])
+        # the slave's decision at the end of its track phase
+        errors += int(sign * np.interp(edge + period / 2 - 2e-12, t, s - sb) <= 0)
+    return {"sampler_resolve_ps": max(resolve) * 1e12, "sampler_swing_mv": min(swing) * 1e3,
+            "sampler_decisions": len(resolve), "sampler_errors": errors,
+            "sampler_input_cm_mv": cm * 1e3,
+            "power_sampler_uw": sampler_power(folder, corner) * 1e6}
+
+
+def sampler_power(folder, corner):
+    """One sampler's supply power on a 4 GHz clock and a 16 Gb/s PRBS7 at 0.2 Vppd."""
+    c = spice.corner(corner)
+    period = 2 * CLOCK
+    p_text, n_text = prbs.pwl(prbs.prbs7(64), DATA_SWING, data_cm(c), delay=UI / 2)
+    deck = head(folder, corner) + ["vdd vdd 0 {vdd}", "vsample vdd vdd_sample 0"]
+    deck += clock_lines("ck", "ck", "ckb", period) + data_lines(p_text, n_text) + [
+        f"xsample d db ck ckb 0 m mb vdd_sample 0 cml_latch {SAMPLER}",
+        f"xslave m mb ckb ck 0 s sb vdd 0 cml_latch {FOLLOWER}"]
+    deck += wire("ck", "ckb", "d", "db", "m", "mb", "s", "sb")
+    t, (i,) = transient(deck, "sampler_power", folder, 64 * UI, ["i(vsample)"])
+    return mean(t, i, t > period) * c["vdd"]
+
+
+def offset_budget(folder, corner=None, step=0.25e-3, span=9e-3):
+    """The sampler's 3 sigma input offset from a delvtrand step on one device of each pair.
+
+    Copies of the latch, each at its own DC input, decide once; the input where the decision
+    flips is the offset. A device's offset over its step is its weight; with
+    sigma(Vth) = 10 mV * sqrt(2/nfin) a device, the pairs add in quadrature.
+    """
+    c = spice.corner(corner)
+    folder = pathlib.Path(folder)
+    text = (ROOT / "circuits" / "cml_latch.sp").read_text()
+    # a step on each device that moves the decision by several input steps
+    shifts = {"nin2": ("nin", 8e-3), "nload1": ("nl", 40e-3), "ncross1": ("nx", 16e-3)}
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            line = line.replace("cml_latch", "latch_shift", 1) + "".join(
+                f" shift_{d}=0" for d in shifts)
+        name = line.split(" ", 1)[0]
+        if name in shifts:
+            line = line.partition(" ;")[0] + f" delvtrand={{shift_{name}}}"
+        lines.append(line)
+    (folder / "latch_shift.sp").write_text("\n".join(lines) + "\n")
+    sizes = {key: float(text.split(f" {key}=")[1].split()[0]) for key, _ in shifts.values()}
+    inputs = np.arange(-span, span + step / 2, step)
+    cm = data_cm(c)
+    cases = [("none", "")] + [(d, f"shift_{d}={shift}") for d, (_, shift) in shifts.items()]
+    deck = head(folder, corner) + [f".include {folder / 'latch_shift.sp'}", "vdd vdd 0 {vdd}",
+                                   "vck ck 0 pulse({vdd} 0 100p 12p 12p 113p 250p)",
+                                   "vckb ckb 0 pulse(0 {vdd} 100p 12p 12p 113p 250p)"]
+    for ci, (_, extra) in enumerate(cases):
+        for i, v in enumerate(inputs):
+            tag = f"{ci}_{i}"
+            deck += [f"vp{tag} d{tag} 0 {cm + v / 2:.6g}", f"vn{tag} db{tag} 0 {cm - v / 2:.6g}",
+                     f"x{tag} d{tag} db{tag} ck ckb 0 q{tag} qb{tag} vdd 0 latch_shift {extra}"]
+            deck += wire(f"q{tag}", f"qb{tag}")
+    deck += [".tran 0.5p 200p", ".control", "run"]
+    for ci in range(len(cases)):
+        for i in range(len(inputs)):
+            tag = f"{ci}_{i}"
+            deck += [f"let out{tag} = v(q{tag}) - v(qb{tag})",
+                     f"meas tran out{tag} find out{tag} at=200p"]
+    deck += [".endc", ".end"]
+    measures = spice.run("\n".join(deck) + "\n", "offset_budget", folder)
+    threshold = {}
+    for ci, (name, _) in enumerate(cases):
+        out = np.array([measures[f"out{ci}_{i}"] for i in range(len(inputs))])
+        flips = np.flatnonzero(np.diff(np.sign(out)) != 0)
+        if flips.size != 1:
+            raise spice.SimulationError(f"offset_budget: {flips.size} decision flips for {name}")
+        threshold[name] = (inputs[flips[0]] + inputs[flips[0] + 1]) / 2
+    figures, variance = {}, 0.0
+    for d, (key, shift) in shifts.items():
+        weight = abs(threshold[d] - threshold["none"]) / shift
+        sigma = SIGMA_2FIN * np.sqrt(2 / sizes[key])
+        variance += 2 * (weight * sigma) ** 2  # both devices of the pair
+        figures[f"offset_weight_{key}"] = weight
+    figures["sampler_offset_3sigma_mv"] = 3 * np.sqrt(variance) * 1e3
+    figures["sampler_offset_systematic_mv"] = threshold["none"] * 1e3
+    return figures
+
+
+def divider(folder, corner=None, releases=4):
+    """I and Q clk_div2, the Q clock 31.25 ps late and I's rsto on Q's rst, released at
+    `releases` phases across an 8 GHz period: c0 of Q must follow c0 of I by 0.5 UI."""
+    c = spice.corner(corner)
+    folder = pathlib.Path(folder)
+    deck = head(folder, corner) + ["vdd vdd 0 {vdd}", "vdiv vdd vdd_div 0"]
+    deck += clock_lines("cki", "ckpi", "ckni") + clock_lines("ckq", "ckpq", "cknq", delay=UI / 2)
+    deck += wire("ckpi", "ckni", "ckpq", "cknq")
+    start = 4 * CLOCK
+    vectors = []
+    for r in range(releases):
+        release = start + r * CLOCK / releases
+        deck += [f"vrst{r} rst{r} 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 10e-12:.6g} 0)",
+                 f"xi{r} ckpi ckni rst{r} rsto{r} i0_{r} i90_{r} i180_{r} i270_{r} "
+                 f"{'vdd_div' if r == 0 else 'vdd'} 0 clk_div2",
+                 f"xq{r} ckpq cknq rsto{r} rstq{r} q0_{r} q90_{r} q180_{r} q270_{r} vdd 0 clk_div2"]
+        deck += wire(f"rst{r}", f"rsto{r}", f"rstq{r}")
+        for p in (0, 90, 180, 270):
+            for side in ("i", "q"):
+                # clk_buf4's first inverter on each phase
+                net = f"{side}{p}_{r}"
+                deck += [f"n{net}n {net}_y {net} 0 0 nmos_slvt l=21n nfin=2 asej={{2*aj}} "
+                         f"adej={{2*aj}} psej={{2*pj}} pdej={{2*pj}}",
+                         f"n{net}p {net}_y {net} vdd vdd pmos_slvt l=21n nfin=4 asej={{4*aj}} "
+                         f"adej={{4*aj}} psej={{4*pj}} pdej={{4*pj}}"]
+                deck += wire(net, f"{net}_y")
+        vectors += [f"v(i0_{r})", f"v(i180_{r})", f"v(q0_{r})", f"v(q180_{r})"]
+    tstop = start + 17 * CLOCK
+    t, values = transient(deck, "divider", folder, tstop, vectors + ["i(vdiv)", "v(ckpi)"])
+    ckp_rise = crossings(t, values[-1], c["vdd"] / 2, "rise")
+    lags, firsts, periods, starts = [], [], [], []
+    for r in range(releases):
+        release = start + r * CLOCK / releases
+        i0 = crossings(t, values[4 * r] - values[4 * r + 1], 0, "rise")
+        q0 = crossings(t, values[4 * r + 2] - values[4 * r + 3], 0, "rise")
+        i0, q0 = i0[i0 > release], q0[q0 > release]
+        if len(i0) < 4 or len(q0) < 4:
+            raise spice.SimulationError(f"divider: release {r} gave no 4 GHz output")
+        periods += list(np.diff(i0)[1:])
+        starts.append(i0[0] - release)
+        lag = [edge - i0[i0 < edge][-1] for edge in q0 if (i0 < edge).any()]
+        firsts.append(lag[0])
+        lags += lag[1:]
+        # c0 first rises on a ckp edge
+        if i0[0] - ckp_rise[ckp_rise < i0[0]][-1] > CLOCK / 2:
+            raise spice.SimulationError(f"divider: release {r} started on a ckn edge")
+    return {"div_period_min_ps": min(periods) * 1e12, "div_period_max_ps": max(periods) * 1e12,
+            "div_iq_lag_min_ps": min(lags) * 1e12, "div_iq_lag_max_ps": max(lags) * 1e12,
+            "div_iq_first_lag_max_ps": max(firsts) * 1e12,
+            "div_start_max_ps": max(starts) * 1e12,
+            "power_clk_div2_uw": mean(t, values[-2], t > tstop - 8 * CLOCK) * c["vdd"] * 1e6}
+
+
+def lane_deck(folder, corner, data):
+    """The lane from the bench's 8 GHz clock, reset released at 200 ps, each block on its own
+    supply; rank2's outputs each drive a logic flop input."""
+    outputs = [f"o{i}" for i in range(8)]
+    deck = head(folder, corner) + [
+        "vdd vdd 0 {vdd}", "vdiv vdd vdd_div 0", "vbuf vdd vdd_buf 0", "vdmx vdd vdd_dmx 0",
+        "vrank vdd vdd_rank 0", "vrst rst 0 pwl(0 {vdd} 200p {vdd} 210p 0)"]
+    deck += data + clock_lines("ck", "ckp", "ckn")
+    deck += lane_lines("d", "d", "db", "ckp", "ckn", "rst", "rsto", "ck2", "ck2", outputs,
+                       supply={"div": "vdd_div", "buf": "vdd_buf", "dmx": "vdd_dmx",
+                               "rank": "vdd_rank"})
+    deck += wire("ckp", "ckn", "rst", "rsto", "ck2", "d", "db", *outputs)
+    return deck + [f"cl_{o} {o} 0 {{0.6f*cscale}}" for o in outputs]
+
+
+def sampling_edges(folder, corner=None):
+    """The lane's clocks alone: skew of the four sampling edges (the falling k phases) from
+    1 UI apart, duty cycle, clk_buf4's power, and the time of a falling k0."""
+    c = spice.corner(corner)
+    cm = data_cm(c)
+    deck = lane_deck(folder, corner, [f"vdp d 0 {cm}", f"vdn db 0 {cm}"])
+    tstop = 24 * CLOCK
+    t, values = transient(deck, "clocks", folder, tstop,
+                          ["v(k0_d)", "v(k90_d)", "v(k180_d)", "v(k270_d)", "i(vbuf)"])
+    late = tstop - 8 * CLOCK
+    falls, highs = [], []
+    for v in values[:4]:
+        f = crossings(t, v, c["vdd"] / 2, "fall")
+        r = crossings(t, v, c["vdd"] / 2, "rise")
+        f, r = f[f > late], r[r > late]
+        falls.append(f[0])
+        highs.append(f[f > r[0]][0] - r[0])
+    offsets = [(falls[p] - falls[0] - p * UI + 3 * CLOCK) % (2 * CLOCK) - CLOCK for p in range(4)]
+    return {"clock_skew_ps": (max(offsets) - min(offsets)) * 1e12,
+            "clock_duty_max_pct": max(highs) / (2 * CLOCK) * 100,
+            "clock_duty_min_pct": min(highs) / (2 * CLOCK) * 100,
+            "power_clk_buf4_uw": mean(t, values[4], t > late) * c["vdd"] * 1e6}, falls[0]
+
+
+def chain(folder, corner=None, swing=DATA_SWING, count=176):
+    """The lane on a 16 Gb/s PRBS7 at the post-amp's levels: bits compared at rank2's outputs,
+    rank2's cki-to-output delays, power of each block."""
+    c = spice.corner(corner)
+    folder = pathlib.Path(folder)
+    figures, k0_fall = sampling_edges(folder, corner)
+    bits = prbs.prbs7(count)
+    # bit centres on the sampling edges, a UI of slack before the first
+    delay = (k0_fall - UI / 2) % UI + UI
+    p_text, n_text = prbs.pwl(bits, swing, data_cm(c), delay=delay)
+    deck = lane_deck(folder, corner, data_lines(p_text, n_text))
+    outputs = [f"v(o{i})" for i in range(8)]
+    t, values = transient(deck, "chain", folder, delay + count * UI,
+                          ["v(ck2)"] + outputs + ["i(vdiv)", "i(vdmx)", "i(vrank)"])
+    ck2, outs, currents = values[0], values[1:9], values[9:]
+    half = c["vdd"] / 2
+    moves = [np.sort(np.concatenate([crossings(t, o, half, "rise"), crossings(t, o, half, "fall")]))
+             for o in outs]
+    received, delays = [], []
+    for edge in crossings(t, ck2, half, "rise"):
+        if edge + 4 * CLOCK > t[-1]:
+            break
+        # outputs read half a cki period after the edge that launched them
+        received += [int(np.interp(edge + 2 * CLOCK, t, o) > half) for o in outs]
+        for m in moves:
+            delays += list(m[(m > edge) & (m < edge + 2 * CLOCK)] - edge)
+    received = np.array(received[16:])  # the first two words hold the reset
+    best = None
+    for lag in range(count - 127):
+        n = min(len(received), count - lag)
+        if n < 127:
+            break
+        errors = int(np.sum(received[:n] != bits[lag:lag + n]))
+        if best is None or errors < best[0]:
+            best = (errors, n)
+    if best is None:
+        raise spice.SimulationError("chain: fewer than 127 bits to compare")
+    settled = t > t[-1] - 64 * UI
+    for name, i in zip(("clk_div2", "demux4", "rank2"), currents):
+        figures[f"power_{name}_uw"] = mean(t, i, settled) * c["vdd"] * 1e6
+    figures.update({"chain_errors": best[0], "chain_bits": best[1],
+                    "rank2_delay_min_ps": min(delays) * 1e12,
+                    "rank2_delay_max_ps": max(delays) * 1e12})
+    return figures
+
+
+def refdiv(folder, corner=None):
+    """clk_refdiv on the bench's CML-level 8 GHz I clock: clk_ref frequency and power."""
+    c = spice.corner(corner)
+    deck = head(folder, corner) + ["vdd vdd 0 {vdd}", "vref vdd vdd_ref 0"]
+    deck += clocks.quadrature() + [
+        "xref cip cin clk_ref vdd_ref 0 clk_refdiv", "cl_ref clk_ref 0 {2f*cscale}"]
+    deck += wire("cip", "cin", "cqp", "cqn", "clk_ref")
+    t, (out, i) = transient(deck, "refdiv", folder, 64 * CLOCK, ["v(clk_ref)", "i(vref)"])
+    rises = crossings(t, out, c["vdd"] / 2, "rise")
+    rises = rises[rises > 8 * CLOCK]
+    if len(rises) < 3:
+        raise spice.SimulationError("refdiv: clk_ref does not toggle")
+    keep = (t >= rises[0]) & (t <= rises[-1])
+    return {"refdiv_freq_mhz": 1e-6 / np.mean(np.diff(rises)),
+            "refdiv_period_spread_ps": np.ptp(np.diff(rises)) * 1e12,
+            "power_clk_refdiv_uw": mean(t, i, keep) * c["vdd"] * 1e6}
+
+
+CHECKS = {"sampler": sampler, "offset": offset_budget, "divider": divider, "chain": chain,
+          "refdiv": refdiv}
+
+
+def main(argv):
+    corner = argv[1] if len(argv) > 1 else None
+    names = argv[2:] or list(CHECKS)
+    name = corner or spice.corner(None)["name"]
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {check: pool.submit(CHECKS[check], spice.workdir(f"demux_{check}", name), corner)
+                for check in names}
+        for check in names:
+            try:
+                figures = jobs[check].result()
+            except spice.SimulationError as exc:
+                print(f"{check}: {exc}", file=sys.stderr)
+                failed.append(check)
+                continue
+            for key in sorted(figures):
+                print(f"{key} = {figures[key]:.6g}", flush=True)
+    if failed:
+        sys.exit(f"failed: {' '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -77,3 +77,27 @@ while R grows 20 %, which starves the second stage's tail. The degeneration capa
 at ss). The first CTLE's tails then leave saturation and its peaking at ss drops below 6 dB. The
 bench transmitter's open-circuit common mode is 0.55 V at every corner, and the lane takes it from
 the front-end bench.
+
+## Clocks
+
+**Uneven interpolator steps.** With 30 ps bench clock edges and no capacitance at the interpolator
+output, the worst step reached 7.3 ps. Edges shorter than the I-to-Q spacing make the summed currents
+switch one after the other instead of blending. The bench clocks have 50 ps ramps and each
+interpolator output carries 40 fF; the worst step is 2.4 ps at tt. With 30 ps edges it is still
+3.4 ps at tt and 4.2 ps at ff, so the 50 ps edges are kept for margin.
+
+**Clock buffer duty cycle.** ckp stayed high for 64.3 ps of the 125 ps period with equal fins in the
+output inverter, whose rise and fall delays differ. A p:n ratio of 5:7 gives 62.4 ps.
+
+**Clock buffer idle current.** clk_buf drew 120 uA with rst high, because both inputs were pulled low
+and the keepers fought the second stage; a first fix still drew 46 uA, the input pull fighting the
+feedback resistor. The first stage is now cut off by a header and a footer and its outputs are held
+opposite: 0.2 uA in idle.
+
+**Interpolator phases read too early.** With a dwell of two clock periods per code, the Q core's read
+window held an unsettled crossing and showed a false 0.3 ps I-to-Q gap error. The buffer settles in
+about two periods, and a pair emptied at a sign change lets its current die away slowly. The bench
+dwells 2.5 periods and reads the last crossing at least 1.45 periods after the code changes.
+
+**Duty window at ff.** The duty measurement failed at ff because a 1.5-period window missed edge
+pairs at its boundary. It now pairs both rise orders over 1.75 periods.
