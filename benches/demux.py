@@ -252,7 +252,16 @@ def divider(folder, corner=None, releases=4):
                 deck += wire(net, f"{net}_y")
         vectors += [f"v(i0_{r})", f"v(i180_{r})", f"v(q0_{r})", f"v(q180_{r})"]
     tstop = start + 17 * CLOCK
-    t, values = transient(deck, "divider", folder, tstop, vectors + ["i(vdiv)", "v(ckpi)"])
+    # the hand-off: rsto of the first I divider into sync1 of its Q divider
+    handoff = ["v(rsto0)", "v(xq0.s1)", "v(xq0.s1b)", "v(ckpq)"]
+    t, values = transient(deck, "divider", folder, tstop,
+                          vectors + handoff + ["i(vdiv)", "v(ckpi)"])
+    rsto, s1, s1b, ckpq = values[-6:-2]
+    released = crossings(t, rsto, c["vdd"] / 2, "fall")[0]
+    ckpq_fall = crossings(t, ckpq, c["vdd"] / 2, "fall")
+    taken = crossings(t, s1 - s1b, 0, "rise")
+    slack_late = ckpq_fall[ckpq_fall > released][0] - taken[taken > released][0]
+    slack_early = released - ckpq_fall[ckpq_fall < released][-1]
     ckp_rise = crossings(t, values[-1], c["vdd"] / 2, "rise")
     lags, firsts, periods, starts = [], [], [], []
     for r in range(releases):
@@ -274,6 +283,8 @@ def divider(folder, corner=None, releases=4):
             "div_iq_lag_min_ps": min(lags) * 1e12, "div_iq_lag_max_ps": max(lags) * 1e12,
             "div_iq_first_lag_max_ps": max(firsts) * 1e12,
             "div_start_max_ps": max(starts) * 1e12,
+            "div_handoff_slack_late_ps": slack_late * 1e12,
+            "div_handoff_slack_early_ps": slack_early * 1e12,
             "power_clk_div2_uw": mean(t, values[-2], t > tstop - 8 * CLOCK) * c["vdd"] * 1e6}
 
 

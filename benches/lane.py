@@ -261,8 +261,10 @@ def fit_switching(t, vdiff, edges, outputs, half):
     for output in outputs:
         cross = measure.crossings(t, output, half)
         cross = cross[cross > VERNIER_START]
-        if len(cross) < 8:
-            raise spice.SimulationError("a DEMUX output hardly switches in the sweep")
+        # each sampler sees the dense bits nearly alike a sample apart, so its output flips
+        # mainly where the sweep crosses a transition: a handful of times
+        if len(cross) < 2:
+            raise spice.SimulationError("a DEMUX output does not switch in the sweep")
         phase = np.sort(np.mod(cross, cycle))
         gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
         middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
@@ -490,6 +492,7 @@ def main():
     print(f"frontend_eye_height_mv = {blocks['eye']['height'] * 1e3:.1f}")
     print(f"frontend_eye_width_ui = {blocks['eye']['width_ui']:.3f}")
     print(f"switching_point_ps = {blocks['offset'] * 1e12:.2f}")
+    print(f"switching_match = {blocks['matched']:.3f}")
     print(f"lane_cpu_s = {cpu:.0f}")
 
 

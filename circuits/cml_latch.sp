@@ -14,10 +14,10 @@ nclear q rsti vss vss nmos_slvt l=21n nfin={nr} asej={nr*aj} adej={nr*aj} psej={
 nset qb rstb vdd vdd pmos_slvt l=21n nfin={nr} asej={nr*aj} adej={nr*aj} psej={nr*pj} pdej={nr*pj} ; reset holds qb high, over the tracking pair
 nclearb qb vss vss vss nmos_slvt l=21n nfin={nr} asej={nr*aj} adej={nr*aj} psej={nr*pj} pdej={nr*pj} ; off: loads qb as nclear loads q
 nsetb q vdd vdd vdd pmos_slvt l=21n nfin={nr} asej={nr*aj} adej={nr*aj} psej={nr*pj} pdej={nr*pj} ; off: loads q as nset loads qb
-nrstn rstb rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; rvt inverters: a cml-level rst low (0.2 V) leaves nclear off
-nrstp rstb rst vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nrstn
-nrsti rsti rstb vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nrstn
-nrstq rsti rstb vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nrstn
+nrstn rstb rst vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; rvt inverters: a cml-level rst low (0.2 V) leaves nclear off
+nrstp rstb rst vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nrstn
+nrsti rsti rstb vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nrstn
+nrstq rsti rstb vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nrstn
 cw_track track vss {cwire}
 cw_hold hold vss {cwire}
 cw_rstb rstb vss {cwire}

@@ -200,4 +200,4 @@ def test_fit_switching_splits_unequal_outputs(order):
 def test_fit_switching_fails_on_a_stuck_output():
     t, vdiff, edges, outputs = sweep_case([0.0] * 4)
     with pytest.raises(spice.SimulationError):
-        lane.fit_switching(t, vdiff, edges, outputs[:3] + [np.zeros_like(t)], 0.35)
+        lane.fit_switching(t, vdiff, edges, outputs[:3] + [np.full_like(t, 0.1)], 0.35)
