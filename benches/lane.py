@@ -49,6 +49,10 @@ PIPELINE = 1.5e-9
 # phase is read over the last 4 GHz period of its dwell
 CODE_START = 1.0e-9
 CODE_DWELL = 5 * UI
+# the 64 codes in 4 runs of 16, each from its own reset: about 4 ns more of simulated time
+# than one run, and three ngspice runs at a time keep a lane's block runs to about 4 to 5 minutes
+CODE_RUNS = 4
+BLOCK_WORKERS = 3
 
 # switching point: the transmitter's UI is longer by VERNIER
 VERNIER = 0.5e-12
@@ -101,16 +105,16 @@ class Bench:
             lines += self.logic(node, value)
         return lines
 
-    def code_steps(self):
-        """Code k from CODE_START + k CODE_DWELL on (code 0 from the start), 20 ps edges."""
-        rows = [pi.code_levels(code, self.folder) for code in range(CODES)]
+    def code_steps(self, codes):
+        """codes[k] from CODE_START + k CODE_DWELL on (codes[0] from the start), 20 ps edges."""
+        rows = [pi.code_levels(code, self.folder) for code in codes]
         lines = []
         for node in rows[0]:
             points = [(0.0, rows[0][node])]
-            for code in range(1, CODES):
-                if rows[code][node] != rows[code - 1][node]:
-                    at = CODE_START + code * CODE_DWELL
-                    points += [(at, rows[code - 1][node]), (at + LOGIC_EDGE, rows[code][node])]
+            for k in range(1, len(codes)):
+                if rows[k][node] != rows[k - 1][node]:
+                    at = CODE_START + k * CODE_DWELL
+                    points += [(at, rows[k - 1][node]), (at + LOGIC_EDGE, rows[k][node])]
             wave = " ".join(f"{t:.6g} {self.vdd * level:.6g}" for t, level in points)
             lines += [f"v{node} {node}_s 0 pwl({wave})", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
         return lines
@@ -157,10 +161,13 @@ class Bench:
 
     # block runs
 
-    def frontend(self):
-        """Termination codes, CTLE peaking and the front end's PRBS eye at the post-amp output."""
+    def trim(self):
+        """Ohms per side at every termination code (a DC run), and the code nearest 50 ohm."""
         ohms = frontend.term_ohms(self.folder, self.name)
-        trim = frontend.nearest_50(ohms)
+        return ohms, frontend.nearest_50(ohms)
+
+    def frontend(self, ohms, trim):
+        """CTLE peaking and the front end's PRBS eye at the post-amp output."""
         peaking = frontend.ctle_peaking(self.folder, self.name, trim)
 
         count = EYE_FIRST + prbs.PERIOD + 4
@@ -177,26 +184,29 @@ class Bench:
         return {"ohms": ohms, "trim": trim, "peaking": peaking, "eye": eye, "latency": latency,
                 "middle": middle, "centre": float(wrap(frontend.TX_DELAY + middle))}
 
-    def clock_sweep(self):
-        """Phase, modulo a UI, of the data latch clocks' crossings at every code."""
-        lines = self.head("clock chain, every code", channel=False)
+    def clock_sweep(self, codes):
+        """Phase, modulo a UI, of the data latch clocks' crossings at each of codes, stepped in
+        turn after the divider and rank leave reset."""
+        codes = list(codes)
+        name = f"clocks_{codes[0]}"
+        lines = self.head(f"clock chain, codes {codes[0]} to {codes[-1]}", channel=False)
         lines += ["vslice vdd 0 {vdd}"] + self.logic("en", 1) + self.reset(RELEASE)
-        lines += self.code_steps()
+        lines += self.code_steps(codes)
         lines += clocks.quadrature() + ["xbias en vbn vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}"]
         # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
         lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
         lines += self.data_side()
-        tstop = CODE_START + CODES * CODE_DWELL
+        tstop = CODE_START + len(codes) * CODE_DWELL
         signals = ["v(k0_d,k180_d)", "v(k90_d,k270_d)"]
-        t, *waves = self.run(lines, "clocks", tstop, signals)
+        t, *waves = self.run(lines, name, tstop, signals)
         crossings = np.sort(np.concatenate([measure.crossings(t, w) for w in waves]))
-        phases = np.zeros(CODES)
-        for code in range(CODES):
-            stop = CODE_START + (code + 1) * CODE_DWELL
+        phases = np.zeros(len(codes))
+        for k, code in enumerate(codes):
+            stop = CODE_START + (k + 1) * CODE_DWELL
             edges = crossings[crossings < stop][-4:]
             if len(edges) < 4 or edges[0] < stop - CODE_DWELL + UI / 2:
                 raise spice.SimulationError(f"code {code}: the latch clocks miss a crossing")
-            phases[code] = circular_mean(edges)
+            phases[k] = circular_mean(edges)
         return phases
 
     def switching(self, code, trim):
@@ -392,13 +402,18 @@ def plot_eye(path, t, vdiff, t0, count, sample, title):
     Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
-def block_runs(bench):
-    """Front end, clock chain at every code and switching point, two runs at a time."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        sweep = pool.submit(bench.clock_sweep)
-        front = pool.submit(bench.frontend).result()
-        switch = pool.submit(bench.switching, VERNIER_CODE, front["trim"])
-        phases = sweep.result()
+def block_runs(bench, workers=BLOCK_WORKERS):
+    """Front end, the clock chain at every code in CODE_RUNS runs, and the switching point,
+    `workers` ngspice runs at a time."""
+    groups = np.array_split(np.arange(CODES), CODE_RUNS)
+    ohms, trim = bench.trim()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        # the longest run first
+        switch = pool.submit(bench.switching, VERNIER_CODE, trim)
+        front = pool.submit(bench.frontend, ohms, trim)
+        sweeps = [pool.submit(bench.clock_sweep, group) for group in groups]
+        front = front.result()
+        phases = np.concatenate([sweep.result() for sweep in sweeps])
         offset, matched, found = switch.result()
     return {**front, "phases": phases, "offset": offset, "matched": matched, "found": found}
 

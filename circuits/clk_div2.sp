@@ -1,10 +1,10 @@
 .subckt clk_div2 ckp ckn rst rsto c0 c90 c180 c270 vdd vss
-* rst is retimed through sync1..sync6, one 8 ghz half-cycle each, with an asynchronous assert.
-* the core is let go on a ckn edge, so c0 first rises on the next ckp edge. rsto leaves sync5
-* on a ckp edge, and the next divider's sync1 (on its own ckp, 31.25 ps later) takes it with
-* 60 ps to spare on either side; five half-cycles later that core starts 4.5 ui after this one,
-* which the 4 ui period of c0 makes 0.5 ui
-xsync1 vdd vss ckp ckn rst s1 s1b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; d held high: q is the release
+* rst asserts at once and is let go through sync1..sync6, one 8 ghz half-cycle each; the core
+* is freed on a ckn edge, so c0 first rises on a ckp edge. rsto leaves sync5 on a ckp edge and
+* the next divider's sync1 takes it on its own ckp 31.25 ps later, with 25.8 ps to spare at ss and
+* 49.6 ps at least on the early side (benches/demux.py divider, ss and ff); that core starts 4.5 ui
+* after this one: 0.5 ui on c0's 4 ui period (data_edge_gap_ui in the lane)
+xsync1 vdd vss ckp ckn rst s1 s1b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; smallest latch: passes one level change; d held high
 xsync2 s1 s1b ckn ckp rst s2 s2b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
 xsync3 s2 s2b ckp ckn rst s3 s3b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
 xsync4 s3 s3b ckn ckp rst s4 s4b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1

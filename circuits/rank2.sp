@@ -1,4 +1,7 @@
 .subckt rank2 q0 q1 q2 q3 ck4 rst cki ck2 o0 o1 o2 o3 o4 o5 o6 o7 vdd vss
+* all eight outputs move 28.9 to 56.3 ps after cki rises (ff least, ss most, 0.6 fF and wire on
+* each: benches/demux.py chain); the logic takes them on the falling edge of ck2, 250 ps on
+* divide by 2
 nc4an c4n ck4 vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: a light gate on the demux clock, fo2 6.2 ps (delay_tt.csv)
 nc4ap c4n ck4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as nc4an
 nc4bn c4p c4n vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as nc4an
@@ -25,10 +28,12 @@ nthn tg ts2 vss vss nmos_lvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pd
 nthp tg ts2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as ntan
 ntin tg c4n ts1 vss nmos_lvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as ntan
 ntip tg c4p ts1 vdd pmos_lvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as ntan
+* ck2 driver
 noan ckx tg vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: fanout 4 to the driver
 noap ckx tg vdd vdd pmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as noan
 nobn ck2 ckx vss vss nmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: both ranks' cki and wire
 nobp ck2 ckx vdd vdd pmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nobn
+* capture: earlier group on the falling cki edge, all eight out on the rising
 ncan ckn cki vss vss nmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: 12 flops, 48 fins of transmission gate a phase, fo4 8.8 ps
 ncap ckn cki vdd vdd pmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ncan
 ncbn ckp ckn vss vss nmos_lvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ncan

@@ -90,14 +90,17 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
        offset moves the trip point to about 51.4 Ohm, the sign never changes, and the fallback code
        gives 40 Ohm. At ss the margin is similar (48 Ohm against 48.5 Ohm).
      - high
-     - rx_term spans about 38 to 67 Ohm nominal in the same 16 codes. The calibration is to be run
-       at ss and ff with the comparator offset at +5 and -5 mV.
-     - rx_term's range (term DC run in the lane); the offset cases wait (``review_c1``)
+     - rx_term spans 36.9 to 68 Ohm nominal in the same 16 codes: code 0 reads 45.5 Ohm at ss and
+       code 15 54.4 Ohm at ff (term DC run, benches/frontend.py, schematic). The calibration is to
+       be run at ss and ff with the comparator offset at +5 and -5 mV.
+     - rx_term's range measured; the calibration with offset waits (``review_c1``)
    * - C2
      - No run checks the 2 GHz transfer from rank2 into the gearbox. With same-edge capture, 30 ps
        clock-to-output and an 80 ps clock tree, hold fails, while a flow that assumes 100 ps of
        input delay reports positive slack.
      - high
-     - Launch and capture edges are stated, and rank2's minimum and maximum ck2-to-output delays
-       at ss and ff with wire load go into the flow's input constraints.
-     - waits for the gearbox and the flow (``review_c2``)
+     - rank2 launches on the rising edge of ck2 and the gearbox takes d and e on the falling edge,
+       250 ps later. rank2's outputs move 28.9 ps (ff) to 56.3 ps (ss) after ck2 rises, with wire
+       and a flop's load on each (benches/demux.py chain, schematic); these are the flow's minimum
+       and maximum input delays.
+     - rank2 delays measured; the gearbox and its flow wait (``review_c2``)

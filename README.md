@@ -28,7 +28,41 @@ statistical model are not built yet; the interpolator decoder rtl/rx_pi_dec.sv i
 
 ## Results
 
-RESULTS_TABLE
+Figures below are schematic (pre-layout transistors in ngspice, ASAP7 models) unless marked model.
+The lane figures come from `signoff sim signoff/rx.toml lane --corner X` (benches/lane.py) at each
+corner, run on 2026-12-19; `signoff run` in CI repeats them. A lane run simulates a few hundred bits
+with noiseless devices: zero errors over 160 compared bits is a functional result, not an error-rate
+measurement.
+
+| specification row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | benches/lane.py |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 444.7 mV | 366.9 mV | 450.0 mV | benches/lane.py |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.802 UI | 0.805 UI | 0.837 UI | benches/lane.py |
+| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.546 pJ/bit | 0.432 pJ/bit | 0.749 pJ/bit | benches/lane.py |
+| interpolator worst step | <= 4.5 ps | 2.367 ps | 2.224 ps | 2.499 ps | benches/pi.py |
+| interpolator least step (monotonic) | >= 0 ps | 1.518 ps | 1.767 ps | 1.514 ps | benches/pi.py |
+| channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB (model) | | | benches/channel.py |
+| ladder against vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB (model) | | | benches/channel.py |
+| channel pulse against FFT of S21 | <= 5 % | 0.674 % (model) | | | benches/channel.py |
+| return loss, termination, sampler offset, timing margin, wake, model agreement, logic, flow | | not built | | | signoff/pending |
+
+Block figures behind those rows, from the block runs inside the same lane runs (schematic), and from
+benches/demux.py where named:
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| CTLE pair peaking at 8 GHz over DC | 15.65 dB | 13.96 dB | 14.28 dB | benches/lane.py (frontend.ctle_peaking) |
+| trim code nearest 50 Ohm, per side | 7: 49.0 / 49.2 Ohm | 2: 49.1 / 49.4 Ohm | 13: 50.0 / 50.0 Ohm | benches/lane.py (frontend.term_ohms) |
+| eye at the post-amplifier output, front end alone | 441.5 mV, 0.792 UI | 362.4 mV, 0.788 UI | 461.6 mV, 0.840 UI | benches/lane.py |
+| interpolator code chosen, sampler switching point | 45, -3.25 ps | 6, -5.88 ps | 19, -1.25 ps | benches/lane.py |
+| data-to-edge gap, early/late balance at the chosen code | 0.500 UI, 0.500 | 0.500 UI, 0.512 | 0.500 UI, 0.378 | benches/lane.py |
+| I-to-Q gap error against 0.5 UI | 0.009 ps | 0.081 ps | 0.027 ps | benches/pi.py |
+| sampler 3 sigma offset from device weights | 8.6 mV | 8.9 mV | 8.7 mV | benches/demux.py offset |
+| rank2 outputs after ck2 rises, least to most | | 51.1 to 56.3 ps | 28.9 to 33.1 ps | benches/demux.py chain |
+
+Return loss is not measured by any committed bench yet: the specification's figure needs the trim
+code that the replica calibration finds, and that bench is not built.
 
 ## Sign-off
 

@@ -101,3 +101,20 @@ dwells 2.5 periods and reads the last crossing at least 1.45 periods after the c
 
 **Duty window at ff.** The duty measurement failed at ff because a 1.5-period window missed edge
 pairs at its boundary. It now pairs both rise orders over 1.75 periods.
+
+## Lane
+
+**Switching-point sweep stopped at ss and ff.** The lane's sampler switching-point run (R6) stopped
+at ss and ff with "a DEMUX output hardly switches in the sweep": it asked for at least 8 crossings
+of each DEMUX output. The sweep's bits change at 7 boundaries in 8, and with a UI only 0.5 ps longer
+than the clock's each sampler reads nearly the same bit from one sample to the next, so its output
+flips only where the sweep drifts across a transition, a handful of times in 176 bits. The fit now
+needs two crossings of each output, and the lane prints the share of readings the fitted switching
+point matches (`switching_match`), so a poor fit shows in the figures instead of stopping the run.
+
+**Lane too slow for CI.** A lane took about 31 minutes at tt: 633 s of block runs, two at a time,
+then 1210 s for the whole deck. The block runs were set by one transient that stepped all 64
+interpolator codes in turn (21 ns). The codes now run in four transients of 16 codes, each from its
+own divider reset, and the switching-point run, the longest, starts first; three block runs go at a
+time. With the ss and ff lanes running beside it on the same 8 cores, the tt lane's block runs took
+263 s and its whole deck 874 s, with the same trim and interpolator codes as before.
