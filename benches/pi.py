@@ -1,4 +1,5 @@
 """Both interpolator cores over all 64 codes from rx_pi_dec, each through its clk_buf into clk_div2."""
+import concurrent.futures
 import functools
 import pathlib
 import re
@@ -31,6 +32,11 @@ LOGIC_OHMS = 100
 LOGIC_EDGE = 20e-12
 RELEASE = 0.2e-9
 OUTPUT_LOAD = "1f"
+
+# the 64 codes in 3 runs of 22, 21 and 21, all at once; each run starts from the same bench clocks and
+# reset, so every phase is read against the same bench i clock
+RUNS = 3
+WORKERS = 3
 
 # supplies measured apart
 SUPPLIES = {"vddpii": "pi core i", "vddpiq": "pi core q", "vddbuf": "clk_buf, both",
@@ -87,14 +93,14 @@ def code_sources(folder, vdd, codes):
     return lines
 
 
-def deck(folder, corner, header, netlist):
+def deck(folder, corner, header, netlist, codes):
     vdd = corner["vdd"]
     units = " ".join(f"pi_t{k}" for k in range(16))
     lines = [f"* pi bench, {corner['name']}", f".include {header}", f".include {netlist}"]
     lines += [f'.include "{ROOT / level}"' for level in LEVELS]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
     lines += clocks.quadrature()
-    lines += code_sources(folder, vdd, range(CODES))
+    lines += code_sources(folder, vdd, codes)
     lines += [f"ven en_s 0 {vdd}", f"ren en_s en {LOGIC_OHMS}",
               "vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",
               f"vdivrst div_rst_s 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + LOGIC_EDGE:.6g} 0)",
@@ -120,28 +126,30 @@ SIGNALS = ["v(cip)", "v(cin)", "v(pip)", "v(pin)", "v(pqp)", "v(pqn)", "v(ckip)"
            "v(ckqp)", "v(ckqn)"] + [f"i(v{name})" for name in SUPPLIES]
 
 
-def simulate(folder, corner, header, netlist):
-    tstop = schedule()[1][-1]
-    text = "\n".join(deck(folder, corner, header, netlist) + [
+def simulate(folder, corner, header, netlist, codes):
+    codes = list(codes)
+    name = f"pi_{codes[0]}"
+    tstop = schedule(len(codes))[1][-1]
+    text = "\n".join(deck(folder, corner, header, netlist, codes) + [
         f".tran 1p {tstop:.6g}",
-        ".control", "run", f"wrdata pi.txt {' '.join(SIGNALS)}", ".endc", ".end"]) + "\n"
-    spice.run(text, "pi", folder, tstop=tstop, data="pi.txt")
-    data = spice.read_data(folder / "pi.txt", columns=2 * len(SIGNALS))
+        ".control", "run", f"wrdata {name}.txt {' '.join(SIGNALS)}", ".endc", ".end"]) + "\n"
+    spice.run(text, name, folder, tstop=tstop, data=f"{name}.txt")
+    data = spice.read_data(folder / f"{name}.txt", columns=2 * len(SIGNALS))
     t, *values = measure.traces(data, len(SIGNALS))
     return t, dict(zip(SIGNALS, values))
 
 
-def windows(length, lag=0.0):
+def windows(length, codes, lag=0.0):
     """Start and stop of each code's read window, the last length of its dwell, moved by lag."""
-    stops = schedule()[1] + lag
+    stops = schedule(len(codes))[1] + lag
     return stops - length, stops
 
 
-def phases(t, v, reference):
+def phases(t, v, reference, codes):
     """Each code's phase, its last rising crossing of v in the window, against the reference."""
     rising = measure.crossings(t, v, 0.0, "rise")
     result = []
-    for code, (a, b) in enumerate(zip(*windows(PHASE_READ, LAG))):
+    for code, a, b in zip(codes, *windows(PHASE_READ, codes, LAG)):
         inside = rising[(rising >= a) & (rising < b)]
         if len(inside) == 0:
             raise spice.SimulationError(f"code {code}: no output crossing")
@@ -152,14 +160,14 @@ def phases(t, v, reference):
     return np.array(result)
 
 
-def duty_errors(t, p, n, level):
+def duty_errors(t, p, n, level, codes):
     """Worst |high time - PERIOD/2| of p and of n, and of the gaps between their rises, per code."""
     rise_p = measure.crossings(t, p, level, "rise")
     fall_p = measure.crossings(t, p, level, "fall")
     rise_n = measure.crossings(t, n, level, "rise")
     fall_n = measure.crossings(t, n, level, "fall")
     worst = []
-    for code, (a, b) in enumerate(zip(*windows(DUTY_READ))):
+    for code, a, b in zip(codes, *windows(DUTY_READ, codes)):
         errors = []
         for rises, later in ((rise_p, fall_p), (rise_n, fall_n), (rise_p, rise_n),
                              (rise_n, rise_p)):
@@ -184,33 +192,44 @@ def edge_times(t, v, vdd):
     return result
 
 
+def measure_run(folder, corner, header, netlist, codes):
+    """One run over codes: phases at both clk_buf outputs and at the i core's output, duty error,
+    edge times and power of each supply."""
+    vdd = corner["vdd"]
+    t, v = simulate(folder, corner, header, netlist, codes)
+    reference = measure.crossings(t, v["v(cip)"] - v["v(cin)"], 0.0, "rise")
+    phase_i = phases(t, v["v(ckip)"] - v["v(ckin)"], reference, codes)
+    phase_q = phases(t, v["v(ckqp)"] - v["v(ckqn)"], reference, codes)
+    phase_pi = phases(t, v["v(pip)"] - v["v(pin)"], reference, codes)
+    duty = np.maximum(duty_errors(t, v["v(ckip)"], v["v(ckin)"], vdd / 2, codes),
+                      duty_errors(t, v["v(ckqp)"], v["v(ckqn)"], vdd / 2, codes))
+    start = schedule(len(codes))[0][1]
+    power = {label: -vdd * float(np.mean(v[f"i(v{name})"][t >= start])) * 1e3
+             for name, label in SUPPLIES.items()}
+    return phase_i, phase_q, phase_pi, duty, edge_times(t, v["v(ckip)"], vdd), power
+
+
 def main():
     name = None if spice.under_signoff() else (sys.argv[1] if len(sys.argv) > 1 else "tt")
     corner = spice.corner(name)
     folder = spice.workdir("pi", None if spice.under_signoff() else corner["name"])
     header = spice.header(folder, name=name)
     netlist = spice.netlist(folder, cells=None if spice.under_signoff() else CELLS)
-    vdd = corner["vdd"]
+    code_levels(0, folder)  # the decoder's listing, made once before the runs share it
 
-    t, v = simulate(folder, corner, header, netlist)
-    reference = measure.crossings(t, v["v(cip)"] - v["v(cin)"], 0.0, "rise")
-    clock_i = v["v(ckip)"] - v["v(ckin)"]
-    clock_q = v["v(ckqp)"] - v["v(ckqn)"]
-    phase_i = phases(t, clock_i, reference)
-    phase_q = phases(t, clock_q, reference)
-    phase_pi = phases(t, v["v(pip)"] - v["v(pin)"], reference)
+    groups = [list(g) for g in np.array_split(np.arange(CODES), RUNS)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda g: measure_run(folder, corner, header, netlist, g), groups))
+    phase_i, phase_q, phase_pi, duty = (np.concatenate([r[k] for r in runs]) for k in range(4))
+    rise, fall = runs[0][4]
+    # the mean of equal-length runs, each from its second code on
+    power = {label: float(np.mean([r[5][label] for r in runs])) for label in SUPPLIES.values()}
     steps = measure.pi_steps(phase_i * 1e12, PERIOD * 1e12, CODES)
     steps_q = measure.pi_steps(phase_q * 1e12, PERIOD * 1e12, CODES)
     if steps["turns"] != 1 or steps_q["turns"] != 1:
         print(f"codes go round {steps['turns']} and {steps_q['turns']} periods, not 1")
     gap = measure.iq_gap(phase_i * 1e12, phase_q * 1e12, PERIOD * 1e12)
-    duty = np.maximum(duty_errors(t, v["v(ckip)"], v["v(ckin)"], vdd / 2),
-                      duty_errors(t, v["v(ckqp)"], v["v(ckqn)"], vdd / 2))
     delay = (phase_i - phase_pi) % PERIOD
-    rise, fall = edge_times(t, v["v(ckip)"], vdd)
-    start = schedule()[0][1]
-    power = {label: -vdd * float(np.mean(v[f"i(v{name})"][t >= start])) * 1e3
-             for name, label in SUPPLIES.items()}
 
     with open(folder / "pi_phases.csv", "w") as f:
         f.write(f"# {corner['name']}, schematic: phase of each code at the clk_buf outputs and at "

@@ -29,10 +29,10 @@ statistical model are not built yet; the interpolator decoder rtl/rx_pi_dec.sv i
 ## Results
 
 Figures below are schematic (pre-layout transistors in ngspice, ASAP7 models) unless marked model.
-The lane figures come from `signoff sim signoff/rx.toml lane --corner X` (benches/lane.py) at each
-corner, run on 2026-12-19; `signoff run` in CI repeats them. A lane run simulates a few hundred bits
-with noiseless devices: zero errors over 160 compared bits is a functional result, not an error-rate
-measurement.
+The lane and interpolator figures come from `signoff sim signoff/rx.toml lane --corner X` and
+`signoff sim signoff/rx.toml pi --corner X` (benches/lane.py, benches/pi.py) at each corner, run on
+2026-12-19; `signoff run` in CI repeats them. A lane run simulates a few hundred bits with noiseless
+devices: zero errors over 160 compared bits is a functional result, not an error-rate measurement.
 
 | specification row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -40,8 +40,8 @@ measurement.
 | eye at the DEMUX input, height | >= 80 mVppd at ss | 444.7 mV | 366.9 mV | 450.0 mV | benches/lane.py |
 | eye at the DEMUX input, width | >= 0.5 UI at ss | 0.802 UI | 0.805 UI | 0.837 UI | benches/lane.py |
 | energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.546 pJ/bit | 0.432 pJ/bit | 0.749 pJ/bit | benches/lane.py |
-| interpolator worst step | <= 4.5 ps | 2.367 ps | 2.224 ps | 2.499 ps | benches/pi.py |
-| interpolator least step (monotonic) | >= 0 ps | 1.518 ps | 1.767 ps | 1.514 ps | benches/pi.py |
+| interpolator worst step | <= 4.5 ps | 2.367 ps | 2.224 ps | 2.510 ps | benches/pi.py |
+| interpolator least step (monotonic) | >= 0 ps | 1.518 ps | 1.767 ps | 1.515 ps | benches/pi.py |
 | channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB (model) | | | benches/channel.py |
 | ladder against vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB (model) | | | benches/channel.py |
 | channel pulse against FFT of S21 | <= 5 % | 0.674 % (model) | | | benches/channel.py |

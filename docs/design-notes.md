@@ -117,4 +117,8 @@ then 1210 s for the whole deck. The block runs were set by one transient that st
 interpolator codes in turn (21 ns). The codes now run in four transients of 16 codes, each from its
 own divider reset, and the switching-point run, the longest, starts first; three block runs go at a
 time. With the ss and ff lanes running beside it on the same 8 cores, the tt lane's block runs took
-263 s and its whole deck 874 s, with the same trim and interpolator codes as before.
+263 s and its whole deck 874 s, with the same trim and interpolator codes as before. The whole CI
+run then took 34 minutes, 5.5 of them for the planted fault's three interpolator runs of 64 codes
+each. The interpolator bench now also runs its codes in three transients of 21 or 22 codes at once:
+the three corners took 3.3 minutes together, and its figures moved by 0.011 ps at most (worst step
+at ff, 2.499 to 2.510 ps, where a run's first code now starts from the reset).
