@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import clocks  # noqa: E402
+import measure  # noqa: E402
 import prbs  # noqa: E402
 import spice  # noqa: E402
 
@@ -87,15 +88,6 @@ def lane_lines(tag, d, db, ckp, ckn, rst, rsto, cki, ck2, outputs, rank_rst=None
             f"{' '.join(outputs)} {supply['rank']} {vss} rank2"] + wire(*c, *k, *q, vss=vss)
 
 
-def crossings(t, v, level, direction):
-    y = v - level
-    if direction == "rise":
-        k = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
-    else:
-        k = np.flatnonzero((y[:-1] > 0) & (y[1:] <= 0))
-    return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
-
-
 def mean(t, v, keep):
     return np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
@@ -106,7 +98,8 @@ def transient(deck, name, folder, tstop, vectors):
                    f"wrdata {name}.dat {' '.join(vectors)}", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", name, folder, tstop=tstop, data=f"{name}.dat")
     data = spice.read_data(pathlib.Path(folder) / f"{name}.dat", columns=2 * len(vectors))
-    return data[:, 0], [data[:, 2 * i + 1] for i in range(len(vectors))]
+    t, *values = measure.traces(data, len(vectors))
+    return t, values
 
 
 def sampler(folder, corner=None):
@@ -132,7 +125,7 @@ def sampler(folder, corner=None):
     t, (ck, m, mb, s, sb) = transient(deck, "sampler", folder, cycles * period,
                                       ["v(ck)", "v(m)", "v(mb)", "v(s)", "v(sb)"])
     resolve, swing, errors = [], [], 0
-    for edge in crossings(t, ck, c["vdd"] / 2, "fall")[1:]:
+    for edge in measure.crossings(t, ck, c["vdd"] / 2, "fall")[1:]:
         if edge + period / 2 > t[-1]:
             break
         sign = (-1) ** int(round((edge - period / 2) / period))
@@ -257,17 +250,17 @@ def divider(folder, corner=None, releases=4):
     t, values = transient(deck, "divider", folder, tstop,
                           vectors + handoff + ["i(vdiv)", "v(ckpi)"])
     rsto, s1, s1b, ckpq = values[-6:-2]
-    released = crossings(t, rsto, c["vdd"] / 2, "fall")[0]
-    ckpq_fall = crossings(t, ckpq, c["vdd"] / 2, "fall")
-    taken = crossings(t, s1 - s1b, 0, "rise")
+    released = measure.crossings(t, rsto, c["vdd"] / 2, "fall")[0]
+    ckpq_fall = measure.crossings(t, ckpq, c["vdd"] / 2, "fall")
+    taken = measure.crossings(t, s1 - s1b, 0, "rise")
     slack_late = ckpq_fall[ckpq_fall > released][0] - taken[taken > released][0]
     slack_early = released - ckpq_fall[ckpq_fall < released][-1]
-    ckp_rise = crossings(t, values[-1], c["vdd"] / 2, "rise")
+    ckp_rise = measure.crossings(t, values[-1], c["vdd"] / 2, "rise")
     lags, firsts, periods, starts = [], [], [], []
     for r in range(releases):
         release = start + r * CLOCK / releases
-        i0 = crossings(t, values[4 * r] - values[4 * r + 1], 0, "rise")
-        q0 = crossings(t, values[4 * r + 2] - values[4 * r + 3], 0, "rise")
+        i0 = measure.crossings(t, values[4 * r] - values[4 * r + 1], 0, "rise")
+        q0 = measure.crossings(t, values[4 * r + 2] - values[4 * r + 3], 0, "rise")
         i0, q0 = i0[i0 > release], q0[q0 > release]
         if len(i0) < 4 or len(q0) < 4:
             raise spice.SimulationError(f"divider: release {r} gave no 4 GHz output")
@@ -315,8 +308,8 @@ def sampling_edges(folder, corner=None):
     late = tstop - 8 * CLOCK
     falls, highs = [], []
     for v in values[:4]:
-        f = crossings(t, v, c["vdd"] / 2, "fall")
-        r = crossings(t, v, c["vdd"] / 2, "rise")
+        f = measure.crossings(t, v, c["vdd"] / 2, "fall")
+        r = measure.crossings(t, v, c["vdd"] / 2, "rise")
         f, r = f[f > late], r[r > late]
         falls.append(f[0])
         highs.append(f[f > r[0]][0] - r[0])
@@ -343,10 +336,9 @@ def chain(folder, corner=None, swing=DATA_SWING, count=176):
                           ["v(ck2)"] + outputs + ["i(vdiv)", "i(vdmx)", "i(vrank)"])
     ck2, outs, currents = values[0], values[1:9], values[9:]
     half = c["vdd"] / 2
-    moves = [np.sort(np.concatenate([crossings(t, o, half, "rise"), crossings(t, o, half, "fall")]))
-             for o in outs]
+    moves = [measure.crossings(t, o, half) for o in outs]
     received, delays = [], []
-    for edge in crossings(t, ck2, half, "rise"):
+    for edge in measure.crossings(t, ck2, half, "rise"):
         if edge + 4 * CLOCK > t[-1]:
             break
         # outputs read half a cki period after the edge that launched them
@@ -381,7 +373,7 @@ def refdiv(folder, corner=None):
         "xref cip cin clk_ref vdd_ref 0 clk_refdiv", "cl_ref clk_ref 0 {2f*cscale}"]
     deck += wire("cip", "cin", "cqp", "cqn", "clk_ref")
     t, (out, i) = transient(deck, "refdiv", folder, 64 * CLOCK, ["v(clk_ref)", "i(vref)"])
-    rises = crossings(t, out, c["vdd"] / 2, "rise")
+    rises = measure.crossings(t, out, c["vdd"] / 2, "rise")
     rises = rises[rises > 8 * CLOCK]
     if len(rises) < 3:
         raise spice.SimulationError("refdiv: clk_ref does not toggle")

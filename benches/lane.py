@@ -105,20 +105,6 @@ class Bench:
             lines += self.logic(node, value)
         return lines
 
-    def code_steps(self, codes):
-        """codes[k] from CODE_START + k CODE_DWELL on (codes[0] from the start), 20 ps edges."""
-        rows = [pi.code_levels(code, self.folder) for code in codes]
-        lines = []
-        for node in rows[0]:
-            points = [(0.0, rows[0][node])]
-            for k in range(1, len(codes)):
-                if rows[k][node] != rows[k - 1][node]:
-                    at = CODE_START + k * CODE_DWELL
-                    points += [(at, rows[k - 1][node]), (at + LOGIC_EDGE, rows[k][node])]
-            wave = " ".join(f"{t:.6g} {self.vdd * level:.6g}" for t, level in points)
-            lines += [f"v{node} {node}_s 0 pwl({wave})", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
-        return lines
-
     def slice(self, code, trim):
         """The whole slice on its own supply vslice, its logic inputs and its output loads."""
         lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + self.reset(RELEASE)
@@ -191,7 +177,7 @@ class Bench:
         name = f"clocks_{codes[0]}"
         lines = self.head(f"clock chain, codes {codes[0]} to {codes[-1]}", channel=False)
         lines += ["vslice vdd 0 {vdd}"] + self.logic("en", 1) + self.reset(RELEASE)
-        lines += self.code_steps(codes)
+        lines += pi.code_sources(self.folder, self.vdd, codes, CODE_START, CODE_DWELL)
         lines += clocks.quadrature() + ["xbias en vbn vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}"]
         # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
         lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
@@ -215,8 +201,7 @@ class Bench:
         A data-step sweep: the transmitter sends bits that change at 7 boundaries in 8 straight
         into the pads, with a UI longer by VERNIER, so every sampler's instant slides through
         the bits by 4 VERNIER a sample; fit_switching finds where the four DEMUX outputs' bits
-        say the post-amp's own waveform was read. Returns the offset, the share matched and
-        each output's own (offset, share).
+        say the post-amp's own waveform was read. Returns the offset and the share matched.
         """
         ui = UI + VERNIER
         bits = dense_bits(VERNIER_BITS)
@@ -229,10 +214,7 @@ class Bench:
         signals += [f"v(q{k}_d)" for k in range(4)]
         t, vdiff, first, second, *outputs = self.run(lines, "switching", tstop, signals)
         edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
-        half = self.vdd / 2
-        found = [fit_switching(t, vdiff, edges, [output], half) for output in outputs]
-        offset, matched = fit_switching(t, vdiff, edges, outputs, half)
-        return offset, matched, found
+        return fit_switching(t, vdiff, edges, outputs, self.vdd / 2)
 
     # whole lane
 
@@ -414,8 +396,8 @@ def block_runs(bench, workers=BLOCK_WORKERS):
         sweeps = [pool.submit(bench.clock_sweep, group) for group in groups]
         front = front.result()
         phases = np.concatenate([sweep.result() for sweep in sweeps])
-        offset, matched, found = switch.result()
-    return {**front, "phases": phases, "offset": offset, "matched": matched, "found": found}
+        offset, matched = switch.result()
+    return {**front, "phases": phases, "offset": offset, "matched": matched}
 
 
 def choose(bench, blocks):

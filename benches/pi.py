@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -33,14 +34,17 @@ LOGIC_EDGE = 20e-12
 RELEASE = 0.2e-9
 OUTPUT_LOAD = "1f"
 
-# the 64 codes in 3 runs of 22, 21 and 21, all at once; each run starts from the same bench clocks and
-# reset, so every phase is read against the same bench i clock
+# the 64 codes in 3 runs of 22, 21 and 21, all at once; each run starts from the same bench
+# clocks and reset, so every phase is read against the same bench i clock
 RUNS = 3
 WORKERS = 3
 
 # supplies measured apart
 SUPPLIES = {"vddpii": "pi core i", "vddpiq": "pi core q", "vddbuf": "clk_buf, both",
             "vdddiv": "clk_div2, both", "vddbias": "rx_bias"}
+
+
+_LISTING = threading.Lock()
 
 
 @functools.lru_cache(maxsize=None)
@@ -67,19 +71,22 @@ def _listing(folder):
 
 def code_levels(code, folder):
     """Control levels (pi_t0..pi_t15, pi_si, pi_sq as 0 or 1) of a code, from rx_pi_dec."""
-    return dict(_listing(str(pathlib.Path(folder).resolve()))[code])
+    # runs in threads share one listing: the first caller makes it while the others wait
+    with _LISTING:
+        return dict(_listing(str(pathlib.Path(folder).resolve()))[code])
 
 
-def schedule(codes=CODES):
+def schedule(codes=CODES, start=START, dwell=DWELL):
     """Times at which each code starts and ends."""
-    starts = START + DWELL * np.arange(codes)
-    return starts, starts + DWELL
+    starts = start + dwell * np.arange(codes)
+    return starts, starts + dwell
 
 
-def code_sources(folder, vdd, codes):
-    """PWL sources stepping the control nets through the codes on the schedule."""
+def code_sources(folder, vdd, codes, start=START, dwell=DWELL):
+    """PWL sources behind LOGIC_OHMS stepping the control nets through codes: codes[k] from
+    start + k dwell on (codes[0] from time 0), LOGIC_EDGE edges."""
     rows = [code_levels(code, folder) for code in codes]
-    starts, _ = schedule(len(rows))
+    starts, _ = schedule(len(rows), start, dwell)
     lines = []
     for net in rows[0]:
         points = [(0.0, rows[0][net])]
@@ -215,15 +222,16 @@ def main():
     folder = spice.workdir("pi", None if spice.under_signoff() else corner["name"])
     header = spice.header(folder, name=name)
     netlist = spice.netlist(folder, cells=None if spice.under_signoff() else CELLS)
-    code_levels(0, folder)  # the decoder's listing, made once before the runs share it
 
     groups = [list(g) for g in np.array_split(np.arange(CODES), RUNS)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(lambda g: measure_run(folder, corner, header, netlist, g), groups))
     phase_i, phase_q, phase_pi, duty = (np.concatenate([r[k] for r in runs]) for k in range(4))
     rise, fall = runs[0][4]
-    # the mean of equal-length runs, each from its second code on
-    power = {label: float(np.mean([r[5][label] for r in runs])) for label in SUPPLIES.values()}
+    # each run's mean from its second code on, weighted by the codes it spans there
+    weights = [len(g) - 1 for g in groups]
+    power = {label: float(np.average([r[5][label] for r in runs], weights=weights))
+             for label in SUPPLIES.values()}
     steps = measure.pi_steps(phase_i * 1e12, PERIOD * 1e12, CODES)
     steps_q = measure.pi_steps(phase_q * 1e12, PERIOD * 1e12, CODES)
     if steps["turns"] != 1 or steps_q["turns"] != 1:
