@@ -1,6 +1,6 @@
 """The receiver lane on transistors: block runs, the codes they give, and the whole PRBS deck.
 
-    python3 benches/lane.py [--corner tt] [--plot docs/eye_tt.png]
+    python3 benches/lane.py [--corner tt] [--plot doc/eye_tt.png]
 """
 import argparse
 import concurrent.futures
@@ -455,7 +455,7 @@ def whole_lane(bench, blocks, trim, code, plot=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--plot", default=None, help="eye plot to write, e.g. docs/eye_tt.png")
+    parser.add_argument("--plot", default=None, help="eye plot to write, e.g. doc/eye_tt.png")
     args = parser.parse_args()
     name = args.corner or "tt"
     folder = spice.workdir("lane", None if spice.under_signoff() else name)

@@ -98,4 +98,4 @@ and signoff come with the machine, and the Makefile stops at once if one is miss
 | rtl/ | SystemVerilog |
 | tests/ | pytest known-answer tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/, docs/ | design review, design notes, plots |
+| doc/ | design review, design notes, review status, plots |

@@ -76,5 +76,5 @@ transient and the FFT alike. The FFT uses the .ac grid of 50 MHz to 40 GHz, whic
 period, and S21 at 1 Hz as its DC value. The two pulses share one time axis, since the delay is in
 the phase of S21 and nothing is shifted. The error is the largest difference over the whole
 record (0 to 6 ns), divided by the FFT pulse's peak. The ladder's 0.67 % is mostly the
-trapezoidal rule at the 1 ps step on the rising edge. `--plot docs/channel_loss.png` also draws
+trapezoidal rule at the 1 ps step on the rising edge. `--plot doc/channel_loss.png` also draws
 the loss of both models.
