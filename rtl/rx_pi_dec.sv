@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // pi_t[k] high steers unit k to the q pair; pi_s[0] inverts the i pair, pi_s[1] the q pair.
 // units on q count up in quadrants 0 and 2 and down in 1 and 3, so every step, the 63 -> 0
 // wrap included, moves one unit, and a pair's sign only turns on a step into or out of a code

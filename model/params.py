@@ -1,0 +1,131 @@
+import dataclasses
+import json
+import math
+import pathlib
+
+CODES = 64
+SAMPLERS = 8
+TRIM_CODES = 16
+
+TEXTS = ("corner", "source")
+NUMBERS = ("ui", "pulse_step", "pulse_start", "baseline", "offset_sigma", "sensitivity",
+           "aperture", "pi_settle", "bias_settle", "clock_start")
+LISTS = {"pulse": None, "data_phase": CODES, "edge_phase": CODES, "sampler_skew": SAMPLERS,
+         "sampler_offset": SAMPLERS}
+POSITIVE = ("ui", "pulse_step")
+NOT_NEGATIVE = ("offset_sigma", "sensitivity", "aperture", "pi_settle", "bias_settle",
+                "clock_start")
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    corner: str
+    source: str
+    ui: float
+    pulse_step: float
+    pulse_start: float
+    pulse: tuple
+    baseline: float
+    data_phase: tuple
+    edge_phase: tuple
+    sampler_skew: tuple
+    sampler_offset: tuple
+    offset_sigma: float
+    sensitivity: float
+    aperture: float
+    pi_settle: float
+    bias_settle: float
+    clock_start: float
+    term_ohms: tuple
+
+
+KEYS = tuple(field.name for field in dataclasses.fields(Params))
+
+
+def _number(key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{key}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{key}: {value!r} is not finite")
+    return float(value)
+
+
+def _numbers(key, values, length):
+    if not isinstance(values, (list, tuple)):
+        raise ValueError(f"{key}: expected a list, got {type(values).__name__}")
+    if not values:
+        raise ValueError(f"{key}: empty")
+    if length is not None and len(values) != length:
+        raise ValueError(f"{key}: {len(values)} values, expected {length}")
+    return tuple(_number(f"{key}[{k}]", value) for k, value in enumerate(values))
+
+
+def check(fields):
+    """Params from a mapping of the parameter file's keys; ValueError names the first bad key."""
+    if not isinstance(fields, dict):
+        raise ValueError("parameter file must hold one JSON object")
+    for key in KEYS:
+        if key not in fields:
+            raise ValueError(f"{key}: missing")
+    for key in fields:
+        if key not in KEYS:
+            raise ValueError(f"{key}: not a parameter of the model")
+
+    values = {}
+    for key in TEXTS:
+        if not isinstance(fields[key], str) or not fields[key].strip():
+            raise ValueError(f"{key}: expected a non-empty string")
+        values[key] = fields[key]
+    for key in NUMBERS:
+        values[key] = _number(key, fields[key])
+    for key, length in LISTS.items():
+        values[key] = _numbers(key, fields[key], length)
+
+    pairs = fields["term_ohms"]
+    if not isinstance(pairs, (list, tuple)) or len(pairs) != TRIM_CODES:
+        raise ValueError(f"term_ohms: expected {TRIM_CODES} pairs")
+    values["term_ohms"] = tuple(_numbers(f"term_ohms[{k}]", pair, 2)
+                                for k, pair in enumerate(pairs))
+
+    for key in POSITIVE:
+        if values[key] <= 0:
+            raise ValueError(f"{key}: must be positive, not {values[key]}")
+    for key in NOT_NEGATIVE:
+        if values[key] < 0:
+            raise ValueError(f"{key}: must not be negative, not {values[key]}")
+    for k, (p, n) in enumerate(values["term_ohms"]):
+        if p <= 0 or n <= 0:
+            raise ValueError(f"term_ohms[{k}]: resistances must be positive")
+    return Params(**values)
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"parameter file {path} missing")
+    try:
+        fields = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise ValueError(f"parameter file {path} is not JSON ({exc})") from None
+    return check(fields)
+
+
+def save(params, path):
+    """One key a line, in the order of the README's table."""
+    params = check(as_dict(params))
+    fields = as_dict(params)
+    lines = [f"  {json.dumps(key)}: {json.dumps(fields[key])}" for key in KEYS]
+    pathlib.Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+
+
+def as_dict(params):
+    if isinstance(params, Params):
+        fields = dataclasses.asdict(params)
+        return {key: _plain(value) for key, value in fields.items()}
+    return dict(params)
+
+
+def _plain(value):
+    if isinstance(value, tuple):
+        return [_plain(item) for item in value]
+    return value
