@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup tools build tables channel lane pi test signoff clean
+.PHONY: setup tools build tables channel case lane model logic op pi test signoff clean
 
 setup: build/.setup
 
@@ -15,7 +15,7 @@ build/.setup: requirements.txt
 
 # ngspice, iverilog and signoff come with the machine; stop at once if one is missing
 tools:
-	@for tool in ngspice iverilog vvp signoff patch; do \
+	@for tool in ngspice iverilog vvp verilator signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models"; exit 1; }
 
@@ -29,8 +29,21 @@ tables: setup tools
 channel: setup tools
 	$(PYTHON) channel/board.py --out build/channel
 
+# the logic bench's parameter case, from the typical corner's block runs
+case: setup tools
+	$(PYTHON) benches/lane.py --corner tt --write-params tests/cases/model_tt.json
+
 lane: setup tools
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+model: setup tools
+	$(PYTHON) benches/lane.py --corner $(CORNER) --stop model
+
+logic: setup tools
+	$(PYTHON) benches/logic.py
+
+op: setup tools
+	$(PYTHON) benches/op.py --corner $(CORNER)
 
 pi: setup tools
 	$(PYTHON) benches/pi.py --corner $(CORNER)

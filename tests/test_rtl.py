@@ -1,0 +1,18 @@
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+
+
+def test_lint_clean():
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "rx_logic",
+                          *SOURCES], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "%Warning" not in run.stderr and "%Error" not in run.stderr, run.stderr
+
+
+def test_synthesises():
+    script = f"read_slang {' '.join(SOURCES)} --top rx_logic; synth -top rx_logic; check -assert"
+    run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
