@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -130,6 +131,25 @@ def _models():
     return "".join(f'.include "{ROOT / "channel" / (cell + ".sp")}"\n' for cell in MODELS.values())
 
 
+def dc_error_pct(fit, ladder):
+    """Fit's dc current less the ladder's, in % of the ladder's."""
+    fit = _number("fit current", fit)
+    ladder = _number("ladder current", ladder)
+    if ladder <= 0:
+        raise ValueError(f"ladder current must be positive, not {ladder!r}")
+    return 100 * (fit - ladder) / ladder
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number, {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name}: not a finite number")
+    return number
+
+
 def _stage(model, source):
     cell = MODELS[model]
     return (f"v{model} s{model} 0 {source}\n"
@@ -139,17 +159,25 @@ def _stage(model, source):
 
 
 def run_ac(folder):
-    """S21 of both models: a log grid over the band, the fft grid to TOP, and a point at 1 Hz."""
+    """S21 of both models: a log grid over the band, the fft grid to TOP, and a point at 1 Hz;
+    and the dc current each draws from 1 V, in mA."""
     count = int(round(TOP / SPACING))
     deck = ("* channel: s21 of ladder and fit, 50 ohm each side\n" + _models()
-            + "".join(_stage(model, "dc 0 ac 2") for model in MODELS)
+            + "".join(_stage(model, "dc 1 ac 2") for model in MODELS)
             + ".control\n"
+            + "op\n" + "".join(f"let {model}_dc_ma = -1000 * i(v{model})\nprint {model}_dc_ma\n"
+                               for model in MODELS)
             + f"ac dec 50 {BAND[0]:g} {BAND[1]:g}\nwrdata ac_band.txt v(bladder) v(bfit)\n"
             + f"ac lin {count} {SPACING:g} {TOP:g}\nwrdata ac_grid.txt v(bladder) v(bfit)\n"
             + "ac lin 1 1 1\nwrdata ac_dc.txt v(bladder) v(bfit)\n"
             + ".endc\n.end\n")
-    spice.run(deck, "ac", folder)
-    return {name: read_ac(folder / f"{name}.txt", 2) for name in ("ac_band", "ac_grid", "ac_dc")}
+    found = spice.run(deck, "ac", folder)
+    result = {name: read_ac(folder / f"{name}.txt", 2) for name in ("ac_band", "ac_grid", "ac_dc")}
+    for model in MODELS:
+        if f"{model}_dc_ma" not in found:
+            raise spice.SimulationError(f"ac: no dc current of the {model}")
+        result[f"{model}_dc_ma"] = found[f"{model}_dc_ma"]
+    return result
 
 
 def run_pulse(model, folder):
@@ -224,6 +252,13 @@ def main():
     print(f"loss_8g_db = {loss:.3f}")
     print(f"fit_error_db = {fit_error:.4f}")
     print(f"pulse_error_pct = {max(errors.values()):.3f}")
+    print(f"fit_dc_ma = {ac['fit_dc_ma']:.5f}")
+    print(f"ladder_dc_ma = {ac['ladder_dc_ma']:.5f}")
+    print(f"dc_error_pct = {dc_error_pct(ac['fit_dc_ma'], ac['ladder_dc_ma']):.3g}")
+    cpu = sum(getattr(resource.getrusage(who), field)
+              for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+              for field in ("ru_utime", "ru_stime"))
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -27,11 +27,14 @@ TOP_CODE = 1 << 16
 
 # register reset values, as rx_regs holds them
 RESETS = {"control": 0, "waits": (8 << 16) | 16, "timeout": (4096 << 16) | 256,
-          "loop": (16 << 12) | (4 << 8) | (4 << 4) | 3, "trim": (12 << 16) | (8 << 12) | (4 << 8) | 7,
+          "loop": (16 << 12) | (4 << 8) | (4 << 4) | 4, "trim": (12 << 16) | (8 << 12) | (4 << 8) | 7,
           "scratch": 0}
 DEFAULT_TRIM = 7
 THRESHOLDS = (4, 8, 12)
-HOLD = 3
+HOLD = 4
+# words between a word's sampling and its arrival at the gearbox: the DEMUX and rank2 take
+# about 1.5 ns from a bit's sampling to the rank byte that carries it (benches/lane.py)
+PIPELINE_WORDS = 1
 
 # words skipped after lock before the wander is read: the integrator's climb to 200 ppm
 SETTLE = 256
@@ -117,11 +120,12 @@ def ctle_code(trim, thresholds=THRESHOLDS):
 
 
 def latency_words(pi_settle):
-    """Loop latency L in words as built: from the code register's step to the gearbox word
-    first sampled at the new code. The decoder's output changes 1250 ps before the next
-    word's first launch; a longer settling costs whole words."""
+    """Loop latency L in words as built: from the code register's step to the vote on the
+    first word sampled at the new code, which reaches the gearbox PIPELINE_WORDS later. The
+    decoder's output changes 1250 ps before the next word's first sample; a longer settling
+    costs whole words."""
     extra = max(0.0, pi_settle - 1250e-12)
-    return 3 + math.ceil(extra / (WORD_PS * 1e-12))
+    return 3 + PIPELINE_WORDS + math.ceil(extra / (WORD_PS * 1e-12))
 
 
 def circular_mean(codes, period=CODES):

@@ -216,6 +216,19 @@ def pi_steps(phases_ps, period_ps, codes=64):
             "monotonic": bool(steps.min() > 0), "turns": int(round(steps.sum() / period))}
 
 
+def require_one_turn(cores):
+    """Fails, naming each core and its turns, unless every core's codes go round exactly once.
+
+    cores maps a core's name to its pi_steps result.
+    """
+    if not cores:
+        raise ValueError("no interpolator core given")
+    wrong = [f"core {name}: codes go round {steps['turns']} times, not once"
+             for name, steps in cores.items() if steps["turns"] != 1]
+    if wrong:
+        raise ValueError("; ".join(wrong))
+
+
 def iq_gap(phase_i, phase_q, period):
     """Q phase less I phase at each code, wrapped into (-period/2, period/2]."""
     phase_i = _array("I phases", phase_i)
@@ -233,3 +246,36 @@ def sample_bits(t, v, times, threshold=0.0):
     threshold = _number("threshold", threshold)
     _cover(t, times.min(), times.max(), "sampling")
     return (np.interp(times, t, v) > threshold).astype(int)
+
+
+def energy_per_bit(t, current, vdd, start, stop, bits=None, ui=None):
+    """Supply energy per bit from start to stop: -vdd times the charge, over the bits.
+
+    current flows into the supply source's + node, as ngspice's i(vsource) reads it, so a
+    load draws a negative current. Give bits, or ui for a window of a whole number of UIs.
+    """
+    t, current = _trace(t, current)
+    vdd = _number("vdd", vdd, positive=True)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"the window ends at {stop:.6g}, before its start {start:.6g}")
+    _cover(t, start, stop, "the energy window")
+    if (bits is None) == (ui is None):
+        raise ValueError("give the bits or the UI, not both or neither")
+    if ui is not None:
+        count = (stop - start) / _number("ui", ui, positive=True)
+        if abs(count - round(count)) > 1e-6:
+            raise ValueError(f"the window holds {count:.6g} UIs, not a whole number")
+        bits = int(round(count))
+    bits = _count("bits", bits, 1)
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, current)], current[inside],
+                             [np.interp(stop, t, current)]])
+    energy = -vdd * np.trapezoid(values, times) / bits
+    if energy <= 0:
+        raise ValueError(f"the supply delivers {energy:.4g} J a bit; a load draws a negative "
+                         f"current into the source's + node")
+    return float(energy)

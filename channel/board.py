@@ -34,6 +34,9 @@ VIA_SECTIONS = 8
 PAD = 200e-15           # pad and esd capacitance of tx and rx, for a check only
 FIT_REAL = 3            # initial poles of the trace fit
 FIT_COMPLEX = 14
+# the trace's dc resistance sits at the fit's ports, bypassed from here up: the ports stay
+# matched where the stubs reflect
+BYPASS = 10e6           # Hz
 
 # skin cells and debye branches: relaxation frequencies in Hz
 SKIN_POLES = np.logspace(6.5, 11.5, 8)
@@ -58,6 +61,12 @@ def skin_cells():
                                              (target / np.abs(target)).imag]))
     cells = [(r, r / (2 * np.pi * pole)) for r, pole in zip(values[1:], SKIN_POLES) if r > 0]
     return values[0], cells
+
+
+def group_resistance(groups=GROUPS):
+    """Series resistance at dc of one of the trace's groups, as the ladder writes it."""
+    step = LENGTH / (groups * CELLS)
+    return float(f"{skin_cells()[0] * step * CELLS:.6e}")
 
 
 def debye_strength():
@@ -118,14 +127,14 @@ def ladder(name, groups=GROUPS, vias=True):
     """
     step = LENGTH / (groups * CELLS)
     inductance, capacitance = per_metre(Z0)
-    resistance, skin = skin_cells()
+    _, skin = skin_cells()
 
     lines = [f".subckt {name} a b", ".subckt group in out"]
     nodes = ["in"] + [f"n{k}" for k in range(1, CELLS)] + ["out"]
     for k in range(CELLS):
         if k == CELLS // 2:
             lines.append(f"l{k + 1} {nodes[k]} s0 {inductance * step:.6e}")
-            lines.append(f"r0 s0 s1 {resistance * step * CELLS:.6e}")
+            lines.append(f"r0 s0 s1 {group_resistance(groups):.6e}")
             for j, (r, l) in enumerate(skin, 1):
                 node = nodes[k + 1] if j == len(skin) else f"s{j + 1}"
                 lines.append(f"r{j} s{j} {node} {r * step * CELLS:.6e}")
@@ -229,13 +238,25 @@ def front_delay():
 
 
 def fit_trace(freq, s21, delay):
-    """Vector fit of the trace's s21 with the delay taken out: poles and residues in rad/s."""
+    """Vector fit of s21 with the delay taken out, from 0 Hz: poles and residues in rad/s.
+
+    The lowest real pole's residue is then moved so that the fit is exactly s21 at 0 Hz.
+    """
+    if freq[0] != 0:
+        raise SystemExit("the fit needs its 0 Hz point first")
     network = Network(frequency=Frequency.from_f(freq, unit="hz"),
                       s=(s21 * np.exp(2j * np.pi * freq * delay)).reshape(-1, 1, 1), z0=Z0)
     fit = VectorFitting(network)
+    # skrf's own hold on dc solves the first residue apart, which fits worse above 30 GHz
     fit.vector_fit(n_poles_real=FIT_REAL, n_poles_cmplx=FIT_COMPLEX, init_pole_spacing="log",
-                   fit_constant=False)
-    return fit.poles, fit.residues[0]
+                   fit_constant=False, enforce_dc=False)
+    poles, residues = fit.poles, fit.residues[0].copy()
+    real = np.flatnonzero(poles.imag == 0)
+    if real.size == 0:
+        raise SystemExit("the fit has no real pole to hold dc on")
+    lowest = real[np.argmin(np.abs(poles[real]))]
+    residues[lowest] += (fit_response(poles, residues, [0.0])[0] - s21[0]).real * poles[lowest]
+    return poles, residues
 
 
 def fit_response(poles, residues, freq):
@@ -248,16 +269,16 @@ def fit_response(poles, residues, freq):
     return response
 
 
-def fit_lines(poles, residues):
-    """Matched two-port a-m whose s21 = s12 is the fitted rational function.
+def fit_lines(poles, residues, first="a", second="m"):
+    """Matched two-port first-second whose s21 = s12 is the fitted rational function.
 
     Each port is 50 ohm to ground with a norton current 2b/50; the incident wave
     a = v/2 + 25 i drives one state set a direction. States sit on 1 pF and are scaled by
     the pole's magnitude, so every conductance stays between micro and deci siemens.
     """
     unit = 1e-12
-    lines = ["vsense1 a p1 0", "r1 p1 0 50", "vsense2 m p2 0", "r2 p2 0 50"]
-    for source, drive, target in ((1, "a", "p2"), (2, "m", "p1")):
+    lines = [f"vsense1 {first} p1 0", "r1 p1 0 50", f"vsense2 {second} p2 0", "r2 p2 0 50"]
+    for source, drive, target in ((1, first, "p2"), (2, second, "p1")):
         for k, (pole, residue) in enumerate(zip(poles, residues), 1):
             scale = abs(pole)
             state = f"x{source}_{k}"
@@ -282,12 +303,16 @@ def fit_lines(poles, residues):
     return lines
 
 
-def board(poles, residues, delay):
-    """The lane's channel: the ladder's stubs, the fitted trace and a lossless line for the delay."""
+def board(poles, residues, delay, resistance):
+    """The lane's channel: the ladder's stubs, the trace's dc resistance split at its ends and
+    bypassed above BYPASS, the fitted rest of the trace and a lossless line for the delay."""
     lines = [GENERATED, ".subckt board a b"] + via_lines()
     lines += ["xvia_a a via", "xvia_b b via"]
-    lines += fit_lines(poles, residues)
-    lines.append(f"tdelay m 0 b 0 z0={Z0:g} td={delay:.9e} rel=10")
+    capacitance = 1 / (2 * np.pi * BYPASS * resistance / 2)
+    lines += [f"rdc_a a f {resistance / 2:.9e}", f"rdc_b n b {resistance / 2:.9e}"]
+    lines += [f"cdc_a a f {capacitance:.9e}", f"cdc_b n b {capacitance:.9e}"]
+    lines += fit_lines(poles, residues, "f", "m")
+    lines.append(f"tdelay m 0 n 0 z0={Z0:g} td={delay:.9e} rel=10")
     lines.append(".ends board")
     return "\n".join(lines) + "\n"
 
@@ -320,20 +345,30 @@ def main():
     print(f"ladder loss at 8 GHz: {-db(s[freq == 8e9, 1, 0])[0]:.3f} dB")
 
     trace = ladder("board_trace", vias=False)
-    low, s_low = run_sparameters(trace, "board_trace", "trace_low", "dec 20 1meg 50meg", folder)
+    low, s_low = run_sparameters(trace, "board_trace", "trace_low", "dec 20 10k 50meg", folder)
     high, s_high = run_sparameters(trace, "board_trace", "trace", "lin 800 50meg 40g", folder)
     freq = np.concatenate([low[:-1], high])
     s21 = np.concatenate([s_low[:-1, 1, 0], s_high[:, 1, 0]])
+
+    # matched ports would draw dc as 50 ohm whatever the fit: the trace's dc resistance goes
+    # in series resistors, and the fit carries the rest, 1 at 0 Hz, where the trace is that
+    # resistance alone
+    resistance = GROUPS * group_resistance()
+    rest = s21 * (2 * Z0 + resistance / (1 + 1j * freq / BYPASS)) / (2 * Z0)
+    freq, rest = np.concatenate([[0.0], freq]), np.concatenate([[1.0], rest])
     delay = front_delay()
-    poles, residues = fit_trace(freq, s21, delay)
+    poles, residues = fit_trace(freq, rest, delay)
     fitted = fit_response(poles, residues, freq) * np.exp(-2j * np.pi * freq * delay)
     band = (freq >= 1e7) & (freq <= 16e9)
-    print(f"trace fit: {len(poles)} poles, worst {np.max(np.abs(db(fitted) - db(s21))[band]):.5f} dB")
-    dense = np.logspace(5, 13, 8001)
+    print(f"trace: {resistance:.6f} ohm at dc; fit of the rest from 0 Hz: {len(poles)} poles, "
+          f"worst {np.max(np.abs(db(fitted) - db(rest))[band]):.5f} dB from 10 MHz to 16 GHz, "
+          f"{np.max(np.abs(db(fitted) - db(rest))):.5f} dB from 0 Hz to 40 GHz")
+    dense = np.concatenate([[0.0], np.logspace(2, 13, 11001)])
     peak = np.max(np.abs(fit_response(poles, residues, dense)))
-    if peak >= 1 or np.any(poles.real >= 0):
-        raise SystemExit(f"trace fit is not passive and stable: |s21| up to {peak:.4f}")
-    (out / "board.sp").write_text(board(poles, residues, delay))
+    # the rest is a thru at dc, |s21| = 1: only rounding may lift it above
+    if peak > 1 + 1e-12 or np.any(poles.real >= 0):
+        raise SystemExit(f"trace fit is not passive and stable: |s21| up to {peak:.12f}")
+    (out / "board.sp").write_text(board(poles, residues, delay, resistance))
 
     responses = {}
     for cell in ("board_ladder", "board"):

@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // prbs7 (x^7 + x^6 + 1) checker: while hunting it seeds from every received word and counts
-// two clean words in a row as synchronised; then it runs free and counts every error once
+// two clean words in a row as synchronised; then it runs free and counts every error once.
+// two words in a row with more than a quarter of their bits wrong send it back to hunting:
+// stale words from the rank after a wake can sync it to a stream that then breaks off
 module rx_prbs7_chk (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +20,7 @@ module rx_prbs7_chk (
   logic [6:0]  received_tail;
   logic [5:0]  errors;
   logic [1:0]  clean;
+  logic        bad;
   logic        reseed_seen;
 
   // expected word; state[0] is the latest bit
@@ -40,6 +43,7 @@ module rx_prbs7_chk (
       state <= '0;
       synced <= 1'b0;
       clean <= '0;
+      bad <= 1'b0;
       word_errors <= '0;
       total_errors <= '0;
       reseed_seen <= 1'b0;
@@ -48,6 +52,7 @@ module rx_prbs7_chk (
       if (reseed != reseed_seen) begin
         synced <= 1'b0;
         clean <= '0;
+        bad <= 1'b0;
         state <= received_tail;
       end else if (!synced) begin
         state <= received_tail;
@@ -61,6 +66,13 @@ module rx_prbs7_chk (
       end else begin
         state <= expected_tail;
         word_errors <= errors;
+        bad <= errors > 6'd8;
+        if (bad && errors > 6'd8) begin
+          synced <= 1'b0;
+          clean <= '0;
+          bad <= 1'b0;
+          state <= received_tail;
+        end
         if (total_errors + 32'(errors) >= total_errors) total_errors <= total_errors + 32'(errors);
         else total_errors <= '1;
       end

@@ -88,7 +88,7 @@ module rx_regs (
       cal_wait <= 8'd8;
       clock_timeout <= 16'd256;
       lock_timeout <= 16'd4096;
-      hold <= 3'd3;
+      hold <= 3'd4;
       dead_band <= 4'd4;
       gain_shift <= 4'd4;
       align_window <= 6'd16;

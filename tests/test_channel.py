@@ -149,6 +149,23 @@ def test_pulse_error_rejects_bad_input(simulated, reference):
         bench.pulse_error_pct(simulated, reference)
 
 
+# dc current
+
+@pytest.mark.parametrize("fit, ladder, expected", [
+    (10.0, 9.726, 2.8172), (9.726, 10.0, -2.74), (9.72553, 9.72553, 0.0),
+])
+def test_dc_error_is_the_fit_against_the_ladder(fit, ladder, expected):
+    assert bench.dc_error_pct(fit, ladder) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("fit, ladder", [
+    (np.nan, 9.7), (9.7, np.nan), (None, 9.7), ("x", 9.7), (9.7, 0.0), (9.7, -9.7),
+])
+def test_dc_error_rejects_bad_input(fit, ladder):
+    with pytest.raises(ValueError):
+        bench.dc_error_pct(fit, ladder)
+
+
 # ngspice ac data
 
 def test_read_ac():

@@ -86,10 +86,10 @@ def test_ctle_code_from_trim():
 
 
 def test_latency_counts_whole_words():
-    assert logic.latency_words(300e-12) == 3
-    assert logic.latency_words(1250e-12) == 3
-    assert logic.latency_words(1300e-12) == 4
-    assert logic.latency_words(3300e-12) == 5
+    assert logic.latency_words(300e-12) == 4
+    assert logic.latency_words(1250e-12) == 4
+    assert logic.latency_words(1300e-12) == 5
+    assert logic.latency_words(3300e-12) == 6
 
 
 def test_wander_in_codes_across_the_wrap():

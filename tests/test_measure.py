@@ -365,3 +365,117 @@ def test_sample_bits_threshold_and_sign():
 def test_sample_bits_bad_times_fail(times):
     with pytest.raises(ValueError):
         measure.sample_bits([0.0, 1.0, 2.0, 3.0], [0.7, 0.7, 0.0, 0.0], times)
+
+
+# interpolator turns
+
+TWO_TURNS = np.arange(64) * 250.0 / 64
+ONE_TURN = 7.0 + np.arange(64) * 125.0 / 64
+
+
+def test_two_turns_have_even_steps_and_fail():
+    two = measure.pi_steps(TWO_TURNS, 125.0)
+    assert two["step_max"] == pytest.approx(3.90625) and two["step_min"] == pytest.approx(3.90625)
+    assert two["monotonic"] and two["turns"] == 2
+    with pytest.raises(ValueError, match="core i: codes go round 2 times"):
+        measure.require_one_turn({"i": two, "q": measure.pi_steps(ONE_TURN, 125.0)})
+
+
+def test_two_turns_fail_on_either_core():
+    two, one = measure.pi_steps(TWO_TURNS, 125.0), measure.pi_steps(ONE_TURN, 125.0)
+    with pytest.raises(ValueError, match="core q: codes go round 2 times") as caught:
+        measure.require_one_turn({"i": one, "q": two})
+    assert "core i" not in str(caught.value)
+
+
+def test_one_turn_on_both_cores_passes():
+    one = measure.pi_steps(ONE_TURN, 125.0)
+    assert one["turns"] == 1
+    uneven = ONE_TURN.copy()
+    uneven[30] += 1.5
+    measure.require_one_turn({"i": one, "q": measure.pi_steps(uneven, 125.0)})
+
+
+def test_backward_and_still_codes_fail():
+    backward = measure.pi_steps(-np.arange(64) * 125.0 / 64, 125.0)
+    still = measure.pi_steps(np.full(64, 30.0), 125.0)
+    with pytest.raises(ValueError, match=r"core i: codes go round -1 times.*core q: codes go "
+                                         r"round 0 times"):
+        measure.require_one_turn({"i": backward, "q": still})
+
+
+def test_no_core_fails():
+    with pytest.raises(ValueError):
+        measure.require_one_turn({})
+
+
+# energy per bit
+
+ENERGY_UI = 62.5e-12
+
+
+def supply_trace(step=7e-12, before=-0.3e-9, after=10.5e-9):
+    t = np.arange(before, after, step)
+    return t, np.full_like(t, -1e-3)
+
+
+def test_energy_of_one_milliamp_at_0v7_over_160_ui():
+    t, current = supply_trace()
+    stop = 160 * ENERGY_UI
+    # a division by 20 words in place of 160 bits would give 350 fJ
+    assert measure.energy_per_bit(t, current, 0.7, 0.0, stop, bits=160) == pytest.approx(43.75e-15)
+    assert measure.energy_per_bit(t, current, 0.7, 0.0, stop, ui=ENERGY_UI) == pytest.approx(
+        43.75e-15)
+
+
+def test_energy_integrates_to_the_window_ends():
+    t, current = supply_trace()
+    middle = 80 * ENERGY_UI
+    current = np.where(t < middle, -1e-3, -3e-3)
+    # window ends between samples; the step is one sample wide
+    start, stop = 0.0013e-9, 0.0013e-9 + 160 * ENERGY_UI
+    expected = 0.7 * (1e-3 * (middle - start) + 3e-3 * (stop - middle)) / 160
+    energy = measure.energy_per_bit(t, current, 0.7, start, stop, bits=160)
+    assert energy == pytest.approx(expected, rel=2e-3)
+    assert energy == pytest.approx(87.5e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.5e-9, 9e-9), (0.0, 11e-9), (11e-9, 12e-9)])
+def test_energy_window_outside_the_data_fails(start, stop):
+    t, current = supply_trace()
+    with pytest.raises(ValueError, match="truncated"):
+        measure.energy_per_bit(t, current, 0.7, start, stop, bits=160)
+
+
+def test_energy_of_a_supply_that_takes_energy_fails():
+    t, current = supply_trace()
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, -current, 0.7, 0.0, 160 * ENERGY_UI, bits=160)
+
+
+@pytest.mark.parametrize("change", [
+    {"bits": None}, {"bits": 160, "ui": ENERGY_UI}, {"bits": 0}, {"bits": 160.0},
+    {"ui": 0.7 * ENERGY_UI, "bits": None}, {"ui": -ENERGY_UI, "bits": None},
+    {"vdd": 0.0}, {"vdd": NAN}, {"start": 5e-9, "stop": 1e-9}, {"stop": NAN},
+])
+def test_energy_bad_arguments_fail(change):
+    t, current = supply_trace()
+    arguments = {"vdd": 0.7, "start": 0.0, "stop": 160 * ENERGY_UI, "bits": 160}
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, current, **arguments)
+
+
+@pytest.mark.parametrize("mangle", ["nan", "short", "empty", "back"])
+def test_energy_bad_trace_fails(mangle):
+    t, current = supply_trace()
+    if mangle == "nan":
+        current[100] = NAN
+    elif mangle == "short":
+        current = current[:-1]
+    elif mangle == "empty":
+        t, current = [], []
+    else:
+        t[50] = t[10]
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, current, 0.7, 0.0, 160 * ENERGY_UI, bits=160)

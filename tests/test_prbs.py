@@ -131,8 +131,9 @@ def test_garbled_pwl_text_fails():
         prbs.decode(text_p.rsplit("\n", 2)[0] + " 1e-12\n+ )", text_n)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_ngspice_reads_a_400_bit_source(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     bits = prbs.prbs7(400, 0x5A)
     text_p, text_n = prbs.pwl(bits, 1.2, 0.6, delay=50e-12)
     stop = 50e-12 + 400 * UI

@@ -51,6 +51,7 @@ class Rig:
         self.bias_starts = case.get("bias", True)
         self.trip = logic.trip_ohms(params.term_ohms)
         self.tasks = []
+        self.pipeline = [(0, 0)] * logic.PIPELINE_WORDS
 
     def start(self):
         for coroutine in (self.clocks(), self.drive(), self.monitor(), self.comparator()):
@@ -117,7 +118,9 @@ class Rig:
                 applied = self.code_at(now - self.settle_ps)
                 bits = self.lane.word(applied)
                 self.applied.append(applied)
-                data, edge = (logic.pack(b) for b in bits)
+                # the DEMUX and rank2 deliver a word about 0.75 word after its sampling
+                self.pipeline.append(tuple(logic.pack(b) for b in bits))
+                data, edge = self.pipeline.pop(0)
             dut.d.value = (data >> (8 * slot)) & 0xFF
             dut.e.value = (edge >> (8 * slot)) & 0xFF
 

@@ -31,21 +31,31 @@ The stubs shape the loss above 10 GHz while their resonance stays above 16 GHz.
 | file | subcircuit | contents |
 |---|---|---|
 | board_ladder.sp | `board_ladder a b` | RLGC ladder: 1500 LC cells of 0.24 mm, a series chain of R-L parallel skin cells every three cells, series R-C Debye branches at each junction, a stub of 8 cells at each end |
-| board.sp | `board a b` | the stubs of the ladder, the trace as a vector fit with its delay taken out, and a lossless line (`rel=10`) for that delay |
+| board.sp | `board a b` | the stubs of the ladder, the trace's DC resistance in two halves at its ends, each bypassed above 10 MHz, the rest of the trace as a vector fit with its delay taken out, and a lossless line (`rel=10`) for that delay |
 | board.s2p | | S-parameters of the ladder, 50 MHz to 40 GHz in 50 MHz steps, 50 Ω, ports a and b of one side |
 
-The lane uses `board`. A 20 ns transient of one side, pads included, takes about 3 s at a 1 ps
-step. The ladder is the reference and costs about 16 s a nanosecond of transient.
+The lane uses `board`. A 20 ns transient of one side, pads included, took 1.3 CPU-s at a 1 ps
+step on 2026-12-20 (1.6 CPU-s before the DC resistors). The ladder is the reference and costs about 16 s a nanosecond of transient.
 
-The fit covers the trace alone. Its S21 from ngspice, with the delay of the trace at infinite
-frequency taken out (2.353 ns), is fitted by scikit-rf with 20 poles and written as a matched
-two-port of controlled sources with S21 = S12. The trace's own reflection is left out, since
-the ladder's trace reflects less than -27 dB at any frequency and less than -43 dB from 1 to
-16 GHz. The stubs stay in their ladder form at the ports. A fit of the whole channel ahead of
-one delay line would have to place the reflection of the stub at port b ahead of the delay,
-which is not causal. With port b matched instead, the loss with 200 fF at each end misses the
+The fit covers the trace alone, less its resistance at DC. A matched two-port draws V/(Rs + 50 Ω)
+at DC whatever its S21: a fit of the whole trace drew 10.000 mA from 1 V through 50 Ω into 50 Ω,
+where the ladder draws 9.726 mA, and gave 0.973 V at an open far end (the receiver's common mode),
+where the ladder gives 1 V. So the trace's DC resistance (2.822 Ω, the ladder's 500 groups in
+series) sits in two resistors of half that value at the ports of the fit, each bypassed by a
+capacitor from 10 MHz up, where the ports must stay matched as the trace's are, since the stubs
+reflect there: with the resistors alone, `board` missed the ladder by 0.082 dB to 16 GHz instead of
+0.041 dB. The fit carries the rest: the trace's S21 times (100 Ω + Z) / 100 Ω, Z being the two
+resistors and capacitors, with the delay of the trace at infinite frequency taken out (2.353 ns).
+It is fitted by scikit-rf with 20 poles from 0 Hz, where the rest is exactly 1, through ngspice
+.ac points from 10 kHz to 40 GHz. The residue of the lowest real pole is then moved so that the
+fit is 1 at 0 Hz (it was 7e-9 short), and the fit is written as a matched two-port of controlled
+sources with S21 = S12. The trace's own reflection is otherwise left out, since the ladder's
+trace reflects less than -27 dB at any frequency and less than -43 dB from 1 to 16 GHz. The stubs
+stay in their ladder form at the ports. A fit of the whole channel ahead of one delay line would
+have to place the reflection of the stub at port b ahead of the delay, which is not causal. With port b matched instead, the loss with 200 fF at each end misses the
 ladder's by 1.1 dB (continuous-line model of both), while `board` misses it by 0.064 dB. The fit
-is passive, since |S21| stays below 0.973 from 100 kHz to 10 THz, and every pole is stable.
+is passive, since its |S21| is 1 at 0 Hz (a thru, as the trace less its DC resistance is) and no
+more than 1 from 100 Hz to 10 THz, and every pole is stable.
 
 LTRA stalls in transient, and TXL and CPL have no valid .ac in ngspice, so none is used.
 scikit-rf 2.3 exports `VectorFitting` from `skrf.vectorFitting`, not from the package itself.
@@ -58,18 +68,21 @@ minute of ngspice .ac runs and gives the same files on every run. It prints thes
 | check | result |
 |---|---|
 | ladder against the continuous line with the same RLGC, to 16 GHz | 0.17 dB (0.02 dB at 8 GHz) |
-| trace fit against the trace's S21, 10 MHz to 16 GHz | 0.00002 dB |
+| fit against the rest of the trace, 10 MHz to 16 GHz | 0.00002 dB (0.0012 dB from 0 Hz to 40 GHz) |
 | `board` against `board_ladder`, to 16 GHz | 0.041 dB |
 | the same with 200 fF at each end | 0.064 dB |
 
 The bench `python3 benches/channel.py` reads the committed files and gives the channel's rows
-(model):
+(model; `signoff sim signoff/rx.toml channel --corner tt`, run on 2026-12-20, 57 CPU-s):
 
 | figure | meaning | result |
 |---|---|---|
 | loss_8g_db | differential insertion loss of the ladder at 8 GHz | 15.994 dB |
 | fit_error_db | worst dB difference of S21, ladder against `board`, 10 MHz to 16 GHz, both from ngspice .ac | 0.041 dB |
 | pulse_error_pct | each model's 62.5 ps pulse in an ngspice transient against the pulse from an FFT of its own S21, the worse of the two | 0.67 % (ladder; `board` 0.03 %) |
+| fit_dc_ma, ladder_dc_ma | DC current each model draws from 1 V through 50 Ω with 50 Ω at its far end (ngspice op) | 9.7255 mA, 9.7255 mA |
+| dc_error_pct | fit_dc_ma against ladder_dc_ma | -6.4e-8 % (2.8 % before the DC resistors) |
+| cpu_s | CPU seconds of the bench and its ngspice runs | 57 s |
 
 The pulse has 15 ps edges and 1 V incident amplitude and passes through 50 Ω at both ends in the
 transient and the FFT alike. The FFT uses the .ac grid of 50 MHz to 40 GHz, which gives a 20 ns

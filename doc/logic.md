@@ -37,8 +37,9 @@ accumulator keeps adding the held integral. Manual mode loads the accumulator wi
 The loop latency L is counted as built. A step lands in the code register on one word clock; the
 decoder register follows on the next; the interpolator's output settles pi_settle later, and the
 next gearbox word launched after that (1250 ps after the decoder edge) is the first at the new
-code. Its vote reaches the code register four word clocks after the step, so L = 3 while
-pi_settle is at most 1250 ps. The hold register resets to 3.
+code. The DEMUX and rank2 deliver that word about 0.75 word after its sampling, a whole word in
+the bench, and its vote reaches the code register five word clocks after the step, so L = 4 while
+pi_settle is at most 1250 ps. The hold register resets to 4.
 
 Wake carries no gear. While the word clock is gated, from the gate's closing to its opening,
 rx_seq adds the frozen integral to an 18-bit wake advance once a clk_ref cycle (modulo 64 codes).
@@ -130,7 +131,7 @@ Byte addresses; an unaligned address reads 0 and writes nothing.
 | 0x18 | LOCK | r | [15:0] clk_ref cycles from acquisition to locked |
 | 0x1C | WAITS | rw | [15:0] bias wait (16), [23:16] cycles at each trim code (8) |
 | 0x20 | TIMEOUT | rw | [15:0] clock time-out (256), [31:16] lock time-out (4096) |
-| 0x24 | LOOP | rw | [2:0] hold L (3), [7:4] dead band (4), [11:8] integral gain shift (4), [17:12] align window in words (16) |
+| 0x24 | LOOP | rw | [2:0] hold L (4), [7:4] dead band (4), [11:8] integral gain shift (4), [17:12] align window in words (16) |
 | 0x28 | TRIM | rw | [3:0] default trim (7), [11:8], [15:12], [19:16] CTLE thresholds (4, 8, 12) |
 | 0x2C | SCRATCH | rw | 32 bits (0) |
 
@@ -143,8 +144,9 @@ bench (benches/logic_tb/logic_test.py) on the parameter file tests/cases/model_t
 idle's release, after bias_settle and clock_start), feeds each gearbox word from the model's lane
 at the code decoded from pi_t and pi_s pi_settle earlier, answers cmp from term_ohms (1 above a
 trip half a step below 50 ohm, the step the median ratio of neighbouring codes), and prints
-`failures`, `cases` and `cpu_s`. The sampler-to-rank latency is not modelled: a word is sampled
-when its first byte is launched.
+`failures`, `cases` and `cpu_s`. A word reaches the gearbox one word after the model sampled
+it, which stands for the DEMUX and rank2 (about 1.5 ns from a bit's sampling to its rank byte in
+the transistor lane).
 
 | case | checks |
 |---|---|
