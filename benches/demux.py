@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import clocks  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
@@ -217,6 +218,151 @@ def offset_budget(folder, corner=None, step=0.25e-3, span=9e-3):
     return figures
 
 
+# sensitivity: the input levels of the ladder, both signs; each copy's sampler decides once on
+# the opposite full swing, then on the level after a UI of the opposite full swing
+SENSE_LEVELS = np.array([0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 10, 15, 20]) * 1e-3
+FULL = 0.25  # half the post-amp's 0.5 Vppd
+# aperture: a step of APERTURE_STEP at each time of a 2 ps grid around the clock's fall, on a
+# DC of -r times the step; from a 2 ps edge at the source through 233 ohm the step rises in
+# 2.5 ps, 10 to 90 %, at the sampler's pins (tt), well inside the 31 ps window it measures.
+# The grid of each share r, from the clock's crossing at the source, holds its flip with room
+# (r = 0.9, 0.5, 0.1 flip at -29, -7, +2 ps at tt and -42, -10, +3 ps at ss)
+APERTURE_STEP = 40e-3
+APERTURE_EDGE = 2e-12
+# each flip is placed within 1 ps: a grid of 1 ps gave the same window at tt within 1 ps for
+# twice the copies
+APERTURE_GRID = 2e-12
+APERTURE_SPANS = {0.1: (-25e-12, 25e-12), 0.5: (-40e-12, 10e-12), 0.9: (-75e-12, -10e-12)}
+
+
+def _copy_clocks(tag):
+    """Rail-to-rail clocks of one copy behind CLOCK_OHMS from the shared bench sources."""
+    return [f"rck{tag} ck_src ck{tag} {CLOCK_OHMS}", f"rckb{tag} ckb_src ckb{tag} {CLOCK_OHMS}"]
+
+
+def _bench_clocks(period, delay, start_high=False):
+    high = period / 2 - CLOCK_EDGE
+    timing = f"{delay:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {high:.6g} {period:.6g}"
+    first, second = ("{vdd}", "0") if start_high else ("0", "{vdd}")
+    return [f"vck ck_src 0 pulse({first} {second} {timing})",
+            f"vckb ckb_src 0 pulse({second} {first} {timing})"]
+
+
+def _pwl(points, cm, sign):
+    return "pwl(" + " ".join(f"{t:.6g} {cm + sign * v / 2:.6g}" for t, v in points) + ")"
+
+
+def sensitivity(folder, corner=None):
+    """Least input that the sampler and its slave resolve in the DEMUX's time (R4).
+
+    One copy of sampler, slave and the slave's next latch at each level of SENSE_LEVELS, both
+    signs: the sampler first decides on the opposite full swing, then on the level held from a
+    UI before its clock falls, after that UI at the opposite full swing. A copy resolves when
+    the slave's output, just before the next latch decides two UI after the slave, has the
+    level's sign and at least RESOLVED. Returns the least level above which all resolve.
+    """
+    c = spice.corner(corner)
+    folder = pathlib.Path(folder)
+    period, delay, cm = 2 * CLOCK, 25e-12, data_cm(c)
+    first = delay + period / 2 + CLOCK_EDGE / 2  # the first falling crossing at the source
+    second = first + period
+    read = second + 4 * UI - 2e-12
+    levels = np.concatenate([SENSE_LEVELS, -SENSE_LEVELS])
+    deck = head(folder, corner) + ["vdd vdd 0 {vdd}"] + _bench_clocks(period, delay)
+    for i, level in enumerate(levels):
+        sign = np.sign(level)
+        points = [(0.0, -sign * FULL), (second - UI - 4e-12, -sign * FULL),
+                  (second - UI + 4e-12, level)]
+        deck += [f"vdp{i} d{i}_src 0 {_pwl(points, cm, 1)}",
+                 f"vdn{i} db{i}_src 0 {_pwl(points, cm, -1)}",
+                 f"rdp{i} d{i}_src d{i} {{{DATA_OHMS}*rscale}}",
+                 f"rdn{i} db{i}_src db{i} {{{DATA_OHMS}*rscale}}"]
+        deck += _copy_clocks(i)
+        deck += [f"xsample{i} d{i} db{i} ck{i} ckb{i} 0 m{i} mb{i} vdd 0 cml_latch {SAMPLER}",
+                 f"xslave{i} m{i} mb{i} ckb{i} ck{i} 0 s{i} sb{i} vdd 0 cml_latch {FOLLOWER}",
+                 f"xnext{i} s{i} sb{i} ck{i} ckb{i} 0 n{i} nb{i} vdd 0 cml_latch {FOLLOWER}"]
+        deck += wire(f"d{i}", f"db{i}", f"ck{i}", f"ckb{i}", f"m{i}", f"mb{i}", f"s{i}",
+                     f"sb{i}", f"n{i}", f"nb{i}")
+    deck += [f".tran {STEP:.3g} {read + 4e-12:.6g}", ".control", "run"]
+    for i in range(len(levels)):
+        deck += [f"let slave{i} = v(s{i}) - v(sb{i})",
+                 f"meas tran slave{i} find slave{i} at={read:.6g}"]
+    deck += [".endc", ".end"]
+    measures = spice.run("\n".join(deck) + "\n", "sensitivity", folder)
+    try:
+        out = np.array([measures[f"slave{i}"] for i in range(len(levels))])
+    except KeyError as missing:
+        raise spice.SimulationError(f"sensitivity: no value {missing}") from None
+    correct = np.sign(levels) * out >= RESOLVED
+    try:
+        least = blocks.least_resolved(levels, correct)
+    except ValueError as exc:
+        raise spice.SimulationError(f"sensitivity: {exc}") from None
+    return {"sensitivity_mv": least * 1e3,
+            "sensitivity_copies": len(levels), "sensitivity_wrong": int(np.sum(~correct))}
+
+
+def aperture(folder, corner=None):
+    """The sampler's window from the step runs: one copy for each share r and step time.
+
+    Each copy's input steps by APERTURE_STEP from -r times it, at a time on a 2 ps grid
+    around the clock's falling crossing; its single decision is read in the following hold.
+    Returns the window's 10, 50 and 90 % points from the latch clock's crossing at the
+    latch, and the 10 to 90 % aperture.
+    """
+    c = spice.corner(corner)
+    folder = pathlib.Path(folder)
+    period, cm = 2 * CLOCK, data_cm(c)
+    # the clock tracks from the operating point, which is a track phase long since settled
+    delay = 80e-12
+    fall = delay + CLOCK_EDGE / 2  # the falling crossing at the source
+    grids = {r: fall + np.arange(a, b + APERTURE_GRID / 2, APERTURE_GRID)
+             for r, (a, b) in APERTURE_SPANS.items()}
+    read = fall + 2 * UI - 10e-12
+    deck = head(folder, corner) + ["vdd vdd 0 {vdd}"]
+    deck += _bench_clocks(period, delay, start_high=True)
+    copies = [(r, step) for r, times in grids.items() for step in times]
+    for i, (r, step) in enumerate(copies):
+        points = [(0.0, -r * APERTURE_STEP), (step - APERTURE_EDGE / 2, -r * APERTURE_STEP),
+                  (step + APERTURE_EDGE / 2, (1 - r) * APERTURE_STEP)]
+        deck += [f"vdp{i} d{i}_src 0 {_pwl(points, cm, 1)}",
+                 f"vdn{i} db{i}_src 0 {_pwl(points, cm, -1)}",
+                 f"rdp{i} d{i}_src d{i} {{{DATA_OHMS}*rscale}}",
+                 f"rdn{i} db{i}_src db{i} {{{DATA_OHMS}*rscale}}"]
+        deck += _copy_clocks(i)
+        deck += [f"xsample{i} d{i} db{i} ck{i} ckb{i} 0 m{i} mb{i} vdd 0 cml_latch {SAMPLER}",
+                 f"xslave{i} m{i} mb{i} ckb{i} ck{i} 0 s{i} sb{i} vdd 0 cml_latch {FOLLOWER}"]
+        deck += wire(f"d{i}", f"db{i}", f"ck{i}", f"ckb{i}", f"m{i}", f"mb{i}", f"s{i}", f"sb{i}")
+    # the clock's crossing and the step's middle at the first r = 0.5 copy's own pins
+    probe = copies.index((0.5, grids[0.5][0]))
+    deck += [f".tran {STEP:.3g} {read + 4e-12:.6g}", ".control", "run",
+             f"wrdata aperture.dat v(ck{probe},ckb{probe}) v(d{probe},db{probe})"]
+    for i in range(len(copies)):
+        deck += [f"let out{i} = v(m{i}) - v(mb{i})", f"meas tran out{i} find out{i} at={read:.6g}"]
+    deck += [".endc", ".end"]
+    measures = spice.run("\n".join(deck) + "\n", "aperture", folder, tstop=read + 4e-12,
+                         data="aperture.dat")
+    try:
+        out = np.array([measures[f"out{i}"] for i in range(len(copies))])
+    except KeyError as missing:
+        raise spice.SimulationError(f"aperture: no value {missing}") from None
+    t, clock, data = measure.traces(spice.read_data(folder / "aperture.dat", columns=4), 2)
+    crossing = measure.crossings(t, clock, 0.0, "fall")
+    middle = measure.crossings(t, data, 0.0, "rise")
+    if len(crossing) != 1 or len(middle) != 1:
+        raise spice.SimulationError("aperture: the probe copy's clock or step is garbled")
+    # step times at the latch's pins, from the clock's crossing there
+    shift = middle[0] - grids[0.5][0] - crossing[0]
+    shares = np.array([r for r, _ in copies])
+    try:
+        flips = {r: blocks.flip_time(grids[r] + shift, (out[shares == r] > 0).astype(int))
+                 for r in grids}
+        points = blocks.window_points(flips)
+    except ValueError as exc:
+        raise spice.SimulationError(f"aperture: {exc}") from None
+    return {f"aperture_{key}_ps": value * 1e12 for key, value in points.items()}
+
+
 def divider(folder, corner=None, releases=4):
     """I and Q clk_div2, the Q clock 31.25 ps late and I's rsto on Q's rst, released at
     `releases` phases across an 8 GHz period: c0 of Q must follow c0 of I by 0.5 UI."""
@@ -383,8 +529,8 @@ def refdiv(folder, corner=None):
             "power_clk_refdiv_uw": mean(t, i, keep) * c["vdd"] * 1e6}
 
 
-CHECKS = {"sampler": sampler, "offset": offset_budget, "divider": divider, "chain": chain,
-          "refdiv": refdiv}
+CHECKS = {"sampler": sampler, "offset": offset_budget, "sensitivity": sensitivity,
+          "aperture": aperture, "divider": divider, "chain": chain, "refdiv": refdiv}
 
 
 def main(argv):

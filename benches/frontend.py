@@ -36,7 +36,8 @@ LOGIC_OHMS = 100
 SETTLE_BITS = 40
 LATENCY_MAX = {True: 4e-9, False: 1e-9}  # board and front end, front end alone
 NYQUIST = 8e9
-NODES = ["rxp", "rxn", "pi", "ni", "vcm", "vbn", "a1p", "a1n", "a2p", "a2n", "dp", "dn"]
+MATCHED = 0.95
+NODES = ["rxp", "rxn", "pi", "ni", "vcm", "vbn", "vbl", "a1p", "a1n", "a2p", "a2n", "dp", "dn"]
 
 
 def _device(name, drain, gate, source, model, fins):
@@ -107,10 +108,10 @@ def frontend_deck_lines(vdd, trim, load=True, en=True):
     lines += [f"ven en_s 0 {vdd if en else 0.0}", f"ren en_s en {LOGIC_OHMS}"]
     lines += ["xpad rxp rxn pi ni vdd 0 rx_pad",
               "xterm pi ni t0 t1 t2 t3 vcm vdd 0 rx_term",
-              "xbias en vbn vdd 0 rx_bias",
+              "xbias en vbn vbl vdd 0 rx_bias",
               "xctle1 pi ni vbn a1p a1n vdd 0 rx_ctle",
-              "xctle2 a1p a1n vbn a2p a2n vdd 0 rx_ctle",
-              "xpost a2p a2n vbn dp dn vdd 0 rx_postamp"]
+              "xctle2 a1p a1n vbl a2p a2n vdd 0 rx_ctle ntail=344 degen=360",
+              "xpost a2p a2n vbl dp dn vdd 0 rx_postamp"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in NODES]
     if load:
         lines += sampler_load()
@@ -182,8 +183,8 @@ def operating_point(folder, corner=None, trim=8):
 
 
 def bias_start(folder, corner=None):
-    """From zero current: time from en rising to vbn within 1 % of its final value, vbn held
-    at 0 while en is low, vbn after a supply ramp with en high, and the bias's power."""
+    """From zero current: time from en rising to vbn and vbl within 1 % of their final values,
+    both held at 0 while en is low, both after a supply ramp with en high, and the bias's power."""
     folder, c, header, netlist = _setup(folder, corner)
     vdd = c["vdd"]
     rise = 10e-9
@@ -191,34 +192,55 @@ def bias_start(folder, corner=None):
     lines = _head("bias start", header, netlist, channel=False)
     lines += ["vfront vdd 0 {vdd}",
               f"ven en 0 pwl(0 0 {rise:g} 0 {rise + 20e-12:g} {vdd})",
-              "xbias en vbn vdd 0 rx_bias",
+              "xbias en vbn vbl vdd 0 rx_bias",
               f"vramp vdd_ramp 0 pwl(0 0 2n 0 3n {vdd})",
-              "xramp vdd_ramp vbn_ramp vdd_ramp 0 rx_bias"]
-    # the tails on vbn: 6 x 86 fins in the front end, 2 x 16 x 10 in the interpolator cores
-    lines += ["vtail tail 0 0.25", _device("nload", "tail", "vbn", "0", "nmos_slvt", 836),
-              _device("nload_ramp", "vdd_ramp", "vbn_ramp", "0", "nmos_slvt", 836)]
+              "xramp vdd_ramp vbn_ramp vbl_ramp vdd_ramp 0 rx_bias"]
+    # the tails on vbn: 2 x 86 fins in the first ctle; on vbl: 2 x 344 in the second ctle and
+    # the post-amp each, 2 x 16 x 37 in the interpolator cores
+    lines += ["vtail tail 0 0.25", _device("nload", "tail", "vbn", "0", "nmos_slvt", 172),
+              "vtail_low tail_low 0 0.25",
+              _device("nlow", "tail_low", "vbl", "0", "nmos_slvt", 2560),
+              _device("nload_ramp", "vdd_ramp", "vbn_ramp", "0", "nmos_slvt", 172),
+              _device("nlow_ramp", "vdd_ramp", "vbl_ramp", "0", "nmos_slvt", 2560)]
     lines += [f".tran 0.5p {tstop:g}", ".control", "run", "set wr_singlescale",
-              "wrdata bias.txt v(vbn) v(vbn_ramp) i(vfront) i(vtail)", ".endc", ".end"]
+              "wrdata bias.txt v(vbn) v(vbl) v(vbn_ramp) v(vbl_ramp) i(vfront) i(vtail) "
+              "i(vtail_low)",
+              ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "bias", folder, tstop=tstop, data="bias.txt")
-    t, vbn, ramped, supply, load = spice.read_data(folder / "bias.txt", columns=5).T
-    final = vbn[-1]
-    if final < 0.1 or ramped[-1] < 0.1:
-        raise spice.SimulationError(f"bias did not start: vbn {final:.3f} V after en, "
-                                    f"{ramped[-1]:.3f} V after the supply ramp")
-    outside = np.flatnonzero(np.abs(vbn - final) > 0.01 * final)
+    data = spice.read_data(folder / "bias.txt", columns=8)
+    t, vbn, vbl, ramped, ramped_low, supply, load, load_low = data.T
+    finals = [vbn[-1], vbl[-1], ramped[-1], ramped_low[-1]]
+    if min(finals) < 0.1:
+        raise spice.SimulationError("bias did not start: vbn, vbl " + ", ".join(
+            f"{v:.3f}" for v in finals[:2]) + " V after en, " + ", ".join(
+            f"{v:.3f}" for v in finals[2:]) + " V after the supply ramp")
+    outside = np.flatnonzero((np.abs(vbn - vbn[-1]) > 0.01 * vbn[-1])
+                             | (np.abs(vbl - vbl[-1]) > 0.01 * vbl[-1]))
     settle = t[outside[-1] + 1] - rise
     power = -supply[-1] * vdd
-    return {"settle_ns": float(settle * 1e9), "vbn": float(final), "vbn_off": float(vbn[t < rise].max()),
-            "vbn_ramped": float(ramped[-1]), "power_mw": float(power * 1e3),
-            "tail_ua_per_fin": float(-load[-1] / 836 * 1e6)}
+    return {"settle_ns": float(settle * 1e9), "vbn": float(vbn[-1]),
+            "vbn_off": float(max(vbn[t < rise].max(), vbl[t < rise].max())),
+            "vbn_ramped": float(min(ramped[-1], ramped_low[-1])), "power_mw": float(power * 1e3),
+            "tail_ua_per_fin": float(-load[-1] / 172 * 1e6),
+            "tail_low_ua_per_fin": float(-load_low[-1] / 2560 * 1e6)}
 
 
 def latency(t, vdiff, bits, first):
-    """Delay from launch to the middle of a received bit, by the best match on a 1 ps grid."""
+    """Delay from launch to the middle of a received bit, by the best match on a 1 ps grid.
+
+    Fails when no delay matches at least MATCHED of the bits: an unrelated or inverted stream.
+    """
+    t, vdiff = measure._trace(t, vdiff)
+    if len(bits) <= first:
+        raise ValueError(f"latency: {len(bits)} bits, none after the first {first}")
     launch = TX_DELAY + np.arange(first, len(bits)) * UI
     delays = np.arange(0, t[-1] - launch[-1], 1e-12)
+    if len(delays) == 0:
+        raise ValueError("latency: the trace ends before the last bit arrives")
     score = np.array([np.mean((np.interp(launch + d, t, vdiff) > 0) == bits[first:])
                       for d in delays])
+    if score.max() < MATCHED:
+        raise ValueError(f"latency: the best delay matches {score.max():.1%} of the bits")
     best = np.flatnonzero(score >= score.max() - 1e-9)
     return float(np.mean(delays[best]))
 

@@ -27,7 +27,7 @@ TOP_CODE = 1 << 16
 
 # register reset values, as rx_regs holds them
 RESETS = {"control": 0, "waits": (8 << 16) | 16, "timeout": (4096 << 16) | 256,
-          "loop": (16 << 12) | (4 << 8) | (4 << 4) | 4, "trim": (12 << 16) | (8 << 12) | (4 << 8) | 7,
+          "loop": (16 << 12) | (3 << 8) | (8 << 4) | 4, "trim": (12 << 16) | (8 << 12) | (4 << 8) | 7,
           "scratch": 0}
 DEFAULT_TRIM = 7
 THRESHOLDS = (4, 8, 12)
@@ -42,6 +42,7 @@ WANDER_MAX = 4
 LOCK_WORDS = 800
 WAKE_MAX = 64
 WAKE_TAIL = 128
+WAKE_AFTER = 400
 STARTS = (0.0, 0.3, 0.55, 0.8)
 PPMS = (0.0, 200.0, -200.0)
 
@@ -252,13 +253,15 @@ def train(params_path, ppm, words, workdir, seed=1, start=0.0):
 
 
 def wake(params_path, ppm, workdir, idle=1e-6, seed=1):
-    """Lock, idle for `idle` seconds and wake; words from the wake request to error-free words."""
+    """Lock, idle for `idle` seconds and wake; words from the wake request to error-free words
+    (None when no error-free run of WAKE_TAIL words follows within `after` words), and the
+    words simulated after the wake."""
     case = {"kind": "wake", "ppm": ppm, "words": LOCK_WORDS, "idle": idle, "seed": seed,
-            "after": 400}
+            "after": WAKE_AFTER}
     result = simulate(params_path, [case], workdir)[0]
-    if result["wake_words"] is None:
-        raise BenchError(f"no error-free run after the wake at {ppm} ppm")
-    return {"wake_words": result["wake_words"]}
+    # a loop that never locked before the idle has nothing to wake back to
+    words = result["wake_words"] if result["locked_word"] is not None else None
+    return {"wake_words": words, "after": WAKE_AFTER}
 
 
 def reset_test(workdir):

@@ -3,6 +3,7 @@ import concurrent.futures
 import functools
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -113,15 +114,15 @@ def deck(folder, corner, header, netlist, codes):
               f"vdivrst div_rst_s 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + LOGIC_EDGE:.6g} 0)",
               f"rdivrst div_rst_s div_rst {LOGIC_OHMS}"]
     lines += [
-        "xbias en vbn vddbias 0 rx_bias",
+        "xbias en vbn vbl vddbias 0 rx_bias",
         # the q core's inputs are turned by 90 degrees: bench q on its i port, bench i inverted on q
-        f"xpii cip cin cqp cqn {units} pi_si pi_sq vbn pip pin vddpii 0 clk_pi",
-        f"xpiq cqp cqn cin cip {units} pi_si pi_sq vbn pqp pqn vddpiq 0 clk_pi",
+        f"xpii cip cin cqp cqn {units} pi_si pi_sq vbl pip pin vddpii 0 clk_pi",
+        f"xpiq cqp cqn cin cip {units} pi_si pi_sq vbl pqp pqn vddpiq 0 clk_pi",
         "xbufi pip pin idle ckip ckin vddbuf 0 clk_buf",
         "xbufq pqp pqn idle ckqp ckqn vddbuf 0 clk_buf",
         "xdivi ckip ckin div_rst rsti ci0 ci90 ci180 ci270 vdddiv 0 clk_div2",
         "xdivq ckqp ckqn rsti rstq cq0 cq90 cq180 cq270 vdddiv 0 clk_div2"]
-    wired = ["cip", "cin", "cqp", "cqn", "vbn", "pip", "pin", "pqp", "pqn", "ckip", "ckin",
+    wired = ["cip", "cin", "cqp", "cqn", "vbn", "vbl", "pip", "pin", "pqp", "pqn", "ckip", "ckin",
              "ckqp", "ckqn", "rsti", "rstq"]
     outputs = [f"c{side}{angle}" for side in "iq" for angle in (0, 90, 180, 270)]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in wired + outputs]
@@ -234,8 +235,6 @@ def main():
              for label in SUPPLIES.values()}
     steps = measure.pi_steps(phase_i * 1e12, PERIOD * 1e12, CODES)
     steps_q = measure.pi_steps(phase_q * 1e12, PERIOD * 1e12, CODES)
-    if steps["turns"] != 1 or steps_q["turns"] != 1:
-        print(f"codes go round {steps['turns']} and {steps_q['turns']} periods, not 1")
     gap = measure.iq_gap(phase_i * 1e12, phase_q * 1e12, PERIOD * 1e12)
     delay = (phase_i - phase_pi) % PERIOD
 
@@ -257,6 +256,16 @@ def main():
     print(f"step_min_ps = {min(steps['step_min'], steps_q['step_min']):.3f}")
     print(f"iq_gap_error_ps = {np.max(np.abs(gap - PERIOD / 4 * 1e12)):.3f}")
     print(f"duty_error_ps = {np.max(duty) * 1e12:.3f}")
+    cpu = sum(getattr(resource.getrusage(who), field)
+              for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+              for field in ("ru_utime", "ru_stime"))
+    print(f"cpu_s = {cpu:.0f}")
+
+    # the rows above are printed first, so a failed turn still shows its steps
+    try:
+        measure.require_one_turn({"i": steps, "q": steps_q})
+    except ValueError as error:
+        sys.exit(f"pi: {error}")
 
 
 if __name__ == "__main__":

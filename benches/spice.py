@@ -8,6 +8,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -83,7 +84,7 @@ def header(workdir, name=None, **override):
     lines += [f".param {k}={c[k]}" for k in ("rscale", "cscale", "cwire")]
     lines += [f'.include "{ROOT / p}"' for p in config.get("spice", {}).get("include", [])]
     path = pathlib.Path(workdir) / f"header_{c['name']}.spice"
-    path.write_text("\n".join(lines) + "\n")
+    _write(path, "\n".join(lines) + "\n")
     return path
 
 
@@ -94,7 +95,7 @@ def netlist(workdir, cells=None):
     cells = cells or leaves()
     text = "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in cells)
     path = pathlib.Path(workdir) / "cells.spice"
-    path.write_text(text)
+    _write(path, text)
     return path
 
 
@@ -103,10 +104,21 @@ def _userinit():
         return os.environ["SPICE_USERINIT_DIR"]
     folder = ROOT / "build" / "spice"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {PDK / 'osdi' / 'bsimcmg.osdi'}\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {PDK / 'osdi' / 'bsimcmg.osdi'}\n")
+    _write(folder / ".spiceinit", text)
     return str(folder)
+
+
+def _write(path, text):
+    """Write text to path whole, and only when it differs: runs in other threads and processes
+    may be reading it."""
+    path = pathlib.Path(path)
+    if path.exists() and path.read_text() == text:
+        return
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def workdir(bench, corner_name=None):

@@ -1,23 +1,23 @@
 .subckt clk_pi ip in qp qn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ si sq vbn op on vdd vss
++ si sq vbl op on vdd vss
 * load
-rp vdd op {150*rscale} ; 0.2 v swing at 1.5 ma
+rp vdd op {150*rscale} ; 0.22 v swing at 1.45 ma, tt
 rn vdd on {150*rscale}
-cp op vss {40f*cscale} ; 6 ps with the load: smooths the summed currents, so the steps stay even
-cn on vss {40f*cscale}
+cp op vss {60f*cscale} ; 9 ps with the load: smooths the summed currents, so the steps stay even
+cn on vss {60f*cscale}
 
 * input pairs
-npairip on gateip commoni vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; 64 fins: 11.7 ua/fin, gm/id 8 at balance; 23 ua/fin at 0.47 v with every unit on one side (gmid_tt.csv)
-npairin op gatein commoni vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
-npairqp on gateqp commonq vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
-npairqn op gateqn commonq vss nmos_slvt l=21n nfin=64 asej={64*aj} adej={64*aj} psej={64*pj} pdej={64*pj} ; as pairip
+npairip on gateip commoni vss nmos_slvt l=21n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj} ; 80 fins: 9.1 ua/fin, gm/id 9.7 at the crossing with every unit on the pair, tt; 64 left the tails in triode at (d), 96 made the steps uneven
+npairin op gatein commoni vss nmos_slvt l=21n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj} ; as pairip
+npairqp on gateqp commonq vss nmos_slvt l=21n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj} ; as pairip
+npairqn op gateqn commonq vss nmos_slvt l=21n nfin=80 asej={80*aj} adej={80*aj} psej={80*pj} pdej={80*pj} ; as pairip
 
 * sign select: si and sq swap their pair's inputs
 nsib_n sib si vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: turns the sign within a period after a code step
 nsib_p sib si vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
 nsqb_n sqb sq vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
 nsqb_p sqb sq vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as nsib_n
-npassip_n gateip sib ip vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; 8 fins: 5 ps into the pair gate, part of the input edge shaping; the pmos carries the 0.55 v common mode
+npassip_n gateip sib ip vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; 8 fins: part of the input edge shaping with the pair's gate; the pmos carries the 0.55 v common mode
 npassip_p gateip si ip vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
 npassin_n gatein sib in vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
 npassin_p gatein si in vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
@@ -35,84 +35,84 @@ ncrossqn_n gateqp sq qn vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej=
 ncrossqn_p gateqp sqb qn vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} ; as passip_n
 
 * units: t high steers the unit to the q pair
-ntail0 unit0 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; 10 fins at vbn: 10 ua/fin as the rx_bias reference, gm/id 8.9 (gmid_tt.csv)
-nsteeri0 commoni t0b unit0 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; 12 fins: 50 mv at 90 ua leaves the tail 0.14 v at ss
-nsteerq0 commonq t0 unit0 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; 12 fins: 50 mv at 90 ua leaves the tail 0.14 v at ss
+ntail0 unit0 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; 37 fins at vbl: 2.5 ua/fin as its rx_bias reference, 91 to 93 ua a unit at tt (benches/op.py)
+nsteeri0 commoni t0b unit0 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; 48 fins: 12 mv at 91 ua, tt; with 12 the tails sat in triode at (d)
+nsteerq0 commonq t0 unit0 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as nsteeri0
 nt0b_n t0b t0 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
 nt0b_p t0b t0 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
-ntail1 unit1 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri1 commoni t1b unit1 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq1 commonq t1 unit1 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail1 unit1 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri1 commoni t1b unit1 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq1 commonq t1 unit1 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt1b_n t1b t1 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt1b_p t1b t1 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail2 unit2 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri2 commoni t2b unit2 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq2 commonq t2 unit2 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail2 unit2 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri2 commoni t2b unit2 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq2 commonq t2 unit2 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt2b_n t2b t2 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt2b_p t2b t2 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail3 unit3 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri3 commoni t3b unit3 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq3 commonq t3 unit3 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail3 unit3 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri3 commoni t3b unit3 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq3 commonq t3 unit3 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt3b_n t3b t3 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt3b_p t3b t3 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail4 unit4 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri4 commoni t4b unit4 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq4 commonq t4 unit4 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail4 unit4 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri4 commoni t4b unit4 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq4 commonq t4 unit4 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt4b_n t4b t4 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt4b_p t4b t4 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail5 unit5 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri5 commoni t5b unit5 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq5 commonq t5 unit5 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail5 unit5 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri5 commoni t5b unit5 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq5 commonq t5 unit5 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt5b_n t5b t5 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt5b_p t5b t5 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail6 unit6 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri6 commoni t6b unit6 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq6 commonq t6 unit6 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail6 unit6 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri6 commoni t6b unit6 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq6 commonq t6 unit6 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt6b_n t6b t6 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt6b_p t6b t6 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail7 unit7 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri7 commoni t7b unit7 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq7 commonq t7 unit7 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail7 unit7 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri7 commoni t7b unit7 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq7 commonq t7 unit7 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt7b_n t7b t7 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt7b_p t7b t7 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail8 unit8 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri8 commoni t8b unit8 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq8 commonq t8 unit8 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail8 unit8 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri8 commoni t8b unit8 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq8 commonq t8 unit8 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt8b_n t8b t8 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt8b_p t8b t8 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail9 unit9 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri9 commoni t9b unit9 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq9 commonq t9 unit9 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail9 unit9 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri9 commoni t9b unit9 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq9 commonq t9 unit9 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt9b_n t9b t9 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt9b_p t9b t9 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail10 unit10 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri10 commoni t10b unit10 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq10 commonq t10 unit10 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail10 unit10 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri10 commoni t10b unit10 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq10 commonq t10 unit10 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt10b_n t10b t10 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt10b_p t10b t10 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail11 unit11 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri11 commoni t11b unit11 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq11 commonq t11 unit11 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail11 unit11 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri11 commoni t11b unit11 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq11 commonq t11 unit11 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt11b_n t11b t11 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt11b_p t11b t11 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail12 unit12 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri12 commoni t12b unit12 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq12 commonq t12 unit12 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail12 unit12 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri12 commoni t12b unit12 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq12 commonq t12 unit12 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt12b_n t12b t12 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt12b_p t12b t12 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail13 unit13 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri13 commoni t13b unit13 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq13 commonq t13 unit13 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail13 unit13 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri13 commoni t13b unit13 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq13 commonq t13 unit13 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt13b_n t13b t13 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt13b_p t13b t13 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail14 unit14 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri14 commoni t14b unit14 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq14 commonq t14 unit14 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail14 unit14 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri14 commoni t14b unit14 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq14 commonq t14 unit14 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt14b_n t14b t14 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt14b_p t14b t14 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
-ntail15 unit15 vbn vss vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as unit 0
-nsteeri15 commoni t15b unit15 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
-nsteerq15 commonq t15 unit15 vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as unit 0
+ntail15 unit15 vbl vss vss nmos_slvt l=21n nfin=37 asej={37*aj} adej={37*aj} psej={37*pj} pdej={37*pj} ; as unit 0
+nsteeri15 commoni t15b unit15 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
+nsteerq15 commonq t15 unit15 vss nmos_slvt l=21n nfin=48 asej={48*aj} adej={48*aj} psej={48*pj} pdej={48*pj} ; as unit 0
 nt15b_n t15b t15 vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 nt15b_p t15b t15 vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as unit 0
 

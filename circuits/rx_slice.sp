@@ -9,16 +9,16 @@
 * front end
 xpad rxp rxn pi ni vdd vss rx_pad
 xterm pi ni t0 t1 t2 t3 vcm vdd vss rx_term
-xbias en vbn vdd vss rx_bias
+xbias en vbn vbl vdd vss rx_bias
 xctle1 pi ni vbn a1p a1n vdd vss rx_ctle
-xctle2 a1p a1n vbn a2p a2n vdd vss rx_ctle
-xpost a2p a2n vbn dp dn vdd vss rx_postamp
+xctle2 a1p a1n vbl a2p a2n vdd vss rx_ctle ntail=344 degen=360
+xpost a2p a2n vbl dp dn vdd vss rx_postamp
 
 * interpolators: the q core's inputs turned by 90 degrees
 xpii cip cin cqp cqn pi_t0 pi_t1 pi_t2 pi_t3 pi_t4 pi_t5 pi_t6 pi_t7 pi_t8 pi_t9 pi_t10 pi_t11
-+ pi_t12 pi_t13 pi_t14 pi_t15 pi_si pi_sq vbn pip pin vdd vss clk_pi
++ pi_t12 pi_t13 pi_t14 pi_t15 pi_si pi_sq vbl pip pin vdd vss clk_pi
 xpiq cqp cqn cin cip pi_t0 pi_t1 pi_t2 pi_t3 pi_t4 pi_t5 pi_t6 pi_t7 pi_t8 pi_t9 pi_t10 pi_t11
-+ pi_t12 pi_t13 pi_t14 pi_t15 pi_si pi_sq vbn pqp pqn vdd vss clk_pi
++ pi_t12 pi_t13 pi_t14 pi_t15 pi_si pi_sq vbl pqp pqn vdd vss clk_pi
 
 * dividers: the q divider leaves reset after the i divider
 xbufi pip pin idle bip bin vdd vss clk_buf
@@ -40,6 +40,7 @@ cw_pi pi vss {cwire}
 cw_ni ni vss {cwire}
 cw_vcm vcm vss {cwire}
 cw_vbn vbn vss {cwire}
+cw_vbl vbl vss {cwire}
 cw_a1p a1p vss {cwire}
 cw_a1n a1n vss {cwire}
 cw_a2p a2p vss {cwire}

@@ -104,3 +104,112 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
        and a flop's load on each (benches/demux.py chain, schematic); these are the flow's minimum
        and maximum input delays.
      - rank2 delays measured; the gearbox and its flow wait (``review_c2``)
+
+Second round
+------------
+
+A second round followed the first lane on transistors: one reviewer of the plan of the logic, the
+model and the calibration, one of the circuits at the locked and crossed corners, and one of the
+benches and measurements. The crossed corners are (a) ss devices at 0.665 V and 0 C; (b) ff devices at
+0.665 V and 100 C; (c) ff devices at 0.735 V and 100 C; (d) ss devices, supply and temperature with
+R x 0.8 and C x 0.9; (e) ff devices, supply and temperature with R x 1.2 and C x 1.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A wake gear that steps up to 2 codes a word on votes 3 to 4 words old sets up R3's limit
+       cycle at twice the step and ends 7.8 to 9.9 codes from lock; the worst wake at ss takes 75
+       words against 64.
+     - high
+     - No gear at wake. While the word clock is gated, the frozen integral is added once a clk_ref
+       cycle to a wake advance, which the CDR adds to its accumulator on the first word after the
+       gate opens; tracking resumes at once. The PRBS checker re-seeds after the wake and drops back
+       to hunting when two words in a row are more than a quarter wrong.
+     - bench ``logic`` (wake at +200 and -200 ppm) and bench ``model`` (``wake`` at each corner)
+   * - R12
+     - Whole-code integral steps every 4.9 words at +200 ppm add a sawtooth to the proportional
+       toggle: 3 to 4 codes of wander, 0.12 to 0.15 UI of the budget.
+     - medium
+     - One phase accumulator whose integer part is the code; the integral path adds a fraction
+       every word; a dead band of 6 votes ignores near-tie words. The loop latency L counts the
+       DEMUX and rank as a word (L = 4), and the proportional path holds L + 1 words.
+     - bench ``logic`` (wander once locked, held to 4 codes); ``timing_margin`` takes the wander of
+       the RTL as run
+   * - R13
+     - The lane's termination switches sit at the transmitter's common mode, the replica's at vdd
+       or vdd/2, so the calibrated code gives 54 to 57 Ohm or about 34 Ohm in the lane; a sign-only
+       search leaves a whole step of error.
+     - high
+     - The replica's switches see the lane's gate-source voltage; the trip sits half a step below
+       50 Ohm and the search takes the first code above it.
+     - search built in rx_termcal (bench ``logic``); replica waits (``review_r13``)
+   * - R14
+     - Benches share no results, so the model bench, the lane and each fault repeat the block runs;
+       with the new benches CI would pass 45 minutes on 8 cores.
+     - medium
+     - The model fault is aimed at ``timing_margin`` (slow corner only); the logic bench runs on a
+       committed parameter case and no transistor simulation; every bench prints its CPU seconds.
+     - bench ``logic`` on ``tests/cases/model_tt.json`` (``make case``); CPU figures in CI's log
+   * - R15
+     - At (d) the constant-gm bias gives 12.8 uA a fin: the second CTLE stage's tail is 51 mV short
+       of saturation, the post-amplifier's 33 mV, the interpolator tails 101 mV; the front end's eye
+       falls to 178 mV.
+     - high
+     - The tails of the second CTLE stage, the post-amplifier and the interpolator run from a
+       second reference in rx_bias (vbl) at a quarter of the first stage's current density, since
+       half was still 18 to 60 mV short at (d); interpolator pairs of 80 fins and steering
+       switches of 48.
+     - bench ``op`` (every tail's headroom at each corner)
+   * - R16
+     - The CTLE pair's peaking at 8 GHz spreads from 9.5 dB at (d) to 19.1 dB at (e).
+     - high
+     - A 2-bit degeneration code set by the logic from the calibrated trim code.
+     - ctle_g from the trim code in rx_termcal (bench ``logic``); the circuit waits (``review_r16``)
+   * - R17
+     - At (d) the sampler's differential swing at the end of hold is 0.294 V, short of a latch's
+       0.3 V.
+     - medium
+     - Smaller hold switches (5 fins): larger ones, or smaller loads, as the finding proposed,
+       lowered the swing, since a stronger hold pulls the high output down with the low one.
+     - bench ``op`` (hold swing at each corner)
+   * - R18
+     - Phases of k x 3.906 ps (two turns in 64 codes) pass both interpolator rows.
+     - high
+     - The pi bench fails unless each core's codes go round exactly once.
+     - ``tests/test_measure.py`` (two-turn phase list)
+   * - R19
+     - The energy was computed inline; a division by words instead of bits would pass 1.6 pJ/bit.
+     - medium
+     - ``measure.energy_per_bit`` with known answers; tests for the phase read and the latency.
+     - ``tests/test_measure.py``, ``tests/test_pi.py``, ``tests/test_frontend.py``
+   * - R20
+     - The lane read its words where its outputs were quietest, not at ck2's falling edge, so a rank
+       timing slip could pass.
+     - medium
+     - The words are read at ck2's falling crossings; the lane prints the least setup before them.
+     - bench ``lane`` (``rank_setup_ps``); ``tests/test_lane.py``
+   * - R21
+     - The centre tap is held only weakly, so the transmitter sets the input common mode and no
+       figure states its range.
+     - medium
+     - The datasheet states the range; the front end runs at 0.50 and 0.60 V at ss and ff.
+     - waits (``review_r21``)
+   * - R22
+     - tests/test_prbs.py skipped its ngspice test when ngspice was missing.
+     - low
+     - Tests that need a tool fail without it.
+     - ``tests/test_prbs.py``
+   * - R23
+     - A DC run of the channel's fit with 50 Ohm at each end drew 10.000 mA against the ladder's
+       9.726 mA, about 15 mV off the receiver's common mode.
+     - low
+     - The trace's DC resistance sits in bypassed series resistors at the fit's ports, and the fit
+       is held to exactly 1 at 0 Hz.
+     - bench ``channel`` (``fit_dc_ma`` against ``ladder_dc_ma``)

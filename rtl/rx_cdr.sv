@@ -32,6 +32,7 @@ module rx_cdr #(
   logic [5:0]       early;
   logic [5:0]       late;
   logic signed [6:0] balance;
+  logic [3:0]       band;
   logic signed [1:0] vote;
   logic [2:0]       since_step;
   logic [3:0]       gear;
@@ -56,12 +57,15 @@ module rx_cdr #(
     end
   end
 
-  // majority vote; early clocks move the code up, which samples later
+  // majority vote; early clocks move the code up, which samples later. the dead band holds in
+  // tracking only: at 0 ppm an acquiring loop that reaches the balance point sees only near-tie
+  // votes, and without a reversal of the vote it would never halve its step and lock
   assign balance = signed'({1'b0, early}) - signed'({1'b0, late});
+  assign band = locked ? dead_band : 4'd0;
 
   always_comb begin
-    if (balance > signed'({3'b000, dead_band})) vote = 2'sd1;
-    else if (balance < -signed'({3'b000, dead_band})) vote = -2'sd1;
+    if (balance > signed'({3'b000, band})) vote = 2'sd1;
+    else if (balance < -signed'({3'b000, band})) vote = -2'sd1;
     else vote = 2'sd0;
   end
 

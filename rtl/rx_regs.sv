@@ -89,8 +89,8 @@ module rx_regs (
       clock_timeout <= 16'd256;
       lock_timeout <= 16'd4096;
       hold <= 3'd4;
-      dead_band <= 4'd4;
-      gain_shift <= 4'd4;
+      dead_band <= 4'd8;
+      gain_shift <= 4'd3;
       align_window <= 6'd16;
       default_trim <= 4'd7;
       threshold_low <= 4'd4;

@@ -60,25 +60,65 @@ def test_choose_code_refuses_a_garbled_phase():
 
 # words from the rank
 
-def test_words_reads_each_output_between_its_transitions():
-    cycle = 8 * UI
-    t = np.arange(0, 12 * cycle, 0.5e-12)
-    ck2 = square(t, cycle, 0.3 * cycle)
-    rng = np.random.default_rng(5)
-    sent = rng.integers(0, 2, size=(12, 8))
+CYCLE = 8 * UI
+RISE = 0.3 * CYCLE
+
+
+def rank_outputs(t, sent, after, edge=20e-12):
+    """Output j of a rank taking up sent[k, j] at after[j] past ck2's k-th rise, edge long."""
     outputs = []
-    for bit in range(8):
-        # output k changes to sent[k] 80 ps after the k-th ck2 rise, with a 20 ps ramp
-        change = 0.3 * cycle + np.arange(12) * cycle + 80e-12
-        corners = np.concatenate([[0.0], np.ravel(np.column_stack([change, change + 20e-12]))])
+    for bit in range(sent.shape[1]):
+        change = RISE + np.arange(len(sent)) * CYCLE + after[bit]
+        corners = np.concatenate([[0.0], np.ravel(np.column_stack([change, change + edge]))])
         levels = np.concatenate([[sent[0, bit]], np.ravel(np.column_stack(
             [np.concatenate([[sent[0, bit]], sent[:-1, bit]]), sent[:, bit]]))])
         outputs.append(np.interp(t, corners, 0.7 * levels))
-    times, bits = lane.words(t, ck2, outputs, 0.35)
-    phase = np.mod(times - 0.3 * cycle, cycle)
-    assert np.allclose(phase, 90e-12 + cycle / 2, atol=2e-12)
-    assert np.array_equal(bits, sent[:len(bits)])
-    assert len(bits) == 12
+    return outputs
+
+
+def rank_case(after, words=12, seed=5):
+    t = np.arange(0, words * CYCLE, 0.5e-12)
+    ck2 = square(t, CYCLE, RISE)
+    sent = np.random.default_rng(seed).integers(0, 2, size=(words, len(after)))
+    return t, ck2, sent, rank_outputs(t, sent, after)
+
+
+def test_words_reads_at_the_falling_edges():
+    t, ck2, sent, outputs = rank_case([80e-12] * 8)
+    times, bits, setup = lane.words(t, ck2, outputs, 0.35)
+    assert np.allclose(np.mod(times - RISE, CYCLE), CYCLE / 2, rtol=0, atol=0.5e-12)
+    assert len(bits) == 12 and np.array_equal(bits, sent)
+    # each output crosses its middle 10 ps into its ramp, 90 ps after the rise
+    switched = np.any(sent[1:] != sent[:-1], axis=1)
+    assert np.allclose(setup[1:][switched], CYCLE / 2 - 90e-12, rtol=0, atol=0.5e-12)
+    assert np.all(np.isinf(setup[1:][~switched]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_words_setup_is_the_latest_transition_of_any_output(order):
+    after = [80e-12, 80e-12, 80e-12, 225e-12][::order]
+    t, ck2, sent, outputs = rank_case(after, seed=7)
+    times, bits, setup = lane.words(t, ck2, outputs, 0.35)
+    assert np.array_equal(bits, sent)
+    late = int(np.argmax(after))
+    switched = sent[1:, late] != sent[:-1, late]
+    assert np.allclose(setup[1:][switched], CYCLE / 2 - 235e-12, rtol=0, atol=0.5e-12)
+    assert np.min(setup) == pytest.approx(15e-12, abs=0.5e-12)
+
+
+def test_words_catch_a_rank_on_the_wrong_edge():
+    # the rank takes up its bits after ck2's fall, not its rise
+    t, ck2, sent, outputs = rank_case([CYCLE / 2 + 40e-12] * 8)
+    times, bits, setup = lane.words(t, ck2, outputs, 0.35)
+    assert not np.array_equal(bits, sent)
+    assert np.array_equal(bits[1:], sent[:-1])
+    assert np.min(setup) == pytest.approx(CYCLE - 50e-12, abs=0.5e-12)
+
+
+def test_words_fail_when_the_outputs_never_switch():
+    t = np.arange(0, 12 * CYCLE, 0.5e-12)
+    with pytest.raises(spice.SimulationError):
+        lane.words(t, square(t, CYCLE, RISE), [np.full_like(t, 0.7)] * 8, 0.35)
 
 
 def test_words_fails_without_ck2():

@@ -122,3 +122,102 @@ run then took 34 minutes, 5.5 of them for the planted fault's three interpolator
 each. The interpolator bench now also runs its codes in three transients of 21 or 22 codes at once:
 the three corners took 3.3 minutes together, and its figures moved by 0.011 ps at most (worst step
 at ff, 2.499 to 2.510 ps, where a run's first code now starts from the reset).
+
+## Second review repairs
+
+**Half current density did not cure R15.** At corner (d) tails at half the first stage's current
+density were still 18 mV (CTLE 2), 23 mV (post-amplifier) and 60 mV (interpolator) short of
+saturation. Their saturation voltage fell only from 0.21 to 0.16 V, and the new reference's PMOS
+mirror carried 7 to 13 % extra, as it sees more drain voltage. The second reference vbl runs at a
+quarter of vbn's density (2.5 uA a fin), its mirror has 11 fins instead of 12, and the interpolator
+has 80-fin pairs and 48-fin steering switches.
+
+**A 96-fin interpolator pair made the steps uneven.** The worst step rose to 2.73 ps at tt, because
+the wider pair switches more sharply and blends the I and Q currents less. 80 fins and 60 fF output
+capacitors give 2.38 ps.
+
+**The second CTLE stage over-peaked once its tails were saturated.** It peaked 7.3 dB at 8 GHz at ss
+instead of 6.5 dB, and the front end's eye at ss narrowed from 0.791 to 0.765 UI. The second stage
+takes 360 Ohm of degeneration (rx_ctle's `degen`), which gives 6.5 dB and 0.794 UI.
+
+**The review's R17 fixes lower the hold swing.** With 10-fin hold switches the swing at (d) fell from
+251 to 229 mV, and with 3-fin loads to 174 mV (benches/op.py's stimulus). A stronger hold pulls the
+high output down with the low one, and the input pair still conducts between the outputs in hold.
+5-fin hold switches give 336 to 376 mV at every locked and crossed corner.
+
+**Runs started together failed at random.** ngspice sometimes read a half-written `.spiceinit`
+("Unknown model type bsimcmg_va"), because every run rewrote the shared file. benches/spice.py now
+writes it, the corner headers and the leaf netlists whole (a rename) and only when they change.
+
+**The channel's fit leaked current at DC.** The fit drew 10.000 mA against the ladder's 9.726 mA with
+50 Ohm at each end. A matched two-port looks like 50 Ohm at DC whatever its S21, so the trace's DC
+resistance was missing. It now sits in two series resistors at the fit's ports, and the fit carries
+the rest, held to exactly 1 at 0 Hz. Unbypassed, those resistors doubled the fit's error against the
+ladder (0.041 to 0.082 dB) by reflecting against the via stubs; a capacitor across each above 10 MHz
+restores 0.041 dB. scikit-rf's own DC constraint spoiled the in-band fit, so the fit is made without
+it and the lowest real pole's residue is moved to give exactly 1 at 0 Hz.
+
+## Model and block runs
+
+**Bit slips at code wraps.** The bit-level sampler first placed each word's samples at the code's
+phase modulo a UI, so a wrap of the code moved the sampling instant back by about a UI and dropped
+or repeated a bit. The sampler now accumulates the shortest signed phase change between successive
+codes, as the interpolator turns.
+
+**Bathtub spread over a UI.** Recorded sampling positions that straddle the edge of the position
+window were labelled against different bits. The bathtub first brings the positions within half a
+UI of their circular mean.
+
+**Wrong known answer for the jitter bathtub.** A test expected a bathtub width of 2 x 7.034 sigma at
+1e-12. With random data only half of the wall crossings are errors, so each wall costs
+Q^-1(2e-12) = 6.937 sigma; the test now expects that.
+
+**Code phases read before they settled.** The clock sweep read each code's phase 1.25 UI after the
+code step. The latch clock crossings take 3.5 UI at tt to settle within 0.07 ps, and at ss they
+overshoot by up to 1.3 ps and take 3.8 UI to settle within 0.5 ps. The sweep dwells 8 UI a code,
+reads each sampler at its last crossing before the next step, and fails when the settling is not
+seen; 7 UI failed that check at ss.
+
+**The lone-bit pulse overstates the eye width.** At tt the lone bit peaks at 546 mV at the DEMUX
+input, past the post-amplifier's linear range, so the pulse's superposition of the front end's own
+PRBS bits gives 0.924 UI against 0.816 UI on transistors (0.877 against 0.794 UI at ss). The
+transistor eye stays the lane's; the model's eye is checked against it by the rows
+model_eye_height and model_eye_width.
+
+**CPU of the block runs.** With the edge side in the clock sweep, an 8 UI dwell and two sampler
+runs added, the block runs cost 1842 ngspice CPU-s at tt against 980 before, and the lane, the model
+bench and the model fault each repeat them. The sweep of the edge side gave the data side's phases
+plus half a UI within 0.02 ps at tt and ss (`benches/lane.py --edge-side`), so the benches take
+those; the model bench leaves out the switching-point sweep and the front end's PRBS run, which
+move only the code on which the loop settles; the aperture grid is 2 ps. The model bench's block
+runs then cost 778 CPU-s at ss.
+
+## Logic
+
+**Acquisition never locked at +-200 ppm with a wider dead band.** Lock waited for a reversal of the
+vote at a one-code step. With drift and a dead band the votes near lock are zero, so the drift
+carried the code past the lock point with the vote keeping its sign. The halving from two codes to
+one is now the tracking step, and sets locked.
+
+**Tracking wandered 4 to 4.9 codes at +-200 ppm.** A dead band of 2 let near-tie votes drive both
+paths. With the DEMUX and rank counted in the loop latency (L = 4) a dead band of 4 still gave 4.15
+codes on the typical corner's parameters. A sweep of dead band 6, 8 and 10 and integral gain 2^3
+and 2^4 on the tt, ss and ff parameters (benches/logic.py cases, model) gave 2.9 to 5.6 codes; the
+registers reset to a dead band of 8 and a gain of 2^3, at most 3.85 codes.
+
+**The loop never locked at 0 ppm at ff.** With a dead band of 6 the acquisition reached the balance
+point at ff in one 8-code step, and every vote after it was a near tie: with no reversal the step
+never halved and the loop never reported lock. The dead band now holds in tracking only.
+
+**The checker counted errors just after lock.** It synchronised during acquisition, and an 8-code
+step then shifted the stream by a bit. The checker re-seeds at lock.
+
+**The checker never recovered after a wake.** With the DEMUX and rank modelled as a word of delay,
+the first words after a wake were stale, the checker synchronised to them and then counted half of
+every word wrong. It now drops back to hunting after two words in a row with more than 8 errors.
+
+**Synthesis refused the checker.** A loop ahead of the reset branch of a block with an asynchronous
+reset is not a pattern Yosys accepts; the loop moved into a combinational block.
+
+**The first reset test missed every output.** Setting rst_n to 0 at time 0 gives no falling edge, so
+no flop was reset. The test starts with rst_n high and pulls it low at 0.2 ns.

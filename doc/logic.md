@@ -25,7 +25,8 @@ rx_cdr is a bang-bang loop. The Alexander detector compares each edge sample wit
 on either side (edge bit i sits between data bits i and i + 1; the last data and edge bits of a
 word pair with the next word's bit 0). An edge sample equal to the earlier bit counts early, and
 early clocks move the code up, which samples later. The vote is the sign of early less late, zero
-within the dead band. One phase accumulator of 6 + 12 bits holds {code, fraction}. The integral
+within the dead band in tracking (no dead band in acquisition, so that a loop at the balance point
+still sees its vote reverse). One phase accumulator of 6 + 12 bits holds {code, fraction}. The integral
 path is a saturating signed fraction of 12 bits (up to 0.4998 code a word, 488 ppm), moved by the
 vote times 2^gain each word in tracking and added to the accumulator every word. The
 proportional path steps at most once every L + 1 words, on a vote from a word sampled after the
@@ -131,7 +132,7 @@ Byte addresses; an unaligned address reads 0 and writes nothing.
 | 0x18 | LOCK | r | [15:0] clk_ref cycles from acquisition to locked |
 | 0x1C | WAITS | rw | [15:0] bias wait (16), [23:16] cycles at each trim code (8) |
 | 0x20 | TIMEOUT | rw | [15:0] clock time-out (256), [31:16] lock time-out (4096) |
-| 0x24 | LOOP | rw | [2:0] hold L (4), [7:4] dead band (4), [11:8] integral gain shift (4), [17:12] align window in words (16) |
+| 0x24 | LOOP | rw | [2:0] hold L (4), [7:4] dead band (8), [11:8] integral gain shift (3), [17:12] align window in words (16) |
 | 0x28 | TRIM | rw | [3:0] default trim (7), [11:8], [15:12], [19:16] CTLE thresholds (4, 8, 12) |
 | 0x2C | SCRATCH | rw | 32 bits (0) |
 
