@@ -6,7 +6,6 @@ model, and the whole transistor deck on the code the logic found.
 """
 import argparse
 import concurrent.futures
-import io
 import json
 import multiprocessing
 import pathlib
@@ -28,7 +27,7 @@ import measure  # noqa: E402
 import pi  # noqa: E402
 import prbs  # noqa: E402
 import spice  # noqa: E402
-from model import params as model_params, stateye  # noqa: E402
+from model import figure as model_figure, params as model_params, stateye  # noqa: E402
 
 UI = prbs.UI
 CODES = pi.CODES
@@ -461,13 +460,7 @@ def plot_eye(path, t, vdiff, t0, count, sample, title):
     axes.set_title(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    plt.close(figure)
-    # a 32-colour palette keeps the committed plot small
-    from PIL import Image
-    buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+    model_figure.save(figure, path)
 
 
 def timed(function, *args):

@@ -1,11 +1,9 @@
 """Logic bench: rx_logic in Icarus through cocotb, its loops closed around the model's lane."""
 import argparse
-import io
 import json
 import math
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 import time
@@ -360,7 +358,7 @@ def plot(path, params_path, workdir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
+    from model import figure as model_figure
 
     case = {"kind": "wake", "ppm": 200.0, "seed": 2, "words": 600, "idle": 1e-6, "after": 200}
     result = simulate(params_path, [case], workdir)[0]
@@ -371,15 +369,11 @@ def plot(path, params_path, workdir):
         axes.axvline(result["locked_word"], color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("word; dashed: locked")
     axes.set_ylabel("interpolator code, unwrapped")
-    axes.set_title(f"RTL on the model ({pathlib.Path(params_path).name}), +200 ppm, "
-                   f"1 us idle, wake {result['wake_words']} words", fontsize=8)
+    axes.set_title(f"benches/logic.py --plot: RTL on the model ({pathlib.Path(params_path).name}),"
+                   f"\n+200 ppm, 1 us idle at the jump, wake {result['wake_words']} words", fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    plt.close(figure)
-    buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+    model_figure.save(figure, path)
 
 
 def main():

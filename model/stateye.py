@@ -1,8 +1,7 @@
-import io
-
 import numpy as np
 from scipy import special
 
+from . import figure as model_figure
 from . import pulse as pulse_response
 from .sampler import wrap
 
@@ -258,7 +257,6 @@ def plot_bathtub(path, offsets_ui, ber, title, target=TARGET):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     width = timing_margin(offsets_ui, ber, target)
     figure, axes = plt.subplots(figsize=(4.0, 2.8), dpi=100)
@@ -270,10 +268,5 @@ def plot_bathtub(path, offsets_ui, ber, title, target=TARGET):
     axes.set_title(f"{title}\nmargin at {target:.0e}: {width:.3f} UI", fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    plt.close(figure)
-    # a 32-colour palette keeps the committed plot small
-    buffer.seek(0)
-    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+    model_figure.save(figure, path)
     return width
