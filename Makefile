@@ -15,7 +15,7 @@ build/.setup: requirements.txt
 
 # ngspice, iverilog and signoff come with the machine; stop at once if one is missing
 tools:
-	@for tool in ngspice iverilog vvp verilator signoff patch; do \
+	@for tool in ngspice iverilog vvp verilator yosys signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models"; exit 1; }
 

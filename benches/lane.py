@@ -690,7 +690,7 @@ def print_model(bench, params, figures, bathtub=None):
     worst = min(rows, key=lambda ppm: rows[ppm]["margin"])
     if bathtub and "offsets" in rows[worst]:
         stateye.plot_bathtub(bathtub, rows[worst]["offsets"], rows[worst]["ber"],
-                             f"benches/lane.py --stop model, {bench.corner['name']}, model, "
+                             f"benches/lane.py --stop model, {bench.corner['name']}, model\n"
                              f"{worst:+.0f} ppm, {rows[worst]['words']} words of RTL wander")
     for ppm, row in rows.items():
         label = f"{'plus' if ppm > 0 else 'minus'}{abs(ppm):.0f}ppm"

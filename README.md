@@ -14,55 +14,83 @@ with no level converter.
 ```
 bench TX 0.6 Vppd, 50 Ohm/side, 15 ps -- 200 fF -- board trace, 2 via stubs (16 dB at 8 GHz) --+
 +---------------------------------------------------------------------------------------------+
-+- rx_pad - rx_term (trim) - rx_ctle - rx_ctle - rx_postamp -+- demux4 (data) - rank2 - d[7:0]
-                                                            +- demux4 (edge) - rank2 - e[7:0]
-bench 8 GHz I/Q -+- clk_pi (I) - clk_buf - clk_div2 - clk_buf4 --> data DEMUX clocks
-                 +- clk_pi (Q, inputs turned 90 deg) - clk_buf - clk_div2 - clk_buf4 --> edge DEMUX clocks
-                 +- clk_refdiv (divide by 16, never gated) - clk_ref 500 MHz
-rx_bias (constant gm, en) - tails of the CTLEs, post-amplifier and interpolators
++- rx_pad - rx_term (trim) - rx_ctle - rx_ctle - rx_postamp -+- demux4 (data) - rank2 - d[7:0] -+
+                                                            +- demux4 (edge) - rank2 - e[7:0] -+
+bench 8 GHz I/Q -+- clk_pi (I) - clk_buf - clk_div2 - clk_buf4 --> data DEMUX clocks          |
+                 +- clk_pi (Q, inputs turned 90 deg) - clk_buf - clk_div2 - clk_buf4 --> edge  |
+                 +- clk_refdiv (divide by 16, never gated) - clk_ref 500 MHz ------------------+
+rx_bias (constant gm, en): vbn for the first CTLE stage, vbl for the tails that sit low        |
+rx_logic: sequencer, termination search, registers (clk_ref); gearbox 8:32, CDR, decoder,  <---+
+          PRBS7 checker (clk_word = ck2 / 4, gated) --> pi_t, pi_s, trim, en, idle, div_rst; word[31:0]
 ```
 
-The data rank divides its 4 GHz clock into the one ck2 (2 GHz) that both ranks capture on. The
-logic (sequencer, termination calibration, CDR, 8:32 gearbox, PRBS7 checker, registers) and the
-statistical model are not built yet; the interpolator decoder rtl/rx_pi_dec.sv is.
+The data rank divides its 4 GHz clock into the one ck2 (2 GHz) that both ranks launch on, and the
+gearbox takes their bytes on ck2's falling edge. The logic is described in doc/logic.md and the
+statistical and bit-level model in model/README.md. The model takes its parameters from block runs
+on transistors at the same corner: the front end's pulse response, every interpolator code's
+phase at the latch clocks with the sampler's switching point, the sampler's skew, offset,
+sensitivity and aperture, and the settling of the bias, the clocks and the interpolator. The logic
+trains on the model in cocotb, and the transistor lane runs on the code it found. The replica
+calibration is not built yet: the lane's trim code is the one nearest 50 Ohm from a DC run.
 
 ## Results
 
-Figures below are schematic (pre-layout transistors in ngspice, ASAP7 models) unless marked model.
-The lane and interpolator figures come from `signoff sim signoff/rx.toml lane --corner X` and
-`signoff sim signoff/rx.toml pi --corner X` (benches/lane.py, benches/pi.py) at each corner, run on
-2026-12-19; `signoff run` in CI repeats them. A lane run simulates a few hundred bits with noiseless
-devices: zero errors over 160 compared bits is a functional result, not an error-rate measurement.
+Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
+88174f1 (2026-12-20), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
+models), model (the statistical or bit-level model on that corner's block runs), or RTL. Nothing is
+drawn, so no figure is extracted. A lane run compares 128 bits after settling with noiseless
+devices: zero errors there is a functional result, not an error rate. The model's BER is an
+estimate that assumes 0.01 UI rms random jitter, +-200 ppm, each sampler's offset inside the
+decision band, and no voltage noise, crosstalk or supply noise.
 
-| specification row | limit | tt | ss | ff | run |
+| specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | benches/lane.py |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 444.7 mV | 366.9 mV | 450.0 mV | benches/lane.py |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.802 UI | 0.805 UI | 0.837 UI | benches/lane.py |
-| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.546 pJ/bit | 0.432 pJ/bit | 0.749 pJ/bit | benches/lane.py |
-| interpolator worst step | <= 4.5 ps | 2.367 ps | 2.224 ps | 2.510 ps | benches/pi.py |
-| interpolator least step (monotonic) | >= 0 ps | 1.518 ps | 1.767 ps | 1.515 ps | benches/pi.py |
-| channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB (model) | | | benches/channel.py |
-| ladder against vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB (model) | | | benches/channel.py |
-| channel pulse against FFT of S21 | <= 5 % | 0.674 % (model) | | | benches/channel.py |
-| return loss, termination, sampler offset, timing margin, wake, model agreement, logic, flow | | not built | | | signoff/pending |
+| PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 461.2 mV | 368.1 mV | 473.1 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.827 UI | 0.812 UI | 0.849 UI | schematic, lane |
+| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
+| interpolator worst step | <= 4.5 ps | 2.383 ps | 2.356 ps | 2.631 ps | schematic, pi |
+| interpolator least step (monotonic) | >= 0 ps | 1.419 ps | 1.586 ps | 1.383 ps | schematic, pi |
+| model against transistors, eye height | <= 20 % | 3.26 % | 3.96 % | 2.36 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 11.63 % | 8.05 % | 11.82 % | model and schematic, lane |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.555 UI | 0.455 UI | 0.515 UI | model with the RTL, model |
+| words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
+| logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
+| outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
+| channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
+| ladder against vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
+| channel pulse against FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
+| return loss, termination, sampler offset, flow | | not built | | | signoff/pending |
 
-Block figures behind those rows, from the block runs inside the same lane runs (schematic), and from
-benches/demux.py where named:
+The model's eye is the superposition of the front end's lone-bit pulse response on the lane's own
+128 bits, measured as the transistors' eye is. It is about 0.1 UI wider than the transistors' at
+every corner, because the lone bit at full swing reaches past the post-amplifier's linear range.
+The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
+added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
+decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-12.0 mV ss).
+The slow corner's bathtub is doc/bathtub_ss.png, and the loop's acquisition and wake on the typical
+corner's case are in doc/training_trace.png.
 
-| figure | tt | ss | ff | run |
+Figures behind those rows, from the same runs:
+
+| figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| CTLE pair peaking at 8 GHz over DC | 15.65 dB | 13.96 dB | 14.28 dB | benches/lane.py (frontend.ctle_peaking) |
-| trim code nearest 50 Ohm, per side | 7: 49.0 / 49.2 Ohm | 2: 49.1 / 49.4 Ohm | 13: 50.0 / 50.0 Ohm | benches/lane.py (frontend.term_ohms) |
-| eye at the post-amplifier output, front end alone | 441.5 mV, 0.792 UI | 362.4 mV, 0.788 UI | 461.6 mV, 0.840 UI | benches/lane.py |
-| interpolator code chosen, sampler switching point | 45, -3.25 ps | 6, -5.88 ps | 19, -1.25 ps | benches/lane.py |
-| data-to-edge gap, early/late balance at the chosen code | 0.500 UI, 0.500 | 0.500 UI, 0.512 | 0.500 UI, 0.378 | benches/lane.py |
-| I-to-Q gap error against 0.5 UI | 0.009 ps | 0.081 ps | 0.027 ps | benches/pi.py |
-| sampler 3 sigma offset from device weights | 8.6 mV | 8.9 mV | 8.7 mV | benches/demux.py offset |
-| rank2 outputs after ck2 rises, least to most | | 51.1 to 56.3 ps | 28.9 to 33.1 ps | benches/demux.py chain |
+| interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.13) | 6 (5.87) | 57 (57.00) | model with the RTL, lane |
+| edge samplers' early/late balance at that code, on transistors | 0.500 | 0.766 | 1.000 | schematic, lane |
+| data-to-edge gap, rank setup before ck2 falls | 0.500 UI, 197.1 ps | 0.500 UI, 177.4 ps | 0.500 UI, 208.7 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm (peak to peak) | 3.73 / 3.60 codes | 3.11 / 3.00 codes | 3.80 / 4.19 codes | model with the RTL, model |
+| CTLE pair peaking at 8 GHz over DC | 14.93 dB | 13.95 dB | 13.40 dB | schematic, lane |
+| trim code nearest 50 Ohm (DC run) | 7 | 2 | 13 | schematic, lane |
+| sampler switching point from the latch clock crossing | -2.00 ps | -5.25 ps | -8.38 ps | schematic, lane |
+| least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
+| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.076 ps, 1.04 ps | 0.215 ps, 1.54 ps | 0.057 ps, 1.45 ps | schematic, pi |
+| channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
 
-Return loss is not measured by any committed bench yet: the specification's figure needs the trim
-code that the replica calibration finds, and that bench is not built.
+At ss and ff the edge samplers on transistors sit late of the transitions at the code the logic
+found on the model (a balance of 1.000 means every edge sample in the 128 bits took the following
+bit). The model places the crossings about two codes (4 ps) away from the transistors at ff; the
+data samplers stay well inside the eye, and no row depends on the balance. It is recorded in
+doc/design-notes.md.
 
 ## Sign-off
 
@@ -76,16 +104,30 @@ with its reason, and CI prints that list.
 ## Commands
 
 Both commands work on a fresh clone and do their own set-up (the Python packages of
-requirements.txt through pip; ngspice 45 with OSDI, the ASAP7 models in $PDK_ROOT, Icarus Verilog 13
-and signoff come with the machine, and the Makefile stops at once if one is missing).
+requirements.txt through pip, cocotb among them; ngspice 45 with OSDI, the ASAP7 models in $PDK_ROOT,
+Icarus Verilog 13, Verilator, Yosys and signoff come with the machine, and the Makefile stops at
+once if one is missing).
 
 | command | what it does |
 |---|---|
-| `make lane` | the main job: the whole lane on transistors at tt (`CORNER=ss` or `ff` for the others), printing its figures |
+| `make lane` | the main job: block runs, the model, the logic trained on it, then the whole lane on transistors at tt on the logic's code (`CORNER=ss` or `ff` for the others), printing its figures |
 | `make test` | the tests: rebuilds the generated files, runs pytest and `signoff run signoff/rx.toml` whole, prints signoff/pending, and fails on anything but SIGNOFF PASS or OPEN |
 
-`.ci/run` calls `make test`. While designing, one bench at one corner runs as
-`signoff sim signoff/rx.toml BENCH --corner tt`.
+`.ci/run` calls `make test` and prints the run's CPU time at its end. While designing, one bench at
+one corner runs as `signoff sim signoff/rx.toml BENCH --corner tt`. Other targets: `make model`
+(the model bench at `CORNER`), `make logic` (the logic bench), `make op` (operating points),
+`make pi`, `make channel`, and `make case`, which regenerates the logic bench's parameter case
+tests/cases/model_tt.json from the typical corner's block runs.
+
+That run took 37 min 53 s on 8 cores and 191 min of CPU (3.2 CPU-hours, printed at the end of
+`.ci/run`), with the three planted faults caught.
+
+| bench | CPU at each corner in the run above |
+|---|---|
+| lane | 1936 s tt, 1933 s ss, 1986 s ff (block runs about 1100 s of it) |
+| model | 812 s tt, 818 s ss, 872 s ff |
+| pi | 366 s tt, 359 s ss, 379 s ff |
+| channel, logic, op | 84 s, 24 s, about 5 s a corner |
 
 ## Repository
 
@@ -94,8 +136,9 @@ and signoff come with the machine, and the Makefile stops at once if one is miss
 | circuits/ | one block a file, hand-written `.subckt`s; clk_div2, demux4 and rx_slice are levels of instances and wire loads |
 | sizing/ | gm/ID and delay table generators and their tables |
 | channel/ | the board channel generator, its RLGC ladder, vector-fit model and Touchstone file |
-| benches/ | the command benches (lane, pi, channel), block runs, measurements and the PRBS source |
-| rtl/ | SystemVerilog |
+| benches/ | the command benches (lane and model, logic, op, pi, channel), block runs, measurements and the PRBS source; benches/logic_tb/ holds the cocotb test and the Icarus reset test |
+| model/ | the statistical and bit-level model and its parameter file's format |
+| rtl/ | rx_logic and its modules, SystemVerilog |
 | tests/ | pytest known-answer tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, review status, plots |

@@ -221,3 +221,11 @@ reset is not a pattern Yosys accepts; the loop moved into a combinational block.
 
 **The first reset test missed every output.** Setting rst_n to 0 at time 0 gives no falling edge, so
 no flop was reset. The test starts with rst_n high and pulls it low at 0.2 ns.
+
+**Edge samplers late at ss and ff (open).** On the codes the logic found on the model, the edge
+samplers' early/late balance on transistors was 0.500 at tt, 0.766 at ss and 1.000 at ff over the
+lane's 128 bits (commit 88174f1, bench lane): at ff every edge sample took the following bit. The
+logic's code at ff is 57, two codes (4 ps) from the code that the front end's transistor eye middle
+gives (55). The model places the crossings from the lone-bit pulse, which overstates the eye width
+by about 0.1 UI; the lane's data samplers stay well inside the eye, with no error at any corner. Not
+mended yet.
