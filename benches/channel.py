@@ -1,6 +1,5 @@
 import argparse
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -255,10 +254,7 @@ def main():
     print(f"fit_dc_ma = {ac['fit_dc_ma']:.5f}")
     print(f"ladder_dc_ma = {ac['ladder_dc_ma']:.5f}")
     print(f"dc_error_pct = {dc_error_pct(ac['fit_dc_ma'], ac['ladder_dc_ma']):.3g}")
-    cpu = sum(getattr(resource.getrusage(who), field)
-              for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-              for field in ("ru_utime", "ru_stime"))
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -718,10 +718,6 @@ def model_eye(params, bits, first, count, middle):
     return measure.eye(t, v, UI, first * UI + middle - UI / 2, count, bits=bits, lag=first)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def whole_lane(bench, blocks, trim, code, plot=None):
@@ -796,7 +792,7 @@ def main():
         print_model(bench, params, figures, args.bathtub)
         print(f"# {bench.corner['name']}: block runs {middle - start:.0f} s, model and logic "
               f"{time.time() - middle:.0f} s")
-        print(f"cpu_s = {cpu_seconds():.0f}")
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
         return
 
     trim = blocks["trim"]
@@ -841,7 +837,7 @@ def main():
     print(f"frontend_eye_width_ui = {blocks['eye']['width_ui']:.3f}")
     print(f"switching_point_ps = {blocks['offset'] * 1e12:.2f}")
     print(f"switching_match = {blocks['matched']:.3f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

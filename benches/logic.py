@@ -6,13 +6,13 @@ import os
 import pathlib
 import subprocess
 import sys
-import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
@@ -382,7 +382,6 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--workdir")
     args = parser.parse_args()
-    started = time.process_time()
     if os.environ.get("SIGNOFF_DIR"):
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "logic"
     else:
@@ -428,12 +427,9 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(results)}")
     print(f"failures = {failures}")
-    print(f"cpu_s = {time.process_time() + _children_cpu() - started:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
-def _children_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ Headroom is VDS less the saturation voltage that BSIM-CMG reports in its operati
 """
 import argparse
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -241,7 +240,7 @@ def main():
     print(f"hold_swing_min_mv = {1e3 * swings.min():.1f}")
     print(f"hold_swing_max_mv = {1e3 * swings.max():.1f}")
     print(f"hold_low_v = {low:.4f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

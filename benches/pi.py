@@ -3,7 +3,6 @@ import concurrent.futures
 import functools
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -256,10 +255,7 @@ def main():
     print(f"step_min_ps = {min(steps['step_min'], steps_q['step_min']):.3f}")
     print(f"iq_gap_error_ps = {np.max(np.abs(gap - PERIOD / 4 * 1e12)):.3f}")
     print(f"duty_error_ps = {np.max(duty) * 1e12:.3f}")
-    cpu = sum(getattr(resource.getrusage(who), field)
-              for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-              for field in ("ru_utime", "ru_stime"))
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
     # the rows above are printed first, so a failed turn still shows its steps
     try:

@@ -7,6 +7,7 @@ from signoff/rx.toml and its limits file, so a deck reads the same either way.
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -184,3 +185,10 @@ def read_data(path, columns=None):
     if columns is not None and width != columns:
         raise SimulationError(f"{path}: {width} columns, expected {columns}")
     return array
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

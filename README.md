@@ -68,8 +68,10 @@ every corner, because the lone bit at full swing reaches past the post-amplifier
 The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
 added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
 decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-12.0 mV ss).
-The slow corner's bathtub is doc/bathtub_ss.png, and the loop's acquisition and wake on the typical
-corner's case are in doc/training_trace.png.
+The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.py --corner ss
+--stop model --bathtub doc/bathtub_ss.png` at commit b230063 (the same 0.455 UI), and the loop's
+acquisition and a wake on the typical corner's case, doc/training_trace.png, from
+`python3 benches/logic.py --plot doc/training_trace.png` at commit b340ccb.
 
 Figures behind those rows, from the same runs:
 
