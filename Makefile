@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: setup tools build tables channel case lane model logic op pi test signoff clean
+.PHONY: setup tools build tables channel case lane model logic op pi crossed wireload cmrange test signoff clean
 
 setup: build/.setup
 
@@ -47,6 +47,21 @@ op: setup tools
 
 pi: setup tools
 	$(PYTHON) benches/pi.py --corner $(CORNER)
+
+# outside CI: each block's shortest bench at the crossings, into doc/crossed-corners.md;
+# CROSSED="tt ss ff a b c d e" adds the locked corners
+CROSSED ?= a b c d e
+crossed: setup tools
+	$(PYTHON) benches/crossed.py --jobs $(JOBS) --corners $(CROSSED)
+
+# outside CI: every row with cwire doubled, into doc/wire-loads.md;
+# ESTIMATED=build/signoff/rx/report.json reads the estimated figures from a whole run
+wireload: setup tools
+	$(PYTHON) benches/wireload.py --jobs $(JOBS) $(if $(ESTIMATED),--estimated $(ESTIMATED))
+
+# outside CI: the front end's eye at transmitter common modes of 0.50, 0.55 and 0.60 V at ss and ff
+cmrange: setup tools
+	$(PYTHON) benches/frontend.py --common-range
 
 test: setup tools build
 	$(PYTHON) -m pytest -q tests

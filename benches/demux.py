@@ -1,9 +1,10 @@
 """Block checks of the DEMUX path at one corner: sampler, dividers, demux4 with rank2, clk_refdiv.
 
-    python3 benches/demux.py [CORNER [CHECK ...]]
+    python3 benches/demux.py [--corner CORNER] [CHECK ...]
 
 prints `name = value` figures (schematic); checks: sampler offset divider chain refdiv.
 """
+import argparse
 import concurrent.futures
 import pathlib
 import sys
@@ -13,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import clocks  # noqa: E402
+import frontend  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
 import spice  # noqa: E402
@@ -23,8 +25,7 @@ CLOCK = 2 * UI  # 8 GHz
 STEP = 0.5e-12
 LEAVES = ["cml_latch", "clk_buf4", "rank2", "clk_refdiv"]
 LEVELS = ["clk_div2", "demux4"]
-# rx_postamp's 233 ohm loads drop 0.2 V at tt: its outputs sit 0.2 V * rscale below vdd
-DATA_DROP = 0.2
+# rx_postamp's 233 ohm loads: the data's source impedance
 DATA_OHMS = 233
 DATA_SWING = 0.2  # the eye target at ss; the post-amp gives up to 0.5 Vppd
 # clk_buf's rail-to-rail 8 GHz outputs
@@ -37,8 +38,9 @@ SAMPLER = ""  # the sampler is cml_latch at its defaults
 FOLLOWER = "nin=4 nx=4 nl=2 nt=4 nh=4"  # demux4's slave latch
 
 
-def data_cm(c):
-    return c["vdd"] - DATA_DROP * c["rscale"]
+def data_cm(folder, corner):
+    """The post-amp's output common mode at the corner, from the front end's operating point."""
+    return frontend.operating_point(folder, corner)["postamp_cm"]
 
 
 def data_lines(p_text, n_text):
@@ -108,7 +110,7 @@ def sampler(folder, corner=None):
     before the falling clock edge, after a UI of the other sign at the full 0.5 Vppd."""
     c = spice.corner(corner)
     folder = pathlib.Path(folder)
-    period, cycles, cm = 2 * CLOCK, 8, data_cm(c)
+    period, cycles, cm = 2 * CLOCK, 8, data_cm(folder, corner)
     points = []
     for k in range(cycles):
         edge, sign = k * period + period / 2, (-1) ** k
@@ -147,7 +149,7 @@ def sampler_power(folder, corner):
     """One sampler's supply power on a 4 GHz clock and a 16 Gb/s PRBS7 at 0.2 Vppd."""
     c = spice.corner(corner)
     period = 2 * CLOCK
-    p_text, n_text = prbs.pwl(prbs.prbs7(64), DATA_SWING, data_cm(c), delay=UI / 2)
+    p_text, n_text = prbs.pwl(prbs.prbs7(64), DATA_SWING, data_cm(folder, corner), delay=UI / 2)
     deck = head(folder, corner) + ["vdd vdd 0 {vdd}", "vsample vdd vdd_sample 0"]
     deck += clock_lines("ck", "ck", "ckb", period) + data_lines(p_text, n_text) + [
         f"xsample d db ck ckb 0 m mb vdd_sample 0 cml_latch {SAMPLER}",
@@ -160,11 +162,10 @@ def sampler_power(folder, corner):
 def offset_budget(folder, corner=None, step=0.25e-3, span=9e-3):
     """The sampler's 3 sigma input offset from a delvtrand step on one device of each pair.
 
-    Copies of the latch, each at its own DC input, decide once; the input where the decision
-    flips is the offset. A device's offset over its step is its weight; with
+    Copies of the latch, each at its own DC input behind the post-amp's load resistors at its
+    output common mode, decide once; the input where the decision flips is the offset. A device's offset over its step is its weight; with
     sigma(Vth) = 10 mV * sqrt(2/nfin) a device, the pairs add in quadrature.
     """
-    c = spice.corner(corner)
     folder = pathlib.Path(folder)
     text = (ROOT / "circuits" / "cml_latch.sp").read_text()
     # a step on each device that moves the decision by several input steps
@@ -181,17 +182,21 @@ def offset_budget(folder, corner=None, step=0.25e-3, span=9e-3):
     (folder / "latch_shift.sp").write_text("\n".join(lines) + "\n")
     sizes = {key: float(text.split(f" {key}=")[1].split()[0]) for key, _ in shifts.values()}
     inputs = np.arange(-span, span + step / 2, step)
-    cm = data_cm(c)
+    cm = data_cm(folder, corner)
     cases = [("none", "")] + [(d, f"shift_{d}={shift}") for d, (_, shift) in shifts.items()]
-    deck = head(folder, corner) + [f".include {folder / 'latch_shift.sp'}", "vdd vdd 0 {vdd}",
-                                   "vck ck 0 pulse({vdd} 0 100p 12p 12p 113p 250p)",
-                                   "vckb ckb 0 pulse(0 {vdd} 100p 12p 12p 113p 250p)"]
+    deck = head(folder, corner) + [f".include {folder / 'latch_shift.sp'}", "vdd vdd 0 {vdd}"]
+    deck += _bench_clocks(2 * CLOCK, 100e-12, start_high=True)
     for ci, (_, extra) in enumerate(cases):
         for i, v in enumerate(inputs):
             tag = f"{ci}_{i}"
-            deck += [f"vp{tag} d{tag} 0 {cm + v / 2:.6g}", f"vn{tag} db{tag} 0 {cm - v / 2:.6g}",
-                     f"x{tag} d{tag} db{tag} ck ckb 0 q{tag} qb{tag} vdd 0 latch_shift {extra}"]
-            deck += wire(f"q{tag}", f"qb{tag}")
+            deck += [f"vp{tag} d{tag}_src 0 {cm + v / 2:.6g}",
+                     f"vn{tag} db{tag}_src 0 {cm - v / 2:.6g}",
+                     f"rp{tag} d{tag}_src d{tag} {{{DATA_OHMS}*rscale}}",
+                     f"rn{tag} db{tag}_src db{tag} {{{DATA_OHMS}*rscale}}"]
+            deck += _copy_clocks(tag)
+            deck += [f"x{tag} d{tag} db{tag} ck{tag} ckb{tag} 0 q{tag} qb{tag} vdd 0 latch_shift "
+                     f"{extra}"]
+            deck += wire(f"d{tag}", f"db{tag}", f"ck{tag}", f"ckb{tag}", f"q{tag}", f"qb{tag}")
     deck += [".tran 0.5p 200p", ".control", "run"]
     for ci in range(len(cases)):
         for i in range(len(inputs)):
@@ -261,9 +266,8 @@ def sensitivity(folder, corner=None):
     the slave's output, just before the next latch decides two UI after the slave, has the
     level's sign and at least RESOLVED. Returns the least level above which all resolve.
     """
-    c = spice.corner(corner)
     folder = pathlib.Path(folder)
-    period, delay, cm = 2 * CLOCK, 25e-12, data_cm(c)
+    period, delay, cm = 2 * CLOCK, 25e-12, data_cm(folder, corner)
     first = delay + period / 2 + CLOCK_EDGE / 2  # the first falling crossing at the source
     second = first + period
     read = second + 4 * UI - 2e-12
@@ -310,9 +314,8 @@ def aperture(folder, corner=None):
     Returns the window's 10, 50 and 90 % points from the latch clock's crossing at the
     latch, and the 10 to 90 % aperture.
     """
-    c = spice.corner(corner)
     folder = pathlib.Path(folder)
-    period, cm = 2 * CLOCK, data_cm(c)
+    period, cm = 2 * CLOCK, data_cm(folder, corner)
     # the clock tracks from the operating point, which is a track phase long since settled
     delay = 80e-12
     fall = delay + CLOCK_EDGE / 2  # the falling crossing at the source
@@ -446,7 +449,7 @@ def sampling_edges(folder, corner=None):
     """The lane's clocks alone: skew of the four sampling edges (the falling k phases) from
     1 UI apart, duty cycle, clk_buf4's power, and the time of a falling k0."""
     c = spice.corner(corner)
-    cm = data_cm(c)
+    cm = data_cm(folder, corner)
     deck = lane_deck(folder, corner, [f"vdp d 0 {cm}", f"vdn db 0 {cm}"])
     tstop = 24 * CLOCK
     t, values = transient(deck, "clocks", folder, tstop,
@@ -475,7 +478,7 @@ def chain(folder, corner=None, swing=DATA_SWING, count=176):
     bits = prbs.prbs7(count)
     # bit centres on the sampling edges, a UI of slack before the first
     delay = (k0_fall - UI / 2) % UI + UI
-    p_text, n_text = prbs.pwl(bits, swing, data_cm(c), delay=delay)
+    p_text, n_text = prbs.pwl(bits, swing, data_cm(folder, corner), delay=delay)
     deck = lane_deck(folder, corner, data_lines(p_text, n_text))
     outputs = [f"v(o{i})" for i in range(8)]
     t, values = transient(deck, "chain", folder, delay + count * UI,
@@ -533,9 +536,16 @@ CHECKS = {"sampler": sampler, "offset": offset_budget, "sensitivity": sensitivit
           "aperture": aperture, "divider": divider, "chain": chain, "refdiv": refdiv}
 
 
-def main(argv):
-    corner = argv[1] if len(argv) > 1 else None
-    names = argv[2:] or list(CHECKS)
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None, choices=spice.CORNERS)
+    parser.add_argument("checks", nargs="*", metavar="CHECK")
+    args = parser.parse_args()
+    unknown = [check for check in args.checks if check not in CHECKS]
+    if unknown:
+        parser.error(f"unknown checks {' '.join(unknown)}; there are {' '.join(CHECKS)}")
+    corner = args.corner
+    names = args.checks or list(CHECKS)
     name = corner or spice.corner(None)["name"]
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -555,4 +565,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main()

@@ -5,6 +5,7 @@ model, and the whole transistor deck on the code the logic found.
                             [--stop model] [--bathtub doc/bathtub_ss.png] [--edge-side]
 """
 import argparse
+import collections
 import concurrent.futures
 import json
 import multiprocessing
@@ -27,6 +28,7 @@ import measure  # noqa: E402
 import pi  # noqa: E402
 import prbs  # noqa: E402
 import spice  # noqa: E402
+import termcal  # noqa: E402
 from model import figure as model_figure, params as model_params, stateye  # noqa: E402
 
 UI = prbs.UI
@@ -101,6 +103,11 @@ VERNIER_START = 1.5e-9
 VERNIER_CODE = 0
 
 
+# the comparator as the model carries it: its nominal offset is its mismatch alone, and the term
+# bench runs the calibration with +-5 mV of it
+CMP_OFFSET = 0.0
+Replica = collections.namedtuple("Replica", "replica_margin cmp_offset")
+
 wrap = blocks.wrap
 circular_mean = blocks.circular_mean
 
@@ -135,17 +142,21 @@ class Bench:
             lines += self.logic(node, value)
         return lines
 
-    def slice(self, code, trim):
+    def slice(self, code, trim, ctle):
         """The whole slice on its own supply vslice, its logic inputs and its output loads."""
         lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + self.reset(RELEASE)
         for bit in range(4):
             lines += self.logic(f"t{bit}", (trim >> bit) & 1)
-        lines += self.logic("en", 1) + self.logic("idle", 0)
+        for bit in range(2):
+            lines += self.logic(f"g{bit}", (ctle >> bit) & 1)
+        lines += self.logic("en", 1) + self.logic("idle", 0) + self.logic("cal_en", 0)
+        lines.append(f"rrext rext 0 {termcal.REXT_OHMS}")
         outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)] + ["ck2", "clk_ref"]
-        pins = ["rxp rxn cip cin cqp cqn t0 t1 t2 t3", " ".join(f"pi_t{k}" for k in range(16)),
-                "pi_si pi_sq en idle div_rst", " ".join(outputs), "vdd 0 rx_slice"]
+        pins = ["rxp rxn cip cin cqp cqn t0 t1 t2 t3 g0 g1",
+                " ".join(f"pi_t{k}" for k in range(16)), "pi_si pi_sq en idle div_rst",
+                " ".join(outputs), "rext cal_en cmp vdd 0 rx_slice"]
         lines.append("xslice " + " ".join(pins))
-        lines += [f"cl_{node} {node} 0 {OUTPUT_LOAD}" for node in outputs]
+        lines += [f"cl_{node} {node} 0 {OUTPUT_LOAD}" for node in outputs + ["cmp"]]
         lines += [f"cw_{node} {node} 0 {{cwire}}"
                   for node in ["rxp", "rxn", "cip", "cin", "cqp", "cqn"] + outputs]
         return lines
@@ -178,9 +189,14 @@ class Bench:
     # block runs
 
     def trim(self):
-        """Ohms per side at every termination code (a DC run), and the code nearest 50 ohm."""
+        """The lane's ohms per side and the replica's margin at every trim code (DC runs), and the
+        code that the logic's search takes on those margins."""
         ohms = frontend.term_ohms(self.folder, self.name)
-        return ohms, frontend.nearest_50(ohms)
+        margins = termcal.replica_margins(self.folder / "replica", self.name)["margin_v"]
+        trim = logic.expected_trim(Replica(margins, CMP_OFFSET))
+        if trim is None:
+            raise spice.SimulationError("the replica's margin never changes sign over the codes")
+        return ohms, margins, trim
 
     def pulse(self, trim, ones):
         """dp - dn with a lone zero among ones (ones true) or a lone one among zeros, the lone
@@ -189,17 +205,18 @@ class Bench:
         bits[PULSE_LEAD] = 1 - int(ones)
         name = f"pulse_{'zero' if ones else 'one'}"
         lines = self.head(f"front end, a lone {'zero' if ones else 'one'}")
-        lines += frontend.transmitter(bits) + frontend.frontend_deck_lines(self.vdd, trim)
+        lines += frontend.transmitter(bits)
+        lines += frontend.frontend_deck_lines(self.vdd, trim, logic.ctle_code(trim))
         return self.run(lines, name, frontend.TX_DELAY + len(bits) * UI, ["v(dp,dn)"])
 
     def frontend(self, ohms, trim):
         """CTLE peaking and the front end's PRBS eye at the post-amp output."""
-        peaking = frontend.ctle_peaking(self.folder, self.name, trim)
+        peaking = frontend.ctle_peaking(self.folder, self.name, trim, logic.ctle_code(trim))
 
         count = EYE_FIRST + prbs.PERIOD + 4
         bits = prbs.prbs7(count, seed=SEED)
         lines = self.head("front end prbs") + frontend.transmitter(bits)
-        lines += frontend.frontend_deck_lines(self.vdd, trim)
+        lines += frontend.frontend_deck_lines(self.vdd, trim, logic.ctle_code(trim))
         tstop = frontend.TX_DELAY + count * UI + FLIGHT
         t, vdiff = self.run(lines, "frontend", tstop, ["v(dp,dn)"])
         return {"ohms": ohms, "trim": trim, "peaking": peaking, **front_eye(t, vdiff, bits)}
@@ -272,7 +289,7 @@ class Bench:
         bits = dense_bits(VERNIER_BITS)
         lines = self.head("sampler switching point", channel=False)
         lines += frontend.transmitter(bits, ui=ui, channel=False)
-        lines += frontend.frontend_deck_lines(self.vdd, trim, load=False)
+        lines += frontend.frontend_deck_lines(self.vdd, trim, logic.ctle_code(trim), load=False)
         lines += self.codes(code) + self.reset(RELEASE) + clocks.quadrature() + self.data_side()
         tstop = frontend.TX_DELAY + VERNIER_BITS * ui
         signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]
@@ -283,12 +300,12 @@ class Bench:
 
     # whole lane
 
-    def lane(self, code, trim, latency):
+    def lane(self, code, trim, ctle, latency):
         count = SETTLE_BITS + 8 * COMPARE_WORDS
         tstop = frontend.TX_DELAY + count * UI + latency + PIPELINE
         bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=SEED)
         lines = self.head("whole lane") + frontend.transmitter(bits)
-        lines += clocks.quadrature() + self.slice(code, trim)
+        lines += clocks.quadrature() + self.slice(code, trim, ctle)
         signals = ["v(xslice.dp,xslice.dn)", "v(ck2)"]
         signals += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
         signals += ["v(xslice.ci0,xslice.ci180)", "v(xslice.cq0,xslice.cq180)", "i(vslice)"]
@@ -484,7 +501,7 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     groups = np.array_split(np.arange(CODES), CODE_RUNS)
     # the decoder's listing, made here once for the workers to inherit
     pi.code_levels(0, bench.folder)
-    (ohms, trim), wall, cpu = timed(bench.trim)
+    (ohms, margins, trim), wall, cpu = timed(bench.trim)
     runs = {"term": (wall, cpu)}
 
     def folder(name):
@@ -527,7 +544,8 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     sigma = results["offset"]["sampler_offset_3sigma_mv"] / 3 * 1e-3
     window = results["aperture"]
     front = {**results["frontend"], "pulse_eye": pulse_eye(response)} if lane else {}
-    return {**front, "ohms": ohms, "trim": trim, "offset": offset, "matched": matched,
+    return {**front, "ohms": ohms, "replica_margin": margins, "trim": trim, "offset": offset,
+            "matched": matched,
             "pulse": response,
             "phases": np.array([circular_mean(row) for row in instants[:, :4]]),
             "data_phase": blocks.side_phases(instants[:, :4], offset, frontend.TX_DELAY),
@@ -591,7 +609,8 @@ def write_params(bench, blocks, path):
         "corner": bench.corner["name"],
         "source": (f"generated by `{command}` from block runs at {bench.corner['name']}, "
                    f"schematic; sampler_offset is a normal draw of offset_sigma, seed "
-                   f"{blocks['offset_seed']}" + ("" if blocks["matched"] is not None else
+                   f"{blocks['offset_seed']}; cmp_offset is the comparator's without mismatch"
+                   + ("" if blocks["matched"] is not None else
                    "; the phases leave out the switching point")),
         "ui": UI,
         "pulse_step": response["pulse_step"],
@@ -609,9 +628,11 @@ def write_params(bench, blocks, path):
         "bias_settle": blocks["bias_settle"],
         "clock_start": blocks["clock_start"],
         "term_ohms": [[float(p), float(n)] for p, n in blocks["ohms"]],
+        "replica_margin": [float(x) for x in blocks["replica_margin"]],
+        "cmp_offset": CMP_OFFSET,
     }
     lengths = {"data_phase": CODES, "edge_phase": CODES, "sampler_skew": 8,
-               "sampler_offset": 8, "term_ohms": 16}
+               "sampler_offset": 8, "term_ohms": 16, "replica_margin": 16}
     for key, length in lengths.items():
         if len(params[key]) != length:
             raise ValueError(f"{key} holds {len(params[key])} values, not {length}")
@@ -720,10 +741,10 @@ def model_eye(params, bits, first, count, middle):
 
 
 
-def whole_lane(bench, blocks, trim, code, plot=None):
+def whole_lane(bench, blocks, trim, ctle, code, plot=None):
     """Run the whole lane and take its figures."""
     middle = blocks["middle"]
-    bits, waves = bench.lane(code, trim, middle)
+    bits, waves = bench.lane(code, trim, ctle, middle)
     t, vdiff, ck2, *rest = waves
     data, edge, clock_i, clock_q, supply = rest[:8], rest[8:16], rest[16], rest[17], rest[18]
     half = bench.vdd / 2
@@ -795,11 +816,15 @@ def main():
         print(f"cpu_s = {spice.cpu_seconds():.0f}")
         return
 
-    trim = blocks["trim"]
     code, run = lane_code(bench, path)
+    trim, ctle = run["trim"], run["ctle_g"]
+    # the block runs took the search's code in Python, before the model existed
+    if trim != blocks["trim"] or ctle != logic.ctle_code(trim):
+        raise spice.SimulationError(f"the logic set trim {trim} and ctle code {ctle} on the model; "
+                                    f"the block runs took trim {blocks['trim']}")
     script_code, miss = choose_code(blocks["phases"] + blocks["offset"], blocks["centre"])
     trained = time.time()
-    lane = whole_lane(bench, blocks, trim, code, args.plot)
+    lane = whole_lane(bench, blocks, trim, ctle, code, args.plot)
     model = model_eye(params, lane["sent"], lane["first"], lane["bits"], blocks["middle"])
     height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
     width_error = 100 * abs(model["width_ui"] - lane["eye"]["width_ui"]) / lane["eye"]["width_ui"]
@@ -828,7 +853,10 @@ def main():
     print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
     print(f"early_late_balance = {lane['balance']['late']:.3f}")
     print(f"edge_errors = {lane['balance']['errors']}")
+    print(f"# the logic's codes on the model: trim {trim} ({blocks['ohms'][trim][0]:.2f} and "
+          f"{blocks['ohms'][trim][1]:.2f} ohm, DC run), ctle {ctle}, interpolator {code}")
     print(f"trim_code = {trim}")
+    print(f"ctle_code = {ctle}")
     print(f"pi_code = {code}")
     print(f"ctle_peaking_8g_db = {peaking['pair_peaking_db']:.2f}")
     print(f"ctle1_peaking_8g_db = {peaking['stage1_peaking_db']:.2f}")

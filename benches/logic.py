@@ -24,11 +24,11 @@ WORD_PS = 2000
 TOP_CODE = 1 << 16
 
 # register reset values, as rx_regs holds them
-RESETS = {"control": 0, "waits": (8 << 16) | 16, "timeout": (4096 << 16) | 256,
-          "loop": (16 << 12) | (3 << 8) | (8 << 4) | 4, "trim": (12 << 16) | (8 << 12) | (4 << 8) | 7,
+RESETS = {"control": 0, "waits": (4 << 16) | 16, "timeout": (4096 << 16) | 256,
+          "loop": (16 << 12) | (3 << 8) | (8 << 4) | 4, "trim": (11 << 16) | (8 << 12) | (6 << 8) | 7,
           "scratch": 0}
 DEFAULT_TRIM = 7
-THRESHOLDS = (4, 8, 12)
+THRESHOLDS = (6, 8, 11)
 HOLD = 4
 # words between a word's sampling and its arrival at the gearbox: the DEMUX and rank2 take
 # about 1.5 ns from a bit's sampling to the rank byte that carries it (benches/lane.py)
@@ -86,29 +86,22 @@ def unpack(value, count=WORD):
     return (np.asarray(value, dtype=np.int64)[..., None] >> np.arange(count)) & 1
 
 
-def trip_ohms(term_ohms):
-    """Replica trip: half a step below 50 ohm, the step the median ratio of neighbouring codes."""
-    mean = np.mean(np.asarray(term_ohms, dtype=float), axis=1)
-    if mean.shape != (16,) or not np.all(np.isfinite(mean)) or np.any(mean <= 0):
-        raise ValueError("term_ohms must hold 16 positive pairs")
-    step = float(np.median(mean[1:] / mean[:-1])) - 1.0
-    return 50.0 * (1.0 - step / 2.0)
-
-
-def comparator(term_ohms, trim, mode="model"):
-    """cmp for a trim code: 1 when the code's mean resistance lies above the trip; rext open
-    reads always 0 and rext shorted always 1."""
+def comparator(params, trim, mode="model"):
+    """cal_cmp's decision at a trim code: 1 when the replica's margin at its inputs (vtrip less
+    vrep, positive above the trip) with the comparator's own offset is positive; rext open reads
+    always 0 and rext shorted always 1."""
     if mode == "open":
         return 0
     if mode == "short":
         return 1
     if mode != "model":
         raise ValueError(f"comparator mode {mode!r}")
-    return int(float(np.mean(term_ohms[trim])) > trip_ohms(term_ohms))
+    return int(params.replica_margin[trim] + params.cmp_offset > 0)
 
 
-def expected_trim(term_ohms):
-    signs = [comparator(term_ohms, k) for k in range(16)]
+def expected_trim(params):
+    """The first code whose decision reads 1, or None when the decision never changes."""
+    signs = [comparator(params, k) for k in range(16)]
     if all(signs) or not any(signs):
         return None
     return signs.index(1)
@@ -247,7 +240,8 @@ def train(params_path, ppm, words, workdir, seed=1, start=0.0):
     case = {"kind": "lock", "ppm": ppm, "words": int(words), "seed": seed, "start": start}
     result = simulate(params_path, [case], workdir)[0]
     return {key: result[key] for key in ("codes", "positions", "locked_word", "mean_code",
-                                         "wander_pp", "errors", "bits_checked")}
+                                         "wander_pp", "errors", "bits_checked", "trim",
+                                         "ctle_g", "status")}
 
 
 def wake(params_path, ppm, workdir, idle=1e-6, seed=1):
@@ -300,7 +294,7 @@ def judge(cases, results, params):
     def check(label, name, passed, detail=""):
         checks.append((label, name, bool(passed), detail))
 
-    trim = expected_trim(params.term_ohms)
+    trim = expected_trim(params)
     for case, result in zip(cases, results):
         kind = case["kind"]
         if kind == "lock":

@@ -24,16 +24,6 @@ TRIM = 8
 LOGIC_OHMS = 100
 UNITS = 16
 
-# the crossings of the specification's ranges outside CI, as overrides of a locked corner;
-# (a) to (c) keep their device corner's resistors and capacitors
-CROSSED = {
-    "a": ("ss", {"vdd": 0.665, "temp": 0}),
-    "b": ("ff", {"vdd": 0.665, "temp": 100}),
-    "c": ("ff", {"vdd": 0.735, "temp": 100}),
-    "d": ("ss", {"rscale": 0.8, "cscale": 0.9}),
-    "e": ("ff", {"rscale": 1.2, "cscale": 1.1}),
-}
-
 # front-end tails: (instance, devices)
 FRONT_TAILS = {"ctle1": ("xctle1", ["ntail1", "ntail2"]),
                "ctle2": ("xctle2", ["ntail1", "ntail2"]),
@@ -95,8 +85,8 @@ def corner_setup(name):
     """Corner values and header overrides: a locked corner, a crossed one, or signoff's."""
     if name is None:
         return spice.corner(None), None, {}
-    if name in CROSSED:
-        base, override = CROSSED[name]
+    if name in spice.CROSSED:
+        base, override = spice.CROSSED[name]
         return {**spice.corner(base), **override, "name": name}, base, override
     return spice.corner(name), name, {}
 
@@ -118,7 +108,7 @@ def dc_deck(corner, include):
     lines = ["* tail operating point"] + include
     lines += [f"vtxp txp 0 {frontend.TX_COMMON}", f"vtxn txn 0 {frontend.TX_COMMON}",
               f"rtxp txp rxp {frontend.TX_OHMS}", f"rtxn txn rxn {frontend.TX_OHMS}"]
-    lines += frontend.frontend_deck_lines(vdd, TRIM)
+    lines += frontend.frontend_deck_lines(vdd, TRIM, frontend.code_of(TRIM))
     lines += [f"vclock{net} {net}_s 0 {clocks.COMMON}" for net in clocks.NETS]
     lines += [f"rclock{net} {net}_s {net} {clocks.OHMS}" for net in clocks.NETS]
     lines += logic("si", 0) + logic("sq", 0)
@@ -214,7 +204,7 @@ def sampler_hold(folder, corner, include, common):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None, choices=["tt", "ss", "ff", *CROSSED])
+    parser.add_argument("--corner", default=None, choices=spice.CORNERS)
     args = parser.parse_args()
     name = None if spice.under_signoff() and args.corner is None else (args.corner or "tt")
     corner, base, override = corner_setup(name)

@@ -1,4 +1,5 @@
 """Both interpolator cores over all 64 codes from rx_pi_dec, each through its clk_buf into clk_div2."""
+import argparse
 import concurrent.futures
 import functools
 import pathlib
@@ -217,7 +218,10 @@ def measure_run(folder, corner, header, netlist, codes):
 
 
 def main():
-    name = None if spice.under_signoff() else (sys.argv[1] if len(sys.argv) > 1 else "tt")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None, choices=spice.CORNERS)
+    args = parser.parse_args()
+    name = None if spice.under_signoff() and args.corner is None else (args.corner or "tt")
     corner = spice.corner(name)
     folder = spice.workdir("pi", None if spice.under_signoff() else corner["name"])
     header = spice.header(folder, name=name)

@@ -39,8 +39,21 @@ def _config():
     return config, limits
 
 
+# the crossings of the specification's ranges, run outside CI, as overrides of a locked corner;
+# (a) to (c) keep their device corner's resistors and capacitors
+CROSSED = {
+    "a": ("ss", {"vdd": 0.665, "temp": 0}),
+    "b": ("ff", {"vdd": 0.665, "temp": 100}),
+    "c": ("ff", {"vdd": 0.735, "temp": 100}),
+    "d": ("ss", {"rscale": 0.8, "cscale": 0.9}),
+    "e": ("ff", {"rscale": 1.2, "cscale": 1.1}),
+}
+CORNERS = ["tt", "ss", "ff", *CROSSED]
+
+
 def corner(name=None):
-    """The corner's process, supply, temperature and parameters."""
+    """The corner's process, supply, temperature and parameters: a locked corner, or a crossing
+    (a) to (e) of CROSSED."""
     if name is None and os.environ.get("SIGNOFF_CORNER"):
         env = os.environ
         return {
@@ -53,6 +66,9 @@ def corner(name=None):
             "cwire": float(env["SIGNOFF_CWIRE"]),
         }
     name = name or "tt"
+    if name in CROSSED:
+        base, override = CROSSED[name]
+        return {**corner(base), **override, "name": name}
     _, limits = _config()
     for c in limits["corner"]:
         if c["name"] == name:

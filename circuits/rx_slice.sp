@@ -1,17 +1,22 @@
-.subckt rx_slice rxp rxn cip cin cqp cqn t0 t1 t2 t3
+.subckt rx_slice rxp rxn cip cin cqp cqn t0 t1 t2 t3 g0 g1
 + pi_t0 pi_t1 pi_t2 pi_t3 pi_t4 pi_t5 pi_t6 pi_t7 pi_t8 pi_t9 pi_t10 pi_t11 pi_t12 pi_t13 pi_t14 pi_t15
-+ pi_si pi_sq en idle div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck2 clk_ref vdd vss
++ pi_si pi_sq en idle div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck2 clk_ref
++ rext cal_en cmp vdd vss
 * rxp rxn: pads; cip cin cqp cqn: the bench 8 ghz i and q clocks
-* t0..t3: termination trim, t0 the lsb; pi_t0..pi_t15, pi_si, pi_sq: interpolator code, both cores
+* t0..t3: termination trim, t0 the lsb; g0 g1: ctle degeneration code, g0 the lsb
+* pi_t0..pi_t15, pi_si, pi_sq: interpolator code, both cores
 * en: bias enable; idle: clock buffers off; div_rst: dividers and rank divide-by-2 held in reset
 * d0..d7, e0..e7: data and edge words on ck2, d0 the earliest; clk_ref: 500 MHz, never gated
+* rext: the off-chip calibration resistor's pad; cal_en: replica and comparator on; cmp: on clk_ref
 
 * front end
 xpad rxp rxn pi ni vdd vss rx_pad
 xterm pi ni t0 t1 t2 t3 vcm vdd vss rx_term
 xbias en vbn vbl vdd vss rx_bias
-xctle1 pi ni vbn a1p a1n vdd vss rx_ctle
-xctle2 a1p a1n vbl a2p a2n vdd vss rx_ctle ntail=344 degen=360
+* the code switches the second stage alone: the first holds code 3, its branches off, so its
+* load on the termination and its switches' bias do not follow the transmitter's common mode
+xctle1 pi ni vbn vdd vdd a1p a1n vdd vss rx_ctle
+xctle2 a1p a1n vbl g0 g1 a2p a2n vdd vss rx_ctle ntail=344 degen=500
 xpost a2p a2n vbl dp dn vdd vss rx_postamp
 
 * interpolators: the q core's inputs turned by 90 degrees
@@ -35,10 +40,16 @@ xrkd qd0 qd1 qd2 qd3 ki180 div_rst ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rank2
 xrke qe0 qe1 qe2 qe3 kq180 rsti ck2 ck2e e0 e1 e2 e3 e4 e5 e6 e7 vdd vss rank2
 xref cip cin clk_ref vdd vss clk_refdiv
 
+* termination calibration
+xrep rext vcm t0 t1 t2 t3 cal_en vbn vrep vtrip vdd vss term_replica
+xcmp vtrip vrep clk_ref cal_en cmp vdd vss cal_cmp
+
 * wire loads
 cw_pi pi vss {cwire}
 cw_ni ni vss {cwire}
 cw_vcm vcm vss {cwire}
+cw_vrep vrep vss {cwire}
+cw_vtrip vtrip vss {cwire}
 cw_vbn vbn vss {cwire}
 cw_vbl vbl vss {cwire}
 cw_a1p a1p vss {cwire}

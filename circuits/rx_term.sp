@@ -2,45 +2,45 @@
 rbasep pi vcm {68*rscale} $ code 15 alone: 54.4 ohm at r x 0.8
 rbasen ni vcm {68*rscale}
 rbelow12p pi below12p {250*rscale} $ on below code 12: 2.595 ms with its switch
-nbelow12p below12p ge12 vcm vdd pmos_slvt l=21n nfin=60 asej={60*aj} adej={60*aj} psej={60*pj} pdej={60*pj} $ 136 ohm, 35 % of the leg: ron 8.1 kohm a fin at vgs -0.55 (tt)
+nbelow12p below12p ge12 vcm vdd pmos_slvt l=21n nfin=60 asej={60*aj} adej={60*aj} psej={60*pj} pdej={60*pj} $ 136 ohm, 35 % of the leg: ron 8.1 kohm a fin at vgs -0.55 (tt); every switch's fins divide by 4 for term_replica
 rbelow12n ni below12n {250*rscale}
 nbelow12n below12n ge12 vcm vdd pmos_slvt l=21n nfin=60 asej={60*aj} adej={60*aj} psej={60*pj} pdej={60*pj}
-rbelow8p pi below8p {213*rscale} $ on below code 8: 3.053 ms with its switch
-nbelow8p below8p t3 vcm vdd pmos_slvt l=21n nfin=71 asej={71*aj} adej={71*aj} psej={71*pj} pdej={71*pj} $ 115 ohm
-rbelow8n ni below8n {213*rscale}
-nbelow8n below8n t3 vcm vdd pmos_slvt l=21n nfin=71 asej={71*aj} adej={71*aj} psej={71*pj} pdej={71*pj}
-rbelow4p pi below4p {180*rscale} $ on below code 4: 3.591 ms with its switch
-nbelow4p below4p ge4 vcm vdd pmos_slvt l=21n nfin=83 asej={83*aj} adej={83*aj} psej={83*pj} pdej={83*pj} $ 98 ohm
-rbelow4n ni below4n {180*rscale}
-nbelow4n below4n ge4 vcm vdd pmos_slvt l=21n nfin=83 asej={83*aj} adej={83*aj} psej={83*pj} pdej={83*pj}
-rmsbp pi msbp {516*rscale} $ on when t1 low: 1.271 ms with its switch
-nmsbp msbp t1 vcm vdd pmos_slvt l=21n nfin=30 asej={30*aj} adej={30*aj} psej={30*pj} pdej={30*pj} $ 271 ohm
-rmsbn ni msbn {516*rscale}
-nmsbn msbn t1 vcm vdd pmos_slvt l=21n nfin=30 asej={30*aj} adej={30*aj} psej={30*pj} pdej={30*pj}
-rlsbp pi lsbp {1030*rscale} $ on when t0 low: 0.622 ms with its switch
-nlsbp lsbp t0 vcm vdd pmos_slvt l=21n nfin=14 asej={14*aj} adej={14*aj} psej={14*pj} pdej={14*pj} $ 581 ohm
-rlsbn ni lsbn {1030*rscale}
-nlsbn lsbn t0 vcm vdd pmos_slvt l=21n nfin=14 asej={14*aj} adej={14*aj} psej={14*pj} pdej={14*pj}
-rmsb12p pi msb12p {2830*rscale} $ t1 low, below code 12: 0.224 ms with its switch
-nmsb12p msb12p off_msb12 vcm vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} $ 1626 ohm
-rmsb12n ni msb12n {2830*rscale}
-nmsb12n msb12n off_msb12 vcm vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj}
-rlsb12p pi lsb12p {6400*rscale} $ t0 low, below code 12: 0.110 ms with its switch
-nlsb12p lsb12p off_lsb12 vcm vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 2710 ohm
-rlsb12n ni lsb12n {6400*rscale}
-nlsb12n lsb12n off_lsb12 vcm vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-rmsb8p pi msb8p {2440*rscale} $ t1 low, below code 8: 0.264 ms with its switch
-nmsb8p msb8p off_msb8 vcm vdd pmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} $ 1355 ohm
-rmsb8n ni msb8n {2440*rscale}
-nmsb8n msb8n off_msb8 vcm vdd pmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-rlsb8p pi lsb8p {5030*rscale} $ t0 low, below code 8: 0.129 ms with its switch
-nlsb8p lsb8p off_lsb8 vcm vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} $ 2710 ohm
-rlsb8n ni lsb8n {5030*rscale}
-nlsb8n lsb8n off_lsb8 vcm vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-rmsb4p pi msb4p {2060*rscale} $ t1 low, below code 4: 0.310 ms with its switch
-nmsb4p msb4p off_msb4 vcm vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} $ 1161 ohm
-rmsb4n ni msb4n {2060*rscale}
-nmsb4n msb4n off_msb4 vcm vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
+rbelow8p pi below8p {215*rscale} $ on below code 8: 3.053 ms with its switch
+nbelow8p below8p t3 vcm vdd pmos_slvt l=21n nfin=72 asej={72*aj} adej={72*aj} psej={72*pj} pdej={72*pj} $ 113 ohm
+rbelow8n ni below8n {215*rscale}
+nbelow8n below8n t3 vcm vdd pmos_slvt l=21n nfin=72 asej={72*aj} adej={72*aj} psej={72*pj} pdej={72*pj}
+rbelow4p pi below4p {181*rscale} $ on below code 4: 3.591 ms with its switch
+nbelow4p below4p ge4 vcm vdd pmos_slvt l=21n nfin=84 asej={84*aj} adej={84*aj} psej={84*pj} pdej={84*pj} $ 97 ohm
+rbelow4n ni below4n {181*rscale}
+nbelow4n below4n ge4 vcm vdd pmos_slvt l=21n nfin=84 asej={84*aj} adej={84*aj} psej={84*pj} pdej={84*pj}
+rmsbp pi msbp {533*rscale} $ on when t1 low: 1.271 ms with its switch
+nmsbp msbp t1 vcm vdd pmos_slvt l=21n nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj} $ 254 ohm
+rmsbn ni msbn {533*rscale}
+nmsbn msbn t1 vcm vdd pmos_slvt l=21n nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj}
+rlsbp pi lsbp {1103*rscale} $ on when t0 low: 0.622 ms with its switch
+nlsbp lsbp t0 vcm vdd pmos_slvt l=21n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} $ 508 ohm
+rlsbn ni lsbn {1103*rscale}
+nlsbn lsbn t0 vcm vdd pmos_slvt l=21n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj}
+rmsb12p pi msb12p {2424*rscale} $ t1 low, below code 12: 0.224 ms with its switch
+nmsb12p msb12p off_msb12 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ 2032 ohm
+rmsb12n ni msb12n {2424*rscale}
+nmsb12n msb12n off_msb12 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+rlsb12p pi lsb12p {7078*rscale} $ t0 low, below code 12: 0.110 ms with its switch
+nlsb12p lsb12p off_lsb12 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ 2032 ohm
+rlsb12n ni lsb12n {7078*rscale}
+nlsb12n lsb12n off_lsb12 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+rmsb8p pi msb8p {2779*rscale} $ t1 low, below code 8: 0.264 ms with its switch
+nmsb8p msb8p off_msb8 vcm vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ 1016 ohm
+rmsb8n ni msb8n {2779*rscale}
+nmsb8n msb8n off_msb8 vcm vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+rlsb8p pi lsb8p {5708*rscale} $ t0 low, below code 8: 0.129 ms with its switch
+nlsb8p lsb8p off_lsb8 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ 2032 ohm
+rlsb8n ni lsb8n {5708*rscale}
+nlsb8n lsb8n off_lsb8 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+rmsb4p pi msb4p {2205*rscale} $ t1 low, below code 4: 0.310 ms with its switch
+nmsb4p msb4p off_msb4 vcm vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ 1016 ohm
+rmsb4n ni msb4n {2205*rscale}
+nmsb4n msb4n off_msb4 vcm vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
 rlsb4p pi lsb4p {4540*rscale} $ t0 low, below code 4: 0.152 ms with its switch
 nlsb4p lsb4p off_lsb4 vcm vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ 2032 ohm
 rlsb4n ni lsb4n {4540*rscale}

@@ -66,8 +66,8 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
        gives 60 Ohm at ss and 40 Ohm at ff.
      - high
      - The rl and term benches each run the replica and comparator on transistors at their corner
-       and the RTL search on those decisions.
-     - waits (``rx:spec:return_loss``, ``rx:spec:termination``)
+       and the RTL search on those decisions; the model carries the replica's margin at every code.
+     - benches ``term`` and ``rl`` at every corner; bench ``lane`` runs on the logic's trim code
    * - R8
      - At ss the CTLE's zero and poles move down by 1.2 to 1.32 times, so 12 dB of peaking at 8 GHz
        becomes about 9 dB and the ss eye lands near the row.
@@ -79,7 +79,7 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
        a failed calibration, and the default code gives 40 Ohm.
      - high
      - A wider trim range, and a search that fails only when the comparator's sign never changes.
-     - widened further by C1; term bench waits (``rx:spec:termination``)
+     - bench ``term`` at ss and ff; bench ``logic`` (rext open and shorted)
    * - R10
      - The energy blocks added to 12.5 mW, not 13; a 7 mV sampler sigma gives 21 mV at 3 sigma.
      - low
@@ -91,9 +91,9 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
        gives 40 Ohm. At ss the margin is similar (48 Ohm against 48.5 Ohm).
      - high
      - rx_term spans 36.9 to 68 Ohm nominal in the same 16 codes: code 0 reads 45.5 Ohm at ss and
-       code 15 54.4 Ohm at ff (term DC run, benches/frontend.py, schematic). The calibration is to
-       be run at ss and ff with the comparator offset at +5 and -5 mV.
-     - rx_term's range measured; the calibration with offset waits (``review_c1``)
+       code 15 54.4 Ohm at ff (term DC run, benches/frontend.py, schematic). The calibration runs
+       at every corner with the comparator's offset at +5 and -5 mV.
+     - bench ``term`` (every side and case judged 46 to 54 Ohm)
    * - C2
      - No run checks the 2 GHz transfer from rank2 into the gearbox. With same-edge capture, 30 ps
        clock-to-output and an 80 ps clock tree, hold fails, while a flow that assumes 100 ps of
@@ -147,9 +147,13 @@ R x 0.8 and C x 0.9; (e) ff devices, supply and temperature with R x 1.2 and C x
        or vdd/2, so the calibrated code gives 54 to 57 Ohm or about 34 Ohm in the lane; a sign-only
        search leaves a whole step of error.
      - high
-     - The replica's switches see the lane's gate-source voltage; the trip sits half a step below
-       50 Ohm and the search takes the first code above it.
-     - search built in rx_termcal (bench ``logic``); replica waits (``review_r13``)
+     - The replica (term_replica, a x4 copy of one side) has its centre node driven to the lane's
+       vcm by a buffer, so its switches see the lane's gate-source voltage; the search takes the
+       first code above the trip. The replica's switches still carry 0.28 V against the lane's
+       0.15 V and read up to 2.2 % high, so the trip sits at 50.46 Ohm in the replica's terms,
+       chosen from its DC margins at all eight corners.
+     - bench ``term`` at every corner with the comparator's offset at +5 and -5 mV and the
+       transmitter's common mode at 0.50 and 0.60 V
    * - R14
      - Benches share no results, so the model bench, the lane and each fault repeat the block runs;
        with the new benches CI would pass 45 minutes on 8 cores.
@@ -170,8 +174,10 @@ R x 0.8 and C x 0.9; (e) ff devices, supply and temperature with R x 1.2 and C x
    * - R16
      - The CTLE pair's peaking at 8 GHz spreads from 9.5 dB at (d) to 19.1 dB at (e).
      - high
-     - A 2-bit degeneration code set by the logic from the calibrated trim code.
-     - ctle_g from the trim code in rx_termcal (bench ``logic``); the circuit waits (``review_r16``)
+     - A 2-bit degeneration code in the second CTLE stage, set by the logic from the calibrated
+       trim code (thresholds 6, 8 and 11); each branch's switch is most of its resistance, so it
+       tracks device speed. The pair's peaking at 8 GHz is held to 10 to 16 dB.
+     - bench ``lane`` (peaking at tt, ss and ff); ``make crossed`` (frontend at (a) to (e))
    * - R17
      - At (d) the sampler's differential swing at the end of hold is 0.294 V, short of a latch's
        0.3 V.
@@ -200,7 +206,7 @@ R x 0.8 and C x 0.9; (e) ff devices, supply and temperature with R x 1.2 and C x
        figure states its range.
      - medium
      - The datasheet states the range; the front end runs at 0.50 and 0.60 V at ss and ff.
-     - waits (``review_r21``)
+     - ``make cmrange`` (front-end eye at ss and ff), bench ``term`` (termination at both ends)
    * - R22
      - tests/test_prbs.py skipped its ngspice test when ngspice was missing.
      - low

@@ -9,9 +9,9 @@ TRIM_CODES = 16
 
 TEXTS = ("corner", "source")
 NUMBERS = ("ui", "pulse_step", "pulse_start", "baseline", "offset_sigma", "sensitivity",
-           "aperture", "pi_settle", "bias_settle", "clock_start")
+           "aperture", "pi_settle", "bias_settle", "clock_start", "cmp_offset")
 LISTS = {"pulse": None, "data_phase": CODES, "edge_phase": CODES, "sampler_skew": SAMPLERS,
-         "sampler_offset": SAMPLERS}
+         "sampler_offset": SAMPLERS, "replica_margin": TRIM_CODES}
 POSITIVE = ("ui", "pulse_step")
 NOT_NEGATIVE = ("offset_sigma", "sensitivity", "aperture", "pi_settle", "bias_settle",
                 "clock_start")
@@ -37,6 +37,8 @@ class Params:
     bias_settle: float
     clock_start: float
     term_ohms: tuple
+    replica_margin: tuple
+    cmp_offset: float
 
 
 KEYS = tuple(field.name for field in dataclasses.fields(Params))

@@ -85,7 +85,7 @@ module rx_regs (
       manual_code <= '0;
       manual_trim <= '0;
       bias_wait <= 16'd16;
-      cal_wait <= 8'd8;
+      cal_wait <= 8'd4;
       clock_timeout <= 16'd256;
       lock_timeout <= 16'd4096;
       hold <= 3'd4;
@@ -93,9 +93,9 @@ module rx_regs (
       gain_shift <= 4'd3;
       align_window <= 6'd16;
       default_trim <= 4'd7;
-      threshold_low <= 4'd4;
+      threshold_low <= 4'd6;
       threshold_middle <= 4'd8;
-      threshold_high <= 4'd12;
+      threshold_high <= 4'd11;
       scratch <= '0;
     end else begin
       recalibrate <= 1'b0;

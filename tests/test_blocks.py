@@ -303,7 +303,8 @@ def fake_blocks():
             "edge_phase": np.linspace(0, UI, 64, endpoint=False), "sampler_skew": np.zeros(8),
             "sampler_offset": np.zeros(8), "offset_sigma": 3e-3, "sensitivity": 1e-3,
             "aperture": 10e-12, "pi_settle": 150e-12, "bias_settle": 3e-9,
-            "clock_start": 0.8e-9, "ohms": [(50.0, 50.1)] * 16, "matched": 1.0}
+            "clock_start": 0.8e-9, "ohms": [(50.0, 50.1)] * 16, "matched": 1.0,
+            "replica_margin": [4e-3 * (k - 6.5) for k in range(16)]}
 
 
 def test_write_params_has_exactly_the_readme_keys(tmp_path):

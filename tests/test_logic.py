@@ -44,45 +44,44 @@ def test_decoder_rejects_garbled_levels(pi_t, pi_s):
         logic.decode_code(pi_t, pi_s)
 
 
-def ohms(first=40.0, last=64.0):
-    values = first * (last / first) ** (np.arange(16) / 15)
-    return [[float(r), float(r)] for r in values]
+class Replica:
+    """The comparator's inputs at each trim code: vtrip less vrep, rising through zero."""
+
+    def __init__(self, margins, offset=0.0):
+        self.replica_margin = tuple(margins)
+        self.cmp_offset = offset
 
 
-def test_trip_half_a_step_below_50_ohm():
-    # 40 to 64 ohm in 15 equal ratios: a step of 3.184 %, trip 49.204 ohm
-    assert logic.trip_ohms(ohms()) == pytest.approx(49.204, abs=0.002)
+def crossing(first_above, volts_a_code=4e-3):
+    return Replica([volts_a_code * (k - first_above + 0.5) for k in range(16)])
 
 
 def test_comparator_first_code_above_trip():
-    table = ohms()
-    # code 7 is 49.86 ohm, code 6 48.31 ohm
-    assert [logic.comparator(table, k) for k in (5, 6, 7, 8)] == [0, 0, 1, 1]
-    assert logic.expected_trim(table) == 7
-    # every resistance 20 % high moves the first code above the trip down
-    assert logic.expected_trim(ohms(48.0, 76.8)) == 1
+    replica = crossing(7)
+    assert [logic.comparator(replica, k) for k in (5, 6, 7, 8)] == [0, 0, 1, 1]
+    assert logic.expected_trim(replica) == 7
+    assert logic.expected_trim(crossing(12)) == 12
+
+
+def test_comparator_offset_moves_the_code():
+    # 2 mV a half code: +3 mV of offset reads code 6 above the trip, -3 mV code 7 below it
+    margins = crossing(7).replica_margin
+    assert logic.expected_trim(Replica(margins, 3e-3)) == 6
+    assert logic.expected_trim(Replica(margins, -3e-3)) == 8
 
 
 def test_comparator_rext_open_and_shorted():
-    table = ohms()
-    assert {logic.comparator(table, k, "open") for k in range(16)} == {0}
-    assert {logic.comparator(table, k, "short") for k in range(16)} == {1}
-    assert logic.expected_trim(ohms(80.0, 128.0)) is None
+    replica = crossing(7)
+    assert {logic.comparator(replica, k, "open") for k in range(16)} == {0}
+    assert {logic.comparator(replica, k, "short") for k in range(16)} == {1}
+    assert logic.expected_trim(Replica([-1e-3] * 16)) is None
+    assert logic.expected_trim(Replica([1e-3] * 16)) is None
     with pytest.raises(ValueError):
-        logic.comparator(table, 3, "floating")
-
-
-def test_trip_rejects_garbled_table():
-    with pytest.raises(ValueError):
-        logic.trip_ohms(ohms()[:15])
-    bad = ohms()
-    bad[4] = [float("nan"), 50.0]
-    with pytest.raises(ValueError):
-        logic.trip_ohms(bad)
+        logic.comparator(replica, 3, "floating")
 
 
 def test_ctle_code_from_trim():
-    assert [logic.ctle_code(k) for k in (0, 3, 4, 7, 8, 11, 12, 15)] == [0, 0, 1, 1, 2, 2, 3, 3]
+    assert [logic.ctle_code(k) for k in (0, 3, 4, 7, 8, 11, 12, 15)] == [0, 0, 0, 1, 2, 3, 3, 3]
 
 
 def test_latency_counts_whole_words():

@@ -39,6 +39,8 @@ def build(values, step, start=0.0, **changes):
         "bias_settle": 20e-9,
         "clock_start": 5e-9,
         "term_ohms": [[40 * 1.6 ** (k / 15)] * 2 for k in range(16)],
+        "replica_margin": [4e-3 * (k - 6.5) for k in range(16)],
+        "cmp_offset": 1e-3,
     }
     fields.update(changes)
     return params.check(fields)
@@ -101,7 +103,7 @@ def test_garbled_case_fails_naming_the_key(name, key):
     ("term_ohms", [[50.0, 50.0]] * 15), ("term_ohms", [[50.0]] * 16), ("pulse", []),
     ("ui", 0.0), ("ui", -UI), ("pulse_step", 0.0), ("aperture", float("inf")),
     ("sensitivity", "10 mV"), ("offset_sigma", True), ("pulse", [0.1, float("nan")]),
-    ("corner", 3)])
+    ("corner", 3), ("replica_margin", [0.0] * 15), ("cmp_offset", "5 mV")])
 def test_bad_value_fails_naming_the_key(key, value):
     fields = params.as_dict(triangle())
     fields[key] = value

@@ -3,8 +3,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, First, RisingEdge, Timer
@@ -49,7 +47,6 @@ class Rig:
         self.ck2_stops = []
         self.cmp_mode = case.get("cmp", "model")
         self.bias_starts = case.get("bias", True)
-        self.trip = logic.trip_ohms(params.term_ohms)
         self.tasks = []
         self.pipeline = [(0, 0)] * logic.PIPELINE_WORDS
 
@@ -142,7 +139,7 @@ class Rig:
                 dut.cmp.value = 0
                 continue
             trim = int(dut.trim.value)
-            dut.cmp.value = logic.comparator(self.params.term_ohms, trim, self.cmp_mode)
+            dut.cmp.value = logic.comparator(self.params, trim, self.cmp_mode)
 
 
 async def reset(dut):
@@ -214,6 +211,7 @@ async def lock_case(dut, params, case):
     await until_words(rig, case["words"], 40 * case["words"] + 4000)
     result = lock_figures(rig, params)
     result["trim"] = int(dut.trim.value)
+    result["ctle_g"] = int(dut.ctle_g.value)
     result["status"] = int(dut.status.value)
     result["hold"] = (await read(dut, LOOP)) & 7
     rig.stop()

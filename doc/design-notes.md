@@ -229,3 +229,67 @@ logic's code at ff is 57, two codes (4 ps) from the code that the front end's tr
 gives (55). The model places the crossings from the lone-bit pulse, which overstates the eye width
 by about 0.1 UI; the lane's data samplers stay well inside the eye, with no error at any corner. Not
 mended yet.
+
+**`make pi` ran no corner.** benches/pi.py and benches/demux.py took the corner as their first
+positional argument, so `--corner tt` was read as a corner named "--corner". Both take `--corner`
+now, with the locked corners and the crossings (a) to (e) as its choices.
+
+**Parallel `signoff sim` runs emptied each other's folders.** Its output folder defaults to
+build/signoff/rx and is emptied at each start, so two runs at once (and a whole run's report) were
+lost. The wire-load script gives every run its own output folder under build/wireload/.
+
+**The degeneration code's first thresholds put (e) on the wrong code.** With thresholds 4, 8 and
+12, corner (e) calibrates to trim 4 and took code 1, 16.5 dB of peaking, and a one-code calibration
+error would have moved (d) off code 3. The thresholds sat on the codes that a 20 % resistor spread
+gives. They are 6, 8 and 11 now, so a trim one code off keeps every corner inside the window.
+
+**Plain resistor branches left 4 dB of spread inside one code.** A code that reads the resistor
+spread cannot see device speed or temperature, and from ss to (e) the pair's peaking still moved
+4.0 dB, with no room for at least 12 dB at ss and at most 16 dB at (e). Each branch's switch is now
+about 60 % of its resistance, so the branch tracks device speed: 3.0 dB, 12.58 dB at ss and 15.55 dB
+at (e) (benches/frontend.py --peaking-table, schematic).
+
+**The calibration comparator missed a 1 mV decision after a 20 mV one.** At tt and (a) with a
+0.33 V input, cal_cmp read -1 mV wrong right after +20 mV. The preamplifier's 25 kohm loads on the
+384-fin pair's drains (about 0.6 ns) and the pair's Miller capacitance behind the replica's 10 kohm
+were too slow for one clk_ref period. Half the load resistance at twice the current fixed it.
+
+**The comparator's preamplifier had no gain at (c).** With a 0.22 V input at fast and hot devices
+the slvt pair's gate-source voltage was about 0.08 V and the pair sat in triode, for a gain of 0.6.
+The pair is lvt now with 10 kohm loads, which leaves at least 17 mV of headroom at every corner for
+a gain of 3.9 to 6.5. The lower gain raised the 3 sigma offset from 3.70 to 4.08 mV, and a 64-fin
+StrongARM pair with 16-fin cross pairs brought it to 3.58 mV (benches/offset.py, 40 seeds, tt).
+
+**The offset bench stopped with "time step too small".** The comparator's NOR latch started
+metastable from the operating point and the run's largest step was 5 ps. The latch now starts set
+(an initial condition on cmp) and the largest step is 1 ps.
+
+**The replica could not be an exact copy of rx_term.** Several of rx_term's switches (5, 3 and 7
+fins) do not divide by 4, and the replica is a x4 impedance copy of one side. rx_term's switches are
+now multiples of 4 fins, with each leg's resistor adjusted to keep its resistance at tt; every code
+moved by less than 0.1 ohm at the locked corners and at (d) and (e) (benches/frontend.py term run).
+
+**A trip half a step below 50 ohm made the calibration fail at ss with -5 mV of offset.** The
+replica's switches carry 0.28 V against the lane's 0.15 V, so the replica reads 0.3 to 2.2 % high,
+and at ss code 0 (46.6 ohm) already sat above the trip: every code read 1 and the search failed.
+The trip is set at 50.46 ohm a side in the replica's terms (the divider's top resistor 2008 ohm),
+chosen from the replica's DC margins at all eight corners and both ends of the common-mode range.
+
+**The calibration transient stopped on "timestep too small" around the comparator.** The
+comparator's regeneration under trapezoidal integration with steps of 10 ps or more, a bias that
+started at time zero, and most likely the comparator's NOR latch starting from its metastable
+operating point (q and qb both at 0.349 V in a failed tt run's operating point) stalled ngspice,
+and a first version reran such a case with finer settings. The calibration now runs once with gear
+integration, a tight charge tolerance, the bias enabled from the operating point and an initial
+condition on each comparator's latch; every case at the eight corners ran the first time.
+
+**The calibration transient cost 70 to 120 CPU-s and the term bench five of them.** Each trim code
+waited 8 clk_ref cycles, and the comparator needs steps of 1 to 5 ps at every clock edge. The +5
+and -5 mV comparators now decide on the same replica in the nominal run, and the reset wait is 4
+cycles: against a wait of 8 the margin at each decision moved by at most 0.020 mV at tt, ss and ff
+(0.061 mV at a wait of 3). The term bench fell from 345 to 598 CPU-s a corner to 176 to 256.
+
+**The replica's margin in the transient sits 0.06 to 0.15 mV above its DC value at any wait.** The
+clocked comparator's kickback averages through vtrip's divider, whose source impedance is higher
+than vrep's. No code lies within 0.5 mV of the trip at tt, ss and ff, so the model keeps the DC
+margins and the bench states this.

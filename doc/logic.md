@@ -51,7 +51,7 @@ once.
 rx_termcal sweeps trim 0 to 15 (rising resistance), waits a register-set number of clk_ref cycles
 at each code, records cmp, and takes the first code whose cmp is 1. If cmp never changes (rext
 open or shorted) it sets the fail flag and the trim takes the default code (7). The CTLE
-degeneration code ctle_g is the count of three register thresholds (4, 8, 12 at reset) at or below
+degeneration code ctle_g is the count of three register thresholds (6, 8, 11 at reset) at or below
 the trim code.
 
 rx_align counts, over a window of words (16 at reset), the pairs of equal data bits and the edge
@@ -130,10 +130,10 @@ Byte addresses; an unaligned address reads 0 and writes nothing.
 | 0x10 | ERRORS | r | checker's total errors, saturating |
 | 0x14 | WAKE | r | [17:0] last wake advance, 2^-12 code |
 | 0x18 | LOCK | r | [15:0] clk_ref cycles from acquisition to locked |
-| 0x1C | WAITS | rw | [15:0] bias wait (16), [23:16] cycles at each trim code (8) |
+| 0x1C | WAITS | rw | [15:0] bias wait (16), [23:16] cycles at each trim code (4) |
 | 0x20 | TIMEOUT | rw | [15:0] clock time-out (256), [31:16] lock time-out (4096) |
 | 0x24 | LOOP | rw | [2:0] hold L (4), [7:4] dead band (8), [11:8] integral gain shift (3), [17:12] align window in words (16) |
-| 0x28 | TRIM | rw | [3:0] default trim (7), [11:8], [15:12], [19:16] CTLE thresholds (4, 8, 12) |
+| 0x28 | TRIM | rw | [3:0] default trim (7), [11:8], [15:12], [19:16] CTLE thresholds (6, 8, 11) |
 | 0x2C | SCRATCH | rw | 32 bits (0) |
 
 ## Verification
@@ -143,8 +143,9 @@ output bit X or Z during and after reset counts, printed as `unknown_outputs`) a
 bench (benches/logic_tb/logic_test.py) on the parameter file tests/cases/model_tt.json
 (`--params` names another). The bench drives ck2 only while the model's clocks run (from en and
 idle's release, after bias_settle and clock_start), feeds each gearbox word from the model's lane
-at the code decoded from pi_t and pi_s pi_settle earlier, answers cmp from term_ohms (1 above a
-trip half a step below 50 ohm, the step the median ratio of neighbouring codes), and prints
+at the code decoded from pi_t and pi_s pi_settle earlier, answers cmp from the replica's margin at
+cal_cmp's inputs at that trim code plus the comparator's offset (replica_margin and cmp_offset,
+taken from the replica and comparator on transistors), and prints
 `failures`, `cases` and `cpu_s`. A word reaches the gearbox one word after the model sampled
 it, which stands for the DEMUX and rank2 (about 1.5 ns from a bit's sampling to its rank byte in
 the transistor lane).

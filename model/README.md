@@ -31,7 +31,9 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `pi_settle` | number | time from a code change at the decoder's outputs until the sampling phase has settled |
 | `bias_settle` | number | time from en rising until the bias is within 1 % of its final value |
 | `clock_start` | number | time from the release of idle and div_rst until the first ck2 edge |
-| `term_ohms` | 16 pairs | each termination code's resistance, p side and n side (DC run), until the replica exists |
+| `term_ohms` | 16 pairs | the lane's termination at each trim code, p side and n side (DC run); printed beside the code that the logic finds |
+| `replica_margin` | 16 numbers | the replica's margin at cal_cmp's inputs at each trim code, vtrip less vrep: positive where the replica lies above the trip |
+| `cmp_offset` | number | cal_cmp's input-referred offset, added to `replica_margin` before its sign is taken |
 
 ## Pulse response
 
