@@ -164,6 +164,8 @@ class Job:
         self.log.parent.mkdir(parents=True, exist_ok=True)
         start = time.monotonic()
         with open(self.log, "w") as out:
+            # unbuffered, so that a script's error line is its log's last line
+            env = dict(env or os.environ, PYTHONUNBUFFERED="1")
             process = subprocess.Popen(self.command, cwd=ROOT, env=env, stdin=subprocess.DEVNULL,
                                        stdout=out, stderr=subprocess.STDOUT,
                                        start_new_session=True)
