@@ -253,7 +253,7 @@ def bias_start(folder, corner=None):
               _device("nlow", "tail_low", "vbl", "0", "nmos_slvt", 2560),
               _device("nload_ramp", "vdd_ramp", "vbn_ramp", "0", "nmos_slvt", 172),
               _device("nlow_ramp", "vdd_ramp", "vbl_ramp", "0", "nmos_slvt", 2560)]
-    lines += [f".tran 0.5p {tstop:g}", ".control", "run", "set wr_singlescale",
+    lines += [f".tran 0.5p {tstop:.9g}", ".control", "run", "set wr_singlescale",
               "wrdata bias.txt v(vbn) v(vbl) v(vbn_ramp) v(vbl_ramp) i(vfront) i(vtail) "
               "i(vtail_low)",
               ".endc", ".end"]
@@ -305,7 +305,7 @@ def prbs_run(folder, corner=None, trim=8, channel=True, ctle=None, common=TX_COM
     lines = _head("front end prbs", header, netlist, channel=channel)
     lines += transmitter(bits, channel=channel, common=common)
     lines += frontend_deck_lines(c["vdd"], trim, code_of(trim, ctle))
-    lines += [f".tran 0.5p {tstop:.6g}", ".control", "run",
+    lines += [f".tran 0.5p {tstop:.9g}", ".control", "run",
               "wrdata prbs.txt v(dp) v(dn) i(vfront)", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "prbs", folder, tstop=tstop, data="prbs.txt")
     data = spice.read_data(folder / "prbs.txt", columns=6)

@@ -180,7 +180,7 @@ class Bench:
 
     def run(self, lines, name, tstop, signals, step=STEP):
         deck = "\n".join(lines + [
-            ".options klu", f".tran {step} {tstop:.6g}",
+            ".options klu", f".tran {step} {tstop:.9g}",
             ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", ".endc", ".end"]) + "\n"
         spice.run(deck, name, self.folder, tstop=tstop, data=f"{name}.txt")
         data = spice.read_data(self.folder / f"{name}.txt", columns=2 * len(signals))

@@ -189,7 +189,7 @@ def sampler_hold(folder, corner, include, common):
     level at the end of hold."""
     lines = sampler_deck(include, common)
     tstop = CYCLES * PERIOD + PERIOD / 2
-    lines += [f".tran 0.5p {tstop:.6g}", ".control", "run", "set wr_singlescale",
+    lines += [f".tran 0.5p {tstop:.9g}", ".control", "run", "set wr_singlescale",
               "wrdata hold.txt v(ck) v(m) v(mb)", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "hold", folder, tstop=tstop, data="hold.txt")
     t, ck, m, mb = spice.read_data(folder / "hold.txt", columns=4).T

@@ -139,7 +139,7 @@ def simulate(folder, corner, header, netlist, codes):
     name = f"pi_{codes[0]}"
     tstop = schedule(len(codes))[1][-1]
     text = "\n".join(deck(folder, corner, header, netlist, codes) + [
-        f".tran 1p {tstop:.6g}",
+        f".tran 1p {tstop:.9g}",
         ".control", "run", f"wrdata {name}.txt {' '.join(SIGNALS)}", ".endc", ".end"]) + "\n"
     spice.run(text, name, folder, tstop=tstop, data=f"{name}.txt")
     data = spice.read_data(folder / f"{name}.txt", columns=2 * len(SIGNALS))

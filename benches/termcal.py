@@ -217,7 +217,7 @@ def calibration_deck(c, header, netlist, folder, offsets_mv, tx_common, default_
                   f".ic v(xcmp_{suffix}.q)=0"]
         outputs.append(f"v({cmp})")
 
-    lines += [INTEGRATION, f".tran 0.5p {stop:.6g} 0 {LARGEST_STEP:g}",
+    lines += [INTEGRATION, f".tran 0.5p {stop:.9g} 0 {LARGEST_STEP:g}",
               ".control", "run", "set wr_singlescale",
               f"wrdata calibration.txt v(vtrip) v(vrep) v(xreplica.cen) v(vcm) {' '.join(outputs)}",
               ".endc", ".end"]

@@ -293,3 +293,8 @@ cycles: against a wait of 8 the margin at each decision moved by at most 0.020 m
 clocked comparator's kickback averages through vtrip's divider, whose source impedance is higher
 than vrep's. No code lies within 0.5 mV of the trip at tt, ss and ff, so the model keeps the DC
 margins and the bench states this.
+
+**The lane at ss with doubled wire loads failed its own end check.** The deck wrote its stop time
+with six digits (1.50547e-08 s) while the check compared the waveform's last time with the unrounded
+1.505472e-08 s at a tolerance of 1e-6, so a run that had reached its end read as cut short. Every
+deck now writes its stop time with nine digits.
