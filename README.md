@@ -30,13 +30,22 @@ statistical and bit-level model in model/README.md. The model takes its paramete
 on transistors at the same corner: the front end's pulse response, every interpolator code's
 phase at the latch clocks with the sampler's switching point, the sampler's skew, offset,
 sensitivity and aperture, and the settling of the bias, the clocks and the interpolator. The logic
-trains on the model in cocotb, and the transistor lane runs on the code it found. The replica
-calibration is not built yet: the lane's trim code is the one nearest 50 Ohm from a DC run.
+trains on the model in cocotb, and the transistor lane runs on the interpolator, trim and CTLE
+codes it found.
+
+The termination is calibrated against an off-chip 200 Ohm resistor. term_replica is a x4 impedance
+copy of one side of rx_term whose centre node a buffer drives to the lane's centre tap, so that its
+switches see the lane's gate-source voltage. cal_cmp, a preamplifier and StrongARM comparator on
+clk_ref, compares the replica's node with a trip from an on-chip divider, and the logic sweeps the
+trim codes upward and takes the first code above the trip. The logic sets the second CTLE stage's
+2-bit degeneration code from that trim code, since the trim code reads the resistor spread that
+moves the CTLE's peaking. The transmitter sets the input common mode, 0.50 to 0.60 V (vdd less
+0.15 V for a CML transmitter over the supply's range).
 
 ## Results
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
-88174f1 (2026-12-20), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
+570fa07 (2026-12-20), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
 models), model (the statistical or bit-level model on that corner's block runs), or RTL. Nothing is
 drawn, so no figure is extracted. A lane run compares 128 bits after settling with noiseless
 devices: zero errors there is a functional result, not an error rate. The model's BER is an
@@ -46,30 +55,45 @@ decision band, and no voltage noise, crosstalk or supply noise.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 461.2 mV | 368.1 mV | 473.1 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.827 UI | 0.812 UI | 0.849 UI | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 484.8 mV | 393.3 mV | 432.3 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.848 UI | 0.862 UI | 0.826 UI | schematic, lane |
 | energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
 | interpolator worst step | <= 4.5 ps | 2.383 ps | 2.356 ps | 2.631 ps | schematic, pi |
 | interpolator least step (monotonic) | >= 0 ps | 1.419 ps | 1.586 ps | 1.383 ps | schematic, pi |
-| model against transistors, eye height | <= 20 % | 3.26 % | 3.96 % | 2.36 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 11.63 % | 8.05 % | 11.82 % | model and schematic, lane |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.555 UI | 0.455 UI | 0.515 UI | model with the RTL, model |
+| model against transistors, eye height | <= 20 % | 3.45 % | 3.79 % | 3.24 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 10.71 % | 5.96 % | 11.89 % | model and schematic, lane |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.546 UI | 0.452 UI | 0.554 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
 | logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
 | channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
 | ladder against vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
 | channel pulse against FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
-| return loss, termination, sampler offset, flow | | not built | | | signoff/pending |
+| termination per side after calibration, every side and case | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
+| differential return loss, 100 MHz to 8 GHz | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
+| differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
+| sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
+| logic through the OpenROAD flow | no violation, no negative slack | not built | | | signoff/pending |
+
+The term bench calibrates five times at each corner, each a transient of the replica and cal_cmp on
+transistors followed by rx_termcal's search in Icarus: nominal, with the comparator's offset at +5
+and -5 mV (a threshold shift on one input device), and with the transmitter's common mode at 0.50
+and 0.60 V. Each side's resistance, pad pin to centre tap between the transmitter's two full
+levels, is held to the row in every case. The return loss is that of a 100 Ohm differential port
+into the pads at the nominal code, the first CTLE stage biased behind them. The stretch row to
+10 GHz is missed at tt and ss: the pad and ESD capacitance alone (200 fF a side times cscale)
+leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss.
 
 The model's eye is the superposition of the front end's lone-bit pulse response on the lane's own
 128 bits, measured as the transistors' eye is. It is about 0.1 UI wider than the transistors' at
 every corner, because the lone bit at full swing reaches past the post-amplifier's linear range.
 The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
 added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
-decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-12.0 mV ss).
+decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-11.1 mV ss,
++-9.1 mV ff).
 The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.py --corner ss
---stop model --bathtub doc/bathtub_ss.png` at commit b230063 (the same 0.455 UI), and the loop's
+--stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, before the CTLE's
+degeneration code; 0.452 UI in the run above), and the loop's
 acquisition and a wake on the typical corner's case, doc/training_trace.png, from
 `python3 benches/logic.py --plot doc/training_trace.png` at commit b340ccb.
 
@@ -77,13 +101,15 @@ Figures behind those rows, from the same runs:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.13) | 6 (5.87) | 57 (57.00) | model with the RTL, lane |
-| edge samplers' early/late balance at that code, on transistors | 0.500 | 0.766 | 1.000 | schematic, lane |
+| interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.33) | 6 (5.76) | 55 (55.01) | model with the RTL, lane |
+| trim and CTLE codes the logic set on the model's replica data | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
+| edge samplers' early/late balance at that code, on transistors | 0.484 | 0.781 | 1.000 | schematic, lane |
 | data-to-edge gap, rank setup before ck2 falls | 0.500 UI, 197.1 ps | 0.500 UI, 177.4 ps | 0.500 UI, 208.7 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm (peak to peak) | 3.73 / 3.60 codes | 3.11 / 3.00 codes | 3.80 / 4.19 codes | model with the RTL, model |
-| CTLE pair peaking at 8 GHz over DC | 14.93 dB | 13.95 dB | 13.40 dB | schematic, lane |
-| trim code nearest 50 Ohm (DC run) | 7 | 2 | 13 | schematic, lane |
-| sampler switching point from the latch clock crossing | -2.00 ps | -5.25 ps | -8.38 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm (peak to peak) | 3.81 / 3.46 codes | 3.75 / 3.21 codes | 3.89 / 3.71 codes | model with the RTL, model |
+| CTLE pair peaking at 8 GHz over DC, at the logic's CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
+| termination at the logic's trim code, +-50 mV about the centre tap (DC run), p and n | 49.03, 49.17 Ohm | 49.13, 49.39 Ohm | 49.99, 50.03 Ohm | schematic, lane |
+| calibration comparator offset, mean + 3 sigma, 40 seeds (own row, <= 5 mV) | 3.58 mV | | | schematic, offset |
+| sampler switching point from the latch clock crossing | -1.88 ps | -5.13 ps | -8.75 ps | schematic, lane |
 | least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.076 ps, 1.04 ps | 0.215 ps, 1.54 ps | 0.057 ps, 1.45 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
@@ -93,6 +119,23 @@ found on the model (a balance of 1.000 means every edge sample in the 128 bits t
 bit). The model places the crossings about two codes (4 ps) away from the transistors at ff; the
 data samplers stay well inside the eye, and no row depends on the balance. It is recorded in
 doc/design-notes.md.
+
+### Outside CI
+
+Each block's shortest bench (op, pi, frontend, demux, term, rl and offset) also ran once at the
+crossings (a) to (e) of the specification's ranges, by `make crossed`, on the working tree that
+became commit e4a7b98 (schematic). No figure missed a row's limit there. The least margins were the
+post-amplifier's tail headroom at (d), 3.4 mV, the return loss at (e), 10.84 dB, and the
+termination at (a) with +5 mV of comparator offset, 53.38 Ohm; the CTLE pair's peaking stayed
+between 10.65 dB (d) and 15.55 dB (e). doc/crossed-corners.md has every figure.
+
+The transmitter sets the receiver's input common mode, 0.50 to 0.60 V. `make cmrange` on the same
+tree gave front-end eyes at the post-amplifier of 440.3, 392.3 and 312.4 mV (0.832, 0.842 and 0.842
+UI) at 0.50, 0.55 and 0.60 V at ss, and 450.9, 433.2 and 402.5 mV (0.825, 0.826 and 0.833 UI) at ff
+(schematic, 127 bits through the channel, trim nearest 50 Ohm at each common mode). Two combined
+cases are open and listed in signoff/pending: at (d) with a 0.50 V common mode the first CTLE stage's
+tail is 24 mV short of saturation, and at ss a 0.50 V common mode together with -5 mV of
+comparator offset leaves no code below the replica's trip.
 
 ## Sign-off
 
@@ -121,15 +164,24 @@ one corner runs as `signoff sim signoff/rx.toml BENCH --corner tt`. Other target
 `make pi`, `make channel`, and `make case`, which regenerates the logic bench's parameter case
 tests/cases/model_tt.json from the typical corner's block runs.
 
-That run took 37 min 53 s on 8 cores and 191 min of CPU (3.2 CPU-hours, printed at the end of
-`.ci/run`), with the three planted faults caught.
+Three targets run outside CI and record their results. `make crossed` runs each block's shortest
+bench at the crossings (a) to (e) of the specification's ranges into doc/crossed-corners.md,
+`make wireload` runs every bench at every corner with the wire load on each local net doubled into
+doc/wire-loads.md (with `ESTIMATED=build/signoff/rx/report.json` the estimated column comes from a
+whole sign-off run), and `make cmrange` runs the front end at transmitter common modes of 0.50,
+0.55 and 0.60 V at ss and ff.
+
+That run took 47 min 0 s on 8 cores, with a wire-load run of the benches beside it, and 219.5 min
+of CPU (3.66 CPU-hours, printed at the end of `.ci/run`), with the three planted faults caught.
 
 | bench | CPU at each corner in the run above |
 |---|---|
-| lane | 1936 s tt, 1933 s ss, 1986 s ff (block runs about 1100 s of it) |
-| model | 812 s tt, 818 s ss, 872 s ff |
-| pi | 366 s tt, 359 s ss, 379 s ff |
-| channel, logic, op | 84 s, 24 s, about 5 s a corner |
+| lane | 2003 s tt, 1966 s ss, 2049 s ff (block runs about 1105 s of it) |
+| model | 887 s tt, 876 s ss, 887 s ff |
+| pi | 388 s tt, 380 s ss, 401 s ff |
+| term, rl | 225 s and 60 s tt, 201 s and 56 s ss, 234 s and 64 s ff |
+| offset | 304 s at tt |
+| channel, logic, op | 71 s, 17 s, about 3 s a corner |
 
 ## Repository
 
@@ -138,9 +190,9 @@ That run took 37 min 53 s on 8 cores and 191 min of CPU (3.2 CPU-hours, printed 
 | circuits/ | one block a file, hand-written `.subckt`s; clk_div2, demux4 and rx_slice are levels of instances and wire loads |
 | sizing/ | gm/ID and delay table generators and their tables |
 | channel/ | the board channel generator, its RLGC ladder, vector-fit model and Touchstone file |
-| benches/ | the command benches (lane and model, logic, op, pi, channel), block runs, measurements and the PRBS source; benches/logic_tb/ holds the cocotb test and the Icarus reset test |
+| benches/ | the command benches (lane and model, logic, op, pi, term, rl, offset, channel), block runs, measurements, the PRBS source, and the crossed-corner and wire-load scripts; benches/logic_tb/ holds the cocotb test and the Icarus reset test |
 | model/ | the statistical and bit-level model and its parameter file's format |
 | rtl/ | rx_logic and its modules, SystemVerilog |
 | tests/ | pytest known-answer tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, review status, plots |
+| doc/ | design review, design notes, review status, the crossed-corner and wire-load reports, plots |
