@@ -137,6 +137,16 @@ cases are open and listed in signoff/pending: at (d) with a 0.50 V common mode t
 tail is 24 mV short of saturation, and at ss a 0.50 V common mode together with -5 mV of
 comparator offset leaves no code below the replica's trip.
 
+On ASAP7 nothing analog is drawn, so the wire-load report stands in for a layout step: `make
+wireload` ran every bench at every corner it runs at with 0.3 fF on every local net, against the
+estimated 0.15 fF of the clean-clone run of 570fa07 (doc/wire-loads.md, schematic). Every row met
+there stays met, and no margin shrinks by more than 4 % of itself: the return loss falls by 0.03
+to 0.07 dB (10.94 dB at ss), the slow corner's eye loses 0.4 mV (392.9 mV), the energy rises to
+0.548 pJ/bit, and the termination and the interpolator steps barely move. The doubled
+runs were made on the trees of commits e4a7b98 to 9d27181, whose benches differ only in the digits
+of the decks' stop times; the lane at ss failed its end check on that rounding (doc/design-notes.md)
+and was run again after the fix. The report was written from those runs at f5909b3.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines.
