@@ -182,7 +182,10 @@ whole sign-off run), and `make cmrange` runs the front end at transmitter common
 0.55 and 0.60 V at ss and ff.
 
 That run took 47 min 0 s on 8 cores, with a wire-load run of the benches beside it, and 219.5 min
-of CPU (3.66 CPU-hours, printed at the end of `.ci/run`), with the three planted faults caught.
+of CPU (3.66 CPU-hours, printed at the end of `.ci/run`), with the three planted faults caught. A
+second clean-clone run, of commit b5ef456 (the decks' stop times written with nine digits), gave the
+same figures and verdict in 51 min 36 s and 229.8 min of CPU, with the wire-load runs beside it for
+its first 40 minutes.
 
 | bench | CPU at each corner in the run above |
 |---|---|
