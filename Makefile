@@ -3,8 +3,11 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
+# the stock OpenROAD flow and the python that has its klayout module
+export FLOW_HOME ?= /opt/orfs/flow
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup tools build tables channel case lane model logic op pi crossed wireload cmrange test signoff clean
+.PHONY: setup tools build tables channel case lane model logic op pi flow crossed wireload cmrange test signoff clean
 
 setup: build/.setup
 
@@ -15,8 +18,10 @@ build/.setup: requirements.txt
 
 # ngspice, iverilog and signoff come with the machine; stop at once if one is missing
 tools:
-	@for tool in ngspice iverilog vvp verilator yosys signoff patch; do \
+	@for tool in ngspice iverilog vvp verilator yosys openroad klayout signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing the stock flow at $(FLOW_HOME)"; exit 1; }
+	@"$(PYTHON_EXE)" -c "import klayout.db" || { echo "no klayout module in $(PYTHON_EXE)"; exit 1; }
 	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models"; exit 1; }
 
 # generated files are rebuilt into build/ and compared with the committed ones by signoff
@@ -47,6 +52,10 @@ op: setup tools
 
 pi: setup tools
 	$(PYTHON) benches/pi.py --corner $(CORNER)
+
+# rx_logic through the stock flow, and the routed block's picture for doc/
+flow: setup tools
+	$(PYTHON) benches/flow.py --image doc/rx_logic_routed.png
 
 # outside CI: each block's shortest bench at the crossings, into doc/crossed-corners.md;
 # CROSSED="tt ss ff a b c d e" adds the locked corners

@@ -23,6 +23,7 @@ import blocks  # noqa: E402
 import clocks  # noqa: E402
 import demux  # noqa: E402
 import frontend  # noqa: E402
+import idle  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
 import pi  # noqa: E402
@@ -142,14 +143,17 @@ class Bench:
             lines += self.logic(node, value)
         return lines
 
-    def slice(self, code, trim, ctle):
-        """The whole slice on its own supply vslice, its logic inputs and its output loads."""
-        lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + self.reset(RELEASE)
+    def slice(self, code, trim, ctle, controls=None):
+        """The whole slice on its own supply vslice, its logic inputs and its output loads;
+        controls: the sources of en, idle and div_rst (default on, div_rst let go at RELEASE)."""
+        if controls is None:
+            controls = self.reset(RELEASE) + self.logic("en", 1) + self.logic("idle", 0)
+        lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + controls
         for bit in range(4):
             lines += self.logic(f"t{bit}", (trim >> bit) & 1)
         for bit in range(2):
             lines += self.logic(f"g{bit}", (ctle >> bit) & 1)
-        lines += self.logic("en", 1) + self.logic("idle", 0) + self.logic("cal_en", 0)
+        lines += self.logic("cal_en", 0)
         lines.append(f"rrext rext 0 {termcal.REXT_OHMS}")
         outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)] + ["ck2", "clk_ref"]
         pins = ["rxp rxn cip cin cqp cqn t0 t1 t2 t3 g0 g1",
@@ -161,11 +165,12 @@ class Bench:
                   for node in ["rxp", "rxn", "cip", "cin", "cqp", "cqn"] + outputs]
         return lines
 
-    def data_side(self):
+    def data_side(self, idle_source=None):
         """The data side of rx_slice for the block runs: the i interpolator and clk_buf, then
         the DEMUX lane (divider, clk_buf4, demux4, rank2) as benches/demux.py wires it.
 
-        The edge side and the q interpolator are left out; vbn, dp and dn come from the deck.
+        The edge side and the q interpolator are left out; vbn, dp and dn come from the deck,
+        and idle from idle_source (default low).
         """
         units = " ".join(f"pi_t{k}" for k in range(16))
         outputs = [f"d{k}" for k in range(8)]
@@ -176,7 +181,7 @@ class Bench:
         nets = ["cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin", "rsti", "ck2"] + outputs
         lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
         lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
-        return lines + self.logic("idle", 0)
+        return lines + (self.logic("idle", 0) if idle_source is None else idle_source)
 
     def run(self, lines, name, tstop, signals, step=STEP):
         deck = "\n".join(lines + [
@@ -243,8 +248,8 @@ class Bench:
 
     def clock_sweep(self, codes, edge=False):
         """Each data sampler's latch clock crossing at each of codes, stepped in turn after the
-        dividers and rank leave reset, the time the crossings take to settle after a step, and
-        the time from div_rst's release to the first ck2 rise (idle low throughout).
+        dividers and rank leave reset (idle low throughout), and the time the crossings take to
+        settle after a step.
 
         With edge, the edge side runs too and its samplers' crossings follow the data side's;
         without it the edge samplers' crossings are the data side's plus half a UI (R2).
@@ -262,20 +267,18 @@ class Bench:
         pairs = ["v(k0_d,k180_d)", "v(k90_d,k270_d)"]
         if edge:
             pairs += ["v(k0_e,k180_e)", "v(k90_e,k270_e)"]
-        t, *waves, rst, ck2 = self.run(lines, name, stops[-1] + CODE_LAG,
-                                       pairs + ["v(div_rst)", "v(ck2)"], CODE_STEP)
+        t, *waves = self.run(lines, name, stops[-1] + CODE_LAG, pairs, CODE_STEP)
         crossings = []
         for first, second in zip(waves[0::2], waves[1::2]):
             crossings += blocks.sampler_crossings(t, first, second)
         try:
             instants = blocks.settled_instants(crossings, stops, CODE_LAG)
             settle = blocks.settle_time(crossings, instants, starts, stops, CODE_LAG)
-            start = blocks.clock_start(t, rst, ck2, self.vdd / 2)
         except ValueError as exc:
             raise spice.SimulationError(f"{name}: {exc}") from None
         if not edge:
             instants = np.concatenate([instants, instants + UI / 2], axis=1)
-        return {"instants": instants, "settle": settle, "clock_start": start}
+        return {"instants": instants, "settle": settle}
 
     def switching(self, code, trim):
         """Decision instant of the data samplers less their clocks' crossing (R6).
@@ -525,7 +528,7 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
         jobs["offset"] = pool.submit(timed, demux.offset_budget, folder("offset"), bench.name)
         jobs["sensitivity"] = pool.submit(timed, demux.sensitivity, folder("sensitivity"),
                                           bench.name)
-        jobs["bias"] = pool.submit(timed, frontend.bias_start, folder("bias"), bench.name)
+        jobs["wake"] = pool.submit(timed, idle.wake, bench)
         results = {}
         for name, job in jobs.items():
             results[name], wall, cpu = job.result()
@@ -557,9 +560,8 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
             "aperture": window["aperture_aperture_ps"] * 1e-12 / BOX_10_90,
             "window_middle": window["aperture_p50_ps"] * 1e-12,
             "pi_settle": max(sweep["settle"] for sweep in sweeps),
-            # each run starts from its own first code: the latest start of them
-            "clock_start": max(sweep["clock_start"] for sweep in sweeps),
-            "bias_settle": results["bias"]["settle_ns"] * 1e-9,
+            "clock_start": results["wake"]["clock_wake"],
+            "bias_settle": results["wake"]["bias_wake"],
             "runs": runs, "block_cpu": sum(cpu for _, cpu in runs.values())}
 
 

@@ -23,7 +23,8 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
      - clk_refdiv divides the bench I clock by 16 into clk_ref (500 MHz), which is never gated and
        runs the sequencer, calibration, registers and time-outs. clk_word reaches its flops through
        a glitch-free gate that opens after the bias settles. rx_bias resets to on.
-     - clk_refdiv in the lane; logic cases "bias never starts" and "wake" wait (``logic``)
+     - clk_refdiv in the lane; logic cases "bias never starts" and "wake" (bench ``logic``);
+       bench ``idle`` (idle and wake on transistors, clk_refdiv running)
    * - R2
      - With a shared thermometer and the Q core wired like the I core at code k + 16, the Q core
        lands 180 degrees away in odd quadrants, so edges fall 1 UI after the data.
@@ -103,7 +104,8 @@ covers the fix, or the key in ``signoff/pending`` that still waits for it.
        250 ps later. rank2's outputs move 28.9 ps (ff) to 56.3 ps (ss) after ck2 rises, with wire
        and a flop's load on each (benches/demux.py chain, schematic); these are the flow's minimum
        and maximum input delays.
-     - rank2 delays measured; the gearbox and its flow wait (``review_c2``)
+     - bench ``flow``: d and e are constrained 28.9 to 56.3 ps after ck2 rises and timed to its
+       falling edge at the kit's slow and fast libraries with a 5 % derate
 
 Second round
 ------------

@@ -23,20 +23,22 @@ module rx_align (
   logic [5:0]  word_pairs;
   logic [5:0]  word_wrong;
 
+  logic [31:0] pair_bits;
+  logic [31:0] wrong_bits;
+
   always_comb begin
     logic prior;
     logic between;
-    word_pairs = '0;
-    word_wrong = '0;
     for (int i = 0; i < 32; i++) begin
       prior = (i == 0) ? last_data : data[i - 1];
       between = (i == 0) ? last_edge : edges[i - 1];
-      if (prior == data[i]) begin
-        word_pairs = word_pairs + 6'd1;
-        if (between != prior) word_wrong = word_wrong + 6'd1;
-      end
+      pair_bits[i] = prior == data[i];
+      wrong_bits[i] = (prior == data[i]) && (between != prior);
     end
   end
+
+  rx_ones pair_count (.bits(pair_bits), .count(word_pairs));
+  rx_ones wrong_count (.bits(wrong_bits), .count(word_wrong));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -40,22 +40,22 @@ module rx_cdr #(
   logic             wake_seen;
 
   // phase detector
+  logic [31:0] early_bits;
+  logic [31:0] late_bits;
+
   always_comb begin
     logic prior;
     logic between;
-    logic next;
-    early = '0;
-    late = '0;
     for (int i = 0; i < 32; i++) begin
       prior = (i == 0) ? last_data : data[i - 1];
       between = (i == 0) ? last_edge : edges[i - 1];
-      next = data[i];
-      if (prior != next) begin
-        if (between == prior) early = early + 6'd1;
-        else late = late + 6'd1;
-      end
+      early_bits[i] = (prior != data[i]) && (between == prior);
+      late_bits[i] = (prior != data[i]) && (between != prior);
     end
   end
+
+  rx_ones early_count (.bits(early_bits), .count(early));
+  rx_ones late_count (.bits(late_bits), .count(late));
 
   // majority vote; early clocks move the code up, which samples later. the dead band holds in
   // tracking only: at 0 ppm an acquiring loop that reaches the balance point sees only near-tie

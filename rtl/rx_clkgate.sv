@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
-// latch-and-AND gate: the enable is synchronised on ck2's falling edge and passes the latch
-// only while the raw clock is low, so the gated clock never carries a shortened pulse
+// latch-and-AND gate: the enable passes the latch only while the raw clock is low, so the gated
+// clock never carries a shortened pulse. The enable is synchronised on ck2's rising edge because
+// the raw clock moves on the falling edge: taken on the same edge, the enable could change just
+// as the latch closes.
 module rx_clkgate (
   input  logic ck2,
   input  logic rst_n,
@@ -13,7 +15,7 @@ module rx_clkgate (
   logic enable_fast;
   logic enable_latched;
 
-  rx_sync enable_sync (.clk(~ck2), .rst_n(rst_n), .d(enable), .q(enable_fast));
+  rx_sync enable_sync (.clk(ck2), .rst_n(rst_n), .d(enable), .q(enable_fast));
 
   always_latch begin
     if (!rst_n) enable_latched = 1'b0;

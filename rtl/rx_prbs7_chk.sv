@@ -29,10 +29,10 @@ module rx_prbs7_chk (
     bits = {32'd0, state[0], state[1], state[2], state[3], state[4], state[5], state[6]};
     for (int i = 0; i < 32; i++) bits[i + 7] = bits[i + 1] ^ bits[i];
     expected = bits[38:7];
-    errors = '0;
-    for (int i = 0; i < 32; i++) errors = errors + 6'(expected[i] ^ data[i]);
     for (int i = 0; i < 7; i++) expected_tail[i] = expected[31 - i];
   end
+
+  rx_ones error_count (.bits(expected ^ data), .count(errors));
 
   always_comb begin
     for (int i = 0; i < 7; i++) received_tail[i] = data[31 - i];

@@ -1,0 +1,433 @@
+"""Idle on transistors: the slice's supply current in idle, the wake of its bias and clocks that
+the model takes, the sampling phase kept through an idle, and the codes the logic keeps."""
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import clocks  # noqa: E402
+import frontend  # noqa: E402
+import logic  # noqa: E402
+import measure  # noqa: E402
+import pi  # noqa: E402
+import spice  # noqa: E402
+
+UI = blocks.UI
+CYCLE = blocks.CYCLE
+REF_PERIOD = 2e-9
+LOGIC_OHMS = 100
+LOGIC_EDGE = 20e-12
+
+# rx_seq leaves WAKE_BIAS on the clk_ref edge after its count reaches bias_wait, so idle and
+# div_rst fall bias_wait + 1 periods after en rises
+BIAS_WAIT = logic.RESETS["waits"] & 0xFFFF
+RTL_WAIT = (BIAS_WAIT + 1) * REF_PERIOD
+
+# every release of div_rst in the decks falls a whole number of clk_ref periods after the lane's
+# at 0.3 ns, so each meets the 8 GHz clocks at the same phase, as the flops on clk_ref (a division
+# of the bench i clock) give it
+RELEASE = 0.3e-9
+
+# the chain decks release the clocks WAKE_WAIT after en, not rx_seq's 17 periods: once the bias
+# has settled only the interpolator switches, and the 26 ns left out cost 100 to 150 ngspice
+# CPU-s a deck. With the full wait the wake deck gave the same bias and clock wake to 1 fs, and
+# the phase deck the same phase, at tt. Each run fails when the bias has not settled a clk_ref
+# period before its release; `--rtl-wait` runs rx_seq's wait instead.
+WAKE_WAIT = 4 * REF_PERIOD
+# the data samplers' crossings settle within 0.05 ps 0.8 ns after a release at tt
+AFTER = 1.5e-9
+# chain deck for the phase: brought up a clk_ref period after its operating point, so that the
+# chain has settled as it has after rx_seq's bias wait and calibration (released 0.3 ns after
+# it, the dividers started an 8 GHz period away from their restart at ff); the clocks run a
+# period before the close and the idle lasts one more, which leaves the bias lines at 2 to 13 %
+# of their level
+BRING_UP = RELEASE + REF_PERIOD
+ACTIVE = REF_PERIOD
+CHAIN_IDLE = REF_PERIOD
+
+# interpolator code held through the idle: eight units on each pair, where the phase leans most
+# on the tails' currents
+CODE = 8
+TRIM = logic.DEFAULT_TRIM
+
+# tails that rx_bias feeds beside the chain's own interpolator core, as loads: on vbn the first
+# CTLE stage (2 x 86 fins) and the replica's buffer (4); on vbl the second CTLE stage and the
+# post-amplifier (2 x 344 fins each) and the q interpolator core (16 x 37)
+VBN_FINS = 176
+VBL_FINS = 1968
+TAIL_VOLTS = 0.25
+
+# slice deck: the current is read over the first whole clk_ref period from ACTIVE_FROM on, and
+# over the first from IDLE_SETTLE after the close on, once the bias has let go. clk_refdiv first
+# rises about 1.5 ns after its operating point, so the periods from 1.5 and 5.5 ns are read; at
+# ss the bias lines still hold 30 mV at 5.5 ns, and the current is 0.3 % above its level 2 ns on
+ACTIVE_FROM = 1.2e-9
+SLICE_CLOSE = 3.7e-9
+IDLE_SETTLE = 1.7e-9
+SLICE_STOP = 7.7e-9
+
+# the chain takes steps set by the local error up to CHAIN_STEP, for a third of the CPU of the
+# clock sweeps' fixed 2 ps. Trapezoidal integration on such steps stops on a time step too
+# small once the clocks run, and so does gear on steps up to 25 ps after rx_seq's full wait.
+# Within one run the data samplers' crossings repeat to 1e-4 ps from cycle to cycle, though
+# gear moves them by a picosecond or two from the sweeps' own. The slice stops on a time step
+# too small with steps up to 25 ps, and takes least CPU at 5 ps
+STEP = "2p"
+CHAIN_STEP = "10p"
+SLICE_STEP = "5p"
+INTEGRATION = ".options method=gear"
+
+# the bias counts as settled within 1 % of its level before the release, and as started above
+SETTLED = 0.01
+STARTED = 0.1
+
+TESTBENCH = ROOT / "benches" / "idle_tb.sv"
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+KEPT = ("trim", "ctle_g", "pi_t", "pi_s", "integral")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def logic_source(node, vdd, level, edges):
+    """A logic input behind LOGIC_OHMS from level (0 or 1), changing at each (time, level) of
+    edges with LOGIC_EDGE ramps."""
+    points = [(0.0, level)]
+    for time, new in edges:
+        if new != points[-1][1]:
+            points += [(time, points[-1][1]), (time + LOGIC_EDGE, new)]
+    wave = " ".join(f"{t:.9g} {vdd * v:.6g}" for t, v in points)
+    return [f"v{node} {node}_s 0 pwl({wave})", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
+
+
+def transient(bench, lines, name, tstop, signals, largest):
+    """Run lines with a transient to tstop in steps of at most largest; (t, *signals)."""
+    deck = "\n".join(lines + [
+        ".options klu", INTEGRATION, f".save {' '.join(signals)}",
+        f".tran {STEP} {tstop:.9g} 0 {largest}",
+        ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", ".endc", ".end"]) + "\n"
+    spice.run(deck, name, bench.folder, tstop=tstop, data=f"{name}.txt")
+    data = spice.read_data(bench.folder / f"{name}.txt", columns=2 * len(signals))
+    return measure.traces(data, len(signals))
+
+
+# clock chain
+
+CHAIN_SIGNALS = ["v(en)", "v(vbn)", "v(vbl)", "v(div_rst)", "v(ck2)", "v(k0_d,k180_d)",
+                 "v(k90_d,k270_d)"]
+
+
+def chain_lines(bench, en, idle, div_rst, title):
+    """The data side's clock chain as the clock sweeps run it (Bench.data_side), at CODE, with
+    rx_bias and the slice's other tails on vbn and vbl; en, idle and div_rst are logic_source
+    arguments (level, edges)."""
+    vdd = bench.vdd
+    lines = bench.head(title, channel=False) + ["vslice vdd 0 {vdd}"]
+    lines += logic_source("en", vdd, *en) + logic_source("div_rst", vdd, *div_rst)
+    lines += bench.codes(CODE) + clocks.quadrature()
+    lines += ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}", "cw_vbl vbl 0 {cwire}",
+              f"vtail tail 0 {TAIL_VOLTS}",
+              frontend._device("ntails_vbn", "tail", "vbn", "0", "nmos_slvt", VBN_FINS),
+              frontend._device("ntails_vbl", "tail", "vbl", "0", "nmos_slvt", VBL_FINS)]
+    # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
+    lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
+    return lines + bench.data_side(logic_source("idle", vdd, *idle))
+
+
+def bias_wake(t, en, vbn, vbl, release, half):
+    """Time from en's rise through half to the last instant either bias line lies outside
+    SETTLED of its level, the mean over the bench clock period before release; fails when a
+    line ends below STARTED, or settles later than a clk_ref period before release."""
+    rises = measure.crossings(t, en, half, "rise")
+    rises = rises[rises < release]
+    if len(rises) != 1:
+        raise ValueError(f"en rises {len(rises)} times before the release")
+    before = (t >= release - clocks.PERIOD) & (t < release)
+    window = (t >= rises[0]) & (t < release)
+    if before.sum() < 2 or not window.any():
+        raise ValueError("the trace holds no settled bias before the release")
+    last = rises[0]
+    for line in (vbn, vbl):
+        level = float(np.mean(line[before]))
+        if level < STARTED:
+            raise ValueError(f"the bias did not restart: a line at {level:.3f} V")
+        outside = np.flatnonzero(window & (np.abs(line - level) > SETTLED * level))
+        if len(outside):
+            last = max(last, t[min(outside[-1] + 1, len(t) - 1)])
+    if last > release - REF_PERIOD:
+        raise ValueError(f"the bias settles {(release - last) * 1e9:.2f} ns before the release, "
+                         f"less than a clk_ref period")
+    return float(last - rises[0])
+
+
+def settled_crossings(t, pair_0_180, pair_90_270, stop):
+    """Each data sampler's last latch clock crossing before stop, as the clock sweeps read it,
+    and the largest move of any from its crossing two cycles earlier."""
+    crossings = blocks.sampler_crossings(t, pair_0_180, pair_90_270)
+    last = blocks.settled_instants(crossings, [stop], 0.0)[0]
+    earlier = blocks.settled_instants(crossings, [stop - 2 * CYCLE], 0.0)[0]
+    return last, float(np.max(np.abs(blocks.wrap(last - earlier, CYCLE))))
+
+
+def wake(bench, wait=WAKE_WAIT):
+    """The model's wake from idle, on the clock chain: from the operating point in idle (en low,
+    idle and div_rst high), en rises at RELEASE and idle and div_rst fall together wait later,
+    as rx_seq's WAKE_BIAS and WAKE_CLOCKS drive them.
+
+    Returns the bias wake (en rising to vbn and vbl within 1 %), the clock wake (the release
+    to ck2's first rise, as blocks.clock_start reads it) and the bias lines' levels.
+    """
+    release = RELEASE + wait
+    stop = release + AFTER
+    lines = chain_lines(bench, (0, [(RELEASE, 1)]), (1, [(release, 0)]), (1, [(release, 0)]),
+                        "wake from idle, clock chain")
+    t, en, vbn, vbl, rst, ck2 = transient(bench, lines, "wake", stop, CHAIN_SIGNALS[:5],
+                                          CHAIN_STEP)
+    half = bench.vdd / 2
+    try:
+        bias = bias_wake(t, en, vbn, vbl, release, half)
+        clock = blocks.clock_start(t, rst, ck2, half)
+    except ValueError as exc:
+        raise spice.SimulationError(f"wake: {exc}") from None
+    return {"bias_wake": bias, "clock_wake": clock, "vbn": float(vbn[t < release][-1]),
+            "vbl": float(vbl[t < release][-1])}
+
+
+def phase_run(bench, wait=WAKE_WAIT):
+    """The clock chain brought up as rx_seq does it (en high from the operating point, idle and
+    div_rst let go together at BRING_UP), closed into idle (en low, idle and div_rst high) ACTIVE
+    later, woken CHAIN_IDLE after that and released wait after en: each data sampler's settled
+    crossing before the close and at the end, and their largest last move."""
+    close = BRING_UP + ACTIVE
+    wake_at = close + CHAIN_IDLE
+    release = wake_at + wait
+    stop = release + AFTER
+    controls = (1, [(BRING_UP, 0), (close, 1), (release, 0)])
+    lines = chain_lines(bench, (1, [(close, 0), (wake_at, 1)]), controls, controls,
+                        "idle and wake, clock chain")
+    t, en, vbn, vbl, rst, ck2, first, second = transient(bench, lines, "phase", stop,
+                                                         CHAIN_SIGNALS, CHAIN_STEP)
+    try:
+        bias_wake(t, en, vbn, vbl, release, bench.vdd / 2)
+        before, move_before = settled_crossings(t, first, second, close)
+        after, move_after = settled_crossings(t, first, second, stop)
+    except ValueError as exc:
+        raise spice.SimulationError(f"phase: {exc}") from None
+    return {"before": before, "after": after, "move": max(move_before, move_after)}
+
+
+def phase_shift(before, after):
+    """Each sampler's crossing after the wake less before the idle, modulo a UI into
+    [-UI/2, UI/2), and the whole UIs it moved by modulo a 4 GHz cycle; the worst by size."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.shape != after.shape or before.size == 0:
+        raise ValueError("one crossing before and one after for each sampler are needed")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise ValueError("a crossing is not a finite number")
+    moved = blocks.wrap(after - before, CYCLE)
+    shifts = blocks.wrap(moved, UI)
+    whole = np.rint((moved - shifts) / UI).astype(int)
+    worst = int(np.argmax(np.abs(shifts)))
+    return {"shifts": shifts, "whole_ui": whole, "worst": float(shifts[worst])}
+
+
+# whole slice
+
+SLICE_SIGNALS = ["i(vslice)", "v(clk_ref)", "v(xslice.vbn)", "v(xslice.vbl)"]
+
+
+def average_current(t, current, clock, start, stop, half, periods=1):
+    """The supply's current, positive into the slice, averaged over the first `periods` whole
+    clock periods between rising crossings of clock through half from start on, ending by stop.
+    current is the supply source's branch current (negative while it feeds the slice)."""
+    t, current = measure._trace(t, current)
+    _, clock = measure._trace(t, clock)
+    if periods < 1:
+        raise ValueError("at least one period is needed")
+    rises = measure.crossings(t, clock, half, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < periods + 1:
+        raise ValueError(f"{len(rises) - 1 if len(rises) else 0} whole clock periods between "
+                         f"{start:.4g} and {stop:.4g} s, {periods} needed")
+    first, last = rises[0], rises[periods]
+    grid = np.concatenate([[first], t[(t > first) & (t < last)], [last]])
+    charge = np.trapezoid(np.interp(grid, t, current), grid)
+    return float(-charge / (last - first))
+
+
+def slice_run(bench):
+    """The whole slice as the lane runs it (trim TRIM, its CTLE code, CODE held by their
+    sources, cal_en low), its pads held at a steady one by the bench transmitter without the
+    channel: brought up as rx_seq does it (en high from the operating point, idle and div_rst
+    let go at RELEASE) and closed into idle at SLICE_CLOSE. The supply current over a clk_ref
+    period before the close and once idle, and the bias lines then."""
+    vdd = bench.vdd
+    controls = (logic_source("en", vdd, 1, [(SLICE_CLOSE, 0)])
+                + logic_source("idle", vdd, 1, [(RELEASE, 0), (SLICE_CLOSE, 1)])
+                + logic_source("div_rst", vdd, 1, [(RELEASE, 0), (SLICE_CLOSE, 1)]))
+    lines = bench.head("idle, whole slice", channel=False)
+    lines += frontend.transmitter(np.ones(4, dtype=int), channel=False)
+    lines += clocks.quadrature() + bench.slice(CODE, TRIM, logic.ctle_code(TRIM), controls)
+    t, supply, clock, vbn, vbl = transient(bench, lines, "slice", SLICE_STOP, SLICE_SIGNALS,
+                                           SLICE_STEP)
+    half = vdd / 2
+    try:
+        active = average_current(t, supply, clock, ACTIVE_FROM, SLICE_CLOSE, half)
+        idle = average_current(t, supply, clock, SLICE_CLOSE + IDLE_SETTLE, SLICE_STOP, half)
+    except ValueError as exc:
+        raise spice.SimulationError(f"slice: {exc}") from None
+    settle = SLICE_CLOSE + IDLE_SETTLE
+    on = t < SLICE_CLOSE
+    return {"active": active, "idle": idle,
+            "bias_on": (float(vbn[on][-1]), float(vbl[on][-1])),
+            "bias_idle": (float(np.interp(settle, t, vbn)), float(np.interp(settle, t, vbl)))}
+
+
+# logic
+
+def parse_sequence(text):
+    """The Icarus run's record: each control's edges as (level, ns), the idle and wake
+    requests in ns, and the kept outputs before the idle and after the wake."""
+    record = {"edges": {"en": [], "idle": [], "div_rst": []}, "before": {}, "after": {}}
+    for line in text.splitlines():
+        if line.startswith("error"):
+            raise BenchError(f"idle_tb: {line}")
+        found = re.fullmatch(r"edge (en|idle|div_rst) ([01]) (\d+\.\d+)", line.strip())
+        if found:
+            record["edges"][found.group(1)].append((int(found.group(2)), float(found.group(3))))
+            continue
+        found = re.fullmatch(r"(idle_request|wake_request) (\d+\.\d+)", line.strip())
+        if found:
+            record[found.group(1)] = float(found.group(2))
+            continue
+        found = re.fullmatch(r"(before|after) (\w+) = (-?\d+)", line.strip())
+        if found and found.group(2) in KEPT:
+            record[found.group(1)][found.group(2)] = int(found.group(3))
+            continue
+        if re.match(r"(edge|before|after|idle_request|wake_request)\b", line.strip()):
+            raise BenchError(f"idle_tb printed a garbled line: {line!r}")
+    for side in ("before", "after"):
+        missing = [name for name in KEPT if name not in record[side]]
+        if missing:
+            raise BenchError(f"idle_tb printed no {side} value of {', '.join(missing)}")
+    for name in ("idle_request", "wake_request"):
+        if name not in record:
+            raise BenchError(f"idle_tb printed no {name}")
+    return record
+
+
+def sequence_times(record):
+    """From the record: the close (en falling, idle and div_rst rising, all at once after the
+    idle request), the wake (en rising after the wake request) and the release (idle and
+    div_rst falling together after it), in seconds; fails when they are not so."""
+    edges = record["edges"]
+
+    def first(name, level, after):
+        times = [ns for value, ns in edges[name] if value == level and ns > after]
+        if not times:
+            raise BenchError(f"{name} never goes {level} after {after:.3f} ns")
+        return times[0]
+
+    request, woken = record["idle_request"], record["wake_request"]
+    close = {name: first(name, level, request)
+             for name, level in (("en", 0), ("idle", 1), ("div_rst", 1))}
+    if len(set(close.values())) != 1 or close["en"] > woken:
+        raise BenchError(f"the close is not one edge before the wake: {close}")
+    wake_at = first("en", 1, woken)
+    release = {name: first(name, 0, wake_at) for name in ("idle", "div_rst")}
+    if len(set(release.values())) != 1:
+        raise BenchError(f"idle and div_rst are released apart: {release}")
+    return {"close": close["en"] * 1e-9, "wake": wake_at * 1e-9,
+            "release": release["idle"] * 1e-9}
+
+
+def changed(record):
+    """The kept outputs that differ between the word before the idle and the first after."""
+    return [name for name in KEPT if record["before"][name] != record["after"][name]]
+
+
+def sequence(folder):
+    """rx_logic in Icarus through bring-up, an idle request, 1 us of idle and the wake
+    (benches/idle_tb.sv); its parsed record."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "idle_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(TESTBENCH),
+                            *map(str, SOURCES)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog: {build.stderr.strip()[-400:]}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (folder / "idle_tb.log").write_text(run.stdout)
+    if run.returncode != 0:
+        raise BenchError(f"idle_tb: exit {run.returncode}: {run.stdout[-400:]}")
+    return parse_sequence(run.stdout)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None, choices=spice.CORNERS)
+    parser.add_argument("--rtl-wait", action="store_true",
+                        help="release the decks' clocks rx_seq's 17 clk_ref periods after en")
+    args = parser.parse_args()
+    import lane
+
+    name = None if spice.under_signoff() and args.corner is None else (args.corner or "tt")
+    folder = spice.workdir("idle", None if spice.under_signoff() else name)
+    bench = lane.Bench(name or "tt", folder)
+
+    record = sequence(folder / "logic")
+    times = sequence_times(record)
+    waited = times["release"] - times["wake"]
+    if abs(waited - RTL_WAIT) > 1e-12:
+        raise BenchError(f"rx_seq releases the clocks {waited * 1e9:.3f} ns after en, not "
+                         f"{RTL_WAIT * 1e9:.0f} ns")
+    wait = RTL_WAIT if args.rtl_wait else WAKE_WAIT
+
+    # the decoder's listing, made here once for the runs to inherit
+    pi.code_levels(CODE, bench.folder)
+    runs = lane.in_processes([(lane.timed, (wake, bench, wait)),
+                              (lane.timed, (phase_run, bench, wait)),
+                              (lane.timed, (slice_run, bench))])
+    woken, phases, currents = (result for result, _, _ in runs)
+    shift = phase_shift(phases["before"], phases["after"])
+    kept = changed(record)
+
+    print(f"# {bench.corner['name']}, schematic; rx_seq in Icarus: close (en, idle and div_rst "
+          f"together) {(times['close'] - record['idle_request'] * 1e-9) * 1e9:.0f} ns after the "
+          f"idle request, en {(times['wake'] - record['wake_request'] * 1e-9) * 1e9:.0f} ns "
+          f"after the wake request, idle and div_rst released {waited * 1e9:.0f} ns after en; "
+          f"the decks release them {wait * 1e9:.0f} ns after en")
+    print(f"# clock chain at code {CODE}: bias woken to vbn {woken['vbn']:.4f} V and vbl "
+          f"{woken['vbl']:.4f} V; crossings move by {phases['move'] * 1e12:.3f} ps at most over "
+          f"the two cycles before each reading")
+    shifts = " ".join(f"{x * 1e12:+.3f}" for x in shift["shifts"])
+    print(f"# phase after the wake less before the idle, data q0..q3: {shifts} ps; the dividers "
+          f"restarted {', '.join(str(k) for k in shift['whole_ui'])} UI away")
+    print(f"# whole slice: bias {currents['bias_on'][0]:.4f} and {currents['bias_on'][1]:.4f} V "
+          f"before the close, {currents['bias_idle'][0] * 1e3:.2f} and "
+          f"{currents['bias_idle'][1] * 1e3:.2f} mV once idle; idle draws "
+          f"{100 * currents['idle'] / currents['active']:.1f} % of the active current")
+    for deck, (_, wall, cpu) in zip(("wake", "phase", "slice"), runs):
+        print(f"# {deck} deck: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
+    print("# kept outputs, before and after: " + ", ".join(
+        f"{k} {record['before'][k]} {record['after'][k]}" for k in KEPT))
+    print(f"idle_current_ua = {currents['idle'] * 1e6:.1f}")
+    print(f"active_current_ua = {currents['active'] * 1e6:.1f}")
+    print(f"bias_wake_ns = {woken['bias_wake'] * 1e9:.3f}")
+    print(f"clock_wake_ns = {woken['clock_wake'] * 1e9:.3f}")
+    print(f"phase_shift_ps = {abs(shift['worst']) * 1e12:.3f}")
+    print(f"codes_changed = {len(kept)}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()

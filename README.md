@@ -160,8 +160,8 @@ with its reason, and CI prints that list.
 
 Both commands work on a fresh clone and do their own set-up (the Python packages of
 requirements.txt through pip, cocotb among them; ngspice 45 with OSDI, the ASAP7 models in $PDK_ROOT,
-Icarus Verilog 13, Verilator, Yosys and signoff come with the machine, and the Makefile stops at
-once if one is missing).
+Icarus Verilog 13, Verilator, Yosys, OpenROAD with its stock flow in $FLOW_HOME, KLayout and signoff
+come with the machine, and the Makefile stops at once if one is missing).
 
 | command | what it does |
 |---|---|
@@ -171,7 +171,8 @@ once if one is missing).
 `.ci/run` calls `make test` and prints the run's CPU time at its end. While designing, one bench at
 one corner runs as `signoff sim signoff/rx.toml BENCH --corner tt`. Other targets: `make model`
 (the model bench at `CORNER`), `make logic` (the logic bench), `make op` (operating points),
-`make pi`, `make channel`, and `make case`, which regenerates the logic bench's parameter case
+`make pi`, `make channel`, `make flow` (rx_logic through the stock OpenROAD flow, which also
+redraws doc/rx_logic_routed.png), and `make case`, which regenerates the logic bench's parameter case
 tests/cases/model_tt.json from the typical corner's block runs.
 
 Three targets run outside CI and record their results. `make crossed` runs each block's shortest
@@ -203,9 +204,10 @@ its first 40 minutes.
 | circuits/ | one block a file, hand-written `.subckt`s; clk_div2, demux4 and rx_slice are levels of instances and wire loads |
 | sizing/ | gm/ID and delay table generators and their tables |
 | channel/ | the board channel generator, its RLGC ladder, vector-fit model and Touchstone file |
-| benches/ | the command benches (lane and model, logic, op, pi, term, rl, offset, channel), block runs, measurements, the PRBS source, and the crossed-corner and wire-load scripts; benches/logic_tb/ holds the cocotb test and the Icarus reset test |
+| flow/ | rx_logic's flow configuration, its SDC and the flow's hook script |
+| benches/ | the command benches (lane and model, logic, flow, idle, op, pi, term, rl, offset, channel), block runs, measurements, the PRBS source, and the crossed-corner and wire-load scripts; benches/logic_tb/ holds the cocotb test and the Icarus reset test |
 | model/ | the statistical and bit-level model and its parameter file's format |
 | rtl/ | rx_logic and its modules, SystemVerilog |
 | tests/ | pytest known-answer tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, review status, the crossed-corner and wire-load reports, plots |
+| doc/ | the datasheet, design review, design notes, review status, the logic's description, the crossed-corner and wire-load reports, plots |

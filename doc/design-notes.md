@@ -298,3 +298,49 @@ margins and the bench states this.
 with six digits (1.50547e-08 s) while the check compared the waveform's last time with the unrounded
 1.505472e-08 s at a tolerance of 1e-6, so a run that had reached its end read as cut short. Every
 deck now writes its stop time with nine digits.
+
+**The word clock's paths missed 2 ns by 1.9 ns at the slow corner in the first synthesis.** The
+CDR's early and late counts were written as running sums in a loop over the 32 bit pairs, which
+synthesises to a chain of 32 adders, and the vote, integral and phase update followed it in the same
+word. The counts of rx_cdr, rx_align and rx_prbs7_chk now come from rx_ones, a balanced adder tree
+of the same function; the logic bench's 18 cases pass unchanged and the flow closes with 46.8 ps of
+setup slack at the slow corner.
+
+**The word clock's gate could take its enable as the latch closed.** rx_clkgate synchronised the
+enable on ck2's falling edge, the edge on which the divider moves the raw word clock, so the enable
+could change at the latch's input just as the raw clock rose and closed it. The enable is now
+synchronised on ck2's rising edge, half a ck2 period from every edge of the raw clock.
+
+**The host's ports cost 355 hold buffers after the clock tree.** The register port's input delays
+counted from the ideal clock edge, so with about 150 ps of tree latency every APB input looked like a
+hold miss. The register port and the analog controls now count from the mean clock arrival at the
+registers (the SDC reads it after the tree), and the comparator and rank2's bytes, which leave the
+analog ahead of the logic's tree, count from the port. The repair after the tree inserted 20 hold
+buffers.
+
+**The flow's global placement stopped in OpenSTA at a lower density.** At a core utilisation of
+30 % and a placement density of 0.40, timing-driven global placement aborted on an assertion in
+OpenSTA's required-time update, twice on the same input; the same placement with timing-driven mode
+off routed with as many violations in its first pass. The flow keeps 40 % and 0.55, which route
+clean.
+
+**The per-corner slack report used a flag this OpenSTA no longer has.** report_worst_slack takes no
+-corner; the flow's hook now writes each corner's worst setup and hold slack from `worst_slack
+-scene`, and the bench fails when a corner or a slack is missing from that report.
+
+**The slice draws a quarter to a third of its active current in idle.** The idle bench read 4.02 of
+12.28 mA at tt (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff). Idle stops the bias, the
+interpolator tails and clk_buf, but a current-sourceless latch has no tail to turn off: it conducts
+through whichever clocked pair the stopped clocks leave on, so every divider and DEMUX latch keeps
+its share (about 1.8 mA for one side's divider, DEMUX and rank in an early run). Not mended: holding
+both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it.
+
+**The idle bench's decks stopped on "timestep too small" when the clocks were released.**
+Trapezoidal integration with steps up to 25 ps stalled at the release, and gear did too after the
+full 34 ns wait. The clock chain's decks run with gear and steps up to 10 ps, the whole slice with
+steps up to 5 ps.
+
+**The phase deck restarted the dividers 2 UI away at ff.** Releasing div_rst 0.3 ns after the
+operating point starts the dividers one 8 GHz period away from a release on a settled chain, so the
+phase before the idle and after the wake differed by 2 UI. The phase deck now brings the chain up a
+clk_ref period later, and the dividers restart in the same phase at every corner.

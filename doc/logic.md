@@ -16,9 +16,9 @@ checker (rx_prbs7_chk). One clk_ref cycle is one word time.
 rx_gearbox takes d and e on ck2's falling edge, 250 ps after rank2 launches them, into three byte
 slots and assembles the word with the fourth byte. A 4-bit counter on ck2's falling edge gives the
 raw word clock (its bit 1), which rises two ck2 periods after the assembled word changed and two
-before it changes next. rx_clkgate synchronises the sequencer's gate enable on ck2's falling edge
-and passes it through a latch that is transparent only while the raw clock is low, so clk_word
-never carries a short pulse. The gate opens only after the bias wait and after clk_ref has seen
+before it changes next. rx_clkgate synchronises the sequencer's gate enable on ck2's rising edge,
+half a ck2 period away from every edge of the raw clock, and passes it through a latch that is
+transparent only while the raw clock is low, so clk_word never carries a short pulse. The gate opens only after the bias wait and after clk_ref has seen
 ck2 toggle (bit 3 of the counter, three changes).
 
 rx_cdr is a bang-bang loop. The Alexander detector compares each edge sample with the data bits
@@ -85,7 +85,7 @@ the lock time-out, 4096).
 |---|---|---|
 | rst_n | pad, each domain | asserted asynchronously; released through a two-flop synchroniser on clk_ref, clk_word and ck2's falling edge |
 | idle_req | pad, clk_ref | two-flop synchroniser |
-| gate enable | clk_ref, ck2 | two-flop synchroniser on ck2's falling edge, then the gate's latch |
+| gate enable | clk_ref, ck2 | two-flop synchroniser on ck2's rising edge, then the gate's latch |
 | ck2 heartbeat (counter bit 3), word heartbeat (word counter bit 2) | ck2, clk_word to clk_ref | two-flop synchroniser, levels of at least 4 ns |
 | loop run (sequencer and freeze bit), align request, checker re-seed toggle | clk_ref, clk_word | two-flop synchroniser each |
 | manual code and enable, hold, dead band, gain, align window | clk_ref, clk_word | rx_handoff: toggle handshake of a held copy |
@@ -136,6 +136,31 @@ Byte addresses; an unaligned address reads 0 and writes nothing.
 | 0x28 | TRIM | rw | [3:0] default trim (7), [11:8], [15:12], [19:16] CTLE thresholds (6, 8, 11) |
 | 0x2C | SCRATCH | rw | 32 bits (0) |
 
+## Implementation
+
+rx_logic goes through the kit's stock OpenROAD flow (`make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk`, run by `python3 benches/flow.py`). Synthesis maps to the slow
+library, and placement, the clock tree and routing are timed and repaired at the kit's slow
+(0.63 V, 100 C) and fast (0.77 V, 0 C) libraries together, both wider than the specified supply
+range. flow/rx_logic.sdc is in ps and fF:
+
+| clock or port | constraint |
+|---|---|
+| clk_ref, ck2 | 2000 ps and 500 ps at their ports |
+| clk_word | ck2 divided by four on its falling edges, made on the gate's output |
+| d, e | 28.9 ps least and 56.3 ps most after ck2 rises at the port (rank2 at ff and ss, benches/demux.py chain) |
+| cmp | 0 to 400 ps after clk_ref at the port |
+| register port, analog controls, word, pi_t, pi_s | 0 to 400 ps, counted from the mean clock arrival at the registers once the tree is built |
+| rst_n, idle_req | at most 500 ps, no hold check (synchronised) |
+| clk_ref to and from ck2, and to and from clk_word | at most 500 ps and 1000 ps, no hold check (synchronisers, handshakes and the wake advance) |
+| every path | 5 % derate, early and late, on cells and nets |
+
+flow/rx_logic.tcl reads the SDC again once the tree is built and repairs timing (the flow's own
+repair at that step is skipped), and after the final report writes each corner's worst slacks.
+The bench reads the violations left by detailed routing, those slacks and the power of each corner
+from the flow's own reports, and fails when a report is missing or a line is not understood.
+doc/rx_logic_routed.png is the flow's picture of the routed block.
+
 ## Verification
 
 `python3 benches/logic.py` runs the Icarus reset test (benches/logic_tb/reset_test.sv: every
@@ -162,4 +187,6 @@ the transistor lane).
 benches. `--plot FILE` draws the code against words through acquisition and a wake at +200 ppm.
 
 tests/faults/termcal_keeps_last_code.patch leaves the trim on the last code of the sweep after a
-failed search; the rext cases then fail (failures = 4).
+failed search; the rext cases then fail (failures = 4). tests/faults/sdc_crossing_in_ns.patch
+writes the bound on the crossings from clk_ref into ck2 in ns; the flow bench's setup slacks then
+read -0.186 ns slow and -0.085 ns fast.

@@ -7,7 +7,7 @@ waits.
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
-| R1 clock for the logic in idle | clk_refdiv on the bench I clock, never gated; logic case "bias never starts" | clk_ref 500 MHz at tt, ss and ff (benches/demux.py refdiv, schematic); time-out flag set, word clock stopped (bench logic, RTL) | `idle` |
+| R1 clock for the logic in idle | clk_refdiv on the bench I clock, never gated; logic case "bias never starts"; bench `idle` takes the slice into idle and back on transistors | clk_ref 500 MHz at tt, ss and ff (benches/demux.py refdiv, schematic); time-out flag set, word clock stopped (bench logic, RTL); idle and wake figures in README.md (bench idle, schematic and RTL) | |
 | R2 Q core turned by 90 degrees | bench `pi`, both cores from rx_pi_dec over 64 codes | I-to-Q gap error 0.076 ps tt, 0.215 ps ss, 0.057 ps ff (schematic) | |
 | R3 dither against loop latency | proportional path held L + 1 words, L = 4 with the DEMUX and rank as a word | code wander once locked 3.21 to 3.89 codes at +-200 ppm (bench model, model with the RTL) | |
 | R4 decision band and sampler size | sampler pair of 64 fins a side; the model reads the eye at the band; bench `offset` (40 fixed seeds, delvtrand on every device) | sampler 3 sigma 9.20 mV at tt (bench offset, schematic), 8.6 to 10.5 mV at (a) to (e) (doc/crossed-corners.md); band +-9.7 mV tt, +-11.1 mV ss, +-9.1 mV ff (bench model) | |
@@ -18,17 +18,17 @@ waits.
 | R9 trim range and fail test | bench `term` at ss and ff; rx_termcal fails only with no sign change | 50.52 Ohm at ss (code 2), 50.82 Ohm at ff (code 13) (bench term, schematic); rext open and shorted keep code 7 and set the flag (bench logic, RTL) | |
 | R10 budget arithmetic | lane energy | 0.544 pJ/bit tt, 0.446 ss, 0.746 ff (bench lane, schematic) | |
 | C1 trim range with comparator offset | bench `term` with cal_cmp's offset at +5 and -5 mV | 48.15 to 52.22 Ohm tt, 48.59 to 52.53 Ohm ss, 48.93 to 52.97 Ohm ff over the offsets and common modes (bench term, schematic); 48.57 to 53.38 Ohm at (a) to (e) (doc/crossed-corners.md) | |
-| C2 rank2 to gearbox transfer | the gearbox takes d and e on ck2's falling edge; the lane reads there | rank setup before ck2 falls 197.1 ps tt, 177.4 ps ss, 208.7 ps ff (bench lane, schematic) | `review_c2` |
+| C2 rank2 to gearbox transfer | the gearbox takes d and e on ck2's falling edge; the lane reads there; bench `flow` constrains d and e 28.9 to 56.3 ps after ck2 rises | rank setup before ck2 falls 197.1 ps tt, 177.4 ps ss, 208.7 ps ff (bench lane, schematic); flow slacks in README.md (bench flow, routed layout) | |
 | R11 no gear at wake | wake advance from the frozen integral, counted on clk_ref | 35 words from the wake request at +-200 ppm, every corner (bench model); 35 words on the tt case (bench logic) | |
 | R12 fractional integral path | one phase accumulator, dead band 8 in tracking | wander at most 3.69 codes on the tt case (bench logic, held to 4) | |
-| R13 replica at the lane's gate-source voltage | term_replica's centre node driven to the lane's vcm by a buffer; trip at 50.46 Ohm in the replica's terms; bench `term` at both ends of the common-mode range | 49.39 to 51.86 Ohm at 0.50 and 0.60 V at tt, ss and ff (bench term, schematic) | `term_ss_common_500_offset` |
+| R13 replica at the lane's gate-source voltage | term_replica's centre node driven to the lane's vcm by a buffer; trip at 50.46 Ohm in the replica's terms; bench `term` at both ends of the common-mode range | 49.39 to 51.86 Ohm at 0.50 and 0.60 V at tt, ss and ff (bench term, schematic); ss with 0.50 V and -5 mV of comparator offset together is stated in doc/datasheet.md (Limits of this release) | |
 | R14 CI time | logic bench on a committed case; model fault at ss only; the model bench leaves out the switching sweep | CPU of each bench in README.md | |
-| R15 tails in triode | bench `op` | least headroom 113.5 mV tt, 43.6 mV ss, 119.8 mV ff (schematic); 3.4 to 186.6 mV over (a) to (e), 3.4 mV at (d) (doc/crossed-corners.md, schematic) | `headroom_d_common_500` |
+| R15 tails in triode | bench `op` | least headroom 113.5 mV tt, 43.6 mV ss, 119.8 mV ff (schematic); 3.4 to 186.6 mV over (a) to (e), 3.4 mV at (d) (doc/crossed-corners.md, schematic); (d) with a 0.50 V common mode is stated in doc/datasheet.md (Limits of this release) | |
 | R16 CTLE peaking spread | 2-bit degeneration code in the second stage, set by the logic from the trim code (thresholds 6, 8, 11); window 10 to 16 dB | pair peaking at 8 GHz 14.01 dB tt (code 1), 12.58 dB ss (code 0), 15.39 dB ff (code 3) (bench lane, schematic); 14.35, 12.59, 13.18, 10.65, 15.55 dB at (a) to (e) (doc/crossed-corners.md) | |
 | R17 sampler hold swing | bench `op` | 359.3 mV tt, 351.9 mV ss, 365.2 mV ff; 336.0 to 376.0 mV over (a) to (e) (doc/crossed-corners.md, schematic) | |
 | R18 one turn of the interpolator | pi bench fails unless each core goes round once | tests/test_measure.py on a two-turn list | |
 | R19 measurements with known answers | measure.energy_per_bit, the phase read, the latency | tests/test_measure.py, tests/test_pi.py, tests/test_frontend.py | |
 | R20 words read at ck2's falling edge | lane.words | rank setup printed (above); tests/test_lane.py | |
-| R21 input common-mode range | `make cmrange` (front end, channel and sampler load, trim nearest 50 Ohm at each common mode); bench `term` at 0.50 and 0.60 V | front-end eye at 0.50 / 0.55 / 0.60 V: 440.3 / 392.3 / 312.4 mV, 0.832 / 0.842 / 0.842 UI at ss; 450.9 / 433.2 / 402.5 mV, 0.825 / 0.826 / 0.833 UI at ff (make cmrange on the tree of e4a7b98, schematic) | `headroom_d_common_500` |
+| R21 input common-mode range | `make cmrange` (front end, channel and sampler load, trim nearest 50 Ohm at each common mode); bench `term` at 0.50 and 0.60 V | front-end eye at 0.50 / 0.55 / 0.60 V: 440.3 / 392.3 / 312.4 mV, 0.832 / 0.842 / 0.842 UI at ss; 450.9 / 433.2 / 402.5 mV, 0.825 / 0.826 / 0.833 UI at ff (make cmrange on the tree of e4a7b98, schematic); the range is stated in doc/datasheet.md | |
 | R22 tests fail without their tools | tests/test_prbs.py | | |
 | R23 channel fit at DC | bench `channel` | fit 9.7255 mA against the ladder's 9.7255 mA (model of the board) | |
