@@ -45,9 +45,11 @@ moves the CTLE's peaking. The transmitter sets the input common mode, 0.50 to 0.
 ## Results
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
-570fa07 (2026-12-20), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
-models), model (the statistical or bit-level model on that corner's block runs), or RTL. Nothing is
-drawn, so no figure is extracted. A lane run compares 128 bits after settling with noiseless
+1ee6554 (2026-12-20), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
+models), model (the statistical or bit-level model on that corner's block runs), RTL, or the routed
+layout of the logic (the stock OpenROAD flow). Nothing analog is drawn, so no figure is extracted.
+doc/datasheet.md gives the same figures with the ports, registers, energy, common-mode range,
+idle, wire loads and the limits of this release. A lane run compares 128 bits after settling with noiseless
 devices: zero errors there is a functional result, not an error rate. The model's BER is an
 estimate that assumes 0.01 UI rms random jitter, +-200 ppm, each sampler's offset inside the
 decision band, and no voltage noise, crosstalk or supply noise.
@@ -73,7 +75,9 @@ decision band, and no voltage noise, crosstalk or supply noise.
 | differential return loss, 100 MHz to 8 GHz | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
 | differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
 | sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
-| logic through the OpenROAD flow | no violation, no negative slack | not built | | | signoff/pending |
+| logic: violations after detailed routing | 0 | 0 | | | routed layout, flow |
+| logic: worst setup and hold slack, kit's slow library, 5 % derate | >= 0 ns | 0.0468 ns, 0.0149 ns | | | routed layout, flow |
+| logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1941 ns, 0.0058 ns | | | routed layout, flow |
 
 The term bench calibrates five times at each corner, each a transient of the replica and cal_cmp on
 transistors followed by rx_termcal's search in Icarus: nominal, with the comparator's offset at +5
@@ -95,7 +99,8 @@ The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.
 --stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, before the CTLE's
 degeneration code; 0.452 UI in the run above), and the loop's
 acquisition and a wake on the typical corner's case, doc/training_trace.png, from
-`python3 benches/logic.py --plot doc/training_trace.png` at commit b340ccb.
+`python3 benches/logic.py --plot doc/training_trace.png` at commit b340ccb. The routed logic,
+doc/rx_logic_routed.png, is the flow's own picture from a flow bench run on the tree of 1ee6554.
 
 Figures behind those rows, from the same runs:
 
@@ -113,6 +118,10 @@ Figures behind those rows, from the same runs:
 | least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.076 ps, 1.04 ps | 0.215 ps, 1.54 ps | 0.057 ps, 1.45 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
+| slice current in idle, and before it with no data | 4.02 mA, 12.28 mA | 2.76 mA, 10.53 mA | 5.63 mA, 16.00 mA | schematic, idle |
+| bias wake and clock wake after an idle | 3.365 ns, 0.720 ns | 4.677 ns, 0.765 ns | 2.289 ns, 0.565 ns | schematic, idle (the model's wake case takes both) |
+| phase after a wake less before the idle (own row, <= 1 ps); kept outputs changed (own row, 0) | 0.000 ps; 0 | 0.000 ps; 0 | 0.000 ps; 0 | schematic and RTL, idle |
+| logic power, the flow's estimate at default activity | 1.220 mW at the kit's slow library, 1.950 mW at its fast one | | | routed layout, flow |
 
 At ss and ff the edge samplers on transistors sit late of the transitions at the code the logic
 found on the model (a balance of 1.000 means every edge sample in the 128 bits took the following
@@ -133,9 +142,9 @@ The transmitter sets the receiver's input common mode, 0.50 to 0.60 V. `make cmr
 tree gave front-end eyes at the post-amplifier of 440.3, 392.3 and 312.4 mV (0.832, 0.842 and 0.842
 UI) at 0.50, 0.55 and 0.60 V at ss, and 450.9, 433.2 and 402.5 mV (0.825, 0.826 and 0.833 UI) at ff
 (schematic, 127 bits through the channel, trim nearest 50 Ohm at each common mode). Two combined
-cases are open and listed in signoff/pending: at (d) with a 0.50 V common mode the first CTLE stage's
-tail is 24 mV short of saturation, and at ss a 0.50 V common mode together with -5 mV of
-comparator offset leaves no code below the replica's trip.
+cases are stated in doc/datasheet.md as limits of this release: at (d) with a 0.50 V common mode
+the first CTLE stage's tail is 24 mV short of saturation, and at ss a 0.50 V common mode together
+with -5 mV of comparator offset (4.2 sigma) leaves no code below the replica's trip.
 
 On ASAP7 nothing analog is drawn, so the wire-load report stands in for a layout step: `make
 wireload` ran every bench at every corner it runs at with 0.3 fF on every local net, against the
@@ -152,9 +161,9 @@ and was run again after the fix. The report was written from those runs at f5909
 The project needs the sign-off command `signoff`, which is installed on the project's machines.
 `signoff run signoff/rx.toml` runs every bench at the typical, slow and fast corners and holds each
 figure to the specification's limits (signoff/rx.limits.toml, an equal copy of the locked file).
-Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built, the verdict
-is SIGNOFF OPEN: every row that is not met, and every part not built yet, stands in signoff/pending
-with its reason, and CI prints that list.
+Only a last line of SIGNOFF PASS is signed off. A row that is not met, or a part of the
+specification not built yet, would stand in signoff/pending with its reason (the verdict is then
+SIGNOFF OPEN), and CI prints that list. A stretch row is printed and gates nothing.
 
 ## Commands
 
@@ -182,20 +191,25 @@ doc/wire-loads.md (with `ESTIMATED=build/signoff/rx/report.json` the estimated c
 whole sign-off run), and `make cmrange` runs the front end at transmitter common modes of 0.50,
 0.55 and 0.60 V at ss and ff.
 
-That run took 47 min 0 s on 8 cores, with a wire-load run of the benches beside it, and 219.5 min
-of CPU (3.66 CPU-hours, printed at the end of `.ci/run`), with the three planted faults caught. A
-second clean-clone run, of commit b5ef456 (the decks' stop times written with nine digits), gave the
-same figures and verdict in 51 min 36 s and 229.8 min of CPU, with the wire-load runs beside it for
-its first 40 minutes.
+The clean-clone run of 1ee6554 (empty HOME, 8 cores, nothing else running) ended SIGNOFF PASS
+with 32 of 32 rows and the four planted faults caught, after 509 pytest tests. It took 59 min 37 s
+and 325.5 min of CPU (5.42 CPU-hours, printed at the end of `.ci/run`). That is over the 3.5
+CPU-hours that keep a run on a 2-core machine inside 120 minutes. The logic's flow takes about 28
+CPU-minutes, most of it in detailed routing, and the layout fault runs it once more; the idle bench
+adds about 20. The benches' CPU also rose by a fifth to a quarter against the last run without
+them (lane 1867 s at tt then), with every core busy.
 
 | bench | CPU at each corner in the run above |
 |---|---|
-| lane | 2003 s tt, 1966 s ss, 2049 s ff (block runs about 1105 s of it) |
-| model | 887 s tt, 876 s ss, 887 s ff |
-| pi | 388 s tt, 380 s ss, 401 s ff |
-| term, rl | 225 s and 60 s tt, 201 s and 56 s ss, 234 s and 64 s ff |
-| offset | 304 s at tt |
-| channel, logic, op | 71 s, 17 s, about 3 s a corner |
+| lane | 2273 s tt, 2221 s ss, 2309 s ff (block runs about 1300 s of it) |
+| model | 942 s tt, 949 s ss, 933 s ff |
+| pi | 431 s tt, 439 s ss, 512 s ff |
+| idle | 399 s tt, 379 s ss, 439 s ff |
+| term, rl | 257 s and 83 s tt, 231 s and 77 s ss, 253 s and 88 s ff |
+| offset | 367 s at tt |
+| flow | 1685 s, once |
+| channel, logic, op | 78 s, 30 s, about 5 s a corner |
+| faults | 1106 s of wall time for the four, the flow's the longest |
 
 ## Repository
 

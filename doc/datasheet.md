@@ -1,0 +1,275 @@
+# waldmx receiver slice: datasheet
+
+waldmx receives 16 Gb/s NRZ data from a board channel with 16 dB of loss at 8 GHz and delivers
+32-bit words on a 500 MHz word clock. It is a pre-layout design on the ASAP7 predictive FinFET
+models at 0.7 V +-5 %, over 0 to 100 C. The input is terminated in 50 Ohm a side, trimmed against
+an off-chip resistor, and equalised by a two-stage CTLE and a post-amplifier. Two 1:4 DEMUXes
+sample data and edges at quarter rate on four-phase 4 GHz clocks, which two current-mode phase
+interpolators and two-latch dividers make from 8 GHz quadrature clocks. Every latch of the
+samplers, dividers and DEMUXes is a current-sourceless CML latch with PMOS triode loads (Mineyama
+et al., "A 20 Gb/s 1:4 DEMUX with Near-Rail-to-Rail Logic Swing in 90 nm CMOS process", sections
+II and III), so the last DEMUX latches drive the CMOS 1:2 rank with no level converter. The logic,
+rx_logic, assembles the words, closes a bang-bang CDR loop on the interpolator code, calibrates
+the termination, sequences bring-up and idle, checks PRBS7 and holds the registers.
+
+## Operation
+
+After reset the sequencer enables the bias and waits the bias wait (16 clk_ref cycles). It then
+calibrates the termination against the off-chip resistor, sets the second CTLE stage's
+degeneration code from the calibrated trim code, and releases the clocks. Once clk_ref has seen
+ck2 toggle, the word clock's gate opens, the edge and data samples are checked for alignment, and
+the CDR acquires with a halving gear before it tracks with a proportional and an integral path.
+The PRBS7 checker seeds itself from the received words. Every code and flag can be read on the
+register port.
+
+An idle request freezes the loop, closes the word clock's gate, and turns off the bias, the
+interpolator tails and the clock buffers while the dividers are held in reset. The trim, the
+interpolator code and the loop's integrator are kept. clk_refdiv and the clk_ref logic keep
+running, so a wake request is taken at once. On wake the bias is enabled first, the clocks follow
+after the bias wait, and the code advances by the integral path times the idle's length before
+tracking resumes. The checker re-seeds after every wake.
+
+## Ports
+
+The slice (rx_slice, transistors) and the logic (rx_logic, SystemVerilog) together form the IP.
+
+| port | direction | function |
+|---|---|---|
+| rxp, rxn | in | line input, 50 Ohm a side to the centre tap; common mode set by the transmitter, 0.50 to 0.60 V |
+| cip, cin, cqp, cqn | in | 8 GHz quadrature clocks (I and Q, differential) |
+| rext | in | off-chip 200 Ohm calibration resistor to vss |
+| vdd, vss | supply | 0.7 V +-5 % |
+| rst_n | in | asynchronous reset, active low |
+| idle_req | in | idle request, ORed with the register bit |
+| psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | register port on clk_ref |
+| prdata[31:0], pready | out | register read data; always ready |
+| word[31:0] | out | received word, bit 0 earliest, on clk_word |
+| clk_word | out | word clock, 500 MHz (ck2 divided by four), gated off in idle |
+| status[7:0] | out | locked, calibration failed, bias time-out, alignment miss, idle, phase[2:0] |
+
+The slice and the logic are joined by these signals:
+
+| signal | from, to | function |
+|---|---|---|
+| d[7:0], e[7:0], ck2 | slice, logic | data and edge bytes of the two rank2s, launched on the rise of ck2 (2 GHz) |
+| clk_ref | slice, logic | 500 MHz, the I clock divided by 16, never gated |
+| cmp | slice, logic | calibration comparator on clk_ref |
+| trim[3:0], ctle_g[1:0] | logic, slice | termination trim (t0 to t3) and the second CTLE stage's degeneration code (g0, g1) |
+| pi_t[15:0], pi_s[1:0] | logic, slice | interpolator units and pair signs, shared by both cores |
+| en, idle, div_rst, cal_en | logic, slice | bias enable; clock buffers and interpolator tails off; dividers held; replica and comparator on |
+
+## Registers
+
+Byte addresses on the register port. An unaligned address reads 0 and writes nothing.
+
+| address | name | access | fields (reset) |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | [0] idle request, [1] freeze, [2] manual code, [3] manual trim, [4] re-calibrate (pulse, reads 0), [13:8] manual code, [19:16] manual trim (all 0) |
+| 0x04 | STATUS | r | [7:0] status, [11:8] sequencer state, [17:12] time-outs (calibration, gate, alignment, lock, freeze), [18] checker synchronised, [19] calibrated, [20] frozen, [26:21] errors of the last word |
+| 0x08 | CODES | r | [5:0] code, [11:8] trim, [13:12] ctle_g, [31:16] comparator at each trim code |
+| 0x0C | INTEGRAL | r | integral path, signed, 2^-12 code a word |
+| 0x10 | ERRORS | r | checker's total errors, saturating |
+| 0x14 | WAKE | r | [17:0] last wake advance, 2^-12 code |
+| 0x18 | LOCK | r | [15:0] clk_ref cycles from acquisition to locked |
+| 0x1C | WAITS | rw | [15:0] bias wait (16), [23:16] cycles at each trim code (4) |
+| 0x20 | TIMEOUT | rw | [15:0] clock time-out (256), [31:16] lock time-out (4096) |
+| 0x24 | LOOP | rw | [2:0] hold L (4), [7:4] dead band (8), [11:8] integral gain shift (3), [17:12] align window in words (16) |
+| 0x28 | TRIM | rw | [3:0] default trim (7), [11:8], [15:12], [19:16] CTLE thresholds (6, 8, 11) |
+| 0x2C | SCRATCH | rw | 32 bits (0) |
+
+## Characteristics
+
+Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of
+commit 1ee6554 (2026-12-20), unless a row names another run, and says whether it comes from the
+schematic (pre-layout transistors in ngspice on the ASAP7 models, with junction areas and the
+estimated wire loads), the model (the statistical or bit-level model on that corner's block runs),
+the RTL, or the routed layout of the logic. Nothing analog is drawn, so no figure is extracted.
+
+| specification row | limit | tt | ss | ff | source, bench |
+|---|---|---|---|---|---|
+| PRBS7 errors through the channel, 16 Gb/s | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 484.8 mV | 393.3 mV | 432.3 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.848 UI | 0.862 UI | 0.826 UI | schematic, lane |
+| differential return loss, 100 MHz to 8 GHz, calibrated trim | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
+| differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
+| termination per side after calibration, every side of five cases | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
+| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.383 ps | 2.356 ps | 2.631 ps | schematic, pi |
+| interpolator least step (monotonic above 0) | >= 0 ps | 1.419 ps | 1.586 ps | 1.383 ps | schematic, pi |
+| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
+| sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.546 UI | 0.452 UI | 0.554 UI | model with the RTL, model |
+| words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
+| model against transistors, eye height | <= 20 % | 3.45 % | 3.79 % | 3.24 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 10.71 % | 5.96 % | 11.89 % | model and schematic, lane |
+| channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
+| channel ladder against its vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
+| channel pulse against an FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
+| logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
+| logic outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
+| logic: violations after detailed routing | 0 | 0 | | | routed layout, flow |
+| logic: worst setup and hold slack, kit's slow library, 5 % derate | >= 0 ns | 0.0468 ns, 0.0149 ns | | | routed layout, flow |
+| logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1941 ns, 0.0058 ns | | | routed layout, flow |
+
+Corners: tt is 0.70 V and 25 C; ss is 0.665 V, 100 C, resistors +20 % and capacitors +10 %; ff is
+0.735 V, 0 C, resistors -20 % and capacitors -10 %. Every local net carries 0.15 fF of estimated
+wire. The flow rows are timed at the kit's own libraries, slow at 0.63 V and 100 C and fast at
+0.77 V and 0 C, both outside the specified supply range.
+
+The project holds these figures to rows of its own as well:
+
+| row | limit | tt | ss | ff | source, bench |
+|---|---|---|---|---|---|
+| least tail headroom (VDS less VDSAT), front end and interpolator | >= 0 mV | 113.5 mV | 43.6 mV | 119.8 mV | schematic, op |
+| sampler's hold swing | >= 300 mV | 359.3 mV | 351.9 mV | 365.2 mV | schematic, op |
+| calibration comparator offset, mean + 3 sigma, 40 seeds | <= 5 mV at tt | 3.58 mV | | | schematic, offset |
+| phase after a wake less before the idle | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic, idle |
+| kept outputs changed across an idle | 0 | 0 | 0 | 0 | RTL, idle |
+
+Other figures of the same run:
+
+| figure | tt | ss | ff | source, bench |
+|---|---|---|---|---|
+| interpolator code the logic found at 0 ppm | 13 | 6 | 55 | model with the RTL, lane |
+| trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
+| CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
+| rank setup before ck2 falls (data-to-edge gap 0.500 UI) | 197.1 ps | 177.4 ps | 208.7 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm, peak to peak | 3.81 / 3.46 codes | 3.75 / 3.21 codes | 3.89 / 3.71 codes | model with the RTL, model |
+| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.076 ps, 1.04 ps | 0.215 ps, 1.54 ps | 0.057 ps, 1.45 ps | schematic, pi |
+| sampler aperture (10 to 90 %), sensitivity | 30.0 ps, 1.0 mV | 40.0 ps, 2.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
+| interpolator settling after a code step | 217.4 ps | 244.5 ps | 184.3 ps | schematic, lane |
+
+## Energy and power
+
+The slice's energy is measured on its whole supply over the lane's settled PRBS window (bench
+lane, schematic): 0.544 pJ/bit at tt (0.446 at ss, 0.746 at ff), against the row's 1.6
+pJ/bit and the stretch row's 1.0. Bench sources and the transmitter's power in the termination are
+not counted.
+
+The logic's power is the flow's estimate on the routed block, at OpenSTA's default switching
+activity and with the kit's libraries: 1.220 mW at the slow library and 1.950 mW at the fast
+one, or 0.076 and 0.122 pJ/bit at 16 Gb/s. No typical library was run, so the typical
+logic power lies between the two. Slice and logic together come to about 0.62 to 0.67 pJ/bit at tt (an
+estimate, the logic's part from the flow).
+
+## Input common-mode range
+
+The receiver's centre tap is held only weakly, so the transmitter sets the input common mode. A
+CML transmitter on the same supply gives vdd less 0.15 V, 0.50 to 0.60 V over the supply's range,
+and that is the specified input common-mode range. `make cmrange` ran the front end through the
+channel into the sampler load at 0.50, 0.55 and 0.60 V at ss and ff on the tree that became commit
+e4a7b98 (schematic, 127 bits, trim nearest 50 Ohm at each common mode):
+
+| common mode | eye at ss | eye at ff |
+|---|---|---|
+| 0.50 V | 440.3 mV, 0.832 UI | 450.9 mV, 0.825 UI |
+| 0.55 V | 392.3 mV, 0.842 UI | 433.2 mV, 0.826 UI |
+| 0.60 V | 312.4 mV, 0.842 UI | 402.5 mV, 0.833 UI |
+
+The term bench calibrates at both ends of the range at every corner, and every side lands within
+46 to 54 Ohm (Characteristics). Two combined cases lie outside what is guaranteed (Limits of this
+release).
+
+## Idle and wake
+
+The idle bench (schematic, with rx_logic in Icarus for the sequence) takes the slice into idle and
+back at each corner. rx_logic locks on a stub plant, takes an idle request, sleeps 1 us and wakes;
+its recorded sequence (en, idle and div_rst fall and rise together on close, idle and div_rst are
+released the bias wait after en) drives the transistors through 100 Ohm with 20 ps edges. The
+clock chain's decks release the clocks 8 ns after en instead of the bias wait's 34 ns and idle for
+nanoseconds instead of 1 us; a run with the full wait at tt gave the same figures to within 1 fs.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| slice supply current in idle (bench clocks running) | 4.02 mA | 2.76 mA | 5.63 mA |
+| slice supply current before the idle, no data | 12.28 mA | 10.53 mA | 16.00 mA |
+| bias wake, en to vbn and vbl within 1 % | 3.365 ns | 4.677 ns | 2.289 ns |
+| clock wake, idle and div_rst released to the first ck2 rise | 0.720 ns | 0.765 ns | 0.565 ns |
+| data samplers' phase after the wake less before the idle (row at most 1 ps) | 0.000 ps | 0.000 ps | 0.000 ps |
+| kept outputs changed (trim, ctle_g, pi_t, pi_s, integral; row 0) | 0 | 0 | 0 |
+
+The model's wake case takes its bias and clock wake times from the same wake deck, run by the
+model and lane benches at their corner. The kept outputs are checked with the loop's code held by
+the manual code register, because on a real wake the code advances by the integral path times the
+idle's length (the model bench's wake row covers that). In idle the current-sourceless latches of
+the dividers and DEMUXes keep conducting through the clocked pair that the stopped clocks leave on,
+so the idle current is about a third of the active current (Limits of this release).
+
+## Wire loads
+
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for a layout step. `make wireload`
+ran every bench at every corner it runs at with 0.3 fF on every local net, against the 0.15 fF
+estimate of the clean-clone run of commit 570fa07 (doc/wire-loads.md, schematic, runs on the trees
+of commits e4a7b98 to 9d27181). Every row met there stayed met, and no margin shrank by more than
+4 % of itself:
+
+| row | corner | estimated | doubled |
+|---|---|---|---|
+| eye height | ss | 393.3 mV | 392.9 mV |
+| eye width | ss | 0.862 UI | 0.862 UI |
+| energy | tt | 0.544 pJ/bit | 0.548 pJ/bit |
+| return loss to 8 GHz | ss | 10.97 dB | 10.94 dB |
+| interpolator worst step | ff | 2.631 ps | 2.513 ps |
+| termination, worst side and case | ff | 52.97 Ohm | 52.97 Ohm |
+| timing margin | ss | 0.452 UI | 0.458 UI |
+
+The idle bench and the logic's flow were not part of that run. The flow's figures do not depend
+on the analog wire load.
+
+## Logic implementation
+
+rx_logic goes through the kit's stock OpenROAD flow (flow/config.mk, flow/rx_logic.sdc and
+flow/rx_logic.tcl; doc/logic.md gives the constraints). The routed block holds 6712 instances
+of the ASAP7 7.5-track library (tap and tie cells included, fill cells not).
+
+| row | limit | figure |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow library, 5 % derate | >= 0 ns | 0.0468 ns |
+| worst hold slack, slow library, 5 % derate | >= 0 ns | 0.0149 ns |
+| worst setup slack, fast library, 5 % derate | >= 0 ns | 0.1941 ns |
+| worst hold slack, fast library, 5 % derate | >= 0 ns | 0.0058 ns |
+
+![rx_logic routed](rx_logic_routed.png)
+
+The picture is the flow's own, scaled down by `benches/flow.py --image`, from a run of the flow
+bench on the tree of commit 1ee6554 before it was committed; the clean-clone run gave the same
+figures. The routed block holds 816 flops, all with asynchronous reset, which on this library are
+set-reset flops with their set tied off, and 56 clock buffers and 142 clock inverters in the
+tree.
+
+## Bits simulated and model assumptions
+
+Transistor runs are noiseless, so a lane run with no error is a functional result, not an error
+rate. At each corner the lane compares 128 bits after settling (bits 60 to 187 of the PRBS7
+sequence, launched through the channel) on the codes that the logic found on the model. The model
+is the only source of an error rate, and that rate is an estimate.
+
+| run | bits or words | source |
+|---|---|---|
+| lane at tt, ss and ff | 128 bits compared at each corner | schematic |
+| logic's training for the lane | 600 words at 0 ppm at each corner | model with the RTL |
+| timing margin and wander | 2000 words at +200 and at -200 ppm at each corner (about 60,000 bits checked in each) | model with the RTL |
+| wake | a 1 us idle at +200 and at -200 ppm at each corner | model with the RTL |
+| logic bench | 18 cases on the typical corner's parameter file, 800 words a lock case | model with the RTL |
+
+The model's statistical eye and bathtub at 1e-12 assume 0.01 UI rms random jitter, a frequency
+offset of +-200 ppm, each sampler's offset as a fixed shift drawn from its measured sigma (seed 1),
+and no voltage noise, crosstalk or supply noise. Its parameters are plain figures of block runs at
+the same corner (model/README.md), and nothing is fitted by hand.
+
+## Limits of this release
+
+Every binding row of the specification is met at every corner it is held at. The following are
+stated as they stand.
+
+| item | figure | reason |
+|---|---|---|
+| return loss to 10 GHz (stretch row, gates nothing) | 9.75 dB at tt, 9.22 dB at ss, 10.26 dB at ff, against 10 dB | the specification's 200 fF of pad and ESD capacitance a side, times cscale, alone leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss |
+| the edge samplers' early/late balance at the code found on the model | 0.484 at tt, 0.781 at ss, 1.000 at ff (0.5 is centred) | the model places the crossings about two codes (4 ps) from the transistors at ff; the data samplers sit well inside the eye and no row depends on the balance |
+| crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
+| ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
+| slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |
+| supply range of the flow's timing | the kit's libraries at 0.63 V and 0.77 V | the specified 0.665 to 0.735 V lies inside both, so the flow's slacks are the more demanding |
+
+Nothing analog is drawn, so no figure comes from an extracted layout. The logic's layout is the
+flow's, and its power is an estimate.
