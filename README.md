@@ -165,6 +165,11 @@ Only a last line of SIGNOFF PASS is signed off. A row that is not met, or a part
 specification not built yet, would stand in signoff/pending with its reason (the verdict is then
 SIGNOFF OPEN), and CI prints that list. A stretch row is printed and gates nothing.
 
+The release was checked by `signoff run signoff/rx.toml --release` on a clean clone of commit
+190af62 (after `make setup tools build`, 8 cores): SIGNOFF PASS with the release bars, 32 of 32
+rows and four of four faults, in 57 min 16 s. signoff/pending is empty, and the one stretch row
+missed (return loss to 10 GHz at tt and ss) is printed as a note.
+
 ## Commands
 
 Both commands work on a fresh clone and do their own set-up (the Python packages of

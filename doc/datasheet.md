@@ -41,6 +41,7 @@ The slice (rx_slice, transistors) and the logic (rx_logic, SystemVerilog) togeth
 | vdd, vss | supply | 0.7 V +-5 % |
 | rst_n | in | asynchronous reset, active low |
 | idle_req | in | idle request, ORed with the register bit |
+| clk_ref | out | register port's clock, 500 MHz (the I clock divided by 16), never gated |
 | psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | register port on clk_ref |
 | prdata[31:0], pready | out | register read data; always ready |
 | word[31:0] | out | received word, bit 0 earliest, on clk_word |
@@ -84,6 +85,8 @@ commit 1ee6554 (2026-12-20), unless a row names another run, and says whether it
 schematic (pre-layout transistors in ngspice on the ASAP7 models, with junction areas and the
 estimated wire loads), the model (the statistical or bit-level model on that corner's block runs),
 the RTL, or the routed layout of the logic. Nothing analog is drawn, so no figure is extracted.
+`signoff run signoff/rx.toml --release` on a clean clone of commit 190af62, which differs from
+1ee6554 only in documents, passed with the same verdict and figures.
 
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
@@ -212,8 +215,13 @@ of commits e4a7b98 to 9d27181). Every row met there stayed met, and no margin sh
 | termination, worst side and case | ff | 52.97 Ohm | 52.97 Ohm |
 | timing margin | ss | 0.452 UI | 0.458 UI |
 
-The idle bench and the logic's flow were not part of that run. The flow's figures do not depend
-on the analog wire load.
+The figures of these rows are the same in the clean-clone run of 1ee6554 as in the run of 570fa07.
+The logic's flow does not depend on the analog wire load. The idle bench, run
+with 0.3 fF on every local net by `signoff sim signoff/rx.toml idle --corner C --at cwire=3e-16` on
+the tree of commit 190af62 (schematic), kept its phase (0.000 ps) and every kept output at tt, ss
+and ff. Its idle current rose by 0.2 to 0.3 % (4.03, 2.76 and 5.64 mA), and the clock wake read
+0.740, 0.795 and 0.707 ns against 0.720, 0.765 and 0.565 ns; at ff the first ck2 rise came one
+8 GHz period later.
 
 ## Logic implementation
 
@@ -233,9 +241,9 @@ of the ASAP7 7.5-track library (tap and tie cells included, fill cells not).
 
 The picture is the flow's own, scaled down by `benches/flow.py --image`, from a run of the flow
 bench on the tree of commit 1ee6554 before it was committed; the clean-clone run gave the same
-figures. The routed block holds 816 flops, all with asynchronous reset, which on this library are
-set-reset flops with their set tied off, and 56 clock buffers and 142 clock inverters in the
-tree.
+figures. The block holds 815 flops, every one with an asynchronous reset, which on this library
+is a set-reset flop with its set tied off, the word clock gate's latch, and 56 clock buffers and
+142 clock inverters in the tree.
 
 ## Bits simulated and model assumptions
 

@@ -344,3 +344,11 @@ steps up to 5 ps.
 operating point starts the dividers one 8 GHz period away from a release on a settled chain, so the
 phase before the idle and after the wake differed by 2 UI. The phase deck now brings the chain up a
 clk_ref period later, and the dividers restart in the same phase at every corner.
+
+**CI's CPU rose to 5.42 CPU-hours with the flow and the idle bench.** The clean-clone run of 1ee6554
+took 325.5 CPU-minutes against 200.8 for the run before it. The logic's flow costs about 28
+CPU-minutes (detailed routing 20 of them, two full passes over 6700 instances on ASAP7), the layout
+fault runs the whole flow again, the idle bench adds about 20, and with every core busy the other
+benches' CPU rose by a fifth to a quarter. Not mended in this landing: a lower placement density
+routed no faster, and the cuts that remain (the clock sweeps' dwell, the interpolator bench's dwell)
+move the model's phases and need a full run to show the lane unchanged.

@@ -2,8 +2,8 @@
 
 The findings of both review rounds (failing cases, severity and fixes in doc/design_review.rst) and
 what shows each fix today. Figures come from `signoff run` in `.ci/run` on a clean clone of commit
-570fa07 unless named otherwise. A key in the last column is a row of signoff/pending that still
-waits.
+1ee6554 unless named otherwise (the figures of the rows below are the same as in the earlier run of
+570fa07). The last column names what still waits; signoff/pending is empty.
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
@@ -22,7 +22,7 @@ waits.
 | R11 no gear at wake | wake advance from the frozen integral, counted on clk_ref | 35 words from the wake request at +-200 ppm, every corner (bench model); 35 words on the tt case (bench logic) | |
 | R12 fractional integral path | one phase accumulator, dead band 8 in tracking | wander at most 3.69 codes on the tt case (bench logic, held to 4) | |
 | R13 replica at the lane's gate-source voltage | term_replica's centre node driven to the lane's vcm by a buffer; trip at 50.46 Ohm in the replica's terms; bench `term` at both ends of the common-mode range | 49.39 to 51.86 Ohm at 0.50 and 0.60 V at tt, ss and ff (bench term, schematic); ss with 0.50 V and -5 mV of comparator offset together is stated in doc/datasheet.md (Limits of this release) | |
-| R14 CI time | logic bench on a committed case; model fault at ss only; the model bench leaves out the switching sweep | CPU of each bench in README.md | |
+| R14 CI time | logic bench on a committed case; model fault at ss only; the model bench leaves out the switching sweep | 59 min 37 s and 5.42 CPU-hours with the flow and its fault and the idle bench, over the 3.5 CPU-hours that a 2-core machine needs; CPU of each bench in README.md | CI's CPU (README.md) |
 | R15 tails in triode | bench `op` | least headroom 113.5 mV tt, 43.6 mV ss, 119.8 mV ff (schematic); 3.4 to 186.6 mV over (a) to (e), 3.4 mV at (d) (doc/crossed-corners.md, schematic); (d) with a 0.50 V common mode is stated in doc/datasheet.md (Limits of this release) | |
 | R16 CTLE peaking spread | 2-bit degeneration code in the second stage, set by the logic from the trim code (thresholds 6, 8, 11); window 10 to 16 dB | pair peaking at 8 GHz 14.01 dB tt (code 1), 12.58 dB ss (code 0), 15.39 dB ff (code 3) (bench lane, schematic); 14.35, 12.59, 13.18, 10.65, 15.55 dB at (a) to (e) (doc/crossed-corners.md) | |
 | R17 sampler hold swing | bench `op` | 359.3 mV tt, 351.9 mV ss, 365.2 mV ff; 336.0 to 376.0 mV over (a) to (e) (doc/crossed-corners.md, schematic) | |
