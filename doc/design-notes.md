@@ -304,7 +304,7 @@ CDR's early and late counts were written as running sums in a loop over the 32 b
 synthesises to a chain of 32 adders, and the vote, integral and phase update followed it in the same
 word. The counts of rx_cdr, rx_align and rx_prbs7_chk now come from rx_ones, a balanced adder tree
 of the same function; the logic bench's 18 cases pass unchanged and the flow closes with 46.8 ps of
-setup slack at the slow corner.
+setup slack at the slow corner (routed layout, clean-clone run of 1ee6554).
 
 **The word clock's gate could take its enable as the latch closed.** rx_clkgate synchronised the
 enable on ck2's falling edge, the edge on which the divider moves the raw word clock, so the enable
@@ -316,7 +316,7 @@ counted from the ideal clock edge, so with about 150 ps of tree latency every AP
 hold miss. The register port and the analog controls now count from the mean clock arrival at the
 registers (the SDC reads it after the tree), and the comparator and rank2's bytes, which leave the
 analog ahead of the logic's tree, count from the port. The repair after the tree inserted 20 hold
-buffers.
+buffers (flow runs on the working tree before 1ee6554, routed layout).
 
 **The flow's global placement stopped in OpenSTA at a lower density.** At a core utilisation of
 30 % and a placement density of 0.40, timing-driven global placement aborted on an assertion in
@@ -329,7 +329,8 @@ clean.
 -scene`, and the bench fails when a corner or a slack is missing from that report.
 
 **The slice draws a quarter to a third of its active current in idle.** The idle bench read 4.02 of
-12.28 mA at tt (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff). Idle stops the bias, the
+12.28 mA at tt (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff; clean-clone run of 1ee6554,
+schematic). Idle stops the bias, the
 interpolator tails and clk_buf, but a current-sourceless latch has no tail to turn off: it conducts
 through whichever clocked pair the stopped clocks leave on, so every divider and DEMUX latch keeps
 its share (about 1.8 mA for one side's divider, DEMUX and rank in an early run). Not mended: holding

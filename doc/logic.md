@@ -188,5 +188,6 @@ benches. `--plot FILE` draws the code against words through acquisition and a wa
 
 tests/faults/termcal_keeps_last_code.patch leaves the trim on the last code of the sweep after a
 failed search; the rext cases then fail (failures = 4). tests/faults/sdc_crossing_in_ns.patch
-writes the bound on the crossings from clk_ref into ck2 in ns; the flow bench's setup slacks then
-read -0.186 ns slow and -0.085 ns fast.
+writes the bound on the crossings from clk_ref into ck2 in ns; in a trial of the flow bench on a
+patched copy of the tree of 1ee6554 the setup slacks read -0.186 ns slow and -0.085 ns fast
+(routed layout).
