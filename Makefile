@@ -42,7 +42,7 @@ lane: setup tools
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
 model: setup tools
-	$(PYTHON) benches/lane.py --corner $(CORNER) --stop model
+	$(PYTHON) benches/model_bench.py --corner $(CORNER)
 
 logic: setup tools
 	$(PYTHON) benches/logic.py

@@ -1,7 +1,7 @@
 """Figures of the block runs that the model takes as its parameters."""
 import numpy as np
 
-import measure
+from lib import measure
 
 UI = 62.5e-12
 CYCLE = 4 * UI  # each sampler decides once a 4 GHz cycle

@@ -18,7 +18,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 # bench: (script, ngspice runs it keeps going at once)
 BENCHES = {

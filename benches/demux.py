@@ -13,11 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import clocks  # noqa: E402
+from lib import clocks  # noqa: E402
 import frontend  # noqa: E402
-import measure  # noqa: E402
-import prbs  # noqa: E402
-import spice  # noqa: E402
+from lib import measure  # noqa: E402
+from lib import prbs  # noqa: E402
+from lib import spice  # noqa: E402
 
 ROOT = spice.ROOT
 UI = 62.5e-12

@@ -10,7 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 STEM = pathlib.Path("asap7") / "rx_logic" / "base"

@@ -10,9 +10,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
-import measure  # noqa: E402
-import prbs  # noqa: E402
-import spice  # noqa: E402
+from lib import measure  # noqa: E402
+from lib import prbs  # noqa: E402
+from lib import spice  # noqa: E402
 
 UI = prbs.UI
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_ctle", "rx_postamp"]

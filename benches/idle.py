@@ -12,12 +12,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
-import clocks  # noqa: E402
+from lib import clocks  # noqa: E402
 import frontend  # noqa: E402
 import logic  # noqa: E402
-import measure  # noqa: E402
+from lib import measure  # noqa: E402
 import pi  # noqa: E402
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
+from lib.decks import Bench, in_processes, timed  # noqa: E402
 
 UI = blocks.UI
 CYCLE = blocks.CYCLE
@@ -378,11 +379,10 @@ def main():
     parser.add_argument("--rtl-wait", action="store_true",
                         help="release the decks' clocks rx_seq's 17 clk_ref periods after en")
     args = parser.parse_args()
-    import lane
 
     name = None if spice.under_signoff() and args.corner is None else (args.corner or "tt")
     folder = spice.workdir("idle", None if spice.under_signoff() else name)
-    bench = lane.Bench(name or "tt", folder)
+    bench = Bench(name or "tt", folder)
 
     record = sequence(folder / "logic")
     times = sequence_times(record)
@@ -394,9 +394,9 @@ def main():
 
     # the decoder's listing, made here once for the runs to inherit
     pi.code_levels(CODE, bench.folder)
-    runs = lane.in_processes([(lane.timed, (wake, bench, wait)),
-                              (lane.timed, (phase_run, bench, wait)),
-                              (lane.timed, (slice_run, bench))])
+    runs = in_processes([(timed, (wake, bench, wait)),
+                              (timed, (phase_run, bench, wait)),
+                              (timed, (slice_run, bench))])
     woken, phases, currents = (result for result, _, _ in runs)
     shift = phase_shift(phases["before"], phases["after"])
     kept = changed(record)

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
@@ -77,8 +77,8 @@ def pack(bits):
 
 
 def prbs7_bits(count):
-    """The bench transmitter's pattern (benches/prbs.py)."""
-    import prbs
+    """The bench transmitter's pattern (benches/lib/prbs.py)."""
+    from lib import prbs
     return prbs.prbs7(count)
 
 

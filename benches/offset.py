@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import demux  # noqa: E402
 import frontend  # noqa: E402
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 SEEDS = 40
 SAMPLER_SEED = 1  # seeds 1 to 40

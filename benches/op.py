@@ -13,11 +13,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import clocks  # noqa: E402
+from lib import clocks  # noqa: E402
 import demux  # noqa: E402
 import frontend  # noqa: E402
-import measure  # noqa: E402
-import spice  # noqa: E402
+from lib import measure  # noqa: E402
+from lib import spice  # noqa: E402
 
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_ctle", "rx_postamp", "cml_latch", "clk_pi"]
 TRIM = 8

@@ -12,9 +12,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import clocks  # noqa: E402
-import measure  # noqa: E402
-import spice  # noqa: E402
+from lib import clocks  # noqa: E402
+from lib import measure  # noqa: E402
+from lib import spice  # noqa: E402
 
 PERIOD = clocks.PERIOD
 CODES = 64

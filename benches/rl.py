@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import frontend  # noqa: E402
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 import termcal  # noqa: E402
 
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_ctle", "rx_postamp", "term_replica", "cal_cmp"]

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import frontend  # noqa: E402
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 import termcal  # noqa: E402
 
 # transients: the transmitter's common mode and the comparators' offsets, each with its label

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 CELLS = ["rx_pad", "rx_term", "rx_bias", "term_replica", "cal_cmp"]
 CODES = 16

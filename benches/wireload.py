@@ -17,7 +17,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import crossed  # noqa: E402
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 FACTOR = 2
 # benches that keep three ngspice runs going at once

@@ -12,7 +12,7 @@ QUADRANTS = 4
 
 
 def _load_prbs():
-    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "prbs.py"
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "lib" / "prbs.py"
     spec = importlib.util.spec_from_file_location("waldmx_prbs", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -6,7 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "sizing" / "tables"
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 FLAVOURS = ["rvt", "lvt", "slvt"]

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "sizing" / "tables"
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 FLAVOURS = ["rvt", "lvt", "slvt"]

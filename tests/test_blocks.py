@@ -5,8 +5,9 @@ import re
 import numpy as np
 import pytest
 
+import blockruns
 import blocks
-import lane
+from lib import decks
 
 UI = 62.5e-12
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -309,7 +310,7 @@ def fake_blocks():
 
 def test_write_params_has_exactly_the_readme_keys(tmp_path):
     path = tmp_path / "model.json"
-    lane.write_params(FakeBench(), fake_blocks(), path)
+    blockruns.write_params(FakeBench(), fake_blocks(), path)
     params = json.loads(path.read_text())
     readme = (ROOT / "model" / "README.md").read_text()
     keys = re.findall(r"^\| `(\w+)` \|", readme, re.MULTILINE)
@@ -321,7 +322,7 @@ def test_write_params_has_exactly_the_readme_keys(tmp_path):
 
 def test_write_params_without_the_switching_sweep_says_so(tmp_path):
     blocks = dict(fake_blocks(), matched=None)
-    lane.write_params(FakeBench(), blocks, tmp_path / "model.json")
+    blockruns.write_params(FakeBench(), blocks, tmp_path / "model.json")
     source = json.loads((tmp_path / "model.json").read_text())["source"]
     assert "leave out the switching point" in source
 
@@ -329,7 +330,7 @@ def test_write_params_without_the_switching_sweep_says_so(tmp_path):
 def test_write_params_file_loads_in_the_model(tmp_path):
     import model.params
     path = tmp_path / "model.json"
-    lane.write_params(FakeBench(), fake_blocks(), path)
+    blockruns.write_params(FakeBench(), fake_blocks(), path)
     params = model.params.load(path)
     assert params.pulse_start == pytest.approx(2.4e-9)
     assert len(params.data_phase) == 64 and params.term_ohms[0] == (50.0, 50.1)
@@ -339,18 +340,18 @@ def test_write_params_refuses_a_short_list_or_a_nan(tmp_path):
     short = fake_blocks()
     short["data_phase"] = short["data_phase"][:63]
     with pytest.raises(ValueError):
-        lane.write_params(FakeBench(), short, tmp_path / "short.json")
+        blockruns.write_params(FakeBench(), short, tmp_path / "short.json")
     broken = fake_blocks()
     broken["aperture"] = float("nan")
     with pytest.raises(ValueError):
-        lane.write_params(FakeBench(), broken, tmp_path / "nan.json")
+        blockruns.write_params(FakeBench(), broken, tmp_path / "nan.json")
     assert not (tmp_path / "short.json").exists() and not (tmp_path / "nan.json").exists()
 
 
 # decks
 
 def test_edge_side_turns_the_data_core(tmp_path):
-    bench = lane.Bench("tt", tmp_path)
+    bench = decks.Bench("tt", tmp_path)
     lines = bench.edge_side()
     core = [line for line in lines if line.startswith("xpiq ")]
     assert len(core) == 1 and core[0].startswith("xpiq cqp cqn cin cip ")
@@ -360,7 +361,7 @@ def test_edge_side_turns_the_data_core(tmp_path):
 
 
 def test_edge_side_refuses_a_data_core_it_cannot_read(tmp_path, monkeypatch):
-    bench = lane.Bench("tt", tmp_path)
+    bench = decks.Bench("tt", tmp_path)
     monkeypatch.setattr(bench, "data_side", lambda: ["xpii cin cip cqp cqn pip pin clk_pi"])
     with pytest.raises(ValueError):
         bench.edge_side()

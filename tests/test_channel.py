@@ -9,7 +9,7 @@ from scipy.stats import norm
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+from lib import spice  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("channel_bench", ROOT / "benches" / "channel.py")
 bench = importlib.util.module_from_spec(_spec)

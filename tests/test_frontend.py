@@ -3,8 +3,8 @@ import pytest
 
 import frontend
 import logic
-import prbs
-import spice
+from lib import prbs
+from lib import spice
 
 UI = prbs.UI
 FIRST = 40

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
+import blockruns  # noqa: E402
 import lane
-import prbs
-import spice
+from lib import prbs
+from lib import spice
 
 UI = 62.5e-12
 
@@ -19,20 +20,20 @@ def square(t, period, delay, low=0.0, high=0.7, edge=10e-12):
 # phases modulo a UI
 
 def test_wrap_into_half_ui_either_side():
-    assert lane.wrap(0.6 * UI) == pytest.approx(-0.4 * UI)
-    assert lane.wrap(-0.6 * UI) == pytest.approx(0.4 * UI)
-    assert lane.wrap(2.25 * UI) == pytest.approx(0.25 * UI)
+    assert blockruns.wrap(0.6 * UI) == pytest.approx(-0.4 * UI)
+    assert blockruns.wrap(-0.6 * UI) == pytest.approx(0.4 * UI)
+    assert blockruns.wrap(2.25 * UI) == pytest.approx(0.25 * UI)
 
 
 def test_circular_mean_across_the_wrap():
-    assert lane.circular_mean([0.1 * UI, 0.2 * UI, 1.3 * UI]) == pytest.approx(0.2 * UI)
-    assert lane.circular_mean([0.4 * UI, 0.7 * UI]) == pytest.approx(-0.45 * UI)
-    assert lane.circular_mean([-0.3 * UI, 3.7 * UI]) == pytest.approx(-0.3 * UI)
+    assert blockruns.circular_mean([0.1 * UI, 0.2 * UI, 1.3 * UI]) == pytest.approx(0.2 * UI)
+    assert blockruns.circular_mean([0.4 * UI, 0.7 * UI]) == pytest.approx(-0.45 * UI)
+    assert blockruns.circular_mean([-0.3 * UI, 3.7 * UI]) == pytest.approx(-0.3 * UI)
 
 
 def test_circular_mean_of_nothing_fails():
     with pytest.raises(ValueError):
-        lane.circular_mean([])
+        blockruns.circular_mean([])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -192,7 +193,7 @@ def test_clock_gap_fails_without_edges():
 # switching point from the data-step sweep
 
 def test_dense_bits_change_at_seven_boundaries_in_eight():
-    bits = lane.dense_bits(127 * 8)
+    bits = blockruns.dense_bits(127 * 8)
     share = np.mean(bits[1:] != bits[:-1])
     assert share == pytest.approx(7 / 8, abs=0.03)
     assert set(np.unique(bits)) == {0, 1}
@@ -202,7 +203,7 @@ def sweep_case(delta, latency_cycles=2, vernier=0.5e-12):
     """Dense bits at UI + vernier, latch clock crossings every UI from 10 ps, output j deciding
     at crossing 4k + j plus delta[j] and showing the bit latency_cycles 4 GHz cycles later."""
     ui = UI + vernier
-    times, p, n = prbs.waveform(lane.dense_bits(200), 0.4, 0.0, edge=20e-12, ui=ui)
+    times, p, n = prbs.waveform(blockruns.dense_bits(200), 0.4, 0.0, edge=20e-12, ui=ui)
     t = np.arange(0, times[-1], 0.25e-12)
     vdiff = np.interp(t, times, p - n)
     edges = 10e-12 + np.arange(int(t[-1] / UI)) * UI
@@ -223,7 +224,7 @@ def sweep_case(delta, latency_cycles=2, vernier=0.5e-12):
 @pytest.mark.parametrize("delta", [-5e-12, 8e-12])
 def test_fit_switching_recovers_the_offset(delta):
     t, vdiff, edges, outputs = sweep_case([delta] * 4)
-    offset, matched = lane.fit_switching(t, vdiff, edges, outputs, 0.35)
+    offset, matched = blockruns.fit_switching(t, vdiff, edges, outputs, 0.35)
     assert matched == 1.0
     assert offset == pytest.approx(delta, abs=1.0e-12)
 
@@ -232,7 +233,7 @@ def test_fit_switching_recovers_the_offset(delta):
 def test_fit_switching_splits_unequal_outputs(order):
     delta = [-6e-12, -6e-12, 2e-12, 2e-12][::order]
     t, vdiff, edges, outputs = sweep_case(delta)
-    offset, matched = lane.fit_switching(t, vdiff, edges, outputs, 0.35)
+    offset, matched = blockruns.fit_switching(t, vdiff, edges, outputs, 0.35)
     assert matched < 1.0
     assert -6e-12 <= offset <= 2e-12
 
@@ -240,4 +241,4 @@ def test_fit_switching_splits_unequal_outputs(order):
 def test_fit_switching_fails_on_a_stuck_output():
     t, vdiff, edges, outputs = sweep_case([0.0] * 4)
     with pytest.raises(spice.SimulationError):
-        lane.fit_switching(t, vdiff, edges, outputs[:3] + [np.full_like(t, 0.1)], 0.35)
+        blockruns.fit_switching(t, vdiff, edges, outputs[:3] + [np.full_like(t, 0.1)], 0.35)

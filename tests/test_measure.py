@@ -3,9 +3,9 @@ import pathlib
 import numpy as np
 import pytest
 
-import measure
-import prbs
-import spice
+from lib import measure
+from lib import prbs
+from lib import spice
 
 CASES = pathlib.Path(__file__).parent / "cases"
 UI = 62.5e-12

@@ -9,7 +9,7 @@ import pytest
 from scipy import optimize, special
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-import measure  # noqa: E402
+from lib import measure  # noqa: E402
 from model import params, pulse, sampler, stateye  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"

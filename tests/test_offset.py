@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import offset
-import spice
+from lib import spice
 
 TRANSISTOR = re.compile(r"^n\w*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+", re.IGNORECASE)
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import pi
-import spice
+from lib import spice
 
 PERIOD = pi.PERIOD
 # the output takes up a code this long after the code's edge, later than the read's LAG

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-import prbs
+from lib import prbs
 
 CASES = pathlib.Path(__file__).parent / "cases"
 UI = 62.5e-12

@@ -1,0 +1,408 @@
+"""Block runs on transistors at one corner, and the model's parameters they give: the
+termination and replica codes, the front end's pulse response and PRBS eye, each interpolator
+code's latch clock crossings, the sampler's switching point, offset, sensitivity and window, and
+the bias and clock wake."""
+import collections
+import concurrent.futures
+import json
+import pathlib
+import multiprocessing
+
+import numpy as np
+
+import blocks
+import demux
+import frontend
+import idle
+import logic
+import pi
+import termcal
+from lib import clocks, measure, prbs, spice
+from lib.decks import RELEASE, timed
+
+UI = prbs.UI
+CODES = pi.CODES
+SEED = frontend.SEED
+
+# front-end eye: bits from EYE_FIRST on, after the channel's flight and its memory; the pulse's
+# superposition of the same bits is taken on a grid of EYE_STEP
+EYE_FIRST = 64
+FLIGHT = 3.0e-9
+EYE_STEP = 0.5e-12
+
+# pulse response: the lone bit is launched after PULSE_LEAD bits and the run goes on for
+# PULSE_BITS, past the channel's flight (2.5 ns at tt) and the tail's fall below 0.1 %
+PULSE_LEAD = 2
+PULSE_BITS = 80
+PULSE_STEP = 1e-12
+
+# clock chain: codes step once both dividers and the rank have left reset; each sampler's
+# instant at a code is its last crossing before the next code's step plus CODE_LAG, which is
+# shorter than the chain's delay from a code step to the latch clocks (over 1 UI at tt). The
+# crossings settle within 0.5 ps 3.0 UI after a step at tt and 3.8 UI at ss, and within
+# 0.07 ps 3.5 UI after it at tt: a dwell of 8 UI reads every sampler settled and shows the
+# settling, where 5 UI missed by up to 0.3 ps and 7 UI could not show it at ss. Time steps of
+# 2 ps move the phases by 0.10 to 0.23 ps from those of 1 ps, the skews by under 0.003 ps, for
+# two thirds of the CPU (codes 14 to 21 at tt)
+CODE_START = 1.0e-9
+CODE_DWELL = 8 * UI
+CODE_LAG = UI / 2
+CODE_STEP = "2p"
+# the 64 codes in 4 runs of 16, each from its own reset: about 4 ns more of simulated time
+# than one run
+CODE_RUNS = 4
+BLOCK_WORKERS = 3
+
+# each sampler's fixed offset: a normal draw of the offset sigma with this seed
+OFFSET_SEED = 1
+
+# the model averages the input over a box whose 10 to 90 % width is 0.8 of the box's: the box
+# is the sampler's measured 10 to 90 % window over this
+BOX_10_90 = 0.8
+
+# switching point: the transmitter's UI is longer by VERNIER; 120 bits give the switching point
+# and match of 176 at tt (-3.25 ps, all readings matched), 88 do not (-3.00 ps, 92 %)
+VERNIER = 0.5e-12
+VERNIER_BITS = 120
+VERNIER_START = 1.5e-9
+VERNIER_CODE = 0
+
+
+# the comparator as the model carries it: its nominal offset is its mismatch alone, and the term
+# bench runs the calibration with +-5 mV of it
+CMP_OFFSET = 0.0
+Replica = collections.namedtuple("Replica", "replica_margin cmp_offset")
+
+
+wrap = blocks.wrap
+circular_mean = blocks.circular_mean
+
+
+def trim_codes(bench):
+    """The lane's ohms per side and the replica's margin at every trim code (DC runs), and the
+    code that the logic's search takes on those margins."""
+    ohms = frontend.term_ohms(bench.folder, bench.name)
+    margins = termcal.replica_margins(bench.folder / "replica", bench.name)["margin_v"]
+    trim = logic.expected_trim(Replica(margins, CMP_OFFSET))
+    if trim is None:
+        raise spice.SimulationError("the replica's margin never changes sign over the codes")
+    return ohms, margins, trim
+
+
+def pulse_run(bench, trim, ones):
+    """dp - dn with a lone zero among ones (ones true) or a lone one among zeros, the lone
+    bit launched at TX_DELAY + PULSE_LEAD UI."""
+    bits = np.full(PULSE_LEAD + PULSE_BITS, int(ones))
+    bits[PULSE_LEAD] = 1 - int(ones)
+    name = f"pulse_{'zero' if ones else 'one'}"
+    lines = bench.head(f"front end, a lone {'zero' if ones else 'one'}")
+    lines += frontend.transmitter(bits)
+    lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim))
+    return bench.run(lines, name, frontend.TX_DELAY + len(bits) * UI, ["v(dp,dn)"])
+
+
+def frontend_run(bench, ohms, trim):
+    """CTLE peaking and the front end's PRBS eye at the post-amp output."""
+    peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, logic.ctle_code(trim))
+
+    count = EYE_FIRST + prbs.PERIOD + 4
+    bits = prbs.prbs7(count, seed=SEED)
+    lines = bench.head("front end prbs") + frontend.transmitter(bits)
+    lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim))
+    tstop = frontend.TX_DELAY + count * UI + FLIGHT
+    t, vdiff = bench.run(lines, "frontend", tstop, ["v(dp,dn)"])
+    return {"ohms": ohms, "trim": trim, "peaking": peaking, **front_eye(t, vdiff, bits)}
+
+
+def clock_sweep(bench, codes, edge=False):
+    """Each data sampler's latch clock crossing at each of codes, stepped in turn after the
+    dividers and rank leave reset (idle low throughout), and the time the crossings take to
+    settle after a step.
+
+    With edge, the edge side runs too and its samplers' crossings follow the data side's;
+    without it the edge samplers' crossings are the data side's plus half a UI (R2).
+    """
+    codes = list(codes)
+    name = f"clocks_{codes[0]}"
+    lines = bench.head(f"clock chain, codes {codes[0]} to {codes[-1]}", channel=False)
+    lines += ["vslice vdd 0 {vdd}"] + bench.logic("en", 1) + bench.reset(RELEASE)
+    lines += pi.code_sources(bench.folder, bench.vdd, codes, CODE_START, CODE_DWELL)
+    lines += clocks.quadrature() + ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbl vbl 0 {cwire}"]
+    # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
+    lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
+    lines += bench.data_side() + (bench.edge_side() if edge else [])
+    starts, stops = pi.schedule(len(codes), CODE_START, CODE_DWELL)
+    pairs = ["v(k0_d,k180_d)", "v(k90_d,k270_d)"]
+    if edge:
+        pairs += ["v(k0_e,k180_e)", "v(k90_e,k270_e)"]
+    t, *waves = bench.run(lines, name, stops[-1] + CODE_LAG, pairs, CODE_STEP)
+    crossings = []
+    for first, second in zip(waves[0::2], waves[1::2]):
+        crossings += blocks.sampler_crossings(t, first, second)
+    try:
+        instants = blocks.settled_instants(crossings, stops, CODE_LAG)
+        settle = blocks.settle_time(crossings, instants, starts, stops, CODE_LAG)
+    except ValueError as exc:
+        raise spice.SimulationError(f"{name}: {exc}") from None
+    if not edge:
+        instants = np.concatenate([instants, instants + UI / 2], axis=1)
+    return {"instants": instants, "settle": settle}
+
+
+def switching_run(bench, code, trim):
+    """Decision instant of the data samplers less their clocks' crossing (R6).
+
+    A data-step sweep: the transmitter sends bits that change at 7 boundaries in 8 straight
+    into the pads, with a UI longer by VERNIER, so every sampler's instant slides through
+    the bits by 4 VERNIER a sample; fit_switching finds where the four DEMUX outputs' bits
+    say the post-amp's own waveform was read. Returns the offset and the share matched.
+    """
+    ui = UI + VERNIER
+    bits = dense_bits(VERNIER_BITS)
+    lines = bench.head("sampler switching point", channel=False)
+    lines += frontend.transmitter(bits, ui=ui, channel=False)
+    lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
+    lines += bench.codes(code) + bench.reset(RELEASE) + clocks.quadrature() + bench.data_side()
+    tstop = frontend.TX_DELAY + VERNIER_BITS * ui
+    signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]
+    signals += [f"v(q{k}_d)" for k in range(4)]
+    t, vdiff, first, second, *outputs = bench.run(lines, "switching", tstop, signals)
+    edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
+    return fit_switching(t, vdiff, edges, outputs, bench.vdd / 2)
+
+
+def front_eye(t, vdiff, bits):
+    """The eye of bits from EYE_FIRST on at the post-amp output, the delay from a bit's launch
+    to its middle, and the eye's middle from the launch of the bit it carries, also modulo a
+    UI from the launch origin."""
+    latency = frontend.latency(t, vdiff, bits, EYE_FIRST)
+    t0 = frontend.TX_DELAY + EYE_FIRST * UI + latency - UI / 2
+    eye = measure.eye(t, vdiff, UI, t0, prbs.PERIOD, bits=bits, lag=EYE_FIRST)
+    middle = latency + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
+    return {"eye": eye, "latency": latency, "middle": middle,
+            "centre": float(wrap(frontend.TX_DELAY + middle))}
+
+
+def pulse_eye(response):
+    """front_eye of the front end's PRBS bits on the waveform the pulse response gives them."""
+    count = EYE_FIRST + prbs.PERIOD + 4
+    bits = prbs.prbs7(count, seed=SEED)
+    t = np.arange(0, frontend.TX_DELAY + count * UI + FLIGHT, EYE_STEP)
+    return front_eye(t, blocks.waveform(response, bits, t, frontend.TX_DELAY), bits)
+
+
+def dense_bits(count, seed=SEED):
+    """Bits that change at every boundary but where three PRBS7 bits in a row are ones."""
+    source = prbs.prbs7(count + 2, seed=seed)
+    hold = source[:-2] & source[1:-1] & source[2:]
+    return np.cumsum(1 - hold) % 2
+
+
+def fit_switching(t, vdiff, edges, outputs, half):
+    """Offset from a latch clock crossing to the decision, common to the outputs, and the share
+    of readings it matches.
+
+    Each output is read once a 4 GHz cycle at the phase farthest from its transitions, and
+    matched to vdiff read at the crossing some whole number of UIs before plus the offset;
+    the offsets that match best over all outputs span the decision instant, and their middle
+    is returned.
+    """
+    cycle = 4 * UI
+    offsets = np.arange(-UI / 2, UI / 2, 0.25e-12)
+    total = np.zeros(len(offsets))
+    readings = 0
+    for output in outputs:
+        cross = measure.crossings(t, output, half)
+        cross = cross[cross > VERNIER_START]
+        # each sampler sees the dense bits nearly alike a sample apart, so its output flips
+        # mainly where the sweep crosses a transition: a handful of times
+        if len(cross) < 2:
+            raise spice.SimulationError("a DEMUX output does not switch in the sweep")
+        phase = np.sort(np.mod(cross, cycle))
+        gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
+        middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
+        times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(t[-1] / cycle)) * cycle
+        times = times + middle
+        times = times[(times < t[-1]) & (times > edges[0] + 24 * UI)]
+        values = measure.sample_bits(t, output, times, half)
+        best = None
+        for back in range(1, 24):
+            index = np.searchsorted(edges, times) - back
+            if index.min() < 0:
+                break
+            read = edges[index][None, :] + offsets[:, None]
+            score = np.mean((np.interp(read, t, vdiff) > 0) == values[None, :], axis=1)
+            if best is None or score.max() > best.max():
+                best = score
+        if best is None:
+            raise spice.SimulationError("the sweep holds too few latch clock crossings")
+        total += best * len(values)
+        readings += len(values)
+    score = total / readings
+    top = offsets[score >= score.max() - 1e-9]
+    return float(top.mean()), float(score.max())
+
+
+def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
+    """Every block run at the bench's corner, `workers` ngspice runs at a time, each in a process
+    of its own so that its CPU time is its own, and the figures the lane and the model take.
+
+    The edge samplers are the data samplers' circuit: they take the data side's switching point.
+    Without lane, the switching-point sweep and the front end's PRBS run are left out and the
+    phases are the latch clocks' crossings: a shift common to every code's data and edge phase
+    moves only the code on which the loop settles, not the model's margin or wake figures.
+    """
+    groups = np.array_split(np.arange(CODES), CODE_RUNS)
+    # the decoder's listing, made here once for the workers to inherit
+    pi.code_levels(0, bench.folder)
+    (ohms, margins, trim), wall, cpu = timed(trim_codes, bench)
+    runs = {"term": (wall, cpu)}
+
+    def folder(name):
+        path = bench.folder / name
+        path.mkdir(exist_ok=True)
+        return path
+
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        # the longest runs first
+        jobs = {}
+        if lane:
+            jobs["switching"] = pool.submit(timed, switching_run, bench, VERNIER_CODE, trim)
+        jobs.update({f"clocks_{group[0]}": pool.submit(timed, clock_sweep, bench, group, edge)
+                     for group in groups})
+        if lane:
+            jobs["frontend"] = pool.submit(timed, frontend_run, bench, ohms, trim)
+        jobs["pulse_one"] = pool.submit(timed, pulse_run, bench, trim, False)
+        jobs["pulse_zero"] = pool.submit(timed, pulse_run, bench, trim, True)
+        jobs["aperture"] = pool.submit(timed, demux.aperture, folder("aperture"), bench.name)
+        jobs["offset"] = pool.submit(timed, demux.offset_budget, folder("offset"), bench.name)
+        jobs["sensitivity"] = pool.submit(timed, demux.sensitivity, folder("sensitivity"),
+                                          bench.name)
+        jobs["wake"] = pool.submit(timed, idle.wake, bench)
+        results = {}
+        for name, job in jobs.items():
+            results[name], wall, cpu = job.result()
+            runs[name] = (wall, cpu)
+
+    launch = frontend.TX_DELAY + PULSE_LEAD * UI
+    try:
+        response = blocks.pulse_response(results["pulse_one"], results["pulse_zero"], launch,
+                                         PULSE_STEP)
+    except ValueError as exc:
+        raise spice.SimulationError(f"pulse: {exc}") from None
+    sweeps = [results[f"clocks_{group[0]}"] for group in groups]
+    instants = np.concatenate([sweep["instants"] for sweep in sweeps])
+    offset, matched = results["switching"] if lane else (0.0, None)
+    skew, skew_spread = blocks.skews(instants)
+    sigma = results["offset"]["sampler_offset_3sigma_mv"] / 3 * 1e-3
+    window = results["aperture"]
+    front = {**results["frontend"], "pulse_eye": pulse_eye(response)} if lane else {}
+    return {**front, "ohms": ohms, "replica_margin": margins, "trim": trim, "offset": offset,
+            "matched": matched,
+            "pulse": response,
+            "phases": np.array([circular_mean(row) for row in instants[:, :4]]),
+            "data_phase": blocks.side_phases(instants[:, :4], offset, frontend.TX_DELAY),
+            "edge_phase": blocks.side_phases(instants[:, 4:], offset, frontend.TX_DELAY),
+            "sampler_skew": skew, "skew_spread": skew_spread,
+            "offset_sigma": sigma, "offset_seed": OFFSET_SEED,
+            "sampler_offset": np.random.default_rng(OFFSET_SEED).normal(0.0, sigma, 8),
+            "sensitivity": results["sensitivity"]["sensitivity_mv"] * 1e-3,
+            "aperture": window["aperture_aperture_ps"] * 1e-12 / BOX_10_90,
+            "window_middle": window["aperture_p50_ps"] * 1e-12,
+            "pi_settle": max(sweep["settle"] for sweep in sweeps),
+            "clock_start": results["wake"]["clock_wake"],
+            "bias_settle": results["wake"]["bias_wake"],
+            "runs": runs, "block_cpu": sum(cpu for _, cpu in runs.values())}
+
+
+def print_blocks(bench, blocks):
+    """Each block run's times and the model's figures from them."""
+    for name, (wall, cpu) in blocks["runs"].items():
+        print(f"# block run {name}: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
+    print(f"# {bench.corner['name']}, schematic: pulse peak {blocks['pulse']['peak'] * 1e3:.1f} mV "
+          f"at {blocks['pulse']['peak_time'] * 1e12:.1f} ps, {len(blocks['pulse']['pulse'])} "
+          f"points from {blocks['pulse']['pulse_start'] * 1e12:.1f} ps; window middle "
+          f"{blocks['window_middle'] * 1e12:.2f} ps from the latch clock crossing; skews spread "
+          f"{blocks['skew_spread'] * 1e12:.2f} ps over the codes")
+    skews = " ".join(f"{x * 1e12:.2f}" for x in blocks["sampler_skew"])
+    print(f"# sampler skews (ps, data q0..q3, edge q0..q3): {skews}")
+    if "eye" in blocks:
+        print(f"# trim code {blocks['trim']}, switching point {blocks['offset'] * 1e12:.2f} ps "
+              f"(matched {blocks['matched']:.3f}), front-end eye "
+              f"{blocks['eye']['height'] * 1e3:.1f} mV, {blocks['eye']['width_ui']:.3f} UI")
+        eye = blocks["pulse_eye"]
+        print(f"# the pulse's superposition of the front end's PRBS bits: eye "
+              f"{eye['eye']['height'] * 1e3:.1f} mV, {eye['eye']['width_ui']:.3f} UI, middle "
+              f"{eye['middle'] * 1e12:.1f} ps after launch (transistors: "
+              f"{blocks['middle'] * 1e12:.1f} ps)")
+    else:
+        print(f"# trim code {blocks['trim']}; no switching-point sweep: the phases are the latch "
+              f"clocks' crossings")
+    gap = wrap(blocks["edge_phase"] - blocks["data_phase"] - UI / 2)
+    print(f"# edge less data phase less half a UI: {np.min(gap) * 1e12:.2f} to "
+          f"{np.max(gap) * 1e12:.2f} ps")
+    print(f"pulse_peak_mv = {blocks['pulse']['peak'] * 1e3:.1f}")
+    print(f"baseline_mv = {blocks['pulse']['baseline'] * 1e3:.2f}")
+    print(f"offset_sigma_mv = {blocks['offset_sigma'] * 1e3:.3f}")
+    print(f"sensitivity_mv = {blocks['sensitivity'] * 1e3:.2f}")
+    print(f"aperture_10_90_ps = {blocks['aperture'] * BOX_10_90 * 1e12:.2f}")
+    print(f"aperture_box_ps = {blocks['aperture'] * 1e12:.2f}")
+    print(f"pi_settle_ps = {blocks['pi_settle'] * 1e12:.1f}")
+    print(f"clock_start_ns = {blocks['clock_start'] * 1e9:.3f}")
+    print(f"bias_settle_ns = {blocks['bias_settle'] * 1e9:.2f}")
+    print(f"block_cpu_s = {blocks['block_cpu']:.0f}")
+
+
+def write_params(bench, blocks, path):
+    """The model's parameter file (model/README.md) from the block runs at bench's corner."""
+    command = f"python3 benches/lane.py --corner {bench.corner['name']} --write-params {path}"
+    response = blocks["pulse"]
+    params = {
+        "corner": bench.corner["name"],
+        "source": (f"generated by `{command}` from block runs at {bench.corner['name']}, "
+                   f"schematic; sampler_offset is a normal draw of offset_sigma, seed "
+                   f"{blocks['offset_seed']}; cmp_offset is the comparator's without mismatch"
+                   + ("" if blocks["matched"] is not None else
+                   "; the phases leave out the switching point")),
+        "ui": UI,
+        "pulse_step": response["pulse_step"],
+        "pulse_start": response["pulse_start"],
+        "pulse": [float(x) for x in response["pulse"]],
+        "baseline": response["baseline"],
+        "data_phase": [float(x) for x in blocks["data_phase"]],
+        "edge_phase": [float(x) for x in blocks["edge_phase"]],
+        "sampler_skew": [float(x) for x in blocks["sampler_skew"]],
+        "sampler_offset": [float(x) for x in blocks["sampler_offset"]],
+        "offset_sigma": blocks["offset_sigma"],
+        "sensitivity": blocks["sensitivity"],
+        "aperture": blocks["aperture"],
+        "pi_settle": blocks["pi_settle"],
+        "bias_settle": blocks["bias_settle"],
+        "clock_start": blocks["clock_start"],
+        "term_ohms": [[float(p), float(n)] for p, n in blocks["ohms"]],
+        "replica_margin": [float(x) for x in blocks["replica_margin"]],
+        "cmp_offset": CMP_OFFSET,
+    }
+    lengths = {"data_phase": CODES, "edge_phase": CODES, "sampler_skew": 8,
+               "sampler_offset": 8, "term_ohms": 16, "replica_margin": 16}
+    for key, length in lengths.items():
+        if len(params[key]) != length:
+            raise ValueError(f"{key} holds {len(params[key])} values, not {length}")
+    flat = [params[k] for k in params if k not in ("corner", "source")]
+    flat = np.concatenate([np.ravel(np.asarray(x, dtype=float)) for x in flat])
+    if not np.all(np.isfinite(flat)):
+        raise ValueError("a parameter is not a finite number")
+    lines = [f"  {json.dumps(key)}: {json.dumps(value)}" for key, value in params.items()]
+    pathlib.Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+    return params
+
+
+def write_codes(bench, blocks):
+    """Each code's data latch clock phase and sampling phase, for reading beside the run."""
+    with open(bench.folder / "lane_codes.csv", "w") as f:
+        f.write(f"# {bench.corner['name']}, schematic: data latch clocks' mean crossing modulo a "
+                f"UI from the launch origin; switching point {blocks['offset'] * 1e12:.3f} ps\n")
+        f.write("code,clock_phase_ps,sample_phase_ps\n")
+        for k, phase in enumerate(blocks["phases"]):
+            f.write(f"{k},{phase * 1e12:.3f},{wrap(phase + blocks['offset']) * 1e12:.3f}\n")

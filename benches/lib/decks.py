@@ -1,0 +1,142 @@
+"""The receiver slice as the benches build it: the deck's head at a corner, the logic inputs from
+flops, the whole slice with its loads, its data and edge sides for the block runs, one transient
+run, and the helpers that run several of them in processes of their own."""
+import concurrent.futures
+import multiprocessing
+import pathlib
+import resource
+import time
+
+import demux
+import frontend
+import pi
+import termcal
+from lib import measure, prbs, spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+UI = prbs.UI
+SEED = frontend.SEED
+LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp", "channel/board.sp"]
+STEP = "1p"
+
+# logic inputs come from flops: 100 ohm, 20 ps edges; every output drives a flop input
+LOGIC_OHMS = 100
+LOGIC_EDGE = 20e-12
+OUTPUT_LOAD = "1f"
+RELEASE = 0.3e-9
+
+
+class Bench:
+    def __init__(self, corner_name, folder):
+        self.folder = pathlib.Path(folder)
+        self.name = None if spice.under_signoff() else corner_name
+        self.corner = spice.corner(self.name)
+        self.vdd = self.corner["vdd"]
+        self.header = spice.header(self.folder, name=self.name)
+        self.netlist = spice.netlist(self.folder)
+        self.pattern = prbs.prbs7(prbs.PERIOD, seed=SEED)
+
+    def head(self, title, channel=True):
+        lines = [f"* {title}, {self.corner['name']}", f".include {self.header}",
+                 f".include {self.netlist}"]
+        levels = LEVELS if channel else LEVELS[:-1]
+        return lines + [f'.include "{ROOT / level}"' for level in levels]
+
+    def logic(self, node, value):
+        return [f"v{node} {node}_s 0 {self.vdd if value else 0.0}",
+                f"r{node} {node}_s {node} {LOGIC_OHMS}"]
+
+    def reset(self, release):
+        return [f"vdiv_rst div_rst_s 0 pwl(0 {self.vdd} {release:.6g} {self.vdd} "
+                f"{release + LOGIC_EDGE:.6g} 0)", f"rdiv_rst div_rst_s div_rst {LOGIC_OHMS}"]
+
+    def codes(self, code):
+        lines = []
+        for node, value in pi.code_levels(code, self.folder).items():
+            lines += self.logic(node, value)
+        return lines
+
+    def slice(self, code, trim, ctle, controls=None):
+        """The whole slice on its own supply vslice, its logic inputs and its output loads;
+        controls: the sources of en, idle and div_rst (default on, div_rst let go at RELEASE)."""
+        if controls is None:
+            controls = self.reset(RELEASE) + self.logic("en", 1) + self.logic("idle", 0)
+        lines = ["vslice vdd 0 {vdd}"] + self.codes(code) + controls
+        for bit in range(4):
+            lines += self.logic(f"t{bit}", (trim >> bit) & 1)
+        for bit in range(2):
+            lines += self.logic(f"g{bit}", (ctle >> bit) & 1)
+        lines += self.logic("cal_en", 0)
+        lines.append(f"rrext rext 0 {termcal.REXT_OHMS}")
+        outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)] + ["ck2", "clk_ref"]
+        pins = ["rxp rxn cip cin cqp cqn t0 t1 t2 t3 g0 g1",
+                " ".join(f"pi_t{k}" for k in range(16)), "pi_si pi_sq en idle div_rst",
+                " ".join(outputs), "rext cal_en cmp vdd 0 rx_slice"]
+        lines.append("xslice " + " ".join(pins))
+        lines += [f"cl_{node} {node} 0 {OUTPUT_LOAD}" for node in outputs + ["cmp"]]
+        lines += [f"cw_{node} {node} 0 {{cwire}}"
+                  for node in ["rxp", "rxn", "cip", "cin", "cqp", "cqn"] + outputs]
+        return lines
+
+    def data_side(self, idle_source=None):
+        """The data side of rx_slice for the block runs: the i interpolator and clk_buf, then
+        the DEMUX lane (divider, clk_buf4, demux4, rank2) as benches/demux.py wires it.
+
+        The edge side and the q interpolator are left out; vbn, dp and dn come from the deck,
+        and idle from idle_source (default low).
+        """
+        units = " ".join(f"pi_t{k}" for k in range(16))
+        outputs = [f"d{k}" for k in range(8)]
+        lines = [f"xpii cip cin cqp cqn {units} pi_si pi_sq vbl pip pin vdd 0 clk_pi",
+                 "xbufi pip pin idle bip bin vdd 0 clk_buf"]
+        lines += demux.lane_lines("d", "dp", "dn", "bip", "bin", "div_rst", "rsti", "ck2", "ck2",
+                                  outputs)
+        nets = ["cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin", "rsti", "ck2"] + outputs
+        lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
+        lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
+        return lines + (self.logic("idle", 0) if idle_source is None else idle_source)
+
+    def run(self, lines, name, tstop, signals, step=STEP):
+        deck = "\n".join(lines + [
+            ".options klu", f".tran {step} {tstop:.9g}",
+            ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", ".endc", ".end"]) + "\n"
+        spice.run(deck, name, self.folder, tstop=tstop, data=f"{name}.txt")
+        data = spice.read_data(self.folder / f"{name}.txt", columns=2 * len(signals))
+        return measure.traces(data, len(signals))
+
+    def edge_side(self):
+        """The edge side of rx_slice for the block runs: the q interpolator, its clk_buf, the
+        divider released by the data divider's rsto, clk_buf4, the edge demux4 and its rank on
+        the data rank's ck2; vbn, dp, dn, rsti and ck2 come from the data side.
+
+        The q core's line is the data side's i core with the inputs turned by 90 degrees.
+        """
+        core = [line for line in self.data_side() if line.startswith("xpii cip cin cqp cqn ")]
+        if len(core) != 1 or core[0].count(" pip pin ") != 1:
+            raise ValueError("the data side's interpolator line is not as edge_side reads it")
+        turned = core[0].replace("xpii cip cin cqp cqn ", "xpiq cqp cqn cin cip ")
+        outputs = [f"e{k}" for k in range(8)]
+        lines = [turned.replace(" pip pin ", " pqp pqn "),
+                 "xbufq pqp pqn idle bqp bqn vdd 0 clk_buf"]
+        lines += demux.lane_lines("e", "dp", "dn", "bqp", "bqn", "rsti", "rstq", "ck2", "ck2e",
+                                  outputs)
+        nets = ["pqp", "pqn", "bqp", "bqn", "rstq", "ck2e"] + outputs
+        lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
+        return lines + [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
+
+
+def timed(function, *args):
+    """function(*args), its wall time and its ngspice runs' CPU time (this process's children)."""
+    start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = function(*args)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return result, time.time() - start, cpu
+
+
+def in_processes(calls):
+    """Each (function, args) in a process of its own, all at once; their results in order."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(calls), mp_context=context) as pool:
+        jobs = [pool.submit(function, *args) for function, args in calls]
+        return [job.result() for job in jobs]

@@ -1,0 +1,126 @@
+"""The model bench: block runs on transistors at one corner, the model they give, and the RTL
+trained on it: the timing margin at 1e-12 at +-200 ppm and the words from a wake to error-free
+words.
+
+    python3 benches/model_bench.py [--corner tt] [--bathtub doc/bathtub_ss.png]
+"""
+import argparse
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blockruns  # noqa: E402
+import logic  # noqa: E402
+from lib import spice  # noqa: E402
+from lib.decks import Bench, in_processes  # noqa: E402
+from model import params as model_params, stateye  # noqa: E402
+
+# model: the RTL on the model trains from reset for LANE_WORDS at 0 ppm to give the lane its
+# code, and for MARGIN_WORDS at each of PPMS for the timing margin; the wander is read from
+# logic.SETTLE words after lock on. Random jitter is RJ_UI rms; the margin's BER is 1e-12
+LANE_WORDS = 600
+MARGIN_WORDS = 2000
+PPMS = (200.0, -200.0)
+RJ_UI = 0.01
+TRAIN_SEED = 1
+
+
+def lane_code(bench, path):
+    """The RTL on the model from reset at 0 ppm: the loop's average code once locked."""
+    run = logic.train(path, 0.0, LANE_WORDS, bench.folder / "train_0ppm", seed=TRAIN_SEED)
+    if run["locked_word"] is None:
+        raise spice.SimulationError("the logic did not lock on the model at 0 ppm")
+    return int(round(run["mean_code"])) % blockruns.CODES, run
+
+
+def model_figures(bench, path, params):
+    """Timing margin at 1e-12 at +-200 ppm from the RTL's wander as run, and the words from a
+    wake after 1 us of idle to error-free words, at each of PPMS."""
+    calls = [(logic.train, (path, ppm, MARGIN_WORDS, bench.folder / f"train_{ppm:+.0f}ppm",
+                            TRAIN_SEED)) for ppm in PPMS]
+    calls += [(logic.wake, (path, ppm, bench.folder / f"wake_{ppm:+.0f}ppm")) for ppm in PPMS]
+    results = in_processes(calls)
+    trains, wakes = results[:len(PPMS)], results[len(PPMS):]
+    band = stateye.decision_band(params)
+    figures = {"band": band, "ppm": {}}
+    for ppm, run, wake in zip(PPMS, trains, wakes):
+        row = {"wake_words": wake["wake_words"], "wake_after": wake["after"],
+               "locked_word": run["locked_word"],
+               "wander_pp": run["wander_pp"], "errors": run["errors"],
+               "bits_checked": run["bits_checked"], "margin": 0.0, "words": 0}
+        # a loop that never locks has no lock point: no open margin
+        if run["locked_word"] is not None:
+            positions = run["positions"][run["locked_word"] + logic.SETTLE:]
+            offsets, ber = stateye.bathtub(params, band, RJ_UI, positions)
+            row.update(margin=stateye.timing_margin(offsets, ber), words=len(positions),
+                       offsets=offsets, ber=ber)
+        figures["ppm"][ppm] = row
+    return figures
+
+
+def print_model(bench, params, figures, bathtub=None):
+    rows = figures["ppm"]
+    print(f"# model at {bench.corner['name']}, parameters from this run's block runs "
+          f"(schematic): decision band +-{figures['band'] * 1e3:.1f} mV (3 sigma offset "
+          f"{3 * params.offset_sigma * 1e3:.1f} mV + sensitivity {params.sensitivity * 1e3:.1f} "
+          f"mV), aperture box {params.aperture * 1e12:.1f} ps, {RJ_UI} UI rms random jitter, no "
+          f"voltage noise, crosstalk or supply noise; the BER is an estimate")
+    for ppm, row in rows.items():
+        print(f"# {ppm:+.0f} ppm: locked at word {row['locked_word']}, wander {row['wander_pp']} "
+              f"codes peak to peak over {row['words']} words, {row['errors']} errors in "
+              f"{row['bits_checked']} bits checked, margin {row['margin']:.3f} UI, wake "
+              f"{row['wake_words']} words")
+    worst = min(rows, key=lambda ppm: rows[ppm]["margin"])
+    if bathtub and "offsets" in rows[worst]:
+        stateye.plot_bathtub(bathtub, rows[worst]["offsets"], rows[worst]["ber"],
+                             f"benches/model_bench.py, {bench.corner['name']}, model\n"
+                             f"{worst:+.0f} ppm, {rows[worst]['words']} words of RTL wander")
+    for ppm, row in rows.items():
+        label = f"{'plus' if ppm > 0 else 'minus'}{abs(ppm):.0f}ppm"
+        print(f"timing_margin_{label}_ui = {row['margin']:.4f}")
+        print(f"wander_{label}_codes = {row['wander_pp']}")
+        if row["wake_words"] is not None:
+            print(f"wake_{label}_words = {row['wake_words']}")
+    print(f"timing_margin_ui = {rows[worst]['margin']:.4f}")
+    missed = [ppm for ppm, row in rows.items() if row["wake_words"] is None]
+    if missed:
+        # no error-free run followed within the words simulated: a lower bound, not a count
+        bound = rows[missed[0]]["wake_after"] + 1
+        print(f"# no error-free run after the wake at {missed[0]:+.0f} ppm within "
+              f"{bound - 1} words: wake_words is printed as {bound}, a lower bound")
+        print(f"wake_words = {bound}")
+    else:
+        print(f"wake_words = {max(row['wake_words'] for row in rows.values())}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--bathtub", default=None, help="bathtub plot of the worst ppm")
+    parser.add_argument("--edge-side", action="store_true",
+                        help="sweep the edge side's clock chain too, instead of taking the data "
+                             "side's plus half a UI")
+    args = parser.parse_args()
+    name = args.corner or "tt"
+    folder = spice.workdir("model", None if spice.under_signoff() else name)
+    bench = Bench(name, folder)
+    start = time.time()
+    blocks = blockruns.block_runs(bench, edge=args.edge_side, lane=False)
+    middle = time.time()
+    blockruns.print_blocks(bench, blocks)
+    blockruns.write_codes(bench, blocks)
+    path = folder / "model_params.json"
+    blockruns.write_params(bench, blocks, path)
+    params = model_params.load(path)
+    figures = model_figures(bench, path, params)
+    print_model(bench, params, figures, args.bathtub)
+    print(f"# {bench.corner['name']}: block runs {middle - start:.0f} s, model and logic "
+          f"{time.time() - middle:.0f} s")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()

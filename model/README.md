@@ -57,7 +57,7 @@ lane.first                      # per word: index of the bit whose main cursor d
 transmitted(first, count)       # the transmitter's bits first to first + count - 1
 ```
 
-The transmitter sends PRBS7 (x^7 + x^6 + 1, seed 0x7F, from benches/prbs.py) and has run since
+The transmitter sends PRBS7 (x^7 + x^6 + 1, seed 0x7F, from benches/lib/prbs.py) and has run since
 long before bit 0, so bit n is the pattern's bit n modulo 127 for every n. Bit n is launched at
 n T, where T = `ui` / (1 + ppm 10^-6), so a positive ppm is a faster transmitter. The voltage at
 an instant t is

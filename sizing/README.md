@@ -1,5 +1,5 @@
 gm/ID and delay tables for the ASAP7 devices, extracted with ngspice (BSIM-CMG, OSDI) through
-benches/spice.py at the corners of signoff/rx.limits.toml. Regenerate them with
+benches/lib/spice.py at the corners of signoff/rx.limits.toml. Regenerate them with
 
     python3 sizing/gmid.py     # tables/gmid_tt.csv, gmid_ss.csv, gmid_ff.csv (a second)
     python3 sizing/delay.py    # tables/delay_tt.csv, delay_ss.csv, delay_ff.csv (about 3 minutes)
