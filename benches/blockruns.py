@@ -4,6 +4,7 @@ code's latch clock crossings, the sampler's switching point, offset, sensitivity
 the bias and clock wake."""
 import collections
 import concurrent.futures
+import hashlib
 import json
 import pathlib
 import multiprocessing
@@ -20,9 +21,17 @@ import termcal
 from lib import clocks, measure, prbs, spice
 from lib.decks import RELEASE, timed
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 UI = prbs.UI
 CODES = pi.CODES
 SEED = frontend.SEED
+
+# the files whose contents make the block runs and the model's parameters from them: a parameter
+# file names their digest, and a test holds the logic bench's committed case to it (R34)
+SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/rx_pi_dec.sv",
+           "benches/blockruns.py", "benches/blocks.py", "benches/demux.py",
+           "benches/frontend.py", "benches/idle.py", "benches/logic.py", "benches/pi.py",
+           "benches/pi_dec_list.sv", "benches/termcal.py", "benches/lib/*.py")
 
 # front-end eye: bits from EYE_FIRST on, after the channel's flight and its memory; the pulse's
 # superposition of the same bits is taken on a grid of EYE_STEP
@@ -354,6 +363,24 @@ def print_blocks(bench, blocks):
     print(f"block_cpu_s = {blocks['block_cpu']:.0f}")
 
 
+def source_digest(root=ROOT):
+    """The first 16 hex digits of a SHA-256 over SOURCES' files (each path and its bytes), and
+    how many files it covers."""
+    root = pathlib.Path(root)
+    files = sorted({path for pattern in SOURCES for path in root.glob(pattern)})
+    if not files:
+        raise ValueError(f"no source file under {root}")
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:16], len(files)
+
+
+def made_from(root=ROOT):
+    digest, count = source_digest(root)
+    return f"sha256 {digest} of {count} files, benches/blockruns.py SOURCES"
+
+
 def write_params(bench, blocks, path):
     """The model's parameter file (model/README.md) from the block runs at bench's corner."""
     command = f"python3 benches/lane.py --corner {bench.corner['name']} --write-params {path}"
@@ -383,13 +410,14 @@ def write_params(bench, blocks, path):
         "term_ohms": [[float(p), float(n)] for p, n in blocks["ohms"]],
         "replica_margin": [float(x) for x in blocks["replica_margin"]],
         "cmp_offset": CMP_OFFSET,
+        "made_from": made_from(),
     }
     lengths = {"data_phase": CODES, "edge_phase": CODES, "sampler_skew": 8,
                "sampler_offset": 8, "term_ohms": 16, "replica_margin": 16}
     for key, length in lengths.items():
         if len(params[key]) != length:
             raise ValueError(f"{key} holds {len(params[key])} values, not {length}")
-    flat = [params[k] for k in params if k not in ("corner", "source")]
+    flat = [params[k] for k in params if k not in ("corner", "source", "made_from")]
     flat = np.concatenate([np.ravel(np.asarray(x, dtype=float)) for x in flat])
     if not np.all(np.isfinite(flat)):
         raise ValueError("a parameter is not a finite number")

@@ -16,7 +16,7 @@ import blockruns  # noqa: E402
 import logic  # noqa: E402
 from lib import spice  # noqa: E402
 from lib.decks import Bench, in_processes  # noqa: E402
-from model import params as model_params, stateye  # noqa: E402
+from model import params as model_params, sampler, stateye  # noqa: E402
 
 # model: the RTL on the model trains from reset for LANE_WORDS at 0 ppm to give the lane its
 # code, and for MARGIN_WORDS at each of PPMS for the timing margin; the wander is read from
@@ -26,6 +26,8 @@ MARGIN_WORDS = 2000
 PPMS = (200.0, -200.0)
 RJ_UI = 0.01
 TRAIN_SEED = 1
+# the cost of a model word, a printed figure: the process time of this many words at +200 ppm
+COST_WORDS = 500
 
 
 def lane_code(bench, path):
@@ -96,6 +98,17 @@ def print_model(bench, params, figures, bathtub=None):
         print(f"wake_words = {max(row['wake_words'] for row in rows.values())}")
 
 
+def word_cost(params, words=COST_WORDS):
+    """CPU seconds of one model word (32 data and 32 edge samples) at PPMS[0], on this corner's
+    parameters: a cost the bench prints, not a limit."""
+    lane = sampler.Lane(params, ppm=PPMS[0], seed=TRAIN_SEED)
+    lane.word(0)
+    start = time.process_time()
+    for _ in range(words):
+        lane.word(0)
+    return (time.process_time() - start) / words
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
@@ -117,6 +130,7 @@ def main():
     params = model_params.load(path)
     figures = model_figures(bench, path, params)
     print_model(bench, params, figures, args.bathtub)
+    print(f"model_word_cpu_us = {word_cost(params) * 1e6:.1f}")
     print(f"# {bench.corner['name']}: block runs {middle - start:.0f} s, model and logic "
           f"{time.time() - middle:.0f} s")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")

@@ -8,6 +8,8 @@ SAMPLERS = 8
 TRIM_CODES = 16
 
 TEXTS = ("corner", "source")
+# texts a parameter file may leave out, and their value then
+OPTIONAL = {"made_from": ""}
 NUMBERS = ("ui", "pulse_step", "pulse_start", "baseline", "offset_sigma", "sensitivity",
            "aperture", "pi_settle", "bias_settle", "clock_start", "cmp_offset")
 LISTS = {"pulse": None, "data_phase": CODES, "edge_phase": CODES, "sampler_skew": SAMPLERS,
@@ -39,6 +41,7 @@ class Params:
     term_ohms: tuple
     replica_margin: tuple
     cmp_offset: float
+    made_from: str = ""
 
 
 KEYS = tuple(field.name for field in dataclasses.fields(Params))
@@ -67,7 +70,7 @@ def check(fields):
     if not isinstance(fields, dict):
         raise ValueError("parameter file must hold one JSON object")
     for key in KEYS:
-        if key not in fields:
+        if key not in fields and key not in OPTIONAL:
             raise ValueError(f"{key}: missing")
     for key in fields:
         if key not in KEYS:
@@ -78,6 +81,11 @@ def check(fields):
         if not isinstance(fields[key], str) or not fields[key].strip():
             raise ValueError(f"{key}: expected a non-empty string")
         values[key] = fields[key]
+    for key, default in OPTIONAL.items():
+        value = fields.get(key, default)
+        if not isinstance(value, str):
+            raise ValueError(f"{key}: expected a string")
+        values[key] = value
     for key in NUMBERS:
         values[key] = _number(key, fields[key])
     for key, length in LISTS.items():

@@ -149,3 +149,34 @@ def test_garbled_parameter_file_fails(tmp_path):
         logic.simulate(garbled, [{"kind": "registers"}], tmp_path / "run")
     with pytest.raises(ValueError):
         model_params.load(tmp_path / "missing.json")
+
+
+# the committed case (R34)
+
+def test_the_case_names_the_sources_that_made_it():
+    case = json.loads(logic.PARAMS.read_text())
+    assert case.get("made_from", "").startswith("sha256 "), \
+        "tests/cases/model_tt.json names no digest of its sources: run make case"
+
+
+def test_the_case_was_made_from_the_present_circuits_and_benches():
+    import blockruns
+    case = json.loads(logic.PARAMS.read_text())
+    assert case.get("made_from") == blockruns.made_from(), (
+        "the circuits or benches that make the model's parameters changed since "
+        "tests/cases/model_tt.json was made: run make case")
+
+
+def test_a_changed_source_changes_the_digest(tmp_path):
+    import blockruns
+    for name in ("circuits/a.sp", "benches/lib/b.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("x\n")
+    before = blockruns.source_digest(tmp_path)
+    (tmp_path / "circuits" / "a.sp").write_text("y\n")
+    after = blockruns.source_digest(tmp_path)
+    assert before[1] == after[1] == 2 and before[0] != after[0]
+    (tmp_path / "circuits" / "ignored.txt").write_text("z\n")
+    assert blockruns.source_digest(tmp_path) == after
+    with pytest.raises(ValueError):
+        blockruns.source_digest(tmp_path / "empty")

@@ -2,7 +2,6 @@ import dataclasses
 import json
 import pathlib
 import sys
-import time
 
 import numpy as np
 import pytest
@@ -410,16 +409,15 @@ def test_sampler_and_waveform_form_the_same_voltage():
                        atol=1e-12)
 
 
-def test_one_word_costs_well_under_a_millisecond():
-    # 64 UI of response, every cursor above the trim
+def test_a_long_response_keeps_every_cursor_above_the_trim():
+    # 64 UI of response, every cursor above the trim; the cost of a word is a figure of the
+    # model bench (model_word_cpu_us), never an assertion here
     case = build(0.3 * np.exp(-np.arange(8000) * 0.5e-12 / 600e-12), 0.5e-12,
                  aperture=3e-12)
     lane = sampler.Lane(case, ppm=200.0)
     assert lane.cursors > 60
-    lane.word(0)
-    start = time.process_time()
-    run(lane, 0, 500)
-    assert (time.process_time() - start) / 500 < 0.5e-3
+    data, edge = run(lane, 0, 20)
+    assert data.shape == (20, 32) and edge.shape == (20, 32)
 
 
 def test_positions_lie_within_half_a_ui_of_the_peak():

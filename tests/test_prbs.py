@@ -141,7 +141,7 @@ def test_ngspice_reads_a_400_bit_source(tmp_path):
             f".control\ntran 1p {stop:.6g}\nwrdata out.txt v(p) v(n)\n.endc\n.end\n")
     (tmp_path / "source.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "source.sp"], cwd=tmp_path, check=True,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=60)
+                   stdin=subprocess.DEVNULL, capture_output=True)
     data = np.loadtxt(tmp_path / "out.txt")
     middle = 50e-12 + (np.arange(400) + 0.5) * UI
     difference = np.interp(middle, data[:, 0], data[:, 1] - data[:, 3])

@@ -34,6 +34,7 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `term_ohms` | 16 pairs | the lane's termination at each trim code, p side and n side (DC run); printed beside the code that the logic finds |
 | `replica_margin` | 16 numbers | the replica's margin at cal_cmp's inputs at each trim code, vtrip less vrep: positive where the replica lies above the trip |
 | `cmp_offset` | number | cal_cmp's input-referred offset, added to `replica_margin` before its sign is taken |
+| `made_from` | string, may be left out | the digest of the circuits and bench files that made the file (benches/blockruns.py `SOURCES`); the logic bench's committed case is held to it by a test |
 
 ## Pulse response
 
