@@ -8,12 +8,19 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 
+# channel/board.py's ladder, fit and fit data, for the fresh fit
+sys.path.insert(0, str(ROOT / "channel"))
+import board  # noqa: E402
+
 MODELS = {"ladder": "board_ladder", "fit": "board"}
 
 BAND = (10e6, 16e9)         # fit error band
 NYQUIST = 8e9
 SPACING = 50e6              # linear grid for the fft: a 20 ns period
 TOP = 40e9                  # above it the channel is below -55 dB
+# fresh fit against the committed fit data: the band's log grid, fine against the trace's
+# 425 MHz phase turn
+REFIT_POINTS = 4001
 
 # bench pulse: one UI at half height with the bench transmitter's edges, 1 V incident
 WIDTH = 62.5e-12
@@ -61,6 +68,45 @@ def fit_error_db(freq, reference, model, band=BAND):
         raise ValueError(f"data {freq[0]:g} to {freq[-1]:g} Hz does not cover the band")
     difference = 20 * np.log10(np.abs(reference[inside]) / np.abs(model[inside]))
     return float(np.max(np.abs(difference)))
+
+
+def refit_error_pct(freq, committed, fresh, band=BAND):
+    """Worst |fresh - committed| / |committed| over the band, in %: both S21 on the same grid.
+
+    One complex difference bounds the magnitude and the phase together: 0.1 % is at most
+    0.0087 dB and 0.057 degrees.
+    """
+    freq, committed = _pair(freq, committed, "committed")
+    _, fresh = _pair(freq, fresh, "fresh")
+    if freq[0] > band[0] * 1.0001 or freq[-1] < band[1] * 0.9999:
+        raise ValueError(f"data {freq[0]:g} to {freq[-1]:g} Hz does not cover the band")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    return float(100 * np.max(np.abs(fresh[inside] - committed[inside]) / np.abs(committed[inside])))
+
+
+def refit(folder):
+    """A fresh fit of the trace as channel/board.py --fit makes it, against the committed fit data.
+
+    Returns the fresh fit's S21 against the committed fit's in % (refit_error_pct), and the
+    worst dB error, 10 MHz to 16 GHz, of the fresh and of the committed fit against the trace's
+    ngspice data.
+    """
+    try:
+        committed = board.read_fit(board.FIT_DATA)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    freq, rest, resistance, delay = board.trace_data(folder)
+    poles, residues = board.fit_trace(freq, rest, delay)
+    fresh = board.Fit(poles, residues, delay, resistance)
+    trace = rest * (2 * board.Z0) / board.dc_loop(freq, resistance)
+    grid = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), REFIT_POINTS)
+    return {"refit_error_pct": refit_error_pct(grid, board.trace_response(committed, grid),
+                                               board.trace_response(fresh, grid)),
+            "refit_trace_error_db": fit_error_db(freq[1:], trace[1:],
+                                                 board.trace_response(fresh, freq[1:])),
+            "fit_trace_error_db": fit_error_db(freq[1:], trace[1:],
+                                               board.trace_response(committed, freq[1:])),
+            "refit_poles": len(poles)}
 
 
 def pulse_spectrum(freq, width=WIDTH, edge=EDGE, start=START):
@@ -254,6 +300,13 @@ def main():
     print(f"fit_dc_ma = {ac['fit_dc_ma']:.5f}")
     print(f"ladder_dc_ma = {ac['ladder_dc_ma']:.5f}")
     print(f"dc_error_pct = {dc_error_pct(ac['fit_dc_ma'], ac['ladder_dc_ma']):.3g}")
+
+    # the committed fit data against a fresh fit on this host's floating point
+    fits = refit(folder)
+    print(f"fresh fit: {fits['refit_poles']} poles")
+    print(f"refit_error_pct = {fits['refit_error_pct']:.3g}")
+    print(f"refit_trace_error_db = {fits['refit_trace_error_db']:.3g}")
+    print(f"fit_trace_error_db = {fits['fit_trace_error_db']:.3g}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

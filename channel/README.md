@@ -62,18 +62,35 @@ scikit-rf 2.3 exports `VectorFitting` from `skrf.vectorFitting`, not from the pa
 
 ## Generating and checking
 
-`python3 channel/board.py` writes board_ladder.sp, board.sp and board.s2p. It takes about a
-minute of ngspice .ac runs and gives the same files on every run. It prints these checks:
+| file | made by | checked by |
+|---|---|---|
+| board_ladder.sp, board.s2p | `make channel` (`python3 channel/board.py --out build/channel`): the ladder and its ngspice .ac | signoff's rebuilt check, byte for byte against build/channel |
+| board.sp | `make channel`, from board_fit.csv without fitting | the same rebuilt check |
+| board_fit.csv | `python3 channel/board.py --fit`, for a changed channel | the channel bench's fresh fit (row channel_refit) |
+
+Of the channel's files, only the vector fit follows the host's floating point: numpy's OpenBLAS
+picks its kernel by CPU, and numpy its own SIMD code, and under each the fit places its poles and
+residues differently (pole by pole they are not comparable), while its S21 agrees to 0.0005 %.
+So the fit's data are committed, board_fit.csv: the delay taken out and the DC resistance, then
+each pole and residue of the rest of the trace in rad/s, written with Python's repr so that they
+read back as the very same floats. board.sp is written from them alone, and `make channel` gives
+the committed board.sp on any host. It stops if the file's delay or DC resistance is not the
+channel's (to 1e-9), or if the committed fit is not passive and stable.
+
+`python3 channel/board.py --fit [--out DIR]` runs the trace's ngspice .ac, fits it and writes
+board_fit.csv and the three model files into DIR (channel/ by default); commit them together
+after a change of the channel. `--work DIR` moves its ngspice runs out of build/channel/work.
+Either mode takes about a minute and prints these checks (the fit's line with `--fit` alone):
 
 | check | result |
 |---|---|
 | ladder against the continuous line with the same RLGC, to 16 GHz | 0.17 dB (0.02 dB at 8 GHz) |
-| fit against the rest of the trace, 10 MHz to 16 GHz | 0.00002 dB (0.0012 dB from 0 Hz to 40 GHz) |
+| fit against the rest of the trace, 10 MHz to 16 GHz | 0.00002 dB (0.0013 dB from 0 Hz to 40 GHz) |
 | `board` against `board_ladder`, to 16 GHz | 0.041 dB |
 | the same with 200 fF at each end | 0.064 dB |
 
 The bench `python3 benches/channel.py` reads the committed files and gives the channel's rows
-(model; `signoff sim signoff/rx.toml channel --corner tt`, run on 2026-12-20, 57 CPU-s):
+(model; `signoff sim signoff/rx.toml channel --corner tt` on the tree that committed board_fit.csv):
 
 | figure | meaning | result |
 |---|---|---|
@@ -81,8 +98,17 @@ The bench `python3 benches/channel.py` reads the committed files and gives the c
 | fit_error_db | worst dB difference of S21, ladder against `board`, 10 MHz to 16 GHz, both from ngspice .ac | 0.041 dB |
 | pulse_error_pct | each model's 62.5 ps pulse in an ngspice transient against the pulse from an FFT of its own S21, the worse of the two | 0.67 % (ladder; `board` 0.03 %) |
 | fit_dc_ma, ladder_dc_ma | DC current each model draws from 1 V through 50 Ω with 50 Ω at its far end (ngspice op) | 9.7255 mA, 9.7255 mA |
-| dc_error_pct | fit_dc_ma against ladder_dc_ma | -6.4e-8 % (2.8 % before the DC resistors) |
-| cpu_s | CPU seconds of the bench and its ngspice runs | 57 s |
+| dc_error_pct | fit_dc_ma against ladder_dc_ma | 1.3e-7 % (2.8 % before the DC resistors) |
+| refit_error_pct | a fresh fit of the trace's ngspice data, made as `--fit` makes it, against the committed fit data: worst \|S21 fresh - S21 committed\| / \|S21 committed\|, 10 MHz to 16 GHz, on 4001 log-spaced points, the delay and DC resistance included | 0 % on the host that made the fit; 0.00016 to 0.00046 % under OpenBLAS's Haswell and Prescott kernels and without numpy's AVX-512 code |
+| refit_trace_error_db, fit_trace_error_db | the fresh and the committed fit against the trace's ngspice data, worst dB, 10 MHz to 16 GHz | 0.0000175 dB, 0.0000175 dB |
+| cpu_s | CPU seconds of the bench and its ngspice runs | 146 s (121 s without the fresh fit), both run together on a loaded 8-core host |
+
+Row channel_refit holds refit_error_pct to 0.1 %, which bounds the two fits' difference to 0.0087 dB
+and 0.057 degrees: over 200 times what the kernels tried moved it, and a fiftieth of the margin
+of channel_fit (0.041 dB against 0.5 dB). A change of the channel without a refit moves it
+further: Df 1 % higher moves the trace's S21 by 1.1 % at 8 GHz and 2.4 % at 16 GHz (continuous-line
+model), and a change of the length or of RDC moves the delay or the DC resistance, at which
+`make channel` stops. The design notes hold the trial behind these figures.
 
 The pulse has 15 ps edges and 1 V incident amplitude and passes through 50 Ω at both ends in the
 transient and the FFT alike. The FFT uses the .ac grid of 50 MHz to 40 GHz, which gives a 20 ns

@@ -47,6 +47,44 @@ pads.
 **Vector fitting import.** `skrf.VectorFitting` is not exported at the top level of scikit-rf 2.3;
 the generator imports it from `skrf.vectorFitting`.
 
+**The committed fit was not what the generator gives on another host (design review R36).** A
+clean-clone CI run on an AVX-512 host failed the rebuilt check on board.sp: a first-pole resistor of
+20.73 against 20.37 Ω, and 254 of its lines differed, while board_ladder.sp and board.s2p matched.
+The vector fit's poles and residues follow the host's floating point, not only its BLAS: of the
+settings tried on this AVX-512 host, only OpenBLAS's Haswell kernel together with numpy's AVX-512
+code off (`OPENBLAS_CORETYPE=Haswell NPY_DISABLE_CPU_FEATURES=X86_V4`) gave back board.sp as
+committed in 1ee6554 byte for byte; the Haswell kernel alone did not, so pinning the kernel would
+not have held it. The fit is ill-conditioned in its parameters: under another kernel some poles land
+elsewhere (pole by pole the fits are not comparable), and computing the data's DC-resistance factor
+in another order of multiplication gave 21 poles instead of 20 (0.00003 dB from the data to 16 GHz,
+against 0.00002 dB). Yet each fit compared with the committed one (table below) stayed within 0.0005
+% of its S21. Fix: the fit's data are committed (channel/board_fit.csv, exact floats), `make
+channel` writes board.sp from them without fitting, and the channel bench makes a fresh fit of the
+trace's ngspice data and holds its S21 to within 0.1 % of the committed fit's, 10 MHz to 16 GHz (row
+channel_refit). The committed data were refitted on this host (OpenBLAS core SkylakeX), and the
+channel rows did not move (signoff sim channel at tt, model, c496e32's tree, whose channel is
+1ee6554's, against this change's): loss 15.994 and 15.994 dB, `board` against the ladder 0.0406 and
+0.0406 dB, pulse 0.674 and 0.674 %.
+
+Trial outside CI, one host with AVX-512 (Xeon, OpenBLAS 0.3.31 of numpy 2.4.6, scikit-rf 2.3.0):
+
+| run on the same trace data | fit data against the committed | refit_error_pct | fresh fit against the trace |
+|---|---|---|---|
+| host default (SkylakeX kernel), and with one OpenBLAS thread | the same bytes | 0 % | 0.0000175 dB |
+| `OPENBLAS_CORETYPE=Haswell` | differ | 0.000455 % | 0.0000290 dB |
+| `OPENBLAS_CORETYPE=Prescott` (reported as core Katmai) | differ, and from Haswell's | 0.000451 % | 0.0000289 dB |
+| Haswell kernel and numpy's AVX-512 code off | differ; board.sp equals 1ee6554's committed one | 0.000158 % | 0.0000158 dB |
+| 1ee6554's committed fit, read back from its board.sp | | 0.000158 % | |
+
+refit_error_pct came out the same from `board.py --fit --out DIR` and from the channel bench run
+under each setting but the single thread (`signoff sim signoff/rx.toml channel --corner tt`). `make
+channel`'s mode (board.py --out DIR, no fit) under Haswell, Prescott, and Haswell with numpy's
+AVX-512 code off gave board.sp, board_ladder.sp and board.s2p equal to the committed files byte for
+byte. The sizing tables (sizing/gmid.py and sizing/delay.py --out DIR) came out equal byte for byte
+to sizing/tables/*.csv under the host default, Haswell, Prescott, and Haswell with numpy's AVX-512
+code off; their exact check stands. The fresh fit costs the bench about 25 CPU-s: 146 against 121
+CPU-s, the two benches run side by side on a loaded 8-core host.
+
 ## Front end
 
 **Trim steps too large.** A binary-weighted set of parallel legs gave steps of up to 5.2 % over
