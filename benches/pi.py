@@ -24,7 +24,9 @@ DECODER = ["rtl/rx_pi_dec.sv", "benches/pi_dec_list.sv"]
 
 # code steps: a code dwells 2.5 periods; its phase is the last output crossing before the next
 # code's edge has passed through (LAG), so at least 1.45 periods after its own edge; the duty
-# cycle is read over the last 1.75 periods of the dwell
+# cycle is read over the last 1.75 periods of the dwell. Not shortened: a dwell of 4 periods
+# reads code 16 0.1 ps away and duty_error_ps 0.59 ps against 0.99 ps (tt, 2 ps step), so the
+# phases are settled to about 0.1 ps and the duty window still holds edges of the code step
 START = 0.5e-9
 DWELL = 2.5 * PERIOD
 LAG = 0.05 * PERIOD
@@ -36,14 +38,26 @@ RELEASE = 0.2e-9
 OUTPUT_LOAD = "1f"
 
 # the 64 codes in 3 runs of 22, 21 and 21, all at once; each run starts from the same bench
-# clocks and reset, so every phase is read against the same bench i clock
+# clocks and reset, so every phase is read against the same bench i clock. One run of 64 saves
+# only the two later runs' START (5 % of the simulated time) and moved step_min_ps by -0.019 ps
+# at tt: codes 43 to 63 then step half a period later against the clocks, which moves a code's
+# read by up to 0.07 ps
 RUNS = 3
 WORKERS = 3
+
+# time step: at 2 ps the clk_buf outputs' phases sit 0.07 to 0.11 ps later than at 1 ps (ss, tt,
+# ff), alike for the two cores and within 0.05 ps of that shift from code to code; the printed
+# figures move by at most 0.06 ps (step_max_ps and duty_error_ps at ff), for 37 % fewer Newton
+# iterations (codes 0 to 21 at tt). At 3 ps the codes spread by 0.27 ps, at 5 ps by 0.88 ps (tt);
+# the step sets the error here, not the tolerances: reltol=3e-3 moved no phase by 0.002 ps.
+STEP = "2p"
 
 # supplies measured apart
 SUPPLIES = {"vddpii": "pi core i", "vddpiq": "pi core q", "vddbuf": "clk_buf, both",
             "vdddiv": "clk_div2, both", "vddbias": "rx_bias"}
 
+
+PULSE = re.compile(r"v(\S+) (\S+) 0 pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)")
 
 _LISTING = threading.Lock()
 
@@ -101,13 +115,41 @@ def code_sources(folder, vdd, codes, start=START, dwell=DWELL):
     return lines
 
 
+def clock_sources():
+    """The bench clocks of clocks.quadrature(), each pulse source as a behavioural source of time
+    with the same trapezoid.
+
+    A pulse source sets a breakpoint at each corner, 8 a period for I and Q, and ngspice restarts
+    its step at a tenth after each: at 2 ps they cost a quarter of the time points (5072 against
+    3822) and a fifth of the Newton iterations (17341 against 13710) on codes 0 to 21 at tt. The phases
+    move by 0.02 to 0.03 ps on average, within 0.1 ps from code to code (ff), and the printed
+    figures by at most 0.06 ps (duty_error_ps at ff).
+    """
+    lines = []
+    for line in clocks.quadrature():
+        match = PULSE.fullmatch(line)
+        if match is None:
+            if not line.startswith("r"):
+                raise ValueError(f"bench clock line not understood: {line}")
+            lines.append(line)
+            continue
+        name, node, *numbers = match.groups()
+        v1, v2, delay, rise, fall, width, period = (float(x) for x in numbers)
+        since = f"max(time-{delay:.6g},0)"
+        cycle = f"({since}-{period:.6g}*floor({since}/{period:.6g}))"
+        share = (f"min(max(min({cycle}/{rise:.6g},({rise + width + fall:.6g}-{cycle})/{fall:.6g}),"
+                 f"0),1)")
+        lines.append(f"b{name} {node} 0 v={v1:.6g}+({v2 - v1:.6g})*{share}")
+    return lines
+
+
 def deck(folder, corner, header, netlist, codes):
     vdd = corner["vdd"]
     units = " ".join(f"pi_t{k}" for k in range(16))
     lines = [f"* pi bench, {corner['name']}", f".include {header}", f".include {netlist}"]
     lines += [f'.include "{ROOT / level}"' for level in LEVELS]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
-    lines += clocks.quadrature()
+    lines += clock_sources()
     lines += code_sources(folder, vdd, codes)
     lines += [f"ven en_s 0 {vdd}", f"ren en_s en {LOGIC_OHMS}",
               "vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",
@@ -139,7 +181,7 @@ def simulate(folder, corner, header, netlist, codes):
     name = f"pi_{codes[0]}"
     tstop = schedule(len(codes))[1][-1]
     text = "\n".join(deck(folder, corner, header, netlist, codes) + [
-        f".tran 1p {tstop:.9g}",
+        f".tran {STEP} {tstop:.9g}",
         ".control", "run", f"wrdata {name}.txt {' '.join(SIGNALS)}", ".endc", ".end"]) + "\n"
     spice.run(text, name, folder, tstop=tstop, data=f"{name}.txt")
     data = spice.read_data(folder / f"{name}.txt", columns=2 * len(SIGNALS))

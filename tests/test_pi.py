@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import pi
-from lib import spice
+from lib import clocks, spice
 
 PERIOD = pi.PERIOD
 # the output takes up a code this long after the code's edge, later than the read's LAG
@@ -57,3 +57,41 @@ def test_phases_without_reference_fails():
     t, v = output(PHASES)
     with pytest.raises(spice.SimulationError, match="no reference crossing"):
         pi.phases(t, v, reference(t)[reference(t) > 1e-9], list(range(len(PHASES))))
+
+
+# the bench clocks as behavioural sources
+
+def pulse_wave(t, v1, v2, delay, rise, fall, width, period):
+    """SPICE's pulse source at times t: v1 until delay, then a trapezoid every period."""
+    cycle = np.where(t < delay, 0.0, np.mod(t - delay, period))
+    return np.interp(cycle, [0, rise, rise + width, rise + width + fall, period],
+                     [v1, v2, v2, v1, v1])
+
+
+def behavioural_wave(t, expression):
+    """A behavioural source's expression of time, as ngspice reads its min, max and floor."""
+    return eval(expression, {"__builtins__": {}},
+                {"time": t, "min": np.minimum, "max": np.maximum, "floor": np.floor})
+
+
+def test_behavioural_clocks_trace_the_bench_clocks():
+    pulses = {}
+    for line in clocks.quadrature():
+        match = pi.PULSE.fullmatch(line)
+        if match:
+            pulses[match.group(2)] = [float(x) for x in match.groups()[2:]]
+    lines = pi.clock_sources()
+    sources = {line.split()[1]: line.split(" 0 v=", 1)[1] for line in lines if line[0] == "b"}
+    assert sorted(sources) == sorted(pulses) and len(pulses) == 4
+    assert [line for line in lines if line[0] == "r"] == \
+        [line for line in clocks.quadrature() if line[0] == "r"]
+    t = np.arange(0, 1e-9, 0.05e-12)
+    for node, numbers in pulses.items():
+        assert np.allclose(behavioural_wave(t, sources[node]), pulse_wave(t, *numbers),
+                           rtol=0, atol=1e-9), node
+
+
+def test_a_clock_line_not_understood_fails(monkeypatch):
+    monkeypatch.setattr(clocks, "quadrature", lambda: ["vcip cip_s 0 sin(0.55 0.15 8e9)"])
+    with pytest.raises(ValueError, match="not understood"):
+        pi.clock_sources()
