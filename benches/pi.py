@@ -48,8 +48,10 @@ WORKERS = 3
 # time step: at 2 ps the clk_buf outputs' phases sit 0.07 to 0.11 ps later than at 1 ps (ss, tt,
 # ff), alike for the two cores and within 0.05 ps of that shift from code to code; the printed
 # figures move by at most 0.06 ps (step_max_ps and duty_error_ps at ff), for 37 % fewer Newton
-# iterations (codes 0 to 21 at tt). At 3 ps the codes spread by 0.27 ps, at 5 ps by 0.88 ps (tt);
-# the step sets the error here, not the tolerances: reltol=3e-3 moved no phase by 0.002 ps.
+# iterations (codes 0 to 21 at tt); the printed 20-80 % edge times rise by 0.12 to 0.23 ps, most
+# of it from reading a 3 to 4 ps edge on 2 ps points. At 3 ps the codes spread by 0.27 ps, at 5 ps
+# by 0.88 ps (tt); the step sets the error here, not the tolerances: reltol=3e-3 moved no phase by
+# over 0.001 ps.
 STEP = "2p"
 
 # supplies measured apart

@@ -102,6 +102,31 @@ dwells 2.5 periods and reads the last crossing at least 1.45 periods after the c
 **Duty window at ff.** The duty measurement failed at ff because a 1.5-period window missed edge
 pairs at its boundary. It now pairs both rise orders over 1.75 periods.
 
+**CPU of the interpolator bench.** The bench cost 431 to 512 CPU-s a corner in the clean-clone run
+of 1ee6554, and the planted steering fault repeats it at every corner. Its three decks ran at a
+1 ps step, and each bench clock's pulse source set a breakpoint at every corner of its trapezoid,
+eight a period, after each of which ngspice restarts its step at a tenth. The decks now run at
+2 ps (37 % fewer Newton iterations on codes 0 to 21 at tt) with the same trapezoids as behavioural
+sources of time (a further fifth: 13710 iterations and 3822 time points against 27546 and 8823 at
+1 ps). At 3 ps the codes' phases spread by 0.27 ps, at 5 ps by 0.88 ps. The dwell stays 2.5
+periods: with 4 periods code 16 reads 0.1 ps away and duty_error_ps falls from 0.99 to 0.59 ps at
+tt, so the phases are settled to about 0.1 ps and the duty window still holds edges of the code
+step (duty_error_ps overstates the settled duty error; not mended here, as it moves the figure).
+One run instead of three saves 5 % of the simulated time and moved step_min_ps by 0.02 ps; not
+taken. Schematic, `signoff sim signoff/rx.toml pi --corner C` on 68c04d2 (before) and 230ee8b
+(after), on this machine beside other runs (load average 6 to 7 on 8 cores):
+
+| corner | step_max_ps | step_min_ps | iq_gap_error_ps | duty_error_ps | cpu_s |
+|---|---|---|---|---|---|
+| tt | 2.383 → 2.388 | 1.419 → 1.393 | 0.076 → 0.063 | 1.036 → 0.987 | 536 → 303 |
+| ss | 2.356 → 2.364 | 1.586 → 1.588 | 0.215 → 0.208 | 1.539 → 1.603 | 486 → 283 |
+| ff | 2.631 → 2.615 | 1.383 → 1.348 | 0.057 → 0.075 | 1.454 → 1.337 | 566 → 306 |
+
+Each supply's power moved by 0.4 % or less. The printed 20-80 % edge times of ckp rose by 0.13 to
+0.37 ps (fall at ff 3.30 to 3.67 ps), most of it from reading a 3 to 4 ps edge on 2 ps points:
+the 1 ps traces read on a 2 ps grid give +0.10 to +0.26 ps. The steering fault still gives
+step_min_ps -2.389 ps at tt. The same deck's cpu_s ranged over 256 to 303 at tt with the load.
+
 ## Lane
 
 **Switching-point sweep stopped at ss and ff.** The lane's sampler switching-point run (R6) stopped
