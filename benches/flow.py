@@ -54,6 +54,62 @@ def route_violations(text):
     return count
 
 
+def antenna_violations(text):
+    """(nets, gate pins) over an antenna ratio in check_antennas' report. The report lists each
+    such net ('Net:'), every gate pin on it ('Pin:'), each layer under the pin ('Layer:'), and
+    for each layer ratio lines, each followed by its required ratio, marked (VIOLATED) when the
+    ratio passes it. A clean design gives an empty report."""
+    nets, pins = set(), set()
+    net = pin = layer = None
+    ratio_open = False
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        head = re.fullmatch(r"(Net|Pin|Layer): +(\S.*)", stripped)
+        ratio = re.fullmatch(r"(Partial|Cumulative) area ratio: +-?\d+\.\d+", stripped)
+        required = re.fullmatch(r"Required ratio: +-?\d+\.\d+ \([A-Za-z ]+\)( \(VIOLATED\))?",
+                                stripped)
+        if head and not ratio_open and head.group(1) == "Net" and not line[0].isspace():
+            net, pin, layer = head.group(2), None, None
+        elif head and not ratio_open and head.group(1) == "Pin" and net is not None:
+            pin, layer = head.group(2), None
+        elif head and not ratio_open and head.group(1) == "Layer" and pin is not None:
+            layer = head.group(2)
+        elif ratio and not ratio_open and layer is not None:
+            ratio_open = True
+        elif required and ratio_open:
+            ratio_open = False
+            if required.group(1):
+                nets.add(net)
+                pins.add((net, pin))
+        else:
+            raise FlowError(f"antenna report line {number} not understood: {stripped[:60]}")
+    if ratio_open:
+        raise FlowError("antenna report ends on a ratio without its required ratio")
+    return len(nets), len(pins)
+
+
+def antenna_rules(text):
+    """(routing layers with antenna rules, routing layers, input pins with a gate area, input
+    pins) from rx_logic.tcl's count over the final database: without rules or gate areas the
+    antenna check has nothing to count against."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    patterns = (r"antenna rules on (\d+) of (\d+) routing layers",
+                r"gate area on (\d+) of (\d+) input pins of the cells used")
+    found = [re.fullmatch(pattern, line) for pattern, line in zip(patterns, lines)]
+    if len(lines) != len(patterns) or not all(found):
+        raise FlowError(f"antenna rule count not understood: {' / '.join(lines)[:60]}")
+    return tuple(int(number) for match in found for number in match.groups())
+
+
+def antenna_check(reports):
+    """The antenna check of the routed design: the flow's report after detailed routing, which
+    nothing later reroutes, and what it counts against."""
+    nets, pins = antenna_violations(read_report(reports / "drt_antennas.log"))
+    return nets, pins, antenna_rules(read_report(reports / "6_antenna_rules.rpt"))
+
+
 def corner_slacks(text, corners=CORNERS):
     """{corner: (setup, hold)} in the report's unit, from rx_logic.tcl's corner report."""
     found = {}
@@ -139,6 +195,7 @@ def main():
         reports = workdir / "reports" / STEM
         logs = workdir / "logs" / STEM
         violations = route_violations(read_report(reports / "5_route_drc.rpt"))
+        antenna_nets, antenna_pins, rules = antenna_check(reports)
         slacks = corner_slacks(read_report(reports / "6_corners.rpt"))
         power = corner_power(read_report(reports / "6_finish.rpt"))
         metrics = json.loads(read_report(logs / "6_report.json"))
@@ -154,7 +211,13 @@ def main():
     for corner in CORNERS:
         print(f"# {corner}: logic power {power[corner] * 1e3:.3f} mW (the flow's estimate, "
               f"default activity)")
+    print(f"# antennas after detailed routing: {antenna_nets} nets, {antenna_pins} gate pins over a "
+          f"ratio; the kit's rules cover {rules[0]} of {rules[1]} routing layers and give a gate "
+          f"area to {rules[2]} of {rules[3]} input pins of the cells used"
+          + ("" if rules[0] and rules[2] else ", so the check has nothing to count against"))
     print(f"route_violations = {violations}")
+    print(f"antenna_violations = {antenna_nets}")
+    print(f"antenna_rule_layers = {rules[0]}")
     for corner in CORNERS:
         setup, hold = slacks[corner]
         print(f"setup_slack_{corner}_ns = {setup / 1000:.4f}")

@@ -28,3 +28,9 @@ export SETUP_SLACK_MARGIN = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_ROOT)/rx_logic.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_ROOT)/rx_logic.tcl
+
+# detailed routing reuses the pin access that global routing computed and stored in the database
+# instead of computing it again (about 250 CPU-s; in a trial the routed design came out the same
+# to the byte); the other arguments are those the stock flow gives this design (its default of
+# 64 iterations, verbose 1, a DRC report every 5 iterations)
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -17,4 +17,33 @@ if {![file exists $::env(RESULTS_DIR)/6_final.odb]} {
     puts $file [format "worst slack min %.2f" [worst_slack -scene $corner -min]]
   }
   close $file
+
+  # what the antenna check after detailed routing can count against: the kit's antenna rules on
+  # the routing layers and the gate areas on the input pins of the cells in use
+  set layers 0
+  set ruled 0
+  foreach layer [[ord::get_db_tech] getLayers] {
+    if {[$layer getType] == "ROUTING"} {
+      incr layers
+      if {[$layer hasDefaultAntennaRule]} { incr ruled }
+    }
+  }
+  set masters [dict create]
+  foreach inst [[ord::get_db_block] getInsts] {
+    dict set masters [[$inst getMaster] getName] [$inst getMaster]
+  }
+  set pins 0
+  set gated 0
+  foreach master [dict values $masters] {
+    foreach mterm [$master getMTerms] {
+      if {[$mterm getIoType] == "INPUT" && [$mterm getSigType] == "SIGNAL"} {
+        incr pins
+        if {[$mterm hasDefaultAntennaModel]} { incr gated }
+      }
+    }
+  }
+  set file [open $::env(REPORTS_DIR)/6_antenna_rules.rpt w]
+  puts $file "antenna rules on $ruled of $layers routing layers"
+  puts $file "gate area on $gated of $pins input pins of the cells used"
+  close $file
 }

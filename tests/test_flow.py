@@ -68,3 +68,55 @@ def test_power_by_corner():
 def test_power_of_one_corner_fails():
     with pytest.raises(flow.FlowError):
         flow.corner_power(POWER.split("Corner: fast")[0])
+
+
+# Antenna reports of check_antennas (OpenROAD 26Q2). flow_antennas_clean.rpt is the empty report
+# of the routed rx_logic (flow bench run of c496e32). flow_antennas_three.rpt is the report of
+# the installed flow's own sky130hd gcd example, routed by the stock flow with antenna repair
+# skipped and checked with its met1 to met3 ratios tightened (PAR 15, CAR 30) so that some nets
+# fail: three nets and three gate pins, one net with a second pin that passes. The asap7 LEFs
+# carry no antenna rules, so rx_logic cannot give such a report.
+FIXTURES = ROOT / "tests" / "fixtures"
+
+
+def test_clean_antenna_report():
+    assert flow.antenna_violations((FIXTURES / "flow_antennas_clean.rpt").read_text()) == (0, 0)
+
+
+def test_antenna_violations_counted():
+    assert flow.antenna_violations((FIXTURES / "flow_antennas_three.rpt").read_text()) == (3, 3)
+
+
+@pytest.mark.parametrize("name", ["flow_antennas_garbled.rpt", "flow_antennas_truncated.rpt",
+                                  "flow_antennas_no_net.rpt"])
+def test_antenna_line_not_understood_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.antenna_violations(read(name))
+
+
+RULES_ASAP7 = "antenna rules on 0 of 10 routing layers\ngate area on 0 of 179 input pins of the " \
+    "cells used\n"
+
+
+def test_antenna_rules_counted():
+    assert flow.antenna_rules(RULES_ASAP7) == (0, 10, 0, 179)
+
+
+@pytest.mark.parametrize("text", ["", RULES_ASAP7.splitlines()[0],
+                                  RULES_ASAP7 + "antenna rules on 1 of 10 routing layers\n",
+                                  RULES_ASAP7.replace("0 of 10", "none of 10")])
+def test_antenna_rules_not_understood_fail(text):
+    with pytest.raises(flow.FlowError):
+        flow.antenna_rules(text)
+
+
+def test_missing_antenna_report_fails(tmp_path):
+    (tmp_path / "6_antenna_rules.rpt").write_text(RULES_ASAP7)
+    with pytest.raises(flow.FlowError, match="drt_antennas.log"):
+        flow.antenna_check(tmp_path)
+
+
+def test_antenna_check_of_a_run(tmp_path):
+    (tmp_path / "6_antenna_rules.rpt").write_text(RULES_ASAP7)
+    (tmp_path / "drt_antennas.log").write_text("")
+    assert flow.antenna_check(tmp_path) == (0, 0, (0, 10, 0, 179))
