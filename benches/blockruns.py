@@ -8,6 +8,7 @@ import hashlib
 import json
 import pathlib
 import multiprocessing
+import re
 
 import numpy as np
 
@@ -40,10 +41,14 @@ FLIGHT = 3.0e-9
 EYE_STEP = 0.5e-12
 
 # pulse response: the lone bit is launched after PULSE_LEAD bits and the run goes on for
-# PULSE_BITS, past the channel's flight (2.5 ns at tt) and the tail's fall below 0.1 %
+# PULSE_BITS, past the channel's flight (2.5 ns at tt) and the tail's fall below 0.1 %. The runs
+# take time steps of PULSE_RUN_STEP and the pulse is read from them on a grid of PULSE_STEP: 2 ps
+# moved the peak by -0.04, -0.05 and -0.01 % from 1 ps at tt, ss and ff, and the baseline by
+# under 0.01 mV, for half the CPU
 PULSE_LEAD = 2
 PULSE_BITS = 80
 PULSE_STEP = 1e-12
+PULSE_RUN_STEP = "2p"
 
 # clock chain: codes step once both dividers and the rank have left reset; each sampler's
 # instant at a code is its last crossing before the next code's step plus CODE_LAG, which is
@@ -57,10 +62,24 @@ CODE_START = 1.0e-9
 CODE_DWELL = 8 * UI
 CODE_LAG = UI / 2
 CODE_STEP = "2p"
-# the 64 codes in 4 runs of 16, each from its own reset: about 4 ns more of simulated time
-# than one run
-CODE_RUNS = 4
+# codes 32 to 63 are codes 0 to 31 with both sign bits turned: the interpolator's inputs swapped
+# on both pairs, the same circuit on inputs a half period of the 8 GHz clock later. Their latch
+# clock crossings are those of codes 0 to 31 plus a UI; the unchanged sweeps of all 64 codes gave
+# the same phases within 0.008, 0.010 and 0.007 ps at tt, ss and ff, each sampler's crossing
+# within 0.06 ps and pi_settle within 5 ps. Codes 0 to 31 run in 2 runs of 16, each from its own
+# reset: one run of 32 steps across the quadrants from code 15 to 16, which settles in 244 ps at
+# tt where the steps within a quadrant take 217 ps, and saves 1 ns of the 18 simulated
+SWEPT_CODES = CODES // 2
+CODE_RUNS = 2
 BLOCK_WORKERS = 3
+
+# the clock and switching sweeps drive the bench clocks from behavioural sources of the same
+# trapezoids (smooth_clocks): ngspice sets a breakpoint at each corner of a pulse source and
+# starts again from a tenth of its step after it, so the eight corners of a clock period took a
+# quarter of the sweeps' time points. At tt the phases of codes 0 to 15 moved by up to 0.12 ps and
+# the skews by 0.004 ps, for 80 % of the Newton iterations; the switching point stayed the same at
+# tt, ss and ff
+PULSE_SOURCE = re.compile(r"^v(\S+) (\S+) (\S+) pulse\(([^()]*)\)$")
 
 # each sampler's fixed offset: a normal draw of the offset sigma with this seed
 OFFSET_SEED = 1
@@ -75,6 +94,10 @@ VERNIER = 0.5e-12
 VERNIER_BITS = 120
 VERNIER_START = 1.5e-9
 VERNIER_CODE = 0
+# the sweep keeps time steps of 1 ps: 2 ps moved the switching point by -0.125, -0.125 and
+# -0.375 ps at tt, ss and ff, and the last turned the lane's interpolator code at ff from 55 to 56.
+# With rank2's clock section alone and the bench clocks of smooth_clocks the switching point is
+# the same at all three
 
 
 # the comparator as the model carries it: its nominal offset is its mismatch alone, and the term
@@ -107,7 +130,8 @@ def pulse_run(bench, trim, ones):
     lines = bench.head(f"front end, a lone {'zero' if ones else 'one'}")
     lines += frontend.transmitter(bits)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim))
-    return bench.run(lines, name, frontend.TX_DELAY + len(bits) * UI, ["v(dp,dn)"])
+    return bench.run(lines, name, frontend.TX_DELAY + len(bits) * UI, ["v(dp,dn)"],
+                     PULSE_RUN_STEP)
 
 
 def frontend_run(bench, ohms, trim):
@@ -136,10 +160,11 @@ def clock_sweep(bench, codes, edge=False):
     lines = bench.head(f"clock chain, codes {codes[0]} to {codes[-1]}", channel=False)
     lines += ["vslice vdd 0 {vdd}"] + bench.logic("en", 1) + bench.reset(RELEASE)
     lines += pi.code_sources(bench.folder, bench.vdd, codes, CODE_START, CODE_DWELL)
-    lines += clocks.quadrature() + ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbl vbl 0 {cwire}"]
+    lines += smooth_clocks(clocks.quadrature())
+    lines += ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbl vbl 0 {cwire}"]
     # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
     lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
-    lines += bench.data_side() + (bench.edge_side() if edge else [])
+    lines += demux.rank_clock_section(bench.data_side() + (bench.edge_side() if edge else []))
     starts, stops = pi.schedule(len(codes), CODE_START, CODE_DWELL)
     pairs = ["v(k0_d,k180_d)", "v(k90_d,k270_d)"]
     if edge:
@@ -158,6 +183,28 @@ def clock_sweep(bench, codes, edge=False):
     return {"instants": instants, "settle": settle}
 
 
+def smooth_clocks(lines):
+    """lines with each pulse source turned into a behavioural source of its trapezoid, which sets
+    no breakpoints; other lines as they are."""
+    result = []
+    for line in lines:
+        match = PULSE_SOURCE.match(line)
+        if match:
+            name, plus, minus, text = match.groups()
+            values = [float(x) for x in text.split()]
+            if len(values) != 7:
+                raise ValueError(f"a pulse source that smooth_clocks cannot read: {line}")
+            first, second, delay, rise, fall, width, period = values
+            x = f"(time-{delay:.9g})"
+            phase = f"({x}-{period:.9g}*floor({x}/{period:.9g}))"
+            up = f"min({phase}/{rise:.9g},1)"
+            down = f"min(max(({phase}-{rise + width:.9g})/{fall:.9g},0),1)"
+            line = (f"b{name} {plus} {minus} v={{{x}<0 ? {first:.9g} : "
+                    f"({first:.9g}+({second - first:.9g})*({up}-{down}))}}")
+        result.append(line)
+    return result
+
+
 def switching_run(bench, code, trim):
     """Decision instant of the data samplers less their clocks' crossing (R6).
 
@@ -171,7 +218,8 @@ def switching_run(bench, code, trim):
     lines = bench.head("sampler switching point", channel=False)
     lines += frontend.transmitter(bits, ui=ui, channel=False)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
-    lines += bench.codes(code) + bench.reset(RELEASE) + clocks.quadrature() + bench.data_side()
+    lines += bench.codes(code) + bench.reset(RELEASE) + smooth_clocks(clocks.quadrature())
+    lines += demux.rank_clock_section(bench.data_side())
     tstop = frontend.TX_DELAY + VERNIER_BITS * ui
     signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]
     signals += [f"v(q{k}_d)" for k in range(4)]
@@ -261,7 +309,7 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     phases are the latch clocks' crossings: a shift common to every code's data and edge phase
     moves only the code on which the loop settles, not the model's margin or wake figures.
     """
-    groups = np.array_split(np.arange(CODES), CODE_RUNS)
+    groups = np.array_split(np.arange(SWEPT_CODES), CODE_RUNS)
     # the decoder's listing, made here once for the workers to inherit
     pi.code_levels(0, bench.folder)
     (ohms, margins, trim), wall, cpu = timed(trim_codes, bench)
@@ -302,6 +350,7 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
         raise spice.SimulationError(f"pulse: {exc}") from None
     sweeps = [results[f"clocks_{group[0]}"] for group in groups]
     instants = np.concatenate([sweep["instants"] for sweep in sweeps])
+    instants = np.concatenate([instants, instants + UI])
     offset, matched = results["switching"] if lane else (0.0, None)
     skew, skew_spread = blocks.skews(instants)
     sigma = results["offset"]["sampler_offset_3sigma_mv"] / 3 * 1e-3

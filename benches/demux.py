@@ -23,6 +23,10 @@ ROOT = spice.ROOT
 UI = 62.5e-12
 CLOCK = 2 * UI  # 8 GHz
 STEP = 0.5e-12
+# the block runs' sampler decks (offset_budget, sensitivity, aperture) take time steps of
+# DECISION_STEP: 2 ps gave the same offset sigma, sensitivity and window points as 0.5 ps at tt,
+# ss and ff, for about a third of the sensitivity deck's CPU
+DECISION_STEP = 2e-12
 LEAVES = ["cml_latch", "clk_buf4", "rank2", "clk_refdiv"]
 LEVELS = ["clk_div2", "demux4"]
 # rx_postamp's 233 ohm loads: the data's source impedance
@@ -89,6 +93,73 @@ def lane_lines(tag, d, db, ckp, ckn, rst, rsto, cki, ck2, outputs, rank_rst=None
             f"xdmx_{tag} {d} {db} {' '.join(k)} {' '.join(q)} {supply['dmx']} {vss} demux4",
             f"xrank_{tag} {' '.join(q)} {k[CK4]} {rank_rst or rst} {cki} {ck2} "
             f"{' '.join(outputs)} {supply['rank']} {vss} rank2"] + wire(*c, *k, *q, vss=vss)
+
+
+# rank2's capture: the devices that its data inputs and cki drive, and those that these drive in
+# turn (220 of its 250). None of them touches ck4 or the toggle behind it, so the runs of the
+# clock chain alone (blockruns' clock and switching sweeps, idle's wake) hold rank2's clock
+# section: ck4's two inverters, the toggle and the ck2 driver. At tt the data latch clocks'
+# crossings of codes 0 to 15 moved by under 0.001 ps, the clock wake by 0.17 % and the switching
+# point at ff not at all, for two thirds of the sweeps' CPU
+RANK_CAPTURE = ("q0", "q1", "q2", "q3", "cki")
+RANK_PORTS = 18  # q0..q3 ck4 rst cki ck2 o0..o7 vdd vss
+RANK_OUTPUTS = slice(9, 17)  # o0..o7 on an instance line
+
+
+def rank_clock_subckt():
+    """rank2 less its capture (RANK_CAPTURE and what it drives), as subcircuit rank2_clock with
+    rank2's ports: SPICE lines."""
+    text = (ROOT / "circuits" / "rank2.sp").read_text().splitlines()
+    if any(line.startswith("+") for line in text):
+        raise ValueError("rank2 holds a continued line, which rank_clock_subckt cannot read")
+    devices = [line.split()[:4] for line in text if line[:1].lower() == "n"]
+    driven, grown = set(RANK_CAPTURE), True
+    while grown:
+        grown = False
+        for _, drain, gate, source in devices:
+            if gate in driven:
+                for net in (drain, source):
+                    if net not in ("vdd", "vss") and net not in driven:
+                        driven.add(net)
+                        grown = True
+    lines, kept = [], set()
+    for line in text:
+        words = line.split()
+        if line.startswith(".subckt rank2 "):
+            if len(words) != RANK_PORTS + 2:
+                raise ValueError("rank2's ports are not those rank_clock_subckt reads")
+            line = line.replace(".subckt rank2 ", ".subckt rank2_clock ", 1)
+        elif line[:1].lower() == "n":
+            if set(words[1:4]) & driven:
+                continue
+            kept.update(words[1:4])
+        elif line[:1].lower() == "c" and words[1] in driven:
+            continue
+        lines.append(line)
+    if not {"ck4", "ck2"} <= kept or kept & driven:
+        raise ValueError("rank2's clock section does not reach from ck4 to ck2 apart from its "
+                         "capture")
+    return lines
+
+
+def rank_clock_section(lines):
+    """Deck lines with every rank2 instance turned into rank2_clock (rank_clock_subckt), whose
+    eight outputs then have no driver: their loads are left out."""
+    outputs, result = set(), []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("xrank") and words[-1] == "rank2":
+            if len(words) != RANK_PORTS + 2:
+                raise ValueError(f"a rank2 instance that rank_clock_section cannot read: {line}")
+            outputs.update(words[RANK_OUTPUTS])
+            line += "_clock"
+        result.append(line)
+    if not outputs:
+        raise ValueError("no rank2 instance in the lines")
+    result = [line for line in result
+              if not (line[:1].lower() == "c" and len(line.split()) > 2
+                      and line.split()[1] in outputs)]
+    return result + rank_clock_subckt()
 
 
 def mean(t, v, keep):
@@ -159,11 +230,51 @@ def sampler_power(folder, corner):
     return mean(t, i, t > period) * c["vdd"]
 
 
+# the offset and aperture runs look for a decision's flip along a grid in two runs: every
+# COARSE-th point and the grid's ends first, then the points between the two first points whose
+# decisions differ. Where the decisions change once along the grid, as they must, the flip is the
+# one that the whole grid gives, from a quarter of the copies
+COARSE = 4
+OFFSET_COARSE = 8
+
+
+def coarse_to_fine(lengths, coarse, decide):
+    """Decisions along grids of the given lengths, each changing once, from two runs.
+
+    lengths: {key: number of grid points}; decide({key: [indices]}) runs one deck of those
+    points and returns {key: {index: decision}}. The first run takes every coarse-th index and
+    the last, the second the indices between the two first-run neighbours whose decisions
+    differ. Returns {key: (indices, decisions)} of every point run, in the grid's order; fails
+    when a key's first run does not change its decision exactly once.
+    """
+    first = {key: sorted(set(range(0, n, coarse)) | {n - 1}) for key, n in lengths.items()}
+    found = decide(first)
+    between = {}
+    for key, indices in first.items():
+        values = [found[key][i] for i in indices]
+        changes = [k for k in range(len(indices) - 1) if values[k] != values[k + 1]]
+        if len(changes) != 1:
+            raise spice.SimulationError(f"{len(changes)} decision changes for {key} on the "
+                                        f"coarse grid")
+        low, high = indices[changes[0]], indices[changes[0] + 1]
+        if high > low + 1:
+            between[key] = list(range(low + 1, high))
+    if between:
+        for key, decisions in decide(between).items():
+            found[key].update(decisions)
+    result = {}
+    for key in lengths:
+        indices = sorted(found[key])
+        result[key] = (indices, [found[key][i] for i in indices])
+    return result
+
+
 def offset_budget(folder, corner=None, step=0.25e-3, span=9e-3):
     """The sampler's 3 sigma input offset from a delvtrand step on one device of each pair.
 
     Copies of the latch, each at its own DC input behind the post-amp's load resistors at its
-    output common mode, decide once; the input where the decision flips is the offset. A device's offset over its step is its weight; with
+    output common mode, decide once; the input where the decision flips, on a grid of step over
+    +-span (coarse_to_fine), is the offset. A device's offset over its step is its weight; with
     sigma(Vth) = 10 mV * sqrt(2/nfin) a device, the pairs add in quadrature.
     """
     folder = pathlib.Path(folder)
@@ -183,35 +294,50 @@ def offset_budget(folder, corner=None, step=0.25e-3, span=9e-3):
     sizes = {key: float(text.split(f" {key}=")[1].split()[0]) for key, _ in shifts.values()}
     inputs = np.arange(-span, span + step / 2, step)
     cm = data_cm(folder, corner)
-    cases = [("none", "")] + [(d, f"shift_{d}={shift}") for d, (_, shift) in shifts.items()]
-    deck = head(folder, corner) + [f".include {folder / 'latch_shift.sp'}", "vdd vdd 0 {vdd}"]
-    deck += _bench_clocks(2 * CLOCK, 100e-12, start_high=True)
-    for ci, (_, extra) in enumerate(cases):
-        for i, v in enumerate(inputs):
-            tag = f"{ci}_{i}"
+    cases = {"none": ""}
+    cases.update({d: f"shift_{d}={shift}" for d, (_, shift) in shifts.items()})
+    runs = []
+
+    def decide(requests):
+        name = f"offset_budget{'_fine' if runs else ''}"
+        runs.append(name)
+        copies = [(case, i) for case, indices in requests.items() for i in indices]
+        deck = head(folder, corner) + [f".include {folder / 'latch_shift.sp'}",
+                                       "vdd vdd 0 {vdd}"]
+        deck += _bench_clocks(2 * CLOCK, 100e-12, start_high=True)
+        for tag, (case, i) in enumerate(copies):
+            v = inputs[i]
             deck += [f"vp{tag} d{tag}_src 0 {cm + v / 2:.6g}",
                      f"vn{tag} db{tag}_src 0 {cm - v / 2:.6g}",
                      f"rp{tag} d{tag}_src d{tag} {{{DATA_OHMS}*rscale}}",
                      f"rn{tag} db{tag}_src db{tag} {{{DATA_OHMS}*rscale}}"]
             deck += _copy_clocks(tag)
             deck += [f"x{tag} d{tag} db{tag} ck{tag} ckb{tag} 0 q{tag} qb{tag} vdd 0 latch_shift "
-                     f"{extra}"]
+                     f"{cases[case]}"]
             deck += wire(f"d{tag}", f"db{tag}", f"ck{tag}", f"ckb{tag}", f"q{tag}", f"qb{tag}")
-    deck += [".tran 0.5p 200p", ".control", "run"]
-    for ci in range(len(cases)):
-        for i in range(len(inputs)):
-            tag = f"{ci}_{i}"
+        deck += [f".tran {DECISION_STEP:.3g} 200p", ".control", "run"]
+        for tag in range(len(copies)):
             deck += [f"let out{tag} = v(q{tag}) - v(qb{tag})",
                      f"meas tran out{tag} find out{tag} at=200p"]
-    deck += [".endc", ".end"]
-    measures = spice.run("\n".join(deck) + "\n", "offset_budget", folder)
+        deck += [".endc", ".end"]
+        measures = spice.run("\n".join(deck) + "\n", name, folder)
+        found = {case: {} for case in requests}
+        for tag, (case, i) in enumerate(copies):
+            if f"out{tag}" not in measures:
+                raise spice.SimulationError(f"offset_budget: no value out{tag}")
+            found[case][i] = float(np.sign(measures[f"out{tag}"]))
+        return found
+
+    try:
+        decisions = coarse_to_fine({case: len(inputs) for case in cases}, OFFSET_COARSE, decide)
+    except spice.SimulationError as exc:
+        raise spice.SimulationError(f"offset_budget: {exc}") from None
     threshold = {}
-    for ci, (name, _) in enumerate(cases):
-        out = np.array([measures[f"out{ci}_{i}"] for i in range(len(inputs))])
-        flips = np.flatnonzero(np.diff(np.sign(out)) != 0)
-        if flips.size != 1:
+    for name, (indices, signs) in decisions.items():
+        flips = np.flatnonzero(np.diff(signs) != 0)
+        if flips.size != 1 or indices[flips[0] + 1] != indices[flips[0]] + 1:
             raise spice.SimulationError(f"offset_budget: {flips.size} decision flips for {name}")
-        threshold[name] = (inputs[flips[0]] + inputs[flips[0] + 1]) / 2
+        threshold[name] = (inputs[indices[flips[0]]] + inputs[indices[flips[0]] + 1]) / 2
     figures, variance = {}, 0.0
     for d, (key, shift) in shifts.items():
         weight = abs(threshold[d] - threshold["none"]) / shift
@@ -287,7 +413,7 @@ def sensitivity(folder, corner=None):
                  f"xnext{i} s{i} sb{i} ck{i} ckb{i} 0 n{i} nb{i} vdd 0 cml_latch {FOLLOWER}"]
         deck += wire(f"d{i}", f"db{i}", f"ck{i}", f"ckb{i}", f"m{i}", f"mb{i}", f"s{i}",
                      f"sb{i}", f"n{i}", f"nb{i}")
-    deck += [f".tran {STEP:.3g} {read + 4e-12:.6g}", ".control", "run"]
+    deck += [f".tran {DECISION_STEP:.3g} {read + 4e-12:.6g}", ".control", "run"]
     for i in range(len(levels)):
         deck += [f"let slave{i} = v(s{i}) - v(sb{i})",
                  f"meas tran slave{i} find slave{i} at={read:.6g}"]
@@ -311,8 +437,8 @@ def aperture(folder, corner=None):
 
     Each copy's input steps by APERTURE_STEP from -r times it, at a time on a 2 ps grid
     around the clock's falling crossing; its single decision is read in the following hold.
-    Returns the window's 10, 50 and 90 % points from the latch clock's crossing at the
-    latch, and the 10 to 90 % aperture.
+    The flip of each r is found on the grid by coarse_to_fine. Returns the window's 10, 50 and
+    90 % points from the latch clock's crossing at the latch, and the 10 to 90 % aperture.
     """
     folder = pathlib.Path(folder)
     period, cm = 2 * CLOCK, data_cm(folder, corner)
@@ -322,46 +448,61 @@ def aperture(folder, corner=None):
     grids = {r: fall + np.arange(a, b + APERTURE_GRID / 2, APERTURE_GRID)
              for r, (a, b) in APERTURE_SPANS.items()}
     read = fall + 2 * UI - 10e-12
-    deck = head(folder, corner) + ["vdd vdd 0 {vdd}"]
-    deck += _bench_clocks(period, delay, start_high=True)
-    copies = [(r, step) for r, times in grids.items() for step in times]
-    for i, (r, step) in enumerate(copies):
-        points = [(0.0, -r * APERTURE_STEP), (step - APERTURE_EDGE / 2, -r * APERTURE_STEP),
-                  (step + APERTURE_EDGE / 2, (1 - r) * APERTURE_STEP)]
-        deck += [f"vdp{i} d{i}_src 0 {_pwl(points, cm, 1)}",
-                 f"vdn{i} db{i}_src 0 {_pwl(points, cm, -1)}",
-                 f"rdp{i} d{i}_src d{i} {{{DATA_OHMS}*rscale}}",
-                 f"rdn{i} db{i}_src db{i} {{{DATA_OHMS}*rscale}}"]
-        deck += _copy_clocks(i)
-        deck += [f"xsample{i} d{i} db{i} ck{i} ckb{i} 0 m{i} mb{i} vdd 0 cml_latch {SAMPLER}",
-                 f"xslave{i} m{i} mb{i} ckb{i} ck{i} 0 s{i} sb{i} vdd 0 cml_latch {FOLLOWER}"]
-        deck += wire(f"d{i}", f"db{i}", f"ck{i}", f"ckb{i}", f"m{i}", f"mb{i}", f"s{i}", f"sb{i}")
-    # the clock's crossing and the step's middle at the first r = 0.5 copy's own pins
-    probe = copies.index((0.5, grids[0.5][0]))
-    deck += [f".tran {STEP:.3g} {read + 4e-12:.6g}", ".control", "run",
-             f"wrdata aperture.dat v(ck{probe},ckb{probe}) v(d{probe},db{probe})"]
-    for i in range(len(copies)):
-        deck += [f"let out{i} = v(m{i}) - v(mb{i})", f"meas tran out{i} find out{i} at={read:.6g}"]
-    deck += [".endc", ".end"]
-    measures = spice.run("\n".join(deck) + "\n", "aperture", folder, tstop=read + 4e-12,
-                         data="aperture.dat")
+    shifts = []
+
+    def decide(requests):
+        name = f"aperture{'_fine' if shifts else ''}"
+        copies = [(r, i) for r, indices in requests.items() for i in indices]
+        deck = head(folder, corner) + ["vdd vdd 0 {vdd}"]
+        deck += _bench_clocks(period, delay, start_high=True)
+        for k, (r, i) in enumerate(copies):
+            step = grids[r][i]
+            points = [(0.0, -r * APERTURE_STEP), (step - APERTURE_EDGE / 2, -r * APERTURE_STEP),
+                      (step + APERTURE_EDGE / 2, (1 - r) * APERTURE_STEP)]
+            deck += [f"vdp{k} d{k}_src 0 {_pwl(points, cm, 1)}",
+                     f"vdn{k} db{k}_src 0 {_pwl(points, cm, -1)}",
+                     f"rdp{k} d{k}_src d{k} {{{DATA_OHMS}*rscale}}",
+                     f"rdn{k} db{k}_src db{k} {{{DATA_OHMS}*rscale}}"]
+            deck += _copy_clocks(k)
+            deck += [f"xsample{k} d{k} db{k} ck{k} ckb{k} 0 m{k} mb{k} vdd 0 cml_latch {SAMPLER}",
+                     f"xslave{k} m{k} mb{k} ckb{k} ck{k} 0 s{k} sb{k} vdd 0 cml_latch "
+                     f"{FOLLOWER}"]
+            deck += wire(f"d{k}", f"db{k}", f"ck{k}", f"ckb{k}", f"m{k}", f"mb{k}", f"s{k}",
+                         f"sb{k}")
+        deck += [f".tran {DECISION_STEP:.3g} {read + 4e-12:.6g}", ".control", "run"]
+        # the clock's crossing and the step's middle at the first r = 0.5 copy's own pins, in
+        # the first run
+        probe = copies.index((0.5, 0)) if not shifts else None
+        if probe is not None:
+            deck += [f"wrdata {name}.dat v(ck{probe},ckb{probe}) v(d{probe},db{probe})"]
+        for k in range(len(copies)):
+            deck += [f"let out{k} = v(m{k}) - v(mb{k})",
+                     f"meas tran out{k} find out{k} at={read:.6g}"]
+        deck += [".endc", ".end"]
+        data = f"{name}.dat" if probe is not None else None
+        tstop = read + 4e-12 if probe is not None else None
+        measures = spice.run("\n".join(deck) + "\n", name, folder, tstop=tstop, data=data)
+        found = {r: {} for r in requests}
+        for k, (r, i) in enumerate(copies):
+            if f"out{k}" not in measures:
+                raise spice.SimulationError(f"aperture: no value out{k}")
+            found[r][i] = int(measures[f"out{k}"] > 0)
+        if probe is not None:
+            t, clock, data = measure.traces(spice.read_data(folder / f"{name}.dat", columns=4), 2)
+            crossing = measure.crossings(t, clock, 0.0, "fall")
+            middle = measure.crossings(t, data, 0.0, "rise")
+            if len(crossing) != 1 or len(middle) != 1:
+                raise spice.SimulationError("aperture: the probe copy's clock or step is garbled")
+            # step times at the latch's pins, from the clock's crossing there
+            shifts.append(middle[0] - grids[0.5][0] - crossing[0])
+        return found
+
     try:
-        out = np.array([measures[f"out{i}"] for i in range(len(copies))])
-    except KeyError as missing:
-        raise spice.SimulationError(f"aperture: no value {missing}") from None
-    t, clock, data = measure.traces(spice.read_data(folder / "aperture.dat", columns=4), 2)
-    crossing = measure.crossings(t, clock, 0.0, "fall")
-    middle = measure.crossings(t, data, 0.0, "rise")
-    if len(crossing) != 1 or len(middle) != 1:
-        raise spice.SimulationError("aperture: the probe copy's clock or step is garbled")
-    # step times at the latch's pins, from the clock's crossing there
-    shift = middle[0] - grids[0.5][0] - crossing[0]
-    shares = np.array([r for r, _ in copies])
-    try:
-        flips = {r: blocks.flip_time(grids[r] + shift, (out[shares == r] > 0).astype(int))
-                 for r in grids}
+        decisions = coarse_to_fine({r: len(times) for r, times in grids.items()}, COARSE, decide)
+        flips = {r: blocks.flip_time(grids[r][indices] + shifts[0], np.array(values))
+                 for r, (indices, values) in decisions.items()}
         points = blocks.window_points(flips)
-    except ValueError as exc:
+    except (ValueError, spice.SimulationError) as exc:
         raise spice.SimulationError(f"aperture: {exc}") from None
     return {f"aperture_{key}_ps": value * 1e12 for key, value in points.items()}
 

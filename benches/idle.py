@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 from lib import clocks  # noqa: E402
+import demux  # noqa: E402
 import frontend  # noqa: E402
 import logic  # noqa: E402
 from lib import measure  # noqa: E402
@@ -44,6 +45,18 @@ RELEASE = 0.3e-9
 WAKE_WAIT = 4 * REF_PERIOD
 # the data samplers' crossings settle within 0.05 ps 0.8 ns after a release at tt
 AFTER = 1.5e-9
+# the wake runs the bias and the clocks apart: the bias through the wait on rx_bias and the
+# interpolator core it feeds alone; the clocks on the chain from its operating point with the
+# bias on, as after rx_seq's full wait, and with rank2's clock section alone
+# (demux.rank_clock_section) as in the clock sweeps. The clocks are released at CLOCK_RELEASE,
+# a whole number of 8 GHz periods before the release after the wait, and run on to WAKE_AFTER
+# past it (ck2 first rises 0.56 to 0.77 ns after it, ff to ss). A release 0.3 ns after the
+# operating point started the dividers an 8 GHz period late at ff; 0.8, 1.3 and 2.3 ns gave the
+# same clock wake to 0.01 ps at tt, ss and ff. Against the one deck of the whole wake the bias
+# wake stayed the same to 1 fs and the clock wake moved by -0.17, -0.28 and -0.25 % at tt, ss
+# and ff, for half the CPU of that deck with rank2's clock section alone
+CLOCK_RELEASE = RELEASE + 8 * clocks.PERIOD
+WAKE_AFTER = 1.0e-9
 # chain deck for the phase: brought up a clk_ref period after its operating point, so that the
 # chain has settled as it has after rx_seq's bias wait and calibration (released 0.3 ns after
 # it, the dividers started an 8 GHz period away from their restart at ff); the clocks run a
@@ -133,14 +146,36 @@ def chain_lines(bench, en, idle, div_rst, title):
     vdd = bench.vdd
     lines = bench.head(title, channel=False) + ["vslice vdd 0 {vdd}"]
     lines += logic_source("en", vdd, *en) + logic_source("div_rst", vdd, *div_rst)
-    lines += bench.codes(CODE) + clocks.quadrature()
-    lines += ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}", "cw_vbl vbl 0 {cwire}",
-              f"vtail tail 0 {TAIL_VOLTS}",
-              frontend._device("ntails_vbn", "tail", "vbn", "0", "nmos_slvt", VBN_FINS),
-              frontend._device("ntails_vbl", "tail", "vbl", "0", "nmos_slvt", VBL_FINS)]
+    lines += bench.codes(CODE) + clocks.quadrature() + bias_lines()
     # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
     lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
     return lines + bench.data_side(logic_source("idle", vdd, *idle))
+
+
+def bias_lines():
+    """rx_bias on en, and the slice's other tails on vbn and vbl."""
+    return ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbn vbn 0 {cwire}", "cw_vbl vbl 0 {cwire}",
+            f"vtail tail 0 {TAIL_VOLTS}",
+            frontend._device("ntails_vbn", "tail", "vbn", "0", "nmos_slvt", VBN_FINS),
+            frontend._device("ntails_vbl", "tail", "vbl", "0", "nmos_slvt", VBL_FINS)]
+
+
+def core_lines(bench, en, title):
+    """The bias and what it feeds on the clock chain: rx_bias on en (logic_source arguments),
+    the slice's other tails, and the data side's interpolator core at CODE with its clk_buf
+    held in idle (Bench.data_side's first two blocks and their wires); the dividers and the
+    DEMUX lane behind clk_buf, which idle and div_rst hold still, are left out."""
+    vdd = bench.vdd
+    lines = bench.head(title, channel=False) + ["vslice vdd 0 {vdd}"]
+    lines += logic_source("en", vdd, *en) + bench.codes(CODE) + clocks.quadrature()
+    lines += bias_lines()
+    side = bench.data_side(logic_source("idle", vdd, 1, []))
+    cells = [line for line in side if line.split()[0] in ("xpii", "xbufi")]
+    if len(cells) != 2 or not cells[1].startswith("xbufi pip pin idle bip bin "):
+        raise ValueError("the data side's core and clk_buf are not as core_lines reads them")
+    nets = {"cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin"}
+    wires = [line for line in side if line.startswith("cw_") and line.split()[1] in nets]
+    return lines + cells + wires + logic_source("idle", vdd, 1, [])
 
 
 def bias_wake(t, en, vbn, vbl, release, half):
@@ -179,27 +214,35 @@ def settled_crossings(t, pair_0_180, pair_90_270, stop):
 
 
 def wake(bench, wait=WAKE_WAIT):
-    """The model's wake from idle, on the clock chain: from the operating point in idle (en low,
-    idle and div_rst high), en rises at RELEASE and idle and div_rst fall together wait later,
-    as rx_seq's WAKE_BIAS and WAKE_CLOCKS drive them.
+    """The model's wake from idle, in two runs, as rx_seq's WAKE_BIAS and WAKE_CLOCKS drive it.
 
-    Returns the bias wake (en rising to vbn and vbl within 1 %), the clock wake (the release
-    to ck2's first rise, as blocks.clock_start reads it) and the bias lines' levels.
+    The bias: from the operating point in idle, en rises at RELEASE and the run ends wait later,
+    where idle and div_rst fall (core_lines). The clocks: the clock chain (chain_lines) from its
+    operating point with the bias on, idle and div_rst falling together at CLOCK_RELEASE, at the
+    bench clocks' phase of the release after the wait. Returns the bias wake (en rising to vbn
+    and vbl within 1 %), the clock wake (the release to ck2's first rise, as blocks.clock_start
+    reads it) and the bias lines' levels.
     """
     release = RELEASE + wait
-    stop = release + AFTER
-    lines = chain_lines(bench, (0, [(RELEASE, 1)]), (1, [(release, 0)]), (1, [(release, 0)]),
-                        "wake from idle, clock chain")
-    t, en, vbn, vbl, rst, ck2 = transient(bench, lines, "wake", stop, CHAIN_SIGNALS[:5],
-                                          CHAIN_STEP)
     half = bench.vdd / 2
+    lines = core_lines(bench, (0, [(RELEASE, 1)]), "wake from idle, bias")
+    t, en, vbn, vbl = transient(bench, lines, "wake_bias", release, CHAIN_SIGNALS[:3],
+                                CHAIN_STEP)
     try:
         bias = bias_wake(t, en, vbn, vbl, release, half)
+    except ValueError as exc:
+        raise spice.SimulationError(f"wake: {exc}") from None
+    levels = {"vbn": float(vbn[t < release][-1]), "vbl": float(vbl[t < release][-1])}
+    released = (1, [(CLOCK_RELEASE, 0)])
+    lines = chain_lines(bench, (1, []), released, released, "wake from idle, clock chain")
+    lines = demux.rank_clock_section(lines)
+    t, rst, ck2 = transient(bench, lines, "wake", CLOCK_RELEASE + WAKE_AFTER,
+                            CHAIN_SIGNALS[3:5], CHAIN_STEP)
+    try:
         clock = blocks.clock_start(t, rst, ck2, half)
     except ValueError as exc:
         raise spice.SimulationError(f"wake: {exc}") from None
-    return {"bias_wake": bias, "clock_wake": clock, "vbn": float(vbn[t < release][-1]),
-            "vbl": float(vbl[t < release][-1])}
+    return {"bias_wake": bias, "clock_wake": clock, **levels}
 
 
 def phase_run(bench, wait=WAKE_WAIT):

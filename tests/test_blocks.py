@@ -365,3 +365,112 @@ def test_edge_side_refuses_a_data_core_it_cannot_read(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "data_side", lambda: ["xpii cin cip cqp cqn pip pin clk_pi"])
     with pytest.raises(ValueError):
         bench.edge_side()
+
+
+# the clock runs' rank2 and the sweep's codes
+
+def test_rank_clock_section_keeps_what_ck4_drives_and_leaves_out_the_capture(tmp_path):
+    import demux
+    bench = decks.Bench("tt", tmp_path)
+    lines = demux.rank_clock_section(bench.data_side())
+    instances = [line for line in lines if line.startswith("xrank_d ")]
+    assert len(instances) == 1 and instances[0].endswith(" rank2_clock")
+    assert not any(line.split()[-1] == "rank2" for line in lines if line.startswith("x"))
+    # the rank's outputs lose their loads; the nets of the chain keep theirs
+    assert not any(line.split()[1] == "d0" for line in lines if line.startswith("c"))
+    assert "cw_ck2 ck2 0 {cwire}" in lines and "cw_k180_d k180_d 0 {cwire}" in lines
+    start = lines.index(next(line for line in lines if line.startswith(".subckt rank2_clock ")))
+    body = lines[start:lines.index(".ends", start)]
+    devices = [line.split() for line in body if line.startswith("n")]
+    gates = {words[2] for words in devices}
+    assert "ck4" in gates and not gates & {"cki", "q0", "q1", "q2", "q3", "ckp", "ckn"}
+    assert {"ck2", "c4n", "c4p"} <= {words[1] for words in devices}
+    rank2 = (ROOT / "circuits" / "rank2.sp").read_text().splitlines()
+    assert body[0].split()[2:] == next(line for line in rank2
+                                       if line.startswith(".subckt rank2 ")).split()[2:]
+    ck4_devices = [line.split()[0] for line in rank2 if line.startswith("n")
+                   and line.split()[2] == "ck4"]
+    assert ck4_devices and all(any(words[0] == name for words in devices)
+                               for name in ck4_devices)
+
+
+def test_rank_clock_section_refuses_lines_without_a_rank():
+    import demux
+    with pytest.raises(ValueError):
+        demux.rank_clock_section(["xbufi pip pin idle bip bin vdd 0 clk_buf"])
+
+
+def test_codes_32_to_63_are_codes_0_to_31_with_both_signs_turned(tmp_path):
+    import pi
+    for code in range(blockruns.SWEPT_CODES):
+        low, high = pi.code_levels(code, tmp_path), pi.code_levels(code + 32, tmp_path)
+        assert {k: v for k, v in low.items() if k.startswith("pi_t")} == \
+            {k: v for k, v in high.items() if k.startswith("pi_t")}
+        assert high["pi_si"] == 1 - low["pi_si"] and high["pi_sq"] == 1 - low["pi_sq"]
+    assert 2 * blockruns.SWEPT_CODES == blockruns.CODES
+
+
+@pytest.mark.parametrize("flip", [1, 3, 4, 5, 17, 31, 32])
+def test_coarse_to_fine_finds_the_flip_of_the_whole_grid(flip):
+    import demux
+    length, runs = 33, []
+    flips = {0: flip, 1: max(1, flip - 1)}
+
+    def decide(requests):
+        runs.append(requests)
+        return {key: {i: int(i < flips[key]) for i in indices}
+                for key, indices in requests.items()}
+
+    found = demux.coarse_to_fine({0: length, 1: length - 1}, 4, decide)
+    for key, (indices, decisions) in found.items():
+        assert indices == sorted(set(indices))
+        changes = [k for k in range(len(decisions) - 1) if decisions[k] != decisions[k + 1]]
+        assert len(changes) == 1
+        k = changes[0]
+        assert indices[k + 1] == indices[k] + 1 == flips[key]
+    assert len(runs) <= 2
+    assert sum(len(i) for run in runs for i in run.values()) < 2 * length / 2
+
+
+def test_coarse_to_fine_refuses_a_grid_that_does_not_flip_once():
+    import demux
+    from lib import spice
+    with pytest.raises(spice.SimulationError):
+        demux.coarse_to_fine({0: 20}, 4, lambda r: {k: {i: 1 for i in v} for k, v in r.items()})
+    with pytest.raises(spice.SimulationError):
+        demux.coarse_to_fine({0: 20}, 4,
+                             lambda r: {k: {i: int(4 <= i < 12) for i in v} for k, v in r.items()})
+
+
+def test_smooth_clocks_give_the_pulse_sources_waveforms(tmp_path):
+    import shutil
+    import subprocess
+    from lib import clocks
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    pulses = clocks.quadrature()
+    smooth = blockruns.smooth_clocks(pulses)
+    assert len(smooth) == len(pulses) == 8
+    assert sum(line.startswith("b") for line in smooth) == 4
+    assert [line for line in smooth if line.startswith("r")] == \
+        [line for line in pulses if line.startswith("r")]
+    renamed = [line.replace("_s ", "_b ", 1).replace("_s 0 ", "_b 0 ")
+               for line in smooth if line.startswith("b")]
+    loads = [f"r{k} {net}_{side} 0 1k" for k, (net, side) in
+             enumerate((n, s) for n in clocks.NETS for s in "sb")]
+    probes = " ".join(f"v({net}_s) v({net}_b)" for net in clocks.NETS)
+    deck = "\n".join(["smooth clocks"] + [line for line in pulses if line.startswith("v")]
+                     + renamed + loads + [".control", "tran 1p 400p", f"wrdata out.txt {probes}",
+                                          ".endc", ".end"]) + "\n"
+    (tmp_path / "clocks.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "clocks.sp"], cwd=tmp_path, check=True,
+                   stdin=subprocess.DEVNULL, capture_output=True)
+    data = np.loadtxt(tmp_path / "out.txt")
+    pulse, behaviour = data[:, 1::4], data[:, 3::4]
+    assert pulse.shape == (len(data), 4) and np.ptp(pulse) == pytest.approx(clocks.SWING)
+    assert np.max(np.abs(pulse - behaviour)) < 1e-9
+
+
+def test_smooth_clocks_refuse_a_pulse_they_cannot_read():
+    with pytest.raises(ValueError):
+        blockruns.smooth_clocks(["vx x 0 pulse(0 1 0 1p 1p)"])

@@ -164,3 +164,40 @@ def test_release_apart_fails():
     record["edges"]["div_rst"][-1] = (0, 2433.0)
     with pytest.raises(idle.BenchError):
         idle.sequence_times(record)
+
+
+# the wake decks
+
+def test_wake_runs_the_bias_on_the_core_and_the_clocks_on_the_rank_clock_section(
+        tmp_path, monkeypatch):
+    from lib.decks import Bench
+    runs = []
+
+    class Stop(Exception):
+        pass
+
+    def transient(bench, lines, name, tstop, signals, largest):
+        runs.append({"lines": lines, "tstop": tstop, "signals": signals})
+        if len(runs) == 1:
+            t = np.arange(0, tstop, 10e-12)
+            level = np.full(len(t), 0.3)
+            return t, np.where(t > idle.RELEASE, 0.7, 0.0), level, level
+        raise Stop
+
+    monkeypatch.setattr(idle, "transient", transient)
+    with pytest.raises(Stop):
+        idle.wake(Bench("tt", tmp_path))
+    bias, clocks = runs
+    cells = {line.split()[0] for line in bias["lines"] if line.startswith("x")}
+    assert cells == {"xbias", "xpii", "xbufi"}
+    assert bias["tstop"] == pytest.approx(idle.RELEASE + idle.WAKE_WAIT)
+    assert bias["signals"] == ["v(en)", "v(vbn)", "v(vbl)"]
+    ranks = [line for line in clocks["lines"] if line.startswith("xrank")]
+    assert ranks and all(line.endswith(" rank2_clock") for line in ranks)
+    assert clocks["signals"] == ["v(div_rst)", "v(ck2)"]
+    assert clocks["tstop"] == pytest.approx(idle.CLOCK_RELEASE + idle.WAKE_AFTER)
+    assert any(line.startswith("vdiv_rst ") and f" {idle.CLOCK_RELEASE:.9g} " in line
+               for line in clocks["lines"])
+    # the release after the wait meets the bench clocks at the clock run's phase
+    apart = (idle.RELEASE + idle.WAKE_WAIT - idle.CLOCK_RELEASE) / idle.clocks.PERIOD
+    assert apart == pytest.approx(round(apart)) and round(apart) >= 0

@@ -192,6 +192,45 @@ those; the model bench leaves out the switching-point sweep and the front end's 
 move only the code on which the loop settles; the aperture grid is 2 ps. The model bench's block
 runs then cost 778 CPU-s at ss.
 
+**The block runs still cost 1100 to 1650 CPU-s a corner.** The model bench's block runs took 1145,
+1088 and 1158 ngspice CPU-s at tt, ss and ff (68c04d2, schematic), the lane bench's 1649 at tt on
+a loaded machine (c496e32), and CI repeats them about seven times. ngspice's own counts
+(`rusage`) showed the causes. The clock sweeps ran 36 ns of the data side's chain, and rank2 held
+250 of its 748 devices, though only its clock input loads a latch clock. Each corner of the bench
+clocks' pulse sources set a breakpoint, after which ngspice restarts from a tenth of its step: a
+quarter of the sweeps' time points. The sampler decks ran at 0.5 ps, and the offset and window
+decks ran every point of their grids. The wake deck ran the whole chain through the 8 ns bias
+wait. Fixes:
+- codes 32 to 63 are codes 0 to 31 with both sign bits turned, the interpolator's inputs a half
+  8 GHz period later. The unchanged sweeps gave their phases within 0.010 ps, so they are taken
+  from codes 0 to 31 plus a UI. One run of codes 0 to 31 would step across the quadrants, which
+  settles in 244 ps at tt against 217 ps within a quadrant, so the two runs of 16 stay;
+- the clock runs hold rank2's clock section alone (the ck4 inverters, the toggle and the ck2
+  driver), and their bench clocks come from behavioural sources of the same trapezoids, which set
+  no breakpoints;
+- the pulse runs and the sampler decks step 2 ps. The offset and window decks find each flip on
+  every eighth or fourth grid point first, then on the points between;
+- the wake runs the bias through the wait on rx_bias and the interpolator core alone, and the
+  clocks from an operating point with the bias on. A release 0.3 ns after that operating point
+  started the dividers an 8 GHz period late at ff (clock wake 0.688 ns against 0.565 ns); they are
+  released 1 ns later;
+- the switching sweep stays at 1 ps: at 2 ps its switching point moved by -0.375 ps at ff, and the
+  lane's interpolator code there turned from 55 to 56 on the model.
+
+The tolerances held against the unchanged runs at tt, ss and ff: each code's phase within 0.3 ps
+(it moved by 0.14, 0.08 and 0.15 ps, and by as much with the switching point added); sampler
+skews within 0.1 ps (0.012 ps); the switching point within 0.5 ps with every reading matched
+(the same); pi_settle within 10 % (-0.7, +0.02 and -5.8 %) and the loop latency in words the
+same; aperture and sensitivity within 5 % and offset sigma within 2 % (the same); clock and bias
+wake within 2 % (-0.3 % at most, and the same); the pulse's peak within 0.5 % (-0.05 % at most)
+and its baseline within 1 mV (the same). On the model: the timing margin within 0.01 UI (-0.0008,
+-0.0053 and -0.0002 UI), the wake words within 1 (35 at every corner), the wander within 0.5 codes
+(0.38 codes at most), and the lane's codes from the logic on its model the same (trim 7, 2 and
+13, CTLE 1, 0 and 3, interpolator 13, 6 and 55).
+The model bench's block runs now cost 345, 324 and 365 CPU-s at tt, ss and ff, the lane bench's
+580, 496 and 558 without the front end's PRBS run (model bench, and `benches/lane.py
+--write-params`, on this tree, schematic, a loaded machine).
+
 ## Logic
 
 **Acquisition never locked at +-200 ppm with a wider dead band.** Lock waited for a reversal of the
