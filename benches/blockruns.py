@@ -8,7 +8,6 @@ import hashlib
 import json
 import pathlib
 import multiprocessing
-import re
 
 import numpy as np
 
@@ -74,12 +73,11 @@ CODE_RUNS = 2
 BLOCK_WORKERS = 3
 
 # the clock and switching sweeps drive the bench clocks from behavioural sources of the same
-# trapezoids (smooth_clocks): ngspice sets a breakpoint at each corner of a pulse source and
+# trapezoids (lib/clocks.py smooth): ngspice sets a breakpoint at each corner of a pulse source and
 # starts again from a tenth of its step after it, so the eight corners of a clock period took a
 # quarter of the sweeps' time points. At tt the phases of codes 0 to 15 moved by up to 0.12 ps and
 # the skews by 0.004 ps, for 80 % of the Newton iterations; the switching point stayed the same at
 # tt, ss and ff
-PULSE_SOURCE = re.compile(r"^v(\S+) (\S+) (\S+) pulse\(([^()]*)\)$")
 
 # each sampler's fixed offset: a normal draw of the offset sigma with this seed
 OFFSET_SEED = 1
@@ -96,7 +94,7 @@ VERNIER_START = 1.5e-9
 VERNIER_CODE = 0
 # the sweep keeps time steps of 1 ps: 2 ps moved the switching point by -0.125, -0.125 and
 # -0.375 ps at tt, ss and ff, and the last turned the lane's interpolator code at ff from 55 to 56.
-# With rank2's clock section alone and the bench clocks of smooth_clocks the switching point is
+# With rank2's clock section alone and the bench clocks of lib/clocks.py smooth the switching point is
 # the same at all three
 
 
@@ -160,7 +158,7 @@ def clock_sweep(bench, codes, edge=False):
     lines = bench.head(f"clock chain, codes {codes[0]} to {codes[-1]}", channel=False)
     lines += ["vslice vdd 0 {vdd}"] + bench.logic("en", 1) + bench.reset(RELEASE)
     lines += pi.code_sources(bench.folder, bench.vdd, codes, CODE_START, CODE_DWELL)
-    lines += smooth_clocks(clocks.quadrature())
+    lines += clocks.smooth(clocks.quadrature())
     lines += ["xbias en vbn vbl vdd 0 rx_bias", "cw_vbl vbl 0 {cwire}"]
     # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
     lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
@@ -183,28 +181,6 @@ def clock_sweep(bench, codes, edge=False):
     return {"instants": instants, "settle": settle}
 
 
-def smooth_clocks(lines):
-    """lines with each pulse source turned into a behavioural source of its trapezoid, which sets
-    no breakpoints; other lines as they are."""
-    result = []
-    for line in lines:
-        match = PULSE_SOURCE.match(line)
-        if match:
-            name, plus, minus, text = match.groups()
-            values = [float(x) for x in text.split()]
-            if len(values) != 7:
-                raise ValueError(f"a pulse source that smooth_clocks cannot read: {line}")
-            first, second, delay, rise, fall, width, period = values
-            x = f"(time-{delay:.9g})"
-            phase = f"({x}-{period:.9g}*floor({x}/{period:.9g}))"
-            up = f"min({phase}/{rise:.9g},1)"
-            down = f"min(max(({phase}-{rise + width:.9g})/{fall:.9g},0),1)"
-            line = (f"b{name} {plus} {minus} v={{{x}<0 ? {first:.9g} : "
-                    f"({first:.9g}+({second - first:.9g})*({up}-{down}))}}")
-        result.append(line)
-    return result
-
-
 def switching_run(bench, code, trim):
     """Decision instant of the data samplers less their clocks' crossing (R6).
 
@@ -218,7 +194,7 @@ def switching_run(bench, code, trim):
     lines = bench.head("sampler switching point", channel=False)
     lines += frontend.transmitter(bits, ui=ui, channel=False)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
-    lines += bench.codes(code) + bench.reset(RELEASE) + smooth_clocks(clocks.quadrature())
+    lines += bench.codes(code) + bench.reset(RELEASE) + clocks.smooth(clocks.quadrature())
     lines += demux.rank_clock_section(bench.data_side())
     tstop = frontend.TX_DELAY + VERNIER_BITS * ui
     signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]

@@ -59,7 +59,6 @@ SUPPLIES = {"vddpii": "pi core i", "vddpiq": "pi core q", "vddbuf": "clk_buf, bo
             "vdddiv": "clk_div2, both", "vddbias": "rx_bias"}
 
 
-PULSE = re.compile(r"v(\S+) (\S+) 0 pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)")
 
 _LISTING = threading.Lock()
 
@@ -117,41 +116,13 @@ def code_sources(folder, vdd, codes, start=START, dwell=DWELL):
     return lines
 
 
-def clock_sources():
-    """The bench clocks of clocks.quadrature(), each pulse source as a behavioural source of time
-    with the same trapezoid.
-
-    A pulse source sets a breakpoint at each corner, 8 a period for I and Q, and ngspice restarts
-    its step at a tenth after each: at 2 ps they cost a quarter of the time points (5072 against
-    3822) and a fifth of the Newton iterations (17341 against 13710) on codes 0 to 21 at tt. The phases
-    move by 0.02 to 0.03 ps on average, within 0.1 ps from code to code (ff), and the printed
-    figures by at most 0.06 ps (duty_error_ps at ff).
-    """
-    lines = []
-    for line in clocks.quadrature():
-        match = PULSE.fullmatch(line)
-        if match is None:
-            if not line.startswith("r"):
-                raise ValueError(f"bench clock line not understood: {line}")
-            lines.append(line)
-            continue
-        name, node, *numbers = match.groups()
-        v1, v2, delay, rise, fall, width, period = (float(x) for x in numbers)
-        since = f"max(time-{delay:.6g},0)"
-        cycle = f"({since}-{period:.6g}*floor({since}/{period:.6g}))"
-        share = (f"min(max(min({cycle}/{rise:.6g},({rise + width + fall:.6g}-{cycle})/{fall:.6g}),"
-                 f"0),1)")
-        lines.append(f"b{name} {node} 0 v={v1:.6g}+({v2 - v1:.6g})*{share}")
-    return lines
-
-
 def deck(folder, corner, header, netlist, codes):
     vdd = corner["vdd"]
     units = " ".join(f"pi_t{k}" for k in range(16))
     lines = [f"* pi bench, {corner['name']}", f".include {header}", f".include {netlist}"]
     lines += [f'.include "{ROOT / level}"' for level in LEVELS]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
-    lines += clock_sources()
+    lines += clocks.smooth(clocks.quadrature())
     lines += code_sources(folder, vdd, codes)
     lines += [f"ven en_s 0 {vdd}", f"ren en_s en {LOGIC_OHMS}",
               "vidle idle_s 0 0", f"ridle idle_s idle {LOGIC_OHMS}",

@@ -442,14 +442,14 @@ def test_coarse_to_fine_refuses_a_grid_that_does_not_flip_once():
                              lambda r: {k: {i: int(4 <= i < 12) for i in v} for k, v in r.items()})
 
 
-def test_smooth_clocks_give_the_pulse_sources_waveforms(tmp_path):
+def test_smooth_clocks_give_the_pulse_sources_waveforms_in_ngspice(tmp_path):
     import shutil
     import subprocess
     from lib import clocks
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     pulses = clocks.quadrature()
-    smooth = blockruns.smooth_clocks(pulses)
+    smooth = clocks.smooth(pulses)
     assert len(smooth) == len(pulses) == 8
     assert sum(line.startswith("b") for line in smooth) == 4
     assert [line for line in smooth if line.startswith("r")] == \
@@ -472,5 +472,6 @@ def test_smooth_clocks_give_the_pulse_sources_waveforms(tmp_path):
 
 
 def test_smooth_clocks_refuse_a_pulse_they_cannot_read():
+    from lib import clocks
     with pytest.raises(ValueError):
-        blockruns.smooth_clocks(["vx x 0 pulse(0 1 0 1p 1p)"])
+        clocks.smooth(["vx x 0 pulse(0 1 0 1p 1p)"])

@@ -77,10 +77,10 @@ def behavioural_wave(t, expression):
 def test_behavioural_clocks_trace_the_bench_clocks():
     pulses = {}
     for line in clocks.quadrature():
-        match = pi.PULSE.fullmatch(line)
+        match = clocks.PULSE.fullmatch(line)
         if match:
-            pulses[match.group(2)] = [float(x) for x in match.groups()[2:]]
-    lines = pi.clock_sources()
+            pulses[match.group(2)] = [float(x) for x in match.groups()[3:]]
+    lines = clocks.smooth(clocks.quadrature())
     sources = {line.split()[1]: line.split(" 0 v=", 1)[1] for line in lines if line[0] == "b"}
     assert sorted(sources) == sorted(pulses) and len(pulses) == 4
     assert [line for line in lines if line[0] == "r"] == \
@@ -92,6 +92,5 @@ def test_behavioural_clocks_trace_the_bench_clocks():
 
 
 def test_a_clock_line_not_understood_fails(monkeypatch):
-    monkeypatch.setattr(clocks, "quadrature", lambda: ["vcip cip_s 0 sin(0.55 0.15 8e9)"])
     with pytest.raises(ValueError, match="not understood"):
-        pi.clock_sources()
+        clocks.smooth(["vcip cip_s 0 sin(0.55 0.15 8e9)"])
