@@ -1,7 +1,7 @@
 """Block runs on transistors at one corner, and the model's parameters they give: the
-termination and replica codes, the front end's pulse response and PRBS eye, each interpolator
-code's latch clock crossings, the sampler's switching point, offset, sensitivity and window, and
-the bias and clock wake."""
+termination and replica codes, the front end's pulse response, each interpolator code's latch
+clock crossings, the sampler's switching point, offset, sensitivity and window, and the bias and
+clock wake."""
 import collections
 import concurrent.futures
 import hashlib
@@ -32,12 +32,6 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
            "benches/blockruns.py", "benches/blocks.py", "benches/demux.py",
            "benches/frontend.py", "benches/idle.py", "benches/logic.py", "benches/pi.py",
            "benches/pi_dec_list.sv", "benches/termcal.py", "benches/lib/*.py")
-
-# front-end eye: bits from EYE_FIRST on, after the channel's flight and its memory; the pulse's
-# superposition of the same bits is taken on a grid of EYE_STEP
-EYE_FIRST = 64
-FLIGHT = 3.0e-9
-EYE_STEP = 0.5e-12
 
 # pulse response: the lone bit is launched after PULSE_LEAD bits and the run goes on for
 # PULSE_BITS, past the channel's flight (2.5 ns at tt) and the tail's fall below 0.1 %
@@ -110,19 +104,6 @@ def pulse_run(bench, trim, ones):
     return bench.run(lines, name, frontend.TX_DELAY + len(bits) * UI, ["v(dp,dn)"])
 
 
-def frontend_run(bench, ohms, trim):
-    """CTLE peaking and the front end's PRBS eye at the post-amp output."""
-    peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, logic.ctle_code(trim))
-
-    count = EYE_FIRST + prbs.PERIOD + 4
-    bits = prbs.prbs7(count, seed=SEED)
-    lines = bench.head("front end prbs") + frontend.transmitter(bits)
-    lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim))
-    tstop = frontend.TX_DELAY + count * UI + FLIGHT
-    t, vdiff = bench.run(lines, "frontend", tstop, ["v(dp,dn)"])
-    return {"ohms": ohms, "trim": trim, "peaking": peaking, **front_eye(t, vdiff, bits)}
-
-
 def clock_sweep(bench, codes, edge=False):
     """Each data sampler's latch clock crossing at each of codes, stepped in turn after the
     dividers and rank leave reset (idle low throughout), and the time the crossings take to
@@ -178,26 +159,6 @@ def switching_run(bench, code, trim):
     t, vdiff, first, second, *outputs = bench.run(lines, "switching", tstop, signals)
     edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
     return fit_switching(t, vdiff, edges, outputs, bench.vdd / 2)
-
-
-def front_eye(t, vdiff, bits):
-    """The eye of bits from EYE_FIRST on at the post-amp output, the delay from a bit's launch
-    to its middle, and the eye's middle from the launch of the bit it carries, also modulo a
-    UI from the launch origin."""
-    latency = frontend.latency(t, vdiff, bits, EYE_FIRST)
-    t0 = frontend.TX_DELAY + EYE_FIRST * UI + latency - UI / 2
-    eye = measure.eye(t, vdiff, UI, t0, prbs.PERIOD, bits=bits, lag=EYE_FIRST)
-    middle = latency + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
-    return {"eye": eye, "latency": latency, "middle": middle,
-            "centre": float(wrap(frontend.TX_DELAY + middle))}
-
-
-def pulse_eye(response):
-    """front_eye of the front end's PRBS bits on the waveform the pulse response gives them."""
-    count = EYE_FIRST + prbs.PERIOD + 4
-    bits = prbs.prbs7(count, seed=SEED)
-    t = np.arange(0, frontend.TX_DELAY + count * UI + FLIGHT, EYE_STEP)
-    return front_eye(t, blocks.waveform(response, bits, t, frontend.TX_DELAY), bits)
 
 
 def dense_bits(count, seed=SEED):
@@ -257,9 +218,9 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     of its own so that its CPU time is its own, and the figures the lane and the model take.
 
     The edge samplers are the data samplers' circuit: they take the data side's switching point.
-    Without lane, the switching-point sweep and the front end's PRBS run are left out and the
-    phases are the latch clocks' crossings: a shift common to every code's data and edge phase
-    moves only the code on which the loop settles, not the model's margin or wake figures.
+    Without lane, the switching-point sweep is left out and the phases are the latch clocks'
+    crossings: a shift common to every code's data and edge phase moves only the code on which
+    the loop settles, not the model's margin or wake figures.
     """
     groups = np.array_split(np.arange(CODES), CODE_RUNS)
     # the decoder's listing, made here once for the workers to inherit
@@ -280,8 +241,6 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
             jobs["switching"] = pool.submit(timed, switching_run, bench, VERNIER_CODE, trim)
         jobs.update({f"clocks_{group[0]}": pool.submit(timed, clock_sweep, bench, group, edge)
                      for group in groups})
-        if lane:
-            jobs["frontend"] = pool.submit(timed, frontend_run, bench, ohms, trim)
         jobs["pulse_one"] = pool.submit(timed, pulse_run, bench, trim, False)
         jobs["pulse_zero"] = pool.submit(timed, pulse_run, bench, trim, True)
         jobs["aperture"] = pool.submit(timed, demux.aperture, folder("aperture"), bench.name)
@@ -306,8 +265,7 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     skew, skew_spread = blocks.skews(instants)
     sigma = results["offset"]["sampler_offset_3sigma_mv"] / 3 * 1e-3
     window = results["aperture"]
-    front = {**results["frontend"], "pulse_eye": pulse_eye(response)} if lane else {}
-    return {**front, "ohms": ohms, "replica_margin": margins, "trim": trim, "offset": offset,
+    return {"ohms": ohms, "replica_margin": margins, "trim": trim, "offset": offset,
             "matched": matched,
             "pulse": response,
             "phases": np.array([circular_mean(row) for row in instants[:, :4]]),
@@ -336,15 +294,9 @@ def print_blocks(bench, blocks):
           f"{blocks['skew_spread'] * 1e12:.2f} ps over the codes")
     skews = " ".join(f"{x * 1e12:.2f}" for x in blocks["sampler_skew"])
     print(f"# sampler skews (ps, data q0..q3, edge q0..q3): {skews}")
-    if "eye" in blocks:
+    if blocks["matched"] is not None:
         print(f"# trim code {blocks['trim']}, switching point {blocks['offset'] * 1e12:.2f} ps "
-              f"(matched {blocks['matched']:.3f}), front-end eye "
-              f"{blocks['eye']['height'] * 1e3:.1f} mV, {blocks['eye']['width_ui']:.3f} UI")
-        eye = blocks["pulse_eye"]
-        print(f"# the pulse's superposition of the front end's PRBS bits: eye "
-              f"{eye['eye']['height'] * 1e3:.1f} mV, {eye['eye']['width_ui']:.3f} UI, middle "
-              f"{eye['middle'] * 1e12:.1f} ps after launch (transistors: "
-              f"{blocks['middle'] * 1e12:.1f} ps)")
+              f"(matched {blocks['matched']:.3f})")
     else:
         print(f"# trim code {blocks['trim']}; no switching-point sweep: the phases are the latch "
               f"clocks' crossings")

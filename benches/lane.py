@@ -6,6 +6,7 @@ model, and the whole transistor deck on the code the logic found.
 """
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -19,24 +20,53 @@ import frontend  # noqa: E402
 import logic  # noqa: E402
 import model_bench  # noqa: E402
 from lib import clocks, measure, prbs, spice  # noqa: E402
-from lib.decks import Bench  # noqa: E402
+from lib.decks import Bench, timed  # noqa: E402
 from model import figure as model_figure, params as model_params, stateye  # noqa: E402
 
 UI = prbs.UI
 SEED = frontend.SEED
-EYE_STEP = blockruns.EYE_STEP
+# the model's waveform of the lane's bits is taken on a grid of EYE_STEP
+EYE_STEP = 0.5e-12
 
-# whole lane: bits launched before SETTLE_BITS are not compared (40 are in flight through the
-# channel, 8 fill its memory); PIPELINE covers the DEMUX and rank from a bit's sampling to its
-# word
-SETTLE_BITS = 48
+# whole lane: bits launched before SETTLE_BITS are not compared. The slice starts from its DC
+# operating point with the transmitter held at the first bit, and the front end settles from that
+# start for about 36 bits: over 128 bits from launch k, the lane's eye is its settled value from
+# k = 36 at tt, ss and ff, and up to 6 mV larger for k = 16 to 32 (the bias, the dividers' release
+# at 0.3 ns and the clocks' start are done before the first bit arrives, and the flight through
+# the channel is in the stop time's latency). PIPELINE covers the DEMUX and rank from a compared
+# bit's eye to the word that holds it at ck2's fall: 894 to 917 ps at ff to ss. The compared
+# bits then start 4 to 12 bits after SETTLE_BITS.
+SETTLE_BITS = 40
 COMPARE_WORDS = 16
-PIPELINE = 1.5e-9
+PIPELINE = 1.0e-9
+
+# the deck's stop time takes the delay from a bit's launch to its middle at the samplers from the
+# front end's pulse response (its peak's time from launch), plus LATENCY_MARGIN; the lane's own
+# trace then gives the delay itself, which must lie within the margin of the peak's time (3 ps
+# before it at tt, ss and ff)
+LATENCY_MARGIN = 2 * UI
+
+# the deck's step control: output step, largest internal step, relative tolerance. Against
+# `.tran 1p` at ff, 5 ps and 2e-3 took 2.4 times fewer time points (7964 against 18839) and 2.0
+# times fewer Newton iterations, and moved the eye by -0.5 % and -0.002 UI, the rank's setup by
+# -1.4 ps and the I-to-Q divider gap by -0.003 UI; 3e-3 moved that gap by -0.005 UI (its crossings
+# jitter by up to 0.5 ps a cycle), and behavioural clock sources without breakpoints cut the
+# iterations by a further fifth but moved the clocks' crossings by 2 ps
+STEP = "1p"
+TMAX = 5e-12
+RELTOL = 2e-3
+
+# ngspice's counts that the deck's cost is read by, as `rusage all` prints them
+COUNTS = {"Transient timepoints": "points", "Accepted timepoints": "accepted",
+          "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
 
 
 def run_lane(bench, code, trim, ctle, latency):
     """The whole slice on transistors behind the bench transmitter and the channel, its
-    interpolator, trim and CTLE codes held: PRBS7 bits and the traces read."""
+    interpolator, trim and CTLE codes held: PRBS7 bits, the traces read, and ngspice's counts.
+
+    latency: the delay from a bit's launch to its middle at the samplers, which sizes the stop
+    time."""
     count = SETTLE_BITS + 8 * COMPARE_WORDS
     tstop = frontend.TX_DELAY + count * UI + latency + PIPELINE
     bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=SEED)
@@ -45,7 +75,61 @@ def run_lane(bench, code, trim, ctle, latency):
     signals = ["v(xslice.dp,xslice.dn)", "v(ck2)"]
     signals += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
     signals += ["v(xslice.ci0,xslice.ci180)", "v(xslice.cq0,xslice.cq180)", "i(vslice)"]
-    return bits, bench.run(lines, "lane", tstop, signals)
+    waves, counts = run_deck(bench, lines, "lane", tstop, signals)
+    return bits, waves, counts
+
+
+def tran_lines(tstop, step=None, tmax=None, reltol=None):
+    """The deck's options and .tran line at its step control (default STEP, TMAX, RELTOL)."""
+    step = STEP if step is None else step
+    tmax = TMAX if tmax is None else tmax
+    reltol = RELTOL if reltol is None else reltol
+    lines = [".options klu"]
+    if reltol:
+        lines.append(f".options reltol={reltol:g}")
+    tran = f".tran {step} {tstop:.9g}"
+    if tmax:
+        tran += f" 0 {tmax:g}"
+    return lines + [tran]
+
+
+def run_deck(bench, lines, name, tstop, signals):
+    """One transient run of lines at the lane's step control: the traces read and ngspice's
+    counts of time points and iterations."""
+    deck = "\n".join(lines + tran_lines(tstop) + [
+        ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", "rusage all", ".endc",
+        ".end"]) + "\n"
+    spice.run(deck, name, bench.folder, tstop=tstop, data=f"{name}.txt")
+    data = spice.read_data(bench.folder / f"{name}.txt", columns=2 * len(signals))
+    log = (bench.folder / f"{name}.log").read_text(errors="replace")
+    return measure.traces(data, len(signals)), ngspice_counts(log)
+
+
+def ngspice_counts(log):
+    """Time points (all, accepted, rejected) and Newton iterations of the transient, from the
+    lines `rusage all` writes; fails when one is missing."""
+    counts = {}
+    for label, key in COUNTS.items():
+        found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise spice.SimulationError(f"ngspice's log holds {len(found)} lines of "
+                                        f"'{label}', not one")
+        counts[key] = int(found[0])
+    return counts
+
+
+def front_eye(t, vdiff, bits, first):
+    """The front end's eye on the lane's own DEMUX input, over a PRBS period of bits from
+    first: the delay from a bit's launch to its middle, the eye, the eye's middle from the
+    launch of the bit it carries, and that middle modulo a UI from the launch origin."""
+    if first + prbs.PERIOD > len(bits):
+        raise ValueError(f"{len(bits)} bits, the eye needs {first + prbs.PERIOD}")
+    latency = frontend.latency(t, vdiff, bits[:first + prbs.PERIOD], first)
+    t0 = frontend.TX_DELAY + first * UI + latency - UI / 2
+    eye = measure.eye(t, vdiff, UI, t0, prbs.PERIOD, bits=bits, lag=first)
+    middle = latency + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
+    return {"eye": eye, "latency": latency, "middle": middle,
+            "centre": float(blockruns.wrap(frontend.TX_DELAY + middle))}
 
 
 def choose_code(sample_phases, centre):
@@ -153,9 +237,16 @@ def model_eye(params, bits, first, count, middle):
 
 
 def whole_lane(bench, blocks, trim, ctle, code, plot=None):
-    """Run the whole lane and take its figures."""
-    middle = blocks["middle"]
-    bits, waves = run_lane(bench, code, trim, ctle, middle)
+    """Run the whole lane and take its figures, the front end's eye among them; the pulse
+    response's peak time stands for the latency until the lane's own trace gives it."""
+    peak = blocks["pulse"]["peak_time"]
+    bits, waves, counts = run_lane(bench, code, trim, ctle, peak + LATENCY_MARGIN)
+    return {**lane_figures(bench, bits, waves, peak, blocks, code, plot), "counts": counts}
+
+
+def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
+    """The lane's figures from its traces. peak, the pulse response's peak time from launch,
+    stands for the latency in placing the compared bits; the lane's own trace then gives it."""
     t, vdiff, ck2, *rest = waves
     data, edge, clock_i, clock_q, supply = rest[:8], rest[8:16], rest[16], rest[17], rest[18]
     half = bench.vdd / 2
@@ -170,13 +261,23 @@ def whole_lane(bench, blocks, trim, ctle, code, plot=None):
     result = measure.compare_bits(stream, bench.pattern)
     word_time = times[-COMPARE_WORDS]
     first = result["lag"]
-    while frontend.TX_DELAY + (first + prbs.PERIOD) * UI + middle < word_time:
+    while frontend.TX_DELAY + (first + prbs.PERIOD) * UI + peak < word_time:
         first += prbs.PERIOD
     if first < SETTLE_BITS:
         raise spice.SimulationError(f"compared bits start at launch {first}, before {SETTLE_BITS}")
     count = len(stream)
     balance = edge_balance(edge_words[-COMPARE_WORDS:].reshape(-1), stream)
 
+    try:
+        front = front_eye(t, vdiff, bits, first)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the front end's eye on the lane: {exc}") from None
+    if abs(front["latency"] - peak) > LATENCY_MARGIN:
+        raise spice.SimulationError(
+            f"the lane's latency {front['latency'] * 1e12:.1f} ps is more than "
+            f"{LATENCY_MARGIN * 1e12:.1f} ps from the pulse's peak time {peak * 1e12:.1f} ps, "
+            f"which sized the run")
+    middle = front["middle"]
     t0 = frontend.TX_DELAY + first * UI + middle - UI / 2
     eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
     energy = measure.energy_per_bit(t, supply, bench.vdd, t0, t0 + count * UI, bits=count)
@@ -186,7 +287,7 @@ def whole_lane(bench, blocks, trim, ctle, code, plot=None):
         plot_eye(plot, t, vdiff, t0, count, sample,
                  f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
-            "sent": bits,
+            "sent": bits, "launched": len(bits), "front": front,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
             "rank_setup": min(data_setup[-COMPARE_WORDS:].min(), edge_setup[-COMPARE_WORDS:].min())}
 
@@ -222,10 +323,12 @@ def main():
     if trim != blocks["trim"] or ctle != logic.ctle_code(trim):
         raise spice.SimulationError(f"the logic set trim {trim} and ctle code {ctle} on the model; "
                                     f"the block runs took trim {blocks['trim']}")
-    script_code, miss = choose_code(blocks["phases"] + blocks["offset"], blocks["centre"])
+    peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, ctle)
     trained = time.time()
-    lane = whole_lane(bench, blocks, trim, ctle, code, args.plot)
-    model = model_eye(params, lane["sent"], lane["first"], lane["bits"], blocks["middle"])
+    lane, _, deck_cpu = timed(whole_lane, bench, blocks, trim, ctle, code, args.plot)
+    front = lane["front"]
+    script_code, miss = choose_code(blocks["phases"] + blocks["offset"], front["centre"])
+    model = model_eye(params, lane["sent"], lane["first"], lane["bits"], front["middle"])
     height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
     width_error = 100 * abs(model["width_ui"] - lane["eye"]["width_ui"]) / lane["eye"]["width_ui"]
 
@@ -234,12 +337,15 @@ def main():
     print(f"# the logic locked at word {run['locked_word']} at 0 ppm, mean code "
           f"{run['mean_code']:.2f}, wander {run['wander_pp']} codes; the front end's eye middle "
           f"alone would give code {script_code} ({miss * 1e12:.2f} ps off)")
-    print(f"# eye middle {blocks['centre'] * 1e12:.2f} ps from the launch phase, switching point "
+    print(f"# eye middle {front['centre'] * 1e12:.2f} ps from the launch phase, switching point "
           f"{blocks['offset'] * 1e12:.2f} ps; first compared bit launched {lane['first']}, edge "
-          f"shift {lane['balance']['shift']} bits")
+          f"shift {lane['balance']['shift']} bits; {lane['pipeline'] * 1e12:.1f} ps from its eye's "
+          f"start to its word")
+    print(f"# the lane's latency {front['latency'] * 1e12:.1f} ps, eye middle "
+          f"{front['middle'] * 1e12:.1f} ps after launch; the pulse's peak "
+          f"{blocks['pulse']['peak_time'] * 1e12:.1f} ps after launch sized the run")
     print(f"# model's eye of the same {lane['bits']} bits: {model['height'] * 1e3:.1f} mV, "
           f"{model['width_ui']:.3f} UI")
-    peaking = blocks["peaking"]
     print(f"prbs_errors = {lane['errors']}")
     print(f"prbs_bits = {lane['bits']}")
     print(f"eye_height_mv = {lane['eye']['height'] * 1e3:.1f}")
@@ -261,10 +367,19 @@ def main():
     print(f"ctle_peaking_8g_db = {peaking['pair_peaking_db']:.2f}")
     print(f"ctle1_peaking_8g_db = {peaking['stage1_peaking_db']:.2f}")
     print(f"ctle2_peaking_8g_db = {peaking['stage2_peaking_db']:.2f}")
-    print(f"frontend_eye_height_mv = {blocks['eye']['height'] * 1e3:.1f}")
-    print(f"frontend_eye_width_ui = {blocks['eye']['width_ui']:.3f}")
+    print(f"frontend_eye_height_mv = {front['eye']['height'] * 1e3:.1f}")
+    print(f"frontend_eye_width_ui = {front['eye']['width_ui']:.3f}")
     print(f"switching_point_ps = {blocks['offset'] * 1e12:.2f}")
     print(f"switching_match = {blocks['matched']:.3f}")
+    counts = lane["counts"]
+    print(f"# the deck: {lane['launched']} bits launched, {counts['points']} time points "
+          f"({counts['accepted']} accepted, {counts['rejected']} rejected), "
+          f"{counts['iterations']} iterations, {deck_cpu:.0f} cpu s")
+    print(f"deck_bits_launched = {lane['launched']}")
+    print(f"deck_time_points = {counts['points']}")
+    print(f"deck_iterations = {counts['iterations']}")
+    print(f"deck_cpu_s = {deck_cpu:.0f}")
+    print(f"deck_cpu_s_per_bit = {deck_cpu / lane['launched']:.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

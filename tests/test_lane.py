@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import blockruns  # noqa: E402
+import frontend
 import lane
 from lib import prbs
 from lib import spice
@@ -242,3 +243,85 @@ def test_fit_switching_fails_on_a_stuck_output():
     t, vdiff, edges, outputs = sweep_case([0.0] * 4)
     with pytest.raises(spice.SimulationError):
         blockruns.fit_switching(t, vdiff, edges, outputs[:3] + [np.full_like(t, 0.1)], 0.35)
+
+
+# the deck's step control and ngspice's counts
+
+def test_tran_line_puts_the_largest_step_fourth():
+    lines = lane.tran_lines(15e-9, step="1p", tmax=5e-12, reltol=3e-3)
+    assert lines == [".options klu", ".options reltol=0.003", ".tran 1p 1.5e-08 0 5e-12"]
+
+
+def test_tran_line_without_largest_step_or_tolerance():
+    assert lane.tran_lines(2e-9, step="2p", tmax=0, reltol=0) == [".options klu", ".tran 2p 2e-09"]
+
+
+RUSAGE = """Total iterations = 190427
+Transient iterations = 190380
+Circuit Equations = 9121
+Transient timepoints = 61234
+Accepted timepoints = 58000
+Rejected timepoints = 3234
+Transient iterations for the last time point = 3
+"""
+
+
+def test_counts_read_from_rusage():
+    assert lane.ngspice_counts("Note: run\n" + RUSAGE) == {
+        "points": 61234, "accepted": 58000, "rejected": 3234, "iterations": 190380}
+
+
+@pytest.mark.parametrize("log", [RUSAGE.replace("Rejected timepoints = 3234\n", ""),
+                                 RUSAGE + "Transient timepoints = 2\n", ""])
+def test_counts_fail_on_a_missing_or_repeated_line(log):
+    with pytest.raises(spice.SimulationError):
+        lane.ngspice_counts(log)
+
+
+# the front end's eye on the lane's trace
+
+def received(bits, delay, isi=0.0, edge=15e-12):
+    """dp - dn of bits launched at frontend.TX_DELAY, arriving delay later at +-0.2 V, with isi
+    of the bit before, held 2 ns after the last bit."""
+    times, p, n = prbs.waveform(bits, 0.4, 0.0, edge=edge, delay=frontend.TX_DELAY + delay)
+    t = np.append(times, times[-1] + 2e-9)
+    v = np.append(p - n, p[-1] - n[-1])
+    grid = np.arange(0.0, t[-1], 0.25e-12)
+    main = np.interp(grid, t, v)
+    return grid, main + isi * np.interp(grid - UI, t, v, left=v[0])
+
+
+@pytest.mark.parametrize("delay", [1234.4e-12, 2501.0e-12])
+def test_front_eye_of_a_clean_stream(delay):
+    bits = prbs.prbs7(300, seed=frontend.SEED)
+    t, vdiff = received(bits, delay)
+    front = lane.front_eye(t, vdiff, bits, 48)
+    assert front["latency"] == pytest.approx(delay + UI / 2, abs=1e-12)
+    assert front["middle"] == pytest.approx(delay + UI / 2, abs=0.5e-12)
+    assert front["centre"] == pytest.approx(
+        blockruns.wrap(frontend.TX_DELAY + delay + UI / 2), abs=0.5e-12)
+    assert front["eye"]["height"] == pytest.approx(0.4, abs=1e-6)
+    assert front["eye"]["width_ui"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_front_eye_height_less_the_isi():
+    # the bit before adds a quarter of its level: the eye closes by twice that
+    bits = prbs.prbs7(300, seed=frontend.SEED)
+    t, vdiff = received(bits, 2501.0e-12, isi=0.25)
+    front = lane.front_eye(t, vdiff, bits, 48)
+    assert front["eye"]["height"] == pytest.approx(0.3, abs=1e-3)
+    assert front["latency"] == pytest.approx(2501.0e-12 + UI / 2, abs=0.1 * UI)
+
+
+def test_front_eye_needs_a_prbs_period_of_bits():
+    bits = prbs.prbs7(170, seed=frontend.SEED)
+    t, vdiff = received(bits, 2501.0e-12)
+    with pytest.raises(ValueError):
+        lane.front_eye(t, vdiff, bits, 48)
+
+
+def test_front_eye_of_an_inverted_stream_fails():
+    bits = prbs.prbs7(300, seed=frontend.SEED)
+    t, vdiff = received(bits, 2501.0e-12)
+    with pytest.raises(ValueError):
+        lane.front_eye(t, -vdiff, bits, 48)

@@ -192,6 +192,28 @@ those; the model bench leaves out the switching-point sweep and the front end's 
 move only the code on which the loop settles; the aperture grid is 2 ps. The model bench's block
 runs then cost 778 CPU-s at ss.
 
+**The whole-lane deck cost 5.7 CPU-s a bit, and a second front-end deck placed its eye.** Rerun
+here, c496e32's tt deck at `.tran 1p` took 18,410 time points and 57,268 Newton iterations (1,375
+CPU-s) for 242 bits launched, and the block runs carried a 127-bit PRBS deck of the front end (89
+CPU-s) for the front end's eye and the delay that places the lane's compared bits. Causes: without
+a largest step ngspice holds its step to the 1 ps output step; a third of the points at any setting
+fall in the picosecond after a bench clock's corner, where ngspice cuts the step to a tenth;
+SETTLE_BITS counted the channel's 40-bit flight, which the stop time already holds; PIPELINE was
+0.6 ns longer than the rank's 0.9 ns. Fix: a largest step of 5 ps and reltol 2e-3; 40 bits before
+the compared ones (the eye over 128 bits is settled from launch 36 at tt, ss and ff: the DC start,
+with the transmitter held at the first bit, settles that slowly); PIPELINE 1.0 ns against 894 to
+917 ps; the stop time from the pulse response's peak time plus 2 UI; the front end's eye, its middle
+and the lane's delay read from the lane's own dp-dn. `signoff sim` of the lane at tt, ss and ff
+(schematic): 228 bits, 7,291 to 7,300 points, 24,904 to 28,111 iterations, 613 to 700 CPU-s; the
+lane's figures within 0.6 % (eye height), 0.002 UI (eye width), 1.4 ps (rank setup) and 0.003 UI
+(divider gap) of the 1ee6554 run. Not met: the review's 2.5 CPU-s a bit; the deck costs 2.7 to 3.1.
+Against `.tran 1p` at ff, reltol 3e-3 saved 7 % more iterations but moved the divider gap by
+-0.0054 UI (its crossings jitter by up to 0.5 ps a cycle at any loose setting), and the bench clocks
+written as behavioural sources without breakpoints saved a further fifth but moved the clocks'
+crossings by 2 ps and the rank's setup by up to 3.5 ps. The front end's eye on the lane's trace,
+loaded by the real samplers, is 0.011 UI wider at tt than the separate deck's with its tracking
+pairs at 1 ps steps (0.009 at the new steps), 0.018 UI at ss and 0.002 narrower at ff.
+
 ## Logic
 
 **Acquisition never locked at +-200 ppm with a wider dead band.** Lock waited for a reversal of the
