@@ -257,6 +257,8 @@ def phase_run(bench, wait=WAKE_WAIT):
     controls = (1, [(BRING_UP, 0), (close, 1), (release, 0)])
     lines = chain_lines(bench, (1, [(close, 0), (wake_at, 1)]), controls, controls,
                         "idle and wake, clock chain")
+    # the latch clocks' crossings, as in the clock sweeps: rank2's clock section alone
+    lines = demux.rank_clock_section(lines)
     t, en, vbn, vbl, rst, ck2, first, second = transient(bench, lines, "phase", stop,
                                                          CHAIN_SIGNALS, CHAIN_STEP)
     try:
