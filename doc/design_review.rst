@@ -221,3 +221,159 @@ R x 0.8 and C x 0.9; (e) ff devices, supply and temperature with R x 1.2 and C x
      - The trace's DC resistance sits in bypassed series resistors at the fit's ports, and the fit
        is held to exactly 1 at 0 Hz.
      - bench ``channel`` (``fit_dc_ma`` against ``ladder_dc_ma``)
+
+Third round
+-----------
+
+A third round followed the built specification (SIGNOFF PASS in the clean-clone run of 1ee6554): a
+clean-clone CI on a second host, one reviewer of the circuits and idle, one of the loop's lock
+point against the model, one of the sign-off and CI cost, and one of the plan beyond the
+specification (the transmitter, modes, CI budget). Each finding's state is given in the last
+column: fixed in this release with what shows it, or left for the named later part of the plan
+(the architecture's section 11: 11.1 the loop on transistors, 11.2 the circuit repairs, 11.3 the
+transmitter, 11.5 the CI budget).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - R24
+     - The model superposes one lone bit at full swing, which passes the post-amplifier's linear
+       range: its crossings sit late, its eye is 10.7 % (tt) and 11.9 % (ff) wider than the
+       transistors', and the edge samplers read late at the logic's code (balance 0.781 ss, 1.000
+       ff).
+     - high
+     - A data-dependent response fitted on the transistors' own PRBS run, the sampler's measured
+       window as the kernel, checked on a pattern the fit never saw.
+     - open: part 11.1 (the lone-bit pulse is still the model's)
+   * - R25
+     - "Trains itself" is shown on the model only; nothing records where a loop closed on
+       transistors would settle.
+     - high
+     - The closed loop co-simulated (rx_logic in Icarus with the transistor lane) from 6 codes
+       off, at ss and ff, outside CI.
+     - open: part 11.1
+   * - R26
+     - The sampler's switching point is taken once, at code 0 on a DC step without the channel,
+       and the edge side reuses it.
+     - medium
+     - Measured through the channel at the lock code, on both sides, at every corner.
+     - open: part 11.1
+   * - R27
+     - The timing margin row is the full width of the 1e-12 opening, so an off-centre lock costs
+       nothing until it reaches a wall.
+     - medium
+     - Print also twice the nearer wall at the lock point.
+     - open: part 11.1
+   * - R28
+     - Idle draws 4.02 mA of 12.28 at tt: the dividers' resets fight their loads and the DEMUX
+       latches conduct through the pair the stopped clocks leave on.
+     - high
+     - clk_buf4 drives all four k low in idle, and the divider latch's q-side load goes to rsti.
+     - open: part 11.2
+   * - R29
+     - The idle rows can hardly fail: the phase deck drives a fixed code, the shift is taken modulo
+       a UI, and the codes are read with the manual code register.
+     - medium
+     - The phase through the logic's code path with a rotation judged; the codes in automatic
+       mode.
+     - open: part 11.2
+   * - R30
+     - Tail headroom at (d) is structural: 3.4 mV for the post-amplifier, 24 mV short for the
+       first CTLE stage at a 0.50 V common mode.
+     - high
+     - Re-derive the tails from the (d) operating point at 0.50 V; op bench at 0.50 and 0.60 V.
+     - open: part 11.2
+   * - R31
+     - The CTLE code has no range left at R x 0.8: 10.65 dB at (d).
+     - medium
+     - Extend the code so that the pair gives 12 to 16 dB at every corner.
+     - open: part 11.2
+   * - R32
+     - Sampler offset and aperture drift from the timing budget's terms.
+     - low
+     - Re-derive the aperture term with R30's bias.
+     - open: part 11.2
+   * - R33
+     - Device comments that the runs contradict (demux4, rx_ctle, clk_pi, cml_latch, clk_buf4,
+       clk_buf).
+     - low
+     - Correct each; load clk_buf4's phases alike.
+     - open: part 11.2
+   * - R34
+     - The logic bench's committed case held clock_start and bias_settle from before the idle
+       bench moved them, and nothing said when a case no longer matched its netlists.
+     - medium
+     - Every parameter file names a digest of the circuits and bench files that make it
+       (``made_from``); ``make case`` renews the case.
+     - fixed: ``tests/test_logic.py`` fails when the case's digest is not the present files'
+   * - R35
+     - tests/test_model.py asserted a model word's cost (0.5 ms) and failed under load.
+     - medium
+     - No test asserts on a time; the model bench prints ``model_word_cpu_us``.
+     - fixed: bench ``model``
+   * - R36
+     - On an AVX-512 host the fresh vector fit differed from the committed board.sp and the
+       rebuilt check failed.
+     - high
+     - The fit's data are committed (channel/board_fit.csv); board.sp is written from them
+       without fitting and compared byte for byte; a fresh fit is held to the committed one's
+       S21 within 0.1 %, 10 MHz to 16 GHz.
+     - fixed: row ``channel_refit`` (bench ``channel``); the trial under three kernels in
+       doc/design-notes.md
+   * - R37
+     - CI cost 5.4 CPU-hours: about 163 minutes on a 2-core machine against 120.
+     - high
+     - Block runs, the lane deck, the interpolator bench and the idle decks cut with every figure
+       held to a stated tolerance; a bench-by-bench CPU table in README.md.
+     - fixed as far as README.md's CPU table states (the lane deck misses the 2.5 CPU-s a bit
+       asked; see doc/design-notes.md)
+   * - R38
+     - The flow bench never read the antenna report.
+     - low
+     - The flow bench reads the check after detailed routing and prints its violations; the
+       asap7 LEFs carry no antenna rules, so the count is 0 by construction and the bench prints
+       ``antenna_rule_layers`` beside it.
+     - fixed: row ``flow_antennas`` (bench ``flow``)
+   * - R39
+     - The bench transmitter's 0.6 Vppd did not say it is into a matched load; "0.1 UI wider at
+       every corner" (0.05 UI at ss); doc/eye_tt.png named no run.
+     - low
+     - Stated, corrected, and the eye redrawn from a named run.
+     - fixed: README.md, doc/datasheet.md, doc/eye_tt.png
+   * - R40
+     - DC-coupled, an SST transmitter sets the receiver's common mode to vdd/2 (0.333 to
+       0.368 V), below the front end's 0.50 to 0.60 V.
+     - high
+     - The link is AC-coupled on the board; the receiver's centre-tap divider sets its common
+       mode.
+     - open: part 11.3
+   * - R41
+     - A regulated pre-driver supply cannot calibrate the driver at 0.7 V.
+     - high
+     - Pull-up and pull-down segment codes searched apart against rext; rail-to-rail
+       pre-drivers.
+     - open: part 11.3
+   * - R42
+     - CI cannot hold 3.5 CPU-hours by the lane deck alone, and a link bench at three corners adds
+       about 110 CPU-minutes.
+     - high
+     - Block runs at most 600 CPU-s a corner; the link at tt in CI, the transmitter's own short
+       bench at every corner; a bench-by-bench CPU table.
+     - fixed for the receiver (README.md's CPU table); the link's share waits for part 11.3
+   * - R43
+     - With FFE taps the SST's opposing slices conduct: 1.5 times the driver's power on random
+       data.
+     - medium
+     - Budget the driver at the FFE setting the link uses and state the energy there.
+     - open: part 11.3
+   * - R44
+     - A bias that tracks its loads (I = dV/R) leaves (d) almost unchanged.
+     - medium
+     - As R30.
+     - open: part 11.2
