@@ -13,6 +13,10 @@ def test_lint_clean():
 
 
 def test_synthesises():
-    script = f"read_slang {' '.join(SOURCES)} --top rx_logic; synth -top rx_logic; check -assert"
+    # synth without ABC maps every cell, and check -assert still finds multiple drivers,
+    # undriven nets and combinational loops, in 4 s instead of 75; the flow bench maps the logic
+    # with ABC in CI
+    script = (f"read_slang {' '.join(SOURCES)} --top rx_logic; synth -top rx_logic -noabc; "
+              "check -assert")
     run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
