@@ -4,10 +4,15 @@ clock crossings, the sampler's switching point, offset, sensitivity and window, 
 clock wake."""
 import collections
 import concurrent.futures
+import fcntl
 import hashlib
 import json
+import os
 import pathlib
 import multiprocessing
+import pickle
+import subprocess
+import sys
 
 import numpy as np
 
@@ -90,6 +95,17 @@ VERNIER_CODE = 0
 # -0.375 ps at tt, ss and ff, and the last turned the lane's interpolator code at ff from 55 to 56.
 # With rank2's clock section alone and the bench clocks of lib/clocks.py smooth the switching point is
 # the same at all three
+
+
+# the block runs are kept, each under the digest of all that makes it (KEPT_FILES' contents, the
+# corner's settings, the header and leaf netlist that signoff or the bench writes, ngspice's,
+# Python's and NumPy's versions), so that the lane and the model bench at one corner make them
+# once: the first to start makes the runs it needs while it holds the store's lock, the second
+# waits and makes only those still missing. The model bench leaves the switching-point sweep out
+# (block_runs' lane) and takes the others as the lane bench made them, and the reverse
+KEPT = ROOT / "build" / "blockruns"
+KEPT_FILES = ("circuits/*", "channel/*", "signoff/*.toml", "rtl/*.sv", "benches/*.py",
+              "benches/*.sv", "benches/lib/*.py", "model/*.py")
 
 
 # the comparator as the model carries it: its nominal offset is its mismatch alone, and the term
@@ -237,9 +253,56 @@ def fit_switching(t, vdiff, edges, outputs, half):
     return float(top.mean()), float(score.max())
 
 
+def kept_digest(bench, edge):
+    """SHA-256 over all that makes the block runs at bench's corner (see KEPT)."""
+    digest = hashlib.sha256()
+    files = sorted({path for pattern in KEPT_FILES for path in ROOT.glob(pattern)
+                    if path.is_file()})
+    for path in files:
+        digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    # each bench's run has its own copy of these two; their contents are the same at one corner
+    for path in (bench.header, bench.netlist):
+        digest.update(pathlib.Path(path).read_bytes() + b"\0")
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    settings = {"corner": bench.corner, "edge": edge, "ngspice": version,
+                "python": sys.version, "numpy": np.__version__,
+                "signoff": {k: v for k, v in sorted(os.environ.items())
+                            if k.startswith("SIGNOFF_")
+                            and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}}
+    digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
+    return digest.hexdigest()
+
+
+def _make_runs(bench, names, trim, groups, workers, edge):
+    """The named block runs, `workers` ngspice runs at a time, each in a process of its own so
+    that its CPU time is its own: {name: (result, wall, cpu)}."""
+    def folder(name):
+        path = bench.folder / name
+        path.mkdir(exist_ok=True)
+        return path
+
+    calls = {"switching": (switching_run, bench, VERNIER_CODE, trim)}
+    calls.update({f"clocks_{group[0]}": (clock_sweep, bench, group, edge) for group in groups})
+    calls.update({
+        "pulse_one": (pulse_run, bench, trim, False),
+        "pulse_zero": (pulse_run, bench, trim, True),
+        "aperture": (demux.aperture, folder("aperture"), bench.name),
+        "offset": (demux.offset_budget, folder("offset"), bench.name),
+        "sensitivity": (demux.sensitivity, folder("sensitivity"), bench.name),
+        "wake": (idle.wake, bench)})
+    context = multiprocessing.get_context("fork")
+    made = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        # the longest runs first, in calls' order
+        jobs = {name: pool.submit(timed, *calls[name]) for name in calls if name in names}
+        for name, job in jobs.items():
+            made[name] = job.result()
+    return made
+
+
 def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
-    """Every block run at the bench's corner, `workers` ngspice runs at a time, each in a process
-    of its own so that its CPU time is its own, and the figures the lane and the model take.
+    """Every block run at the bench's corner and the figures the lane and the model take, the runs
+    that the store under KEPT already holds for the same inputs taken from it.
 
     The edge samplers are the data samplers' circuit: they take the data side's switching point.
     Without lane, the switching-point sweep is left out and the phases are the latch clocks'
@@ -247,35 +310,29 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     the loop settles, not the model's margin or wake figures.
     """
     groups = np.array_split(np.arange(SWEPT_CODES), CODE_RUNS)
+    names = ["term"] + (["switching"] if lane else []) + [f"clocks_{g[0]}" for g in groups]
+    names += ["pulse_one", "pulse_zero", "aperture", "offset", "sensitivity", "wake"]
     # the decoder's listing, made here once for the workers to inherit
     pi.code_levels(0, bench.folder)
-    (ohms, margins, trim), wall, cpu = timed(trim_codes, bench)
-    runs = {"term": (wall, cpu)}
-
-    def folder(name):
-        path = bench.folder / name
-        path.mkdir(exist_ok=True)
-        return path
-
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        # the longest runs first
-        jobs = {}
-        if lane:
-            jobs["switching"] = pool.submit(timed, switching_run, bench, VERNIER_CODE, trim)
-        jobs.update({f"clocks_{group[0]}": pool.submit(timed, clock_sweep, bench, group, edge)
-                     for group in groups})
-        jobs["pulse_one"] = pool.submit(timed, pulse_run, bench, trim, False)
-        jobs["pulse_zero"] = pool.submit(timed, pulse_run, bench, trim, True)
-        jobs["aperture"] = pool.submit(timed, demux.aperture, folder("aperture"), bench.name)
-        jobs["offset"] = pool.submit(timed, demux.offset_budget, folder("offset"), bench.name)
-        jobs["sensitivity"] = pool.submit(timed, demux.sensitivity, folder("sensitivity"),
-                                          bench.name)
-        jobs["wake"] = pool.submit(timed, idle.wake, bench)
-        results = {}
-        for name, job in jobs.items():
-            results[name], wall, cpu = job.result()
-            runs[name] = (wall, cpu)
+    KEPT.mkdir(parents=True, exist_ok=True)
+    key = kept_digest(bench, edge)
+    store = KEPT / f"{bench.corner['name']}_{key[:16]}.pickle"
+    with open(KEPT / f"{bench.corner['name']}_{key[:16]}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = pickle.loads(store.read_bytes()) if store.exists() else {}
+        made = {}
+        if "term" not in kept:
+            made["term"] = timed(trim_codes, bench)
+        trim = (kept.get("term") or made["term"])[0][2]
+        missing = [name for name in names if name not in kept and name not in made]
+        made.update(_make_runs(bench, missing, trim, groups, workers, edge))
+        if made:
+            temporary = store.with_suffix(f".{os.getpid()}")
+            temporary.write_bytes(pickle.dumps({**kept, **made}))
+            temporary.replace(store)
+    results = {name: (made.get(name) or kept[name])[0] for name in names}
+    runs = {name: (made.get(name) or kept[name])[1:] for name in names}
+    ohms, margins, trim = results["term"]
 
     launch = frontend.TX_DELAY + PULSE_LEAD * UI
     try:
@@ -305,13 +362,18 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
             "pi_settle": max(sweep["settle"] for sweep in sweeps),
             "clock_start": results["wake"]["clock_wake"],
             "bias_settle": results["wake"]["bias_wake"],
-            "runs": runs, "block_cpu": sum(cpu for _, cpu in runs.values())}
+            "runs": runs, "kept": [name for name in names if name not in made],
+            "store": store, "block_cpu": sum(made[name][2] for name in made)}
 
 
 def print_blocks(bench, blocks):
     """Each block run's times and the model's figures from them."""
     for name, (wall, cpu) in blocks["runs"].items():
-        print(f"# block run {name}: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
+        if name in blocks["kept"]:
+            print(f"# block run {name}: taken from {blocks['store'].relative_to(ROOT)}, made by "
+                  f"an earlier run on the same inputs in {wall:.0f} s, ngspice {cpu:.0f} cpu s")
+        else:
+            print(f"# block run {name}: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
     print(f"# {bench.corner['name']}, schematic: pulse peak {blocks['pulse']['peak'] * 1e3:.1f} mV "
           f"at {blocks['pulse']['peak_time'] * 1e12:.1f} ps, {len(blocks['pulse']['pulse'])} "
           f"points from {blocks['pulse']['pulse_start'] * 1e12:.1f} ps; window middle "
