@@ -316,6 +316,23 @@ crossings by 2 ps and the rank's setup by up to 3.5 ps. The front end's eye on t
 loaded by the real samplers, is 0.011 UI wider at tt than the separate deck's with its tracking
 pairs at 1 ps steps (0.009 at the new steps), 0.018 UI at ss and 0.002 narrower at ff.
 
+**Codes 16 to 31 are not codes 0 to 15 a quarter period later.** The decoder gives code 16 + s the
+weights of code s with the pairs' roles exchanged: the q pair takes the leading input with 16 - s
+units, the i pair the lagging one inverted with s units. One clock sweep of codes 0 to 15 would then
+give codes 0 to 31 plus half a UI and save one of the two (71, 87 and 105 CPU-s at tt, ss and ff in
+the model bench). Against the two sweeps of the model bench on d821176 (schematic), codes 16 to 31
+lie off codes 0 to 15 plus half a UI by up to 0.21, 0.14 and 0.27 ps in data and edge phase at tt,
+ss and ff (at tt and ss least at the quadrant's ends, most in its middle), where the sign bits'
+symmetry held 0.010 ps. The skews agreed within 0.011 ps; pi_settle, the slower of the two sweeps',
+would stay at tt and ss, but at ff it would fall from 173.6 ps (codes 16 to 31) to 161.4 ps (codes 0
+to 15). Cause: the pairs' steering gates are not driven alike. Each unit's i-side steering device
+takes its gate from the unit's 1-fin inverter, the q-side one straight from pi_t (100 ohms in the
+benches). With both gates of every unit driven from ideal sources, in a copy of clk_pi in a
+diagnostic run's netlist, codes 8 and 24 at tt and 5 and 21 at ff lay half a UI apart within 0.002
+ps; with the sign-select gates driven so instead, the 0.21 ps at tt stayed. At 1, 1.5625 and 2 ps
+time steps codes 8 and 24 at tt lay 0.21 ps off, so the departure is the circuit's, not the
+solver's. The two sweeps of 16 codes stay.
+
 ## Logic
 
 **Acquisition never locked at +-200 ppm with a wider dead band.** Lock waited for a reversal of the
