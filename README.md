@@ -12,7 +12,8 @@ with no level converter.
 ## Block diagram
 
 ```
-bench TX 0.6 Vppd, 50 Ohm/side, 15 ps -- 200 fF -- board trace, 2 via stubs (16 dB at 8 GHz) --+
+bench TX 1.2 V open circuit, 50 Ohm/side (0.6 Vppd into 100 Ohm), 15 ps -- 200 fF --
+   board trace, 2 via stubs (16 dB at 8 GHz) ------------------------------------------------+
 +---------------------------------------------------------------------------------------------+
 +- rx_pad - rx_term (trim) - rx_ctle - rx_ctle - rx_postamp -+- demux4 (data) - rank2 - d[7:0] -+
                                                             +- demux4 (edge) - rank2 - e[7:0] -+
@@ -89,17 +90,22 @@ into the pads at the nominal code, the first CTLE stage biased behind them. The 
 leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss.
 
 The model's eye is the superposition of the front end's lone-bit pulse response on the lane's own
-128 bits, measured as the transistors' eye is. It is about 0.1 UI wider than the transistors' at
-every corner, because the lone bit at full swing reaches past the post-amplifier's linear range.
+128 bits, measured as the transistors' eye is. It is wider than the transistors' by 0.093 UI at tt,
+0.053 UI at ss and 0.101 UI at ff, because the lone bit at full swing reaches past the
+post-amplifier's linear range (design review R24; a fitted response replaces the pulse in a later
+part).
 The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
 added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
 decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-11.1 mV ss,
 +-9.1 mV ff).
 The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.py --corner ss
 --stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, before the CTLE's
-degeneration code; 0.452 UI in the run above), and the loop's
-acquisition and a wake on the typical corner's case, doc/training_trace.png, from
-`python3 benches/logic.py --plot doc/training_trace.png` at commit b340ccb. The routed logic,
+degeneration code; 0.447 UI in the run above; the model bench draws it now, `python3
+benches/model_bench.py --corner ss --bathtub PATH`), and the loop's acquisition and a wake on the
+typical corner's case, doc/training_trace.png, from `python3 benches/logic.py --plot
+doc/training_trace.png` at commit b340ccb. The eye at the DEMUX input at tt, doc/eye_tt.png, comes
+from `python3 benches/lane.py --corner tt --plot doc/eye_tt.png` on the tree of 953c8ad
+(schematic, 128 bits; 482.5 mV, 0.846 UI, as in the run above). The routed logic,
 doc/rx_logic_routed.png, is the flow's own picture from a flow bench run on the tree of 1ee6554.
 
 Figures behind those rows, from the same runs:
@@ -122,6 +128,8 @@ Figures behind those rows, from the same runs:
 | bias wake and clock wake after an idle | 3.365 ns, 0.720 ns | 4.677 ns, 0.765 ns | 2.289 ns, 0.565 ns | schematic, idle (the model's wake case takes both) |
 | phase after a wake less before the idle (own row, <= 1 ps); kept outputs changed (own row, 0) | 0.000 ps; 0 | 0.000 ps; 0 | 0.000 ps; 0 | schematic and RTL, idle |
 | logic power, the flow's estimate at default activity | 1.220 mW at the kit's slow library, 1.950 mW at its fast one | | | routed layout, flow |
+| a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0 % | | | model of the board, channel |
+| antenna violations after detailed routing (own row, 0) | 0, with no antenna rule in the kit's LEFs to count against | | | routed layout, flow |
 
 At ss and ff the edge samplers on transistors sit late of the transitions at the code the logic
 found on the model (a balance of 1.000 means every edge sample in the 128 bits took the following
@@ -224,7 +232,7 @@ them (lane 1867 s at tt then), with every core busy.
 | sizing/ | gm/ID and delay table generators and their tables |
 | channel/ | the board channel generator, its RLGC ladder, vector-fit model and Touchstone file |
 | flow/ | rx_logic's flow configuration, its SDC and the flow's hook script |
-| benches/ | the command benches (lane and model, logic, flow, idle, op, pi, term, rl, offset, channel), block runs, measurements, the PRBS source, and the crossed-corner and wire-load scripts; benches/logic_tb/ holds the cocotb test and the Icarus reset test |
+| benches/ | the command benches (lane.py, model_bench.py, logic, flow, idle, op, pi, term, rl, offset, channel), the block runs that the lane and model benches share (blockruns.py, kept under build/blockruns), the blocks' own runs, and the crossed-corner and wire-load scripts; benches/lib/ holds the measurement library (spice.py, measure.py, prbs.py, clocks.py) and the whole slice's deck parts (decks.py); benches/logic_tb/ holds the cocotb test and the Icarus reset test |
 | model/ | the statistical and bit-level model and its parameter file's format |
 | rtl/ | rx_logic and its modules, SystemVerilog |
 | tests/ | pytest known-answer tests, their inputs in tests/cases/, and planted faults in tests/faults/ |

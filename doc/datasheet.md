@@ -236,6 +236,7 @@ of the ASAP7 7.5-track library (tap and tie cells included, fill cells not).
 | worst hold slack, slow library, 5 % derate | >= 0 ns | 0.0149 ns |
 | worst setup slack, fast library, 5 % derate | >= 0 ns | 0.1941 ns |
 | worst hold slack, fast library, 5 % derate | >= 0 ns | 0.0058 ns |
+| antenna violations after detailed routing (own row) | 0 | 0, counted against no rule: the kit's LEFs give no antenna rule on any routing layer and no gate area on any input pin, so the check cannot find one |
 
 ![rx_logic routed](rx_logic_routed.png)
 
@@ -277,6 +278,7 @@ stated as they stand.
 | crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
 | slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |
+| antenna check of the routed logic | 0 violations, with nothing to count against | the kit's LEFs carry no antenna rule and no gate area; the flow bench prints both counts (antenna_rule_layers 0) so that a kit with rules would be counted |
 | supply range of the flow's timing | the kit's libraries at 0.63 V and 0.77 V | the specified 0.665 to 0.735 V lies inside both, so the flow's slacks are the more demanding |
 
 Nothing analog is drawn, so no figure comes from an extracted layout. The logic's layout is the

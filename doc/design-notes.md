@@ -494,3 +494,36 @@ fault runs the whole flow again, the idle bench adds about 20, and with every co
 benches' CPU rose by a fifth to a quarter. Not mended in this landing: a lower placement density
 routed no faster, and the cuts that remain (the clock sweeps' dwell, the interpolator bench's dwell)
 move the model's phases and need a full run to show the lane unchanged.
+
+## CI
+
+**The flow's detailed routing is two full passes, not a repeated one.** Design review R37 read the
+flow's log as two detailed-routing passes and asked for one. The log of the stock flow's detailed
+routing shows iterations, not passes: iteration 0 routes every net (1166 violations left) and
+iteration 1 rips up and reroutes every net again with its own offset (59 left), before iterations
+2 and 3 repair the rest (19, then 0). On one core of a lightly loaded machine (the flow bench on
+the tree of 953c8ad with NUM_CORES=1), they took 643, 686, 114 and 19 CPU-s; detailed routing has no setting
+that drops iteration 1. What did go: the pin-access analysis that detailed routing repeated after
+global routing had made and stored it (`-no_pin_access`, about 250 CPU-s; the routed design the
+same to the byte). Tried and not taken: one core instead of two (the whole flow 2185 CPU-s, the same
+figures, no saving against the two-thread runs), and a global-routing
+adjustment of 0.8 on M2 (iteration 0 left 911 violations in 524 CPU-s, but the route as a whole took
+1440 CPU-s against 1499, and the slacks moved by up to 3.3 ps).
+
+**The lane and the model bench made the same block runs at each corner.** Both benches take the
+model's parameters from block runs at their corner, so CI made them twice a corner (about 560
+CPU-s at tt on a quiet machine for the lane's set, 320 for the model's). The block runs are now kept
+under build/blockruns, keyed by a SHA-256 of all that makes them: the project's circuits, channel,
+configuration, RTL, bench and model sources, the header and leaf netlist of the run (by content,
+since each bench's run has its own copy), the corner's settings, and the versions of ngspice,
+Python and NumPy. The first bench at a corner makes the runs it needs while it holds the store's
+lock; the second waits and makes only what is missing (the model bench leaves out the
+switching-point sweep, which the lane adds). A planted fault changes a source, so its runs are made
+anew. At tt the model bench then made the model's set in 321 CPU-s (timing margin 0.5450 UI, wake
+35 words, as before) and `benches/lane.py --write-params` made only the switching sweep (194
+CPU-s) and gave the same parameters as a run that made them all.
+
+**The RTL synthesis test took 75 s of CI for what the flow does again.** tests/test_rtl.py mapped
+rx_logic with ABC to run `check -assert`. Without ABC the same check (multiple drivers, undriven
+nets, combinational loops) runs on the mapped netlist in 4 s; the flow bench maps the logic with
+ABC in CI.
