@@ -260,9 +260,11 @@ def kept_digest(bench, edge):
                     if path.is_file()})
     for path in files:
         digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
-    # each bench's run has its own copy of these two; their contents are the same at one corner
+    # each bench's run has its own copy of these two: the same at one corner but for a comment
+    # line that names the bench, so comment lines are left out
     for path in (bench.header, bench.netlist):
-        digest.update(pathlib.Path(path).read_bytes() + b"\0")
+        lines = pathlib.Path(path).read_text().splitlines()
+        digest.update("\n".join(l for l in lines if not l.startswith("*")).encode() + b"\0")
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     settings = {"corner": bench.corner, "edge": edge, "ngspice": version,
                 "python": sys.version, "numpy": np.__version__,
