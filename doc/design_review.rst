@@ -331,8 +331,9 @@ transmitter, 11.5 the CI budget).
      - high
      - Block runs, the lane deck, the interpolator bench and the idle decks cut with every figure
        held to a stated tolerance; a bench-by-bench CPU table in README.md.
-     - fixed as far as README.md's CPU table states (the lane deck misses the 2.5 CPU-s a bit
-       asked; see doc/design-notes.md)
+     - open: 3.92 CPU-hours in the clean-clone run of 30c9d4c on this machine, from 5.42 in
+       1ee6554's (README.md's CPU table; signoff/pending); the lane deck 2.37 to 2.57 CPU-s a bit,
+       the block runs 564 to 603 CPU-s a corner, made once a corner
    * - R38
      - The flow bench never read the antenna report.
      - low
@@ -365,7 +366,8 @@ transmitter, 11.5 the CI budget).
      - high
      - Block runs at most 600 CPU-s a corner; the link at tt in CI, the transmitter's own short
        bench at every corner; a bench-by-bench CPU table.
-     - fixed for the receiver (README.md's CPU table); the link's share waits for part 11.3
+     - open: the block runs are 564 to 603 CPU-s a corner, made once a corner, and README.md has
+       the CPU table, but CI took 3.92 CPU-hours (R37); the link's share waits for part 11.3
    * - R43
      - With FFE taps the SST's opposing slices conduct: 1.5 times the driver's power on random
        data.

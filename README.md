@@ -46,7 +46,7 @@ moves the CTLE's peaking. The transmitter sets the input common mode, 0.50 to 0.
 ## Results
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
-1ee6554 (2026-12-20), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
+30c9d4c (2026-12-21), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
 models), model (the statistical or bit-level model on that corner's block runs), RTL, or the routed
 layout of the logic (the stock OpenROAD flow). Nothing analog is drawn, so no figure is extracted.
 doc/datasheet.md gives the same figures with the ports, registers, energy, common-mode range,
@@ -58,14 +58,14 @@ decision band, and no voltage noise, crosstalk or supply noise.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 484.8 mV | 393.3 mV | 432.3 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.848 UI | 0.862 UI | 0.826 UI | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 482.5 mV | 391.8 mV | 429.8 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.846 UI | 0.860 UI | 0.823 UI | schematic, lane |
 | energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
-| interpolator worst step | <= 4.5 ps | 2.383 ps | 2.356 ps | 2.631 ps | schematic, pi |
-| interpolator least step (monotonic) | >= 0 ps | 1.419 ps | 1.586 ps | 1.383 ps | schematic, pi |
-| model against transistors, eye height | <= 20 % | 3.45 % | 3.79 % | 3.24 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 10.71 % | 5.96 % | 11.89 % | model and schematic, lane |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.546 UI | 0.452 UI | 0.554 UI | model with the RTL, model |
+| interpolator worst step | <= 4.5 ps | 2.388 ps | 2.364 ps | 2.615 ps | schematic, pi |
+| interpolator least step (monotonic) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
+| model against transistors, eye height | <= 20 % | 3.08 % | 3.62 % | 2.78 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 11.03 % | 6.10 % | 12.19 % | model and schematic, lane |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.545 UI | 0.447 UI | 0.554 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
 | logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
@@ -115,17 +115,17 @@ Figures behind those rows, from the same runs:
 | interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.33) | 6 (5.76) | 55 (55.01) | model with the RTL, lane |
 | trim and CTLE codes the logic set on the model's replica data | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
 | edge samplers' early/late balance at that code, on transistors | 0.484 | 0.781 | 1.000 | schematic, lane |
-| data-to-edge gap, rank setup before ck2 falls | 0.500 UI, 197.1 ps | 0.500 UI, 177.4 ps | 0.500 UI, 208.7 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm (peak to peak) | 3.81 / 3.46 codes | 3.75 / 3.21 codes | 3.89 / 3.71 codes | model with the RTL, model |
+| data-to-edge gap, rank setup before ck2 falls | 0.502 UI, 196.6 ps | 0.502 UI, 177.4 ps | 0.497 UI, 207.4 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm (peak to peak) | 3.68 / 3.83 codes | 3.85 / 3.28 codes | 3.86 / 3.48 codes | model with the RTL, model |
 | CTLE pair peaking at 8 GHz over DC, at the logic's CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
 | termination at the logic's trim code, +-50 mV about the centre tap (DC run), p and n | 49.03, 49.17 Ohm | 49.13, 49.39 Ohm | 49.99, 50.03 Ohm | schematic, lane |
 | calibration comparator offset, mean + 3 sigma, 40 seeds (own row, <= 5 mV) | 3.58 mV | | | schematic, offset |
 | sampler switching point from the latch clock crossing | -1.88 ps | -5.13 ps | -8.75 ps | schematic, lane |
 | least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
-| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.076 ps, 1.04 ps | 0.215 ps, 1.54 ps | 0.057 ps, 1.45 ps | schematic, pi |
+| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
 | slice current in idle, and before it with no data | 4.02 mA, 12.28 mA | 2.76 mA, 10.53 mA | 5.63 mA, 16.00 mA | schematic, idle |
-| bias wake and clock wake after an idle | 3.365 ns, 0.720 ns | 4.677 ns, 0.765 ns | 2.289 ns, 0.565 ns | schematic, idle (the model's wake case takes both) |
+| bias wake and clock wake after an idle | 3.365 ns, 0.719 ns | 4.677 ns, 0.763 ns | 2.289 ns, 0.563 ns | schematic, idle (the model's wake case takes both) |
 | phase after a wake less before the idle (own row, <= 1 ps); kept outputs changed (own row, 0) | 0.000 ps; 0 | 0.000 ps; 0 | 0.000 ps; 0 | schematic and RTL, idle |
 | logic power, the flow's estimate at default activity | 1.220 mW at the kit's slow library, 1.950 mW at its fast one | | | routed layout, flow |
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0 % | | | model of the board, channel |
@@ -173,10 +173,12 @@ Only a last line of SIGNOFF PASS is signed off. A row that is not met, or a part
 specification not built yet, would stand in signoff/pending with its reason (the verdict is then
 SIGNOFF OPEN), and CI prints that list. A stretch row is printed and gates nothing.
 
-The release was checked by `signoff run signoff/rx.toml --release` on a clean clone of commit
+The last release was checked by `signoff run signoff/rx.toml --release` on a clean clone of commit
 190af62 (after `make setup tools build`, 8 cores): SIGNOFF PASS with the release bars, 32 of 32
-rows and four of four faults, in 57 min 16 s. signoff/pending is empty, and the one stretch row
-missed (return loss to 10 GHz at tt and ss) is printed as a note.
+rows and four of four faults, in 57 min 16 s; the one stretch row missed (return loss to 10 GHz at
+tt and ss) is printed as a note. This release adds two rows of the project's own (channel_refit,
+flow_antennas). signoff/pending holds one item that signoff does not judge: CI's CPU, 3.92
+CPU-hours against the 3.0 asked (below).
 
 ## Commands
 
@@ -204,25 +206,61 @@ doc/wire-loads.md (with `ESTIMATED=build/signoff/rx/report.json` the estimated c
 whole sign-off run), and `make cmrange` runs the front end at transmitter common modes of 0.50,
 0.55 and 0.60 V at ss and ff.
 
-The clean-clone run of 1ee6554 (empty HOME, 8 cores, nothing else running) ended SIGNOFF PASS
-with 32 of 32 rows and the four planted faults caught, after 509 pytest tests. It took 59 min 37 s
-and 325.5 min of CPU (5.42 CPU-hours, printed at the end of `.ci/run`). That is over the 3.5
-CPU-hours that keep a run on a 2-core machine inside 120 minutes. The logic's flow takes about 28
-CPU-minutes, most of it in detailed routing, and the layout fault runs it once more; the idle bench
-adds about 20. The benches' CPU also rose by a fifth to a quarter against the last run without
-them (lane 1867 s at tt then), with every core busy.
+### CI's cost
 
-| bench | CPU at each corner in the run above |
-|---|---|
-| lane | 2273 s tt, 2221 s ss, 2309 s ff (block runs about 1300 s of it) |
-| model | 942 s tt, 949 s ss, 933 s ff |
-| pi | 431 s tt, 439 s ss, 512 s ff |
-| idle | 399 s tt, 379 s ss, 439 s ff |
-| term, rl | 257 s and 83 s tt, 231 s and 77 s ss, 253 s and 88 s ff |
-| offset | 367 s at tt |
-| flow | 1685 s, once |
-| channel, logic, op | 78 s, 30 s, about 5 s a corner |
-| faults | 1106 s of wall time for the four, the flow's the longest |
+The clean-clone run of 30c9d4c (empty HOME, 8 cores, `signoff run -j 8`) ended SIGNOFF PASS, with
+34 of 34 rows and the four planted faults caught, after 579 pytest tests. It took 66 min 9 s and 235.1 CPU-minutes (3.92 CPU-hours, printed at the end of
+`.ci/run`), against 325.5 CPU-minutes for the run of 1ee6554. The benches ran with nothing else on
+the machine; the four faults and the end of the flow ran beside two other jobs that held 4 of the
+8 cores. Each bench's CPU, from the `cpu_s` it prints (its own process and every run it waited
+for):
+
+| bench | tt | ss | ff | fault | sum |
+|---|---|---|---|---|---|
+| lane (the corner's block runs, 564 to 603 CPU-s, and the whole-lane deck, 540 to 585) | 1161 | 1113 | 1197 | | 3471 |
+| model (the block runs taken from the lane bench's run; the fault makes its own at ss) | 36 | 36 | 36 | 279 (ss) | 387 |
+| flow (once; the fault runs it again) | 2277 | | | 2543 | 4820 |
+| idle | 443 | 408 | 424 | | 1275 |
+| pi | 319 | 306 | 337 | 252, 247, 196 | 1657 |
+| term | 372 | 335 | 396 | | 1103 |
+| rl | 108 | 97 | 114 | | 319 |
+| offset | 472 | | | | 472 |
+| channel | 141 | | | | 141 |
+| logic | 50 | | | 45 | 95 |
+| op | 7 | 6 | 7 | | 20 |
+| set-up, sizing tables, the channel's build, pytest and signoff's own work (the rest of the total) | | | | | 348 |
+| total | | | | | 14108 (235.1 min) |
+
+That misses the 3.0 CPU-hours asked of this release and the 3.5 of the CI budget (design review
+R37), and it stands in signoff/pending. The host counts: the benches whose work did not change
+since 1ee6554 cost more here than in that run (term 372 against 257 CPU-s at tt, and 350 run alone
+on this machine; rl 108 against 83; offset 472 against 367), 1.26 to 1.57 times by bench and
+corner, so the same work on the host of 1ee6554's run would come to about 2.5 to 3.1 CPU-hours (an
+estimate from those ratios, not a run). The flow and its fault are more than a third of the total:
+its detailed routing is two full passes over the block that the router itself schedules
+(doc/design-notes.md), and the planted SDC fault is caught by a row of the routed block, so it
+routes the block again. The interpolator's fault runs its bench at all three corners. The whole-lane deck costs 2.48,
+2.37 and 2.57 CPU-s a bit at tt, ss and ff (228 bits launched), against the 2.5 asked; the block
+runs 564 to 603 CPU-s a corner, against 600. Each bench's time limit in signoff/rx.toml is 1.5
+times its CPU at its worst corner, as a 2-core host that gives it one core would need.
+
+Every figure of the results tables above against the clean-clone run of 1ee6554, and the tolerance
+each was held to through the cuts:
+
+| figure | 1ee6554 (tt, ss, ff) | 30c9d4c | held to |
+|---|---|---|---|
+| eye height | 484.8, 393.3, 432.3 mV | 482.5, 391.8, 429.8 mV | 1 % |
+| eye width | 0.848, 0.862, 0.826 UI | 0.846, 0.860, 0.823 UI | 0.005 UI |
+| energy | 0.544, 0.446, 0.746 pJ/bit | the same | 1 % |
+| interpolator worst and least step | 2.383, 2.356, 2.631; 1.419, 1.586, 1.383 ps | 2.388, 2.364, 2.615; 1.393, 1.588, 1.348 ps | 0.05 ps |
+| I-to-Q gap and duty-cycle error | 0.076, 0.215, 0.057; 1.04, 1.54, 1.45 ps | 0.063, 0.208, 0.075; 0.99, 1.60, 1.34 ps | 0.05 ps and 0.15 ps |
+| model against transistors, height and width | 3.45, 3.79, 3.24; 10.71, 5.96, 11.89 % | 3.08, 3.62, 2.78; 11.03, 6.10, 12.19 % | 0.5 points |
+| timing margin | 0.546, 0.452, 0.554 UI | 0.545, 0.447, 0.554 UI | 0.01 UI |
+| code wander at +200 / -200 ppm | 3.81/3.46, 3.75/3.21, 3.89/3.71 codes | 3.68/3.83, 3.85/3.28, 3.86/3.48 codes | 0.5 codes |
+| wake words, logic bench, codes found, trim and CTLE codes, balance, switching point, CTLE peaking | as in the tables | the same | the same |
+| data-to-edge gap, rank setup | 0.500, 0.500, 0.500 UI; 197.1, 177.4, 208.7 ps | 0.502, 0.502, 0.497 UI; 196.6, 177.4, 207.4 ps | 0.005 UI, 2 ps |
+| bias and clock wake | 3.365, 4.677, 2.289; 0.720, 0.765, 0.565 ns | 3.365, 4.677, 2.289; 0.719, 0.763, 0.563 ns | 1 % |
+| termination, return loss, offsets, headroom, hold swing, channel, idle currents, flow | as in the tables | the same | the same |
 
 ## Repository
 

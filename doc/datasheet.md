@@ -81,29 +81,33 @@ Byte addresses on the register port. An unaligned address reads 0 and writes not
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of
-commit 1ee6554 (2026-12-20), unless a row names another run, and says whether it comes from the
+commit 30c9d4c (2026-12-21), unless a row names another run, and says whether it comes from the
 schematic (pre-layout transistors in ngspice on the ASAP7 models, with junction areas and the
 estimated wire loads), the model (the statistical or bit-level model on that corner's block runs),
 the RTL, or the routed layout of the logic. Nothing analog is drawn, so no figure is extracted.
-`signoff run signoff/rx.toml --release` on a clean clone of commit 190af62, which differs from
-1ee6554 only in documents, passed with the same verdict and figures.
+The last `signoff run signoff/rx.toml --release` was on a clean clone of commit 190af62, before
+this release's changes to the benches.
+
+The lane's bench transmitter is 1.2 V differential open circuit behind 50 Ohm a side, that is
+0.6 Vppd into a matched 100 Ohm load, with 15 ps edges, through 200 fF of pad capacitance a side
+and the board channel.
 
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel, 16 Gb/s | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 484.8 mV | 393.3 mV | 432.3 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.848 UI | 0.862 UI | 0.826 UI | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 482.5 mV | 391.8 mV | 429.8 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.846 UI | 0.860 UI | 0.823 UI | schematic, lane |
 | differential return loss, 100 MHz to 8 GHz, calibrated trim | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
 | differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
 | termination per side after calibration, every side of five cases | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
-| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.383 ps | 2.356 ps | 2.631 ps | schematic, pi |
-| interpolator least step (monotonic above 0) | >= 0 ps | 1.419 ps | 1.586 ps | 1.383 ps | schematic, pi |
+| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.388 ps | 2.364 ps | 2.615 ps | schematic, pi |
+| interpolator least step (monotonic above 0) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
 | energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
 | sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.546 UI | 0.452 UI | 0.554 UI | model with the RTL, model |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.545 UI | 0.447 UI | 0.554 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
-| model against transistors, eye height | <= 20 % | 3.45 % | 3.79 % | 3.24 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 10.71 % | 5.96 % | 11.89 % | model and schematic, lane |
+| model against transistors, eye height | <= 20 % | 3.08 % | 3.62 % | 2.78 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 11.03 % | 6.10 % | 12.19 % | model and schematic, lane |
 | channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
 | channel ladder against its vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
 | channel pulse against an FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
@@ -127,6 +131,8 @@ The project holds these figures to rows of its own as well:
 | calibration comparator offset, mean + 3 sigma, 40 seeds | <= 5 mV at tt | 3.58 mV | | | schematic, offset |
 | phase after a wake less before the idle | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic, idle |
 | kept outputs changed across an idle | 0 | 0 | 0 | 0 | RTL, idle |
+| a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0 % | | | model of the board, channel |
+| antenna violations after detailed routing (no rule in the kit to count against) | 0 | 0 | | | routed layout, flow |
 
 Other figures of the same run:
 
@@ -135,11 +141,11 @@ Other figures of the same run:
 | interpolator code the logic found at 0 ppm | 13 | 6 | 55 | model with the RTL, lane |
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
 | CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
-| rank setup before ck2 falls (data-to-edge gap 0.500 UI) | 197.1 ps | 177.4 ps | 208.7 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm, peak to peak | 3.81 / 3.46 codes | 3.75 / 3.21 codes | 3.89 / 3.71 codes | model with the RTL, model |
-| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.076 ps, 1.04 ps | 0.215 ps, 1.54 ps | 0.057 ps, 1.45 ps | schematic, pi |
+| rank setup before ck2 falls (data-to-edge gap 0.502, 0.502, 0.497 UI) | 196.6 ps | 177.4 ps | 207.4 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm, peak to peak | 3.68 / 3.83 codes | 3.85 / 3.28 codes | 3.86 / 3.48 codes | model with the RTL, model |
+| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | sampler aperture (10 to 90 %), sensitivity | 30.0 ps, 1.0 mV | 40.0 ps, 2.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
-| interpolator settling after a code step | 217.4 ps | 244.5 ps | 184.3 ps | schematic, lane |
+| interpolator settling after a code step | 215.9 ps | 244.6 ps | 173.6 ps | schematic, lane |
 
 ## Energy and power
 
@@ -186,7 +192,7 @@ nanoseconds instead of 1 us; a run with the full wait at tt gave the same figure
 | slice supply current in idle (bench clocks running) | 4.02 mA | 2.76 mA | 5.63 mA |
 | slice supply current before the idle, no data | 12.28 mA | 10.53 mA | 16.00 mA |
 | bias wake, en to vbn and vbl within 1 % | 3.365 ns | 4.677 ns | 2.289 ns |
-| clock wake, idle and div_rst released to the first ck2 rise | 0.720 ns | 0.765 ns | 0.565 ns |
+| clock wake, idle and div_rst released to the first ck2 rise | 0.719 ns | 0.763 ns | 0.563 ns |
 | data samplers' phase after the wake less before the idle (row at most 1 ps) | 0.000 ps | 0.000 ps | 0.000 ps |
 | kept outputs changed (trim, ctle_g, pi_t, pi_s, integral; row 0) | 0 | 0 | 0 |
 
@@ -216,6 +222,9 @@ of commits e4a7b98 to 9d27181). Every row met there stayed met, and no margin sh
 | timing margin | ss | 0.452 UI | 0.458 UI |
 
 The figures of these rows are the same in the clean-clone run of 1ee6554 as in the run of 570fa07.
+This release's cheaper benches moved some of them a little in the run of 30c9d4c (eye 391.8 mV and
+0.860 UI at ss, worst step 2.615 ps at ff, timing margin 0.447 UI at ss; README.md gives each
+figure's tolerance); the doubled-load runs were not repeated on this release's benches.
 The logic's flow does not depend on the analog wire load. The idle bench, run
 with 0.3 fF on every local net by `signoff sim signoff/rx.toml idle --corner C --at cwire=3e-16` on
 the tree of commit 190af62 (schematic), kept its phase (0.000 ps) and every kept output at tt, ss

@@ -527,3 +527,19 @@ CPU-s) and gave the same parameters as a run that made them all.
 rx_logic with ABC to run `check -assert`. Without ABC the same check (multiple drivers, undriven
 nets, combinational loops) runs on the mapped netlist in 4 s; the flow bench maps the logic with
 ABC in CI.
+
+**CI took 3.92 CPU-hours against the 3.0 asked (open).** The clean-clone run of 30c9d4c on this
+machine (8 cores, empty HOME) ended SIGNOFF PASS in 66 min 9 s and 235.1 CPU-minutes, against
+325.5 for 1ee6554's run. Three attempts:
+1. 953c8ad: the block runs (codes 32 to 63 by symmetry, rank2's clock section alone, behavioural
+   bench clocks, 2 ps pulse and sampler decks), the lane deck (5 ps largest step, reltol 2e-3, the
+   front end's eye from the lane's own trace), the interpolator bench at 2 ps, the idle phase deck
+   and the flow's repeated pin access. A partial clean-clone run beside four other flows read the
+   analog benches at 1.1 to 1.5 times their quiet cost and was not finished.
+2. 30c9d4c: the block runs made once a corner for both the lane and the model bench, and the
+   RTL synthesis test without ABC: 3.92 CPU-hours (README.md has each bench's share).
+3. Tried and not taken: codes 16 to 31 from codes 0 to 15 (up to 0.27 ps off, above), and the
+   flow on one core (no saving).
+Cause: the flow and its planted SDC fault take 4820 CPU-s, a third of the total, and the lane's
+three corners 3471; this host is also slower than the one of 1ee6554's run, where the unchanged
+benches (term, rl, offset) cost 1.26 to 1.57 times less. Left in signoff/pending.

@@ -1,28 +1,30 @@
 # Review status
 
-The findings of both review rounds (failing cases, severity and fixes in doc/design_review.rst) and
+The findings of the review rounds (failing cases, severity and fixes in doc/design_review.rst) and
 what shows each fix today. Figures come from `signoff run` in `.ci/run` on a clean clone of commit
-1ee6554 unless named otherwise (the figures of the rows below are the same as in the earlier run of
-570fa07). The last column names what still waits; signoff/pending is empty.
+30c9d4c unless named otherwise; where this release's cheaper benches moved a figure, README.md
+gives the tolerance it was held to against the run of 1ee6554. The last column names what still
+waits; signoff/pending holds CI's CPU (R37). R24 to R33 and R40 to R44 are left for later parts of
+the plan (doc/design_review.rst).
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
 | R1 clock for the logic in idle | clk_refdiv on the bench I clock, never gated; logic case "bias never starts"; bench `idle` takes the slice into idle and back on transistors | clk_ref 500 MHz at tt, ss and ff (benches/demux.py refdiv, schematic); time-out flag set, word clock stopped (bench logic, RTL); idle and wake figures in README.md (bench idle, schematic and RTL) | |
-| R2 Q core turned by 90 degrees | bench `pi`, both cores from rx_pi_dec over 64 codes | I-to-Q gap error 0.076 ps tt, 0.215 ps ss, 0.057 ps ff (schematic) | |
-| R3 dither against loop latency | proportional path held L + 1 words, L = 4 with the DEMUX and rank as a word | code wander once locked 3.21 to 3.89 codes at +-200 ppm (bench model, model with the RTL) | |
+| R2 Q core turned by 90 degrees | bench `pi`, both cores from rx_pi_dec over 64 codes | I-to-Q gap error 0.063 ps tt, 0.208 ps ss, 0.075 ps ff (schematic) | |
+| R3 dither against loop latency | proportional path held L + 1 words, L = 4 with the DEMUX and rank as a word | code wander once locked 3.28 to 3.86 codes at +-200 ppm (bench model, model with the RTL) | |
 | R4 decision band and sampler size | sampler pair of 64 fins a side; the model reads the eye at the band; bench `offset` (40 fixed seeds, delvtrand on every device) | sampler 3 sigma 9.20 mV at tt (bench offset, schematic), 8.6 to 10.5 mV at (a) to (e) (doc/crossed-corners.md); band +-9.7 mV tt, +-11.1 mV ss, +-9.1 mV ff (bench model) | |
-| R5 divider reset order, one ck2 | lane starts the dividers from div_rst | data-to-edge gap 0.500 UI at tt, ss and ff (bench lane, schematic) | |
+| R5 divider reset order, one ck2 | lane starts the dividers from div_rst | data-to-edge gap 0.502, 0.502 and 0.497 UI at tt, ss and ff (bench lane, schematic) | |
 | R6 code phase through the whole clock chain | the model takes every code's phase at the latch clocks with the switching point; the lane runs on the logic's code | 0 errors at tt, ss and ff on the logic's codes 13, 6, 55; early/late balance 0.484, 0.781, 1.000 (bench lane, schematic) | |
 | R7 calibrated code for rl and term | benches `term` and `rl` run the replica and cal_cmp on transistors and rx_termcal in Icarus at their corner; the model carries the replica's margin at every code and the lane runs on the logic's trim | trim codes 7, 2, 13 at tt, ss, ff (benches term, rl and lane, schematic and RTL); return loss 11.53, 10.97, 12.08 dB to 8 GHz (bench rl) | |
 | R8 CTLE peaking held at ss | CTLE block run in the lane at each corner | pair peaking at 8 GHz: 14.01 dB tt, 12.58 dB ss, 15.39 dB ff at the logic's CTLE codes (bench lane, schematic) | |
 | R9 trim range and fail test | bench `term` at ss and ff; rx_termcal fails only with no sign change | 50.52 Ohm at ss (code 2), 50.82 Ohm at ff (code 13) (bench term, schematic); rext open and shorted keep code 7 and set the flag (bench logic, RTL) | |
 | R10 budget arithmetic | lane energy | 0.544 pJ/bit tt, 0.446 ss, 0.746 ff (bench lane, schematic) | |
 | C1 trim range with comparator offset | bench `term` with cal_cmp's offset at +5 and -5 mV | 48.15 to 52.22 Ohm tt, 48.59 to 52.53 Ohm ss, 48.93 to 52.97 Ohm ff over the offsets and common modes (bench term, schematic); 48.57 to 53.38 Ohm at (a) to (e) (doc/crossed-corners.md) | |
-| C2 rank2 to gearbox transfer | the gearbox takes d and e on ck2's falling edge; the lane reads there; bench `flow` constrains d and e 28.9 to 56.3 ps after ck2 rises | rank setup before ck2 falls 197.1 ps tt, 177.4 ps ss, 208.7 ps ff (bench lane, schematic); flow slacks in README.md (bench flow, routed layout) | |
+| C2 rank2 to gearbox transfer | the gearbox takes d and e on ck2's falling edge; the lane reads there; bench `flow` constrains d and e 28.9 to 56.3 ps after ck2 rises | rank setup before ck2 falls 196.6 ps tt, 177.4 ps ss, 207.4 ps ff (bench lane, schematic); flow slacks in README.md (bench flow, routed layout) | |
 | R11 no gear at wake | wake advance from the frozen integral, counted on clk_ref | 35 words from the wake request at +-200 ppm, every corner (bench model); 35 words on the tt case (bench logic) | |
 | R12 fractional integral path | one phase accumulator, dead band 8 in tracking | wander at most 3.69 codes on the tt case (bench logic, held to 4) | |
 | R13 replica at the lane's gate-source voltage | term_replica's centre node driven to the lane's vcm by a buffer; trip at 50.46 Ohm in the replica's terms; bench `term` at both ends of the common-mode range | 49.39 to 51.86 Ohm at 0.50 and 0.60 V at tt, ss and ff (bench term, schematic); ss with 0.50 V and -5 mV of comparator offset together is stated in doc/datasheet.md (Limits of this release) | |
-| R14 CI time | logic bench on a committed case; model fault at ss only; the model bench leaves out the switching sweep | 59 min 37 s and 5.42 CPU-hours with the flow and its fault and the idle bench, over the 3.5 CPU-hours that a 2-core machine needs; CPU of each bench in README.md | CI's CPU (README.md) |
+| R14 CI time | logic bench on a committed case; model fault at ss only; the model bench leaves out the switching sweep; see R37 | 5.42 CPU-hours in 1ee6554's run; 3.92 in 30c9d4c's (R37) | CI's CPU (R37) |
 | R15 tails in triode | bench `op` | least headroom 113.5 mV tt, 43.6 mV ss, 119.8 mV ff (schematic); 3.4 to 186.6 mV over (a) to (e), 3.4 mV at (d) (doc/crossed-corners.md, schematic); (d) with a 0.50 V common mode is stated in doc/datasheet.md (Limits of this release) | |
 | R16 CTLE peaking spread | 2-bit degeneration code in the second stage, set by the logic from the trim code (thresholds 6, 8, 11); window 10 to 16 dB | pair peaking at 8 GHz 14.01 dB tt (code 1), 12.58 dB ss (code 0), 15.39 dB ff (code 3) (bench lane, schematic); 14.35, 12.59, 13.18, 10.65, 15.55 dB at (a) to (e) (doc/crossed-corners.md) | |
 | R17 sampler hold swing | bench `op` | 359.3 mV tt, 351.9 mV ss, 365.2 mV ff; 336.0 to 376.0 mV over (a) to (e) (doc/crossed-corners.md, schematic) | |
@@ -32,3 +34,9 @@ what shows each fix today. Figures come from `signoff run` in `.ci/run` on a cle
 | R21 input common-mode range | `make cmrange` (front end, channel and sampler load, trim nearest 50 Ohm at each common mode); bench `term` at 0.50 and 0.60 V | front-end eye at 0.50 / 0.55 / 0.60 V: 440.3 / 392.3 / 312.4 mV, 0.832 / 0.842 / 0.842 UI at ss; 450.9 / 433.2 / 402.5 mV, 0.825 / 0.826 / 0.833 UI at ff (make cmrange on the tree of e4a7b98, schematic); the range is stated in doc/datasheet.md | |
 | R22 tests fail without their tools | tests/test_prbs.py | | |
 | R23 channel fit at DC | bench `channel` | fit 9.7255 mA against the ladder's 9.7255 mA (model of the board) | |
+| R34 the logic bench's case against its netlists | every parameter file names the digest of the files that make it (`made_from`); `make case` renews tests/cases/model_tt.json | tests/test_logic.py fails when the case's digest is not the present files' | |
+| R35 no timed test | the model bench prints a model word's cost (`model_word_cpu_us`) | 346 to 387 us in the clean-clone run of 30c9d4c with every core busy, 200 us at tt run alone; no test in tests/ asserts on a time | |
+| R36 rebuilt check on any host | channel/board_fit.csv committed, board.sp written from it and compared byte for byte; a fresh fit held to the committed one's S21 (own row channel_refit, <= 0.1 %) | 0 % on this host; in a trial outside CI 0.000455 % (Haswell kernel), 0.000451 % (Prescott) and 0.000158 % (Haswell with AVX-512 off), the sizing tables the same to the byte under each (doc/design-notes.md) | |
+| R37 CI's CPU | block runs, the lane deck, the interpolator bench, the idle decks and the flow cut; the block runs kept and shared by the lane and model benches | 3.92 CPU-hours and 66 min 9 s on 8 cores (clean-clone run of 30c9d4c); each bench's share in README.md | 3.0 CPU-hours not met on this host (signoff/pending) |
+| R38 antenna report | the flow bench reads the check after detailed routing (own row flow_antennas) | 0 violations; the kit's LEFs carry no antenna rule, so the count is 0 by construction (antenna_rule_layers 0 printed beside it) | |
+| R39 documents | README.md and doc/datasheet.md | the bench transmitter's 0.6 Vppd stated into a matched 100 Ohm load (1.2 V open circuit); the model's extra width stated by corner (0.093, 0.053, 0.101 UI); doc/eye_tt.png redrawn from a named run | |
