@@ -34,6 +34,14 @@ VIA_Z0 = 45.0           # barrel in its antipad
 
 HERE = ROOT / "channel"
 FIT_DATA = HERE / "board_fit.csv"
+
+# a second board of the project's own, for runs outside CI that try the model on a channel it was
+# not built on: the same 16 dB at 8 GHz from a shorter trace, with a longer via stub whose
+# quarter-wave notch falls at 10.4 GHz (continuous-line model of distributed(): 7.2 dB at 6 GHz,
+# 43.8 dB at 10 GHz, 24.0 dB at 12 GHz, 11.2 dB at 16 GHz)
+SECOND_LENGTH = 0.1256  # m
+SECOND_VIA_LENGTH = 3.6e-3  # m
+SECOND_FIT_DATA = HERE / "second_fit.csv"
 WORK = ROOT / "build" / "channel" / "work"
 
 GROUPS = 500            # trace groups, 0.24 mm lc cells
@@ -448,8 +456,17 @@ def main():
                         help="fit the trace afresh and write its data, board_fit.csv, into --out; "
                              "for a changed channel")
     parser.add_argument("--work", default=str(WORK), help="folder for the ngspice runs")
+    parser.add_argument("--second", action="store_true",
+                        help="the second board (SECOND_LENGTH, SECOND_VIA_LENGTH), its fit data in "
+                             "channel/second_fit.csv; its files go into --out, not channel/")
     args = parser.parse_args()
+    global LENGTH, VIA_LENGTH
     out = pathlib.Path(args.out).resolve()
+    fit_data = FIT_DATA
+    if args.second:
+        if out == HERE:
+            raise SystemExit("the second board's files go into a folder of their own (--out)")
+        LENGTH, VIA_LENGTH, fit_data = SECOND_LENGTH, SECOND_VIA_LENGTH, SECOND_FIT_DATA
     out.mkdir(parents=True, exist_ok=True)
     folder = pathlib.Path(args.work).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -467,23 +484,24 @@ def main():
     if args.fit:
         freq, rest, resistance, delay = trace_data(folder)
         poles, residues = fit_trace(freq, rest, delay)
-        write_fit(out / FIT_DATA.name, Fit(poles, residues, delay, resistance))
+        written = fit_data if args.second else out / FIT_DATA.name
+        write_fit(written, Fit(poles, residues, delay, resistance))
         # board.sp from the floats as written, as the committed file gives them
-        fit = read_fit(out / FIT_DATA.name)
+        fit = read_fit(written)
         fitted = fit_response(fit.poles, fit.residues, freq) * np.exp(-2j * np.pi * freq * delay)
         band = (freq >= 1e7) & (freq <= 16e9)
         print(f"trace: {resistance:.6f} ohm at dc; fit of the rest from 0 Hz: {len(poles)} poles, "
               f"worst {np.max(np.abs(db(fitted) - db(rest))[band]):.5f} dB from 10 MHz to 16 GHz, "
               f"{np.max(np.abs(db(fitted) - db(rest))):.5f} dB from 0 Hz to 40 GHz")
-        print(f"fit data written to {out / FIT_DATA.name}")
+        print(f"fit data written to {written}")
     else:
         try:
-            fit = read_fit(FIT_DATA)
+            fit = read_fit(fit_data)
         except ValueError as error:
             raise SystemExit(str(error)) from None
-        check_channel(fit)
+        check_channel(fit, fit_data)
         check_fit(fit.poles, fit.residues)
-        print(f"board.sp from {FIT_DATA.relative_to(ROOT)}: {len(fit.poles)} poles, no fit")
+        print(f"board.sp from {fit_data.relative_to(ROOT)}: {len(fit.poles)} poles, no fit")
     (out / "board.sp").write_text(board(*fit))
 
     responses = {}

@@ -117,3 +117,20 @@ the phase of S21 and nothing is shifted. The error is the largest difference ove
 record (0 to 6 ns), divided by the FFT pulse's peak. The ladder's 0.67 % is mostly the
 trapezoidal rule at the 1 ps step on the rising edge. `--plot doc/channel_loss.png` also draws
 the loss of both models.
+
+## Second board (outside CI)
+
+A second board of the project's own tries the model on a channel it was not built on: the same
+trace and laminate, 125.6 mm long, with a 3.6 mm via stub at each end whose quarter-wave notch falls
+at 10.4 GHz. `python3 channel/board.py --second --out build/second` writes its ladder, Touchstone
+file and `board.sp` (the same subcircuit name, `board`) from the committed fit data
+channel/second_fit.csv (`--fit` refits and rewrites that file). Its ladder, on this machine on
+2026-12-21:
+
+| frequency | 2 GHz | 4 GHz | 6 GHz | 8 GHz | 10 GHz | 12 GHz | 16 GHz |
+|---|---|---|---|---|---|---|---|
+| insertion loss | 1.85 dB | 4.61 dB | 7.21 dB | 15.99 dB | 44.37 dB | 23.65 dB | 11.06 dB |
+
+The notch itself reads 71.9 dB at 10.4 GHz. The ladder differs from the continuous lines by up to
+1.67 dB to 16 GHz, all of it in the notch's deep skirt (0.17 dB for the first board), and the fit
+from the ladder by 0.075 dB. Nothing in CI reads this board.
