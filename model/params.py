@@ -3,20 +3,25 @@ import json
 import math
 import pathlib
 
+from . import response as model_response
+
 CODES = 64
 SAMPLERS = 8
 TRIM_CODES = 16
+WINDOW_POINTS = 5
 
 TEXTS = ("corner", "source")
 # texts a parameter file may leave out, and their value then
 OPTIONAL = {"made_from": ""}
-NUMBERS = ("ui", "pulse_step", "pulse_start", "baseline", "offset_sigma", "sensitivity",
-           "aperture", "pi_settle", "bias_settle", "clock_start", "cmp_offset")
-LISTS = {"pulse": None, "data_phase": CODES, "edge_phase": CODES, "sampler_skew": SAMPLERS,
-         "sampler_offset": SAMPLERS, "replica_margin": TRIM_CODES}
-POSITIVE = ("ui", "pulse_step")
-NOT_NEGATIVE = ("offset_sigma", "sensitivity", "aperture", "pi_settle", "bias_settle",
-                "clock_start")
+NUMBERS = ("ui", "response_reference", "offset_sigma", "sensitivity", "pi_settle",
+           "bias_settle", "clock_start", "cmp_offset")
+LISTS = {"window": WINDOW_POINTS, "data_phase": CODES, "edge_phase": CODES,
+         "sampler_skew": SAMPLERS, "sampler_offset": SAMPLERS, "replica_margin": TRIM_CODES}
+# the two responses (model/response.py): each a table of PHASES rows of ENTRIES, and PHASES rows
+# of pre-cursors and of post-cursors, each at least one a row
+RESPONSES = ("response", "waveform")
+POSITIVE = ("ui",)
+NOT_NEGATIVE = ("offset_sigma", "sensitivity", "pi_settle", "bias_settle", "clock_start")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -24,17 +29,20 @@ class Params:
     corner: str
     source: str
     ui: float
-    pulse_step: float
-    pulse_start: float
-    pulse: tuple
-    baseline: float
+    response_reference: float
+    response_table: tuple
+    response_pre: tuple
+    response_post: tuple
+    waveform_table: tuple
+    waveform_pre: tuple
+    waveform_post: tuple
+    window: tuple
     data_phase: tuple
     edge_phase: tuple
     sampler_skew: tuple
     sampler_offset: tuple
     offset_sigma: float
     sensitivity: float
-    aperture: float
     pi_settle: float
     bias_settle: float
     clock_start: float
@@ -65,6 +73,17 @@ def _numbers(key, values, length):
     return tuple(_number(f"{key}[{k}]", value) for k, value in enumerate(values))
 
 
+def _rows(key, values, width=None):
+    """A list of PHASES rows of numbers, all of one length (width, or any of at least one)."""
+    rows = model_response.PHASES
+    if not isinstance(values, (list, tuple)) or len(values) != rows:
+        raise ValueError(f"{key}: expected {rows} rows")
+    table = tuple(_numbers(f"{key}[{j}]", row, width) for j, row in enumerate(values))
+    if len({len(row) for row in table}) != 1:
+        raise ValueError(f"{key}: rows of unequal length")
+    return table
+
+
 def check(fields):
     """Params from a mapping of the parameter file's keys; ValueError names the first bad key."""
     if not isinstance(fields, dict):
@@ -91,6 +110,14 @@ def check(fields):
     for key, length in LISTS.items():
         values[key] = _numbers(key, fields[key], length)
 
+    for name in RESPONSES:
+        values[f"{name}_table"] = _rows(f"{name}_table", fields[f"{name}_table"],
+                                        model_response.ENTRIES)
+        for part in ("pre", "post"):
+            values[f"{name}_{part}"] = _rows(f"{name}_{part}", fields[f"{name}_{part}"])
+    if any(b < a for a, b in zip(values["window"], values["window"][1:])):
+        raise ValueError("window: the points must not fall")
+
     pairs = fields["term_ohms"]
     if not isinstance(pairs, (list, tuple)) or len(pairs) != TRIM_CODES:
         raise ValueError(f"term_ohms: expected {TRIM_CODES} pairs")
@@ -107,6 +134,16 @@ def check(fields):
         if p <= 0 or n <= 0:
             raise ValueError(f"term_ohms[{k}]: resistances must be positive")
     return Params(**values)
+
+
+def response(params, sampled=True):
+    """The response the samplers read (sampled, averaged by the window) or the waveform at the
+    DEMUX input, as a model.response.Response."""
+    name = "response" if sampled else "waveform"
+    return model_response.Response(params.ui, params.response_reference,
+                                   getattr(params, f"{name}_table"),
+                                   getattr(params, f"{name}_pre"),
+                                   getattr(params, f"{name}_post"))
 
 
 def load(path):

@@ -1,11 +1,15 @@
+"""A lone bit's pulse response, and the response made from it by superposition: the model fed
+the old way, linear in every bit (a front end that saturates on the lone bit cannot be held so;
+design review R24). The known-answer tests build their cases with it."""
 import dataclasses
 
 import numpy as np
 
-# cursors under this share of the peak are dropped from both ends of the response
+from . import response as model_response
+from .window import Window
+
+# samples under this share of the peak are dropped from both ends of the pulse
 TRIM = 1e-3
-# fine grid: at least this many points a UI
-POINTS_PER_UI = 512
 
 
 @dataclasses.dataclass(frozen=True)
@@ -20,6 +24,10 @@ class Pulse:
         return self.start + self.step * (len(self.values) - 1)
 
     @property
+    def times(self):
+        return self.start + self.step * np.arange(len(self.values))
+
+    @property
     def peak(self):
         return self.start + self.step * int(np.argmax(np.abs(self.values)))
 
@@ -32,36 +40,15 @@ class Pulse:
         return np.where(inside, value, 0.0)
 
 
-def _fine(params):
-    """The parameter file's pulse, linearly interpolated onto a grid of at most ui / POINTS_PER_UI
-    whose points include the file's."""
-    factor = max(1, int(np.ceil(params.pulse_step * POINTS_PER_UI / params.ui)))
-    samples = np.array(params.pulse if len(params.pulse) > 1 else [params.pulse[0], 0.0])
-    coarse = np.arange(len(samples), dtype=float)
-    fine = np.arange((len(samples) - 1) * factor + 1) / factor
-    return params.pulse_start, params.pulse_step / factor, np.interp(fine, coarse, samples)
-
-
-def _average(start, step, values, aperture):
-    """Box average of width aperture, centred on each grid point, of the linear interpolant."""
-    if aperture <= 0:
-        return start, values
-    pad = int(np.ceil(aperture / 2 / step)) + 1
-    values = np.concatenate([np.zeros(pad), values, np.zeros(pad)])
-    start -= pad * step
-    integral = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) * step / 2)])
-    grid = np.arange(len(values))
-    upper = np.interp(grid + aperture / 2 / step, grid, integral)
-    lower = np.interp(grid - aperture / 2 / step, grid, integral)
-    return start, (upper - lower) / aperture
-
-
-def response(params, aperture=True):
-    """The pulse response as the samplers see it: averaged over the aperture (or not), with the
-    tails under TRIM of its peak dropped."""
-    start, step, values = _fine(params)
-    if aperture:
-        start, values = _average(start, step, values, params.aperture)
+def make(values, step, start):
+    """A Pulse of the samples, at least two, the tails under TRIM of the peak dropped."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("pulse: a non-empty list of finite samples is needed")
+    if not (np.isfinite(step) and step > 0 and np.isfinite(start)):
+        raise ValueError("pulse: step must be positive and start finite")
+    if values.size == 1:
+        values = np.array([values[0], 0.0])
     peak = np.max(np.abs(values))
     if peak == 0:
         raise ValueError("pulse: every sample is zero")
@@ -70,6 +57,40 @@ def response(params, aperture=True):
     return Pulse(start + first * step, step, values[first:last + 1].copy())
 
 
-def window(pulse, ui):
-    """Start of the UI-wide window, centred on the pulse's peak, in which the main cursor lies."""
-    return pulse.peak - ui / 2
+def averaged(pulse, window):
+    """The pulse averaged by the window (model.window.Window), on the pulse's grid widened by
+    the window's reach."""
+    before = int(np.ceil(window.times[-1] / pulse.step)) + 1
+    after = int(np.ceil(-window.times[0] / pulse.step)) + 1
+    padded = np.concatenate([np.zeros(before + after), pulse.values, np.zeros(before + after)])
+    start = pulse.start - (before + after) * pulse.step
+    t = start + pulse.step * np.arange(len(padded))
+    grid = t[after:len(t) - before]
+    return Pulse(grid[0], pulse.step, window.average(t, padded, grid))
+
+
+def fields(values, step, start, baseline, ui, window=None, reference=None):
+    """The parameter file's response keys (model/README.md) from a lone bit's pulse (samples from
+    start after the launch, less baseline) by superposition: the samplers' response from the
+    pulse averaged by the window (none: a point sample), the waveform's from the pulse itself,
+    both on one reference, by default half a UI before the averaged pulse's peak."""
+    raw = make(values, step, start)
+    sampled = make(averaged(raw, window).values, step, averaged(raw, window).start) \
+        if window is not None else raw
+    if reference is None:
+        reference = sampled.peak - ui / 2
+    reach = [model_response.extent(p.start, p.stop, ui, reference) for p in (raw, sampled)]
+    precursors, memory = max(r[0] for r in reach), max(r[1] for r in reach)
+    result = {"response_reference": float(reference),
+              "window": window.points if window is not None else [0.0] * 5}
+    for name, pulse in (("response", sampled), ("waveform", raw)):
+        made = model_response.from_pulse(pulse, baseline, ui, reference, precursors, memory)
+        result[f"{name}_table"] = made.table.tolist()
+        result[f"{name}_pre"] = made.pre.tolist()
+        result[f"{name}_post"] = made.post.tolist()
+    return result
+
+
+def box(width):
+    """The old model's window: a box of width (none for 0)."""
+    return Window.box(width) if width > 0 else None

@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from . import pulse as pulse_response
+from . import params as model_params
 from .params import CODES
 
 WORD = 32
@@ -34,8 +34,13 @@ def transmitted(first, count):
     return PATTERN[np.arange(first, first + count) % len(PATTERN)]
 
 
+def transmitted_bit(n):
+    """bit(n) of the transmitter for integer arrays n: the pattern's bit n modulo its period."""
+    return PATTERN[np.asarray(n) % len(PATTERN)]
+
+
 class Lane:
-    """The receiver's samplers, bit by bit, on the PRBS7 transmitter through the pulse response.
+    """The receiver's samplers, bit by bit, on the PRBS7 transmitter through the response.
 
     Bit n is launched at n * ui / (1 + ppm * 1e-6). Word w's data bit k is sampled at
     start + (32 w + k) * ui + phase + sampler_skew[k % 4] + random jitter, where phase is
@@ -43,13 +48,12 @@ class Lane:
     from each code's data_phase to the next code's, as the interpolator rotates: a code wrap
     moves the instant by one step and neither drops nor repeats a bit. Edge bit k is sampled
     ui / 2 + wrap(edge_phase - data_phase - ui / 2) after data bit k, with the edge skews
-    (sampler_skew[4 + k % 4]). A bit is 1 when the aperture-averaged voltage
-    baseline + sum_n b_n * pulse(t - launch_n) lies above the sampler's offset.
+    (sampler_skew[4 + k % 4]). A bit is 1 when the response the samplers read (averaged by
+    their window, model/response.py) lies above the sampler's offset.
 
     positions[w] is word w's data instant before skew and jitter, less the launch of the bit
-    whose main cursor it reads: the bit whose launch puts it within half a UI of the pulse's
-    peak, so positions lie on [peak - ui / 2, peak + ui / 2), and first[w] is that bit's index.
-    stateye reads positions the same way.
+    whose window holds it, the main cursor it reads: positions lie on [reference, reference +
+    ui), and first[w] is that bit's index. stateye reads positions the same way.
     """
 
     def __init__(self, params, ppm=0.0, rj_ui=0.01, seed=1, start=0.0):
@@ -65,9 +69,10 @@ class Lane:
         self.launch_ui = params.ui / (1 + ppm * 1e-6)
         self.jitter = rj_ui * params.ui
         self.random = np.random.default_rng(seed)
-        self.pulse = pulse_response.response(params)
-        self.window = pulse_response.window(self.pulse, params.ui)
-        self.cursors = int(np.ceil((self.pulse.stop - self.pulse.start) / self.launch_ui)) + 2
+        self.response = model_params.response(params)
+        self.window = self.response.reference
+        # the bits that reach a sample: the window's own, P ahead and K behind
+        self.cursors = self.response.precursors + self.response.memory + 1
 
         quadrant = np.arange(WORD) % QUADRANTS
         skew = np.array(params.sampler_skew)
@@ -101,13 +106,9 @@ class Lane:
         self.code = int(code)
 
     def voltage(self, t):
-        """Aperture-averaged dp - dn at the instants t (s, on the launch grid)."""
-        t = np.asarray(t, dtype=float)
-        latest = np.floor((t - self.pulse.start) / self.launch_ui).astype(np.int64)
-        launch = latest[:, None] - np.arange(self.cursors)[None, :]
-        bits = PATTERN[launch % len(PATTERN)]
-        response = self.pulse(t[:, None] - launch * self.launch_ui)
-        return self.params.baseline + np.sum(bits * response, axis=1)
+        """dp - dn as the samplers read it, averaged by their window, at the instants t (s, on
+        the launch grid)."""
+        return self.response.voltage(t, transmitted_bit, self.launch_ui)
 
     def word(self, code):
         """32 data and 32 edge bits (uint8, bit 0 earliest) of the next word at this code."""

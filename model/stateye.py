@@ -2,7 +2,8 @@ import numpy as np
 from scipy import special
 
 from . import figure as model_figure
-from . import pulse as pulse_response
+from . import params as model_params
+from . import response as model_response
 from .sampler import wrap
 
 TARGET = 1e-12
@@ -17,23 +18,32 @@ def decision_band(params):
     return 3 * params.offset_sigma + params.sensitivity
 
 
-def _response(params, aperture=True):
-    return pulse_response.response(params, aperture)
+def _response(params, sampled=True):
+    return model_params.response(params, sampled)
 
 
-def _cursors(pulse, ui, position):
-    """Main cursor and the others, pulse(position + j * ui) for j != 0 inside the response."""
-    low = int(np.ceil((pulse.start - position) / ui))
-    high = int(np.floor((pulse.stop - position) / ui))
-    j = np.arange(min(low, 0), max(high, 0) + 1)
-    values = pulse(position + j * ui)
-    return float(values[j == 0][0]), values[j != 0]
+def _levels(response, position):
+    """At a position after the main bit's launch: the table's levels with the main bit one and
+    with it zero, each entry as likely as the others, and the linear cursors of the other bits.
+    A position outside the main bit's window reads it as a bit of the window that holds it."""
+    window, j, fraction = response.phase(position)
+    offsets, table, cursors = response.linear(0, int(j), float(fraction))
+    main = -int(window)
+    if main in offsets:
+        digit = np.array([(h >> (len(offsets) - 1 - offsets.index(main))) & 1
+                          for h in range(len(table))])
+        ones, zeros = table[digit == 1], table[digit == 0]
+    else:
+        cursor = cursors.pop(main, 0.0)
+        ones, zeros = table + cursor, table.copy()
+    return ones, zeros, np.array([cursors[k] for k in sorted(cursors, reverse=True)])
 
 
 def cursors(params, position):
-    """(main, others): the aperture-averaged pulse at position, and at position + j UI for every
-    other j, pre-cursors (j < 0) first. position is the time after the main bit's launch."""
-    return _cursors(_response(params), params.ui, position)
+    """(ones, zeros, others) at a position after the main bit's launch (s), as the samplers read
+    the response: the levels of the table's entries with the main bit one and with it zero, each
+    history as likely as another, and the linear cursors of every other bit, pre-cursors first."""
+    return _levels(_response(params), position)
 
 
 def isi(others, step=VOLTAGE_STEP):
@@ -58,30 +68,31 @@ def isi(others, step=VOLTAGE_STEP):
     return (lowest + np.arange(len(probability))) * step, probability
 
 
-def _ber(pulse, params, position, band, step):
-    main, others = _cursors(pulse, params.ui, position)
+def _ber(response, position, band, step):
+    ones, zeros, others = _levels(response, position)
     levels, probability = isi(others, step)
-    one = params.baseline + main + levels
-    zero = params.baseline + levels
-    return 0.5 * probability[one < band].sum() + 0.5 * probability[zero > -band].sum()
+    one = np.mean([probability[entry + levels < band].sum() for entry in ones])
+    zero = np.mean([probability[entry + levels > -band].sum() for entry in zeros])
+    return 0.5 * one + 0.5 * zero
 
 
 def ber(params, position, band, step=VOLTAGE_STEP):
-    """Probability that a one lies below +band or a zero above -band, each bit half the time, at a
-    sampling position after the main bit's launch (s), the aperture applied."""
-    return _ber(_response(params), params, position, band, step)
+    """Probability that a one lies below +band or a zero above -band, each bit half the time and
+    each history of the table as likely as another, at a sampling position after the main bit's
+    launch (s), as the samplers read the response."""
+    return _ber(_response(params), position, band, step)
 
 
 def _ber_curve(params, band, times, step=VOLTAGE_STEP):
-    pulse = _response(params)
-    return np.array([_ber(pulse, params, t, band, step) for t in times])
+    response = _response(params)
+    return np.array([_ber(response, t, band, step) for t in times])
 
 
-def _unwrap(positions, pulse, ui):
+def _unwrap(positions, response, ui):
     """Positions within half a UI of their circular mean, the mean within the main cursor's
     window, so that a wander across the window's edge stays in one piece."""
     angle = np.angle(np.mean(np.exp(2j * np.pi * positions / ui)))
-    window = pulse_response.window(pulse, ui)
+    window = response.reference
     centre = window + np.mod(angle * ui / (2 * np.pi) - window, ui)
     return centre + wrap(positions - centre, ui)
 
@@ -191,22 +202,31 @@ def _crossing(offsets_ui, ber, inside, outside, target):
     return offsets_ui[inside] + share * (offsets_ui[outside] - offsets_ui[inside])
 
 
+def _lowest(entries, levels, probability, target):
+    """Least value of entry + S, entries equally likely, reached with a probability above
+    target."""
+    values = (np.asarray(entries)[:, None] + levels[None, :]).ravel()
+    weights = np.tile(probability / len(entries), len(entries))
+    order = np.argsort(values, kind="stable")
+    return values[order][np.argmax(np.cumsum(weights[order]) > target)]
+
+
 def eye(params, target=0.0, band=0.0, step_ui=1e-3, step=VOLTAGE_STEP):
     """Statistical eye at a BER target (0: the worst pattern): at each position the least one
-    level and the greatest zero level reached with a probability above target. Height is their
-    difference at the best position; width is the span of positions around it where the one
-    level lies above +band and the zero level below -band."""
-    pulse = _response(params)
+    level and the greatest zero level reached with a probability above target, over the table's
+    histories and the linear cursors' ISI. Height is their difference at the best position;
+    width is the span of positions around it where the one level lies above +band and the zero
+    level below -band. Positions run a UI either side of the middle of the main bit's window."""
+    response = _response(params)
     ui = params.ui
-    times = pulse.peak + np.arange(-1.0, 1.0 + step_ui / 2, step_ui) * ui
+    middle = response.reference + ui / 2
+    times = middle + np.arange(-1.0, 1.0 + step_ui / 2, step_ui) * ui
     one_low, zero_high = [], []
     for t in times:
-        main, others = _cursors(pulse, ui, t)
+        ones, zeros, others = _levels(response, t)
         levels, probability = isi(others, step)
-        below = np.cumsum(probability)
-        above = np.cumsum(probability[::-1])
-        one_low.append(params.baseline + main + levels[np.argmax(below > target)])
-        zero_high.append(params.baseline + levels[len(levels) - 1 - np.argmax(above > target)])
+        one_low.append(_lowest(ones, levels, probability, target))
+        zero_high.append(-_lowest(-zeros, -levels, probability, target))
     one_low, zero_high = np.array(one_low), np.array(zero_high)
 
     height = one_low - zero_high
@@ -221,7 +241,7 @@ def eye(params, target=0.0, band=0.0, step_ui=1e-3, step=VOLTAGE_STEP):
     while right < len(times) - 1 and opening[right + 1] > 0:
         right += 1
     if left == 0 or right == len(times) - 1:
-        raise ValueError("the eye stays open a UI either side of the pulse's peak")
+        raise ValueError("the eye stays open a UI either side of the window's middle")
     start = _zero(times, opening, left, left - 1)
     stop = _zero(times, opening, right, right + 1)
     return {**result, "width_ui": float((stop - start) / ui), "left": float(start),
@@ -233,24 +253,19 @@ def _zero(times, values, inside, outside):
     return times[inside] + share * (times[outside] - times[inside])
 
 
-def waveform(params, bits, times, delay=0.0, aperture=False):
-    """dp - dn at times (s) for bits[n] launched at delay + n * ui, zero bits outside the list:
-    baseline + sum_n bits[n] * pulse(t - launch_n), as the sampler forms it. The aperture is left
-    out by default, to compare with a waveform probed at the DEMUX input."""
+def waveform(params, bits, times, delay=0.0, sampled=False):
+    """dp - dn at times (s) for bits[n] launched at delay + n * ui, zero bits outside the list,
+    from the response as the sampler forms it. By default the waveform's response, without the
+    samplers' window, to compare with a waveform probed at the DEMUX input; sampled takes the
+    response the samplers read."""
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty list of 0 and 1")
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)):
         raise ValueError("times must be a list of finite values")
-    pulse = _response(params, aperture)
-    ui = params.ui
-    cursors = int(np.ceil((pulse.stop - pulse.start) / ui)) + 2
-    latest = np.floor((times - delay - pulse.start) / ui).astype(np.int64)
-    launch = latest[:, None] - np.arange(cursors)[None, :]
-    inside = (launch >= 0) & (launch < len(bits))
-    sent = np.where(inside, bits[np.clip(launch, 0, len(bits) - 1)], 0)
-    return params.baseline + np.sum(sent * pulse(times[:, None] - delay - launch * ui), axis=1)
+    response = _response(params, sampled)
+    return response.voltage(times - delay, model_response.bits_from_list(bits))
 
 
 def plot_bathtub(path, offsets_ui, ber, title, target=TARGET):

@@ -16,24 +16,22 @@ UI = 62.5e-12
 AMPLITUDE = 0.4
 
 
-def build(values, step, start=0.0, **changes):
+def build(values, step, start=0.0, aperture=0.0, **changes):
+    """A parameter file whose responses are made from the pulse by superposition, the samplers'
+    averaged over a box of width aperture."""
     codes = np.arange(64)
     data_phase = np.mod(codes * UI / 32, UI)
     fields = {
         "corner": "tt",
         "source": "tests/test_model.py triangle(), written by model.params.save",
         "ui": UI,
-        "pulse_step": step,
-        "pulse_start": start,
-        "pulse": [float(v) for v in values],
-        "baseline": -AMPLITUDE / 2,
+        **pulse.fields(values, step, start, -AMPLITUDE / 2, UI, pulse.box(aperture)),
         "data_phase": [float(v) for v in data_phase],
         "edge_phase": [float(v) for v in np.mod(data_phase + UI / 2, UI)],
         "sampler_skew": [0.0] * 8,
         "sampler_offset": [0.0] * 8,
         "offset_sigma": 3e-3,
         "sensitivity": 10e-3,
-        "aperture": 0.0,
         "pi_settle": 1e-9,
         "bias_settle": 20e-9,
         "clock_start": 5e-9,
@@ -53,10 +51,11 @@ def triangle(**changes):
 
 def rectangle(**changes):
     """An ideal eye: AMPLITUDE from launch to one UI later, half-height samples at both walls, so
-    that the eye at 0 V opens exactly from 0 to 1 UI."""
-    values = np.full(101, AMPLITUDE)
+    that the eye at 0 V opens exactly from 0 to 1 UI. Its samples lie on the response's grid of
+    UI / 64, so the response holds it exactly."""
+    values = np.full(65, AMPLITUDE)
     values[[0, -1]] = AMPLITUDE / 2
-    return build(values, UI / 100, **changes)
+    return build(np.concatenate([[0.0], values, [0.0]]), UI / 64, start=-UI / 64, **changes)
 
 
 def plateaus(cursors, **changes):
@@ -91,7 +90,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("name, key", [("model_missing_ui.json", "ui"),
                                        ("model_short_phase.json", "data_phase"),
-                                       ("model_nan.json", "baseline")])
+                                       ("model_nan.json", "response_reference")])
 def test_garbled_case_fails_naming_the_key(name, key):
     with pytest.raises(ValueError, match=rf"^{key}"):
         params.load(CASES / name)
@@ -99,9 +98,13 @@ def test_garbled_case_fails_naming_the_key(name, key):
 
 @pytest.mark.parametrize("key, value", [
     ("edge_phase", [0.0] * 63), ("sampler_skew", [0.0] * 9), ("sampler_offset", [0.0] * 4),
-    ("term_ohms", [[50.0, 50.0]] * 15), ("term_ohms", [[50.0]] * 16), ("pulse", []),
-    ("ui", 0.0), ("ui", -UI), ("pulse_step", 0.0), ("aperture", float("inf")),
-    ("sensitivity", "10 mV"), ("offset_sigma", True), ("pulse", [0.1, float("nan")]),
+    ("term_ohms", [[50.0, 50.0]] * 15), ("term_ohms", [[50.0]] * 16), ("response_pre", []),
+    ("ui", 0.0), ("ui", -UI), ("response_reference", float("inf")),
+    ("response_table", [[0.0] * 7] * 64), ("response_table", [[0.0] * 8] * 63),
+    ("waveform_post", [[0.0]] * 63 + [[0.0, 0.0]]), ("waveform_pre", [[]] * 64),
+    ("response_post", [[0.1]] * 63 + [[float("nan")]]), ("window", [0.0] * 4),
+    ("window", [0.0, 1e-12, 0.0, 0.0, 0.0]),
+    ("sensitivity", "10 mV"), ("offset_sigma", True),
     ("corner", 3), ("replica_margin", [0.0] * 15), ("cmp_offset", "5 mV")])
 def test_bad_value_fails_naming_the_key(key, value):
     fields = params.as_dict(triangle())
@@ -112,8 +115,8 @@ def test_bad_value_fails_naming_the_key(key, value):
 
 def test_unknown_key_and_text_fail(tmp_path):
     fields = params.as_dict(triangle())
-    fields["pulse_stpe"] = 1e-12
-    with pytest.raises(ValueError, match="pulse_stpe"):
+    fields["response_tabel"] = fields["response_table"]
+    with pytest.raises(ValueError, match="response_tabel"):
         params.check(fields)
     path = tmp_path / "text.json"
     path.write_text("corner tt\n")
@@ -133,16 +136,28 @@ def test_decision_band_is_three_sigma_plus_sensitivity():
 def test_aperture_averages_the_apex_of_a_triangle():
     # a box of width a over an apex of slope A / UI on each side averages A (1 - a / (4 UI))
     aperture = 0.2 * UI
-    main, _ = stateye.cursors(triangle(aperture=aperture), UI)
-    assert main == pytest.approx(AMPLITUDE * (1 - 0.2 / 4), rel=1e-4)
-    main, _ = stateye.cursors(triangle(), UI)
-    assert main == pytest.approx(AMPLITUDE, rel=1e-9)
+    ones, zeros, _ = stateye.cursors(triangle(aperture=aperture), UI)
+    assert np.allclose(ones - zeros, AMPLITUDE * (1 - 0.2 / 4), rtol=1e-9)
+    ones, zeros, _ = stateye.cursors(triangle(), UI)
+    assert np.allclose(ones - zeros, AMPLITUDE, rtol=1e-9)
 
 
 def test_cursors_are_read_one_ui_apart():
-    main, others = stateye.cursors(plateaus([-0.05, 0.3, 0.1, -0.03]), 2 * UI)
-    assert main == pytest.approx(0.3)
-    assert np.allclose(others, [-0.05, 0.1, -0.03])
+    # the main bit and the two before it in the table, the bit after it a linear cursor
+    ones, zeros, others = stateye.cursors(plateaus([-0.05, 0.3, 0.1, -0.03]), 2 * UI)
+    baseline = -AMPLITUDE / 2
+    assert np.allclose(zeros, baseline + np.array([0.0, -0.03, 0.1, 0.07]))
+    assert np.allclose(ones, zeros + 0.3)
+    assert np.allclose(others[np.abs(others) > 1e-12], [-0.05])
+
+
+def test_cursors_of_the_neighbouring_windows_read_the_main_bit_from_the_table():
+    case = plateaus([-0.05, 0.3, 0.1, -0.03])
+    # a UI later the main bit is the table's b_(m-1); a UI earlier, the linear pre-cursor
+    ones, zeros, others = stateye.cursors(case, 3 * UI)
+    assert np.allclose(ones - zeros, 0.1)
+    ones, zeros, others = stateye.cursors(case, 1 * UI)
+    assert np.allclose(ones - zeros, -0.05)
 
 
 def test_isi_distribution_of_two_cursors():
@@ -420,10 +435,11 @@ def test_a_long_response_keeps_every_cursor_above_the_trim():
     assert data.shape == (20, 32) and edge.shape == (20, 32)
 
 
-def test_positions_lie_within_half_a_ui_of_the_peak():
+def test_positions_lie_within_the_main_bits_window():
     case = dataclasses.replace(triangle(), data_phase=tuple(np.full(64, 0.3 * UI)))
     lane = sampler.Lane(case, rj_ui=0.0)
     lane.word(0)
     assert lane.positions[0] == pytest.approx(1.3 * UI, rel=1e-9)
-    peak = pulse.response(case).peak
-    assert peak - UI / 2 <= lane.positions[0] < peak + UI / 2
+    # the triangle's peak is at 1 UI, and the window is centred on it
+    assert case.response_reference == pytest.approx(UI / 2)
+    assert UI / 2 <= lane.positions[0] < 1.5 * UI

@@ -1,0 +1,245 @@
+"""The front end's data-dependent response at the DEMUX input.
+
+Bit n is launched at n T on the transmitter's grid. Bit m's window is the UI from m T + reference:
+at an instant t in it, tau = t - (m T + reference) lies in [0, T), and on the grid of PHASES
+phases a UI, at phase j (tau = j T / PHASES),
+
+    v = H[j][b_m b_(m-1) b_(m-2)]  +  sum_{k=1..P} a_k[j] b_(m+k)  +  sum_{k=3..K} c_k[j] b_(m-k)
+
+H holds an entry for each history of the window's bit and the two before it (the three bits
+read as a binary number, b_m the most significant), so that the edges after short and long runs
+and the levels of ones and zeros are each the transistors' own; the pre-cursors a_k and the
+post-cursors c_k beyond are linear. Between grid phases v is interpolated linearly; after the
+last phase comes phase 0 of window m + 1.
+
+The response is fitted at each phase by least squares over the bits of a transistor run (fit), or
+made from a lone bit's pulse by superposition (from_pulse), which is linear in every bit and so
+cannot hold a saturating front end.
+"""
+import dataclasses
+
+import numpy as np
+
+PHASES = 64
+HISTORY = 3
+ENTRIES = 2 ** HISTORY
+# the entries' bits, b_m first: entry h holds b_(m-i) = (h >> (HISTORY - 1 - i)) & 1
+HISTORIES = np.array([[(h >> (HISTORY - 1 - i)) & 1 for i in range(HISTORY)]
+                      for h in range(ENTRIES)])
+
+
+@dataclasses.dataclass(frozen=True, eq=False)
+class Response:
+    """H (PHASES x 8), a (PHASES x P, a_1 first) and c (PHASES x (K - 2), c_3 first), volts;
+    reference in seconds from a bit's launch to the start of its window."""
+    ui: float
+    reference: float
+    table: np.ndarray
+    pre: np.ndarray
+    post: np.ndarray
+
+    def __post_init__(self):
+        for name in ("table", "pre", "post"):
+            value = np.array(getattr(self, name), dtype=float)
+            if value.ndim != 2 or value.shape[0] != PHASES:
+                raise ValueError(f"response {name}: {PHASES} rows are needed")
+            if not np.all(np.isfinite(value)):
+                raise ValueError(f"response {name}: a value is not finite")
+            value.setflags(write=False)
+            object.__setattr__(self, name, value)
+        if self.table.shape[1] != ENTRIES:
+            raise ValueError(f"response table: {ENTRIES} entries a phase are needed")
+        if self.pre.shape[1] < 1 or self.post.shape[1] < 1:
+            raise ValueError("response: at least one pre-cursor and one post-cursor are needed")
+        if not (np.isfinite(self.ui) and self.ui > 0 and np.isfinite(self.reference)):
+            raise ValueError("response: ui must be positive and reference finite")
+
+    @property
+    def precursors(self):
+        """P"""
+        return self.pre.shape[1]
+
+    @property
+    def memory(self):
+        """K, the last post-cursor"""
+        return self.post.shape[1] + HISTORY - 1
+
+    def phase(self, t, launch_ui=None):
+        """(m, j, fraction) of the instants t: the bit whose window holds each, the grid phase
+        at or before it and the share of a grid step past that phase."""
+        step = self.ui if launch_ui is None else launch_ui
+        place = (np.asarray(t, dtype=float) - self.reference) / step
+        m = np.floor(place).astype(np.int64)
+        grid = (place - m) * PHASES
+        j = np.minimum(np.floor(grid).astype(np.int64), PHASES - 1)
+        return m, j, grid - j
+
+    def at(self, m, j, bit):
+        """v at grid phase j of bit m's window; bit(n) gives the bits n (integer arrays)."""
+        m = np.asarray(m, dtype=np.int64)
+        j = np.asarray(j, dtype=np.int64)
+        history = sum(bit(m - i) * 2 ** (HISTORY - 1 - i) for i in range(HISTORY))
+        ahead = bit(m[..., None] + np.arange(1, self.precursors + 1))
+        behind = bit(m[..., None] - np.arange(HISTORY, self.memory + 1))
+        return (self.table[j, history] + np.sum(self.pre[j] * ahead, axis=-1)
+                + np.sum(self.post[j] * behind, axis=-1))
+
+    def voltage(self, t, bit, launch_ui=None):
+        """v at the instants t (s on the launch grid, bit n launched at n launch_ui, default one
+        UI), linear between the grid phases."""
+        m, j, fraction = self.phase(t, launch_ui)
+        here = self.at(m, j, bit)
+        later = self.at(m + (j + 1) // PHASES, (j + 1) % PHASES, bit)
+        return (1 - fraction) * here + fraction * later
+
+    def linear(self, m, j, fraction):
+        """v at one instant (bit m's window, phase j, fraction past it) as a table and linear
+        cursors: (offsets, table) with table[h] the value for the bits at offsets (from m, most
+        significant first) set as h's binary digits, and {offset: cursor} for every other bit
+        that reaches the instant. Offsets are relative to bit m; the instant's value for given
+        bits is table[bits at offsets] + sum of cursor * bit."""
+        parts = [(1 - fraction, 0, j)]
+        if fraction > 0:
+            parts.append((fraction, 1 if j == PHASES - 1 else 0, (j + 1) % PHASES))
+        offsets = sorted({shift - i for _, shift, _ in parts for i in range(HISTORY)},
+                         reverse=True)
+        size = 2 ** len(offsets)
+        digits = np.array([[(h >> (len(offsets) - 1 - i)) & 1 for i in range(len(offsets))]
+                           for h in range(size)])
+        table = np.zeros(size)
+        cursors = {}
+        for weight, shift, phase in parts:
+            index = sum(digits[:, offsets.index(shift - i)] * 2 ** (HISTORY - 1 - i)
+                        for i in range(HISTORY))
+            table += weight * self.table[phase, index]
+            for k in range(1, self.precursors + 1):
+                cursors[shift + k] = cursors.get(shift + k, 0.0) + weight * self.pre[phase, k - 1]
+            for k in range(HISTORY, self.memory + 1):
+                cursors[shift - k] = cursors.get(shift - k, 0.0) + \
+                    weight * self.post[phase, k - HISTORY]
+        # a cursor on a bit of the table goes into the table
+        for offset in list(cursors):
+            if offset in offsets:
+                table += cursors.pop(offset) * digits[:, offsets.index(offset)]
+        return offsets, table, cursors
+
+
+def _bits_array(name, bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError(f"{name}: a non-empty list of 0 and 1 is needed")
+    return bits.astype(np.int64)
+
+
+def bits_from_list(bits):
+    """bit(n) for a finite list: bits[n], and 0 outside it."""
+    bits = _bits_array("bits", bits)
+
+    def bit(n):
+        inside = (n >= 0) & (n < len(bits))
+        return np.where(inside, bits[np.clip(n, 0, len(bits) - 1)], 0)
+    return bit
+
+
+def design(bit, m, precursors, memory):
+    """The fit's regressors for the bits m: the history's entry (one of 8 columns), then
+    b_(m+1) .. b_(m+P), then b_(m-3) .. b_(m-K)."""
+    m = np.asarray(m, dtype=np.int64)
+    history = sum(bit(m - i) * 2 ** (HISTORY - 1 - i) for i in range(HISTORY))
+    columns = [(history[:, None] == np.arange(ENTRIES)[None, :]).astype(float)]
+    columns.append(bit(m[:, None] + np.arange(1, precursors + 1)).astype(float))
+    columns.append(bit(m[:, None] - np.arange(HISTORY, memory + 1)).astype(float))
+    return np.concatenate(columns, axis=1)
+
+
+def fit(t, v, bits, launches, reference, precursors, memory, first, window=None):
+    """The response by least squares at each grid phase over bits first to the last whose window
+    and pre-cursors lie in the run.
+
+    t, v: the trace at the DEMUX input (s, V); bits[n] launched at launches[n] (s), one UI
+    apart; reference: the start of a bit's window after its launch (s); precursors P, memory K;
+    first: the first bit fitted, at least K so that every bit that reaches it was launched, and
+    late enough that the run has settled. With a window (model.window.Window) the trace is first
+    averaged by it, as the sampler reads it. Fails on a garbled trace or bits, or on too few bits
+    for the unknowns. The response's UI is the launches' spacing.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("fit: the trace needs equal lists of at least two times and values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("fit: the trace holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("fit: the trace's times fall")
+    bits = _bits_array("fit: bits", bits)
+    launches = np.asarray(launches, dtype=float)
+    if launches.shape != bits.shape or not np.all(np.isfinite(launches)):
+        raise ValueError(f"fit: {launches.size} launch times for {bits.size} bits")
+    spacing = np.diff(launches)
+    if spacing.size < 1 or spacing.min() <= 0 or np.ptp(spacing) > 1e-6 * spacing.mean():
+        raise ValueError("fit: the launches must be one UI apart")
+    ui = float(spacing.mean())
+    if not np.isfinite(reference):
+        raise ValueError("fit: reference must be finite")
+    if precursors < 1 or memory < HISTORY:
+        raise ValueError(f"fit: at least 1 pre-cursor and a memory of {HISTORY} are needed")
+    if first < memory:
+        raise ValueError(f"fit: first bit {first} is reached by bits before the run (memory "
+                         f"{memory})")
+
+    # the last bit whose window (and the window's reach) lies in the trace and whose
+    # pre-cursors were launched
+    reach = (window.times[-1] if window is not None else 0.0)
+    ends = launches + reference + ui * (PHASES - 1) / PHASES + reach
+    last = min(len(bits) - 1 - precursors, int(np.searchsorted(ends, t[-1], side="right")) - 1)
+    m = np.arange(first, last + 1)
+    unknowns = ENTRIES + precursors + memory - HISTORY + 1
+    if m.size < unknowns:
+        raise ValueError(f"fit: {max(m.size, 0)} bits for {unknowns} unknowns")
+    start = launches[first] + reference + (window.times[0] if window is not None else 0.0)
+    if start < t[0]:
+        raise ValueError("fit: the trace starts after the first bit's window")
+
+    instants = launches[m][:, None] + reference + np.arange(PHASES)[None, :] * ui / PHASES
+    if window is None:
+        samples = np.interp(instants, t, v)
+    else:
+        samples = window.average(t, v, instants)
+    matrix = design(bits_from_list(bits), m, precursors, memory)
+    rank = np.linalg.matrix_rank(matrix)
+    if rank < unknowns:
+        raise ValueError(f"fit: the bits leave {unknowns - rank} of {unknowns} unknowns "
+                         f"undetermined (a history missing, or too short a stretch)")
+    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+    solution = solution.T
+    residual = samples - matrix @ solution.T
+    result = Response(ui, float(reference), solution[:, :ENTRIES],
+                      solution[:, ENTRIES:ENTRIES + precursors],
+                      solution[:, ENTRIES + precursors:])
+    return result, {"bits": int(m.size), "first": int(first), "last": int(last),
+                    "rms": float(np.sqrt(np.mean(residual ** 2))),
+                    "worst": float(np.max(np.abs(residual))),
+                    "rms_by_phase": np.sqrt(np.mean(residual ** 2, axis=0))}
+
+
+def extent(start, stop, ui, reference):
+    """(P, K) that cover a pulse from start to stop after its launch, at least 1 and 3."""
+    precursors = max(1, int(np.ceil((reference + ui - start) / ui)) - 1)
+    memory = max(HISTORY, int(np.ceil((stop - reference) / ui)))
+    return precursors, memory
+
+
+def from_pulse(pulse, baseline, ui, reference, precursors=None, memory=None):
+    """The response of a front end that is linear in every bit: v = baseline + sum_n b_n p(t -
+    n ui), the pulse p a callable of the time after launch (zero outside start to stop, its
+    attributes). H[j][h] = baseline + sum over the history's bits b_(m-i) of p(reference +
+    tau_j + i ui), a_k[j] = p(reference + tau_j - k ui), c_k[j] = p(reference + tau_j + k ui)."""
+    default_p, default_k = extent(pulse.start, pulse.stop, ui, reference)
+    precursors = default_p if precursors is None else precursors
+    memory = default_k if memory is None else memory
+    tau = reference + np.arange(PHASES) * ui / PHASES
+    table = baseline + sum(HISTORIES[None, :, i] * pulse(tau + i * ui)[:, None]
+                           for i in range(HISTORY))
+    pre = pulse(tau[:, None] - np.arange(1, precursors + 1)[None, :] * ui)
+    post = pulse(tau[:, None] + np.arange(HISTORY, memory + 1)[None, :] * ui)
+    return Response(ui, float(reference), table, pre, post)
