@@ -1,7 +1,7 @@
 """Block runs on transistors at one corner, and the model's parameters they give: the
-termination and replica codes, the front end's pulse response, each interpolator code's latch
-clock crossings, the sampler's switching point, offset, sensitivity and window, and the bias and
-clock wake."""
+termination and replica codes, the front end's response fitted on its own PRBS run, each
+interpolator code's latch clock crossings, the sampler's switching point through the channel,
+offset, sensitivity and window, and the bias and clock wake."""
 import collections
 import concurrent.futures
 import fcntl
@@ -26,6 +26,9 @@ import termcal
 from lib import clocks, measure, prbs, spice
 from lib.decks import RELEASE, timed
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import response as model_response, window as model_window  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 UI = prbs.UI
 CODES = pi.CODES
@@ -36,17 +39,27 @@ SEED = frontend.SEED
 SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/rx_pi_dec.sv",
            "benches/blockruns.py", "benches/blocks.py", "benches/demux.py",
            "benches/frontend.py", "benches/idle.py", "benches/logic.py", "benches/pi.py",
-           "benches/pi_dec_list.sv", "benches/termcal.py", "benches/lib/*.py")
+           "benches/pi_dec_list.sv", "benches/termcal.py", "benches/lib/*.py",
+           "model/response.py", "model/window.py")
 
-# pulse response: the lone bit is launched after PULSE_LEAD bits and the run goes on for
-# PULSE_BITS, past the channel's flight (2.5 ns at tt) and the tail's fall below 0.1 %. The runs
-# take time steps of PULSE_RUN_STEP and the pulse is read from them on a grid of PULSE_STEP: 2 ps
-# moved the peak by -0.04, -0.05 and -0.01 % from 1 ps at tt, ss and ff, and the baseline by
-# under 0.01 mV, for half the CPU
-PULSE_LEAD = 2
-PULSE_BITS = 80
-PULSE_STEP = 1e-12
-PULSE_RUN_STEP = "2p"
+# the front end's response (model/response.py): a PRBS7 run through the channel at the corner's
+# trim and CTLE codes, loaded by the samplers' input pairs as the DEMUX loads them. Bits from
+# FIT_FIRST on are fitted, FIT_BITS of them (a whole period, so every run of up to 7 bits is
+# there once); the run has settled from its DC start by then (the lane's eye is settled from
+# bit 36). FIT_PRECURSORS and FIT_MEMORY bits before and after reach a sample: the lone bit's
+# pulse fell below 0.1 % of its peak 17 UI after its middle at tt, and a fit of the whole
+# lane's trace at tt with 20 post-cursors left its last under 1.5 mV. FIT_TAIL covers the flight
+# to the DEMUX input (2.50 ns at tt) and the window after the last fitted bit. The run takes
+# time steps of FIT_STEP, as the pulse runs did (see doc/design-notes.md for its check)
+FIT_FIRST = 40
+FIT_BITS = prbs.PERIOD
+FIT_PRECURSORS = 2
+FIT_MEMORY = 20
+FIT_TAIL = 3.2e-9
+FIT_STEP = "2p"
+# the model is checked at tt on a PRBS15 stretch that the fit never saw, as long, from a run of
+# its own (model_bench.py)
+UNSEEN_SEED = 0x7FFF
 
 # clock chain: codes step once both dividers and the rank have left reset; each sampler's
 # instant at a code is its last crossing before the next code's step plus CODE_LAG, which is
@@ -81,15 +94,17 @@ BLOCK_WORKERS = 3
 # each sampler's fixed offset: a normal draw of the offset sigma with this seed
 OFFSET_SEED = 1
 
-# the model averages the input over a box whose 10 to 90 % width is 0.8 of the box's: the box
-# is the sampler's measured 10 to 90 % window over this
-BOX_10_90 = 0.8
-
-# switching point: the transmitter's UI is longer by VERNIER; 120 bits give the switching point
-# and match of 176 at tt (-3.25 ps, all readings matched), 88 do not (-3.00 ps, 92 %)
+# switching point: the transmitter's UI is longer by VERNIER, through the channel (design review
+# R26); 120 bits gave the switching point and match of 176 at tt without the channel (-3.25 ps,
+# all readings matched), 88 did not (-3.00 ps, 92 %). The bits reach the DEMUX after the
+# channel's flight, VERNIER_FLIGHT at most (2.50 ns at tt), and the outputs are read from
+# VERNIER_START after it. The decisions are matched to the DEMUX input averaged by the sampler's
+# window, so the switching point is where the window's 50 % point sits from the latch clock's
+# crossing, under the channel's own edges
 VERNIER = 0.5e-12
 VERNIER_BITS = 120
-VERNIER_START = 1.5e-9
+VERNIER_FLIGHT = 2.7e-9
+VERNIER_START = 1.5e-9 + VERNIER_FLIGHT
 VERNIER_CODE = 0
 # the sweep keeps time steps of 1 ps: 2 ps moved the switching point by -0.125, -0.125 and
 # -0.375 ps at tt, ss and ff, and the last turned the lane's interpolator code at ff from 55 to 56.
@@ -129,17 +144,60 @@ def trim_codes(bench):
     return ohms, margins, trim
 
 
-def pulse_run(bench, trim, ones):
-    """dp - dn with a lone zero among ones (ones true) or a lone one among zeros, the lone
-    bit launched at TX_DELAY + PULSE_LEAD UI."""
-    bits = np.full(PULSE_LEAD + PULSE_BITS, int(ones))
-    bits[PULSE_LEAD] = 1 - int(ones)
-    name = f"pulse_{'zero' if ones else 'one'}"
-    lines = bench.head(f"front end, a lone {'zero' if ones else 'one'}")
+def prbs_run(bench, trim, bits, name):
+    """dp - dn of the front end through the channel, loaded by the samplers' input pairs, on
+    bits launched at TX_DELAY + n UI, up to the window after the last fitted bit."""
+    tstop = frontend.TX_DELAY + (FIT_FIRST + FIT_BITS) * UI + FIT_TAIL
+    bits = np.asarray(bits)[:int(np.ceil(tstop / UI)) + 1]
+    lines = bench.head(f"front end, {name} bits")
     lines += frontend.transmitter(bits)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim))
-    return bench.run(lines, name, frontend.TX_DELAY + len(bits) * UI, ["v(dp,dn)"],
-                     PULSE_RUN_STEP)
+    t, vdiff = bench.run(lines, name, tstop, ["v(dp,dn)"], FIT_STEP)
+    return {"t": t, "vdiff": vdiff, "bits": bits}
+
+
+def fit_bits():
+    """The PRBS7 bits of the fit run, long enough for it."""
+    return prbs.prbs7(FIT_FIRST + FIT_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=SEED)
+
+
+def unseen_bits():
+    """The PRBS15 bits of the check run: its stretch from FIT_FIRST holds none of the fit's
+    pattern."""
+    return prbs.prbs15(FIT_FIRST + FIT_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=UNSEEN_SEED)
+
+
+def run_eye(run, first=FIT_FIRST, count=FIT_BITS):
+    """The eye of a front-end run over count bits from first, and its middle from the launch of
+    the bit it carries (the delay from a bit's launch to its middle)."""
+    t, vdiff, bits = run["t"], run["vdiff"], run["bits"]
+    launch = frontend.latency(t, vdiff, bits[:first + count], first)
+    t0 = frontend.TX_DELAY + first * UI + launch - UI / 2
+    eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
+    middle = launch + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
+    return eye, middle
+
+
+def window_of(figures):
+    """The sampler's window from the window run's 10, 50 and 90 % points (model/window.py)."""
+    return model_window.Window.measured(*(figures[f"aperture_{p}_ps"] * 1e-12
+                                          for p in ("p10", "p50", "p90")))
+
+
+def fit_response(run, window):
+    """The samplers' response (the run averaged by the window) and the waveform's, fitted on the
+    run from FIT_FIRST, the window of each bit centred on the eye's middle."""
+    try:
+        eye, middle = run_eye(run)
+        launches = frontend.TX_DELAY + np.arange(len(run["bits"])) * UI
+        args = (run["t"], run["vdiff"], run["bits"], launches, middle - UI / 2, FIT_PRECURSORS,
+                FIT_MEMORY, FIT_FIRST)
+        sampled, sampled_fit = model_response.fit(*args, window=window)
+        raw, raw_fit = model_response.fit(*args)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the response's fit: {exc}") from None
+    return {"response": sampled, "waveform": raw, "fit": sampled_fit, "waveform_fit": raw_fit,
+            "eye": eye, "middle": middle, "window": window}
 
 
 def clock_sweep(bench, codes, edge=False):
@@ -179,26 +237,35 @@ def clock_sweep(bench, codes, edge=False):
 
 
 def switching_run(bench, code, trim):
-    """Decision instant of the data samplers less their clocks' crossing (R6).
+    """The traces that give the decision instant of the data samplers less their clocks'
+    crossing (R6, R26): the DEMUX input, the latch clocks' crossings and the four outputs.
 
-    A data-step sweep: the transmitter sends bits that change at 7 boundaries in 8 straight
-    into the pads, with a UI longer by VERNIER, so every sampler's instant slides through
-    the bits by 4 VERNIER a sample; fit_switching finds where the four DEMUX outputs' bits
-    say the post-amp's own waveform was read. Returns the offset and the share matched.
+    A data-step sweep: the transmitter sends bits that change at 7 boundaries in 8 through the
+    channel, with a UI longer by VERNIER, so every sampler's instant slides through the bits by
+    4 VERNIER a sample; switching_point finds where the four DEMUX outputs' bits say the
+    post-amp's own waveform, averaged by the sampler's window, was read.
     """
     ui = UI + VERNIER
     bits = dense_bits(VERNIER_BITS)
-    lines = bench.head("sampler switching point", channel=False)
-    lines += frontend.transmitter(bits, ui=ui, channel=False)
+    lines = bench.head("sampler switching point")
+    lines += frontend.transmitter(bits, ui=ui)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
     lines += bench.codes(code) + bench.reset(RELEASE) + clocks.smooth(clocks.quadrature())
     lines += demux.rank_clock_section(bench.data_side())
-    tstop = frontend.TX_DELAY + VERNIER_BITS * ui
+    tstop = frontend.TX_DELAY + VERNIER_BITS * ui + VERNIER_FLIGHT
     signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]
     signals += [f"v(q{k}_d)" for k in range(4)]
     t, vdiff, first, second, *outputs = bench.run(lines, "switching", tstop, signals)
     edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
-    return fit_switching(t, vdiff, edges, outputs, bench.vdd / 2)
+    return {"t": t, "vdiff": vdiff, "edges": edges, "outputs": outputs, "half": bench.vdd / 2}
+
+
+def switching_point(run, window):
+    """fit_switching on the sweep's DEMUX input averaged by the sampler's window."""
+    t = run["t"]
+    grid = np.arange(t[0] - window.times[0], t[-1] - window.times[-1], 0.25e-12)
+    averaged = window.average(t, run["vdiff"], grid)
+    return fit_switching(grid, averaged, run["edges"], run["outputs"], run["half"], t)
 
 
 def dense_bits(count, seed=SEED):
@@ -208,21 +275,22 @@ def dense_bits(count, seed=SEED):
     return np.cumsum(1 - hold) % 2
 
 
-def fit_switching(t, vdiff, edges, outputs, half):
+def fit_switching(t, vdiff, edges, outputs, half, output_t=None):
     """Offset from a latch clock crossing to the decision, common to the outputs, and the share
     of readings it matches.
 
     Each output is read once a 4 GHz cycle at the phase farthest from its transitions, and
     matched to vdiff read at the crossing some whole number of UIs before plus the offset;
     the offsets that match best over all outputs span the decision instant, and their middle
-    is returned.
+    is returned. The outputs lie on output_t (default t).
     """
+    t_output = t if output_t is None else output_t
     cycle = 4 * UI
     offsets = np.arange(-UI / 2, UI / 2, 0.25e-12)
     total = np.zeros(len(offsets))
     readings = 0
     for output in outputs:
-        cross = measure.crossings(t, output, half)
+        cross = measure.crossings(t_output, output, half)
         cross = cross[cross > VERNIER_START]
         # each sampler sees the dense bits nearly alike a sample apart, so its output flips
         # mainly where the sweep crosses a transition: a handful of times
@@ -231,10 +299,11 @@ def fit_switching(t, vdiff, edges, outputs, half):
         phase = np.sort(np.mod(cross, cycle))
         gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
         middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
-        times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(t[-1] / cycle)) * cycle
+        end = min(t[-1], t_output[-1])
+        times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(end / cycle)) * cycle
         times = times + middle
-        times = times[(times < t[-1]) & (times > edges[0] + 24 * UI)]
-        values = measure.sample_bits(t, output, times, half)
+        times = times[(times < end) & (times > edges[0] + 24 * UI)]
+        values = measure.sample_bits(t_output, output, times, half)
         best = None
         for back in range(1, 24):
             index = np.searchsorted(edges, times) - back
@@ -284,8 +353,8 @@ def _make_runs(bench, names, trim, groups, workers, edge):
     calls = {"switching": (switching_run, bench, VERNIER_CODE, trim)}
     calls.update({f"clocks_{group[0]}": (clock_sweep, bench, group, edge) for group in groups})
     calls.update({
-        "pulse_one": (pulse_run, bench, trim, False),
-        "pulse_zero": (pulse_run, bench, trim, True),
+        "fit": (prbs_run, bench, trim, fit_bits(), "fit"),
+        "unseen": (prbs_run, bench, trim, unseen_bits(), "unseen"),
         "aperture": (demux.aperture, folder("aperture"), bench.name),
         "offset": (demux.offset_budget, folder("offset"), bench.name),
         "sensitivity": (demux.sensitivity, folder("sensitivity"), bench.name),
@@ -300,18 +369,20 @@ def _make_runs(bench, names, trim, groups, workers, edge):
     return made
 
 
-def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
+def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False):
     """Every block run at the bench's corner and the figures the lane and the model take, the runs
     that the store under KEPT already holds for the same inputs taken from it.
 
     The edge samplers are the data samplers' circuit: they take the data side's switching point.
     Without lane, the switching-point sweep is left out and the phases are the latch clocks'
     crossings: a shift common to every code's data and edge phase moves only the code on which
-    the loop settles, not the model's margin or wake figures.
+    the loop settles, not the model's margin or wake figures. With unseen, the front end's run
+    on PRBS15 bits that the fit never sees is made too.
     """
     groups = np.array_split(np.arange(SWEPT_CODES), CODE_RUNS)
     names = ["term"] + (["switching"] if lane else []) + [f"clocks_{g[0]}" for g in groups]
-    names += ["pulse_one", "pulse_zero", "aperture", "offset", "sensitivity", "wake"]
+    names += ["fit"] + (["unseen"] if unseen else [])
+    names += ["aperture", "offset", "sensitivity", "wake"]
     # the decoder's listing, made here once for the workers to inherit
     pi.code_levels(0, bench.folder)
     KEPT.mkdir(parents=True, exist_ok=True)
@@ -334,22 +405,18 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
     runs = {name: (made.get(name) or kept[name])[1:] for name in names}
     ohms, margins, trim = results["term"]
 
-    launch = frontend.TX_DELAY + PULSE_LEAD * UI
-    try:
-        response = blocks.pulse_response(results["pulse_one"], results["pulse_zero"], launch,
-                                         PULSE_STEP)
-    except ValueError as exc:
-        raise spice.SimulationError(f"pulse: {exc}") from None
+    window = window_of(results["aperture"])
+    response = fit_response(results["fit"], window)
     sweeps = [results[f"clocks_{group[0]}"] for group in groups]
     instants = np.concatenate([sweep["instants"] for sweep in sweeps])
     instants = np.concatenate([instants, instants + UI])
-    offset, matched = results["switching"] if lane else (0.0, None)
+    offset, matched = switching_point(results["switching"], window) if lane else (0.0, None)
     skew, skew_spread = blocks.skews(instants)
     sigma = results["offset"]["sampler_offset_3sigma_mv"] / 3 * 1e-3
     window = results["aperture"]
     return {"ohms": ohms, "replica_margin": margins, "trim": trim, "offset": offset,
             "matched": matched,
-            "pulse": response,
+            "response": response, "unseen": results.get("unseen"),
             "phases": np.array([circular_mean(row) for row in instants[:, :4]]),
             "data_phase": blocks.side_phases(instants[:, :4], offset, frontend.TX_DELAY),
             "edge_phase": blocks.side_phases(instants[:, 4:], offset, frontend.TX_DELAY),
@@ -357,8 +424,8 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
             "offset_sigma": sigma, "offset_seed": OFFSET_SEED,
             "sampler_offset": np.random.default_rng(OFFSET_SEED).normal(0.0, sigma, 8),
             "sensitivity": results["sensitivity"]["sensitivity_mv"] * 1e-3,
-            "aperture": window["aperture_aperture_ps"] * 1e-12 / BOX_10_90,
-            "window_middle": window["aperture_p50_ps"] * 1e-12,
+            "aperture": results["aperture"]["aperture_aperture_ps"] * 1e-12,
+            "window_middle": results["aperture"]["aperture_p50_ps"] * 1e-12,
             "pi_settle": max(sweep["settle"] for sweep in sweeps),
             "clock_start": results["wake"]["clock_wake"],
             "bias_settle": results["wake"]["bias_wake"],
@@ -374,11 +441,19 @@ def print_blocks(bench, blocks):
                   f"an earlier run on the same inputs in {wall:.0f} s, ngspice {cpu:.0f} cpu s")
         else:
             print(f"# block run {name}: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
-    print(f"# {bench.corner['name']}, schematic: pulse peak {blocks['pulse']['peak'] * 1e3:.1f} mV "
-          f"at {blocks['pulse']['peak_time'] * 1e12:.1f} ps, {len(blocks['pulse']['pulse'])} "
-          f"points from {blocks['pulse']['pulse_start'] * 1e12:.1f} ps; window middle "
-          f"{blocks['window_middle'] * 1e12:.2f} ps from the latch clock crossing; skews spread "
-          f"{blocks['skew_spread'] * 1e12:.2f} ps over the codes")
+    response = blocks["response"]
+    fit, raw = response["fit"], response["waveform_fit"]
+    print(f"# {bench.corner['name']}, schematic: the response fitted on the front end's PRBS7 run "
+          f"over bits {fit['first']} to {fit['last']} ({fit['bits']}), {FIT_PRECURSORS} "
+          f"pre-cursors and {FIT_MEMORY} bits of memory; residual {fit['rms'] * 1e3:.2f} mV rms, "
+          f"{fit['worst'] * 1e3:.2f} mV worst, averaged by the window ({raw['rms'] * 1e3:.2f} "
+          f"and {raw['worst'] * 1e3:.2f} mV without); the run's eye "
+          f"{response['eye']['height'] * 1e3:.1f} mV, {response['eye']['width_ui']:.3f} UI, "
+          f"its middle {response['middle'] * 1e12:.1f} ps after launch")
+    points = " ".join(f"{x * 1e12:.2f}" for x in response["window"].points)
+    print(f"# window: 0, 10, 50, 90 and 100 % at {points} ps from its 50 % point, which lies "
+          f"{blocks['window_middle'] * 1e12:.2f} ps from the latch clock crossing in the window "
+          f"run; skews spread {blocks['skew_spread'] * 1e12:.2f} ps over the codes")
     skews = " ".join(f"{x * 1e12:.2f}" for x in blocks["sampler_skew"])
     print(f"# sampler skews (ps, data q0..q3, edge q0..q3): {skews}")
     if blocks["matched"] is not None:
@@ -390,12 +465,12 @@ def print_blocks(bench, blocks):
     gap = wrap(blocks["edge_phase"] - blocks["data_phase"] - UI / 2)
     print(f"# edge less data phase less half a UI: {np.min(gap) * 1e12:.2f} to "
           f"{np.max(gap) * 1e12:.2f} ps")
-    print(f"pulse_peak_mv = {blocks['pulse']['peak'] * 1e3:.1f}")
-    print(f"baseline_mv = {blocks['pulse']['baseline'] * 1e3:.2f}")
+    print(f"response_fit_rms_mv = {fit['rms'] * 1e3:.2f}")
+    print(f"response_fit_worst_mv = {fit['worst'] * 1e3:.2f}")
+    print(f"response_latency_ps = {response['middle'] * 1e12:.1f}")
     print(f"offset_sigma_mv = {blocks['offset_sigma'] * 1e3:.3f}")
     print(f"sensitivity_mv = {blocks['sensitivity'] * 1e3:.2f}")
-    print(f"aperture_10_90_ps = {blocks['aperture'] * BOX_10_90 * 1e12:.2f}")
-    print(f"aperture_box_ps = {blocks['aperture'] * 1e12:.2f}")
+    print(f"aperture_10_90_ps = {blocks['aperture'] * 1e12:.2f}")
     print(f"pi_settle_ps = {blocks['pi_settle'] * 1e12:.1f}")
     print(f"clock_start_ns = {blocks['clock_start'] * 1e9:.3f}")
     print(f"bias_settle_ns = {blocks['bias_settle'] * 1e9:.2f}")
@@ -423,26 +498,33 @@ def made_from(root=ROOT):
 def write_params(bench, blocks, path):
     """The model's parameter file (model/README.md) from the block runs at bench's corner."""
     command = f"python3 benches/lane.py --corner {bench.corner['name']} --write-params {path}"
-    response = blocks["pulse"]
+    response = blocks["response"]
+    sampled, raw = response["response"], response["waveform"]
     params = {
         "corner": bench.corner["name"],
         "source": (f"generated by `{command}` from block runs at {bench.corner['name']}, "
-                   f"schematic; sampler_offset is a normal draw of offset_sigma, seed "
+                   f"schematic; the responses fitted on the front end's PRBS7 run, bits "
+                   f"{response['fit']['first']} to {response['fit']['last']}, the samplers' "
+                   f"averaged by the window run's window; sampler_offset is a normal draw of "
+                   f"offset_sigma, seed "
                    f"{blocks['offset_seed']}; cmp_offset is the comparator's without mismatch"
                    + ("" if blocks["matched"] is not None else
                    "; the phases leave out the switching point")),
         "ui": UI,
-        "pulse_step": response["pulse_step"],
-        "pulse_start": response["pulse_start"],
-        "pulse": [float(x) for x in response["pulse"]],
-        "baseline": response["baseline"],
+        "response_reference": sampled.reference,
+        "response_table": sampled.table.tolist(),
+        "response_pre": sampled.pre.tolist(),
+        "response_post": sampled.post.tolist(),
+        "waveform_table": raw.table.tolist(),
+        "waveform_pre": raw.pre.tolist(),
+        "waveform_post": raw.post.tolist(),
+        "window": response["window"].points,
         "data_phase": [float(x) for x in blocks["data_phase"]],
         "edge_phase": [float(x) for x in blocks["edge_phase"]],
         "sampler_skew": [float(x) for x in blocks["sampler_skew"]],
         "sampler_offset": [float(x) for x in blocks["sampler_offset"]],
         "offset_sigma": blocks["offset_sigma"],
         "sensitivity": blocks["sensitivity"],
-        "aperture": blocks["aperture"],
         "pi_settle": blocks["pi_settle"],
         "bias_settle": blocks["bias_settle"],
         "clock_start": blocks["clock_start"],

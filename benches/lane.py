@@ -25,8 +25,6 @@ from model import figure as model_figure, params as model_params, stateye  # noq
 
 UI = prbs.UI
 SEED = frontend.SEED
-# the model's waveform of the lane's bits is taken on a grid of EYE_STEP
-EYE_STEP = 0.5e-12
 
 # whole lane: bits launched before SETTLE_BITS are not compared. The slice starts from its DC
 # operating point with the transmitter held at the first bit, and the front end settles from that
@@ -41,10 +39,14 @@ COMPARE_WORDS = 16
 PIPELINE = 1.0e-9
 
 # the deck's stop time takes the delay from a bit's launch to its middle at the samplers from the
-# front end's pulse response (its peak's time from launch), plus LATENCY_MARGIN; the lane's own
-# trace then gives the delay itself, which must lie within the margin of the peak's time (3 ps
-# before it at tt, ss and ff)
+# front end's fit run (the middle of its eye), plus LATENCY_MARGIN; the lane's own trace then
+# gives the delay itself, which must lie within the margin of the fit run's
 LATENCY_MARGIN = 2 * UI
+# codes 32 apart are a UI apart, at the same phase of the bits: the logic's code is compared with
+# the code that centres the data samplers modulo this
+CODES_PER_UI = 32
+# the edge samplers' instant is fitted on the lane's own trace on a grid of EDGE_GRID over a UI
+EDGE_GRID = 0.25e-12
 
 # the deck's step control: output step, largest internal step, relative tolerance. Against
 # `.tran 1p` at ff, 5 ps and 2e-3 took 2.4 times fewer time points (7964 against 18839) and 2.0
@@ -130,6 +132,37 @@ def front_eye(t, vdiff, bits, first):
     middle = latency + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
     return {"eye": eye, "latency": latency, "middle": middle,
             "centre": float(blockruns.wrap(frontend.TX_DELAY + middle))}
+
+
+def code_error(code, centre_code, period=CODES_PER_UI):
+    """The logic's code less the centring code, modulo a UI of codes, in [-period/2, period/2)."""
+    return int((code - centre_code + period // 2) % period - period // 2)
+
+
+def edge_instant(t, vdiff, window, edges, data, first, shift, latency):
+    """The edge samplers' instant after the launch of the bit before the boundary they sample,
+    fitted on the lane's own DEMUX input averaged by the sampler's window (R26): edges[i] lies
+    between data[i + shift] and data[i + shift + 1], data[i] the bit launched as first + i.
+    Over a grid of EDGE_GRID across a UI from the input's latency (launch to a bit's middle),
+    the instants at which the
+    averaged input's sign matches the edge samples at the transitions best; their middle, and
+    the share matched there."""
+    edges = np.asarray(edges, dtype=int)
+    data = np.asarray(data, dtype=int)
+    index = np.arange(len(edges)) + shift
+    keep = (index >= 0) & (index + 1 < len(data))
+    index, edges = index[keep], edges[keep]
+    moving = data[index] != data[index + 1]
+    if moving.sum() < 8:
+        raise ValueError("too few transitions under the edge samples")
+    index, edges = index[moving], edges[moving]
+    launches = frontend.TX_DELAY + (first + index) * UI
+    offsets = latency + np.arange(0.0, UI, EDGE_GRID)
+    instants = launches[None, :] + offsets[:, None]
+    read = window.average(t, vdiff, instants.ravel()).reshape(instants.shape)
+    score = np.mean((read > 0) == (edges[None, :] == 1), axis=1)
+    best = offsets[score >= score.max() - 1e-9]
+    return float(best.mean()), float(score.max())
 
 
 def choose_code(sample_phases, centre):
@@ -228,25 +261,18 @@ def plot_eye(path, t, vdiff, t0, count, sample, title):
     model_figure.save(figure, path)
 
 
-def model_eye(params, bits, first, count, middle):
-    """The model's waveform of the lane's own bits at the DEMUX input, measured as the
-    transistors' eye is: bit n launched at n UI, the eye from bit first on."""
-    t = np.arange(0.0, (first + count + 4) * UI + middle, EYE_STEP)
-    v = stateye.waveform(params, bits, t)
-    return measure.eye(t, v, UI, first * UI + middle - UI / 2, count, bits=bits, lag=first)
-
-
 def whole_lane(bench, blocks, trim, ctle, code, plot=None):
-    """Run the whole lane and take its figures, the front end's eye among them; the pulse
-    response's peak time stands for the latency until the lane's own trace gives it."""
-    peak = blocks["pulse"]["peak_time"]
+    """Run the whole lane and take its figures, the front end's eye among them; the fit run's
+    latency stands for the lane's until the lane's own trace gives it."""
+    peak = blocks["response"]["middle"]
     bits, waves, counts = run_lane(bench, code, trim, ctle, peak + LATENCY_MARGIN)
     return {**lane_figures(bench, bits, waves, peak, blocks, code, plot), "counts": counts}
 
 
 def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
-    """The lane's figures from its traces. peak, the pulse response's peak time from launch,
-    stands for the latency in placing the compared bits; the lane's own trace then gives it."""
+    """The lane's figures from its traces. peak, the fit run's latency from launch to a bit's
+    middle, stands for the lane's in placing the compared bits; the lane's own trace then gives
+    it."""
     t, vdiff, ck2, *rest = waves
     data, edge, clock_i, clock_q, supply = rest[:8], rest[8:16], rest[16], rest[17], rest[18]
     half = bench.vdd / 2
@@ -275,13 +301,19 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
     if abs(front["latency"] - peak) > LATENCY_MARGIN:
         raise spice.SimulationError(
             f"the lane's latency {front['latency'] * 1e12:.1f} ps is more than "
-            f"{LATENCY_MARGIN * 1e12:.1f} ps from the pulse's peak time {peak * 1e12:.1f} ps, "
+            f"{LATENCY_MARGIN * 1e12:.1f} ps from the fit run's {peak * 1e12:.1f} ps, "
             f"which sized the run")
     middle = front["middle"]
     t0 = frontend.TX_DELAY + first * UI + middle - UI / 2
     eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
     energy = measure.energy_per_bit(t, supply, bench.vdd, t0, t0 + count * UI, bits=count)
     gap = clock_gap(t, clock_i, clock_q, t0, t0 + count * UI)
+    try:
+        edge_at, edge_match = edge_instant(
+            t, vdiff, blocks["response"]["window"], edge_words[-COMPARE_WORDS:].reshape(-1),
+            bits[first:first + count], first, balance["shift"], front["latency"])
+    except ValueError as exc:
+        raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
     if plot:
         sample = np.mod(blocks["phases"][code] + blocks["offset"] - t0, UI) / UI
         plot_eye(plot, t, vdiff, t0, count, sample,
@@ -289,6 +321,7 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
             "sent": bits, "launched": len(bits), "front": front,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
+            "edge_at": edge_at, "edge_match": edge_match,
             "rank_setup": min(data_setup[-COMPARE_WORDS:].min(), edge_setup[-COMPARE_WORDS:].min())}
 
 
@@ -328,7 +361,8 @@ def main():
     lane, _, deck_cpu = timed(whole_lane, bench, blocks, trim, ctle, code, args.plot)
     front = lane["front"]
     script_code, miss = choose_code(blocks["phases"] + blocks["offset"], front["centre"])
-    model = model_eye(params, lane["sent"], lane["first"], lane["bits"], front["middle"])
+    model = model_bench.model_eye(params, lane["sent"], lane["first"], lane["bits"],
+                                  front["middle"])
     height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
     width_error = 100 * abs(model["width_ui"] - lane["eye"]["width_ui"]) / lane["eye"]["width_ui"]
 
@@ -342,8 +376,8 @@ def main():
           f"shift {lane['balance']['shift']} bits; {lane['pipeline'] * 1e12:.1f} ps from its eye's "
           f"start to its word")
     print(f"# the lane's latency {front['latency'] * 1e12:.1f} ps, eye middle "
-          f"{front['middle'] * 1e12:.1f} ps after launch; the pulse's peak "
-          f"{blocks['pulse']['peak_time'] * 1e12:.1f} ps after launch sized the run")
+          f"{front['middle'] * 1e12:.1f} ps after launch; the fit run's "
+          f"{blocks['response']['middle'] * 1e12:.1f} ps sized the run")
     print(f"# model's eye of the same {lane['bits']} bits: {model['height'] * 1e3:.1f} mV, "
           f"{model['width_ui']:.3f} UI")
     print(f"prbs_errors = {lane['errors']}")
@@ -359,6 +393,19 @@ def main():
     print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
     print(f"early_late_balance = {lane['balance']['late']:.3f}")
     print(f"edge_errors = {lane['balance']['errors']}")
+    error = code_error(code, script_code)
+    edge_error = blockruns.wrap(lane["edge_at"] - params.edge_phase[code])
+    print(f"# the logic's code {code} against code {script_code}, which centres the data samplers "
+          f"between the lane's own crossings (the front end's eye middle), compared modulo "
+          f"{CODES_PER_UI} codes (a UI): {error:+d} codes")
+    print(f"lock_code_error = {abs(error)}")
+    print(f"# the edge samplers on the lane's own input, through the channel at code {code}: their "
+          f"instant {lane['edge_at'] * 1e12:.2f} ps after a launch, {edge_error * 1e12:+.2f} ps "
+          f"from the model's edge phase (matched {lane['edge_match']:.3f} of the transitions); the "
+          f"data side's switching point through the channel at code {blockruns.VERNIER_CODE} is "
+          f"{blocks['offset'] * 1e12:.2f} ps")
+    print(f"edge_switching_point_ps = {(blocks['offset'] + edge_error) * 1e12:.2f}")
+    print(f"edge_switching_error_ps = {edge_error * 1e12:.2f}")
     print(f"# the logic's codes on the model: trim {trim} ({blocks['ohms'][trim][0]:.2f} and "
           f"{blocks['ohms'][trim][1]:.2f} ohm, DC run), ctle {ctle}, interpolator {code}")
     print(f"trim_code = {trim}")

@@ -1,6 +1,6 @@
 """The model bench: block runs on transistors at one corner, the model they give, and the RTL
 trained on it: the timing margin at 1e-12 at +-200 ppm and the words from a wake to error-free
-words.
+words; at tt, the model against the transistors on a PRBS15 stretch that its fit never saw.
 
     python3 benches/model_bench.py [--corner tt] [--bathtub doc/bathtub_ss.png]
 """
@@ -12,9 +12,11 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import numpy as np  # noqa: E402
+
 import blockruns  # noqa: E402
 import logic  # noqa: E402
-from lib import spice  # noqa: E402
+from lib import measure, spice  # noqa: E402
 from lib.decks import Bench, in_processes  # noqa: E402
 from model import params as model_params, sampler, stateye  # noqa: E402
 
@@ -28,6 +30,46 @@ RJ_UI = 0.01
 TRAIN_SEED = 1
 # the cost of a model word, a printed figure: the process time of this many words at +200 ppm
 COST_WORDS = 500
+# the model's waveform of a run's bits is taken on a grid of EYE_STEP
+EYE_STEP = 0.5e-12
+# the corner at which the model is checked on a stretch its fit never saw
+UNSEEN_CORNER = "tt"
+
+
+def model_eye(params, bits, first, count, middle):
+    """The model's waveform of a run's own bits at the DEMUX input, measured as the
+    transistors' eye is: bit n launched at n UI, the eye from bit first on."""
+    ui = params.ui
+    t = np.arange(0.0, (first + count + 4) * ui + middle, EYE_STEP)
+    v = stateye.waveform(params, bits, t)
+    return measure.eye(t, v, ui, first * ui + middle - ui / 2, count, bits=bits, lag=first)
+
+
+def unseen_check(params, run):
+    """The transistors' eye and the model's over the PRBS15 run's stretch from
+    blockruns.FIT_FIRST, and the model's width against the transistors' (%)."""
+    try:
+        eye, middle = blockruns.run_eye(run)
+        model = model_eye(params, run["bits"], blockruns.FIT_FIRST, blockruns.FIT_BITS, middle)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the unseen stretch: {exc}") from None
+    error = 100 * abs(model["width_ui"] - eye["width_ui"]) / eye["width_ui"]
+    return {"eye": eye, "model": model, "width_error": error, "middle": middle}
+
+
+def print_unseen(check):
+    eye, model = check["eye"], check["model"]
+    last = blockruns.FIT_FIRST + blockruns.FIT_BITS - 1
+    print(f"# the model against the transistors on PRBS15 bits {blockruns.FIT_FIRST} to {last} "
+          f"(seed {blockruns.UNSEEN_SEED:#x}) of a front-end run of their own, through the "
+          f"channel: a stretch that the response's fit never used (it saw PRBS7 alone); the "
+          f"transistors' eye {eye['height'] * 1e3:.1f} mV, {eye['width_ui']:.3f} UI, the model's "
+          f"{model['height'] * 1e3:.1f} mV, {model['width_ui']:.3f} UI (schematic)")
+    print(f"unseen_eye_height_mv = {eye['height'] * 1e3:.1f}")
+    print(f"unseen_eye_width_ui = {eye['width_ui']:.3f}")
+    print(f"unseen_model_eye_height_mv = {model['height'] * 1e3:.1f}")
+    print(f"unseen_model_eye_width_ui = {model['width_ui']:.3f}")
+    print(f"unseen_width_error_pct = {check['width_error']:.2f}")
 
 
 def lane_code(bench, path):
@@ -52,12 +94,13 @@ def model_figures(bench, path, params):
         row = {"wake_words": wake["wake_words"], "wake_after": wake["after"],
                "locked_word": run["locked_word"],
                "wander_pp": run["wander_pp"], "errors": run["errors"],
-               "bits_checked": run["bits_checked"], "margin": 0.0, "words": 0}
+               "bits_checked": run["bits_checked"], "margin": 0.0, "nearer": 0.0, "words": 0}
         # a loop that never locks has no lock point: no open margin
         if run["locked_word"] is not None:
             positions = run["positions"][run["locked_word"] + logic.SETTLE:]
             offsets, ber = stateye.bathtub(params, band, RJ_UI, positions)
-            row.update(margin=stateye.timing_margin(offsets, ber), words=len(positions),
+            row.update(margin=stateye.timing_margin(offsets, ber),
+                       nearer=stateye.nearer_wall(offsets, ber), words=len(positions),
                        offsets=offsets, ber=ber)
         figures["ppm"][ppm] = row
     return figures
@@ -68,13 +111,14 @@ def print_model(bench, params, figures, bathtub=None):
     print(f"# model at {bench.corner['name']}, parameters from this run's block runs "
           f"(schematic): decision band +-{figures['band'] * 1e3:.1f} mV (3 sigma offset "
           f"{3 * params.offset_sigma * 1e3:.1f} mV + sensitivity {params.sensitivity * 1e3:.1f} "
-          f"mV), aperture box {params.aperture * 1e12:.1f} ps, {RJ_UI} UI rms random jitter, no "
+          f"mV), the sampler's measured window ({(params.window[3] - params.window[1]) * 1e12:.1f} "
+          f"ps from 10 to 90 %) in the fitted response, {RJ_UI} UI rms random jitter, no "
           f"voltage noise, crosstalk or supply noise; the BER is an estimate")
     for ppm, row in rows.items():
         print(f"# {ppm:+.0f} ppm: locked at word {row['locked_word']}, wander {row['wander_pp']} "
               f"codes peak to peak over {row['words']} words, {row['errors']} errors in "
-              f"{row['bits_checked']} bits checked, margin {row['margin']:.3f} UI, wake "
-              f"{row['wake_words']} words")
+              f"{row['bits_checked']} bits checked, margin {row['margin']:.3f} UI, twice the "
+              f"nearer wall {row['nearer']:.3f} UI, wake {row['wake_words']} words")
     worst = min(rows, key=lambda ppm: rows[ppm]["margin"])
     if bathtub and "offsets" in rows[worst]:
         stateye.plot_bathtub(bathtub, rows[worst]["offsets"], rows[worst]["ber"],
@@ -83,10 +127,14 @@ def print_model(bench, params, figures, bathtub=None):
     for ppm, row in rows.items():
         label = f"{'plus' if ppm > 0 else 'minus'}{abs(ppm):.0f}ppm"
         print(f"timing_margin_{label}_ui = {row['margin']:.4f}")
+        print(f"twice_nearer_wall_{label}_ui = {row['nearer']:.4f}")
         print(f"wander_{label}_codes = {row['wander_pp']}")
         if row["wake_words"] is not None:
             print(f"wake_{label}_words = {row['wake_words']}")
     print(f"timing_margin_ui = {rows[worst]['margin']:.4f}")
+    # the lock point's own margin (R27): twice its distance to the nearer wall, at the ppm whose
+    # figure is least
+    print(f"twice_nearer_wall_ui = {min(row['nearer'] for row in rows.values()):.4f}")
     missed = [ppm for ppm, row in rows.items() if row["wake_words"] is None]
     if missed:
         # no error-free run followed within the words simulated: a lower bound, not a count
@@ -121,7 +169,8 @@ def main():
     folder = spice.workdir("model", None if spice.under_signoff() else name)
     bench = Bench(name, folder)
     start = time.time()
-    blocks = blockruns.block_runs(bench, edge=args.edge_side, lane=False)
+    unseen = bench.corner["name"] == UNSEEN_CORNER
+    blocks = blockruns.block_runs(bench, edge=args.edge_side, lane=False, unseen=unseen)
     middle = time.time()
     blockruns.print_blocks(bench, blocks)
     blockruns.write_codes(bench, blocks)
@@ -130,6 +179,8 @@ def main():
     params = model_params.load(path)
     figures = model_figures(bench, path, params)
     print_model(bench, params, figures, args.bathtub)
+    if unseen:
+        print_unseen(unseen_check(params, blocks["unseen"]))
     print(f"model_word_cpu_us = {word_cost(params) * 1e6:.1f}")
     print(f"# {bench.corner['name']}: block runs {middle - start:.0f} s, model and logic "
           f"{time.time() - middle:.0f} s")

@@ -53,6 +53,7 @@ class Response:
             raise ValueError("response: at least one pre-cursor and one post-cursor are needed")
         if not (np.isfinite(self.ui) and self.ui > 0 and np.isfinite(self.reference)):
             raise ValueError("response: ui must be positive and reference finite")
+        object.__setattr__(self, "_laid", (self._cursors(0), self._cursors(1)))
 
     @property
     def precursors(self):
@@ -84,13 +85,37 @@ class Response:
         return (self.table[j, history] + np.sum(self.pre[j] * ahead, axis=-1)
                 + np.sum(self.post[j] * behind, axis=-1))
 
+    def _cursors(self, shift):
+        """The linear cursors of each phase laid out on the bits b_(m-K) to b_(m+P+1), for the
+        window of bit m + shift (PHASES x (K + P + 2))."""
+        memory = self.memory
+        laid = np.zeros((PHASES, memory + self.precursors + 2))
+        laid[:, memory + shift + 1:memory + shift + 1 + self.precursors] = self.pre
+        post = memory + shift - np.arange(HISTORY, memory + 1)
+        keep = post >= 0
+        laid[:, post[keep]] = self.post[:, keep]
+        return laid
+
     def voltage(self, t, bit, launch_ui=None):
         """v at the instants t (s on the launch grid, bit n launched at n launch_ui, default one
-        UI), linear between the grid phases."""
-        m, j, fraction = self.phase(t, launch_ui)
-        here = self.at(m, j, bit)
-        later = self.at(m + (j + 1) // PHASES, (j + 1) % PHASES, bit)
-        return (1 - fraction) * here + fraction * later
+        UI), linear between the grid phases: at(m, j) and at the next phase, which after phase
+        PHASES - 1 is phase 0 of window m + 1. The bits from b_(m-K) to b_(m+P+1) are read
+        once; the cursors of window m + 1 leave out b_(m-K), which reaches it no more."""
+        m, j, fraction = self.phase(np.ravel(t), launch_ui)
+        memory = self.memory
+        bits = bit(m[:, None] + np.arange(-memory, self.precursors + 2)[None, :])
+        weights = 2 ** np.arange(HISTORY - 1, -1, -1)
+        history = bits[:, memory - HISTORY + 1:memory + 2][:, ::-1]
+        here = self.table[j, history[:, 1:] @ weights] + \
+            np.einsum("ij,ij->i", self._laid[0][j], bits)
+        following = (j + 1) % PHASES
+        wrapped = j == PHASES - 1
+        later_history = np.where(wrapped, history[:, :HISTORY] @ weights,
+                                 history[:, 1:] @ weights)
+        later_cursors = np.where(wrapped[:, None], self._laid[1][following],
+                                 self._laid[0][following])
+        later = self.table[following, later_history] + np.einsum("ij,ij->i", later_cursors, bits)
+        return ((1 - fraction) * here + fraction * later).reshape(np.shape(t))
 
     def linear(self, m, j, fraction):
         """v at one instant (bit m's window, phase j, fraction past it) as a table and linear

@@ -163,9 +163,9 @@ def sampler_bathtubs(params, band, rj_ui, positions, skews=None, step_ui=1e-3, s
     return offsets, np.array(rows)
 
 
-def timing_margin(offsets_ui, ber, target=TARGET):
-    """Width (UI) of the run of offsets around 0 whose BER is at most target, its ends
-    interpolated in log BER; 0 when the BER at offset 0 is above target."""
+def timing_walls(offsets_ui, ber, target=TARGET):
+    """(left, right): the ends (UI) of the run of offsets around 0 whose BER is at most target,
+    interpolated in log BER; None when the BER at offset 0 is above target."""
     offsets_ui = np.asarray(offsets_ui, dtype=float)
     ber = np.asarray(ber, dtype=float)
     if offsets_ui.ndim != 1 or offsets_ui.shape != ber.shape or offsets_ui.size < 3:
@@ -181,7 +181,7 @@ def timing_margin(offsets_ui, ber, target=TARGET):
     if abs(offsets_ui[centre]) > spacing.max() / 2:
         raise ValueError("offsets do not include 0")
     if ber[centre] > target:
-        return 0.0
+        return None
 
     good = ber <= target
     left, right = centre, centre
@@ -191,8 +191,23 @@ def timing_margin(offsets_ui, ber, target=TARGET):
         right += 1
     if left == 0 or right == len(ber) - 1:
         raise ValueError("the BER stays under target to the end of the scan; widen it")
-    return _crossing(offsets_ui, ber, right, right + 1, target) - \
-        _crossing(offsets_ui, ber, left, left - 1, target)
+    return (_crossing(offsets_ui, ber, left, left - 1, target),
+            _crossing(offsets_ui, ber, right, right + 1, target))
+
+
+def timing_margin(offsets_ui, ber, target=TARGET):
+    """Width (UI) of the run of offsets around 0 whose BER is at most target, its ends
+    interpolated in log BER; 0 when the BER at offset 0 is above target."""
+    walls = timing_walls(offsets_ui, ber, target)
+    return 0.0 if walls is None else walls[1] - walls[0]
+
+
+def nearer_wall(offsets_ui, ber, target=TARGET):
+    """Twice the distance (UI) from offset 0, the lock point, to the nearer wall of the run
+    that timing_margin measures (design review R27): the margin a lock off the opening's
+    centre leaves; 0 when the BER at offset 0 is above target."""
+    walls = timing_walls(offsets_ui, ber, target)
+    return 0.0 if walls is None else 2 * min(-walls[0], walls[1])
 
 
 def _crossing(offsets_ui, ber, inside, outside, target):

@@ -298,8 +298,10 @@ class FakeBench:
 
 
 def fake_blocks():
-    return {"pulse": {"pulse": np.array([0.0, 0.1, 0.05]), "pulse_start": 2.4e-9,
-                      "pulse_step": 1e-12, "baseline": -0.2},
+    from model import response, window
+    made = response.Response(UI, 2.4e-9, np.zeros((64, 8)), np.zeros((64, 2)), np.zeros((64, 18)))
+    return {"response": {"response": made, "waveform": made, "fit": {"first": 40, "last": 166},
+                         "window": window.Window.measured(-27e-12, -6e-12, 2e-12)},
             "offset_seed": 1, "data_phase": np.linspace(0, UI, 64, endpoint=False),
             "edge_phase": np.linspace(0, UI, 64, endpoint=False), "sampler_skew": np.zeros(8),
             "sampler_offset": np.zeros(8), "offset_sigma": 3e-3, "sensitivity": 1e-3,
@@ -332,7 +334,9 @@ def test_write_params_file_loads_in_the_model(tmp_path):
     path = tmp_path / "model.json"
     blockruns.write_params(FakeBench(), fake_blocks(), path)
     params = model.params.load(path)
-    assert params.pulse_start == pytest.approx(2.4e-9)
+    assert params.response_reference == pytest.approx(2.4e-9)
+    assert np.shape(params.response_post) == (64, 18)
+    assert params.window == pytest.approx((-26.25e-12, -21e-12, 0.0, 8e-12, 10e-12))
     assert len(params.data_phase) == 64 and params.term_ohms[0] == (50.0, 50.1)
 
 
@@ -342,7 +346,7 @@ def test_write_params_refuses_a_short_list_or_a_nan(tmp_path):
     with pytest.raises(ValueError):
         blockruns.write_params(FakeBench(), short, tmp_path / "short.json")
     broken = fake_blocks()
-    broken["aperture"] = float("nan")
+    broken["offset_sigma"] = float("nan")
     with pytest.raises(ValueError):
         blockruns.write_params(FakeBench(), broken, tmp_path / "nan.json")
     assert not (tmp_path / "short.json").exists() and not (tmp_path / "nan.json").exists()

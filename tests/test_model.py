@@ -443,3 +443,15 @@ def test_positions_lie_within_the_main_bits_window():
     # the triangle's peak is at 1 UI, and the window is centred on it
     assert case.response_reference == pytest.approx(UI / 2)
     assert UI / 2 <= lane.positions[0] < 1.5 * UI
+
+
+def test_nearer_wall_sees_an_off_centre_lock():
+    offsets = np.round(np.arange(-500, 501) * 1e-3, 12)
+    # walls at -0.1 and +0.2 UI from the lock point: a margin of 0.3 UI, twice the nearer 0.2
+    ber = np.where(offsets > 0, 10.0 ** (-12 + 40 * (offsets - 0.2)),
+                   10.0 ** (-12 - 80 * (offsets + 0.1)))
+    ber = np.minimum(ber, 0.5)
+    assert stateye.timing_margin(offsets, ber) == pytest.approx(0.3, abs=1e-9)
+    assert stateye.nearer_wall(offsets, ber) == pytest.approx(0.2, abs=1e-9)
+    assert stateye.timing_walls(offsets, ber) == pytest.approx((-0.1, 0.2), abs=1e-9)
+    assert stateye.nearer_wall(offsets, np.full(offsets.size, 1e-6)) == 0.0

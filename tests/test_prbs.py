@@ -147,3 +147,21 @@ def test_ngspice_reads_a_400_bit_source(tmp_path):
     difference = np.interp(middle, data[:, 0], data[:, 1] - data[:, 3])
     assert np.array_equal((difference > 0).astype(int), bits)
     assert np.allclose(np.abs(difference), 0.6, atol=1e-6)
+
+
+def test_prbs15_period_balance_and_recurrence():
+    bits = prbs.prbs15(2 * prbs.PERIOD15 + 20)
+    assert np.array_equal(bits[:prbs.PERIOD15 + 20][-20:], bits[:20])
+    assert bits[:prbs.PERIOD15].sum() == 2 ** 14
+    n = np.arange(15, 500)
+    assert np.array_equal(bits[n], bits[n - 14] ^ bits[n - 15])
+    # no shorter period: every 15-bit state but zero appears once in a period
+    states = [int("".join(map(str, bits[k:k + 15])), 2) for k in range(prbs.PERIOD15)]
+    assert len(set(states)) == prbs.PERIOD15 and 0 not in states
+
+
+def test_prbs15_seed_is_the_first_fifteen_bits_and_bad_seeds_fail():
+    assert list(prbs.prbs15(15, seed=0x4001)) == [1] + [0] * 13 + [1]
+    for seed in (0, 2 ** 15, -1, True, 1.5):
+        with pytest.raises(ValueError):
+            prbs.prbs15(20, seed=seed)

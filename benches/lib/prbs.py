@@ -1,8 +1,25 @@
-"""PRBS7 bits and the bench transmitter's differential PWL source."""
+"""PRBS7 and PRBS15 bits and the bench transmitter's differential PWL source."""
 import numpy as np
 
 UI = 62.5e-12
 PERIOD = 127
+PERIOD15 = 32767
+
+
+def _sequence(count, seed, order, tap):
+    """count bits of x^order + x^tap + 1, so b[n] = b[n-tap] xor b[n-order]; the seed
+    gives the first `order` bits, most significant first."""
+    if isinstance(seed, (bool, np.bool_)) or not isinstance(seed, (int, np.integer)):
+        raise ValueError(f"seed must be an integer, not {seed!r}")
+    if not 0 < seed < 2 ** order:
+        raise ValueError(f"seed {seed} is not a nonzero {order}-bit state")
+    if isinstance(count, (bool, np.bool_)) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"count must be a positive integer, not {count!r}")
+    bits = np.zeros(max(count, order), dtype=int)
+    bits[:order] = [(seed >> (order - 1 - k)) & 1 for k in range(order)]
+    for n in range(order, count):
+        bits[n] = bits[n - tap] ^ bits[n - order]
+    return bits[:count]
 
 
 def prbs7(count, seed=0x7F):
@@ -10,17 +27,15 @@ def prbs7(count, seed=0x7F):
 
     The seed (1 to 127) gives the first seven bits, most significant first.
     """
-    if isinstance(seed, (bool, np.bool_)) or not isinstance(seed, (int, np.integer)):
-        raise ValueError(f"seed must be an integer, not {seed!r}")
-    if not 0 < seed < 128:
-        raise ValueError(f"seed {seed} is not a nonzero 7-bit state")
-    if isinstance(count, (bool, np.bool_)) or not isinstance(count, (int, np.integer)) or count < 1:
-        raise ValueError(f"count must be a positive integer, not {count!r}")
-    bits = np.zeros(max(count, 7), dtype=int)
-    bits[:7] = [(seed >> (6 - k)) & 1 for k in range(7)]
-    for n in range(7, count):
-        bits[n] = bits[n - 6] ^ bits[n - 7]
-    return bits[:count]
+    return _sequence(count, seed, 7, 6)
+
+
+def prbs15(count, seed=0x7FFF):
+    """count bits of x^15 + x^14 + 1 (ITU-T O.150), so b[n] = b[n-14] xor b[n-15].
+
+    The seed (1 to 32767) gives the first fifteen bits, most significant first.
+    """
+    return _sequence(count, seed, 15, 14)
 
 
 def _bits(bits):

@@ -7,9 +7,10 @@ the run that made it. Nothing is fitted by hand.
 ## Parameter file
 
 One JSON object per corner, in SI units (seconds, volts, ohms). `model.params.load` rejects a file
-with a key missing or unknown, a list of the wrong length, an empty pulse, or a value that is not a
-finite number, and `ui` or `pulse_step` that is not positive or a width, settling time or sigma
-that is negative. Its ValueError names the key. It returns a frozen `model.params.Params` whose
+with a key missing or unknown, a list of the wrong length, a response table whose rows are not 64
+of 8 numbers, cursor lists that are not 64 rows of one length of at least one, window points that
+fall, or a value that is not a finite number, and `ui` that is not positive or a settling time or
+sigma that is negative. Its ValueError names the key. It returns a frozen `model.params.Params` whose
 fields are the keys, lists as tuples; `model.params.save` writes one back, one key a line.
 
 | key | type | meaning |
@@ -17,17 +18,20 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `corner` | string | corner of the block runs (tt, ss, ff) |
 | `source` | string | the command and run that made the file, and "schematic" |
 | `ui` | number | unit interval, 62.5e-12 |
-| `pulse_step` | number | time between samples of `pulse` |
-| `pulse_start` | number | time of `pulse[0]` after the launch of the pulse's bit at the transmitter |
-| `pulse` | list | differential response at the DEMUX input (dp - dn) to one bit of full transmitter swing, less `baseline`; channel, pads, termination, CTLEs and post-amplifier, loaded by the samplers |
-| `baseline` | number | settled dp - dn with every bit zero |
+| `response_reference` | number | start of a bit's window after its launch at the transmitter (s): the window is the UI centred on the middle of the eye of the fit run |
+| `response_table` | 64 rows of 8 | H[j][h], volts: dp - dn at the DEMUX input as the samplers read it (averaged by their window) at phase j (j UI / 64 into the window) for history h = 4 b_m + 2 b_(m-1) + b_(m-2) of the window's bit m and the two before it; the baseline is in it |
+| `response_pre` | 64 rows of P | a_k[j], volts: the linear pre-cursors on b_(m+1) to b_(m+P), a_1 first |
+| `response_post` | 64 rows of K - 2 | c_k[j], volts: the linear post-cursors on b_(m-3) to b_(m-K), c_3 first |
+| `waveform_table` | 64 rows of 8 | the same as `response_table` without the samplers' window: the waveform probed at the DEMUX input, for the deterministic eye |
+| `waveform_pre` | 64 rows | the same as `response_pre`, without the window |
+| `waveform_post` | 64 rows | the same as `response_post`, without the window |
+| `window` | 5 numbers | the sampler's window that the fit applied: the times (s) of its 0, 10, 50, 90 and 100 % points from its 50 % point; all zero for a point sample |
 | `data_phase` | 64 numbers | data samplers' decision instant at each interpolator code (latch clock crossing plus the switching point), modulo `ui`, on the transmitter's launch grid: bit n is launched at n `ui` |
 | `edge_phase` | 64 numbers | the same for the edge samplers, which sit half a UI after the data samplers |
 | `sampler_skew` | 8 numbers | each sampler's instant less its side's mean (data q0 to q3, then edge q0 to q3): duty cycle and quadrature skew |
 | `sampler_offset` | 8 numbers | fixed input-referred offset of each sampler, same order |
 | `offset_sigma` | number | one sigma of the sampler's input-referred offset |
 | `sensitivity` | number | least differential input the sampler resolves in the time it is given |
-| `aperture` | number | width of the window over which the sampler averages its input |
 | `pi_settle` | number | time from a code change at the decoder's outputs until the sampling phase has settled |
 | `bias_settle` | number | time from en rising until the bias is within 1 % of its final value |
 | `clock_start` | number | time from the release of idle and div_rst until the first ck2 edge |
@@ -36,13 +40,37 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `cmp_offset` | number | cal_cmp's input-referred offset, added to `replica_margin` before its sign is taken |
 | `made_from` | string, may be left out | the digest of the circuits and bench files that made the file (benches/blockruns.py `SOURCES`); the logic bench's committed case is held to it by a test |
 
-## Pulse response
+## Response
 
-The pulse is linearly interpolated between its samples and is zero outside them. Both the sampler
-and the statistical eye use it on a grid of at least 512 points a UI, averaged over a box of width
-`aperture` centred on each instant, with the samples under 0.1 % of the peak dropped from both
-ends (`model.pulse.response`). The deterministic waveform leaves the aperture out, to compare with
-a waveform probed at the DEMUX input.
+The front end saturates: the lone bit's pulse at full swing passes the post-amplifier's linear
+range, so a superposition of that pulse copies a saturated edge into every transition (design
+review R24). The model instead holds a response that depends on the data (`model.response`).
+Bit n is launched at n UI; bit m's window is the UI from m UI + `response_reference`. At an
+instant t with tau = t - (m UI + reference) in [0, UI), at grid phase j = 64 tau / UI,
+
+    v(t) = H[j][b_m b_(m-1) b_(m-2)] + sum_{k=1..P} a_k[j] b_(m+k) + sum_{k=3..K} c_k[j] b_(m-k)
+
+so that each of the 8 histories of the last three bits has its own levels and edges, and the bits
+beyond add linearly. Between grid phases v is interpolated linearly; after phase 63 comes phase 0
+of window m + 1.
+
+The lane and the model bench fit it (`model.response.fit`) on the front end's own PRBS7 run
+through the channel at the corner's trim and CTLE codes, loaded by the samplers' input pairs
+(benches/blockruns.py): at each phase, least squares over the 127 bits from bit 40 of the run
+(every history is there), with P = 2 and K = 20. The samplers' response is fitted on the run
+averaged by the sampler's window (`model.window`): the window run (benches/demux.py `aperture`)
+steps the input from -r H to (1 - r) H and finds, for r = 0.9, 0.5 and 0.1, the step time at
+which the decision flips, where a share r of the window's weight lies after the step: the
+window's cumulative weight at 10, 50 and 90 %. The curve through them, carried on at the end
+segments' slopes to 0 and 100 %, is piecewise linear; its derivative, a piecewise-constant
+weight, is the kernel, placed with its 50 % point at the sampling instant (the instant a steep
+symmetric step flips the decision, which the switching point measures). The waveform's response is
+fitted on the run itself, to compare with a waveform probed at the DEMUX input.
+
+`model.pulse.fields` makes both responses from a lone bit's pulse by superposition, H[j][h] =
+baseline + sum over the history's bits of the pulse at their offsets and the cursors the pulse's
+samples: the model fed the old way, linear in every bit. The known-answer tests build their
+cases with it, a box window standing for the sampler's.
 
 ## Bit-level sampler
 
@@ -61,12 +89,9 @@ transmitted(first, count)       # the transmitter's bits first to first + count 
 The transmitter sends PRBS7 (x^7 + x^6 + 1, seed 0x7F, from benches/lib/prbs.py) and has run since
 long before bit 0, so bit n is the pattern's bit n modulo 127 for every n. Bit n is launched at
 n T, where T = `ui` / (1 + ppm 10^-6), so a positive ppm is a faster transmitter. The voltage at
-an instant t is
-
-    v(t) = baseline + sum_n b_n p(t - n T)
-
-with p the aperture-averaged pulse, and a sampler reads 1 when v(t) lies above its
-`sampler_offset`. Data bit k (0 to 31) of word w is sampled at
+an instant t is the samplers' response above, its windows and grid phases taken in fractions of
+T, and a sampler reads 1 when v(t) lies above its `sampler_offset`. Data bit k (0 to 31) of word
+w is sampled at
 
     t = start + (32 w + k) ui + phi + sampler_skew[k mod 4] + x
 
@@ -79,24 +104,28 @@ ui/2 + wrap(`edge_phase` - `data_phase` - ui/2) after data bit k, with the edge 
 offset (entries 4 to 7), where wrap folds into [-ui/2, ui/2). `skip` adds whole UIs to w's grid,
 so that each code keeps its phase against the reference clock through an idle.
 
-The main cursor of a sample is the bit whose launch places the sample within half a UI of the
-pulse's peak. `positions[w]` is word w's data instant before skew and jitter, less the launch of
-the bit whose main cursor it reads, so it lies on [peak - ui/2, peak + ui/2). A word costs about
-0.2 ms of CPU with 67 cursors (the long pulse of tests/test_model.py).
+The main cursor of a sample is the bit whose window holds it. `positions[w]` is word w's data
+instant before skew and jitter, less the launch of the bit whose main cursor it reads, so it lies
+on [reference, reference + ui). A word's cost is a figure of the model bench (model_word_cpu_us).
 
 ## Statistical eye
 
-At a position tau after the main bit's launch, the cursors are c_j = p(tau + j ui), c_0 the main
-cursor. Every other cursor adds 0 or c_j with probability 1/2, and their sum S has the distribution
-of the convolution of those two-point distributions, on a voltage grid of 0.1 mV
-(`model.stateye.isi`). A one reads baseline + c_0 + S and a zero baseline + S. With the decision
-band B = 3 `offset_sigma` + `sensitivity`, the BER at tau is
+At a position tau after the main bit's launch (`model.stateye.cursors`), the response gives a
+table over the bits of the window that holds tau and linear cursors c_j for the others; between
+two grid phases the two phases' tables and cursors are mixed, and where the window is the next
+or the last bit's, the main bit is one of its table's bits or its linear pre-cursor. Each entry of
+the table is as likely as another, so each history of three bits has probability 1/8; the linear
+cursors add 0 or c_j with probability 1/2 each, and their sum S has the distribution of the
+convolution of those two-point distributions, on a voltage grid of 0.1 mV
+(`model.stateye.isi`). With the decision band B = 3 `offset_sigma` + `sensitivity`, the BER at tau is
 
-    BER(tau) = P(baseline + c_0 + S < +B) / 2 + P(baseline + S > -B) / 2
+    BER(tau) = mean over the entries with the main bit 1 of P(H + S < +B) / 2
+             + mean over the entries with the main bit 0 of P(H + S > -B) / 2
 
 `model.stateye.eye` gives the eye at a BER target (0 for the worst pattern): the least one level
-and the greatest zero level reached with a probability above the target, the height at the best
-position and the width over which both clear the band.
+and the greatest zero level reached with a probability above the target, over the entries and S,
+the height at the best position and the width over which both clear the band, over positions a
+UI either side of the window's middle.
 
 ## Bathtub and timing margin
 
@@ -110,19 +139,24 @@ positions are first brought within half a UI of their circular mean, so that a w
 edge of the main cursor's window, where the sampler's labels change bit, stays in one piece. The
 timing margin is the width of the run of offsets around 0 where that BER is at most 1e-12, its ends
 interpolated in log BER on a grid of 0.001 UI or finer, and 0 when the BER at offset 0 is above.
+The margin is the full width of the opening, so it cannot see a lock off its centre: the model
+bench also prints twice the distance from offset 0, the lock point, to the nearer of the two walls
+(`nearer_wall`, design review R27).
 Half the bits change at each wall, so an ideal eye with jitter of sigma loses Q^-1(2e-12) sigma =
 6.937 sigma at each wall. Each sampler's fixed offset is left to the band, whose 3 sigma covers it.
 
 | function | returns |
 |---|---|
 | `decision_band(params)` | B in volts |
-| `cursors(params, position)` | main cursor and the others, pre-cursors first |
+| `cursors(params, position)` | the table's levels with the main bit one and with it zero, each as likely, and the linear cursors, pre-cursors first |
 | `ber(params, position, band)` | BER at one position |
 | `bathtub(params, band, rj_ui, positions, skews=None)` | offsets (UI) and the worst sampler's BER; skews default to the data samplers' |
 | `sampler_bathtubs(...)` | the same, one row a sampler |
 | `timing_margin(offsets_ui, ber, target=1e-12)` | margin in UI |
+| `timing_walls(offsets_ui, ber, target=1e-12)` | the margin's two ends (UI), or None |
+| `nearer_wall(offsets_ui, ber, target=1e-12)` | twice the distance from offset 0 to the nearer end (UI) |
 | `eye(params, target=0.0, band=0.0)` | height, width_ui, centre, left, right (s) |
-| `waveform(params, bits, times, delay=0.0)` | dp - dn at the times, bits[n] launched at delay + n ui, zero bits outside the list |
+| `waveform(params, bits, times, delay=0.0, sampled=False)` | dp - dn at the times from the waveform's response (the samplers' with sampled), bits[n] launched at delay + n ui, zero bits outside the list |
 | `plot_bathtub(path, offsets_ui, ber, title)` | writes a small PNG, returns the margin |
 
 The model assumes random jitter of 0.01 UI rms and an offset in frequency of up to 200 ppm, and
