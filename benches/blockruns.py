@@ -192,8 +192,9 @@ def fit_response(run, window):
         launches = frontend.TX_DELAY + np.arange(len(run["bits"])) * UI
         args = (run["t"], run["vdiff"], run["bits"], launches, middle - UI / 2, FIT_PRECURSORS,
                 FIT_MEMORY, FIT_FIRST)
-        sampled, sampled_fit = model_response.fit(*args, window=window)
-        raw, raw_fit = model_response.fit(*args)
+        last = FIT_FIRST + FIT_BITS - 1
+        sampled, sampled_fit = model_response.fit(*args, window=window, last=last)
+        raw, raw_fit = model_response.fit(*args, last=last)
     except ValueError as exc:
         raise spice.SimulationError(f"the response's fit: {exc}") from None
     return {"response": sampled, "waveform": raw, "fit": sampled_fit, "waveform_fit": raw_fit,

@@ -45,8 +45,10 @@ LATENCY_MARGIN = 2 * UI
 # codes 32 apart are a UI apart, at the same phase of the bits: the logic's code is compared with
 # the code that centres the data samplers modulo this
 CODES_PER_UI = 32
-# the edge samplers' instant is fitted on the lane's own trace on a grid of EDGE_GRID over a UI
+# the edge samplers' instant is fitted on the lane's own trace on a grid of EDGE_GRID over a UI;
+# the trace averaged by the sampler's window is taken on a grid of EYE_GRID
 EDGE_GRID = 0.25e-12
+EYE_GRID = 0.25e-12
 
 # the deck's step control: output step, largest internal step, relative tolerance. Against
 # `.tran 1p` at ff, 5 ps and 2e-3 took 2.4 times fewer time points (7964 against 18839) and 2.0
@@ -139,14 +141,17 @@ def code_error(code, centre_code, period=CODES_PER_UI):
     return int((code - centre_code + period // 2) % period - period // 2)
 
 
-def edge_instant(t, vdiff, window, edges, data, first, shift, latency):
-    """The edge samplers' instant after the launch of the bit before the boundary they sample,
-    fitted on the lane's own DEMUX input averaged by the sampler's window (R26): edges[i] lies
-    between data[i + shift] and data[i + shift + 1], data[i] the bit launched as first + i.
-    Over a grid of EDGE_GRID across a UI from the input's latency (launch to a bit's middle),
-    the instants at which the
-    averaged input's sign matches the edge samples at the transitions best; their middle, and
-    the share matched there."""
+def edge_instant(t, vdiff, window, edges, data, first, shift, expected):
+    """Where the edge samplers sample, against where the model puts them, fitted on the lane's
+    own DEMUX input averaged by the sampler's window (R26).
+
+    edges[i] lies between data[i + shift] and data[i + shift + 1], data[i] the bit launched as
+    first + i; expected is the model's edge instant after the launch of the bit before the
+    boundary. Over offsets from expected on a grid of EDGE_GRID across a UI, the share of the
+    transitions at which the averaged input's sign at the instant matches the edge sample; the
+    best offsets span the interval between the two crossings around the samplers' instant, or
+    run to the grid's end when the samplers lie beyond every crossing (always late or always
+    early). Returns that interval's ends (s), whether it is closed, and the share matched."""
     edges = np.asarray(edges, dtype=int)
     data = np.asarray(data, dtype=int)
     index = np.arange(len(edges)) + shift
@@ -157,12 +162,14 @@ def edge_instant(t, vdiff, window, edges, data, first, shift, latency):
         raise ValueError("too few transitions under the edge samples")
     index, edges = index[moving], edges[moving]
     launches = frontend.TX_DELAY + (first + index) * UI
-    offsets = latency + np.arange(0.0, UI, EDGE_GRID)
-    instants = launches[None, :] + offsets[:, None]
+    offsets = np.arange(-UI / 2, UI / 2, EDGE_GRID)
+    instants = launches[None, :] + expected + offsets[:, None]
     read = window.average(t, vdiff, instants.ravel()).reshape(instants.shape)
     score = np.mean((read > 0) == (edges[None, :] == 1), axis=1)
     best = offsets[score >= score.max() - 1e-9]
-    return float(best.mean()), float(score.max())
+    return {"low": float(best.min()), "high": float(best.max()),
+            "closed": bool(best.min() > offsets[0] and best.max() < offsets[-1]),
+            "matched": float(score.max())}
 
 
 def choose_code(sample_phases, centre):
@@ -266,13 +273,14 @@ def whole_lane(bench, blocks, trim, ctle, code, plot=None):
     latency stands for the lane's until the lane's own trace gives it."""
     peak = blocks["response"]["middle"]
     bits, waves, counts = run_lane(bench, code, trim, ctle, peak + LATENCY_MARGIN)
-    return {**lane_figures(bench, bits, waves, peak, blocks, code, plot), "counts": counts}
+    return {**lane_figures(bench, bits, waves, peak, blocks, code, plot,
+                           blocks["edge_phase"][code]), "counts": counts}
 
 
-def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
+def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0.0):
     """The lane's figures from its traces. peak, the fit run's latency from launch to a bit's
     middle, stands for the lane's in placing the compared bits; the lane's own trace then gives
-    it."""
+    it. edge_phase: the model's edge phase at the code, modulo a UI on the launch grid."""
     t, vdiff, ck2, *rest = waves
     data, edge, clock_i, clock_q, supply = rest[:8], rest[8:16], rest[16], rest[17], rest[18]
     half = bench.vdd / 2
@@ -294,8 +302,13 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
     count = len(stream)
     balance = edge_balance(edge_words[-COMPARE_WORDS:].reshape(-1), stream)
 
+    window = blocks["response"]["window"]
     try:
         front = front_eye(t, vdiff, bits, first)
+        # the same input as the samplers read it, averaged by their window: its middle is where
+        # a sampler's instant (its window's 50 % point) is centred between the crossings
+        grid = np.arange(t[0] - window.times[0], t[-1] - window.times[-1], EYE_GRID)
+        sampled = front_eye(grid, window.average(t, vdiff, grid), bits, first)
     except ValueError as exc:
         raise spice.SimulationError(f"the front end's eye on the lane: {exc}") from None
     if abs(front["latency"] - peak) > LATENCY_MARGIN:
@@ -308,10 +321,12 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
     eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
     energy = measure.energy_per_bit(t, supply, bench.vdd, t0, t0 + count * UI, bits=count)
     gap = clock_gap(t, clock_i, clock_q, t0, t0 + count * UI)
+    # the model's edge instant: its edge phase, after the middle of the bit before the boundary
+    expected = front["latency"] + np.mod(edge_phase - front["latency"], UI)
     try:
-        edge_at, edge_match = edge_instant(
-            t, vdiff, blocks["response"]["window"], edge_words[-COMPARE_WORDS:].reshape(-1),
-            bits[first:first + count], first, balance["shift"], front["latency"])
+        edge_at = edge_instant(t, vdiff, window,
+                               edge_words[-COMPARE_WORDS:].reshape(-1), bits[first:first + count],
+                               first, balance["shift"], expected)
     except ValueError as exc:
         raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
     if plot:
@@ -319,9 +334,9 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
         plot_eye(plot, t, vdiff, t0, count, sample,
                  f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
-            "sent": bits, "launched": len(bits), "front": front,
+            "sent": bits, "launched": len(bits), "front": front, "sampled": sampled,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
-            "edge_at": edge_at, "edge_match": edge_match,
+            "edge_at": edge_at, "edge_expected": expected,
             "rank_setup": min(data_setup[-COMPARE_WORDS:].min(), edge_setup[-COMPARE_WORDS:].min())}
 
 
@@ -359,8 +374,9 @@ def main():
     peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, ctle)
     trained = time.time()
     lane, _, deck_cpu = timed(whole_lane, bench, blocks, trim, ctle, code, args.plot)
-    front = lane["front"]
+    front, sampled = lane["front"], lane["sampled"]
     script_code, miss = choose_code(blocks["phases"] + blocks["offset"], front["centre"])
+    centre_code, centre_miss = choose_code(blocks["phases"] + blocks["offset"], sampled["centre"])
     model = model_bench.model_eye(params, lane["sent"], lane["first"], lane["bits"],
                                   front["middle"])
     height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
@@ -393,17 +409,25 @@ def main():
     print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
     print(f"early_late_balance = {lane['balance']['late']:.3f}")
     print(f"edge_errors = {lane['balance']['errors']}")
-    error = code_error(code, script_code)
-    edge_error = blockruns.wrap(lane["edge_at"] - params.edge_phase[code])
-    print(f"# the logic's code {code} against code {script_code}, which centres the data samplers "
-          f"between the lane's own crossings (the front end's eye middle), compared modulo "
-          f"{CODES_PER_UI} codes (a UI): {error:+d} codes")
+    error = code_error(code, centre_code)
+    edge = lane["edge_at"]
+    edge_error = (edge["low"] + edge["high"]) / 2
+    print(f"# the logic's code {code} against code {centre_code}, which centres the data samplers "
+          f"between the lane's own crossings as they read them (the middle of the eye of the "
+          f"lane's DEMUX input averaged by the sampler's window, {sampled['centre'] * 1e12:.2f} ps "
+          f"from the launch phase, {centre_miss * 1e12:.2f} ps from the code's instant), compared "
+          f"modulo {CODES_PER_UI} codes (a UI): {error:+d} codes; the input's own eye middle "
+          f"gives code {script_code}")
     print(f"lock_code_error = {abs(error)}")
-    print(f"# the edge samplers on the lane's own input, through the channel at code {code}: their "
-          f"instant {lane['edge_at'] * 1e12:.2f} ps after a launch, {edge_error * 1e12:+.2f} ps "
-          f"from the model's edge phase (matched {lane['edge_match']:.3f} of the transitions); the "
-          f"data side's switching point through the channel at code {blockruns.VERNIER_CODE} is "
-          f"{blocks['offset'] * 1e12:.2f} ps")
+    print(f"# the edge samplers on the lane's own input averaged by the window, through the "
+          f"channel at code {code}: they sample {edge['low'] * 1e12:+.2f} to "
+          f"{edge['high'] * 1e12:+.2f} ps from the model's edge instant "
+          f"{lane['edge_expected'] * 1e12:.2f} ps after a launch (matched {edge['matched']:.3f} "
+          f"of the transitions"
+          + ("" if edge["closed"] else "; beyond every crossing, so the interval runs to the "
+             "search's end and its middle is a bound") +
+          f"); the data side's switching point, through the channel at code "
+          f"{blockruns.VERNIER_CODE}, is {blocks['offset'] * 1e12:.2f} ps")
     print(f"edge_switching_point_ps = {(blocks['offset'] + edge_error) * 1e12:.2f}")
     print(f"edge_switching_error_ps = {edge_error * 1e12:.2f}")
     print(f"# the logic's codes on the model: trim {trim} ({blocks['ohms'][trim][0]:.2f} and "

@@ -177,9 +177,9 @@ def design(bit, m, precursors, memory):
     return np.concatenate(columns, axis=1)
 
 
-def fit(t, v, bits, launches, reference, precursors, memory, first, window=None):
-    """The response by least squares at each grid phase over bits first to the last whose window
-    and pre-cursors lie in the run.
+def fit(t, v, bits, launches, reference, precursors, memory, first, window=None, last=None):
+    """The response by least squares at each grid phase over bits first to last (default the
+    last whose window and pre-cursors lie in the run).
 
     t, v: the trace at the DEMUX input (s, V); bits[n] launched at launches[n] (s), one UI
     apart; reference: the start of a bit's window after its launch (s); precursors P, memory K;
@@ -216,7 +216,12 @@ def fit(t, v, bits, launches, reference, precursors, memory, first, window=None)
     # pre-cursors were launched
     reach = (window.times[-1] if window is not None else 0.0)
     ends = launches + reference + ui * (PHASES - 1) / PHASES + reach
-    last = min(len(bits) - 1 - precursors, int(np.searchsorted(ends, t[-1], side="right")) - 1)
+    reached = min(len(bits) - 1 - precursors,
+                  int(np.searchsorted(ends, t[-1], side="right")) - 1)
+    if last is None:
+        last = reached
+    elif last > reached:
+        raise ValueError(f"fit: the run ends before bit {last}'s window or its pre-cursors")
     m = np.arange(first, last + 1)
     unknowns = ENTRIES + precursors + memory - HISTORY + 1
     if m.size < unknowns:

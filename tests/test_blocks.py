@@ -7,6 +7,7 @@ import pytest
 
 import blockruns
 import blocks
+import frontend
 from lib import decks
 
 UI = 62.5e-12
@@ -479,3 +480,32 @@ def test_smooth_clocks_refuse_a_pulse_they_cannot_read():
     from lib import clocks
     with pytest.raises(ValueError):
         clocks.smooth(["vx x 0 pulse(0 1 0 1p 1p)"])
+
+
+# the response's fit on a front-end run
+
+def test_fit_response_centres_each_window_on_the_eye_and_fits_the_run():
+    from model import pulse, response, window
+    step = 1e-12
+    times = np.arange(2000) * step + 1.5e-9
+    shape = pulse.make(0.3 * np.exp(-0.5 * ((times - 2.5e-9) / 25e-12) ** 2), step, 1.5e-9)
+    made = response.from_pulse(shape, -0.15, UI, 2.5e-9 - UI / 2)
+    bits = blockruns.fit_bits()
+    t = frontend.TX_DELAY + np.arange(0.0, len(bits) * UI + 3e-9, 0.5e-12)
+    run = {"t": t, "vdiff": made.voltage(t - frontend.TX_DELAY, response.bits_from_list(bits)),
+           "bits": bits}
+    found = blockruns.fit_response(run, window.Window.measured(-27e-12, -6e-12, 2e-12))
+    assert found["middle"] == pytest.approx(2.5e-9, abs=0.5e-12)
+    assert found["waveform"].reference == pytest.approx(2.5e-9 - UI / 2, abs=0.5e-12)
+    assert found["waveform_fit"]["worst"] < 2e-3 and found["fit"]["worst"] < 2e-3
+    assert found["fit"]["first"] == blockruns.FIT_FIRST
+    assert found["fit"]["bits"] == blockruns.FIT_BITS
+
+
+def test_fit_response_of_a_garbled_run_fails():
+    from model import window
+    bits = blockruns.fit_bits()
+    t = np.arange(0.0, 2e-9, 1e-12)
+    run = {"t": t, "vdiff": np.zeros_like(t), "bits": bits}
+    with pytest.raises(Exception):
+        blockruns.fit_response(run, window.Window.measured(-27e-12, -6e-12, 2e-12))

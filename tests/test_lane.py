@@ -325,3 +325,51 @@ def test_front_eye_of_an_inverted_stream_fails():
     t, vdiff = received(bits, 2501.0e-12)
     with pytest.raises(ValueError):
         lane.front_eye(t, -vdiff, bits, 48)
+
+
+# the logic's code against the centring code, and the edge samplers on the lane's own input
+
+@pytest.mark.parametrize("code, centre, error", [(55, 22, 1), (13, 45, 0), (0, 31, 1),
+                                                 (31, 0, -1), (6, 10, -4), (16, 0, -16)])
+def test_code_error_compares_modulo_a_ui(code, centre, error):
+    assert lane.code_error(code, centre) == error
+
+
+def edge_case(true_offset, isi=0.25):
+    """The received stream with ISI, so that the crossings spread; edge samples at the box
+    window's reading, true_offset from the crossing of a bit's middle plus half a UI."""
+    from model import window
+    bits = prbs.prbs7(300, seed=frontend.SEED)
+    delay = 2501.0e-12
+    t, vdiff = received(bits, delay, isi=isi, edge=40e-12)
+    box = window.Window.box(10e-12)
+    first, shift = 60, 0
+    data = bits[first:first + 128]
+    expected = delay + UI / 2 + UI / 2
+    instants = frontend.TX_DELAY + (first + np.arange(127)) * UI + expected + true_offset
+    edges = (box.average(t, vdiff, instants) > 0).astype(int)
+    return t, vdiff, box, edges, data, first, shift, expected
+
+
+# the stream's crossings, averaged by the box, fall at 0 and 6 ps from the expected instant
+@pytest.mark.parametrize("true_offset", [0.0, 1e-12, 4e-12])
+def test_edge_instant_brackets_the_samplers(true_offset):
+    t, vdiff, box, edges, data, first, shift, expected = edge_case(true_offset)
+    found = lane.edge_instant(t, vdiff, box, edges, data, first, shift, expected)
+    assert found["matched"] == 1.0 and found["closed"]
+    assert found["low"] - lane.EDGE_GRID <= true_offset <= found["high"] + lane.EDGE_GRID
+    assert found["high"] - found["low"] < 6e-12
+
+
+@pytest.mark.parametrize("true_offset", [-3e-12, 20e-12])
+def test_edge_instant_beyond_every_crossing_is_open(true_offset):
+    t, vdiff, box, edges, data, first, shift, expected = edge_case(true_offset)
+    found = lane.edge_instant(t, vdiff, box, edges, data, first, shift, expected)
+    assert not found["closed"]
+    assert found["low"] - lane.EDGE_GRID <= true_offset <= found["high"] + lane.EDGE_GRID
+
+
+def test_edge_instant_needs_transitions():
+    t, vdiff, box, edges, data, first, shift, expected = edge_case(0.0)
+    with pytest.raises(ValueError):
+        lane.edge_instant(t, vdiff, box, edges[:4], data[:5], first, shift, expected)

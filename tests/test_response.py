@@ -224,3 +224,13 @@ def test_the_response_refuses_a_short_table():
         response.Response(UI, 0.0, np.zeros((63, 8)), np.zeros((64, 1)), np.zeros((64, 1)))
     with pytest.raises(ValueError):
         response.Response(UI, 0.0, np.zeros((64, 8)), np.zeros((64, 0)), np.zeros((64, 1)))
+
+
+def test_a_fit_to_a_given_last_bit_and_past_the_run():
+    made = known()
+    bits = prbs.prbs7(260)
+    t, v = trace_of(made, bits)
+    _, info = response.fit(t, v, bits, launches(len(bits)), REFERENCE, 2, 12, first=20, last=146)
+    assert info["bits"] == 127 and info["last"] == 146
+    with pytest.raises(ValueError, match="ends before"):
+        response.fit(t, v, bits, launches(len(bits)), REFERENCE, 2, 12, first=20, last=400)
