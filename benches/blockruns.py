@@ -46,15 +46,22 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
 # trim and CTLE codes, loaded by the samplers' input pairs as the DEMUX loads them. Bits from
 # FIT_FIRST on are fitted, FIT_BITS of them (a whole period, so every run of up to 7 bits is
 # there once); the run has settled from its DC start by then (the lane's eye is settled from
-# bit 36). FIT_PRECURSORS and FIT_MEMORY bits before and after reach a sample: the lone bit's
-# pulse fell below 0.1 % of its peak 17 UI after its middle at tt, and a fit of the whole
-# lane's trace at tt with 20 post-cursors left its last under 1.5 mV. FIT_TAIL covers the flight
-# to the DEMUX input (2.50 ns at tt) and the window after the last fitted bit. The run takes
-# time steps of FIT_STEP, as the pulse runs did (see doc/design-notes.md for its check)
+# bit 36). Each bit's window starts FIT_LEAD before half a UI ahead of the middle of the run's eye,
+# so that each crossing lies about a quarter UI into the window of the bit it leads to, where the
+# transition and the bit before it are in the table: at tt, against windows centred on the eye,
+# the model's eye on the fit's own bits came 2.8 % wider than the run's instead of 4.2 %, and on
+# the PRBS15 stretch 1.2 % instead of 2.3 %. FIT_PRECURSORS and FIT_MEMORY bits after and before
+# reach a sample: the lone bit's pulse fell below 0.1 % of its peak 17 UI after its middle at tt;
+# 24 bits of memory against 20 took the residual from 6.50 to 5.74 mV rms and the eye's width
+# error to 1.8 % (1.0 % on PRBS15), 30 bits no further. FIT_TAIL covers the flight to the DEMUX
+# input (2.50 ns at tt) and the window after the last fitted bit. The run takes time steps of
+# FIT_STEP, as the pulse runs did: against 1 ps at tt the fitted tables moved by under 0.6 mV and
+# the run's eye by 0.3 mV and 0.0005 UI, for 34 CPU-s against 50
 FIT_FIRST = 40
 FIT_BITS = prbs.PERIOD
+FIT_LEAD = UI / 4
 FIT_PRECURSORS = 2
-FIT_MEMORY = 20
+FIT_MEMORY = 24
 FIT_TAIL = 3.2e-9
 FIT_STEP = "2p"
 # the model is checked at tt on a PRBS15 stretch that the fit never saw, as long, from a run of
@@ -186,12 +193,13 @@ def window_of(figures):
 
 def fit_response(run, window):
     """The samplers' response (the run averaged by the window) and the waveform's, fitted on the
-    run from FIT_FIRST, the window of each bit centred on the eye's middle."""
+    run from FIT_FIRST, the window of each bit from FIT_LEAD before half a UI ahead of the
+    middle of the run's eye."""
     try:
         eye, middle = run_eye(run)
         launches = frontend.TX_DELAY + np.arange(len(run["bits"])) * UI
-        args = (run["t"], run["vdiff"], run["bits"], launches, middle - UI / 2, FIT_PRECURSORS,
-                FIT_MEMORY, FIT_FIRST)
+        args = (run["t"], run["vdiff"], run["bits"], launches, middle - UI / 2 - FIT_LEAD,
+                FIT_PRECURSORS, FIT_MEMORY, FIT_FIRST)
         last = FIT_FIRST + FIT_BITS - 1
         sampled, sampled_fit = model_response.fit(*args, window=window, last=last)
         raw, raw_fit = model_response.fit(*args, last=last)

@@ -484,7 +484,7 @@ def test_smooth_clocks_refuse_a_pulse_they_cannot_read():
 
 # the response's fit on a front-end run
 
-def test_fit_response_centres_each_window_on_the_eye_and_fits_the_run():
+def test_fit_response_places_each_window_by_the_eye_and_fits_the_run():
     from model import pulse, response, window
     step = 1e-12
     times = np.arange(2000) * step + 1.5e-9
@@ -496,7 +496,8 @@ def test_fit_response_centres_each_window_on_the_eye_and_fits_the_run():
            "bits": bits}
     found = blockruns.fit_response(run, window.Window.measured(-27e-12, -6e-12, 2e-12))
     assert found["middle"] == pytest.approx(2.5e-9, abs=0.5e-12)
-    assert found["waveform"].reference == pytest.approx(2.5e-9 - UI / 2, abs=0.5e-12)
+    assert found["waveform"].reference == pytest.approx(2.5e-9 - UI / 2 - blockruns.FIT_LEAD,
+                                                        abs=0.5e-12)
     assert found["waveform_fit"]["worst"] < 2e-3 and found["fit"]["worst"] < 2e-3
     assert found["fit"]["first"] == blockruns.FIT_FIRST
     assert found["fit"]["bits"] == blockruns.FIT_BITS

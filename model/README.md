@@ -18,7 +18,7 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `corner` | string | corner of the block runs (tt, ss, ff) |
 | `source` | string | the command and run that made the file, and "schematic" |
 | `ui` | number | unit interval, 62.5e-12 |
-| `response_reference` | number | start of a bit's window after its launch at the transmitter (s): the window is the UI centred on the middle of the eye of the fit run |
+| `response_reference` | number | start of a bit's window after its launch at the transmitter (s): the fit run's eye middle less three quarters of a UI, so that each crossing lies a quarter UI into a window |
 | `response_table` | 64 rows of 8 | H[j][h], volts: dp - dn at the DEMUX input as the samplers read it (averaged by their window) at phase j (j UI / 64 into the window) for history h = 4 b_m + 2 b_(m-1) + b_(m-2) of the window's bit m and the two before it; the baseline is in it |
 | `response_pre` | 64 rows of P | a_k[j], volts: the linear pre-cursors on b_(m+1) to b_(m+P), a_1 first |
 | `response_post` | 64 rows of K - 2 | c_k[j], volts: the linear post-cursors on b_(m-3) to b_(m-K), c_3 first |
@@ -57,15 +57,17 @@ of window m + 1.
 The lane and the model bench fit it (`model.response.fit`) on the front end's own PRBS7 run
 through the channel at the corner's trim and CTLE codes, loaded by the samplers' input pairs
 (benches/blockruns.py): at each phase, least squares over the 127 bits from bit 40 of the run
-(every history is there), with P = 2 and K = 20. The samplers' response is fitted on the run
-averaged by the sampler's window (`model.window`): the window run (benches/demux.py `aperture`)
+(every history is there), with P = 2 and K = 24, each bit's window starting three quarters of
+a UI before the middle of the run's eye: each crossing then lies a quarter UI into the window of
+the bit it leads to, where the transition and the bit before it are in the table. The samplers'
+response is fitted on the run averaged by the sampler's window (`model.window`): the window run (benches/demux.py `aperture`)
 steps the input from -r H to (1 - r) H and finds, for r = 0.9, 0.5 and 0.1, the step time at
 which the decision flips, where a share r of the window's weight lies after the step: the
 window's cumulative weight at 10, 50 and 90 %. The curve through them, carried on at the end
 segments' slopes to 0 and 100 %, is piecewise linear; its derivative, a piecewise-constant
 weight, is the kernel, placed with its 50 % point at the sampling instant (the instant a steep
-symmetric step flips the decision, which the switching point measures). The waveform's response is
-fitted on the run itself, to compare with a waveform probed at the DEMUX input.
+symmetric step flips the decision, which the switching point measures). The waveform's response
+is fitted on the run itself, to compare with a waveform probed at the DEMUX input.
 
 `model.pulse.fields` makes both responses from a lone bit's pulse by superposition, H[j][h] =
 baseline + sum over the history's bits of the pulse at their offsets and the cursors the pulse's
