@@ -228,16 +228,19 @@ def flip_time(times, decisions):
 
 
 def window_points(flips):
-    """10 %, 50 % and 90 % points of the sampling window and the 10 % to 90 % aperture.
+    """The sampling window's cumulative weight at each measured share, and its 10 % to 90 %
+    aperture.
 
     flips: {r: flip_time} for a step of height H on a DC of -r H; the decision flips where a
     share r of the window's weight lies after the step, so the r = 0.9 flip is the window's
-    10 % point and the r = 0.1 flip its 90 % point.
+    10 % point and the r = 0.1 flip its 90 % point. r = 0.1, 0.5 and 0.9 are needed, others
+    (0.3, 0.7) add their points. Returns p10, p50, p90, any others (p30, p70) and aperture.
     """
-    if sorted(flips) != [0.1, 0.5, 0.9]:
-        raise ValueError("flip times at r = 0.1, 0.5 and 0.9 are needed")
-    points = {round(1 - r, 1): float(flips[r]) for r in flips}
-    if not points[0.1] <= points[0.5] <= points[0.9]:
+    if not {0.1, 0.5, 0.9} <= set(flips) or any(not 0 < r < 1 for r in flips):
+        raise ValueError("flip times at r = 0.1, 0.5 and 0.9 are needed, and shares inside 0 to 1")
+    points = {round(1 - r, 2): float(flips[r]) for r in flips}
+    order = sorted(points)
+    if any(points[a] > points[b] for a, b in zip(order, order[1:])):
         raise ValueError("the window's points are out of order")
-    return {"p10": points[0.1], "p50": points[0.5], "p90": points[0.9],
-            "aperture": points[0.9] - points[0.1]}
+    result = {f"p{round(100 * share)}": points[share] for share in order}
+    return {**result, "aperture": points[0.9] - points[0.1]}

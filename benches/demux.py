@@ -361,9 +361,12 @@ FULL = 0.25  # half the post-amp's 0.5 Vppd
 APERTURE_STEP = 40e-3
 APERTURE_EDGE = 2e-12
 # each flip is placed within 1 ps: a grid of 1 ps gave the same window at tt within 1 ps for
-# twice the copies
+# twice the copies. r = 0.3 and 0.7 add the 70 % and 30 % points, so that the model's kernel, the
+# derivative of the cumulative weight (model/window.py), follows the window's shape between the
+# 10, 50 and 90 % points; each grid spans its two neighbours'
 APERTURE_GRID = 2e-12
-APERTURE_SPANS = {0.1: (-25e-12, 25e-12), 0.5: (-40e-12, 10e-12), 0.9: (-75e-12, -10e-12)}
+APERTURE_SPANS = {0.1: (-25e-12, 25e-12), 0.3: (-40e-12, 25e-12), 0.5: (-40e-12, 10e-12),
+                  0.7: (-75e-12, 10e-12), 0.9: (-75e-12, -10e-12)}
 
 
 def _copy_clocks(tag):
@@ -437,8 +440,10 @@ def aperture(folder, corner=None):
 
     Each copy's input steps by APERTURE_STEP from -r times it, at a time on a 2 ps grid
     around the clock's falling crossing; its single decision is read in the following hold.
-    The flip of each r is found on the grid by coarse_to_fine. Returns the window's 10, 50 and
-    90 % points from the latch clock's crossing at the latch, and the 10 to 90 % aperture.
+    The flip of each r is found on the grid by coarse_to_fine. A share r of the window's weight
+    lies after the flip, so the flips trace the window's cumulative weight: returns its 10, 30,
+    50, 70 and 90 % points from the latch clock's crossing at the latch, and the 10 to 90 %
+    aperture.
     """
     folder = pathlib.Path(folder)
     period, cm = 2 * CLOCK, data_cm(folder, corner)

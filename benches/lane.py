@@ -426,7 +426,7 @@ def main():
           f"of the transitions"
           + ("" if edge["closed"] else "; beyond every crossing, so the interval runs to the "
              "search's end and its middle is a bound") +
-          f"); the data side's switching point, through the channel at code "
+          f"); the data side's switching point, on steep steps at code "
           f"{blockruns.VERNIER_CODE}, is {blocks['offset'] * 1e12:.2f} ps")
     print(f"edge_switching_point_ps = {(blocks['offset'] + edge_error) * 1e12:.2f}")
     print(f"edge_switching_error_ps = {edge_error * 1e12:.2f}")

@@ -40,17 +40,20 @@ class Window:
         return cls([-width / 2, width / 2], [0.0, 1.0])
 
     @classmethod
-    def measured(cls, p10, p50, p90):
-        """From the window run's 10, 50 and 90 % points (s, any common origin): the curve through
-        them, its first and last segments carried on at their slopes down to 0 and up to 1,
-        moved so that its 50 % point is at 0."""
-        p10, p50, p90 = (float(x) for x in (p10, p50, p90))
-        if not p10 < p50 < p90:
-            raise ValueError("window: the 10, 50 and 90 % points must rise")
-        start = p10 - (p50 - p10) * 0.1 / 0.4
-        stop = p90 + (p90 - p50) * 0.1 / 0.4
-        times = np.array([start, p10, p50, p90, stop]) - p50
-        return cls(times, [0.0, 0.1, 0.5, 0.9, 1.0])
+    def measured(cls, points):
+        """From the window run's points {share: time} (s, any common origin; 0.5 among them and
+        at least one share either side): the curve through them, its first and last segments
+        carried on at their slopes down to 0 and up to 1, moved so that its 50 % point is at 0."""
+        shares = np.array(sorted(points), dtype=float)
+        times = np.array([points[share] for share in sorted(points)], dtype=float)
+        if 0.5 not in points or shares[0] <= 0 or shares[-1] >= 1 or len(shares) < 3:
+            raise ValueError("window: the 50 % point and a point either side are needed")
+        if not (np.all(np.isfinite(times)) and np.all(np.diff(times) > 0)):
+            raise ValueError("window: the points must rise with the share")
+        start = times[0] - (times[1] - times[0]) * shares[0] / (shares[1] - shares[0])
+        stop = times[-1] + (times[-1] - times[-2]) * (1 - shares[-1]) / (shares[-1] - shares[-2])
+        times = np.concatenate([[start], times, [stop]]) - points[0.5]
+        return cls(times, np.concatenate([[0.0], shares, [1.0]]))
 
     @property
     def points(self):

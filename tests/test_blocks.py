@@ -302,7 +302,7 @@ def fake_blocks():
     from model import response, window
     made = response.Response(UI, 2.4e-9, np.zeros((64, 8)), np.zeros((64, 2)), np.zeros((64, 18)))
     return {"response": {"response": made, "waveform": made, "fit": {"first": 40, "last": 166},
-                         "window": window.Window.measured(-27e-12, -6e-12, 2e-12)},
+                         "window": window.Window.measured({0.1: -27e-12, 0.5: -6e-12, 0.9: 2e-12})},
             "offset_seed": 1, "data_phase": np.linspace(0, UI, 64, endpoint=False),
             "edge_phase": np.linspace(0, UI, 64, endpoint=False), "sampler_skew": np.zeros(8),
             "sampler_offset": np.zeros(8), "offset_sigma": 3e-3, "sensitivity": 1e-3,
@@ -494,7 +494,7 @@ def test_fit_response_places_each_window_by_the_eye_and_fits_the_run():
     t = frontend.TX_DELAY + np.arange(0.0, len(bits) * UI + 3e-9, 0.5e-12)
     run = {"t": t, "vdiff": made.voltage(t - frontend.TX_DELAY, response.bits_from_list(bits)),
            "bits": bits}
-    found = blockruns.fit_response(run, window.Window.measured(-27e-12, -6e-12, 2e-12))
+    found = blockruns.fit_response(run, window.Window.measured({0.1: -27e-12, 0.5: -6e-12, 0.9: 2e-12}))
     assert found["middle"] == pytest.approx(2.5e-9, abs=0.5e-12)
     assert found["waveform"].reference == pytest.approx(2.5e-9 - UI / 2 - blockruns.FIT_LEAD,
                                                         abs=0.5e-12)
@@ -509,4 +509,18 @@ def test_fit_response_of_a_garbled_run_fails():
     t = np.arange(0.0, 2e-9, 1e-12)
     run = {"t": t, "vdiff": np.zeros_like(t), "bits": bits}
     with pytest.raises(Exception):
-        blockruns.fit_response(run, window.Window.measured(-27e-12, -6e-12, 2e-12))
+        blockruns.fit_response(run, window.Window.measured({0.1: -27e-12, 0.5: -6e-12, 0.9: 2e-12}))
+
+
+def test_window_points_with_the_30_and_70_percent_shares():
+    times = np.arange(-40, 21) * 1e-12
+    from math import erf
+    after = np.array([0.5 * (1 - erf((x + 5e-12) / (4e-12 * np.sqrt(2)))) for x in times])
+    table = {r: (after > r).astype(int) for r in (0.1, 0.3, 0.5, 0.7, 0.9)}
+    points = blocks.window_points(flips(times, table))
+    assert sorted(points) == ["aperture", "p10", "p30", "p50", "p70", "p90"]
+    assert points["p30"] == pytest.approx(-5e-12 - 0.5244 * 4e-12, abs=0.5e-12)
+    assert points["p70"] == pytest.approx(-5e-12 + 0.5244 * 4e-12, abs=0.5e-12)
+    window = blockruns.window_of({f"aperture_{key}_ps": value * 1e12
+                                  for key, value in points.items()})
+    assert window.cumulative(points["p30"] - points["p50"]) == pytest.approx(0.3)

@@ -142,7 +142,7 @@ def _plateau_samples(cursors):
 
 
 def test_a_window_applied_to_a_step_gives_its_share_after_the_step():
-    curve = window.Window.measured(-27.6e-12, -6.6e-12, 2.4e-12)
+    curve = window.Window.measured({0.1: -27.6e-12, 0.5: -6.6e-12, 0.9: 2.4e-12})
     # a unit step at 1 ns, a 0.01 ps ramp
     t = np.array([0.0, 1e-9 - 5e-15, 1e-9 + 5e-15, 2e-9])
     v = np.array([0.0, 0.0, 1.0, 1.0])
@@ -156,7 +156,7 @@ def test_a_window_applied_to_a_step_gives_its_share_after_the_step():
 
 def test_a_window_of_a_ramp_reads_the_ramp_at_its_mean():
     # the kernel's mean lies 3.8 ps before its 50 % point for the measured tt window
-    curve = window.Window.measured(-27.6e-12, -6.6e-12, 2.4e-12)
+    curve = window.Window.measured({0.1: -27.6e-12, 0.5: -6.6e-12, 0.9: 2.4e-12})
     starts, stops, density = curve.segments
     mean = np.sum(density * (stops ** 2 - starts ** 2) / 2)
     t = np.array([0.0, 1e-9])
@@ -234,3 +234,17 @@ def test_a_fit_to_a_given_last_bit_and_past_the_run():
     assert info["bits"] == 127 and info["last"] == 146
     with pytest.raises(ValueError, match="ends before"):
         response.fit(t, v, bits, launches(len(bits)), REFERENCE, 2, 12, first=20, last=400)
+
+
+def test_a_window_from_five_points_follows_them():
+    points = {0.1: -20e-12, 0.3: -9e-12, 0.5: -5e-12, 0.7: -2e-12, 0.9: 4e-12}
+    curve = window.Window.measured(points)
+    for share, time in points.items():
+        assert curve.cumulative(time + 5e-12) == pytest.approx(share)
+    # the end segments carried on at their slopes: 11 ps for 20 % before, 6 ps for 20 % after
+    assert curve.times[0] == pytest.approx(-15e-12 - 5.5e-12)
+    assert curve.times[-1] == pytest.approx(9e-12 + 3e-12)
+    with pytest.raises(ValueError):
+        window.Window.measured({0.1: -20e-12, 0.9: 4e-12})
+    with pytest.raises(ValueError):
+        window.Window.measured({0.1: -2e-12, 0.5: -5e-12, 0.9: 4e-12})
