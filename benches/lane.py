@@ -376,7 +376,7 @@ def main():
     lane, _, deck_cpu = timed(whole_lane, bench, blocks, trim, ctle, code, args.plot)
     front, sampled = lane["front"], lane["sampled"]
     script_code, miss = choose_code(blocks["phases"] + blocks["offset"], front["centre"])
-    centre_code, centre_miss = choose_code(blocks["phases"] + blocks["offset"], sampled["centre"])
+    centre_code, _ = choose_code(blocks["phases"] + blocks["offset"], sampled["centre"])
     model = model_bench.model_eye(params, lane["sent"], lane["first"], lane["bits"],
                                   front["middle"])
     height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
@@ -409,16 +409,17 @@ def main():
     print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
     print(f"early_late_balance = {lane['balance']['late']:.3f}")
     print(f"edge_errors = {lane['balance']['errors']}")
-    error = code_error(code, centre_code)
+    error = code_error(code, script_code)
     edge = lane["edge_at"]
     edge_error = (edge["low"] + edge["high"]) / 2
-    print(f"# the logic's code {code} against code {centre_code}, which centres the data samplers "
-          f"between the lane's own crossings as they read them (the middle of the eye of the "
-          f"lane's DEMUX input averaged by the sampler's window, {sampled['centre'] * 1e12:.2f} ps "
-          f"from the launch phase, {centre_miss * 1e12:.2f} ps from the code's instant), compared "
-          f"modulo {CODES_PER_UI} codes (a UI): {error:+d} codes; the input's own eye middle "
-          f"gives code {script_code}")
+    print(f"# the logic's code {code} against code {script_code}, which centres the data samplers "
+          f"between the crossings of the lane's own DEMUX input (its eye middle, "
+          f"{front['centre'] * 1e12:.2f} ps from the launch phase, {miss * 1e12:.2f} ps from the "
+          f"code's instant), compared modulo {CODES_PER_UI} codes (a UI): {error:+d} codes; the "
+          f"same input averaged by the sampler's measured window gives code {centre_code} "
+          f"({code_error(code, centre_code):+d})")
     print(f"lock_code_error = {abs(error)}")
+    print(f"lock_code_error_windowed = {abs(code_error(code, centre_code))}")
     print(f"# the edge samplers on the lane's own input averaged by the window, through the "
           f"channel at code {code}: they sample {edge['low'] * 1e12:+.2f} to "
           f"{edge['high'] * 1e12:+.2f} ps from the model's edge instant "
