@@ -333,6 +333,60 @@ ps; with the sign-select gates driven so instead, the 0.21 ps at tt stayed. At 1
 time steps codes 8 and 24 at tt lay 0.21 ps off, so the departure is the circuit's, not the
 solver's. The two sweeps of 16 codes stay.
 
+**The lone bit's superposition put the model's crossings late (design review R24).** The model
+superposed a lone bit at full swing, whose 549 mV peak at tt passes the post-amplifier's 0.5 Vppd
+linear range, so every modelled transition copied a saturated edge: the model's eye was 10.7 % (tt)
+and 11.9 % (ff) wider than the transistors', and at the logic's code the edge samplers on
+transistors read late (balance 0.781 at ss, 1.000 at ff). The model now holds a response with an
+entry for each history of three bits and linear cursors beyond, fitted by least squares at each of
+64 phases a UI on the front end's own PRBS7 run through the channel (model/response.py). Its eye of
+the lane's own bits lies 0.64, 0.57 and 1.64 % from the transistors' in width at tt, ss and ff
+(lane bench, 94e07fc and 1018c73, schematic), and on a PRBS15 stretch that the fit never saw
+within the model bench's figure unseen_width_error_pct.
+
+**Windows centred on the eye left the earliest crossings late.** With each bit's window the UI
+centred on the fit run's eye middle, the model's eye of the fit's own bits came 4.2 % wider than
+the run's at tt (0.871 against 0.836 UI), its earliest crossings up to 1.9 ps late: they lay at a
+window's end, where the next bit is a linear pre-cursor and its interplay with the run before it
+is lost. Starting each window three quarters of a UI before the eye middle puts every crossing a
+quarter UI into the window of the bit it leads to, in the table: 2.8 %, and with 24 bits of memory
+instead of 20 (residual 5.7 against 6.5 mV rms) 1.8 % (1.0 % on the PRBS15 stretch).
+
+**The switching sweep through the channel could not place the switching point (R26).** The data
+side's sweep, 120 bits through the channel, gave 92 readings that matched the window-averaged
+input equally over offsets from -9 to +5.75 ps at tt: the channel's edges spread the crossings, and
+few readings fall near one. The sweep stays on steep steps straight into the pads, whose decisions
+flip where the step passes the window's 50 % point and place the window on the latch clock's
+crossing within 0.25 ps. The edge side is checked through the channel at the logic's code on the
+lane's own deck (edge_switching_error_ps): +0.75 to +1.00 ps at tt, +3.00 to +3.25 ps at ss and at
+least +5.5 ps at ff from the model's edge instant.
+
+**The edge samplers still read late at ss and ff (open).** With the fitted response the logic's code
+is 13, 7 and 55 at tt, ss and ff against 12, 4 and 54 from the lane's own eye middle, and the edge
+DEMUX's balance is 0.484, 0.969 and 1.000 (lane bench, 94e07fc and 1018c73, schematic): the rows
+lock_code_error (3 codes at ss) and edge_balance (ss and ff) are missed. The model's eye now agrees
+with the transistors', so the cause is where the model puts the samplers, not the waveform. Two
+parts are seen. First, the sampler is not linear: the window run's 40 mV step gives a window 40 ps
+wide (10 to 90 %) at ss with its 50 % point 8.6 ps before the latch clock's crossing, while a
+400 mV step gives 12 ps with its 50 % point at 4.5 ps before it, and at 500 mV the flips are out of
+order. The kernel taken from the small step reads a large transition at its mean, 3 to 4 ps before
+its 50 % point; on the lane's own trace at ss a box kernel about the 50 % point places the edge
+samplers within +0.75 to +1.00 ps, the measured kernel at +3.0 ps. Second, at ff every kernel
+leaves the edge samplers at least 4 ps late: the switching point taken on steep over-equalised
+steps grows from -1.0 ps at tt to -3.75 and -8.75 ps at ss and ff, as R26 saw, and the sweep through
+the channel could not resolve it. Not mended: a window measured at the transitions' own swing and a
+switching point through the channel with enough readings near the crossings are the next steps.
+
+**The centring code read on the window-averaged eye hid the miss at ss.** Comparing the logic's
+code with the code that centres the samplers in the lane's input averaged by the measured window
+gave 0, 1 and 0 codes at tt, ss and ff, because model and reference then shared the kernel's error;
+the row compares with the lane's own eye middle, as defined (3 codes at ss), and the windowed
+code is printed beside it (lock_code_error_windowed).
+
+**The response cost twice the pulse's CPU a model word.** Reading each phase's table and cursors
+with fancy indexing took 660 us a word at +200 ppm against 292 us for the pulse; the cursors of
+each phase laid out once on the bits that reach a sample bring it to 334 us.
+
 ## Logic
 
 **Acquisition never locked at +-200 ppm with a wider dead band.** Lock waited for a reversal of the
@@ -369,7 +423,7 @@ lane's 128 bits (commit 88174f1, bench lane): at ff every edge sample took the f
 logic's code at ff is 57, two codes (4 ps) from the code that the front end's transistor eye middle
 gives (55). The model places the crossings from the lone-bit pulse, which overstates the eye width
 by about 0.1 UI; the lane's data samplers stay well inside the eye, with no error at any corner. Not
-mended yet.
+mended yet: the fitted response of design review R24 (under Model and block runs) did not mend it.
 
 **`make pi` ran no corner.** benches/pi.py and benches/demux.py took the corner as their first
 positional argument, so `--corner tt` was read as a corner named "--corner". Both take `--corner`
