@@ -61,13 +61,19 @@ through the channel at the corner's trim and CTLE codes, loaded by the samplers'
 a UI before the middle of the run's eye: each crossing then lies a quarter UI into the window of
 the bit it leads to, where the transition and the bit before it are in the table. The samplers'
 response is fitted on the run averaged by the sampler's window (`model.window`): the window run (benches/demux.py `aperture`)
-steps the input from -r H to (1 - r) H and finds, for r = 0.9, 0.5 and 0.1, the step time at
-which the decision flips, where a share r of the window's weight lies after the step: the
-window's cumulative weight at 10, 50 and 90 %. The curve through them, carried on at the end
+steps the input from -r H to (1 - r) H, H = 40 mV, and finds, for r = 0.9, 0.7, 0.5, 0.3 and
+0.1, the step time at which the decision flips, where a share r of the window's weight lies after
+the step: the window's cumulative weight at 10, 30, 50, 70 and 90 %. The curve through them, carried on at the end
 segments' slopes to 0 and 100 %, is piecewise linear; its derivative, a piecewise-constant
 weight, is the kernel, placed with its 50 % point at the sampling instant (the instant a steep
 symmetric step flips the decision, which the switching point measures). The waveform's response
 is fitted on the run itself, to compare with a waveform probed at the DEMUX input.
+
+The sampler is not linear: with a 400 mV step the window run's flips at ss span 12 ps from 10 to
+90 % with the 50 % point 4.5 ps before the latch clock's crossing, against 40 ps and 8.6 ps with
+the 40 mV step. The kernel is the small step's, so the model reads a large transition at the
+kernel's mean, a few ps before the instant at which the transistors' edge samplers read it (design
+notes: "The edge samplers still read late at ss and ff").
 
 `model.pulse.fields` makes both responses from a lone bit's pulse by superposition, H[j][h] =
 baseline + sum over the history's bits of the pulse at their offsets and the cursors the pulse's
