@@ -341,8 +341,8 @@ transistors read late (balance 0.781 at ss, 1.000 at ff). The model now holds a 
 entry for each history of three bits and linear cursors beyond, fitted by least squares at each of
 64 phases a UI on the front end's own PRBS7 run through the channel (model/response.py). Its eye of
 the lane's own bits lies 0.64, 0.57 and 1.64 % from the transistors' in width at tt, ss and ff
-(lane bench, 94e07fc and 1018c73, schematic), and on a PRBS15 stretch that the fit never saw
-within the model bench's figure unseen_width_error_pct.
+(lane bench, 94e07fc, schematic), and 1.00 % on a PRBS15 stretch that the fit never saw (model
+bench at tt, unseen_width_error_pct).
 
 **Windows centred on the eye left the earliest crossings late.** With each bit's window the UI
 centred on the fit run's eye middle, the model's eye of the fit's own bits came 4.2 % wider than
@@ -363,7 +363,7 @@ least +5.5 ps at ff from the model's edge instant.
 
 **The edge samplers still read late at ss and ff (open).** With the fitted response the logic's code
 is 13, 7 and 55 at tt, ss and ff against 12, 4 and 54 from the lane's own eye middle, and the edge
-DEMUX's balance is 0.484, 0.969 and 1.000 (lane bench, 94e07fc and 1018c73, schematic): the rows
+DEMUX's balance is 0.484, 0.969 and 1.000 (lane bench, 94e07fc, schematic): the rows
 lock_code_error (3 codes at ss) and edge_balance (ss and ff) are missed. The model's eye now agrees
 with the transistors', so the cause is where the model puts the samplers, not the waveform. Two
 parts are seen. First, the sampler is not linear: the window run's 40 mV step gives a window 40 ps
