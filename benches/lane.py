@@ -25,8 +25,6 @@ from model import figure as model_figure, params as model_params, stateye  # noq
 
 UI = prbs.UI
 SEED = frontend.SEED
-# the model's waveform of the lane's bits is taken on a grid of EYE_STEP
-EYE_STEP = 0.5e-12
 
 # whole lane: bits launched before SETTLE_BITS are not compared. The slice starts from its DC
 # operating point with the transmitter held at the first bit, and the front end settles from that
@@ -41,10 +39,16 @@ COMPARE_WORDS = 16
 PIPELINE = 1.0e-9
 
 # the deck's stop time takes the delay from a bit's launch to its middle at the samplers from the
-# front end's pulse response (its peak's time from launch), plus LATENCY_MARGIN; the lane's own
-# trace then gives the delay itself, which must lie within the margin of the peak's time (3 ps
-# before it at tt, ss and ff)
+# front end's fit run (the middle of its eye), plus LATENCY_MARGIN; the lane's own trace then
+# gives the delay itself, which must lie within the margin of the fit run's
 LATENCY_MARGIN = 2 * UI
+# codes 32 apart are a UI apart, at the same phase of the bits: the logic's code is compared with
+# the code that centres the data samplers modulo this
+CODES_PER_UI = 32
+# the edge samplers' instant is fitted on the lane's own trace on a grid of EDGE_GRID over a UI;
+# the trace averaged by the sampler's window is taken on a grid of EYE_GRID
+EDGE_GRID = 0.25e-12
+EYE_GRID = 0.25e-12
 
 # the deck's step control: output step, largest internal step, relative tolerance. Against
 # `.tran 1p` at ff, 5 ps and 2e-3 took 2.4 times fewer time points (7964 against 18839) and 2.0
@@ -130,6 +134,42 @@ def front_eye(t, vdiff, bits, first):
     middle = latency + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
     return {"eye": eye, "latency": latency, "middle": middle,
             "centre": float(blockruns.wrap(frontend.TX_DELAY + middle))}
+
+
+def code_error(code, centre_code, period=CODES_PER_UI):
+    """The logic's code less the centring code, modulo a UI of codes, in [-period/2, period/2)."""
+    return int((code - centre_code + period // 2) % period - period // 2)
+
+
+def edge_instant(t, vdiff, window, edges, data, first, shift, expected):
+    """Where the edge samplers sample, against where the model puts them, fitted on the lane's
+    own DEMUX input averaged by the sampler's window (R26).
+
+    edges[i] lies between data[i + shift] and data[i + shift + 1], data[i] the bit launched as
+    first + i; expected is the model's edge instant after the launch of the bit before the
+    boundary. Over offsets from expected on a grid of EDGE_GRID across a UI, the share of the
+    transitions at which the averaged input's sign at the instant matches the edge sample; the
+    best offsets span the interval between the two crossings around the samplers' instant, or
+    run to the grid's end when the samplers lie beyond every crossing (always late or always
+    early). Returns that interval's ends (s), whether it is closed, and the share matched."""
+    edges = np.asarray(edges, dtype=int)
+    data = np.asarray(data, dtype=int)
+    index = np.arange(len(edges)) + shift
+    keep = (index >= 0) & (index + 1 < len(data))
+    index, edges = index[keep], edges[keep]
+    moving = data[index] != data[index + 1]
+    if moving.sum() < 8:
+        raise ValueError("too few transitions under the edge samples")
+    index, edges = index[moving], edges[moving]
+    launches = frontend.TX_DELAY + (first + index) * UI
+    offsets = np.arange(-UI / 2, UI / 2, EDGE_GRID)
+    instants = launches[None, :] + expected + offsets[:, None]
+    read = window.average(t, vdiff, instants.ravel()).reshape(instants.shape)
+    score = np.mean((read > 0) == (edges[None, :] == 1), axis=1)
+    best = offsets[score >= score.max() - 1e-9]
+    return {"low": float(best.min()), "high": float(best.max()),
+            "closed": bool(best.min() > offsets[0] and best.max() < offsets[-1]),
+            "matched": float(score.max())}
 
 
 def choose_code(sample_phases, centre):
@@ -228,25 +268,19 @@ def plot_eye(path, t, vdiff, t0, count, sample, title):
     model_figure.save(figure, path)
 
 
-def model_eye(params, bits, first, count, middle):
-    """The model's waveform of the lane's own bits at the DEMUX input, measured as the
-    transistors' eye is: bit n launched at n UI, the eye from bit first on."""
-    t = np.arange(0.0, (first + count + 4) * UI + middle, EYE_STEP)
-    v = stateye.waveform(params, bits, t)
-    return measure.eye(t, v, UI, first * UI + middle - UI / 2, count, bits=bits, lag=first)
-
-
 def whole_lane(bench, blocks, trim, ctle, code, plot=None):
-    """Run the whole lane and take its figures, the front end's eye among them; the pulse
-    response's peak time stands for the latency until the lane's own trace gives it."""
-    peak = blocks["pulse"]["peak_time"]
+    """Run the whole lane and take its figures, the front end's eye among them; the fit run's
+    latency stands for the lane's until the lane's own trace gives it."""
+    peak = blocks["response"]["middle"]
     bits, waves, counts = run_lane(bench, code, trim, ctle, peak + LATENCY_MARGIN)
-    return {**lane_figures(bench, bits, waves, peak, blocks, code, plot), "counts": counts}
+    return {**lane_figures(bench, bits, waves, peak, blocks, code, plot,
+                           blocks["edge_phase"][code]), "counts": counts}
 
 
-def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
-    """The lane's figures from its traces. peak, the pulse response's peak time from launch,
-    stands for the latency in placing the compared bits; the lane's own trace then gives it."""
+def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0.0):
+    """The lane's figures from its traces. peak, the fit run's latency from launch to a bit's
+    middle, stands for the lane's in placing the compared bits; the lane's own trace then gives
+    it. edge_phase: the model's edge phase at the code, modulo a UI on the launch grid."""
     t, vdiff, ck2, *rest = waves
     data, edge, clock_i, clock_q, supply = rest[:8], rest[8:16], rest[16], rest[17], rest[18]
     half = bench.vdd / 2
@@ -268,27 +302,41 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None):
     count = len(stream)
     balance = edge_balance(edge_words[-COMPARE_WORDS:].reshape(-1), stream)
 
+    window = blocks["response"]["window"]
     try:
         front = front_eye(t, vdiff, bits, first)
+        # the same input as the samplers read it, averaged by their window: its middle is where
+        # a sampler's instant (its window's 50 % point) is centred between the crossings
+        grid = np.arange(t[0] - window.times[0], t[-1] - window.times[-1], EYE_GRID)
+        sampled = front_eye(grid, window.average(t, vdiff, grid), bits, first)
     except ValueError as exc:
         raise spice.SimulationError(f"the front end's eye on the lane: {exc}") from None
     if abs(front["latency"] - peak) > LATENCY_MARGIN:
         raise spice.SimulationError(
             f"the lane's latency {front['latency'] * 1e12:.1f} ps is more than "
-            f"{LATENCY_MARGIN * 1e12:.1f} ps from the pulse's peak time {peak * 1e12:.1f} ps, "
+            f"{LATENCY_MARGIN * 1e12:.1f} ps from the fit run's {peak * 1e12:.1f} ps, "
             f"which sized the run")
     middle = front["middle"]
     t0 = frontend.TX_DELAY + first * UI + middle - UI / 2
     eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
     energy = measure.energy_per_bit(t, supply, bench.vdd, t0, t0 + count * UI, bits=count)
     gap = clock_gap(t, clock_i, clock_q, t0, t0 + count * UI)
+    # the model's edge instant: its edge phase, after the middle of the bit before the boundary
+    expected = front["latency"] + np.mod(edge_phase - front["latency"], UI)
+    try:
+        edge_at = edge_instant(t, vdiff, window,
+                               edge_words[-COMPARE_WORDS:].reshape(-1), bits[first:first + count],
+                               first, balance["shift"], expected)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
     if plot:
         sample = np.mod(blocks["phases"][code] + blocks["offset"] - t0, UI) / UI
         plot_eye(plot, t, vdiff, t0, count, sample,
                  f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
-            "sent": bits, "launched": len(bits), "front": front,
+            "sent": bits, "launched": len(bits), "front": front, "sampled": sampled,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
+            "edge_at": edge_at, "edge_expected": expected,
             "rank_setup": min(data_setup[-COMPARE_WORDS:].min(), edge_setup[-COMPARE_WORDS:].min())}
 
 
@@ -326,9 +374,11 @@ def main():
     peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, ctle)
     trained = time.time()
     lane, _, deck_cpu = timed(whole_lane, bench, blocks, trim, ctle, code, args.plot)
-    front = lane["front"]
+    front, sampled = lane["front"], lane["sampled"]
     script_code, miss = choose_code(blocks["phases"] + blocks["offset"], front["centre"])
-    model = model_eye(params, lane["sent"], lane["first"], lane["bits"], front["middle"])
+    centre_code, _ = choose_code(blocks["phases"] + blocks["offset"], sampled["centre"])
+    model = model_bench.model_eye(params, lane["sent"], lane["first"], lane["bits"],
+                                  front["middle"])
     height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
     width_error = 100 * abs(model["width_ui"] - lane["eye"]["width_ui"]) / lane["eye"]["width_ui"]
 
@@ -342,8 +392,8 @@ def main():
           f"shift {lane['balance']['shift']} bits; {lane['pipeline'] * 1e12:.1f} ps from its eye's "
           f"start to its word")
     print(f"# the lane's latency {front['latency'] * 1e12:.1f} ps, eye middle "
-          f"{front['middle'] * 1e12:.1f} ps after launch; the pulse's peak "
-          f"{blocks['pulse']['peak_time'] * 1e12:.1f} ps after launch sized the run")
+          f"{front['middle'] * 1e12:.1f} ps after launch; the fit run's "
+          f"{blocks['response']['middle'] * 1e12:.1f} ps sized the run")
     print(f"# model's eye of the same {lane['bits']} bits: {model['height'] * 1e3:.1f} mV, "
           f"{model['width_ui']:.3f} UI")
     print(f"prbs_errors = {lane['errors']}")
@@ -359,6 +409,28 @@ def main():
     print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
     print(f"early_late_balance = {lane['balance']['late']:.3f}")
     print(f"edge_errors = {lane['balance']['errors']}")
+    error = code_error(code, script_code)
+    edge = lane["edge_at"]
+    edge_error = (edge["low"] + edge["high"]) / 2
+    print(f"# the logic's code {code} against code {script_code}, which centres the data samplers "
+          f"between the crossings of the lane's own DEMUX input (its eye middle, "
+          f"{front['centre'] * 1e12:.2f} ps from the launch phase, {miss * 1e12:.2f} ps from the "
+          f"code's instant), compared modulo {CODES_PER_UI} codes (a UI): {error:+d} codes; the "
+          f"same input averaged by the sampler's measured window gives code {centre_code} "
+          f"({code_error(code, centre_code):+d})")
+    print(f"lock_code_error = {abs(error)}")
+    print(f"lock_code_error_windowed = {abs(code_error(code, centre_code))}")
+    print(f"# the edge samplers on the lane's own input averaged by the window, through the "
+          f"channel at code {code}: they sample {edge['low'] * 1e12:+.2f} to "
+          f"{edge['high'] * 1e12:+.2f} ps from the model's edge instant "
+          f"{lane['edge_expected'] * 1e12:.2f} ps after a launch (matched {edge['matched']:.3f} "
+          f"of the transitions"
+          + ("" if edge["closed"] else "; beyond every crossing, so the interval runs to the "
+             "search's end and its middle is a bound") +
+          f"); the data side's switching point, on steep steps at code "
+          f"{blockruns.VERNIER_CODE}, is {blocks['offset'] * 1e12:.2f} ps")
+    print(f"edge_switching_point_ps = {(blocks['offset'] + edge_error) * 1e12:.2f}")
+    print(f"edge_switching_error_ps = {edge_error * 1e12:.2f}")
     print(f"# the logic's codes on the model: trim {trim} ({blocks['ohms'][trim][0]:.2f} and "
           f"{blocks['ohms'][trim][1]:.2f} ohm, DC run), ctle {ctle}, interpolator {code}")
     print(f"trim_code = {trim}")

@@ -7,6 +7,7 @@ import pytest
 
 import blockruns
 import blocks
+import frontend
 from lib import decks
 
 UI = 62.5e-12
@@ -298,8 +299,10 @@ class FakeBench:
 
 
 def fake_blocks():
-    return {"pulse": {"pulse": np.array([0.0, 0.1, 0.05]), "pulse_start": 2.4e-9,
-                      "pulse_step": 1e-12, "baseline": -0.2},
+    from model import response, window
+    made = response.Response(UI, 2.4e-9, np.zeros((64, 8)), np.zeros((64, 2)), np.zeros((64, 18)))
+    return {"response": {"response": made, "waveform": made, "fit": {"first": 40, "last": 166},
+                         "window": window.Window.measured({0.1: -27e-12, 0.5: -6e-12, 0.9: 2e-12})},
             "offset_seed": 1, "data_phase": np.linspace(0, UI, 64, endpoint=False),
             "edge_phase": np.linspace(0, UI, 64, endpoint=False), "sampler_skew": np.zeros(8),
             "sampler_offset": np.zeros(8), "offset_sigma": 3e-3, "sensitivity": 1e-3,
@@ -332,7 +335,9 @@ def test_write_params_file_loads_in_the_model(tmp_path):
     path = tmp_path / "model.json"
     blockruns.write_params(FakeBench(), fake_blocks(), path)
     params = model.params.load(path)
-    assert params.pulse_start == pytest.approx(2.4e-9)
+    assert params.response_reference == pytest.approx(2.4e-9)
+    assert np.shape(params.response_post) == (64, 18)
+    assert params.window == pytest.approx((-26.25e-12, -21e-12, 0.0, 8e-12, 10e-12))
     assert len(params.data_phase) == 64 and params.term_ohms[0] == (50.0, 50.1)
 
 
@@ -342,7 +347,7 @@ def test_write_params_refuses_a_short_list_or_a_nan(tmp_path):
     with pytest.raises(ValueError):
         blockruns.write_params(FakeBench(), short, tmp_path / "short.json")
     broken = fake_blocks()
-    broken["aperture"] = float("nan")
+    broken["offset_sigma"] = float("nan")
     with pytest.raises(ValueError):
         blockruns.write_params(FakeBench(), broken, tmp_path / "nan.json")
     assert not (tmp_path / "short.json").exists() and not (tmp_path / "nan.json").exists()
@@ -475,3 +480,47 @@ def test_smooth_clocks_refuse_a_pulse_they_cannot_read():
     from lib import clocks
     with pytest.raises(ValueError):
         clocks.smooth(["vx x 0 pulse(0 1 0 1p 1p)"])
+
+
+# the response's fit on a front-end run
+
+def test_fit_response_places_each_window_by_the_eye_and_fits_the_run():
+    from model import pulse, response, window
+    step = 1e-12
+    times = np.arange(2000) * step + 1.5e-9
+    shape = pulse.make(0.3 * np.exp(-0.5 * ((times - 2.5e-9) / 25e-12) ** 2), step, 1.5e-9)
+    made = response.from_pulse(shape, -0.15, UI, 2.5e-9 - UI / 2)
+    bits = blockruns.fit_bits()
+    t = frontend.TX_DELAY + np.arange(0.0, len(bits) * UI + 3e-9, 0.5e-12)
+    run = {"t": t, "vdiff": made.voltage(t - frontend.TX_DELAY, response.bits_from_list(bits)),
+           "bits": bits}
+    found = blockruns.fit_response(run, window.Window.measured({0.1: -27e-12, 0.5: -6e-12, 0.9: 2e-12}))
+    assert found["middle"] == pytest.approx(2.5e-9, abs=0.5e-12)
+    assert found["waveform"].reference == pytest.approx(2.5e-9 - UI / 2 - blockruns.FIT_LEAD,
+                                                        abs=0.5e-12)
+    assert found["waveform_fit"]["worst"] < 2e-3 and found["fit"]["worst"] < 2e-3
+    assert found["fit"]["first"] == blockruns.FIT_FIRST
+    assert found["fit"]["bits"] == blockruns.FIT_BITS
+
+
+def test_fit_response_of_a_garbled_run_fails():
+    from model import window
+    bits = blockruns.fit_bits()
+    t = np.arange(0.0, 2e-9, 1e-12)
+    run = {"t": t, "vdiff": np.zeros_like(t), "bits": bits}
+    with pytest.raises(Exception):
+        blockruns.fit_response(run, window.Window.measured({0.1: -27e-12, 0.5: -6e-12, 0.9: 2e-12}))
+
+
+def test_window_points_with_the_30_and_70_percent_shares():
+    times = np.arange(-40, 21) * 1e-12
+    from math import erf
+    after = np.array([0.5 * (1 - erf((x + 5e-12) / (4e-12 * np.sqrt(2)))) for x in times])
+    table = {r: (after > r).astype(int) for r in (0.1, 0.3, 0.5, 0.7, 0.9)}
+    points = blocks.window_points(flips(times, table))
+    assert sorted(points) == ["aperture", "p10", "p30", "p50", "p70", "p90"]
+    assert points["p30"] == pytest.approx(-5e-12 - 0.5244 * 4e-12, abs=0.5e-12)
+    assert points["p70"] == pytest.approx(-5e-12 + 0.5244 * 4e-12, abs=0.5e-12)
+    window = blockruns.window_of({f"aperture_{key}_ps": value * 1e12
+                                  for key, value in points.items()})
+    assert window.cumulative(points["p30"] - points["p50"]) == pytest.approx(0.3)
