@@ -58,16 +58,21 @@ def rectangle(**changes):
     return build(np.concatenate([[0.0], values, [0.0]]), UI / 64, start=-UI / 64, **changes)
 
 
-def plateaus(cursors, **changes):
+def plateau_samples(cursors):
     """Cursors one UI apart, each held flat for half a UI around its instant, the first at
-    1 UI after launch."""
+    1 UI after launch: (samples, their step)."""
     step = UI / 8
     knots = (np.arange(len(cursors)) + 1) * UI
     t = np.arange(8 * (len(cursors) + 2) + 1) * step
     values = np.zeros_like(t)
     for knot, cursor in zip(knots, cursors):
         values += cursor * np.clip(1.5 - np.abs(t - knot) / (UI / 4), 0, 1)
-    return build(values, step, **changes)
+    return values, step
+
+
+def plateaus(cursors, **changes):
+    """The parameters of a pulse of plateau_samples(cursors)."""
+    return build(*plateau_samples(cursors), **changes)
 
 
 def q_inverse(probability):

@@ -120,7 +120,7 @@ def old_eye(pulse_values, step, start, baseline, positions):
 def test_a_linear_pulse_gives_the_same_eye_as_before(cursors):
     case = test_model.plateaus(cursors)
     step = UI / 8
-    values = pulse.make(*_plateau_samples(cursors), 0.0)
+    values = pulse.make(*test_model.plateau_samples(cursors), 0.0)
     positions = np.arange(1.0, 3.0, 1 / 64) * UI
     ones, zeros = old_eye(values.values, step, values.start, -test_model.AMPLITUDE / 2, positions)
     height = ones - zeros
@@ -131,14 +131,6 @@ def test_a_linear_pulse_gives_the_same_eye_as_before(cursors):
     assert eye["width_ui"] == pytest.approx((old[-1] - old[0]) / UI, abs=2 / 64)
 
 
-def _plateau_samples(cursors):
-    step = UI / 8
-    knots = (np.arange(len(cursors)) + 1) * UI
-    t = np.arange(8 * (len(cursors) + 2) + 1) * step
-    values = np.zeros_like(t)
-    for knot, cursor in zip(knots, cursors):
-        values += cursor * np.clip(1.5 - np.abs(t - knot) / (UI / 4), 0, 1)
-    return values, step
 
 
 def test_a_window_applied_to_a_step_gives_its_share_after_the_step():
