@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup tools build tables channel case lane model logic op pi flow crossed wireload cmrange test signoff clean
+.PHONY: setup tools build tables channel case lane model logic op pi flow crossed wireload cmrange closedloop closedloop-plot test signoff clean
 
 setup: build/.setup
 
@@ -73,6 +73,22 @@ wireload: setup tools
 # outside CI: the front end's eye at transmitter common modes of 0.50, 0.55 and 0.60 V at ss and ff
 cmrange: setup tools
 	$(PYTHON) benches/frontend.py --common-range
+
+# outside CI: rx_logic in ngspice's d_cosim (Icarus) with the whole transistor lane, its loop
+# released 6 codes above the logic's code on the model (CORNER=ff or ss); the corner's model
+# parameters come from the lane's block runs. About 2.5 CPU-hours a corner on one core.
+CLOSEDLOOP ?= build/closedloop/$(CORNER)
+closedloop: setup tools
+	@mkdir -p $(CLOSEDLOOP)
+	$(PYTHON) benches/lane.py --corner $(CORNER) --write-params $(CLOSEDLOOP)/model_params.json
+	$(PYTHON) -u benches/closedloop.py --corner $(CORNER) --params $(CLOSEDLOOP)/model_params.json \
+	  --workdir $(CLOSEDLOOP) > $(CLOSEDLOOP)/closedloop.log; status=$$?; \
+	  cat $(CLOSEDLOOP)/closedloop.log; exit $$status
+
+# the training traces of both corners' runs, for doc/
+closedloop-plot: setup
+	$(PYTHON) benches/closedloop.py --plot doc/closedloop.png build/closedloop/ff/closedloop.json \
+	  build/closedloop/ss/closedloop.json
 
 test: setup tools build
 	$(PYTHON) -m pytest -q tests

@@ -295,8 +295,61 @@ async def register_case(dut, params, case):
     return {"reset": values, "written": written}
 
 
+# the word domain's state read at each word clock, before the edge, as benches/closedloop_tb's
+# wrapper writes it on transistors
+RECORD = ("time_ps", "code", "manual", "run", "locked", "state", "word", "edges", "synced",
+          "errors", "reseed")
+ACQUIRE = 6
+
+
+def word_record(dut):
+    return (get_sim_time("ps"), int(dut.cdr.code.value), int(dut.word_manual.value),
+            int(dut.run.value), int(dut.cdr.locked.value), int(dut.sequencer.current.value),
+            int(dut.word.value), int(dut.edges.value), int(dut.prbs_checker.synced.value),
+            int(dut.prbs_checker.errors.value),
+            int(int(dut.reseed_word.value) != int(dut.prbs_checker.reseed_seen.value)))
+
+
+async def release_case(dut, params, case):
+    """The loop released from a manual code (benches/closedloop.py): the manual trim and code
+    written after reset with the waits and alignment window of the case, manual mode left once
+    the word domain holds the code, so that the sequencer's acquisition starts the loop from it;
+    a record every word clock until `after` words past lock, or `words` model words."""
+    await reset(dut)
+    rig = Rig(dut, params, case)
+    rig.start()
+    records = []
+
+    async def monitor():
+        while True:
+            await RisingEdge(dut.clk_word)
+            records.append(word_record(dut))
+
+    task = cocotb.start_soon(monitor())
+    while not int(dut.ref_rst_n.value):
+        await RisingEdge(dut.clk_ref)
+    control = (case["trim"] << 16) | (case["code"] << 8) | 0x8
+    await write(dut, WAITS, (case["cal_wait"] << 16) | case["bias_wait"])
+    await write(dut, LOOP, (case["window"] << 12) | (3 << 8) | (8 << 4) | 4)
+    await write(dut, CONTROL, control | 0x4)
+    for _ in range(4 * case["words"]):
+        if records and records[-1][1] == case["code"] and int(dut.word_manual.value):
+            break
+        await RisingEdge(dut.clk_ref)
+    await write(dut, CONTROL, control)
+    for _ in range(40 * case["words"]):
+        locked = [k for k, r in enumerate(records) if r[4]]
+        if (locked and len(records) > locked[0] + case["after"]) or len(rig.applied) >= case["words"]:
+            break
+        await RisingEdge(dut.clk_ref)
+    task.cancel()
+    rig.stop()
+    return {"fields": RECORD, "records": records, "codes": list(rig.applied),
+            "trim": int(dut.trim.value), "ctle_g": int(dut.ctle_g.value)}
+
+
 CASES = {"lock": lock_case, "calibration": calibration_case, "bias": bias_case, "wake": wake_case,
-         "registers": register_case}
+         "registers": register_case, "release": release_case}
 
 
 @cocotb.test()
