@@ -3,21 +3,23 @@ with the whole transistor lane, its loop released OFFSET codes above the code th
 the model at the corner; the code against the word until the loop locks, then the words compared.
 
     python3 benches/closedloop.py --corner ff --params PATH [--offset 6] [--workdir DIR]
+    python3 benches/closedloop.py --corner ff --params PATH --model-only [--workdir DIR]
+    python3 benches/closedloop.py --corner ff --code 55 --trim 13 [--workdir DIR]
     python3 benches/closedloop.py --plot doc/closedloop.png RESULT.json [RESULT.json ...]
 
-PATH is the corner's model parameter file (benches/lane.py --write-params PATH). The model part
-(the logic's code on the model, and the same release on the model) runs first; the transistor run
-stops AFTER_WORDS word clocks after lock, or at its cap of CAP_WORDS word times after the
-release. Figures go to the folder's closedloop.json.
+PATH is the corner's model parameter file (benches/lane.py --write-params PATH). The model's part
+(the logic's code and trim on the model, and the same release on the model) runs first and gives
+the transistors' part its codes; --model-only stops after it, and --code with --trim runs the
+transistors' part alone from given codes. The transistor run stops AFTER_WORDS word clocks after
+lock, or at its cap of CAP_WORDS word times after the start-up. Both parts merge their figures
+into the folder's closedloop.json.
 """
 import argparse
 import json
-import math
 import pathlib
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -48,7 +50,7 @@ OFFSET = 6
 BIAS_WAIT = 2
 CAL_WAIT = 0
 WINDOW = 2
-RESET_CYCLES = 4
+RESET_CYCLES = 2
 
 # word clocks recorded after lock (the compared words), and the runs' caps: the transistor run's
 # stop time holds the start-up measured in Icarus (about 135 ns from reset to the loop's first
@@ -276,8 +278,9 @@ def plot(path, results):
                       label=label)
             if run.get("lock") is not None:
                 axis.axvline(run["words_to_lock"], color="gray", linestyle=style, linewidth=0.6)
-        axis.axhline(result["logic_code"], color="black", linestyle=":", linewidth=0.8,
-                     label=f"logic's code on the model, {result['logic_code']}")
+        code = result.get("model_logic_code", result.get("logic_code"))
+        axis.axhline(code, color="black", linestyle=":", linewidth=0.8,
+                     label=f"logic's code on the model, {code}")
         axis.set_xlabel("word clock from the release (vertical: lock)", fontsize=7)
         axis.set_ylabel("interpolator code", fontsize=7)
         axis.tick_params(labelsize=7)
@@ -289,44 +292,32 @@ def plot(path, results):
     model_figure.save(figure, path)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="ff")
-    parser.add_argument("--params", help="the corner's model parameter file")
-    parser.add_argument("--offset", type=int, default=OFFSET)
-    parser.add_argument("--workdir")
-    parser.add_argument("--model-only", action="store_true",
-                        help="the model's part alone: the logic's code and the same release")
-    parser.add_argument("--plot", help="draw the traces of the RESULT files into this PNG")
-    parser.add_argument("results", nargs="*")
-    args = parser.parse_args()
-    if args.plot:
-        plot(args.plot, [json.loads(pathlib.Path(p).read_text()) for p in args.results])
-        return
-    if not args.params:
-        parser.error("--params is needed")
-    folder = pathlib.Path(args.workdir or ROOT / "build" / "closedloop" / args.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    bench = Bench(args.corner, folder)
-    start = time.time()
+def save(folder, updates):
+    """Merge updates into the folder's closedloop.json (the model's part and the transistors' may
+    be run apart, into one folder)."""
+    path = pathlib.Path(folder) / "closedloop.json"
+    result = json.loads(path.read_text()) if path.exists() else {}
+    result.update(updates)
+    path.write_text(json.dumps(result, indent=1))
+    return result
 
+
+def model_part(bench, params_path, offset, folder):
+    """The logic's code and trim on the model, and the release from code + offset on it."""
     from model import params as model_params
-    params = model_params.load(args.params)
+    params = model_params.load(params_path)
     trim = logic.expected_trim(params)
     if trim is None:
         raise spice.SimulationError("the model's comparator never changes sign: no trim")
     ctle = logic.ctle_code(trim)
-    code, run = model_bench.lane_code(bench, args.params)
+    code, run = model_bench.lane_code(bench, params_path)
     if run["trim"] != trim or run["ctle_g"] != ctle:
         raise spice.SimulationError(f"the logic set trim {run['trim']} and ctle {run['ctle_g']} "
                                     f"on the model, the parameters give {trim} and {ctle}")
-    release_code = (code + args.offset) % CODES
-    model = model_release(args.params, release_code, trim, folder / "model_release")
+    release_code = (code + offset) % CODES
+    model = model_release(params_path, release_code, trim, folder / "model_release")
     model_trace = trace([tuple(r) for r in model["records"]])
-    result = {"corner": bench.corner["name"], "tree": tree(), "params": str(args.params),
-              "logic_code": code, "offset": args.offset, "start_code": release_code,
-              "trim": trim, "ctle": ctle, "model": model_trace}
-    print(f"# {bench.corner['name']}, on {result['tree']}: the logic's code on the model {code} "
+    print(f"# {bench.corner['name']}, on {tree()}: the logic's code on the model {code} "
           f"(mean {run['mean_code']:.2f}, trim {trim}, ctle {ctle}); released at {release_code}")
     print_trace("model", model_trace)
     if model_trace["lock"] is None:
@@ -334,32 +325,40 @@ def main():
     if model_trace["words_to_lock"] + AFTER_WORDS + 8 > CAP_WORDS:
         raise spice.SimulationError(f"the model locks {model_trace['words_to_lock']} word clocks "
                                     f"after the release: the cap of {CAP_WORDS} is too short")
-    (folder / "closedloop.json").write_text(json.dumps(result, indent=1))
-    if args.model_only:
-        return
+    print(f"model_logic_code = {code}")
+    print(f"model_lock_words = {model_trace['words_to_lock']}")
+    print(f"model_settled_code = {model_trace['settled']:.2f}")
+    return {"params": str(params_path), "model_tree": tree(), "model_logic_code": code,
+            "model_trim": trim, "model_start_code": release_code, "model": model_trace}
 
-    model_cpu = spice.cpu_seconds()
+
+def transistor_part(bench, code, trim, offset, folder):
+    """The release from code + offset on the whole transistor lane."""
+    ctle = logic.ctle_code(trim)
+    release_code = (code + offset) % CODES
+    updates = {"corner": bench.corner["name"], "tree": tree(), "logic_code": code,
+               "offset": offset, "start_code": release_code, "trim": trim, "ctle": ctle}
+    print(f"# {bench.corner['name']}, on {updates['tree']}: the whole lane from code "
+          f"{release_code} ({code} + {offset}), trim {trim}, ctle {ctle}")
+    save(folder, {**updates, "transistors": None, "failed": None})
+    before = spice.cpu_seconds()
     try:
         reached, bits, counts, late = run_transistors(bench, release_code, trim, ctle)
     except spice.SimulationError as exc:
         # what was recorded before the failure, for the design notes; the run fails
-        result["failed"] = str(exc)
         try:
             recorded = read_records(folder / "words.txt")
         except spice.SimulationError:
             recorded = []
-        result["transistors"] = trace(recorded)
-        (folder / "closedloop.json").write_text(json.dumps(result, indent=1))
-        print_trace("transistors, failed run", result["transistors"])
+        save(folder, {"failed": str(exc), "transistors": trace(recorded)})
+        print_trace("transistors, failed run", trace(recorded))
         print(f"FAILED: {exc}")
         sys.exit(1)
-    deck_cpu = spice.cpu_seconds() - model_cpu
+    deck_cpu = spice.cpu_seconds() - before
     records = read_records(folder / "words.txt")
     transistors = trace(records, sent=bits)
-    result["transistors"] = transistors
-    result.update(reached_ns=reached * 1e9, counts=counts, late_outputs=late,
-                  deck_cpu_s=deck_cpu, wall_s=time.time() - start)
-    (folder / "closedloop.json").write_text(json.dumps(result, indent=1))
+    save(folder, {"transistors": transistors, "reached_ns": reached * 1e9, "counts": counts,
+                  "late_outputs": late, "deck_cpu_s": deck_cpu})
     print_trace("transistors", transistors)
     counted = (f"{counts['points']} time points, {counts['iterations']} iterations"
                if counts else "no time point counts in the log")
@@ -367,8 +366,6 @@ def main():
           f"{counted}, {deck_cpu:.0f} cpu s; {late} outputs of the logic late past their delay")
     print(f"logic_code = {code}")
     print(f"start_code = {release_code}")
-    print(f"model_lock_words = {model_trace['words_to_lock']}")
-    print(f"model_settled_code = {model_trace['settled']:.2f}")
     locked = transistors.get("lock") is not None
     if locked:
         print(f"lock_words = {transistors['words_to_lock']}")
@@ -383,8 +380,47 @@ def main():
         print(f"checker_errors = {transistors['checker_errors']}")
         print(f"early_late_balance = {transistors['balance_late']}")
     print(f"deck_cpu_s = {deck_cpu:.0f}")
+    return locked and transistors["compared_words"] >= 8
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--params", help="the corner's model parameter file")
+    parser.add_argument("--offset", type=int, default=OFFSET)
+    parser.add_argument("--workdir")
+    parser.add_argument("--model-only", action="store_true",
+                        help="the model's part alone: the logic's code and the same release")
+    parser.add_argument("--code", type=int,
+                        help="with --trim: the transistors' part alone, from this logic's code")
+    parser.add_argument("--trim", type=int)
+    parser.add_argument("--plot", help="draw the traces of the RESULT files into this PNG")
+    parser.add_argument("results", nargs="*")
+    args = parser.parse_args()
+    if args.plot:
+        plot(args.plot, [json.loads(pathlib.Path(p).read_text()) for p in args.results])
+        return
+    given = args.code is not None or args.trim is not None
+    if given and (args.code is None or args.trim is None or args.model_only or args.params):
+        parser.error("--code and --trim go together, without --params or --model-only")
+    if not given and not args.params:
+        parser.error("--params is needed")
+    folder = pathlib.Path(args.workdir or ROOT / "build" / "closedloop" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(args.corner, folder)
+
+    if given:
+        code, trim = args.code % CODES, args.trim
+    else:
+        model = model_part(bench, args.params, args.offset, folder)
+        save(folder, model)
+        if args.model_only:
+            print(f"cpu_s = {spice.cpu_seconds():.0f}")
+            return
+        code, trim = model["model_logic_code"], model["model_trim"]
+    passed = transistor_part(bench, code, trim, args.offset, folder)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
-    if not locked or transistors["compared_words"] < 8:
+    if not passed:
         print("FAILED: the loop did not lock with 8 words compared after it on transistors")
         sys.exit(1)
 

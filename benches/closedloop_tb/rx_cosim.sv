@@ -5,7 +5,8 @@
 // reset, writes the registers the closed-loop run needs through the register port (as the logic
 // bench's release case does on the model), leaves manual mode once the word domain holds the
 // manual code (the loop, frozen until the sequencer's acquisition, starts from it), writes a
-// record of every word clock to words.txt, and raises done AFTER_WORDS word clocks after lock.
+// record of every word clock to words.txt and the sequencer's states to states.txt, and raises
+// done AFTER_WORDS word clocks after lock.
 module rx_cosim #(
   parameter int START_CODE = 0,    // the manual code the loop is released from
   parameter int TRIM = 7,          // manual trim: the logic's trim on the model at the corner
@@ -122,11 +123,15 @@ module rx_cosim #(
     if (after >= AFTER_WORDS) done <= 1'b1;
   end
 
-  // the sequencer's progress in the log
+  // the sequencer's progress, in states.txt as the run goes
+  integer states;
   logic [3:0] state_seen = 4'd0;
+  initial states = $fopen("states.txt", "w");
   always @(posedge clk_ref) begin
-    if (dut.sequencer.current != state_seen) $display("rx_cosim: state %0d at %0d ps",
-                                                      dut.sequencer.current, $time);
+    if (dut.sequencer.current != state_seen) begin
+      $fwrite(states, "state %0d at %0d ps\n", dut.sequencer.current, $time);
+      $fflush(states);
+    end
     state_seen <= dut.sequencer.current;
   end
 
