@@ -2,7 +2,7 @@
 model, and the whole transistor deck on the code the logic found.
 
     python3 benches/lane.py [--corner tt] [--plot doc/eye_tt.png] [--write-params PATH]
-                            [--edge-side]
+                            [--edge-side] [--workers 3]
 """
 import argparse
 import pathlib
@@ -298,6 +298,8 @@ def main():
     parser.add_argument("--plot", default=None, help="eye plot to write, e.g. doc/eye_tt.png")
     parser.add_argument("--write-params", default=None, metavar="PATH",
                         help="write the model's parameter file from the block runs and stop")
+    parser.add_argument("--workers", type=int, default=blockruns.BLOCK_WORKERS,
+                        help="block runs at once (default %(default)s)")
     parser.add_argument("--edge-side", action="store_true",
                         help="sweep the edge side's clock chain too, instead of taking the data "
                              "side's plus half a UI")
@@ -306,7 +308,7 @@ def main():
     folder = spice.workdir("lane", None if spice.under_signoff() else name)
     bench = Bench(name, folder)
     start = time.time()
-    blocks = blockruns.block_runs(bench, edge=args.edge_side)
+    blocks = blockruns.block_runs(bench, workers=args.workers, edge=args.edge_side)
     middle = time.time()
     blockruns.print_blocks(bench, blocks)
     blockruns.write_codes(bench, blocks)

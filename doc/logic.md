@@ -33,7 +33,9 @@ proportional path steps at most once every L + 1 words, on a vote from a word sa
 last step landed. Acquisition from reset steps 8 codes at a time, halving at each reversal of the
 vote; the halving to one code is the tracking step, and the loop reports locked. With freeze (the
 register bit, or the sequencer outside acquisition and tracking) the votes are ignored and the
-accumulator keeps adding the held integral. Manual mode loads the accumulator with a code.
+accumulator keeps adding the held integral. Manual mode loads the accumulator with a code; left
+while the loop is frozen before its first acquisition (the integral still zero), it leaves the code
+in the accumulator, and the acquisition starts from it (benches/closedloop.py releases the loop so).
 
 The loop latency L is counted as built. A step lands in the code register on one word clock; the
 decoder register follows on the next; the interpolator's output settles pi_settle later, and the
@@ -184,7 +186,11 @@ the transistor lane).
 | registers | reset values, writes read back, unaligned read |
 
 `train()` and `wake()` in benches/logic.py run one lock or wake case for the model and lane
-benches. `--plot FILE` draws the code against words through acquisition and a wake at +200 ppm.
+benches. The release case (not in the bench's list) writes a manual code and trim after reset,
+shortens the bias wait, the trim code's wait and the alignment window, leaves manual mode once
+the word domain holds the code and records the word domain at every word clock; benches/closedloop.py
+runs it on the model beside the same release on transistors, where benches/closedloop_tb/rx_cosim.sv
+makes the same writes inside ngspice's d_cosim (`make closedloop CORNER=ff`, outside CI). `--plot FILE` draws the code against words through acquisition and a wake at +200 ppm.
 
 tests/faults/termcal_keeps_last_code.patch leaves the trim on the last code of the sweep after a
 failed search; the rext cases then fail (failures = 4). tests/faults/sdc_crossing_in_ns.patch
