@@ -53,8 +53,9 @@ WINDOW = 2
 RESET_CYCLES = 2
 
 # word clocks recorded after lock (the compared words), and the runs' caps: the transistor run's
-# stop time holds the start-up measured in Icarus (about 135 ns from reset to the loop's first
-# running word, START_UP) and CAP_WORDS word times after it; the model's release case MODEL_WORDS
+# stop time holds the start-up measured in Icarus with ideal clocks (131.5 ns from reset to the
+# loop's first running word; START_UP leaves the transistor clocks 18 ns more) and CAP_WORDS word
+# times after it; the model's release case runs at most MODEL_WORDS words
 AFTER_WORDS = 10
 START_UP = 150e-9
 CAP_WORDS = 80

@@ -494,3 +494,28 @@ fault runs the whole flow again, the idle bench adds about 20, and with every co
 benches' CPU rose by a fifth to a quarter. Not mended in this landing: a lower placement density
 routed no faster, and the cuts that remain (the clock sweeps' dwell, the interpolator bench's dwell)
 move the model's phases and need a full run to show the lane unchanged.
+
+## Closed loop on transistors (outside CI)
+
+**A counter in d_cosim seemed to count on the clock's falling edges.** A 4-bit counter on the rising
+edge of a 2 ns clock, in Icarus inside ngspice's d_cosim behind an adc_bridge and dac_bridges with
+their delays set to 1 ps and 10 ps, changed its outputs 1.01 ns after each rising edge, just after
+the falling one. Cause: d_cosim has an output delay of its own, its `delay` parameter, 1 ns by
+default, besides the bridges' delays. Fix: the closed loop's model line sets delay=20 ps, a flop's
+clock to output; with delay=1 ps the counter changed 9.5 ps after the clock's crossing (1 ps in
+the ADC, 1 ps in d_cosim, half the DAC's 10 ps ramp, the rest the time step). The same trial
+fixed the port map: d_cosim (ivlng) takes the top module's ports in their declared order, inputs
+apart from outputs, and each vector most significant bit first in the netlist's list; a counter
+clocked on in[2] that adds in[1:0], driven [clk one zero], counted 2 a rise, as written. The
+wrapper, benches/closedloop_tb/rx_cosim.sv, has one input and one output vector, and a test holds
+the netlist's lists to its widths.
+
+**The run's size left out the logic's start-up.** Sized by the loop's words alone (40 words, about
+3200 CPU-s), the run missed the sequence before the loop runs: in Icarus with ideal clocks (ck2
+from 0.6 ns after div_rst falls), reset and bias took 17 ns, the termination sweep 38 ns, three
+ck2 heartbeat toggles 20 ns, three word heartbeat toggles 36 ns and the alignment window with its
+handshakes 18 ns, 129 ns from reset to acquisition with the bias wait at 2, the trim code's wait
+at 0 and a 2-word alignment window, against 315 ns at the reset values of 16, 4 and 16. The wrapper writes those three registers
+(WAITS, LOOP) after reset, with the manual trim and code (CONTROL); the loop's hold, dead band and
+gain stay at their reset values, and the deck stops AFTER_WORDS word clocks after lock (ngspice's
+`stop when` on the wrapper's done output).
