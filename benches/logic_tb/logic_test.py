@@ -299,7 +299,6 @@ async def register_case(dut, params, case):
 # wrapper writes it on transistors
 RECORD = ("time_ps", "code", "manual", "run", "locked", "state", "word", "edges", "synced",
           "errors", "reseed")
-ACQUIRE = 6
 
 
 def word_record(dut):
@@ -339,7 +338,9 @@ async def release_case(dut, params, case):
     await write(dut, CONTROL, control)
     for _ in range(40 * case["words"]):
         locked = [k for k, r in enumerate(records) if r[4]]
-        if (locked and len(records) > locked[0] + case["after"]) or len(rig.applied) >= case["words"]:
+        if locked and len(records) > locked[0] + case["after"]:
+            break
+        if len(rig.applied) >= case["words"]:
             break
         await RisingEdge(dut.clk_ref)
     task.cancel()
