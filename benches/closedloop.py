@@ -68,6 +68,9 @@ MODEL_WORDS = 400
 ADC_DELAY = 1e-12
 OUTPUT_DELAY = 20e-12
 
+# ngspice's default truncation tolerance, which the lane deck runs at
+XTRTOL = 7
+
 # the wrapper's vectors, most significant bit first as d_cosim maps them (checked on a counter:
 # doc/design-notes.md)
 INPUTS = ["clk_ref", "ck2", "cmp"] + [f"d{k}" for k in range(7, -1, -1)] + \
@@ -144,15 +147,19 @@ def run_transistors(bench, code, trim, ctle):
     name = "closedloop"
     (bench.folder / "words.txt").unlink(missing_ok=True)
     # only the vectors read are kept: the whole lane's nodes over some 10^5 time points would
-    # take gigabytes
+    # take gigabytes. With XSPICE devices in a deck ngspice lowers trtol from 7 to 1 for the whole
+    # circuit unless xtrtol is set: 7 keeps the lane deck's step control (the bridges and d_cosim
+    # hold no charge of their own)
     deck = "\n".join(lines + [".save v(done) v(ck2)"] + lane.tran_lines(tstop) + [
-        ".control", f"stop when v(done) > {bench.vdd / 2:.6g}", "run",
+        ".control", f"set xtrtol={XTRTOL}", f"stop when v(done) > {bench.vdd / 2:.6g}", "run",
         f"wrdata {name}.txt v(done) v(ck2)", "rusage all", ".endc", ".end"]) + "\n"
     spice.run(deck, name, bench.folder)
     log = (bench.folder / f"{name}.log").read_text(errors="replace")
     # d_cosim reports a port-count mismatch as a warning only: here it voids the run
     bad = [line for line in log.splitlines()
            if re.search(r"mismatched|d_cosim failed|Cannot open", line)]
+    if f"Override trtol to {XTRTOL}" not in log:
+        bad.append(f"the log does not say that trtol is held at {XTRTOL}")
     if bad:
         raise spice.SimulationError(f"{bench.folder / name}.log: {bad[0].strip()}")
     reached = spice.read_data(bench.folder / f"{name}.txt", columns=4)[-1, 0]
