@@ -519,3 +519,10 @@ at 0 and a 2-word alignment window, against 315 ns at the reset values of 16, 4 
 (WAITS, LOOP) after reset, with the manual trim and code (CONTROL); the loop's hold, dead band and
 gain stay at their reset values, and the deck stops AFTER_WORDS word clocks after lock (ngspice's
 `stop when` on the wrapper's done output).
+
+**ngspice lowered its truncation tolerance for the whole lane.** The first closed-loop decks logged
+"Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in a circuit, ngspice takes
+trtol from 7 to 1 for every device, so the lane would have run at a step control other than the
+lane deck's, whose cuts were checked against `.tran 1p`. Fix: the deck sets `xtrtol=7` before the
+run (logged as "Override trtol to 7"), and the bench fails when the log does not say so; the
+bridges and d_cosim hold no charge for the tolerance to act on.
