@@ -61,11 +61,13 @@ START_UP = 150e-9
 CAP_WORDS = 80
 MODEL_WORDS = 400
 
-# the bridges: the ADCs switch at half the supply 1 ps after the crossing (they see the analog
-# side only at its time points, up to the 5 ps largest step late); rx_logic's outputs change
-# OUTPUT_DELAY after the clock edge, as a flop's clock to output, and the DACs ramp in LOGIC_EDGE
-# into the bench's usual LOGIC_OHMS source resistance (Bench.logic)
-ADC_DELAY = 1e-12
+# the bridges: the ADCs switch at half the supply ADC_DELAY after the crossing (they see the
+# analog side only at its time points, up to the 5 ps largest step late); rx_logic's outputs
+# change OUTPUT_DELAY after the clock edge, as a flop's clock to output, and the DACs ramp in
+# LOGIC_EDGE into the bench's usual LOGIC_OHMS source resistance (Bench.logic). At 1 ps, twice
+# the 0.5 ps step ngspice restarts with after a breakpoint, the ff deck stopped on a time step of
+# 6e-24 s as rank2's first bytes reached the ADCs (doc/design-notes.md); 2 ps is on trial
+ADC_DELAY = 2e-12
 OUTPUT_DELAY = 20e-12
 
 # ngspice's default truncation tolerance, which the lane deck runs at
