@@ -526,3 +526,13 @@ trtol from 7 to 1 for every device, so the lane would have run at a step control
 lane deck's, whose cuts were checked against `.tran 1p`. Fix: the deck sets `xtrtol=7` before the
 run (logged as "Override trtol to 7"), and the bench fails when the log does not say so; the
 bridges and d_cosim hold no charge for the tolerance to act on.
+
+**The ff deck stopped on a time step of 6e-24 s as rank2's first bytes arrived.** The first ff run
+(tree fcd563e, ADC bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-08,
+timestep = 6.25e-24: trouble with node rxp", 82 ps after a ck2 rise, in the first ck2 periods in
+which the rank's outputs switched (the word before was the first non-zero one); the ss run of the
+same tree went on past that point. A step of about half a unit in the last place of 80 ns is no
+circuit's: the likely cause is an event time of a bridge that the analog time reaches only to
+within rounding, as the ADC events fall 1 ps after a crossing, twice the 0.5 ps step ngspice
+restarts with after a breakpoint. Not shown: the ff deck was run again with the ADCs at 2 ps
+(tree 6ccbe60).
