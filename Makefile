@@ -76,7 +76,7 @@ cmrange: setup tools
 
 # outside CI: rx_logic in ngspice's d_cosim (Icarus) with the whole transistor lane, its loop
 # released 6 codes above the logic's code on the model (CORNER=ff or ss); the corner's model
-# parameters come from the lane's block runs. About 2.5 CPU-hours a corner on one core.
+# parameters come from the lane's block runs. The ss deck took 7508 CPU-s on one core.
 CLOSEDLOOP ?= build/closedloop/$(CORNER)
 closedloop: setup tools
 	@mkdir -p $(CLOSEDLOOP)

@@ -64,10 +64,9 @@ MODEL_WORDS = 400
 # the bridges: the ADCs switch at half the supply ADC_DELAY after the crossing (they see the
 # analog side only at its time points, up to the 5 ps largest step late); rx_logic's outputs
 # change OUTPUT_DELAY after the clock edge, as a flop's clock to output, and the DACs ramp in
-# LOGIC_EDGE into the bench's usual LOGIC_OHMS source resistance (Bench.logic). At 1 ps, twice
-# the 0.5 ps step ngspice restarts with after a breakpoint, the ff deck stopped on a time step of
-# 6e-24 s as rank2's first bytes reached the ADCs (doc/design-notes.md); 2 ps is on trial
-ADC_DELAY = 2e-12
+# LOGIC_EDGE into the bench's usual LOGIC_OHMS source resistance (Bench.logic). The ff deck stops
+# at 80.195 ns with the ADCs at 1 ps and at 2 ps alike (doc/design-notes.md)
+ADC_DELAY = 1e-12
 OUTPUT_DELAY = 20e-12
 
 # ngspice's default truncation tolerance, which the lane deck runs at
@@ -294,8 +293,11 @@ def plot(path, results):
         axis.set_xlabel("word clock from the release (vertical: lock)", fontsize=7)
         axis.set_ylabel("interpolator code", fontsize=7)
         axis.tick_params(labelsize=7)
-        axis.set_title(f"make closedloop CORNER={result['corner']}, tree {result['tree']}\n"
-                       f"schematic, released at code {result['start_code']}", fontsize=7)
+        title = (f"make closedloop CORNER={result['corner']}, tree {result['tree']}\n"
+                 f"schematic, released at code {result['start_code']}")
+        if (result.get("transistors") or {}).get("release") is None:
+            title += f"\ntransistors: {result.get('note', 'no run to the release')}"
+        axis.set_title(title, fontsize=7)
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=6)
     figure.tight_layout()

@@ -527,12 +527,33 @@ lane deck's, whose cuts were checked against `.tran 1p`. Fix: the deck sets `xtr
 run (logged as "Override trtol to 7"), and the bench fails when the log does not say so; the
 bridges and d_cosim hold no charge for the tolerance to act on.
 
-**The ff deck stopped on a time step of 6e-24 s as rank2's first bytes arrived.** The first ff run
-(tree fcd563e, ADC bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-08,
-timestep = 6.25e-24: trouble with node rxp", 82 ps after a ck2 rise, in the first ck2 periods in
-which the rank's outputs switched (the word before was the first non-zero one); the ss run of the
-same tree went on past that point. A step of about half a unit in the last place of 80 ns is no
-circuit's: the likely cause is an event time of a bridge that the analog time reaches only to
-within rounding, as the ADC events fall 1 ps after a crossing, twice the 0.5 ps step ngspice
-restarts with after a breakpoint. Not shown: the ff deck was run again with the ADCs at 2 ps
-(tree 6ccbe60).
+**The ff deck stops on a time step of 6e-24 s at 80.195 ns.** The first ff run (tree fcd563e, ADC
+bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-08, timestep =
+6.25e-24: trouble with node rxp", 80 ps after a ck2 rise, as rank2's first bytes reached the
+logic; the ss run of the same tree went on to its end. A second ff run with the ADCs at 2 ps (tree
+6ccbe60) stopped at the same time with the same step, so the ADCs' event times are not the cause.
+A step of half a unit in the last place of 80 ns is no circuit's; the cause is not found (a
+breakpoint of a fixed source, such as the board's transmission line behind a transmitter corner,
+that the analog time reaches only to within rounding, is a guess, not shown). Not mended: ff has no
+closed-loop result on transistors yet, and the ADCs are back at 1 ps.
+
+### Result (schematic, outside CI)
+
+Released 6 codes above the logic's code on the model, through the registers the RTL has (manual
+trim and code after reset, manual mode left before acquisition; no RTL change was needed). The
+transistor decks ran on one core each from 08:50 (`python3 -u benches/closedloop.py --corner ss
+--code 6 --trim 2 --workdir DIR`, tree fcd563e, the logic's code and trim given as the lane bench
+finds them), the model's part apart (`--params PATH --model-only`, on tree e0f1e90 for ss and on
+fcd563e with this file changed for ff, the same benches; parameters from `python3 benches/lane.py --corner ss --workers 1 --write-params PATH`).
+
+| corner | logic's code on the model | model: lock, settled | transistors: lock, settled | compared after lock |
+|---|---|---|---|---|
+| ss | 6 (mean 5.76, trim 2, ctle 0) | 27 word clocks, code 5 | 30 word clocks, codes 3 and 4 (mean 3.50) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks of its recurrence, 0 checker errors over the 9 words it checked |
+| ff | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | not run to the release (both runs stopped at 80.195 ns) | - |
+
+At ss the loop on transistors took the same steps as on the model from 12 (4, 8, 6), then stepped
+down twice more where the model turned up, and locked at 3: it settles 2.5 codes below the logic's
+code on the model, not within 1 code of it. The edge samplers read late on 0.27 of the
+transitions over the compared words (codes 3 and 4), against 0.781 at the logic's code 6 in the
+open-loop lane (third design review, R24). The ss deck stopped at 210.09 ns (done 10 word clocks after lock), 109435 time points,
+7508 CPU-s on one core, about 36 CPU-s a nanosecond. doc/closedloop.png draws both corners' traces.
