@@ -532,10 +532,10 @@ bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-0
 6.25e-24: trouble with node rxp", 80 ps after a ck2 rise, as rank2's first bytes reached the
 logic; the ss run of the same tree went on to its end. A second ff run with the ADCs at 2 ps (tree
 6ccbe60) stopped at the same time with the same step, so the ADCs' event times are not the cause.
-A step of half a unit in the last place of 80 ns is no circuit's; the cause is not found (a
-breakpoint of a fixed source, such as the board's transmission line behind a transmitter corner,
-that the analog time reaches only to within rounding, is a guess, not shown). Not mended: ff has no
-closed-loop result on transistors yet, and the ADCs are back at 1 ps.
+A step of half a unit in the last place of 80 ns looks like a breakpoint that the analog time
+reaches only to within rounding, but its source is not found: the transmitter's corners delayed by
+the board's 2.353 ns line fall 11 ps from that time, so that guess fails too. Not mended: ff has
+no closed-loop result on transistors yet, and the ADCs are back at 1 ps.
 
 ### Result (schematic, outside CI)
 
