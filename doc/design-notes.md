@@ -597,3 +597,66 @@ machine (8 cores, empty HOME) ended SIGNOFF PASS in 66 min 9 s and 235.1 CPU-min
 Cause: the flow and its planted SDC fault take 4820 CPU-s, a third of the total, and the lane's
 three corners 3471; this host is also slower than the one of 1ee6554's run, where the unchanged
 benches (term, rl, offset) cost 1.26 to 1.57 times less. Left in signoff/pending.
+
+## Closed loop on transistors (outside CI)
+
+**A counter in d_cosim seemed to count on the clock's falling edges.** A 4-bit counter on the rising
+edge of a 2 ns clock, in Icarus inside ngspice's d_cosim behind an adc_bridge and dac_bridges with
+their delays set to 1 ps and 10 ps, changed its outputs 1.01 ns after each rising edge, just after
+the falling one. Cause: d_cosim has an output delay of its own, its `delay` parameter, 1 ns by
+default, besides the bridges' delays. Fix: the closed loop's model line sets delay=20 ps, a flop's
+clock to output; with delay=1 ps the counter changed 9.5 ps after the clock's crossing (1 ps in
+the ADC, 1 ps in d_cosim, half the DAC's 10 ps ramp, the rest the time step). The same trial
+fixed the port map: d_cosim (ivlng) takes the top module's ports in their declared order, inputs
+apart from outputs, and each vector most significant bit first in the netlist's list; a counter
+clocked on in[2] that adds in[1:0], driven [clk one zero], counted 2 a rise, as written. The
+wrapper, benches/closedloop_tb/rx_cosim.sv, has one input and one output vector, and a test holds
+the netlist's lists to its widths.
+
+**The run's size left out the logic's start-up.** Sized by the loop's words alone (40 words, about
+3200 CPU-s), the run missed the sequence before the loop runs: in Icarus with ideal clocks (ck2
+from 0.6 ns after div_rst falls), reset and bias took 17 ns, the termination sweep 38 ns, three
+ck2 heartbeat toggles 20 ns, three word heartbeat toggles 36 ns and the alignment window with its
+handshakes 18 ns, 129 ns from reset to acquisition with the bias wait at 2, the trim code's wait
+at 0 and a 2-word alignment window, against 315 ns at the reset values of 16, 4 and 16. The wrapper writes those three registers
+(WAITS, LOOP) after reset, with the manual trim and code (CONTROL); the loop's hold, dead band and
+gain stay at their reset values, and the deck stops AFTER_WORDS word clocks after lock (ngspice's
+`stop when` on the wrapper's done output).
+
+**ngspice lowered its truncation tolerance for the whole lane.** The first closed-loop decks logged
+"Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in a circuit, ngspice takes
+trtol from 7 to 1 for every device, so the lane would have run at a step control other than the
+lane deck's, whose cuts were checked against `.tran 1p`. Fix: the deck sets `xtrtol=7` before the
+run (logged as "Override trtol to 7"), and the bench fails when the log does not say so; the
+bridges and d_cosim hold no charge for the tolerance to act on.
+
+**The ff deck stops on a time step of 6e-24 s at 80.195 ns.** The first ff run (tree fcd563e, ADC
+bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-08, timestep =
+6.25e-24: trouble with node rxp", 80 ps after a ck2 rise, as rank2's first bytes reached the
+logic; the ss run of the same tree went on to its end. A second ff run with the ADCs at 2 ps (tree
+6ccbe60) stopped at the same time with the same step, so the ADCs' event times are not the cause.
+A step of half a unit in the last place of 80 ns looks like a breakpoint that the analog time
+reaches only to within rounding, but its source is not found: the transmitter's corners delayed by
+the board's 2.353 ns line fall 11 ps from that time, so that guess fails too. Not mended: ff has
+no closed-loop result on transistors yet, and the ADCs are back at 1 ps.
+
+### Result (schematic, outside CI)
+
+Released 6 codes above the logic's code on the model, through the registers the RTL has (manual
+trim and code after reset, manual mode left before acquisition; no RTL change was needed). The
+transistor decks ran on one core each from 08:50 (`python3 -u benches/closedloop.py --corner ss
+--code 6 --trim 2 --workdir DIR`, tree fcd563e, the logic's code and trim given as the lane bench
+finds them), the model's part apart (`--params PATH --model-only`, on tree e0f1e90 for ss and on
+fcd563e with this file changed for ff, the same benches; parameters from `python3 benches/lane.py --corner ss --workers 1 --write-params PATH`).
+
+| corner | logic's code on the model | model: lock, settled | transistors: lock, settled | compared after lock |
+|---|---|---|---|---|
+| ss | 6 (mean 5.76, trim 2, ctle 0) | 27 word clocks, code 5 | 30 word clocks, codes 3 and 4 (mean 3.50) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks of its recurrence, 0 checker errors over the 9 words it checked |
+| ff | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | not run to the release (both runs stopped at 80.195 ns) | - |
+
+At ss the loop on transistors took the same steps as on the model from 12 (4, 8, 6), then stepped
+down twice more where the model turned up, and locked at 3: it settles 2.5 codes below the logic's
+code on the model, not within 1 code of it. The edge samplers read late on 0.27 of the
+transitions over the compared words (codes 3 and 4), against 0.781 at the logic's code 6 in the
+open-loop lane (third design review, R24). The ss deck stopped at 210.09 ns (done 10 word clocks after lock), 109435 time points,
+7508 CPU-s on one core, about 36 CPU-s a nanosecond. doc/closedloop.png draws both corners' traces.
