@@ -21,7 +21,7 @@ import logic  # noqa: E402
 import model_bench  # noqa: E402
 from lib import clocks, measure, prbs, spice  # noqa: E402
 from lib.decks import Bench, timed  # noqa: E402
-from model import figure as model_figure, params as model_params, stateye  # noqa: E402
+from model import figure as model_figure, params as model_params  # noqa: E402
 
 UI = prbs.UI
 SEED = frontend.SEED
