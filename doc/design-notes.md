@@ -523,6 +523,12 @@ anew. At tt the model bench then made the model's set in 321 CPU-s (timing margi
 35 words, as before) and `benches/lane.py --write-params` made only the switching sweep (194
 CPU-s) and gave the same parameters as a run that made them all.
 
+**The kept block runs were not shared under signoff.** In the clean-clone run of 25e56d3 the lane and
+model benches at each corner made their block runs twice, under six store names. Cause: the digest
+took the leaf netlist's bytes, and signoff's netlist for each bench starts with a comment line that
+names the bench. Fix (30c9d4c): the run's header and netlist are hashed without their comment
+lines; in the run of 30c9d4c each model bench took the lane's runs (36 CPU-s a corner).
+
 **The RTL synthesis test took 75 s of CI for what the flow does again.** tests/test_rtl.py mapped
 rx_logic with ABC to run `check -assert`. Without ABC the same check (multiple drivers, undriven
 nets, combinational loops) runs on the mapped netlist in 4 s; the flow bench maps the logic with
