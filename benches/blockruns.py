@@ -24,7 +24,7 @@ import logic
 import pi
 import termcal
 from lib import clocks, measure, prbs, spice
-from lib.decks import RELEASE, timed
+from lib.decks import RELEASE, RELTOL, RSHUNT, TMAX, timed
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import response as model_response, window as model_window  # noqa: E402
@@ -101,32 +101,43 @@ BLOCK_WORKERS = 3
 # each sampler's fixed offset: a normal draw of the offset sigma with this seed
 OFFSET_SEED = 1
 
-# switching point: the transmitter's UI is longer by VERNIER; 120 bits give the switching point
-# and match of 176 at tt (-3.25 ps, all readings matched), 88 do not (-3.00 ps, 92 %). The steep
-# steps straight into the pads flip each decision where the step passes the window's 50 % point,
-# which places the window on the latch clock's crossing; the decisions are matched to the DEMUX
-# input averaged by that window, and the window carries the channel's slower edges (through the
-# channel, 120 bits gave 92 readings that matched over 15 ps of offsets at tt: see
-# doc/design-notes.md)
-VERNIER = 0.5e-12
-VERNIER_BITS = 120
-VERNIER_START = 1.5e-9
-VERNIER_CODE = 0
-# the sweep keeps time steps of 1 ps: 2 ps moved the switching point by -0.125, -0.125 and
-# -0.375 ps at tt, ss and ff, and the last turned the lane's interpolator code at ff from 55 to 56.
-# With rank2's clock section alone and the bench clocks of lib/clocks.py smooth the switching point is
-# the same at all three
-
+# switching point through the channel (R26): the front end runs PRBS7 through the channel with
+# both sides of the DEMUX behind it, the edge side at the code that centres the data samplers in
+# the fit run's eye by a guess of the switching point (the window run's 50 % point), where its
+# samplers sit about on the crossings, and the data side half a UI later, at that code plus
+# CROSSING_SHIFT, on the same crossings. The transmitter's UI is longer by CROSSING_VERNIER, so
+# that over the CROSSING_BITS read the crossings slide past the samplers by CROSSING_SLIDE, centred
+# on the guess: each transition passes through a sampler's decision at its own place, and the
+# offset from the latch clock's crossing to the instant at which the input, averaged by the
+# window, gives the samplers' decisions is that side's switching point. At ss, with no slide, the
+# crossings lay 5.3 to 11.8 ps (10 to 90 %) before the edge clock's crossing at the guessed code
+# and every transition read late, so the decisions bounded the switching point from one side
+# only. Readings count from CROSSING_SKIP bits after the first bit reaches the DEMUX input: they
+# are matched to the run's own input, so they need the channel's edges, not a settled pattern.
+# The steep steps straight into the pads that gave the switching point before put the edge
+# samplers 3.0 ps (ss) and over 5.5 ps (ff) early against the lane's own input
+# (doc/design-notes.md). The run takes the whole lane's step control (lib/decks.py), so that
+# the switching points are those of the deck whose samplers the model stands for
+CROSSING_SHIFT = pi.CODES // 4
+CROSSING_SKIP = 16
+CROSSING_BITS = 128
+CROSSING_SLIDE = 24e-12
+CROSSING_VERNIER = CROSSING_SLIDE / CROSSING_BITS
+CROSSING_TAIL = 0.2e-9
+CROSSING_CLOCKS = 1.0e-9
 
 # the block runs are kept, each under the digest of all that makes it (KEPT_FILES' contents, the
 # corner's settings, the header and leaf netlist that signoff or the bench writes, ngspice's,
 # Python's and NumPy's versions), so that the lane and the model bench at one corner make them
 # once: the first to start makes the runs it needs while it holds the store's lock, the second
-# waits and makes only those still missing. The model bench leaves the switching-point sweep out
-# (block_runs' lane) and takes the others as the lane bench made them, and the reverse
+# waits and makes only those still missing. The model bench leaves the switching-point run out
+# (block_runs' lane) and takes the others as the lane bench made them, and the reverse. The
+# model's files are not among KEPT_FILES: the runs hold traces and figures read from ngspice, and
+# the model is made from them afterwards, each time, so a change in model/ (a planted fault
+# among them) takes the runs as they are; the lane bench keeps its deck here too (lane.py)
 KEPT = ROOT / "build" / "blockruns"
 KEPT_FILES = ("circuits/*", "channel/*", "signoff/*.toml", "rtl/*.sv", "benches/*.py",
-              "benches/*.sv", "benches/lib/*.py", "model/*.py")
+              "benches/*.sv", "benches/lib/*.py")
 
 
 # the comparator as the model carries it: its nominal offset is its mismatch alone, and the term
@@ -246,73 +257,144 @@ def clock_sweep(bench, codes, edge=False):
     return {"instants": instants, "settle": settle}
 
 
-def switching_run(bench, code, trim):
-    """The traces that give the decision instant of the data samplers less their clocks'
-    crossing (R6, R26): the DEMUX input, the latch clocks' crossings and the four outputs.
+def centring_code(phases, centre):
+    """Code whose instant, modulo a UI, is nearest centre, and how far it lies from it.
 
-    A data-step sweep: the transmitter sends bits that change at 7 boundaries in 8 straight
-    into the pads, with a UI longer by VERNIER, so every sampler's instant slides through the
-    bits by 4 VERNIER a sample; switching_point finds where the four DEMUX outputs' bits say the
-    post-amp's own waveform, averaged by the sampler's window, was read.
+    Codes 32 apart land a UI apart, at the same phase of the bits; the lower code wins a tie.
     """
-    ui = UI + VERNIER
-    bits = dense_bits(VERNIER_BITS)
-    lines = bench.head("sampler switching point", channel=False)
-    lines += frontend.transmitter(bits, ui=ui, channel=False)
+    error = np.abs(wrap(np.asarray(phases, dtype=float) - centre))
+    return int(np.argmin(error)), float(error.min())
+
+
+def crossing_code(phases, guess, middle):
+    """The code at which the edge samplers sit on the fit run's crossings: the one that puts the
+    data samplers (their latch clocks' phases plus a guess of the switching point) in the middle
+    of its eye, middle after a launch."""
+    return centring_code(np.asarray(phases) + guess, wrap(frontend.TX_DELAY + middle))[0]
+
+
+def code_lines(bench, code, prefix):
+    """The interpolator's code on nets named prefix_t0.., prefix_si, prefix_sq."""
+    lines = []
+    for node, value in pi.code_levels(code, bench.folder).items():
+        lines += bench.logic(prefix + node[len("pi"):], value)
+    return lines
+
+
+def crossing_run(bench, trim, code, middle):
+    """The DEMUX input and both sides' latch clocks and sampler outputs with the front end on
+    PRBS7 through the channel (R26): the edge side at code, the data side at code plus
+    CROSSING_SHIFT on an interpolator code of its own (nets pd_*), both sides' samplers on the
+    crossings as they slide by; middle is the fit run's delay from a launch to the middle of
+    its eye, which places the readings."""
+    ui = UI + CROSSING_VERNIER
+    delay = frontend.TX_DELAY - (CROSSING_SKIP + CROSSING_BITS / 2) * CROSSING_VERNIER
+    start = delay + CROSSING_SKIP * ui + middle
+    tstop = start + CROSSING_BITS * ui + CROSSING_TAIL
+    bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 2, seed=SEED)
+    data_side = [line.replace(" pi_si pi_sq ", " pd_si pd_sq ").replace(" pi_t", " pd_t")
+                 for line in bench.data_side()]
+    lines = bench.head("sampler switching point through the channel")
+    lines += frontend.transmitter(bits, ui=ui, delay=delay)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
-    lines += bench.codes(code) + bench.reset(RELEASE) + clocks.smooth(clocks.quadrature())
-    lines += demux.rank_clock_section(bench.data_side())
-    tstop = frontend.TX_DELAY + VERNIER_BITS * ui
-    signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)"]
-    signals += [f"v(q{k}_d)" for k in range(4)]
-    t, vdiff, first, second, *outputs = bench.run(lines, "switching", tstop, signals)
-    edges = np.sort(np.concatenate([measure.crossings(t, first), measure.crossings(t, second)]))
-    return {"t": t, "vdiff": vdiff, "edges": edges, "outputs": outputs, "half": bench.vdd / 2}
+    lines += code_lines(bench, code, "pi") + code_lines(bench, (code + CROSSING_SHIFT) % CODES, "pd")
+    # the clocks start CROSSING_CLOCKS before the first bit reaches the DEMUX input, a whole
+    # number of their periods late, so that the clock chain does not run through the flight;
+    # they are the lane deck's pulse sources, not the sweeps' smooth ones
+    late = clocks.PERIOD * max(0, np.floor((delay + middle - CROSSING_CLOCKS) / clocks.PERIOD))
+    lines += bench.reset(late + RELEASE) + clocks.quadrature(delay=late)
+    lines += demux.rank_clock_section(data_side + bench.edge_side())
+    signals = ["v(dp,dn)", "v(k0_d,k180_d)", "v(k90_d,k270_d)", "v(k0_e,k180_e)",
+               "v(k90_e,k270_e)"] + [f"v(q{k}_{side})" for side in "de" for k in range(4)]
+    t, vdiff, *waves = bench.run(lines, "crossing", tstop, signals, tmax=TMAX, reltol=RELTOL,
+                                 rshunt=RSHUNT)
+    sides = {}
+    for name, (first, second), outputs in (("data", waves[0:2], waves[4:8]),
+                                           ("edge", waves[2:4], waves[8:12])):
+        edges = np.sort(np.concatenate([measure.crossings(t, first),
+                                        measure.crossings(t, second)]))
+        sides[name] = {"edges": edges, "outputs": outputs}
+    return {"t": t, "vdiff": vdiff, "sides": sides, "half": bench.vdd / 2, "start": start,
+            "code": code, "bits": bits, "delay": delay, "ui": ui}
 
 
-def switching_point(run, window):
-    """fit_switching on the sweep's DEMUX input averaged by the sampler's window."""
+def crossing_points(run, window, response, phases):
+    """Each side's switching point through the channel, and the share of readings it matches:
+    {side: {"model": ..., "window": ..., "raw": ...}, "clock_shift": {side: s}}, each
+    (offset, matched), the offsets from the clock sweeps' crossings (phases, each code's data
+    latch clocks' phase; the edge side's lie half a UI later).
+
+    The run's latch clocks cross clock_shift after the sweeps' at the same code: its step
+    control and pulse sources are the lane deck's, the sweeps' are finer and smooth. Each
+    offset is the run's from its own crossings plus that shift, so that the sweeps' phases plus
+    the offset land where the samplers decide in a run like the lane's.
+
+    "model" is fitted on the samplers' response as the model holds it (fitted on the fit run),
+    read on the run's own bits and launches: the offset at which the model, reading its
+    response, decides the run's transitions late as often as the samplers did, whatever part of
+    the difference lies in the response (the fit run's stand-in load for the DEMUX, the
+    samplers' kick-back) and whatever in the sampler. "window" is fitted on the run's own input
+    averaged by the window, "raw" on the input itself (where a sampler reads the lane's own
+    eye)."""
     t = run["t"]
     grid = np.arange(t[0] - window.times[0], t[-1] - window.times[-1], 0.25e-12)
     averaged = window.average(t, run["vdiff"], grid)
-    return fit_switching(grid, averaged, run["edges"], run["outputs"], run["half"], t)
+    bits = np.asarray(run["bits"])
+    last = int((grid[-1] - run["delay"]) / run["ui"]) + response.precursors + 2
+    if last >= len(bits):
+        raise ValueError("crossing run: the model's trace needs bits past the run's")
+    model = response.voltage(grid - run["delay"], lambda n: bits[np.clip(n, 0, None)], run["ui"])
+    codes = {"edge": run["code"], "data": (run["code"] + CROSSING_SHIFT) % CODES}
+    points = {"clock_shift": {}}
+    for name, side in run["sides"].items():
+        edges = side["edges"][side["edges"] > run["start"]]
+        sweep = phases[codes[name]] + (UI / 2 if name == "edge" else 0.0)
+        shift = float(wrap(circular_mean(edges) - sweep))
+        args = (side["edges"], side["outputs"], run["half"], t)
+        options = {"start": run["start"], "span": UI / 4}
+        fits = {"model": fit_switching(grid, model, *args, **options),
+                "window": fit_switching(grid, averaged, *args, **options),
+                "raw": fit_switching(t, run["vdiff"], *args, **options)}
+        points[name] = {kind: (offset + shift, matched)
+                        for kind, (offset, matched) in fits.items()}
+        points["clock_shift"][name] = shift
+    return points
 
 
-def dense_bits(count, seed=SEED):
-    """Bits that change at every boundary but where three PRBS7 bits in a row are ones."""
-    source = prbs.prbs7(count + 2, seed=seed)
-    hold = source[:-2] & source[1:-1] & source[2:]
-    return np.cumsum(1 - hold) % 2
-
-
-def fit_switching(t, vdiff, edges, outputs, half, output_t=None):
+def fit_switching(t, vdiff, edges, outputs, half, output_t=None, start=0.0, span=UI / 2):
     """Offset from a latch clock crossing to the decision, common to the outputs, and the share
     of readings it matches.
 
     Each output is read once a 4 GHz cycle at the phase farthest from its transitions, and
-    matched to vdiff read at the crossing some whole number of UIs before plus the offset;
-    the offsets that match best over all outputs span the decision instant, and their middle
-    is returned. The outputs lie on output_t (default t).
+    matched to vdiff read at the crossing some whole number of UIs before plus the offset (the
+    number that matches best). At a transition that vdiff, read at the offset, and the output
+    disagree on, the output holds either the bit after the transition (the sampler decided
+    later than the offset) or the one before it (earlier), as vdiff half a UI after and before
+    says. The offset returned is the one at which the later and the earlier disagreements are
+    as many, so that the model reads as many transitions late as the samplers do; with no
+    disagreement anywhere between two offsets, it is the middle of them. The outputs lie on
+    output_t (default t); readings count from start on, and the offsets searched lie within
+    span of the crossing.
     """
     t_output = t if output_t is None else output_t
     cycle = 4 * UI
-    offsets = np.arange(-UI / 2, UI / 2, 0.25e-12)
-    total = np.zeros(len(offsets))
+    offsets = np.arange(-span, span, 0.25e-12)
+    later = np.zeros(len(offsets))
+    earlier = np.zeros(len(offsets))
+    agree = np.zeros(len(offsets))
     readings = 0
     for output in outputs:
         cross = measure.crossings(t_output, output, half)
-        cross = cross[cross > VERNIER_START]
-        # each sampler sees the dense bits nearly alike a sample apart, so its output flips
-        # mainly where the sweep crosses a transition: a handful of times
+        cross = cross[cross > start]
         if len(cross) < 2:
             raise spice.SimulationError("a DEMUX output does not switch in the sweep")
         phase = np.sort(np.mod(cross, cycle))
         gaps = np.diff(np.concatenate([phase, [phase[0] + cycle]]))
         middle = np.mod(phase[np.argmax(gaps)] + gaps.max() / 2, cycle)
         end = min(t[-1], t_output[-1])
-        times = np.arange(np.ceil(VERNIER_START / cycle) + 1, np.floor(end / cycle)) * cycle
+        times = np.arange(np.ceil(start / cycle) + 1, np.floor(end / cycle)) * cycle
         times = times + middle
-        times = times[(times < end) & (times > edges[0] + 24 * UI)]
+        times = times[(times < end - UI) & (times > edges[0] + 24 * UI)]
         values = measure.sample_bits(t_output, output, times, half)
         best = None
         for back in range(1, 24):
@@ -320,16 +402,34 @@ def fit_switching(t, vdiff, edges, outputs, half, output_t=None):
             if index.min() < 0:
                 break
             read = edges[index][None, :] + offsets[:, None]
-            score = np.mean((np.interp(read, t, vdiff) > 0) == values[None, :], axis=1)
-            if best is None or score.max() > best.max():
-                best = score
+            model = np.interp(read, t, vdiff) > 0
+            score = np.mean(model == values[None, :], axis=1)
+            if best is None or score.max() > best[0].max():
+                best = (score, read, model)
         if best is None:
             raise spice.SimulationError("the sweep holds too few latch clock crossings")
-        total += best * len(values)
+        score, read, model = best
+        before = np.interp(read - UI / 2, t, vdiff) > 0
+        after = np.interp(read + UI / 2, t, vdiff) > 0
+        wrong = (model != values[None, :]) & (before != after)
+        later += np.sum(wrong & (values[None, :] == after), axis=1)
+        earlier += np.sum(wrong & (values[None, :] == before), axis=1)
+        agree += score * len(values)
         readings += len(values)
-    score = total / readings
-    top = offsets[score >= score.max() - 1e-9]
-    return float(top.mean()), float(score.max())
+    # later falls and earlier rises with the offset; where they are even
+    surplus = later - earlier
+    even = offsets[surplus == 0]
+    if even.size:
+        offset = float(even.mean())
+    else:
+        first = int(np.argmax(surplus < 0))
+        if surplus[0] < 0 or surplus[-1] > 0:
+            raise spice.SimulationError("the samplers decide beyond the offsets searched")
+        low, high = surplus[first - 1], surplus[first]
+        offset = float(offsets[first - 1] + (offsets[first] - offsets[first - 1]) * low
+                       / (low - high))
+    matched = float(np.interp(offset, offsets, agree / readings))
+    return offset, matched
 
 
 def kept_digest(bench, edge):
@@ -362,8 +462,7 @@ def _make_runs(bench, names, trim, groups, workers, edge):
         path.mkdir(exist_ok=True)
         return path
 
-    calls = {"switching": (switching_run, bench, VERNIER_CODE, trim)}
-    calls.update({f"clocks_{group[0]}": (clock_sweep, bench, group, edge) for group in groups})
+    calls = {f"clocks_{group[0]}": (clock_sweep, bench, group, edge) for group in groups}
     calls.update({
         "fit": (prbs_run, bench, trim, fit_bits(), "fit"),
         "unseen": (prbs_run, bench, trim, unseen_bits(), "unseen"),
@@ -385,14 +484,16 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
     """Every block run at the bench's corner and the figures the lane and the model take, the runs
     that the store under KEPT already holds for the same inputs taken from it.
 
-    The edge samplers are the data samplers' circuit: they take the data side's switching point.
-    Without lane, the switching-point sweep is left out and the phases are the latch clocks'
-    crossings: a shift common to every code's data and edge phase moves only the code on which
-    the loop settles, not the model's margin or wake figures. With unseen, the front end's run
-    on PRBS15 bits that the fit never sees is made too.
+    With lane, the switching points through the channel (crossing_run) are made once the runs
+    that place them are there, and each side's phases carry its own. Without lane, that run is
+    left out and the phases are the latch clocks' crossings: a shift common to every code's data
+    and edge phase moves only the code on which the loop settles, not the model's margin or wake
+    figures (the lane bench prints the two sides' switching points, whose difference such a
+    shift leaves out). With unseen, the front end's run on PRBS15 bits that the fit never sees
+    is made too.
     """
     groups = np.array_split(np.arange(SWEPT_CODES), CODE_RUNS)
-    names = ["term"] + (["switching"] if lane else []) + [f"clocks_{g[0]}" for g in groups]
+    names = ["term"] + [f"clocks_{g[0]}" for g in groups]
     names += ["fit"] + (["unseen"] if unseen else [])
     names += ["aperture", "offset", "sensitivity", "wake"]
     # the decoder's listing, made here once for the workers to inherit
@@ -409,6 +510,19 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
         trim = (kept.get("term") or made["term"])[0][2]
         missing = [name for name in names if name not in kept and name not in made]
         made.update(_make_runs(bench, missing, trim, groups, workers, edge))
+        results = {name: (made.get(name) or kept[name])[0] for name in names}
+        window = window_of(results["aperture"])
+        response = fit_response(results["fit"], window)
+        sweeps = [results[f"clocks_{group[0]}"] for group in groups]
+        instants = np.concatenate([sweep["instants"] for sweep in sweeps])
+        instants = np.concatenate([instants, instants + UI])
+        phases = np.array([circular_mean(row) for row in instants[:, :4]])
+        if lane:
+            names.append("crossing")
+            if "crossing" not in kept:
+                code = crossing_code(phases, results["aperture"]["aperture_p50_ps"] * 1e-12,
+                                     response["middle"])
+                made["crossing"] = timed(crossing_run, bench, trim, code, response["middle"])
         if made:
             temporary = store.with_suffix(f".{os.getpid()}")
             temporary.write_bytes(pickle.dumps({**kept, **made}))
@@ -417,21 +531,23 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
     runs = {name: (made.get(name) or kept[name])[1:] for name in names}
     ohms, margins, trim = results["term"]
 
-    window = window_of(results["aperture"])
-    response = fit_response(results["fit"], window)
-    sweeps = [results[f"clocks_{group[0]}"] for group in groups]
-    instants = np.concatenate([sweep["instants"] for sweep in sweeps])
-    instants = np.concatenate([instants, instants + UI])
-    offset, matched = switching_point(results["switching"], window) if lane else (0.0, None)
+    if lane:
+        points = crossing_points(results["crossing"], window, response["response"], phases)
+    else:
+        points = {side: {"model": (0.0, None), "window": (0.0, None), "raw": (0.0, None)}
+                  for side in ("data", "edge")}
     skew, skew_spread = blocks.skews(instants)
     sigma = results["offset"]["sampler_offset_3sigma_mv"] / 3 * 1e-3
-    window = results["aperture"]
-    return {"ohms": ohms, "replica_margin": margins, "trim": trim, "offset": offset,
-            "matched": matched,
+    data, edge_point = points["data"]["model"][0], points["edge"]["model"][0]
+    return {"ohms": ohms, "replica_margin": margins, "trim": trim,
+            "offset": data, "offset_raw": points["data"]["raw"][0],
+            "edge_offset": edge_point, "edge_offset_raw": points["edge"]["raw"][0],
+            "points": points if lane else None,
+            "crossing_code": results["crossing"]["code"] if lane else None,
             "response": response, "unseen": results.get("unseen"),
-            "phases": np.array([circular_mean(row) for row in instants[:, :4]]),
-            "data_phase": blocks.side_phases(instants[:, :4], offset, frontend.TX_DELAY),
-            "edge_phase": blocks.side_phases(instants[:, 4:], offset, frontend.TX_DELAY),
+            "phases": phases,
+            "data_phase": blocks.side_phases(instants[:, :4], data, frontend.TX_DELAY),
+            "edge_phase": blocks.side_phases(instants[:, 4:], edge_point, frontend.TX_DELAY),
             "sampler_skew": skew, "skew_spread": skew_spread,
             "offset_sigma": sigma, "offset_seed": OFFSET_SEED,
             "sampler_offset": np.random.default_rng(OFFSET_SEED).normal(0.0, sigma, 8),
@@ -468,11 +584,21 @@ def print_blocks(bench, blocks):
           f"run; skews spread {blocks['skew_spread'] * 1e12:.2f} ps over the codes")
     skews = " ".join(f"{x * 1e12:.2f}" for x in blocks["sampler_skew"])
     print(f"# sampler skews (ps, data q0..q3, edge q0..q3): {skews}")
-    if blocks["matched"] is not None:
-        print(f"# trim code {blocks['trim']}, switching point {blocks['offset'] * 1e12:.2f} ps "
-              f"(matched {blocks['matched']:.3f})")
+    if blocks["points"] is not None:
+        points = blocks["points"]
+        print(f"# trim code {blocks['trim']}; switching points through the channel, the edge side "
+              f"at code {blocks['crossing_code']} and the data side at code "
+              f"{(blocks['crossing_code'] + CROSSING_SHIFT) % CODES}, against the model's "
+              f"response / the run's input averaged by the window / the input itself, ps "
+              f"(share of readings matched):")
+        for side in ("data", "edge"):
+            print(f"#   {side}: " + " / ".join(
+                f"{points[side][kind][0] * 1e12:.2f} ({points[side][kind][1]:.3f})"
+                for kind in ("model", "window", "raw")) +
+                f"; the run's latch clocks cross {points['clock_shift'][side] * 1e12:.2f} ps "
+                f"after the sweep's")
     else:
-        print(f"# trim code {blocks['trim']}; no switching-point sweep: the phases are the latch "
+        print(f"# trim code {blocks['trim']}; no switching-point run: the phases are the latch "
               f"clocks' crossings")
     gap = wrap(blocks["edge_phase"] - blocks["data_phase"] - UI / 2)
     print(f"# edge less data phase less half a UI: {np.min(gap) * 1e12:.2f} to "
@@ -520,8 +646,11 @@ def write_params(bench, blocks, path):
                    f"averaged by the window run's window; sampler_offset is a normal draw of "
                    f"offset_sigma, seed "
                    f"{blocks['offset_seed']}; cmp_offset is the comparator's without mismatch"
-                   + ("" if blocks["matched"] is not None else
-                   "; the phases leave out the switching point")),
+                   + (f"; the phases carry the switching points through the channel, "
+                      f"{blocks['offset'] * 1e12:.2f} ps (data) and "
+                      f"{blocks['edge_offset'] * 1e12:.2f} ps (edge)"
+                      if blocks["points"] is not None else
+                      "; the phases leave out the switching point")),
         "ui": UI,
         "response_reference": sampled.reference,
         "response_table": sampled.table.tolist(),

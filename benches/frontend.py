@@ -76,9 +76,10 @@ def _head(title, header, netlist, channel=True):
     return lines
 
 
-def transmitter(bits, ui=UI, channel=True, common=TX_COMMON):
-    """Bench transmitter, its 200 fF pad and the board, to the receiver pads rxp and rxn."""
-    text_p, text_n = prbs.pwl(bits, TX_SWING, common, edge=TX_EDGE, delay=TX_DELAY, ui=ui)
+def transmitter(bits, ui=UI, channel=True, common=TX_COMMON, delay=TX_DELAY):
+    """Bench transmitter, its 200 fF pad and the board, to the receiver pads rxp and rxn; bit n
+    is launched at delay + n ui."""
+    text_p, text_n = prbs.pwl(bits, TX_SWING, common, edge=TX_EDGE, delay=delay, ui=ui)
     lines = [f"vtxp txp_s 0 {text_p}", f"vtxn txn_s 0 {text_n}"]
     lines += _transmitter_load(channel)
     return lines

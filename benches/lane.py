@@ -5,7 +5,9 @@ model, and the whole transistor deck on the code the logic found.
                             [--edge-side] [--workers 3]
 """
 import argparse
+import os
 import pathlib
+import pickle
 import re
 import sys
 import time
@@ -20,7 +22,7 @@ import frontend  # noqa: E402
 import logic  # noqa: E402
 import model_bench  # noqa: E402
 from lib import clocks, measure, prbs, spice  # noqa: E402
-from lib.decks import Bench, timed  # noqa: E402
+from lib.decks import RELTOL, STEP, TMAX, Bench, timed, tran_lines  # noqa: E402,F401
 from model import figure as model_figure, params as model_params  # noqa: E402
 
 UI = prbs.UI
@@ -50,15 +52,7 @@ CODES_PER_UI = 32
 EDGE_GRID = 0.25e-12
 EYE_GRID = 0.25e-12
 
-# the deck's step control: output step, largest internal step, relative tolerance. Against
-# `.tran 1p` at ff, 5 ps and 2e-3 took 2.4 times fewer time points (7964 against 18839) and 2.0
-# times fewer Newton iterations, and moved the eye by -0.5 % and -0.002 UI, the rank's setup by
-# -1.4 ps and the I-to-Q divider gap by -0.003 UI; 3e-3 moved that gap by -0.005 UI (its crossings
-# jitter by up to 0.5 ps a cycle), and behavioural clock sources without breakpoints cut the
-# iterations by a further fifth but moved the clocks' crossings by 2 ps
-STEP = "1p"
-TMAX = 5e-12
-RELTOL = 2e-3
+# the deck's step control is lib/decks.py's (STEP, TMAX, RELTOL, tran_lines)
 
 # ngspice's counts that the deck's cost is read by, as `rusage all` prints them
 COUNTS = {"Transient timepoints": "points", "Accepted timepoints": "accepted",
@@ -81,20 +75,6 @@ def run_lane(bench, code, trim, ctle, latency):
     signals += ["v(xslice.ci0,xslice.ci180)", "v(xslice.cq0,xslice.cq180)", "i(vslice)"]
     waves, counts = run_deck(bench, lines, "lane", tstop, signals)
     return bits, waves, counts
-
-
-def tran_lines(tstop, step=None, tmax=None, reltol=None):
-    """The deck's options and .tran line at its step control (default STEP, TMAX, RELTOL)."""
-    step = STEP if step is None else step
-    tmax = TMAX if tmax is None else tmax
-    reltol = RELTOL if reltol is None else reltol
-    lines = [".options klu"]
-    if reltol:
-        lines.append(f".options reltol={reltol:g}")
-    tran = f".tran {step} {tstop:.9g}"
-    if tmax:
-        tran += f" 0 {tmax:g}"
-    return lines + [tran]
 
 
 def run_deck(bench, lines, name, tstop, signals):
@@ -172,13 +152,8 @@ def edge_instant(t, vdiff, window, edges, data, first, shift, expected):
             "matched": float(score.max())}
 
 
-def choose_code(sample_phases, centre):
-    """Code whose sampling instant, modulo a UI, is nearest the eye's centre.
-
-    Codes 32 apart land a UI apart, at the same phase of the bits; the lower code wins a tie.
-    """
-    error = np.abs(blockruns.wrap(np.asarray(sample_phases, dtype=float) - centre))
-    return int(np.argmin(error)), float(error.min())
+# the code whose sampling instant, modulo a UI, is nearest the eye's centre
+choose_code = blockruns.centring_code
 
 
 def words(t, ck2, outputs, half):
@@ -269,12 +244,27 @@ def plot_eye(path, t, vdiff, t0, count, sample, title):
 
 
 def whole_lane(bench, blocks, trim, ctle, code, plot=None):
-    """Run the whole lane and take its figures, the front end's eye among them; the fit run's
-    latency stands for the lane's until the lane's own trace gives it."""
+    """Run the whole lane, or take its run from the store beside the block runs, and take its
+    figures, the front end's eye among them; the fit run's latency stands for the lane's until
+    the lane's own trace gives it. Returns the figures, the deck's CPU seconds (those of the run
+    that made it) and whether the run was taken from the store.
+
+    The deck is kept under the block runs' digest (blockruns.KEPT) and its codes, so a run whose
+    sources are the same and whose logic sets the same codes (a planted fault in the model, say)
+    reads the same traces instead of making them again."""
     peak = blocks["response"]["middle"]
-    bits, waves, counts = run_lane(bench, code, trim, ctle, peak + LATENCY_MARGIN)
-    return {**lane_figures(bench, bits, waves, peak, blocks, code, plot,
-                           blocks["edge_phase"][code]), "counts": counts}
+    path = blocks["store"].with_name(f"{blocks['store'].stem}_lane_{code}_{trim}_{ctle}.pickle")
+    kept = path.exists()
+    if kept:
+        bits, waves, counts, cpu = pickle.loads(path.read_bytes())
+    else:
+        (bits, waves, counts), _, cpu = timed(run_lane, bench, code, trim, ctle,
+                                              peak + LATENCY_MARGIN)
+        temporary = path.with_suffix(f".{os.getpid()}")
+        temporary.write_bytes(pickle.dumps((bits, waves, counts, cpu)))
+        temporary.replace(path)
+    figures = lane_figures(bench, bits, waves, peak, blocks, code, plot, blocks["edge_phase"][code])
+    return {**figures, "counts": counts}, cpu, kept
 
 
 def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0.0):
@@ -330,7 +320,7 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0
     except ValueError as exc:
         raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
     if plot:
-        sample = np.mod(blocks["phases"][code] + blocks["offset"] - t0, UI) / UI
+        sample = np.mod(blocks["phases"][code] + blocks["offset_raw"] - t0, UI) / UI
         plot_eye(plot, t, vdiff, t0, count, sample,
                  f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
@@ -375,9 +365,11 @@ def main():
                                     f"the block runs took trim {blocks['trim']}")
     peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, ctle)
     trained = time.time()
-    lane, _, deck_cpu = timed(whole_lane, bench, blocks, trim, ctle, code, args.plot)
+    lane, deck_cpu, deck_kept = whole_lane(bench, blocks, trim, ctle, code, args.plot)
     front, sampled = lane["front"], lane["sampled"]
-    script_code, miss = choose_code(blocks["phases"] + blocks["offset"], front["centre"])
+    # the data samplers' instants: on the input itself for its eye middle, on the input averaged
+    # by the window for the averaged eye's
+    script_code, miss = choose_code(blocks["phases"] + blocks["offset_raw"], front["centre"])
     centre_code, _ = choose_code(blocks["phases"] + blocks["offset"], sampled["centre"])
     model = model_bench.model_eye(params, lane["sent"], lane["first"], lane["bits"],
                                   front["middle"])
@@ -389,8 +381,9 @@ def main():
     print(f"# the logic locked at word {run['locked_word']} at 0 ppm, mean code "
           f"{run['mean_code']:.2f}, wander {run['wander_pp']} codes; the front end's eye middle "
           f"alone would give code {script_code} ({miss * 1e12:.2f} ps off)")
-    print(f"# eye middle {front['centre'] * 1e12:.2f} ps from the launch phase, switching point "
-          f"{blocks['offset'] * 1e12:.2f} ps; first compared bit launched {lane['first']}, edge "
+    print(f"# eye middle {front['centre'] * 1e12:.2f} ps from the launch phase, data switching "
+          f"point {blocks['offset_raw'] * 1e12:.2f} ps on the input itself; first compared bit "
+          f"launched {lane['first']}, edge "
           f"shift {lane['balance']['shift']} bits; {lane['pipeline'] * 1e12:.1f} ps from its eye's "
           f"start to its word")
     print(f"# the lane's latency {front['latency'] * 1e12:.1f} ps, eye middle "
@@ -429,9 +422,9 @@ def main():
           f"of the transitions"
           + ("" if edge["closed"] else "; beyond every crossing, so the interval runs to the "
              "search's end and its middle is a bound") +
-          f"); the data side's switching point, on steep steps at code "
-          f"{blockruns.VERNIER_CODE}, is {blocks['offset'] * 1e12:.2f} ps")
-    print(f"edge_switching_point_ps = {(blocks['offset'] + edge_error) * 1e12:.2f}")
+          f"); the edge side's switching point through the channel at code "
+          f"{blocks['crossing_code']} is {blocks['edge_offset'] * 1e12:.2f} ps")
+    print(f"edge_switching_point_ps = {(blocks['edge_offset'] + edge_error) * 1e12:.2f}")
     print(f"edge_switching_error_ps = {edge_error * 1e12:.2f}")
     print(f"# the logic's codes on the model: trim {trim} ({blocks['ohms'][trim][0]:.2f} and "
           f"{blocks['ohms'][trim][1]:.2f} ohm, DC run), ctle {ctle}, interpolator {code}")
@@ -443,12 +436,19 @@ def main():
     print(f"ctle2_peaking_8g_db = {peaking['stage2_peaking_db']:.2f}")
     print(f"frontend_eye_height_mv = {front['eye']['height'] * 1e3:.1f}")
     print(f"frontend_eye_width_ui = {front['eye']['width_ui']:.3f}")
+    points = blocks["points"]
     print(f"switching_point_ps = {blocks['offset'] * 1e12:.2f}")
-    print(f"switching_match = {blocks['matched']:.3f}")
+    print(f"switching_match = {points['data']['model'][1]:.3f}")
+    print(f"edge_switching_offset_ps = {blocks['edge_offset'] * 1e12:.2f}")
+    print(f"edge_switching_match = {points['edge']['model'][1]:.3f}")
+    print(f"switching_sides_ps = {(blocks['edge_offset'] - blocks['offset']) * 1e12:.2f}")
+    print(f"crossing_code = {blocks['crossing_code']}")
     counts = lane["counts"]
     print(f"# the deck: {lane['launched']} bits launched, {counts['points']} time points "
           f"({counts['accepted']} accepted, {counts['rejected']} rejected), "
-          f"{counts['iterations']} iterations, {deck_cpu:.0f} cpu s")
+          f"{counts['iterations']} iterations, {deck_cpu:.0f} cpu s"
+          + (f" (taken from {blocks['store'].relative_to(ROOT).parent}, made by an earlier run on "
+             f"the same inputs and codes)" if deck_kept else ""))
     print(f"deck_bits_launched = {lane['launched']}")
     print(f"deck_time_points = {counts['points']}")
     print(f"deck_iterations = {counts['iterations']}")

@@ -307,7 +307,8 @@ def fake_blocks():
             "edge_phase": np.linspace(0, UI, 64, endpoint=False), "sampler_skew": np.zeros(8),
             "sampler_offset": np.zeros(8), "offset_sigma": 3e-3, "sensitivity": 1e-3,
             "aperture": 10e-12, "pi_settle": 150e-12, "bias_settle": 3e-9,
-            "clock_start": 0.8e-9, "ohms": [(50.0, 50.1)] * 16, "matched": 1.0,
+            "clock_start": 0.8e-9, "ohms": [(50.0, 50.1)] * 16, "points": {}, "offset": -4e-12,
+            "edge_offset": -2e-12,
             "replica_margin": [4e-3 * (k - 6.5) for k in range(16)]}
 
 
@@ -320,11 +321,12 @@ def test_write_params_has_exactly_the_readme_keys(tmp_path):
     assert sorted(params) == sorted(keys)
     assert "generated" in params["source"] and "schematic" in params["source"]
     assert len(params["term_ohms"]) == 16 and params["term_ohms"][3] == [50.0, 50.1]
-    assert "switching point" not in params["source"]
+    assert "switching points through the channel, -4.00 ps (data) and -2.00 ps (edge)" in \
+        params["source"]
 
 
-def test_write_params_without_the_switching_sweep_says_so(tmp_path):
-    blocks = dict(fake_blocks(), matched=None)
+def test_write_params_without_the_switching_run_says_so(tmp_path):
+    blocks = dict(fake_blocks(), points=None)
     blockruns.write_params(FakeBench(), blocks, tmp_path / "model.json")
     source = json.loads((tmp_path / "model.json").read_text())["source"]
     assert "leave out the switching point" in source

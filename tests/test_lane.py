@@ -191,20 +191,14 @@ def test_clock_gap_fails_without_edges():
         lane.clock_gap(t, np.full_like(t, -0.3), square(t, 4 * UI, 0), 0.5e-9, 2.5e-9)
 
 
-# switching point from the data-step sweep
+# switching point from the run through the channel
 
-def test_dense_bits_change_at_seven_boundaries_in_eight():
-    bits = blockruns.dense_bits(127 * 8)
-    share = np.mean(bits[1:] != bits[:-1])
-    assert share == pytest.approx(7 / 8, abs=0.03)
-    assert set(np.unique(bits)) == {0, 1}
-
-
-def sweep_case(delta, latency_cycles=2, vernier=0.5e-12):
-    """Dense bits at UI + vernier, latch clock crossings every UI from 10 ps, output j deciding
-    at crossing 4k + j plus delta[j] and showing the bit latency_cycles 4 GHz cycles later."""
+def sweep_case(delta, latency_cycles=2, vernier=blockruns.CROSSING_VERNIER, edge=40e-12):
+    """PRBS7 bits at UI + vernier with slow edges, latch clock crossings every UI from 10 ps,
+    output j deciding at crossing 4k + j plus delta[j] and showing the bit latency_cycles 4 GHz
+    cycles later."""
     ui = UI + vernier
-    times, p, n = prbs.waveform(blockruns.dense_bits(200), 0.4, 0.0, edge=20e-12, ui=ui)
+    times, p, n = prbs.waveform(prbs.prbs7(300, seed=0x7F), 0.4, 0.0, edge=edge, ui=ui)
     t = np.arange(0, times[-1], 0.25e-12)
     vdiff = np.interp(t, times, p - n)
     edges = 10e-12 + np.arange(int(t[-1] / UI)) * UI
@@ -225,8 +219,9 @@ def sweep_case(delta, latency_cycles=2, vernier=0.5e-12):
 @pytest.mark.parametrize("delta", [-5e-12, 8e-12])
 def test_fit_switching_recovers_the_offset(delta):
     t, vdiff, edges, outputs = sweep_case([delta] * 4)
-    offset, matched = blockruns.fit_switching(t, vdiff, edges, outputs, 0.35)
-    assert matched == 1.0
+    offset, matched = blockruns.fit_switching(t, vdiff, edges, outputs, 0.35, span=UI / 4)
+    # a reading whose instant falls on a crossing may go either way between the two grids
+    assert matched > 0.98
     assert offset == pytest.approx(delta, abs=1.0e-12)
 
 
@@ -234,9 +229,17 @@ def test_fit_switching_recovers_the_offset(delta):
 def test_fit_switching_splits_unequal_outputs(order):
     delta = [-6e-12, -6e-12, 2e-12, 2e-12][::order]
     t, vdiff, edges, outputs = sweep_case(delta)
-    offset, matched = blockruns.fit_switching(t, vdiff, edges, outputs, 0.35)
+    offset, matched = blockruns.fit_switching(t, vdiff, edges, outputs, 0.35, span=UI / 4)
     assert matched < 1.0
     assert -6e-12 <= offset <= 2e-12
+
+
+def test_crossing_code_puts_the_data_samplers_in_the_eye_middle():
+    phases = np.mod(np.arange(64) * UI / 32, UI)
+    # an eye middle 20 ps after a launch, a switching point 4 ps before the clock's crossing
+    code = blockruns.crossing_code(phases, -4e-12, 20e-12)
+    target = blockruns.wrap(blockruns.frontend.TX_DELAY + 20e-12)
+    assert abs(blockruns.wrap(phases[code] - 4e-12 - target)) <= UI / 64
 
 
 def test_fit_switching_fails_on_a_stuck_output():
@@ -249,11 +252,13 @@ def test_fit_switching_fails_on_a_stuck_output():
 
 def test_tran_line_puts_the_largest_step_fourth():
     lines = lane.tran_lines(15e-9, step="1p", tmax=5e-12, reltol=3e-3)
-    assert lines == [".options klu", ".options reltol=0.003", ".tran 1p 1.5e-08 0 5e-12"]
+    assert lines == [".options klu", ".options reltol=0.003", ".options rshunt=1e+12",
+                     ".tran 1p 1.5e-08 0 5e-12"]
 
 
-def test_tran_line_without_largest_step_or_tolerance():
-    assert lane.tran_lines(2e-9, step="2p", tmax=0, reltol=0) == [".options klu", ".tran 2p 2e-09"]
+def test_tran_line_without_largest_step_tolerance_or_shunt():
+    assert lane.tran_lines(2e-9, step="2p", tmax=0, reltol=0, rshunt=0) == \
+        [".options klu", ".tran 2p 2e-09"]
 
 
 RUSAGE = """Total iterations = 190427

@@ -18,6 +18,20 @@ UI = prbs.UI
 SEED = frontend.SEED
 LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp", "channel/board.sp"]
 STEP = "1p"
+# the whole lane's step control (benches/lane.py), which the switching-point run through the
+# channel shares: output step, largest internal step, relative tolerance. Against
+# `.tran 1p` at ff, 5 ps and 2e-3 took 2.4 times fewer time points (7964 against 18839) and 2.0
+# times fewer Newton iterations, and moved the eye by -0.5 % and -0.002 UI, the rank's setup by
+# -1.4 ps and the I-to-Q divider gap by -0.003 UI; 3e-3 moved that gap by -0.005 UI (its crossings
+# jitter by up to 0.5 ps a cycle), and behavioural clock sources without breakpoints cut the
+# iterations by a further fifth but moved the clocks' crossings by 2 ps
+TMAX = 5e-12
+RELTOL = 2e-3
+# and a 1e12 ohm shunt from every node to ground (1 pA at a volt, far under the devices'
+# leakage): at tt, code 12, KLU's operating point at that reltol found a singular matrix at
+# xslice.kq180 and failed through gmin and source stepping, where the shunt, SPARSE 1.3 or the
+# default reltol each converged to the same point (kq180 at 0.69999 V)
+RSHUNT = 1e12
 
 # logic inputs come from flops: 100 ohm, 20 ps edges; every output drives a flop input
 LOGIC_OHMS = 100
@@ -96,9 +110,10 @@ class Bench:
         lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
         return lines + (self.logic("idle", 0) if idle_source is None else idle_source)
 
-    def run(self, lines, name, tstop, signals, step=STEP):
-        deck = "\n".join(lines + [
-            ".options klu", f".tran {step} {tstop:.9g}",
+    def run(self, lines, name, tstop, signals, step=STEP, tmax=0, reltol=0, rshunt=0):
+        """One transient run: `.tran step tstop` (each step at most `step`), or with tmax,
+        reltol and rshunt those given (tran_lines)."""
+        deck = "\n".join(lines + tran_lines(tstop, step, tmax, reltol, rshunt) + [
             ".control", "run", f"wrdata {name}.txt {' '.join(signals)}", ".endc", ".end"]) + "\n"
         spice.run(deck, name, self.folder, tstop=tstop, data=f"{name}.txt")
         data = spice.read_data(self.folder / f"{name}.txt", columns=2 * len(signals))
@@ -123,6 +138,24 @@ class Bench:
         nets = ["pqp", "pqn", "bqp", "bqn", "rstq", "ck2e"] + outputs
         lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
         return lines + [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
+
+
+def tran_lines(tstop, step=None, tmax=None, reltol=None, rshunt=None):
+    """The deck's options and .tran line at its step control (default STEP, TMAX, RELTOL,
+    RSHUNT; 0 leaves one out)."""
+    step = STEP if step is None else step
+    tmax = TMAX if tmax is None else tmax
+    reltol = RELTOL if reltol is None else reltol
+    rshunt = RSHUNT if rshunt is None else rshunt
+    lines = [".options klu"]
+    if reltol:
+        lines.append(f".options reltol={reltol:g}")
+    if rshunt:
+        lines.append(f".options rshunt={rshunt:g}")
+    tran = f".tran {step} {tstop:.9g}"
+    if tmax:
+        tran += f" 0 {tmax:g}"
+    return lines + [tran]
 
 
 def timed(function, *args):

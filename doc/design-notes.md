@@ -361,7 +361,7 @@ crossing within 0.25 ps. The edge side is checked through the channel at the log
 lane's own deck (edge_switching_error_ps): +0.75 to +1.00 ps at tt, +3.00 to +3.25 ps at ss and at
 least +5.5 ps at ff from the model's edge instant.
 
-**The edge samplers still read late at ss and ff (open).** With the fitted response the logic's code
+**The edge samplers read late at ss and ff.** With the fitted response the logic's code
 is 13, 7 and 55 at tt, ss and ff against 12, 4 and 54 from the lane's own eye middle, and the edge
 DEMUX's balance is 0.484, 0.969 and 1.000 (lane bench, 94e07fc, schematic): the rows
 lock_code_error (3 codes at ss) and edge_balance (ss and ff) are missed. The model's eye now agrees
@@ -374,8 +374,48 @@ its 50 % point; on the lane's own trace at ss a box kernel about the 50 % point 
 samplers within +0.75 to +1.00 ps, the measured kernel at +3.0 ps. Second, at ff every kernel
 leaves the edge samplers at least 4 ps late: the switching point taken on steep over-equalised
 steps grows from -1.0 ps at tt to -3.75 and -8.75 ps at ss and ff, as R26 saw, and the sweep through
-the channel could not resolve it. Not mended: a window measured at the transitions' own swing and a
-switching point through the channel with enough readings near the crossings are the next steps.
+the channel could not resolve it. Mended by the switching point through the channel (below).
+
+**A run through the channel at one code bounded the switching point from one side only.** The
+switching point is now taken through the channel (blockruns' crossing run): the front end on
+PRBS7 through the board with both DEMUX sides behind it, the edge side at the code that the fit
+run's eye and the window run's 50 % point put on the crossings, the data side 16 codes later on
+its own interpolator code, so both sides' samplers sit on the same crossings. Held at that code,
+the ss run's crossings lay 5.3 to 11.8 ps (10 to 90 %) before the edge clock's crossing and every
+transition read late, and the best offsets ran from the last crossing to the search's end. Fix:
+the transmitter's UI is longer by 0.1875 ps, so the crossings slide 24 ps past the samplers over
+the 128 bits read, centred on that code; every side then saw readings on both sides of its
+decision (0.98 to 1.00 of them matched at tt, ss and ff).
+
+**The run through the channel at 1 ps steps cost three times the steep-step sweep.** At `.tran 1p`
+it took 565 to 596 CPU-s a corner. It now takes the whole lane's step control (lib/decks.py: 5 ps
+largest step, reltol 2e-3) and the lane deck's pulse clocks from 1 ns before the first bit reaches
+the DEMUX input: 311 to 326 CPU-s (205 to 231 with the sweeps' smooth clocks), against 200 to
+205 for the steep-step sweep it replaces.
+
+**The offset that matched most readings left the model's edges early.** Fitted on the run's own
+input averaged by the window, the edge side's switching point gave the lane at ss the logic's code
+6 and a balance of 0.781, where the model read 0.59 at that code: on the lane's own input the
+model's edge instant read 0.766 of the transitions late. Three parts were found. The fit run loads
+the post-amplifier with a stand-in for the DEMUX; with the DEMUX itself, the crossings fall 0.77 ps
+earlier at ss (0.02 at tt, -0.17 at ff), matched by 4-bit history. The clock sweeps' latch clocks,
+at 2 ps steps from smooth sources, cross 0.36, 0.51 and 0.83 ps (tt, ss, ff) before those of a
+run at the lane's step control and pulse sources (1.05 to 1.31 ps with smooth sources there). And
+the sampler decides on more than the sign at one instant, so the offset that agrees with most
+readings need not read as many transitions late as the samplers do. Fix: each side's switching
+point is fitted on the model's own response read on the run's bits and launches, at the offset
+where the readings the model calls early and those it calls late against the samplers are as
+many, and it is taken from the sweeps' crossings (the run's crossings less their shift from the
+sweeps'). The run's own input, as it is and averaged by the window, gives the two other fits that
+the lane bench prints; the code that centres the data samplers in the lane's own eye takes the
+fit on the input as it is.
+
+**The lane deck's operating point failed at tt, code 12.** With the switching points through the
+channel the logic's code at tt became 12, and ngspice found a singular matrix at xslice.kq180 and
+failed through gmin and source stepping under KLU at reltol 2e-3. SPARSE 1.3, the default reltol,
+or a 1e12 ohm shunt from every node to ground each converged to the same point (kq180 at
+0.69999 V). Fix: the lane's step control carries `.options rshunt=1e12` (1 pA at a volt, far under
+the devices' leakage); the lane deck and the crossing run take it, the sweeps do not.
 
 **The centring code read on the window-averaged eye hid the miss at ss.** Comparing the logic's
 code with the code that centres the samplers in the lane's input averaged by the measured window
