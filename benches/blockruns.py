@@ -440,14 +440,20 @@ def kept_digest(bench, edge):
     for path in files:
         digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
     # each bench's run has its own copy of these two: the same at one corner but for a comment
-    # line that names the bench, so comment lines are left out
+    # line that names the bench, so comment lines are left out. The project's own folder is
+    # named in them as $ROOT, for the files under it are hashed above: a copy of the project
+    # elsewhere (a planted fault's) then finds the runs that its build holds
+    def portable(text):
+        return text.replace(str(ROOT), "$ROOT")
+
     for path in (bench.header, bench.netlist):
         lines = pathlib.Path(path).read_text().splitlines()
-        digest.update("\n".join(l for l in lines if not l.startswith("*")).encode() + b"\0")
+        text = "\n".join(l for l in lines if not l.startswith("*"))
+        digest.update(portable(text).encode() + b"\0")
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     settings = {"corner": bench.corner, "edge": edge, "ngspice": version,
                 "python": sys.version, "numpy": np.__version__,
-                "signoff": {k: v for k, v in sorted(os.environ.items())
+                "signoff": {k: portable(v) for k, v in sorted(os.environ.items())
                             if k.startswith("SIGNOFF_")
                             and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}}
     digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
