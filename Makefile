@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup tools build tables channel case lane model logic op pi flow crossed wireload cmrange closedloop closedloop-plot test signoff clean
+.PHONY: setup tools build tables channel case lane model logic op pi flow crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
 
 setup: build/.setup
 
@@ -89,6 +89,20 @@ closedloop: setup tools
 closedloop-plot: setup
 	$(PYTHON) benches/closedloop.py --plot doc/closedloop.png build/closedloop/ff/closedloop.json \
 	  build/closedloop/ss/closedloop.json
+
+# outside CI: the second board (channel/README.md, its second board's section) into build/board2,
+# then the lane and the model bench through it at CORNER, each into build/board2/CORNER: its
+# block runs are kept apart from the first board's, and its model is built from them
+BOARD2 ?= build/board2/$(CORNER)
+board2: setup tools
+	$(PYTHON) channel/board.py --second --out build/board2 --work build/board2/work
+	@mkdir -p $(BOARD2)
+	$(PYTHON) -u benches/lane.py --corner $(CORNER) --board build/board2/board.sp \
+	  --workdir $(BOARD2)/lane --plot $(BOARD2)/eye.png > $(BOARD2)/lane.log; status=$$?; \
+	  cat $(BOARD2)/lane.log; exit $$status
+	$(PYTHON) -u benches/model_bench.py --corner $(CORNER) --board build/board2/board.sp \
+	  --workdir $(BOARD2)/model > $(BOARD2)/model.log; status=$$?; \
+	  cat $(BOARD2)/model.log; exit $$status
 
 test: setup tools build
 	$(PYTHON) -m pytest -q tests

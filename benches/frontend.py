@@ -16,6 +16,8 @@ from lib import spice  # noqa: E402
 
 UI = prbs.UI
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_ctle", "rx_postamp"]
+# the board's channel (channel/README.md); a bench may take another board's netlist written by
+# channel/board.py, whose subcircuit is also `board`
 BOARD = ROOT / "channel" / "board.sp"
 
 # bench transmitter: 1.2 Vppd open circuit behind 50 ohm a side (0.6 Vppd into a matched load);
@@ -69,10 +71,10 @@ def _setup(folder, corner):
     return folder, c, header, netlist
 
 
-def _head(title, header, netlist, channel=True):
+def _head(title, header, netlist, channel=True, board=BOARD):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     if channel:
-        lines.append(f'.include "{BOARD}"')
+        lines.append(f'.include "{board}"')
     return lines
 
 
@@ -296,13 +298,14 @@ def latency(t, vdiff, bits, first):
     return float(np.mean(delays[best]))
 
 
-def prbs_run(folder, corner=None, trim=8, channel=True, ctle=None, common=TX_COMMON):
-    """PRBS7 through the channel to the post-amp output: waveform, eye and supply power."""
+def prbs_run(folder, corner=None, trim=8, channel=True, ctle=None, common=TX_COMMON, board=BOARD):
+    """PRBS7 through the channel (board's netlist) to the post-amp output: waveform, eye and
+    supply power."""
     folder, c, header, netlist = _setup(folder, corner)
     count = SETTLE_BITS + 8 + prbs.PERIOD + 8
     bits = prbs.prbs7(count, seed=SEED)
     tstop = TX_DELAY + count * UI + LATENCY_MAX[channel]
-    lines = _head("front end prbs", header, netlist, channel=channel)
+    lines = _head("front end prbs", header, netlist, channel=channel, board=board)
     lines += transmitter(bits, channel=channel, common=common)
     lines += frontend_deck_lines(c["vdd"], trim, code_of(trim, ctle))
     lines += [f".tran 0.5p {tstop:.9g}", ".control", "run",
@@ -379,6 +382,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None, choices=spice.CORNERS)
     parser.add_argument("--no-channel", action="store_true")
+    parser.add_argument("--board", default=str(BOARD),
+                        help="the board's netlist (default channel/board.sp)")
     parser.add_argument("--ctle", type=int, choices=range(CTLE_CODES), default=None,
                         help="CTLE code (default: the logic's code for the trim)")
     parser.add_argument("--tx-common", type=float, default=TX_COMMON)
@@ -443,7 +448,7 @@ def main():
     print(f"stage1_peak_ghz = {peaking['stage1_peak_ghz']:.1f}")
     print(f"postamp_dc_db = {peaking['postamp_dc_db']:.2f}")
     run = prbs_run(folder, name, trim, channel=not args.no_channel, ctle=ctle,
-                   common=args.tx_common)
+                   common=args.tx_common, board=pathlib.Path(args.board).resolve())
     print(f"eye_height_mv = {run['eye']['height'] * 1e3:.1f}")
     print(f"eye_width_ui = {run['eye']['width_ui']:.3f}")
     print(f"latency_ps = {run['latency'] * 1e12:.1f}")

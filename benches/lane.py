@@ -2,7 +2,10 @@
 model, and the whole transistor deck on the code the logic found.
 
     python3 benches/lane.py [--corner tt] [--plot doc/eye_tt.png] [--write-params PATH]
-                            [--edge-side] [--workers 3]
+                            [--edge-side] [--workers 3] [--board PATH] [--workdir DIR]
+
+--board runs the lane through another board's netlist (channel/board.py --second writes one):
+its block runs are kept apart from the first board's and its parameter file names it.
 """
 import argparse
 import pathlib
@@ -348,16 +351,26 @@ def main():
                         help="write the model's parameter file from the block runs and stop")
     parser.add_argument("--workers", type=int, default=blockruns.BLOCK_WORKERS,
                         help="block runs at once (default %(default)s)")
+    parser.add_argument("--board", default=None, metavar="PATH",
+                        help="the channel's netlist, as channel/board.py writes it (default "
+                             "channel/board.sp); its block runs are kept apart")
+    parser.add_argument("--workdir", default=None, metavar="DIR",
+                        help="the run's folder (default build/run/lane/CORNER)")
     parser.add_argument("--edge-side", action="store_true",
                         help="sweep the edge side's clock chain too, instead of taking the data "
                              "side's plus half a UI")
     args = parser.parse_args()
     name = args.corner or "tt"
-    folder = spice.workdir("lane", None if spice.under_signoff() else name)
-    bench = Bench(name, folder)
+    if args.workdir:
+        folder = pathlib.Path(args.workdir).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        folder = spice.workdir("lane", None if spice.under_signoff() else name)
+    bench = Bench(name, folder, board=args.board)
     start = time.time()
     blocks = blockruns.block_runs(bench, workers=args.workers, edge=args.edge_side)
     middle = time.time()
+    print(f"# board {blockruns.board_name(bench.board)}")
     blockruns.print_blocks(bench, blocks)
     blockruns.write_codes(bench, blocks)
     path = pathlib.Path(args.write_params or folder / "model_params.json")

@@ -2,7 +2,8 @@
 trained on it: the timing margin at 1e-12 at +-200 ppm and the words from a wake to error-free
 words; at tt, the model against the transistors on a PRBS15 stretch that its fit never saw.
 
-    python3 benches/model_bench.py [--corner tt] [--bathtub doc/bathtub_ss.png]
+    python3 benches/model_bench.py [--corner tt] [--bathtub doc/bathtub_ss.png] [--board PATH]
+                                   [--workdir DIR]
 """
 import argparse
 import pathlib
@@ -161,17 +162,27 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--bathtub", default=None, help="bathtub plot of the worst ppm")
+    parser.add_argument("--board", default=None, metavar="PATH",
+                        help="the channel's netlist, as channel/board.py writes it (default "
+                             "channel/board.sp); its block runs are kept apart")
+    parser.add_argument("--workdir", default=None, metavar="DIR",
+                        help="the run's folder (default build/run/model/CORNER)")
     parser.add_argument("--edge-side", action="store_true",
                         help="sweep the edge side's clock chain too, instead of taking the data "
                              "side's plus half a UI")
     args = parser.parse_args()
     name = args.corner or "tt"
-    folder = spice.workdir("model", None if spice.under_signoff() else name)
-    bench = Bench(name, folder)
+    if args.workdir:
+        folder = pathlib.Path(args.workdir).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        folder = spice.workdir("model", None if spice.under_signoff() else name)
+    bench = Bench(name, folder, board=args.board)
     start = time.time()
     unseen = bench.corner["name"] == UNSEEN_CORNER
     blocks = blockruns.block_runs(bench, edge=args.edge_side, lane=False, unseen=unseen)
     middle = time.time()
+    print(f"# board {blockruns.board_name(bench.board)}")
     blockruns.print_blocks(bench, blocks)
     blockruns.write_codes(bench, blocks)
     path = folder / "model_params.json"

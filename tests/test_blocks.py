@@ -296,6 +296,7 @@ def test_flip_time_refuses_garbled_decisions():
 
 class FakeBench:
     corner = {"name": "tt"}
+    board = ROOT / "channel" / "board.sp"
 
 
 def fake_blocks():

@@ -16,7 +16,7 @@ from lib import measure, prbs, spice
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 UI = prbs.UI
 SEED = frontend.SEED
-LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp", "channel/board.sp"]
+LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp"]
 STEP = "1p"
 
 # logic inputs come from flops: 100 ohm, 20 ps edges; every output drives a flop input
@@ -27,8 +27,10 @@ RELEASE = 0.3e-9
 
 
 class Bench:
-    def __init__(self, corner_name, folder):
+    def __init__(self, corner_name, folder, board=None):
+        """board: the channel's netlist (default frontend.BOARD, channel/board.sp)."""
         self.folder = pathlib.Path(folder)
+        self.board = frontend.BOARD if board is None else pathlib.Path(board).resolve()
         self.name = None if spice.under_signoff() else corner_name
         self.corner = spice.corner(self.name)
         self.vdd = self.corner["vdd"]
@@ -39,8 +41,8 @@ class Bench:
     def head(self, title, channel=True):
         lines = [f"* {title}, {self.corner['name']}", f".include {self.header}",
                  f".include {self.netlist}"]
-        levels = LEVELS if channel else LEVELS[:-1]
-        return lines + [f'.include "{ROOT / level}"' for level in levels]
+        lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+        return lines + ([f'.include "{self.board}"'] if channel else [])
 
     def logic(self, node, value):
         return [f"v{node} {node}_s 0 {self.vdd if value else 0.0}",
