@@ -334,8 +334,10 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0
         raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
     if plot:
         sample = np.mod(blocks["phases"][code] + blocks["offset"] - t0, UI) / UI
-        plot_eye(plot, t, vdiff, t0, count, sample,
-                 f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits")
+        title = f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits"
+        if pathlib.Path(bench.board) != frontend.BOARD:
+            title += f"\nboard {blockruns.board_name(bench.board)}"
+        plot_eye(plot, t, vdiff, t0, count, sample, title)
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
             "sent": bits, "launched": len(bits), "front": front, "sampled": sampled,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
