@@ -134,3 +134,39 @@ channel/second_fit.csv (`--fit` refits and rewrites that file). Its ladder, on t
 The notch itself reads 71.9 dB at 10.4 GHz. The ladder differs from the continuous lines by up to
 1.67 dB to 16 GHz, all of it in the notch's deep skirt (0.17 dB for the first board), and the fit
 from the ladder by 0.075 dB. Nothing in CI reads this board.
+
+### The lane and the model on the second board (schematic, outside CI)
+
+`make board2 CORNER=tt` (or ss, ff) writes this board into build/board2. It then runs the lane
+bench and the model bench through the board with `--board build/board2/board.sp`, each into
+build/board2/CORNER (lane.log, model.log, eye.png). The board's netlist is part of the kept block
+runs' digest (benches/blockruns.py), so this board's block runs are made apart from the first
+board's and never mix with them. The model is built from this board's own block runs, and its
+parameter file's source names the board and the sha256 of the board's netlist. Without
+`--board`, the benches include channel/board.sp as before, and their decks are the same text.
+The runs below were made on this machine on 2026-12-21: tt on tree 0a254be, ss and ff on
+e387410, which has the same benches. Three cores were used, one corner at a time. Each corner
+cost 1070 to 1310 CPU-s for the lane and under 80 CPU-s for the model bench after it.
+
+| figure (schematic; model where named) | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors through the board, whole lane | 0 of 128 | 0 of 128 | 0 of 128 |
+| eye at the DEMUX input, height and width | 371.8 mV, 0.408 UI | 297.2 mV, 0.436 UI | 316.7 mV, 0.385 UI |
+| the logic's codes on the model: trim, CTLE, interpolator | 7, 1, 61 | 2, 0, 55 | 13, 3, 5 |
+| lock_code_error, early_late_balance | 1 code, 0.516 | 4 codes, 0.531 | 1 code, 0.703 |
+| model's eye of the same 128 bits | 478.3 mV, 0.576 UI | 410.5 mV, 0.588 UI | 400.6 mV, 0.580 UI |
+| eye_width_error_pct (aim 5 %) | 41.19 % | 34.97 % | 50.54 % |
+| eye_height_error_pct | 28.64 % | 38.11 % | 26.52 % |
+| response fit residual, window-averaged | 29.17 mV rms | 24.14 mV rms | 28.17 mV rms |
+| energy per bit | 0.544 pJ | 0.446 pJ | 0.744 pJ |
+
+On the same tree at tt, the first board gives an eye of 482.5 mV and 0.846 UI, and the model's
+eye is 0.851 UI, 0.64 % from it, with a residual of 5.05 mV rms (`python3 benches/lane.py --corner
+tt`, e387410). On this board the model misses the 5 % aim at every corner, and the
+specification's 20 % too. Its width error is 33.73 % at tt also on the model bench's PRBS15
+stretch, which the fit never saw. The design notes ("Second board") give the causes: the
+board's echo arrives about 27 UI after the main cursor, beyond the fit's 24 bits of memory, and
+the over-equalised front end runs in large signal. The model bench prints a timing margin of
+0.352, 0.375 and 0.309 UI and 38 words to error-free words at tt, ss and ff. These figures rest
+on that model, so they are not results for this board. doc/eye_board2_tt.png is the tt run's
+eye.png.

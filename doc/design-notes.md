@@ -666,3 +666,35 @@ code on the model, not within 1 code of it. The edge samplers read late on 0.27 
 transitions over the compared words (codes 3 and 4), against 0.781 at the logic's code 6 in the
 open-loop lane (third design review, R24). The ss deck stopped at 210.09 ns (done 10 word clocks after lock), 109435 time points,
 7508 CPU-s on one core, about 36 CPU-s a nanosecond. doc/closedloop.png draws both corners' traces.
+
+## Second board (outside CI)
+
+**The model does not hold on the second board (open).** On the second board (125.6 mm trace,
+3.6 mm via stubs, notch at 10.4 GHz; channel/README.md, second board), the model's eye on the
+lane's own bits is 41.19, 34.97 and 50.54 % wider than the transistors' eye at tt, ss and ff
+(0.576 against 0.408 UI at tt; `make board2 CORNER=...`, trees 0a254be at tt and e387410 at ss
+and ff, the same benches, schematic), where the first board gives 0.64 % at tt on the same tree
+(`python3 benches/lane.py --corner tt`, e387410). The fitted response leaves 29.17, 24.14 and
+28.17 mV rms (window-averaged; 5.05 mV on the first board at tt). Two causes are seen, both in the
+kept block runs at tt through exploration scripts that are not committed:
+1. The echo between the board's two ends lies beyond the fit's memory. The stubs and pads
+   reflect, and on the shorter trace the echo returns 2 x 0.84 ns, about 27 UI, after the main
+   cursor, at up to 6.7 % of the peak of a 62.5 ps pulse through `board` (200 fF pads, 50 ohm at
+   both ends, ngspice). FIT_MEMORY is 24 bits. On the first board the echo returns at about 78 UI
+   and is at most 0.43 % of the peak. On the channel alone (the same fit on v(rxp,rxn)), 24 bits
+   leave 11.8 mV rms and 30 bits 1.56 mV. Refitted from the same block runs with 30 bits of
+   memory, the model's width error falls to 27.6, 21.9 and 31.5 % at tt, ss and ff, and with 40
+   bits to 22.0, 16.3 and 25.8 %.
+2. The front end does not act as a 3-bit table plus linear cursors. With 30 bits of memory the
+   raw residual stays at 25 mV rms at tt, yet at a quarter of the transmitter's swing it falls
+   to 2.9 mV (1.2 % of the peak). A 760-bit PRBS15 run through the front end was fitted on 501
+   bits with histories of 3 to 7 bits and memories of 24 to 56 bits: every fit left 14.6 to
+   26.7 mV rms on its own bits and 20.3 to 30.7 mV on the 170 bits held out. This board loses little away
+   from the notch: 4.61 dB at 4 GHz against 8.45 dB on the first board, and 11.06 dB at 16 GHz
+   against 32.88 dB. So the CTLE code, which is set for the first board's slope, over-equalises
+   this board, and the front end runs in large signal. There a transition depends on more of
+   the past than the table holds.
+
+Not mended. A longer FIT_MEMORY would change the first board's figures, and the model's form
+(architecture, section 11.1) belongs to the lead. The figures of the lane and model benches on
+this board are in channel/README.md.
