@@ -462,6 +462,13 @@ def kept_digest(bench, edge):
     return digest.hexdigest()
 
 
+def _keep(store, runs):
+    """Write the store whole, through a file of this process's own that replaces it."""
+    temporary = store.with_suffix(f".{os.getpid()}")
+    temporary.write_bytes(pickle.dumps(runs))
+    temporary.replace(store)
+
+
 def _make_runs(bench, names, trim, groups, workers, edge):
     """The named block runs, `workers` ngspice runs at a time, each in a process of its own so
     that its CPU time is its own: {name: (result, wall, cpu)}."""
@@ -509,7 +516,8 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
     KEPT.mkdir(parents=True, exist_ok=True)
     key = kept_digest(bench, edge)
     store = KEPT / f"{bench.corner['name']}_{key[:16]}.pickle"
-    with open(KEPT / f"{bench.corner['name']}_{key[:16]}.lock", "w") as lock:
+    lock_path = KEPT / f"{bench.corner['name']}_{key[:16]}.lock"
+    with open(lock_path, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         kept = pickle.loads(store.read_bytes()) if store.exists() else {}
         made = {}
@@ -518,23 +526,27 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
         trim = (kept.get("term") or made["term"])[0][2]
         missing = [name for name in names if name not in kept and name not in made]
         made.update(_make_runs(bench, missing, trim, groups, workers, edge))
-        results = {name: (made.get(name) or kept[name])[0] for name in names}
-        window = window_of(results["aperture"])
-        response = fit_response(results["fit"], window)
-        sweeps = [results[f"clocks_{group[0]}"] for group in groups]
-        instants = np.concatenate([sweep["instants"] for sweep in sweeps])
-        instants = np.concatenate([instants, instants + UI])
-        phases = np.array([circular_mean(row) for row in instants[:, :4]])
-        if lane:
-            names.append("crossing")
-            if "crossing" not in kept:
-                code = crossing_code(phases, results["aperture"]["aperture_p50_ps"] * 1e-12,
-                                     response["middle"])
-                made["crossing"] = timed(crossing_run, bench, trim, code, response["middle"])
         if made:
-            temporary = store.with_suffix(f".{os.getpid()}")
-            temporary.write_bytes(pickle.dumps({**kept, **made}))
-            temporary.replace(store)
+            _keep(store, {**kept, **made})
+    results = {name: (made.get(name) or kept[name])[0] for name in names}
+    window = window_of(results["aperture"])
+    response = fit_response(results["fit"], window)
+    sweeps = [results[f"clocks_{group[0]}"] for group in groups]
+    instants = np.concatenate([sweep["instants"] for sweep in sweeps])
+    instants = np.concatenate([instants, instants + UI])
+    phases = np.array([circular_mean(row) for row in instants[:, :4]])
+    if lane:
+        # made outside the store's lock, which the model bench, needing no such run, may be
+        # waiting on; kept under it
+        names.append("crossing")
+        if "crossing" not in kept:
+            code = crossing_code(phases, results["aperture"]["aperture_p50_ps"] * 1e-12,
+                                 response["middle"])
+            made["crossing"] = timed(crossing_run, bench, trim, code, response["middle"])
+            with open(lock_path, "w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                now = pickle.loads(store.read_bytes()) if store.exists() else {}
+                _keep(store, {**now, "crossing": made["crossing"]})
     results = {name: (made.get(name) or kept[name])[0] for name in names}
     runs = {name: (made.get(name) or kept[name])[1:] for name in names}
     ohms, margins, trim = results["term"]
