@@ -250,26 +250,32 @@ transmitter, 11.5 the CI budget).
      - high
      - A data-dependent response fitted on the transistors' own PRBS run, the sampler's measured
        window as the kernel, checked on a pattern the fit never saw.
-     - open: part 11.1 (the lone-bit pulse is still the model's)
+     - mended on the first board: the model's eye width within 0.97, 0.58 and 0.81 % of the
+       transistors' at tt, ss and ff (row model_width_close, 5 %), 1.00 % on the PRBS15 stretch
+       at tt; the lone-bit fault is caught by that row (5.13 % at tt). Open on the second board:
+       41.2, 35.0 and 50.5 % (signoff/pending)
    * - R25
      - "Trains itself" is shown on the model only; nothing records where a loop closed on
        transistors would settle.
      - high
      - The closed loop co-simulated (rx_logic in Icarus with the transistor lane) from 6 codes
        off, at ss and ff, outside CI.
-     - open: part 11.1
+     - built (`make closedloop`); results and what is open in README.md and signoff/pending
    * - R26
      - The sampler's switching point is taken once, at code 0 on a DC step without the channel,
        and the edge side reuses it.
      - medium
      - Measured through the channel at the lock code, on both sides, at every corner.
-     - open: part 11.1
+     - mended: a PRBS7 run through the channel with both DEMUX sides on the crossings about the
+       lock code at every corner (blockruns' crossing run); the logic's codes on the model are
+       then 12, 5 and 49, within 0, 1 and 0 codes of the transistors' eye middle, and the edge
+       balance is 0.438, 0.531 and 0.469 (rows lock_code_error and edge_balance)
    * - R27
      - The timing margin row is the full width of the 1e-12 opening, so an off-centre lock costs
        nothing until it reaches a wall.
      - medium
      - Print also twice the nearer wall at the lock point.
-     - open: part 11.1
+     - mended: the model bench prints twice_nearer_wall_ui beside the timing margin
    * - R28
      - Idle draws 4.02 mA of 12.28 at tt: the dividers' resets fight their loads and the DEMUX
        latches conduct through the pair the stopped clocks leave on.

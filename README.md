@@ -28,9 +28,10 @@ rx_logic: sequencer, termination search, registers (clk_ref); gearbox 8:32, CDR,
 The data rank divides its 4 GHz clock into the one ck2 (2 GHz) that both ranks launch on, and the
 gearbox takes their bytes on ck2's falling edge. The logic is described in doc/logic.md and the
 statistical and bit-level model in model/README.md. The model takes its parameters from block runs
-on transistors at the same corner: the front end's pulse response, every interpolator code's
-phase at the latch clocks with the sampler's switching point, the sampler's skew, offset,
-sensitivity and aperture, and the settling of the bias, the clocks and the interpolator. The logic
+on transistors at the same corner: the front end's data-dependent response fitted on its own
+PRBS run through the channel, every interpolator code's phase at the latch clocks with each side's
+switching point taken through the channel about the lock code, the sampler's skew, offset,
+sensitivity and measured window, and the settling of the bias, the clocks and the interpolator. The logic
 trains on the model in cocotb, and the transistor lane runs on the interpolator, trim and CTLE
 codes it found.
 
@@ -46,7 +47,7 @@ moves the CTLE's peaking. The transmitter sets the input common mode, 0.50 to 0.
 ## Results
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
-30c9d4c (2026-12-21), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
+72e30d9 (2026-12-21), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
 models), model (the statistical or bit-level model on that corner's block runs), RTL, or the routed
 layout of the logic (the stock OpenROAD flow). Nothing analog is drawn, so no figure is extracted.
 doc/datasheet.md gives the same figures with the ports, registers, energy, common-mode range,
@@ -58,14 +59,14 @@ decision band, and no voltage noise, crosstalk or supply noise.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 482.5 mV | 391.8 mV | 429.8 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.846 UI | 0.860 UI | 0.823 UI | schematic, lane |
-| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 478.3 mV | 391.7 mV | 429.1 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.843 UI | 0.861 UI | 0.830 UI | schematic, lane |
+| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.545 pJ/bit | 0.446 pJ/bit | 0.742 pJ/bit | schematic, lane |
 | interpolator worst step | <= 4.5 ps | 2.388 ps | 2.364 ps | 2.615 ps | schematic, pi |
 | interpolator least step (monotonic) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
-| model against transistors, eye height | <= 20 % | 3.08 % | 3.62 % | 2.78 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 11.03 % | 6.10 % | 12.19 % | model and schematic, lane |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.545 UI | 0.447 UI | 0.554 UI | model with the RTL, model |
+| model against transistors, eye height | <= 20 % | 2.86 % | 2.87 % | 0.98 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.552 UI | 0.557 UI | 0.548 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
 | logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
@@ -89,38 +90,40 @@ into the pads at the nominal code, the first CTLE stage biased behind them. The 
 10 GHz is missed at tt and ss: the pad and ESD capacitance alone (200 fF a side times cscale)
 leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss.
 
-The model's eye is the superposition of the front end's lone-bit pulse response on the lane's own
-128 bits, measured as the transistors' eye is. It is wider than the transistors' by 0.093 UI at tt,
-0.053 UI at ss and 0.101 UI at ff, because the lone bit at full swing reaches past the
-post-amplifier's linear range (design review R24; a fitted response replaces the pulse in a later
-part).
+The model's eye is read, as the transistors' is, on the lane's own 128 bits through the model's
+response: an entry for each history of three bits and linear cursors beyond, at 64 phases a UI,
+fitted by least squares on the front end's PRBS7 run through the channel at the corner and averaged
+by the sampler's measured window (model/README.md; design review R24). On a PRBS15 stretch that the
+fit never saw, the model bench at tt puts the model's width within 1.00 % of the transistors'.
 The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
 added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
 decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-11.1 mV ss,
 +-9.1 mV ff).
 The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.py --corner ss
---stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, before the CTLE's
-degeneration code; 0.447 UI in the run above; the model bench draws it now, `python3
+--stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, on the lone-bit
+model before the CTLE's degeneration code; 0.557 UI in the run above, on the fitted response; the
+model bench draws it now, `python3
 benches/model_bench.py --corner ss --bathtub PATH`), and the loop's acquisition and a wake on the
 typical corner's case, doc/training_trace.png, from `python3 benches/logic.py --plot
 doc/training_trace.png` at commit b340ccb. The eye at the DEMUX input at tt, doc/eye_tt.png, comes
 from `python3 benches/lane.py --corner tt --plot doc/eye_tt.png` on the tree of 953c8ad
-(schematic, 128 bits; 482.5 mV, 0.846 UI, as in the run above). The routed logic,
+(schematic, 128 bits at the logic's code 13 of that tree; 482.5 mV, 0.846 UI; the run above, at
+code 12, gives 478.3 mV and 0.843 UI). The routed logic,
 doc/rx_logic_routed.png, is the flow's own picture from a flow bench run on the tree of 1ee6554.
 
 Figures behind those rows, from the same runs:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.33) | 6 (5.76) | 55 (55.01) | model with the RTL, lane |
+| interpolator code the logic found at 0 ppm, mean code once locked | 12 (12.47) | 5 (4.71) | 49 (49.00) | model with the RTL, lane |
 | trim and CTLE codes the logic set on the model's replica data | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
-| edge samplers' early/late balance at that code, on transistors | 0.484 | 0.781 | 1.000 | schematic, lane |
-| data-to-edge gap, rank setup before ck2 falls | 0.502 UI, 196.6 ps | 0.502 UI, 177.4 ps | 0.497 UI, 207.4 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm (peak to peak) | 3.68 / 3.83 codes | 3.85 / 3.28 codes | 3.86 / 3.48 codes | model with the RTL, model |
+| edge samplers' early/late balance at that code, on transistors (own row edge_balance) | 0.438 | 0.531 | 0.469 | schematic, lane |
+| data-to-edge gap, rank setup before ck2 falls | 0.499 UI, 196.9 ps | 0.498 UI, 177.7 ps | 0.497 UI, 208.0 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm (peak to peak) | 3.42 / 3.99 codes | 2.51 / 3.08 codes | 3.86 / 4.18 codes | model with the RTL, model |
 | CTLE pair peaking at 8 GHz over DC, at the logic's CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
 | termination at the logic's trim code, +-50 mV about the centre tap (DC run), p and n | 49.03, 49.17 Ohm | 49.13, 49.39 Ohm | 49.99, 50.03 Ohm | schematic, lane |
 | calibration comparator offset, mean + 3 sigma, 40 seeds (own row, <= 5 mV) | 3.58 mV | | | schematic, offset |
-| sampler switching point from the latch clock crossing | -1.88 ps | -5.13 ps | -8.75 ps | schematic, lane |
+| sampler switching point from the sweeps' latch clock crossing through the channel, data and edge side, on the model's response (on the input itself) | 1.37, 1.36 ps (-1.59, -1.59) | 0.26, 0.76 ps (-4.12, -3.99) | 1.08, 0.59 ps (-0.80, -1.04) | schematic and model, lane |
 | least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
@@ -131,11 +134,29 @@ Figures behind those rows, from the same runs:
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0 % | | | model of the board, channel |
 | antenna violations after detailed routing (own row, 0) | 0, with no antenna rule in the kit's LEFs to count against | | | routed layout, flow |
 
-At ss and ff the edge samplers on transistors sit late of the transitions at the code the logic
-found on the model (a balance of 1.000 means every edge sample in the 128 bits took the following
-bit). The model places the crossings about two codes (4 ps) away from the transistors at ff; the
-data samplers stay well inside the eye, and no row depends on the balance. It is recorded in
-doc/design-notes.md.
+The loop locks where the model says (design review R24 to R27), by three rows of the project's
+own, read by the lane bench at each corner from the runs it already makes:
+
+| own row | limit | tt | ss | ff | source, bench |
+|---|---|---|---|---|---|
+| lock_code_error: the logic's code on the model against the code that centres the data samplers between the crossings of the lane's own DEMUX input | <= 1 code | 0 (12 against 44, modulo 32) | 1 (5 against 36) | 0 (49 against 17) | model with the RTL and schematic, lane |
+| edge_balance: the edge DEMUX's share of transitions read late at that code | 0.25 to 0.75 | 0.438 | 0.531 | 0.469 | schematic, lane |
+| model_width_close: the model's eye width against the transistors' | <= 5 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
+
+The model bench prints twice the distance from the lock point to the nearer wall of the 1e-12
+opening beside the timing margin (R27): 0.544, 0.550 and 0.541 UI at tt, ss and ff, against timing margins of 0.552, 0.557 and 0.548 UI.
+
+The switching points are taken through the channel (R26): a run of the front end on PRBS7 through
+the board with both DEMUX sides behind it, the edge side at the code that the fit run's eye puts on
+the crossings and the data side 16 codes (half a UI) later, with the transmitter's UI longer by
+0.1875 ps so that the crossings slide 24 ps past the samplers over the 128 bits read. Each side's
+switching point is the offset from the clock sweeps' latch clock crossings at which the model,
+reading its own response on the run's bits, calls as many transitions early and late against the
+samplers as they do; it takes in the run's clocks crossing 0.36 to 0.84 ps after the sweeps' (its
+step control and pulse sources are the lane deck's), the fit run's stand-in load for the DEMUX, and
+the sampler's decision on more than a sign at one instant (doc/design-notes.md, Model and block
+runs). The run replaces the steep-step sweep straight into the pads, which left the edge samplers
+3.0 ps (ss) and at least 5.5 ps (ff) late and the balance at 0.969 and 1.000.
 
 ### Outside CI
 

@@ -81,7 +81,7 @@ Byte addresses on the register port. An unaligned address reads 0 and writes not
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of
-commit 30c9d4c (2026-12-21), unless a row names another run, and says whether it comes from the
+commit 72e30d9 (2026-12-21), unless a row names another run, and says whether it comes from the
 schematic (pre-layout transistors in ngspice on the ASAP7 models, with junction areas and the
 estimated wire loads), the model (the statistical or bit-level model on that corner's block runs),
 the RTL, or the routed layout of the logic. Nothing analog is drawn, so no figure is extracted.
@@ -95,19 +95,19 @@ and the board channel.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel, 16 Gb/s | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 482.5 mV | 391.8 mV | 429.8 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.846 UI | 0.860 UI | 0.823 UI | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 478.3 mV | 391.7 mV | 429.1 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.843 UI | 0.861 UI | 0.830 UI | schematic, lane |
 | differential return loss, 100 MHz to 8 GHz, calibrated trim | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
 | differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
 | termination per side after calibration, every side of five cases | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
 | interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.388 ps | 2.364 ps | 2.615 ps | schematic, pi |
 | interpolator least step (monotonic above 0) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
-| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.446 pJ/bit | 0.746 pJ/bit | schematic, lane |
+| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.545 pJ/bit | 0.446 pJ/bit | 0.742 pJ/bit | schematic, lane |
 | sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.545 UI | 0.447 UI | 0.554 UI | model with the RTL, model |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.552 UI | 0.557 UI | 0.548 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
-| model against transistors, eye height | <= 20 % | 3.08 % | 3.62 % | 2.78 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 11.03 % | 6.10 % | 12.19 % | model and schematic, lane |
+| model against transistors, eye height | <= 20 % | 2.86 % | 2.87 % | 0.98 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
 | channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
 | channel ladder against its vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
 | channel pulse against an FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
@@ -142,7 +142,7 @@ Other figures of the same run:
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
 | CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
 | rank setup before ck2 falls (data-to-edge gap 0.502, 0.502, 0.497 UI) | 196.6 ps | 177.4 ps | 207.4 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm, peak to peak | 3.68 / 3.83 codes | 3.85 / 3.28 codes | 3.86 / 3.48 codes | model with the RTL, model |
+| code wander once locked, +200 / -200 ppm, peak to peak | 3.42 / 3.99 codes | 2.51 / 3.08 codes | 3.86 / 4.18 codes | model with the RTL, model |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | sampler aperture (10 to 90 %), sensitivity | 30.0 ps, 1.0 mV | 40.0 ps, 2.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
 | interpolator settling after a code step | 215.9 ps | 244.6 ps | 173.6 ps | schematic, lane |
@@ -222,9 +222,11 @@ of commits e4a7b98 to 9d27181). Every row met there stayed met, and no margin sh
 | timing margin | ss | 0.452 UI | 0.458 UI |
 
 The figures of these rows are the same in the clean-clone run of 1ee6554 as in the run of 570fa07.
-This release's cheaper benches moved some of them a little in the run of 30c9d4c (eye 391.8 mV and
+The cheaper benches of issue 14 moved some of them a little in the run of 30c9d4c (eye 391.8 mV and
 0.860 UI at ss, worst step 2.615 ps at ff, timing margin 0.447 UI at ss; README.md gives each
-figure's tolerance); the doubled-load runs were not repeated on this release's benches.
+figure's tolerance), and the fitted response and the switching points through the channel moved
+the model's figures in the run of 72e30d9 (timing margin 0.557 UI at ss); the doubled-load runs
+were not repeated on this release's benches or model.
 The logic's flow does not depend on the analog wire load. The idle bench, run
 with 0.3 fF on every local net by `signoff sim signoff/rx.toml idle --corner C --at cwire=3e-16` on
 the tree of commit 190af62 (schematic), kept its phase (0.000 ps) and every kept output at tt, ss
@@ -283,7 +285,7 @@ stated as they stand.
 | item | figure | reason |
 |---|---|---|
 | return loss to 10 GHz (stretch row, gates nothing) | 9.75 dB at tt, 9.22 dB at ss, 10.26 dB at ff, against 10 dB | the specification's 200 fF of pad and ESD capacitance a side, times cscale, alone leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss |
-| the edge samplers' early/late balance at the code found on the model | 0.484 at tt, 0.781 at ss, 1.000 at ff (0.5 is centred) | the model places the crossings about two codes (4 ps) from the transistors at ff; the data samplers sit well inside the eye and no row depends on the balance |
+| the model on a second board of the project's own design (125.6 mm, 3.6 mm via stubs, 16 dB at 8 GHz, notch at 10.4 GHz; `make board2`, outside CI) | eye width 41.2 % (tt), 35.0 % (ss) and 50.5 % (ff) from the transistors' there, against the 5 % the model holds on the first board (0 errors of 128 on transistors; eyes 0.408, 0.436, 0.385 UI) | the board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory, and the front end, over-equalised there at the trim's CTLE code, runs in large signal, where the fit's residual stays at 20 to 31 mV rms (channel/README.md); in signoff/pending |
 | crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
 | slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |

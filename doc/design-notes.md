@@ -417,6 +417,19 @@ or a 1e12 ohm shunt from every node to ground each converged to the same point (
 0.69999 V). Fix: the lane's step control carries `.options rshunt=1e12` (1 pA at a volt, far under
 the devices' leakage); the lane deck and the crossing run take it, the sweeps do not.
 
+**The lone-bit fault no longer moved the lock.** The planted case that puts the lone bit's pulse
+back in the model was to be caught by lock_code_error or edge_balance. With the switching points
+fitted through the channel on the fitted response, the model with the pulse in its place (read off
+the fitted waveform at full swing and averaged by the window, tests/faults/model_lone_bit_pulse.patch)
+still locked within a code: codes 13, 5 and 50 at tt, ss and ff against 12, 5 and 49, lock_code_error
+1, 1 and 1, balance 0.484, 0.531 and 0.531 (lane bench on a patched copy of 5fb9d05's tree with the
+clean tree's kept runs, schematic). A first form, the pulse read off the samplers' fitted response,
+gave the same codes. The model's eye width shows it: 5.13 % from the transistors' at tt against
+0.97 % clean (0.69 % at ss, 4.17 % at ff), so the case is listed against model_width_close, by
+0.13 points. The kept block runs had first missed a patched copy, whose header names another
+folder: the digest now names the project's folder as $ROOT, and the lane deck is kept beside the
+block runs under its codes, so the case costs the decks at the two corners where the code moved.
+
 **The centring code read on the window-averaged eye hid the miss at ss.** Comparing the logic's
 code with the code that centres the samplers in the lane's input averaged by the measured window
 gave 0, 1 and 0 codes at tt, ss and ff, because model and reference then shared the kernel's error;

@@ -26,8 +26,8 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `waveform_pre` | 64 rows | the same as `response_pre`, without the window |
 | `waveform_post` | 64 rows | the same as `response_post`, without the window |
 | `window` | 5 numbers | the sampler's window that the fit applied: the times (s) of its 0, 10, 50, 90 and 100 % points from its 50 % point; all zero for a point sample |
-| `data_phase` | 64 numbers | data samplers' decision instant at each interpolator code (latch clock crossing plus the switching point), modulo `ui`, on the transmitter's launch grid: bit n is launched at n `ui` |
-| `edge_phase` | 64 numbers | the same for the edge samplers, which sit half a UI after the data samplers |
+| `data_phase` | 64 numbers | data samplers' decision instant at each interpolator code (latch clock crossing plus the data side's switching point through the channel), modulo `ui`, on the transmitter's launch grid: bit n is launched at n `ui` |
+| `edge_phase` | 64 numbers | the same for the edge samplers, which sit half a UI after the data samplers, with the edge side's switching point |
 | `sampler_skew` | 8 numbers | each sampler's instant less its side's mean (data q0 to q3, then edge q0 to q3): duty cycle and quadrature skew |
 | `sampler_offset` | 8 numbers | fixed input-referred offset of each sampler, same order |
 | `offset_sigma` | number | one sigma of the sampler's input-referred offset |
@@ -65,15 +65,20 @@ steps the input from -r H to (1 - r) H, H = 40 mV, and finds, for r = 0.9, 0.7, 
 0.1, the step time at which the decision flips, where a share r of the window's weight lies after
 the step: the window's cumulative weight at 10, 30, 50, 70 and 90 %. The curve through them, carried on at the end
 segments' slopes to 0 and 100 %, is piecewise linear; its derivative, a piecewise-constant
-weight, is the kernel, placed with its 50 % point at the sampling instant (the instant a steep
-symmetric step flips the decision, which the switching point measures). The waveform's response
+weight, is the kernel, placed with its 50 % point at the sampling instant. The waveform's response
 is fitted on the run itself, to compare with a waveform probed at the DEMUX input.
 
 The sampler is not linear: with a 400 mV step the window run's flips at ss span 12 ps from 10 to
 90 % with the 50 % point 4.5 ps before the latch clock's crossing, against 40 ps and 8.6 ps with
-the 40 mV step. The kernel is the small step's, so the model reads a large transition at the
-kernel's mean, a few ps before the instant at which the transistors' edge samplers read it (design
-notes: "The edge samplers still read late at ss and ff").
+the 40 mV step. The kernel is the small step's. Where the instant lies is set instead by each
+side's switching point, taken through the channel (benches/blockruns.py, crossing run): the offset
+from the clock sweeps' latch clock crossing at which the model, reading this response on a PRBS7
+run's bits, calls as many of the run's transitions early and late against the samplers as they
+do; it takes in the kernel's error at the channel's own transitions, the fit run's stand-in load
+for the DEMUX and the lane-like runs' clocks. With `lane` false (the model bench) the phases are
+the latch clocks' crossings alone, which moves only the code the loop settles on, so long as the
+two sides' switching points are alike (the lane bench prints their difference,
+switching_sides_ps).
 
 `model.pulse.fields` makes both responses from a lone bit's pulse by superposition, H[j][h] =
 baseline + sum over the history's bits of the pulse at their offsets and the cursors the pulse's
