@@ -6,6 +6,7 @@ the model at the corner; the code against the word until the loop locks, then th
     python3 benches/closedloop.py --corner ff --params PATH --model-only [--workdir DIR]
     python3 benches/closedloop.py --corner ff --code 55 --trim 13 [--workdir DIR]
     python3 benches/closedloop.py --plot doc/closedloop.png RESULT.json [RESULT.json ...]
+    python3 benches/closedloop.py --corner ff --code 55 --trim 13 --until 80.3 [--workdir DIR]
 
 PATH is the corner's model parameter file (benches/lane.py --write-params PATH). The model's part
 (the logic's code and trim on the model, and the same release on the model) runs first and gives
@@ -13,6 +14,11 @@ the transistors' part its codes; --model-only stops after it, and --code with --
 transistors' part alone from given codes. The transistor run stops AFTER_WORDS word clocks after
 lock, or at its cap of CAP_WORDS word times after the start-up. Both parts merge their figures
 into the folder's closedloop.json.
+
+--until NS is a diagnostic of the transistors' part: the same deck, stopped once the analog time
+passes NS nanoseconds, with the logic's ports and the pads saved (until.txt) and every event node
+of the bridges and d_cosim written out (events.vcd); it records no result and fails unless the
+deck passed NS.
 """
 import argparse
 import json
@@ -80,6 +86,9 @@ DRIVEN = ["en", "idle", "div_rst", "cal_en"] + [f"t{k}" for k in range(3, -1, -1
     ["g1", "g0", "pi_sq", "pi_si"] + [f"pi_t{k}" for k in range(15, -1, -1)]
 OUTPUTS = ["done"] + DRIVEN
 
+# the analog nodes the diagnostic saves: the pads, the logic's inputs and the nodes it drives
+DIAGNOSTIC_NODES = ["rxp", "rxn"] + INPUTS + DRIVEN
+
 FIELDS = ("time_ps", "code", "manual", "run", "locked", "state", "word", "edges", "synced",
           "errors", "reseed")
 CODES = logic.CODES
@@ -138,22 +147,47 @@ def deck_lines(bench, image, code, trim, ctle, tstop):
     return lines, bits
 
 
-def run_transistors(bench, code, trim, ctle):
-    """The deck until done (AFTER_WORDS after lock) or the cap: the stop time reached, the bits
-    sent and ngspice's counts (None where its log holds none). The word records are in the
-    folder's words.txt, also when the run fails."""
-    image = build(bench.folder, code, trim)
-    tstop = START_UP + CAP_WORDS * WORD_TIME
-    lines, bits = deck_lines(bench, image, code, trim, ctle, tstop)
-    name = "closedloop"
-    (bench.folder / "words.txt").unlink(missing_ok=True)
+def tail_lines(name, vdd, tstop, until=None):
+    """The deck's saved vectors, step control and control block: the run stops at done, or, for
+    the diagnostic, once the analog time passes until (s), with the pads and the logic's ports
+    saved and the event nodes written to events.vcd. The .tran line keeps the run's own stop
+    time either way, so the diagnostic has the run's step control."""
+    saved = ["v(done)", "v(ck2)"]
+    stops = [f"stop when v(done) > {vdd / 2:.6g}"]
+    after = []
+    if until is not None:
+        if not 0 < until < tstop:
+            raise ValueError(f"the diagnostic's stop {until!r} s is not inside the run's "
+                             f"{tstop:g} s")
+        saved = [f"v({node})" for node in ["done"] + DIAGNOSTIC_NODES]
+        stops.append(f"stop when time > {until:.9g}")
+        events = ["x_" + n for n in INPUTS] + ["y_" + n for n in OUTPUTS]
+        after = [f"eprvcd {' '.join(events)} > events.vcd"]
     # only the vectors read are kept: the whole lane's nodes over some 10^5 time points would
     # take gigabytes. With XSPICE devices in a deck ngspice lowers trtol from 7 to 1 for the whole
     # circuit unless xtrtol is set: 7 keeps the lane deck's step control (the bridges and d_cosim
     # hold no charge of their own)
-    deck = "\n".join(lines + [".save v(done) v(ck2)"] + lane.tran_lines(tstop) + [
-        ".control", f"set xtrtol={XTRTOL}", f"stop when v(done) > {bench.vdd / 2:.6g}", "run",
-        f"wrdata {name}.txt v(done) v(ck2)", "rusage all", ".endc", ".end"]) + "\n"
+    return ([f".save {' '.join(saved)}"] + lane.tran_lines(tstop) +
+            [".control", f"set xtrtol={XTRTOL}"] + stops +
+            ["run", f"wrdata {name}.txt {' '.join(saved)}"] + after +
+            ["rusage all", ".endc", ".end"])
+
+
+def transistor_deck(bench, code, trim, ctle, name, until=None):
+    """The whole deck of the transistors' part and the bits it sends."""
+    image = build(bench.folder, code, trim)
+    tstop = START_UP + CAP_WORDS * WORD_TIME
+    lines, bits = deck_lines(bench, image, code, trim, ctle, tstop)
+    (bench.folder / "words.txt").unlink(missing_ok=True)
+    return "\n".join(lines + tail_lines(name, bench.vdd, tstop, until)) + "\n", bits
+
+
+def run_transistors(bench, code, trim, ctle):
+    """The deck until done (AFTER_WORDS after lock) or the cap: the stop time reached, the bits
+    sent and ngspice's counts (None where its log holds none). The word records are in the
+    folder's words.txt, also when the run fails."""
+    name = "closedloop"
+    deck, bits = transistor_deck(bench, code, trim, ctle, name)
     spice.run(deck, name, bench.folder)
     log = (bench.folder / f"{name}.log").read_text(errors="replace")
     # d_cosim reports a port-count mismatch as a warning only: here it voids the run
@@ -170,6 +204,29 @@ def run_transistors(bench, code, trim, ctle):
         counts = None
     late = len(re.findall(r"impossible delay", log))
     return reached, bits, counts, late
+
+
+def run_until(bench, code, trim, until):
+    """The diagnostic (tail_lines): the release from code as the run makes it, stopped past until
+    (s). True when the deck passed until with no failure in its log."""
+    ctle = logic.ctle_code(trim)
+    name = "until"
+    deck, _ = transistor_deck(bench, code, trim, ctle, name, until)
+    failure = None
+    try:
+        spice.run(deck, name, bench.folder)
+    except spice.SimulationError as exc:
+        failure = str(exc)
+    data = bench.folder / f"{name}.txt"
+    reached = spice.read_data(data, columns=2 * (1 + len(DIAGNOSTIC_NODES)))[-1, 0] \
+        if data.exists() else 0.0
+    log = (bench.folder / f"{name}.log").read_text(errors="replace")
+    stops = [line.strip() for line in log.splitlines() if "Timestep too small" in line]
+    print(f"# diagnostic from code {code}, trim {trim}, ctle {ctle}, on {tree()}: the deck reached "
+          f"{reached * 1e9:.4f} ns, asked to pass {until * 1e9:.4f} ns; "
+          f"{stops[0] if stops else failure or 'no failure in its log'}")
+    print(f"until_reached_ns = {reached * 1e9:.4f}")
+    return failure is None and reached > until
 
 
 def read_records(path):
@@ -406,6 +463,8 @@ def main():
     parser.add_argument("--code", type=int,
                         help="with --trim: the transistors' part alone, from this logic's code")
     parser.add_argument("--trim", type=int)
+    parser.add_argument("--until", type=float,
+                        help="with --code and --trim: the diagnostic, stopped past this time (ns)")
     parser.add_argument("--plot", help="draw the traces of the RESULT files into this PNG")
     parser.add_argument("results", nargs="*")
     args = parser.parse_args()
@@ -417,12 +476,18 @@ def main():
         parser.error("--code and --trim go together, without --params or --model-only")
     if not given and not args.params:
         parser.error("--params is needed")
+    if args.until is not None and not given:
+        parser.error("--until goes with --code and --trim")
     folder = pathlib.Path(args.workdir or ROOT / "build" / "closedloop" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     bench = Bench(args.corner, folder)
 
     if given:
         code, trim = args.code % CODES, args.trim
+        if args.until is not None:
+            passed = run_until(bench, (code + args.offset) % CODES, trim, args.until * 1e-9)
+            print(f"cpu_s = {spice.cpu_seconds():.0f}")
+            sys.exit(0 if passed else 1)
     else:
         model = model_part(bench, args.params, args.offset, folder)
         save(folder, model)

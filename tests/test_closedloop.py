@@ -100,3 +100,43 @@ def test_deck_drives_each_logic_input_once_through_its_resistor(tmp_path):
     assert cosim_out.split() == inputs.split()
     adc = next(line for line in lines if line.startswith("aadc "))
     assert re.findall(r"\[([^\]]*)\]", adc)[0].split() == closedloop.INPUTS
+
+
+def test_tail_of_the_run_stops_at_done_only():
+    tstop = closedloop.START_UP + closedloop.CAP_WORDS * closedloop.WORD_TIME
+    tail = closedloop.tail_lines("closedloop", 0.735, tstop)
+    assert tail[0] == ".save v(done) v(ck2)"
+    assert [line for line in tail if line.startswith("stop ")] == ["stop when v(done) > 0.3675"]
+    assert not any(line.startswith("eprvcd") for line in tail)
+    assert f"set xtrtol={closedloop.XTRTOL}" in tail
+
+
+def test_tail_of_the_diagnostic_keeps_the_step_control_and_writes_the_events():
+    tstop = closedloop.START_UP + closedloop.CAP_WORDS * closedloop.WORD_TIME
+    run = closedloop.tail_lines("closedloop", 0.735, tstop)
+    diagnostic = closedloop.tail_lines("until", 0.735, tstop, until=80.3e-9)
+    # the same options and .tran line (the run's stop time), so the same time steps
+    def control(tail):
+        return [line for line in tail if line.startswith(".") and not line.startswith(".save")]
+    assert control(run) == control(diagnostic)
+    assert "stop when time > 8.03e-08" in diagnostic
+    saved = diagnostic[0].split()[1:]
+    assert saved == [f"v({n})" for n in ["done"] + closedloop.DIAGNOSTIC_NODES]
+    assert "v(rxp)" in saved and "v(ck2)" in saved and "v(pi_t15)" in saved
+    events = next(l for l in diagnostic if l.startswith("eprvcd")).split()
+    assert events[-2:] == [">", "events.vcd"]
+    assert events[1:-2] == ["x_" + n for n in closedloop.INPUTS] + \
+        ["y_" + n for n in closedloop.OUTPUTS]
+    for until in (0.0, -1e-9, tstop, 2 * tstop):
+        with pytest.raises(ValueError):
+            closedloop.tail_lines("until", 0.735, tstop, until=until)
+
+
+def test_until_goes_only_with_given_codes(tmp_path):
+    import subprocess
+    import sys
+    command = [sys.executable, str(closedloop.ROOT / "benches" / "closedloop.py"), "--corner", "ff",
+               "--params", str(tmp_path / "params.json"), "--until", "80.3",
+               "--workdir", str(tmp_path)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 2 and "--until goes with --code and --trim" in result.stderr

@@ -646,6 +646,36 @@ reaches only to within rounding, but its source is not found: the transmitter's 
 the board's 2.353 ns line fall 11 ps from that time, so that guess fails too. Not mended: ff has
 no closed-loop result on transistors yet, and the ADCs are back at 1 ps.
 
+A second search (tree ec01e18, whose ff deck is the first run's but for the include paths; about
+two hours, then stopped as asked) narrowed it without finding the cause:
+
+- Run A, the same deck with the pads, the logic's ports and the nodes it drives saved and the
+  event nodes written out (`eprvcd`), stopped at 80.195 ns on the same step, "trouble with node
+  rxp" (39525 accepted points against the first run's 39504). Run B, the same with the logic's 16
+  data and edge inputs taken from a grounded node (no DEMUX events at all), stopped at the same
+  time, "cause unrecorded". The DEMUX outputs' events are not the cause, nor the ADCs' delays.
+- The logic is quiet there: its outputs last changed at 51.485 ns (idle, div_rst, cal_en and t1
+  low), the interpolator's inputs hold code 0 from reset, and the last ADC events are ck2 at
+  80.117 ns and d3, d4, e3 at 80.152 ns. At 80.195 ns only the pads move: a data transition
+  arriving (rxp 0.464 to 0.499 V over the last 35 ps, rxn falling alike).
+- In every run the accepted points after the clock corner at 80.1875 ns are 80.1880, 80.1890,
+  80.1910 and 80.1950 ns (the restart at a tenth of the step, then doublings), and the step from
+  80.1950 ns fails and is cut by eight until it is below delmin (5e-23 s for the 5 ps TMAX); the
+  points before 80.1125 ns differ between the 1 ps and 2 ps runs, those after agree: the stop
+  comes at the same attempt whatever the run's history before that corner.
+- The board's T line sets no breakpoint and limits no step: ngspice's lossless line compares
+  the change of its ports' derivatives with rel times the larger one plus abstol, which at rel=10
+  never trips. So the delayed transmitter corners are not breakpoints at all.
+
+A step from 5 ps down to 6e-24 s failing at every size points at a change in the equations just
+after 80.195 ns, or at a Newton failure at a few steps that the solver cannot recover from at
+femtosecond steps (the 11.28 nF and 1.41 ohm of the board's series branch and the via ladder's
+inductors sit on rxp). Neither was shown here. Left open: a deck without XSPICE (the logic's
+outputs replayed as the DAC bridges' ramps) to tell the analog deck from the bridges and d_cosim
+at each accepted point, and the same deck with the smooth bench clocks (clocks.smooth, no corner
+breakpoints) to move the grid. benches/closedloop.py --until NS runs the deck as the run makes it
+and stops past NS, with these vectors saved and the events written out.
+
 ### Result (schematic, outside CI)
 
 Released 6 codes above the logic's code on the model, through the registers the RTL has (manual
