@@ -128,7 +128,11 @@ def deck_lines(bench, image, code, trim, ctle, tstop):
     half = bench.vdd / 2
     bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=frontend.SEED)
     lines = bench.head("closed loop: rx_logic in d_cosim with the whole lane")
-    lines += frontend.transmitter(bits) + clocks.quadrature()
+    # the bench clocks as behavioural sources of the same trapezoids (lib/clocks.py smooth, as
+    # the block runs' clock sweeps have them): with pulse sources the ff deck stopped at 80.195 ns,
+    # on the step after the restart that follows a corner breakpoint, and so did the same deck
+    # without XSPICE; with these it went on (doc/design-notes.md)
+    lines += frontend.transmitter(bits) + clocks.smooth(clocks.quadrature())
     lines += slice_lines(bench, code, trim, ctle)
     lines += [
         f"aadc [{' '.join(INPUTS)}] [{' '.join('x_' + n for n in INPUTS)}] adc",

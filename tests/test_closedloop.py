@@ -102,6 +102,16 @@ def test_deck_drives_each_logic_input_once_through_its_resistor(tmp_path):
     assert re.findall(r"\[([^\]]*)\]", adc)[0].split() == closedloop.INPUTS
 
 
+def test_deck_clocks_are_the_smooth_trapezoids(tmp_path):
+    from lib import clocks
+    from lib.decks import Bench
+    lines, _ = closedloop.deck_lines(Bench("ff", tmp_path), tmp_path / "rx_cosim.vvp", 61, 13, 3,
+                                     2e-9)
+    smooth = clocks.smooth(clocks.quadrature())
+    assert all(line in lines for line in smooth)
+    assert not any("pulse(" in line.lower() for line in lines)
+
+
 def test_tail_of_the_run_stops_at_done_only():
     tstop = closedloop.START_UP + closedloop.CAP_WORDS * closedloop.WORD_TIME
     tail = closedloop.tail_lines("closedloop", 0.735, tstop)
