@@ -82,8 +82,8 @@ closedloop: setup tools
 	@mkdir -p $(CLOSEDLOOP)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --write-params $(CLOSEDLOOP)/model_params.json
 	$(PYTHON) -u benches/closedloop.py --corner $(CORNER) --params $(CLOSEDLOOP)/model_params.json \
-	  --workdir $(CLOSEDLOOP) > $(CLOSEDLOOP)/closedloop.log; status=$$?; \
-	  cat $(CLOSEDLOOP)/closedloop.log; exit $$status
+	  --workdir $(CLOSEDLOOP) > $(CLOSEDLOOP)/closedloop.out; status=$$?; \
+	  cat $(CLOSEDLOOP)/closedloop.out; exit $$status
 
 # the training traces of both corners' runs, for doc/
 closedloop-plot: setup
