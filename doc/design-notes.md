@@ -636,45 +636,45 @@ lane deck's, whose cuts were checked against `.tran 1p`. Fix: the deck sets `xtr
 run (logged as "Override trtol to 7"), and the bench fails when the log does not say so; the
 bridges and d_cosim hold no charge for the tolerance to act on.
 
-**The ff deck stops on a time step of 6e-24 s at 80.195 ns.** The first ff run (tree fcd563e, ADC
-bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-08, timestep =
+**The ff deck stopped on a time step of 6e-24 s at 80.195 ns.** The first ff run (tree fcd563e,
+ADC bridges at 1 ps) stopped at 80.195 ns with "Timestep too small; time = 8.0195e-08, timestep =
 6.25e-24: trouble with node rxp", 80 ps after a ck2 rise, as rank2's first bytes reached the
 logic; the ss run of the same tree went on to its end. A second ff run with the ADCs at 2 ps (tree
-6ccbe60) stopped at the same time with the same step, so the ADCs' event times are not the cause.
-A step of half a unit in the last place of 80 ns looks like a breakpoint that the analog time
-reaches only to within rounding, but its source is not found: the transmitter's corners delayed by
-the board's 2.353 ns line fall 11 ps from that time, so that guess fails too. Not mended: ff has
-no closed-loop result on transistors yet, and the ADCs are back at 1 ps.
+6ccbe60) stopped at the same time with the same step. Cause, as far as it was shown (tree ec01e18,
+whose ff deck is the first run's but for the include paths; each trial about an hour on one core
+to that time):
 
-A second search (tree ec01e18, whose ff deck is the first run's but for the include paths; about
-two hours, then stopped as asked) narrowed it without finding the cause:
+- The bridges and d_cosim are not in it. The same deck with the pads, the logic's ports and the
+  nodes it drives saved (run A) stopped at the same step, "trouble with node rxp"; with the logic's
+  16 data and edge inputs taken from a grounded node, so no DEMUX events at all (B), it stopped
+  alike ("cause unrecorded"); and with no XSPICE at all, the logic's outputs replayed from A's
+  events as the DAC bridges' 20 ps ramps (C), it stopped alike, "trouble with node rxp". The logic
+  was quiet there anyway: its outputs last changed at 51.485 ns, the interpolator's inputs hold
+  code 0 from reset, and at 80.195 ns only the pads moved (a data transition arriving, rxp 0.464
+  to 0.499 V over 35 ps).
+- It follows the clocks' corner breakpoints. In every run the accepted points after the Q clock's
+  corner at 80.1875 ns are 80.1880, 80.1890, 80.1910 and 80.1950 ns (ngspice restarts at a tenth of
+  the step after a breakpoint, then doubles it), and the step from 80.1950 ns fails at every size,
+  cut by eight to below delmin (5e-23 s for the 5 ps TMAX); the points before 80.1125 ns differed
+  between the 1 ps and 2 ps runs, those after agreed. The same deck with the bench clocks as
+  behavioural sources of the same trapezoids (lib/clocks.py smooth, no corner breakpoints; D) went
+  past 80.3 ns, 23731 accepted points to there against A's 39525 to 80.195 ns.
+- Not the board's T line: ngspice's lossless line sets a breakpoint or limits the step only where
+  the change of its ports' derivatives exceeds rel times the larger one plus abstol, which at
+  rel=10 never happens; the delayed transmitter corners are not breakpoints.
 
-- Run A, the same deck with the pads, the logic's ports and the nodes it drives saved and the
-  event nodes written out (`eprvcd`), stopped at 80.195 ns on the same step, "trouble with node
-  rxp" (39525 accepted points against the first run's 39504). Run B, the same with the logic's 16
-  data and edge inputs taken from a grounded node (no DEMUX events at all), stopped at the same
-  time, "cause unrecorded". The DEMUX outputs' events are not the cause, nor the ADCs' delays.
-- The logic is quiet there: its outputs last changed at 51.485 ns (idle, div_rst, cal_en and t1
-  low), the interpolator's inputs hold code 0 from reset, and the last ADC events are ck2 at
-  80.117 ns and d3, d4, e3 at 80.152 ns. At 80.195 ns only the pads move: a data transition
-  arriving (rxp 0.464 to 0.499 V over the last 35 ps, rxn falling alike).
-- In every run the accepted points after the clock corner at 80.1875 ns are 80.1880, 80.1890,
-  80.1910 and 80.1950 ns (the restart at a tenth of the step, then doublings), and the step from
-  80.1950 ns fails and is cut by eight until it is below delmin (5e-23 s for the 5 ps TMAX); the
-  points before 80.1125 ns differ between the 1 ps and 2 ps runs, those after agree: the stop
-  comes at the same attempt whatever the run's history before that corner.
-- The board's T line sets no breakpoint and limits no step: ngspice's lossless line compares
-  the change of its ports' derivatives with rel times the larger one plus abstol, which at rel=10
-  never trips. So the delayed transmitter corners are not breakpoints at all.
+Why Newton fails at that one attempt at every step size was not found (the 11.28 nF and 1.41 ohm
+of the board's series branch and the via ladder's inductors sit on rxp, so femtosecond steps are
+badly conditioned there once the cuts reach them). Fix: the closed loop's deck drives the bench
+clocks through clocks.smooth at every corner, as the block runs' clock sweeps already do (there,
+against pulse sources at tt, the interpolator's phases moved by up to 0.12 ps and its skews by
+0.004 ps); the lane deck's step control and xtrtol=7 stay. The ss result below was made with pulse
+clocks. `benches/closedloop.py --until NS` runs the transistors' deck and stops past NS with these
+vectors saved and the event nodes written out (events.vcd), for a stop like this one.
 
-A step from 5 ps down to 6e-24 s failing at every size points at a change in the equations just
-after 80.195 ns, or at a Newton failure at a few steps that the solver cannot recover from at
-femtosecond steps (the 11.28 nF and 1.41 ohm of the board's series branch and the via ladder's
-inductors sit on rxp). Neither was shown here. Left open: a deck without XSPICE (the logic's
-outputs replayed as the DAC bridges' ramps) to tell the analog deck from the bridges and d_cosim
-at each accepted point, and the same deck with the smooth bench clocks (clocks.smooth, no corner
-breakpoints) to move the grid. benches/closedloop.py --until NS runs the deck as the run makes it
-and stops past NS, with these vectors saved and the events written out.
+**The Makefile's closed-loop printout overwrote ngspice's log.** `make closedloop` sent the
+script's printout to closedloop.log in the run's folder, the name of ngspice's own log there: the
+two wrote one file. Fix: the printout goes to closedloop.out.
 
 ### Result (schematic, outside CI)
 
@@ -688,7 +688,7 @@ fcd563e with this file changed for ff, the same benches; parameters from `python
 | corner | logic's code on the model | model: lock, settled | transistors: lock, settled | compared after lock |
 |---|---|---|---|---|
 | ss | 6 (mean 5.76, trim 2, ctle 0) | 27 word clocks, code 5 | 30 word clocks, codes 3 and 4 (mean 3.50) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks of its recurrence, 0 checker errors over the 9 words it checked |
-| ff | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | not run to the release (both runs stopped at 80.195 ns) | - |
+| ff | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | not run to the release with pulse clocks (both runs stopped at 80.195 ns) | - |
 
 At ss the loop on transistors took the same steps as on the model from 12 (4, 8, 6), then stepped
 down twice more where the model turned up, and locked at 3: it settles 2.5 codes below the logic's
@@ -696,3 +696,9 @@ code on the model, not within 1 code of it. The edge samplers read late on 0.27 
 transitions over the compared words (codes 3 and 4), against 0.781 at the logic's code 6 in the
 open-loop lane (third design review, R24). The ss deck stopped at 210.09 ns (done 10 word clocks after lock), 109435 time points,
 7508 CPU-s on one core, about 36 CPU-s a nanosecond. doc/closedloop.png draws both corners' traces.
+
+With the smooth clocks, ff (`python3 -u benches/closedloop.py --corner ff --code 55 --trim 13
+--workdir build/closedloop/ff`) and ss again (`--corner ss --code 6 --trim 2 --workdir
+build/closedloop/ss`) were started on tree b35b742, one core each; their results are not in the
+table yet. The ff row takes the ff run's settled code, words to lock and errors over the compared
+words; the ss repeat shows what the clocks' change moves against the row above.
