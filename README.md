@@ -160,6 +160,28 @@ runs). The run replaces the steep-step sweep straight into the pads, which left 
 
 ### Outside CI
 
+**The loop closed on transistors** (`make closedloop CORNER=ss|ff`, design review R25): rx_logic
+runs in Icarus inside ngspice's d_cosim with the whole transistor lane, released 6 codes above the
+logic's code on the model, and the code is recorded against the word until lock, then the words
+are compared (doc/closedloop.png, doc/design-notes.md). At ss, released at 12 from the code 6 of
+the model of that day (tree fcd563e, one core, 7508 CPU-s), the loop locked after 30 word clocks
+at codes 3 and 4 (mean 3.50) with 0 errors over the 10 words compared (320 bits); the logic's code
+on the present model is 5 (mean 4.71), 1.5 codes away, and the model's own release case settles at
+4. A rerun released at 11 from the present model's code (tree d091eb3) and the ff run (released
+at 61, 6 above the old model's code 55, tree b35b742, after the smooth bench clocks took the ff
+deck past its stop at 80.195 ns) were still running when this was written; both stand in
+signoff/pending.
+
+**A second board** of the project's own design (125.6 mm trace, 3.6 mm via stubs, 15.99 dB at
+8 GHz, the stubs' notch at 10.4 GHz; `make board2 CORNER=...`, channel/README.md): the lane on
+transistors gives 0 errors of 128 at tt, ss and ff (eyes 371.8, 297.2 and 316.7 mV, 0.408, 0.436
+and 0.385 UI; schematic, trees 0a254be and e387410), but the model built from that board's own
+block runs misses the width by 41.2, 35.0 and 50.5 %, against the 5 % it holds on the first board.
+The board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory (40
+bits bring 22.0, 16.3 and 25.8 %), and the front end, over-equalised on this board at the trim's
+CTLE code, runs in large signal, where a table of three bits and linear cursors leaves 20 to 31 mV
+rms. It stands in signoff/pending.
+
 Each block's shortest bench (op, pi, frontend, demux, term, rl and offset) also ran once at the
 crossings (a) to (e) of the specification's ranges, by `make crossed`, on the working tree that
 became commit e4a7b98 (schematic). No figure missed a row's limit there. The least margins were the
@@ -197,9 +219,12 @@ SIGNOFF OPEN), and CI prints that list. A stretch row is printed and gates nothi
 The last release was checked by `signoff run signoff/rx.toml --release` on a clean clone of commit
 190af62 (after `make setup tools build`, 8 cores): SIGNOFF PASS with the release bars, 32 of 32
 rows and four of four faults, in 57 min 16 s; the one stretch row missed (return loss to 10 GHz at
-tt and ss) is printed as a note. This release adds two rows of the project's own (channel_refit,
-flow_antennas). signoff/pending holds one item that signoff does not judge: CI's CPU, 3.92
-CPU-hours against the 3.0 asked (below).
+tt and ss) is printed as a note. Later releases added rows of the project's own: channel_refit and
+flow_antennas, then lock_code_error, edge_balance and model_width_close (above), with a fifth
+planted fault, the lone bit's pulse put back in the model, which model_width_close catches (5.13 %
+at tt; the loop still locks within a code with it, doc/design-notes.md). signoff/pending holds the
+items that signoff does not judge: CI's CPU (below), the model on the second board, the closed
+loop's open results, and a circuit find for the third review's repairs.
 
 ## Commands
 
@@ -229,44 +254,43 @@ whole sign-off run), and `make cmrange` runs the front end at transmitter common
 
 ### CI's cost
 
-The clean-clone run of 30c9d4c (empty HOME, 8 cores, `signoff run -j 8`) ended SIGNOFF PASS, with
-34 of 34 rows and the four planted faults caught, after 579 pytest tests. It took 66 min 9 s and 235.1 CPU-minutes (3.92 CPU-hours, printed at the end of
-`.ci/run`), against 325.5 CPU-minutes for the run of 1ee6554. The benches ran with nothing else on
-the machine; the four faults and the end of the flow ran beside two other jobs that held 4 of the
-8 cores. Each bench's CPU, from the `cpu_s` it prints (its own process and every run it waited
-for):
+The clean-clone run of 72e30d9 (empty HOME, 8 cores, `signoff run -j 8`) ended SIGNOFF PASS, with
+37 of 37 rows and the five planted faults caught, after 642 pytest tests. It
+took 80 min 27 s and 279.3 CPU-minutes (4.66 CPU-hours, user and system, printed at the end of
+`.ci/run`), against 235.1 for the run of 30c9d4c. It did not run alone: two closed-loop decks and a
+helper's diagnostic runs held 2 to 3 of the 8 cores throughout. Each bench's CPU, from the `cpu_s`
+it prints (its own process and every run it waited for):
 
 | bench | tt | ss | ff | fault | sum |
 |---|---|---|---|---|---|
-| lane (the corner's block runs, 564 to 603 CPU-s, and the whole-lane deck, 540 to 585) | 1161 | 1113 | 1197 | | 3471 |
-| model (the block runs taken from the lane bench's run; the fault makes its own at ss) | 36 | 36 | 36 | 279 (ss) | 387 |
-| flow (once; the fault runs it again) | 2277 | | | 2543 | 4820 |
-| idle | 443 | 408 | 424 | | 1275 |
-| pi | 319 | 306 | 337 | 252, 247, 196 | 1657 |
-| term | 372 | 335 | 396 | | 1103 |
-| rl | 108 | 97 | 114 | | 319 |
-| offset | 472 | | | | 472 |
-| channel | 141 | | | | 141 |
-| logic | 50 | | | 45 | 95 |
-| op | 7 | 6 | 7 | | 20 |
-| set-up, sizing tables, the channel's build, pytest and signoff's own work (the rest of the total) | | | | | 348 |
-| total | | | | | 14108 (235.1 min) |
+| lane (the corner's block runs, 652 to 684 CPU-s with the switching-point run through the channel, and the whole-lane deck, 621 to 686) | 1320 | 1282 | 1379 | 563, 6, 636 | 5186 |
+| model (the block runs taken from the lane bench's run; at tt it makes the PRBS15 run; the fault makes its own at ss) | 74 | 36 | 36 | 379 (ss) | 525 |
+| flow (once; the fault runs it again) | 2743 | | | 2991 | 5734 |
+| idle | 425 | 385 | 447 | | 1257 |
+| pi | 286 | 284 | 312 | 232, 292, 298 | 1704 |
+| term | 328 | 297 | 358 | | 983 |
+| rl | 90 | 82 | 98 | | 270 |
+| offset | 451 | | | | 451 |
+| channel | 132 | | | | 132 |
+| logic | 50 | | | 49 | 99 |
+| op | 6 | 5 | 6 | | 17 |
+| set-up, sizing tables, the channel's build, pytest and signoff's own work (the rest of the total) | | | | | 402 |
+| total | | | | | 16759 (279.3 min) |
 
-That misses the 3.0 CPU-hours asked of this release and the 3.5 of the CI budget (design review
-R37), and it stands in signoff/pending. The host counts: the benches whose work did not change
-since 1ee6554 cost more here than in that run (term 372 against 257 CPU-s at tt, and 350 run alone
-on this machine; rl 108 against 83; offset 472 against 367), 1.26 to 1.57 times by bench and
-corner, so the same work on the host of 1ee6554's run would come to about 2.5 to 3.1 CPU-hours (an
-estimate from those ratios, not a run). The flow and its fault are more than a third of the total:
-its detailed routing is two full passes over the block that the router itself schedules
-(doc/design-notes.md), and the planted SDC fault is caught by a row of the routed block, so it
-routes the block again. The interpolator's fault runs its bench at all three corners. The whole-lane deck costs 2.48,
-2.37 and 2.57 CPU-s a bit at tt, ss and ff (228 bits launched), against the 2.5 asked; the block
-runs 564 to 603 CPU-s a corner, against 600. Each bench's time limit in signoff/rx.toml is 1.5
-times its CPU at its worst corner, as a 2-core host that gives it one core would need.
+Against 30c9d4c's run the new work is the lane's switching-point run through the channel (308 to
+326 CPU-s a corner, in place of the steep-step sweep's 200 to 205) and the lone-bit fault, which
+takes the clean run's block runs and decks from the store and makes the decks again only at tt
+and ff, where its code moved (1205 CPU-s). The flow and its fault took 914 CPU-s more for the same
+work (the same figures), and the interpolator's fault 127 more: the machine was shared. That misses
+the 3.0 CPU-hours asked of issue 14's release and the 3.5 of the CI budget (design review R37), and
+it stands in signoff/pending. The whole-lane deck cost 2.78, 2.72 and 3.01 CPU-s a bit at tt, ss
+and ff (228 bits launched), against 2.48, 2.37 and 2.57 in 30c9d4c's run, on a deck that gained
+only a 1e12 ohm shunt on every node. Each bench's time limit in signoff/rx.toml is 1.5 times its
+CPU at its worst corner, as a 2-core host that gives it one core would need.
 
-Every figure of the results tables above against the clean-clone run of 1ee6554, and the tolerance
-each was held to through the cuts:
+Issue 14's cuts of CI's CPU held each figure of the clean-clone run of 1ee6554 to a tolerance, in
+the run of 30c9d4c (since then the lane's figures moved with the logic's codes, and the model's with
+its response and switching points, as the tables above give them):
 
 | figure | 1ee6554 (tt, ss, ff) | 30c9d4c | held to |
 |---|---|---|---|

@@ -133,19 +133,23 @@ The project holds these figures to rows of its own as well:
 | kept outputs changed across an idle | 0 | 0 | 0 | 0 | RTL, idle |
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0 % | | | model of the board, channel |
 | antenna violations after detailed routing (no rule in the kit to count against) | 0 | 0 | | | routed layout, flow |
+| the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 1 | 0 | model with the RTL and schematic, lane |
+| the edge samplers' early/late balance at that code (edge_balance) | 0.25 to 0.75 | 0.438 | 0.531 | 0.469 | schematic, lane |
+| the model's eye width against the transistors' (model_width_close) | <= 5 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm | 13 | 6 | 55 | model with the RTL, lane |
+| interpolator code the logic found at 0 ppm | 12 | 5 | 49 | model with the RTL, lane |
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
 | CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
-| rank setup before ck2 falls (data-to-edge gap 0.502, 0.502, 0.497 UI) | 196.6 ps | 177.4 ps | 207.4 ps | schematic, lane |
+| rank setup before ck2 falls (data-to-edge gap 0.499, 0.498, 0.497 UI) | 196.9 ps | 177.7 ps | 208.0 ps | schematic, lane |
 | code wander once locked, +200 / -200 ppm, peak to peak | 3.42 / 3.99 codes | 2.51 / 3.08 codes | 3.86 / 4.18 codes | model with the RTL, model |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | sampler aperture (10 to 90 %), sensitivity | 30.0 ps, 1.0 mV | 40.0 ps, 2.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
 | interpolator settling after a code step | 215.9 ps | 244.6 ps | 173.6 ps | schematic, lane |
+| twice the distance from the lock point to the nearer wall at 1e-12 (beside the timing margin) | 0.544 UI | 0.550 UI | 0.541 UI | model with the RTL, model |
 
 ## Energy and power
 
@@ -271,6 +275,7 @@ is the only source of an error rate, and that rate is an estimate.
 | timing margin and wander | 2000 words at +200 and at -200 ppm at each corner (about 60,000 bits checked in each) | model with the RTL |
 | wake | a 1 us idle at +200 and at -200 ppm at each corner | model with the RTL |
 | logic bench | 18 cases on the typical corner's parameter file, 800 words a lock case | model with the RTL |
+| the loop closed on transistors at ss (outside CI, tree fcd563e) | 10 words (320 bits) compared after lock | schematic with the RTL in d_cosim |
 
 The model's statistical eye and bathtub at 1e-12 assume 0.01 UI rms random jitter, a frequency
 offset of +-200 ppm, each sampler's offset as a fixed shift drawn from its measured sigma (seed 1),
@@ -286,6 +291,7 @@ stated as they stand.
 |---|---|---|
 | return loss to 10 GHz (stretch row, gates nothing) | 9.75 dB at tt, 9.22 dB at ss, 10.26 dB at ff, against 10 dB | the specification's 200 fF of pad and ESD capacitance a side, times cscale, alone leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss |
 | the model on a second board of the project's own design (125.6 mm, 3.6 mm via stubs, 16 dB at 8 GHz, notch at 10.4 GHz; `make board2`, outside CI) | eye width 41.2 % (tt), 35.0 % (ss) and 50.5 % (ff) from the transistors' there, against the 5 % the model holds on the first board (0 errors of 128 on transistors; eyes 0.408, 0.436, 0.385 UI) | the board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory, and the front end, over-equalised there at the trim's CTLE code, runs in large signal, where the fit's residual stays at 20 to 31 mV rms (channel/README.md); in signoff/pending |
+| the loop closed on transistors (`make closedloop`, outside CI) | ss: locked at codes 3 and 4 (mean 3.50) from a release at 12, against the logic's code 5 on the present model (1.5 codes; the model's own release case settles at 4); ff: no result yet | the ss run was released from the old model's code (tree fcd563e); the loop's dead band of 8 votes lets it rest about a code either side of the balance; the ff deck ran past its stop at 80.195 ns only with smooth bench clocks, and its run and a rerun at ss were still running at this release; in signoff/pending |
 | crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
 | slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |

@@ -2,10 +2,11 @@
 
 The findings of the review rounds (failing cases, severity and fixes in doc/design_review.rst) and
 what shows each fix today. Figures come from `signoff run` in `.ci/run` on a clean clone of commit
-30c9d4c unless named otherwise; where this release's cheaper benches moved a figure, README.md
+72e30d9 unless named otherwise; where this release's cheaper benches moved a figure, README.md
 gives the tolerance it was held to against the run of 1ee6554. The last column names what still
-waits; signoff/pending holds CI's CPU (R37). R24 to R33 and R40 to R44 are left for later parts of
-the plan (doc/design_review.rst).
+waits; signoff/pending holds CI's CPU (R37), the second board's model and the closed loop's open
+results (R24, R25). R28 to R33 and R40 to R44 are left for later parts of the plan
+(doc/design_review.rst).
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
@@ -14,7 +15,7 @@ the plan (doc/design_review.rst).
 | R3 dither against loop latency | proportional path held L + 1 words, L = 4 with the DEMUX and rank as a word | code wander once locked 3.28 to 3.86 codes at +-200 ppm (bench model, model with the RTL) | |
 | R4 decision band and sampler size | sampler pair of 64 fins a side; the model reads the eye at the band; bench `offset` (40 fixed seeds, delvtrand on every device) | sampler 3 sigma 9.20 mV at tt (bench offset, schematic), 8.6 to 10.5 mV at (a) to (e) (doc/crossed-corners.md); band +-9.7 mV tt, +-11.1 mV ss, +-9.1 mV ff (bench model) | |
 | R5 divider reset order, one ck2 | lane starts the dividers from div_rst | data-to-edge gap 0.502, 0.502 and 0.497 UI at tt, ss and ff (bench lane, schematic) | |
-| R6 code phase through the whole clock chain | the model takes every code's phase at the latch clocks with the switching point; the lane runs on the logic's code | 0 errors at tt, ss and ff on the logic's codes 13, 6, 55; early/late balance 0.484, 0.781, 1.000 (bench lane, schematic) | |
+| R6 code phase through the whole clock chain | the model takes every code's phase at the latch clocks with each side's switching point through the channel (R26); the lane runs on the logic's code | 0 errors at tt, ss and ff on the logic's codes 12, 5, 49; early/late balance 0.438, 0.531, 0.469 (bench lane, schematic) | |
 | R7 calibrated code for rl and term | benches `term` and `rl` run the replica and cal_cmp on transistors and rx_termcal in Icarus at their corner; the model carries the replica's margin at every code and the lane runs on the logic's trim | trim codes 7, 2, 13 at tt, ss, ff (benches term, rl and lane, schematic and RTL); return loss 11.53, 10.97, 12.08 dB to 8 GHz (bench rl) | |
 | R8 CTLE peaking held at ss | CTLE block run in the lane at each corner | pair peaking at 8 GHz: 14.01 dB tt, 12.58 dB ss, 15.39 dB ff at the logic's CTLE codes (bench lane, schematic) | |
 | R9 trim range and fail test | bench `term` at ss and ff; rx_termcal fails only with no sign change | 50.52 Ohm at ss (code 2), 50.82 Ohm at ff (code 13) (bench term, schematic); rext open and shorted keep code 7 and set the flag (bench logic, RTL) | |
@@ -34,6 +35,10 @@ the plan (doc/design_review.rst).
 | R21 input common-mode range | `make cmrange` (front end, channel and sampler load, trim nearest 50 Ohm at each common mode); bench `term` at 0.50 and 0.60 V | front-end eye at 0.50 / 0.55 / 0.60 V: 440.3 / 392.3 / 312.4 mV, 0.832 / 0.842 / 0.842 UI at ss; 450.9 / 433.2 / 402.5 mV, 0.825 / 0.826 / 0.833 UI at ff (make cmrange on the tree of e4a7b98, schematic); the range is stated in doc/datasheet.md | |
 | R22 tests fail without their tools | tests/test_prbs.py | | |
 | R23 channel fit at DC | bench `channel` | fit 9.7255 mA against the ladder's 9.7255 mA (model of the board) | |
+| R24 the model's lone-bit pulse | a response fitted on the transistors' own PRBS run, the measured window as its kernel; own row model_width_close; the lone-bit fault | width 0.97, 0.58, 0.81 % from the transistors' (bench lane, model and schematic); 1.00 % on a PRBS15 stretch at tt (bench model); the fault caught at 5.13 % (tt) | the second board: 41.2, 35.0, 50.5 % (`make board2`, outside CI) |
+| R25 the loop closed on transistors | `make closedloop CORNER=ss` and `CORNER=ff` (outside CI) | ss: locked at codes 3 and 4 from a release at 12 (tree fcd563e), the logic's code now 5 | ff and the ss rerun still running at this release |
+| R26 the switching point through the channel | blockruns' crossing run, both sides, about the lock code, at every corner; own rows lock_code_error and edge_balance | 0, 1, 0 codes; balance 0.438, 0.531, 0.469 (bench lane, schematic) | |
+| R27 twice the nearer wall | the model bench prints twice_nearer_wall_ui beside the timing margin | 0.544, 0.550, 0.541 UI against 0.552, 0.557, 0.548 (bench model) | |
 | R34 the logic bench's case against its netlists | every parameter file names the digest of the files that make it (`made_from`); `make case` renews tests/cases/model_tt.json | tests/test_logic.py fails when the case's digest is not the present files' | |
 | R35 no timed test | the model bench prints a model word's cost (`model_word_cpu_us`) | 346 to 387 us in the clean-clone run of 30c9d4c with every core busy, 200 us at tt run alone; no test in tests/ asserts on a time | |
 | R36 rebuilt check on any host | channel/board_fit.csv committed, board.sp written from it and compared byte for byte; a fresh fit held to the committed one's S21 (own row channel_refit, <= 0.1 %) | 0 % on this host; in a trial outside CI 0.000455 % (Haswell kernel), 0.000451 % (Prescott) and 0.000158 % (Haswell with AVX-512 off), the sizing tables the same to the byte under each (doc/design-notes.md) | |
