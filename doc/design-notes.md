@@ -417,6 +417,13 @@ or a 1e12 ohm shunt from every node to ground each converged to the same point (
 0.69999 V). Fix: the lane's step control carries `.options rshunt=1e12` (1 pA at a volt, far under
 the devices' leakage); the lane deck and the crossing run take it, the sweeps do not.
 
+**Result of the switching points through the channel.** In the clean-clone run of 72e30d9 the
+logic's codes on the model are 12, 5 and 49 at tt, ss and ff, against 12, 4 and 49 (modulo 32)
+from the lane's own eye middle: lock_code_error 0, 1 and 0; the edge DEMUX's balance 0.438, 0.531
+and 0.469; the model's width 0.97, 0.58 and 0.81 % from the transistors' (lane bench, schematic).
+The two sides' switching points on the model's response differ by 0.00, 0.50 and -0.49 ps
+(switching_sides_ps), which the model bench, without the run, leaves out.
+
 **The lone-bit fault no longer moved the lock.** The planted case that puts the lone bit's pulse
 back in the model was to be caught by lock_code_error or edge_balance. With the switching points
 fitted through the channel on the fitted response, the model with the pulse in its place (read off
@@ -656,6 +663,15 @@ machine (8 cores, empty HOME) ended SIGNOFF PASS in 66 min 9 s and 235.1 CPU-min
 Cause: the flow and its planted SDC fault take 4820 CPU-s, a third of the total, and the lane's
 three corners 3471; this host is also slower than the one of 1ee6554's run, where the unchanged
 benches (term, rl, offset) cost 1.26 to 1.57 times less. Left in signoff/pending.
+
+**CI's CPU rose to 4.66 CPU-hours with the switching points and the fifth fault.** The clean-clone
+run of 72e30d9 took 279.3 CPU-minutes against 235.1 for 30c9d4c's: the switching-point run through
+the channel (308 to 326 CPU-s a corner, for the steep-step sweep's 200 to 205), the lone-bit fault
+(1205 CPU-s: it first made every block run again, 3 x 900 CPU-s more, because the fault's copy
+lives in another folder and the kept runs' digest hashed the header's paths; the digest now names
+the project's folder as $ROOT, and the lane's deck is kept beside the block runs, so only the decks
+whose code moved are made again), and 914 CPU-s more for the same flow and fault work on a machine
+shared with two closed-loop runs. Left in signoff/pending.
 
 ## Closed loop on transistors (outside CI)
 
