@@ -260,7 +260,8 @@ transmitter, 11.5 the CI budget).
      - high
      - The closed loop co-simulated (rx_logic in Icarus with the transistor lane) from 6 codes
        off, at ss and ff, outside CI.
-     - built (`make closedloop`); results and what is open in README.md and signoff/pending
+     - built (`make closedloop`); ss locked at code 4 against the logic's code 5 (one code), 0
+       errors in 320 bits; ff still running at this release (signoff/pending)
    * - R26
      - The sampler's switching point is taken once, at code 0 on a DC step without the channel,
        and the edge side reuses it.

@@ -163,14 +163,16 @@ runs). The run replaces the steep-step sweep straight into the pads, which left 
 **The loop closed on transistors** (`make closedloop CORNER=ss|ff`, design review R25): rx_logic
 runs in Icarus inside ngspice's d_cosim with the whole transistor lane, released 6 codes above the
 logic's code on the model, and the code is recorded against the word until lock, then the words
-are compared (doc/closedloop.png, doc/design-notes.md). At ss, released at 12 from the code 6 of
-the model of that day (tree fcd563e, one core, 7508 CPU-s), the loop locked after 30 word clocks
-at codes 3 and 4 (mean 3.50) with 0 errors over the 10 words compared (320 bits); the logic's code
-on the present model is 5 (mean 4.71), 1.5 codes away, and the model's own release case settles at
-4. A rerun released at 11 from the present model's code (tree d091eb3) and the ff run (released
-at 61, 6 above the old model's code 55, tree b35b742, after the smooth bench clocks took the ff
-deck past its stop at 80.195 ns) were still running when this was written; both stand in
-signoff/pending.
+are compared. At ss, on the present model (`python3 -u benches/closedloop.py --corner ss --params
+PATH`, PATH the lane bench's parameter file of that tree, tree d091eb3, schematic, one core,
+7843 CPU-s), the logic's code is 5; released at 11, the loop took the same steps as the model's own
+release case (11, 3, 7, 5, 3, 4), locked after 25 word clocks at code 4, one code below the
+logic's code, and compared 10 words after lock with 0 errors in 320 bits against the sent PRBS7
+and 0 of the checker's (doc/closedloop.png). An earlier run released at 12 from the code 6 of the
+model of that day (tree fcd563e) locked at codes 3 and 4. At ff the deck first stopped at
+80.195 ns; with the smooth bench clocks it runs on (doc/design-notes.md), and the run released at
+61, 6 above the old model's code 55 (tree b35b742), had stepped 61, 53, 45, 49, 47 without lock
+when this was written, against the present model's code 49; ff stands in signoff/pending.
 
 **A second board** of the project's own design (125.6 mm trace, 3.6 mm via stubs, 15.99 dB at
 8 GHz, the stubs' notch at 10.4 GHz; `make board2 CORNER=...`, channel/README.md): the lane on

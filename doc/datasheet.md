@@ -275,7 +275,7 @@ is the only source of an error rate, and that rate is an estimate.
 | timing margin and wander | 2000 words at +200 and at -200 ppm at each corner (about 60,000 bits checked in each) | model with the RTL |
 | wake | a 1 us idle at +200 and at -200 ppm at each corner | model with the RTL |
 | logic bench | 18 cases on the typical corner's parameter file, 800 words a lock case | model with the RTL |
-| the loop closed on transistors at ss (outside CI, tree fcd563e) | 10 words (320 bits) compared after lock | schematic with the RTL in d_cosim |
+| the loop closed on transistors at ss (outside CI, tree d091eb3) | 10 words (320 bits) compared after lock, 0 errors | schematic with the RTL in d_cosim |
 
 The model's statistical eye and bathtub at 1e-12 assume 0.01 UI rms random jitter, a frequency
 offset of +-200 ppm, each sampler's offset as a fixed shift drawn from its measured sigma (seed 1),
@@ -291,7 +291,7 @@ stated as they stand.
 |---|---|---|
 | return loss to 10 GHz (stretch row, gates nothing) | 9.75 dB at tt, 9.22 dB at ss, 10.26 dB at ff, against 10 dB | the specification's 200 fF of pad and ESD capacitance a side, times cscale, alone leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss |
 | the model on a second board of the project's own design (125.6 mm, 3.6 mm via stubs, 16 dB at 8 GHz, notch at 10.4 GHz; `make board2`, outside CI) | eye width 41.2 % (tt), 35.0 % (ss) and 50.5 % (ff) from the transistors' there, against the 5 % the model holds on the first board (0 errors of 128 on transistors; eyes 0.408, 0.436, 0.385 UI) | the board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory, and the front end, over-equalised there at the trim's CTLE code, runs in large signal, where the fit's residual stays at 20 to 31 mV rms (channel/README.md); in signoff/pending |
-| the loop closed on transistors (`make closedloop`, outside CI) | ss: locked at codes 3 and 4 (mean 3.50) from a release at 12, against the logic's code 5 on the present model (1.5 codes; the model's own release case settles at 4); ff: no result yet | the ss run was released from the old model's code (tree fcd563e); the loop's dead band of 8 votes lets it rest about a code either side of the balance; the ff deck ran past its stop at 80.195 ns only with smooth bench clocks, and its run and a rerun at ss were still running at this release; in signoff/pending |
+| the loop closed on transistors at ff (`make closedloop`, outside CI) | no result yet: released at 61 from the old model's code 55, it had stepped 61, 53, 45, 49, 47 without lock at 178 ns; the present model's code is 49 | the ff deck ran past its stop at 80.195 ns only with smooth bench clocks, and its run was still going at this release; at ss the loop locked at code 4 against the logic's code 5 (README.md); in signoff/pending |
 | crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
 | slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |

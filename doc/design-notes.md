@@ -758,6 +758,7 @@ fcd563e with this file changed for ff, the same benches; parameters from `python
 |---|---|---|---|---|
 | ss | 6 (mean 5.76, trim 2, ctle 0) | 27 word clocks, code 5 | 30 word clocks, codes 3 and 4 (mean 3.50) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks of its recurrence, 0 checker errors over the 9 words it checked |
 | ff | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | not run to the release with pulse clocks (both runs stopped at 80.195 ns) | - |
+| ss, present model (tree d091eb3, released at 11, pulse bench clocks as the lane deck's) | 5 (mean 4.71, trim 2, ctle 0) | 25 word clocks, code 4 | 25 word clocks, code 4 (the model's steps: 11, 3, 7, 5, 3, 4) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks, 0 checker errors over 9 words; early/late 0.415; 7843 CPU-s on one core |
 
 At ss the loop on transistors took the same steps as on the model from 12 (4, 8, 6), then stepped
 down twice more where the model turned up, and locked at 3: it settles 2.5 codes below the logic's

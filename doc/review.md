@@ -36,7 +36,7 @@ results (R24, R25). R28 to R33 and R40 to R44 are left for later parts of the pl
 | R22 tests fail without their tools | tests/test_prbs.py | | |
 | R23 channel fit at DC | bench `channel` | fit 9.7255 mA against the ladder's 9.7255 mA (model of the board) | |
 | R24 the model's lone-bit pulse | a response fitted on the transistors' own PRBS run, the measured window as its kernel; own row model_width_close; the lone-bit fault | width 0.97, 0.58, 0.81 % from the transistors' (bench lane, model and schematic); 1.00 % on a PRBS15 stretch at tt (bench model); the fault caught at 5.13 % (tt) | the second board: 41.2, 35.0, 50.5 % (`make board2`, outside CI) |
-| R25 the loop closed on transistors | `make closedloop CORNER=ss` and `CORNER=ff` (outside CI) | ss: locked at codes 3 and 4 from a release at 12 (tree fcd563e), the logic's code now 5 | ff and the ss rerun still running at this release |
+| R25 the loop closed on transistors | `make closedloop CORNER=ss` and `CORNER=ff` (outside CI) | ss: released at 11, locked at code 4 against the logic's code 5, 0 errors in 320 bits (tree d091eb3, schematic with the RTL) | ff: the run was still going at this release |
 | R26 the switching point through the channel | blockruns' crossing run, both sides, about the lock code, at every corner; own rows lock_code_error and edge_balance | 0, 1, 0 codes; balance 0.438, 0.531, 0.469 (bench lane, schematic) | |
 | R27 twice the nearer wall | the model bench prints twice_nearer_wall_ui beside the timing margin | 0.544, 0.550, 0.541 UI against 0.552, 0.557, 0.548 (bench model) | |
 | R34 the logic bench's case against its netlists | every parameter file names the digest of the files that make it (`made_from`); `make case` renews tests/cases/model_tt.json | tests/test_logic.py fails when the case's digest is not the present files' | |
