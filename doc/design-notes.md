@@ -688,17 +688,32 @@ fcd563e with this file changed for ff, the same benches; parameters from `python
 | corner | logic's code on the model | model: lock, settled | transistors: lock, settled | compared after lock |
 |---|---|---|---|---|
 | ss | 6 (mean 5.76, trim 2, ctle 0) | 27 word clocks, code 5 | 30 word clocks, codes 3 and 4 (mean 3.50) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks of its recurrence, 0 checker errors over the 9 words it checked |
-| ff | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | not run to the release with pulse clocks (both runs stopped at 80.195 ns) | - |
+| ss, smooth clocks | the same | the same | 30 word clocks, codes 3 and 4 (mean 3.20) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks, 0 checker errors over 9 words |
+| ff, smooth clocks | 55 (mean 55.01, trim 13, ctle 3) | 23 word clocks, code 56 | 25 word clocks, code 48 (mean 48.00) | 10 words: 0 of 320 bits against the sent PRBS7, 0 breaks, 0 checker errors over 9 words |
 
 At ss the loop on transistors took the same steps as on the model from 12 (4, 8, 6), then stepped
 down twice more where the model turned up, and locked at 3: it settles 2.5 codes below the logic's
 code on the model, not within 1 code of it. The edge samplers read late on 0.27 of the
 transitions over the compared words (codes 3 and 4), against 0.781 at the logic's code 6 in the
 open-loop lane (third design review, R24). The ss deck stopped at 210.09 ns (done 10 word clocks after lock), 109435 time points,
-7508 CPU-s on one core, about 36 CPU-s a nanosecond. doc/closedloop.png draws both corners' traces.
+7508 CPU-s on one core, about 36 CPU-s a nanosecond.
 
-With the smooth clocks, ff (`python3 -u benches/closedloop.py --corner ff --code 55 --trim 13
---workdir build/closedloop/ff`) and ss again (`--corner ss --code 6 --trim 2 --workdir
-build/closedloop/ss`) were started on tree b35b742, one core each; their results are not in the
-table yet. The ff row takes the ff run's settled code, words to lock and errors over the compared
-words; the ss repeat shows what the clocks' change moves against the row above.
+The smooth-clock rows ran on tree b35b742, one core each from 15:00 (`python3 -u
+benches/closedloop.py --corner ff --code 55 --trim 13 --workdir build/closedloop/ff`, and the same
+with `--corner ss --code 6 --trim 2`); their model columns are the runs above (the model parameter
+files of that day no longer load on this tree). The ss repeat took the pulse run's steps to the
+lock (12, 4, 8, 6, 4, 2, 3) and locked 30 word clocks after the release as before, at codes 3 and
+4 (mean 3.20 against 3.50), edge samples late on 0.256 of the transitions (0.27 before); its deck
+stopped at 210.09 ns, 74273 time points and 5667 CPU-s against 109435 and 7508.
+
+At ff the loop on transistors does not settle within 1 code of the logic's code on the model:
+released at 61, it stepped to 53 as the model did, then to 45, 49 and 47 where the model went to
+57 and 55, and locked at 48, 25 word clocks after the release, 7.00 codes below 55 (the model
+settled at 56 from the same release). That is more than the 2 to 3 codes the third design review
+(R25) read from the recorded crossings; why was not looked into here. Over the 10 compared words
+at 48 the edge samples read late on 0.3125 of the transitions, and the words had no error. The ff
+deck stopped at 199.86 ns (done 10 word clocks after lock), 70636 time points, 6225 CPU-s on one
+core, about 31 CPU-s a nanosecond. doc/closedloop.png draws the smooth-clock runs of both corners
+with the model's traces (`python3 benches/closedloop.py --plot doc/closedloop.png
+build/closedloop/ff/closedloop.json build/closedloop/ss/closedloop.json`, the closedloop-plot
+target's command).
