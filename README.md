@@ -170,9 +170,12 @@ release case (11, 3, 7, 5, 3, 4), locked after 25 word clocks at code 4, one cod
 logic's code, and compared 10 words after lock with 0 errors in 320 bits against the sent PRBS7
 and 0 of the checker's (doc/closedloop.png). An earlier run released at 12 from the code 6 of the
 model of that day (tree fcd563e) locked at codes 3 and 4. At ff the deck first stopped at
-80.195 ns; with the smooth bench clocks it runs on (doc/design-notes.md), and the run released at
-61, 6 above the old model's code 55 (tree b35b742), had stepped 61, 53, 45, 49, 47 without lock
-when this was written, against the present model's code 49; ff stands in signoff/pending.
+80.195 ns; with the smooth bench clocks it runs on (doc/design-notes.md). Released at 61, 6 above
+the old model's code 55 (tree b35b742, 6225 CPU-s), the loop stepped 53, 45, 49, 47 and locked at
+48 after 25 word clocks, with 0 errors in 320 bits: one code below the present model's code 49,
+7 below the old model's 55 (whose own release case settled at 56). The ff run's release was not
+redone from 49; its steps and lock do not depend on the model. doc/closedloop.png draws both runs
+(the ff panel's dotted line is the old code 55, as that run recorded it).
 
 **A second board** of the project's own design (125.6 mm trace, 3.6 mm via stubs, 15.99 dB at
 8 GHz, the stubs' notch at 10.4 GHz; `make board2 CORNER=...`, channel/README.md): the lane on
@@ -225,8 +228,8 @@ tt and ss) is printed as a note. Later releases added rows of the project's own:
 flow_antennas, then lock_code_error, edge_balance and model_width_close (above), with a fifth
 planted fault, the lone bit's pulse put back in the model, which model_width_close catches (5.13 %
 at tt; the loop still locks within a code with it, doc/design-notes.md). signoff/pending holds the
-items that signoff does not judge: CI's CPU (below), the model on the second board, the closed
-loop's open results, and a circuit find for the third review's repairs.
+items that signoff does not judge: CI's CPU (below), the model on the second board, and a
+circuit find for the third review's repairs.
 
 ## Commands
 
