@@ -4,8 +4,8 @@ The findings of the review rounds (failing cases, severity and fixes in doc/desi
 what shows each fix today. Figures come from `signoff run` in `.ci/run` on a clean clone of commit
 72e30d9 unless named otherwise; where this release's cheaper benches moved a figure, README.md
 gives the tolerance it was held to against the run of 1ee6554. The last column names what still
-waits; signoff/pending holds CI's CPU (R37), the second board's model (R24)
-results (R24, R25). R28 to R33 and R40 to R44 are left for later parts of the plan
+waits; signoff/pending holds CI's CPU (R37), the second board's model (R24).
+R28 to R33 and R40 to R44 are left for later parts of the plan
 (doc/design_review.rst).
 
 | finding | shown by | figure (run, source) | waiting |
