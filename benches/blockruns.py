@@ -107,9 +107,10 @@ OFFSET_SEED = 1
 # samplers sit about on the crossings, and the data side half a UI later, at that code plus
 # CROSSING_SHIFT, on the same crossings. The transmitter's UI is longer by CROSSING_VERNIER, so
 # that over the CROSSING_BITS read the crossings slide past the samplers by CROSSING_SLIDE, centred
-# on the guess: each transition passes through a sampler's decision at its own place, and the
-# offset from the latch clock's crossing to the instant at which the input, averaged by the
-# window, gives the samplers' decisions is that side's switching point. At ss, with no slide, the
+# on the guess: each transition passes through a sampler's decision at its own place, and each
+# side's switching point is fitted on those decisions (crossing_points: on the model's own
+# response, early and late disagreements balanced, from the clock sweeps' crossings). At ss, with
+# no slide, the
 # crossings lay 5.3 to 11.8 ps (10 to 90 %) before the edge clock's crossing at the guessed code
 # and every transition read late, so the decisions bounded the switching point from one side
 # only. Readings count from CROSSING_SKIP bits after the first bit reaches the DEMUX input: they
@@ -273,14 +274,6 @@ def crossing_code(phases, guess, middle):
     return centring_code(np.asarray(phases) + guess, wrap(frontend.TX_DELAY + middle))[0]
 
 
-def code_lines(bench, code, prefix):
-    """The interpolator's code on nets named prefix_t0.., prefix_si, prefix_sq."""
-    lines = []
-    for node, value in pi.code_levels(code, bench.folder).items():
-        lines += bench.logic(prefix + node[len("pi"):], value)
-    return lines
-
-
 def crossing_run(bench, trim, code, middle):
     """The DEMUX input and both sides' latch clocks and sampler outputs with the front end on
     PRBS7 through the channel (R26): the edge side at code, the data side at code plus
@@ -297,7 +290,7 @@ def crossing_run(bench, trim, code, middle):
     lines = bench.head("sampler switching point through the channel")
     lines += frontend.transmitter(bits, ui=ui, delay=delay)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
-    lines += code_lines(bench, code, "pi") + code_lines(bench, (code + CROSSING_SHIFT) % CODES, "pd")
+    lines += bench.codes(code) + bench.codes((code + CROSSING_SHIFT) % CODES, prefix="pd")
     # the clocks start CROSSING_CLOCKS before the first bit reaches the DEMUX input, a whole
     # number of their periods late, so that the clock chain does not run through the flight;
     # they are the lane deck's pulse sources, not the sweeps' smooth ones

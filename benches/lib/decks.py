@@ -66,10 +66,11 @@ class Bench:
         return [f"vdiv_rst div_rst_s 0 pwl(0 {self.vdd} {release:.6g} {self.vdd} "
                 f"{release + LOGIC_EDGE:.6g} 0)", f"rdiv_rst div_rst_s div_rst {LOGIC_OHMS}"]
 
-    def codes(self, code):
+    def codes(self, code, prefix="pi"):
+        """The interpolator's code from flops, on nets prefix_t0.., prefix_si, prefix_sq."""
         lines = []
         for node, value in pi.code_levels(code, self.folder).items():
-            lines += self.logic(node, value)
+            lines += self.logic(prefix + node[len("pi"):], value)
         return lines
 
     def slice(self, code, trim, ctle, controls=None):
