@@ -25,7 +25,7 @@ import frontend  # noqa: E402
 import logic  # noqa: E402
 import model_bench  # noqa: E402
 from lib import clocks, measure, prbs, spice  # noqa: E402
-from lib.decks import RELTOL, STEP, TMAX, Bench, timed, tran_lines  # noqa: E402,F401
+from lib.decks import RELEASE, RELTOL, STEP, TMAX, Bench, timed, tran_lines  # noqa: E402,F401
 from model import figure as model_figure, params as model_params  # noqa: E402
 
 UI = prbs.UI
@@ -34,11 +34,11 @@ SEED = frontend.SEED
 # whole lane: bits launched before SETTLE_BITS are not compared. The slice starts from its DC
 # operating point with the transmitter held at the first bit, and the front end settles from that
 # start for about 36 bits: over 128 bits from launch k, the lane's eye is its settled value from
-# k = 36 at tt, ss and ff, and up to 6 mV larger for k = 16 to 32 (the bias, the dividers' release
-# at 0.3 ns and the clocks' start are done before the first bit arrives, and the flight through
-# the channel is in the stop time's latency). PIPELINE covers the DEMUX and rank from a compared
-# bit's eye to the word that holds it at ck2's fall: 894 to 917 ps at ff to ss. The compared
-# bits then start 4 to 12 bits after SETTLE_BITS.
+# k = 36 at tt, ss and ff, and up to 6 mV larger for k = 16 to 32 (the bias is on from the
+# operating point, the clocks start and the dividers are released CLOCK_LEAD or more before bit
+# SETTLE_BITS arrives, and the flight through the channel is in the stop time's latency).
+# PIPELINE covers the DEMUX and rank from a compared bit's eye to the word that holds it at ck2's
+# fall: 894 to 917 ps at ff to ss. The compared bits then start 4 to 12 bits after SETTLE_BITS.
 SETTLE_BITS = 40
 COMPARE_WORDS = 16
 PIPELINE = 1.0e-9
@@ -55,6 +55,17 @@ CODES_PER_UI = 32
 EDGE_GRID = 0.25e-12
 EYE_GRID = 0.25e-12
 
+# the bench clocks start, and the dividers are released RELEASE after them, late by a whole
+# number of WORDs (clk_ref's period, 32 UI: clk_refdiv divides the 8 GHz clock by 16), so that
+# every divider restarts in the same phase against the data and each word holds the same bits:
+# the last such start that leaves CLOCK_LEAD before the first bit that may be compared (launch
+# SETTLE_BITS) reaches the samplers. Before it the slice sits at its operating point, clocks
+# stopped and the dividers in reset, while the first bits are in flight through the channel. The
+# switching-point run through the channel starts its clocks 2 ns before its first reading
+# (blockruns.py); the clocks wake in 0.72 to 0.77 ns (clock_start_ns)
+WORD = 32 * UI
+CLOCK_LEAD = 2.5e-9
+
 # the deck's step control is lib/decks.py's (STEP, TMAX, RELTOL, tran_lines)
 
 # ngspice's counts that the deck's cost is read by, as `rusage all` prints them
@@ -62,17 +73,26 @@ COUNTS = {"Transient timepoints": "points", "Accepted timepoints": "accepted",
           "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
 
 
-def run_lane(bench, code, trim, ctle, latency):
+def clock_start(peak):
+    """When the lane deck's bench clocks start (whole WORDs, none before 0): CLOCK_LEAD or more
+    before bit SETTLE_BITS reaches the samplers, peak after launch at its middle."""
+    arrival = frontend.TX_DELAY + SETTLE_BITS * UI + peak - UI / 2
+    return WORD * max(0, int(np.floor((arrival - CLOCK_LEAD) / WORD)))
+
+
+def run_lane(bench, code, trim, ctle, peak):
     """The whole slice on transistors behind the bench transmitter and the channel, its
     interpolator, trim and CTLE codes held: PRBS7 bits, the traces read, and ngspice's counts.
 
-    latency: the delay from a bit's launch to its middle at the samplers, which sizes the stop
-    time."""
+    peak: the delay from a bit's launch to its middle at the samplers; with LATENCY_MARGIN it
+    sizes the stop time, and it places the clocks' start (clock_start)."""
     count = SETTLE_BITS + 8 * COMPARE_WORDS
-    tstop = frontend.TX_DELAY + count * UI + latency + PIPELINE
+    tstop = frontend.TX_DELAY + count * UI + peak + LATENCY_MARGIN + PIPELINE
     bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=SEED)
+    late = clock_start(peak)
+    controls = bench.reset(late + RELEASE) + bench.logic("en", 1) + bench.logic("idle", 0)
     lines = bench.head("whole lane") + frontend.transmitter(bits)
-    lines += clocks.quadrature() + bench.slice(code, trim, ctle)
+    lines += clocks.quadrature(delay=late) + bench.slice(code, trim, ctle, controls)
     signals = ["v(xslice.dp,xslice.dn)", "v(ck2)"]
     signals += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
     signals += ["v(xslice.ci0,xslice.ci180)", "v(xslice.cq0,xslice.cq180)", "i(vslice)"]
@@ -261,8 +281,7 @@ def whole_lane(bench, blocks, trim, ctle, code, plot=None):
     if kept:
         bits, waves, counts, cpu = pickle.loads(path.read_bytes())
     else:
-        (bits, waves, counts), _, cpu = timed(run_lane, bench, code, trim, ctle,
-                                              peak + LATENCY_MARGIN)
+        (bits, waves, counts), _, cpu = timed(run_lane, bench, code, trim, ctle, peak)
         temporary = path.with_suffix(f".{os.getpid()}")
         temporary.write_bytes(pickle.dumps((bits, waves, counts, cpu)))
         temporary.replace(path)
@@ -461,7 +480,8 @@ def main():
     counts = lane["counts"]
     print(f"# the deck: {lane['launched']} bits launched, {counts['points']} time points "
           f"({counts['accepted']} accepted, {counts['rejected']} rejected), "
-          f"{counts['iterations']} iterations, {deck_cpu:.0f} cpu s"
+          f"{counts['iterations']} iterations, {deck_cpu:.0f} cpu s, the bench clocks from "
+          f"{clock_start(blocks['response']['middle']) * 1e9:.1f} ns"
           + (f" (taken from {blocks['store'].relative_to(ROOT).parent}, made by an earlier run on "
              f"the same inputs and codes)" if deck_kept else ""))
     print(f"deck_bits_launched = {lane['launched']}")

@@ -261,6 +261,22 @@ def test_tran_line_without_largest_step_tolerance_or_shunt():
         [".options klu", ".tran 2p 2e-09"]
 
 
+@pytest.mark.parametrize("peak", [0.5e-9, 2.49e-9, 2.505e-9, 4.6e-9, 9e-9])
+def test_clocks_start_on_whole_words_and_lead_the_compared_bits(peak):
+    start = lane.clock_start(peak)
+    arrival = frontend.TX_DELAY + lane.SETTLE_BITS * UI + peak - UI / 2
+    words = start / lane.WORD
+    assert lane.WORD == pytest.approx(32 * UI)
+    assert words == pytest.approx(round(words), abs=1e-9) and start >= 0
+    assert arrival - start >= lane.CLOCK_LEAD
+    assert start == 0 or arrival - start < lane.CLOCK_LEAD + lane.WORD
+
+
+def test_clocks_start_two_words_late_at_the_boards_latency():
+    # the first bits spend about 2.5 ns from launch to the samplers (2.35 ns on the lossless line)
+    assert lane.clock_start(2.497e-9) == pytest.approx(2e-9)
+
+
 RUSAGE = """Total iterations = 190427
 Transient iterations = 190380
 Circuit Equations = 9121

@@ -673,6 +673,45 @@ the project's folder as $ROOT, and the lane's deck is kept beside the block runs
 whose code moved are made again), and 914 CPU-s more for the same flow and fault work on a machine
 shared with two closed-loop runs. Left in signoff/pending.
 
+**The whole-lane deck ran the slice fully clocked while its first bits were in flight.** The bench
+clocks started at 0 and the dividers left reset at 0.3 ns, though the first bit reaches the samplers
+about 2.5 ns after launch (2.35 ns of it the channel's lossless line) and the first bit that may be
+compared (launch 40) about 5.0 ns after the start. At tt the first 2 ns took 205 to 245 time points
+every 0.5 ns, as many as the clocked remainder. Fix (benches/lane.py clock_start): the bench clocks
+start, and the dividers are released 0.3 ns after them, late by a whole number of clk_ref periods (2
+ns), the last such start that leaves 2.5 ns or more before launch 40 reaches the samplers: 2 ns at
+tt, ss and ff. Every divider then restarts in the same phase against the data. `signoff sim
+signoff/rx.toml lane --corner C` at tt, ss and ff, schematic, before on the tree of 9087a43 and
+after on this change, the runs pinned two at a time to two cores of a shared 8-core host:
+
+| corner | time points | iterations | deck CPU-s | block CPU-s | cpu_s |
+|---|---|---|---|---|---|
+| tt | 7278 to 7033 (-3.4 %) | 26592 to 24582 (-7.6 %) | 599 to 591 | 575 to 696 | 1184 to 1297 |
+| ss | 7326 to 6978 (-4.8 %) | 25405 to 23246 (-8.5 %) | 580 to 496 | 564 to 670 | 1154 to 1174 |
+| ff | 7307 to 6943 (-5.0 %) | 28086 to 25503 (-9.2 %) | 661 to 508 | 711 to 711 | 1382 to 1229 |
+
+At tt the first 2 ns now take 115 to 147 points every 0.5 ns: the transmitter's corners and the
+board's own nodes still set the step there (below). The block runs were made again in the after runs
+(the kept runs' digest covers benches/*.py, lane.py among them) from the same decks and gave every
+block figure to the last printed digit; their CPU-s moved by up to 21 %, which is the host's load,
+not the work, so the counts are the cut's measure. Held to the tolerances of issue 14's cuts: the
+words at ck2's last 16 falls the same bits, data and edge (every word after the clocks' start, 22 or
+23, the same); ck2's falls within 0.19 to 0.51 ps; dp-dn after 5 ns within 0.95 to 1.70 mV (0.10 to
+0.15 mV rms); no error and every code the same (trim, CTLE, interpolator, the lock code errors, the
+crossing code); the eye within 0.1 mV and 0.000 UI, the front end's eye within 0.1 mV, the model's
+against the lane within 0.01 points; energy, divider gap, balance, edge errors and edge switching
+figures the same; the rank's setup within 0.1 ps. The eye over 128 bits from launch k is within 0.1
+mV of before from k = 28 at tt and k = 16 at ss and ff (tt's k = 16 to 24 within 0.5 mV), so
+SETTLE_BITS stays. An estimate, not a run: CI makes the deck five times (three corners, and the
+lone-bit fault's tt and ff), so about 8 % of the deck's iterations is about 250 CPU-s of the 16759
+of the clean-clone run of 72e30d9; CI stays over 3.5 CPU-hours (open).
+
+Tried and not taken: the transmitter's two PWL sources as behavioural sources of the same corners
+(`pwl(time, ...)`, which sets no breakpoints), on the after deck at tt alone, run by ngspice outside
+the bench: 5679 time points and 20786 iterations against 7033 and 24582, the words the same, but the
+eye 474.6 mV against 478.3 (-0.8 %), which would move the model's height error by 0.8 points against
+the 0.5 allowed, since the fit run keeps the PWL sources.
+
 ## Closed loop on transistors (outside CI)
 
 **A counter in d_cosim seemed to count on the clock's falling edges.** A 4-bit counter on the rising
