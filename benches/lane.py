@@ -61,8 +61,8 @@ EYE_GRID = 0.25e-12
 # the last such start that leaves CLOCK_LEAD before the first bit that may be compared (launch
 # SETTLE_BITS) reaches the samplers. Before it the slice sits at its operating point, clocks
 # stopped and the dividers in reset, while the first bits are in flight through the channel. The
-# switching-point run through the channel starts its clocks 2 ns before its first reading
-# (blockruns.py); the clocks wake in 0.72 to 0.77 ns (clock_start_ns)
+# switching-point run through the channel starts its clocks 2 ns or more before its first reading
+# (blockruns.py); the clocks wake in 0.56 to 0.77 ns (clock_start_ns at ff to ss)
 WORD = 32 * UI
 CLOCK_LEAD = 2.5e-9
 

@@ -682,7 +682,7 @@ start, and the dividers are released 0.3 ns after them, late by a whole number o
 ns), the last such start that leaves 2.5 ns or more before launch 40 reaches the samplers: 2 ns at
 tt, ss and ff. Every divider then restarts in the same phase against the data. `signoff sim
 signoff/rx.toml lane --corner C` at tt, ss and ff, schematic, before on the tree of 9087a43 and
-after on this change, the runs pinned two at a time to two cores of a shared 8-core host:
+after on 686195c, the runs pinned two at a time to two cores of a shared 8-core host:
 
 | corner | time points | iterations | deck CPU-s | block CPU-s | cpu_s |
 |---|---|---|---|---|---|
