@@ -615,9 +615,34 @@ def sampling_edges(folder, corner=None):
             "power_clk_buf4_uw": mean(t, values[4], t > late) * c["vdd"] * 1e6}, falls[0]
 
 
+def output_lows(t, clock, q, qb, after):
+    """Low level of demux4's output latches, which track while clock (k0 less k180) is above 0
+    and hold below it: the lower of q and qb at the end of each track phase, and its mean over
+    each hold phase (from the falling crossing to the next rising one), for the phases that end
+    after `after`; least and greatest over the four latches (volts). The end of a hold is not
+    read at its crossing, where the next track phase has begun to pull the output."""
+    t = np.asarray(t, dtype=float)
+    low = np.minimum(np.array(q), np.array(qb))
+    falls = measure.crossings(t, clock, 0.0, "fall")
+    rises = measure.crossings(t, clock, 0.0, "rise")
+    holds = [(f, rises[rises > f][0]) for f in falls if (rises > f).any()]
+    holds = [(f, r) for f, r in holds if r > after]
+    ends = falls[falls > after]
+    if ends.size < 2 or len(holds) < 2:
+        raise spice.SimulationError("chain: fewer than two track and hold phases end in the "
+                                    "settled window")
+    track = np.array([np.interp(ends, t, row) for row in low])
+    hold = np.array([[np.mean(row[(t > f) & (t < r)]) for f, r in holds] for row in low])
+    return {"demux_out_low_track_min_v": float(track.min()),
+            "demux_out_low_track_max_v": float(track.max()),
+            "demux_out_low_hold_min_v": float(hold.min()),
+            "demux_out_low_hold_max_v": float(hold.max())}
+
+
 def chain(folder, corner=None, swing=DATA_SWING, count=176):
     """The lane on a 16 Gb/s PRBS7 at the post-amp's levels: bits compared at rank2's outputs,
-    rank2's cki-to-output delays, power of each block."""
+    rank2's cki-to-output delays, power of each block, and the low level of demux4's output
+    latches in track and in hold (output_lows) over the settled window."""
     c = spice.corner(corner)
     folder = pathlib.Path(folder)
     figures, k0_fall = sampling_edges(folder, corner)
@@ -627,9 +652,15 @@ def chain(folder, corner=None, swing=DATA_SWING, count=176):
     p_text, n_text = prbs.pwl(bits, swing, data_cm(folder, corner), delay=delay)
     deck = lane_deck(folder, corner, data_lines(p_text, n_text))
     outputs = [f"v(o{i})" for i in range(8)]
+    # demux4's output latches (ld0 to ld2 and the q3 slave, all on k0 and k180) and their
+    # complements inside demux4
+    latches = [f"v(q{i}_d)" for i in range(4)] + [f"v(xdmx_d.q{i}b)" for i in range(4)]
     t, values = transient(deck, "chain", folder, delay + count * UI,
-                          ["v(ck2)"] + outputs + ["i(vdiv)", "i(vdmx)", "i(vrank)"])
-    ck2, outs, currents = values[0], values[1:9], values[9:]
+                          ["v(ck2)"] + outputs + ["i(vdiv)", "i(vdmx)", "i(vrank)"]
+                          + ["v(k0_d)", "v(k180_d)"] + latches)
+    ck2, outs, currents = values[0], values[1:9], values[9:12]
+    figures.update(output_lows(t, values[12] - values[13], values[14:18], values[18:22],
+                               t[-1] - 64 * UI))
     half = c["vdd"] / 2
     moves = [measure.crossings(t, o, half) for o in outs]
     received, delays = [], []

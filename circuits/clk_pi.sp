@@ -3,7 +3,7 @@
 * load
 rp vdd op {150*rscale} ; 0.22 v swing at 1.45 ma, tt
 rn vdd on {150*rscale}
-cp op vss {60f*cscale} ; 9 ps with the load: smooths the summed currents, so the steps stay even
+cp op vss {60f*cscale} ; 60 fF: 9 ps with rp, about 10 ps with the pairs' drains and clk_buf's input (about 8 fF, gmid_tt.csv); smooths the summed currents, so the steps stay even: worst step 2.39 ps at tt, 2.48 to 3.00 ps at (a) to (e) with the 80-fin pairs (pi bench, schematic)
 cn on vss {60f*cscale}
 
 * input pairs

@@ -4,7 +4,7 @@
 xm0 d db k270 k90 vss m0 m0b vdd vss cml_latch ; sampler: the defaults, 64-fin pair
 xs0 m0 m0b k90 k270 vss s0 s0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4 ; slave: 4-fin pair, 2-fin loads, clk-q 6.9 ps (delay_tt.csv)
 xa0 s0 s0b k270 k90 vss a0 a0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4 ; lower pair's own aligner, as xs0
-xld0 a0 a0b k0 k180 vss q0 q0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 ; ld0: 6-fin switches pull q to 0.12 V for the rank's cmos input
+xld0 a0 a0b k0 k180 vss q0 q0b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 ; ld0: 6-fin switches, against the slave's 4, pull q low for the rank's cmos input: 0.14 to 0.16 V at the end of track, 0.16 to 0.22 V in hold (demux bench chain, tt/ss/ff, schematic)
 xm1 d db k0 k180 vss m1 m1b vdd vss cml_latch ; as xm0
 xs1 m1 m1b k180 k0 vss s1 s1b vdd vss cml_latch nin=4 nx=4 nl=2 nt=4 nh=4 ; as xs0
 xld1 s1 s1b k0 k180 vss q1 q1b vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 ; ld1, as xld0

@@ -2,31 +2,35 @@
 cpad rext vss {200f*cscale} $ rext's pad and esd, as rx_pad
 rpad rext vrep {1*rscale} $ pad to replica metal
 
-* x4 copy of one side: pad metal, base and legs x4, switches / 4
+* x4 copy of one side: pad metal, base and legs x4, switches / 4 (rx_term's switches are
+* multiples of 4 fins for it), so each leg keeps rx_term's share of its ohms in the switch and the
+* codes step as the lane's; an off switch (gate at vdd, above its source at cen) leaks under 13 nA a
+* fin even at ss (pmos_slvt at vgs 0, gmid_ss.csv), against the replica's current of about 1 mA
+* (vcm over the legs and rext): leakage sets no size
 rmetal vrep rep {4*rscale} $ the lane's 1 ohm of pad metal, x4
-rbase rep cen {272*rscale}
-rbelow12 rep below12 {1000*rscale}
+rbase rep cen {272*rscale} $ rx_term's 68 x 4: code 15 alone
+rbelow12 rep below12 {1000*rscale} $ rx_term's 250 x 4: on below code 12
 nbelow12 below12 ge12 cen vdd pmos_slvt l=21n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj} $ rx_term's 60 / 4; source on cen, so vgs is the lane's
-rbelow8 rep below8 {860*rscale}
-nbelow8 below8 t3 cen vdd pmos_slvt l=21n nfin=18 asej={18*aj} adej={18*aj} psej={18*pj} pdej={18*pj}
-rbelow4 rep below4 {724*rscale}
-nbelow4 below4 ge4 cen vdd pmos_slvt l=21n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj}
-rmsb rep msb {2132*rscale}
-nmsb msb t1 cen vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-rlsb rep lsb {4412*rscale}
-nlsb lsb t0 cen vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-rmsb12 rep msb12 {9696*rscale}
-nmsb12 msb12 off_msb12 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-rlsb12 rep lsb12 {28312*rscale}
-nlsb12 lsb12 off_lsb12 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-rmsb8 rep msb8 {11116*rscale}
-nmsb8 msb8 off_msb8 cen vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-rlsb8 rep lsb8 {22832*rscale}
-nlsb8 lsb8 off_lsb8 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-rmsb4 rep msb4 {8820*rscale}
-nmsb4 msb4 off_msb4 cen vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-rlsb4 rep lsb4 {18160*rscale}
-nlsb4 lsb4 off_lsb4 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+rbelow8 rep below8 {860*rscale} $ rx_term's 215 x 4: on below code 8
+nbelow8 below8 t3 cen vdd pmos_slvt l=21n nfin=18 asej={18*aj} adej={18*aj} psej={18*pj} pdej={18*pj} $ rx_term's 72 / 4: 113 ohm x 4, 35 % of the leg
+rbelow4 rep below4 {724*rscale} $ rx_term's 181 x 4: on below code 4
+nbelow4 below4 ge4 cen vdd pmos_slvt l=21n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj} $ rx_term's 84 / 4: 97 ohm x 4, 35 % of the leg
+rmsb rep msb {2132*rscale} $ rx_term's 533 x 4: on when t1 low
+nmsb msb t1 cen vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ rx_term's 32 / 4: 254 ohm x 4, 32 % of the leg
+rlsb rep lsb {4412*rscale} $ rx_term's 1103 x 4: on when t0 low; with the lsb legs below codes 12, 8 and 4 it sets the trim step, 3.9 to 4.3 % of the lane's ohms and 5.0 to 5.6 mV of replica margin a code (lane bench's term run, tt, schematic)
+nlsb lsb t0 cen vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ rx_term's 16 / 4: 508 ohm x 4, 32 % of the leg
+rmsb12 rep msb12 {9696*rscale} $ rx_term's 2424 x 4: t1 low, below code 12
+nmsb12 msb12 off_msb12 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ 1 fin, the least: rx_term's 4 / 4, 2032 ohm x 4, 46 % of the leg
+rlsb12 rep lsb12 {28312*rscale} $ rx_term's 7078 x 4: t0 low, below code 12
+nlsb12 lsb12 off_lsb12 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ as nmsb12: 22 % of the leg
+rmsb8 rep msb8 {11116*rscale} $ rx_term's 2779 x 4: t1 low, below code 8
+nmsb8 msb8 off_msb8 cen vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ rx_term's 8 / 4: 1016 ohm x 4, 27 % of the leg
+rlsb8 rep lsb8 {22832*rscale} $ rx_term's 5708 x 4: t0 low, below code 8
+nlsb8 lsb8 off_lsb8 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ as nmsb12: 26 % of the leg
+rmsb4 rep msb4 {8820*rscale} $ rx_term's 2205 x 4: t1 low, below code 4
+nmsb4 msb4 off_msb4 cen vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} $ rx_term's 8 / 4: 1016 ohm x 4, 32 % of the leg
+rlsb4 rep lsb4 {18160*rscale} $ rx_term's 4540 x 4: t0 low, below code 4
+nlsb4 lsb4 off_lsb4 cen vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} $ as nmsb12: 31 % of the leg
 
 * rx_term's decode
 npge12a nge12 t3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
@@ -87,12 +91,12 @@ ctrip vtrip vss {200f*cscale} $ as vrep's pad, so both inputs see alike kickback
 nintail tail vbn tailen vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ 40 ua at tt off vbn (10 ua/fin)
 nintailen tailen en vss vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ en low cuts the tail
 ninvcm dvcm vcm tail vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ 2.5 ua/fin, gm/id 20 (gmid_tt.csv): low vgs keeps the pair out of triode at vcm 0.6 v, ss
-nincen dcen cen tail vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+nincen dcen cen tail vss nmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ as ninvcm: a matched pair, so cen settles at vcm
 npdvcm dvcm dvcm vdd vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ 2.5 ua/fin: vsg 0.22 v leaves the pair its vds
-npdcen dcen dcen vdd vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
-npmvcm mir dvcm vdd vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj}
+npdcen dcen dcen vdd vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ as npdvcm
+npmvcm mir dvcm vdd vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ 1:1 with npdvcm: the vcm side's 20 ua to nnmir
 npmcen gate dcen vdd vdd pmos_slvt l=21n nfin=8 asej={8*aj} adej={8*aj} psej={8*pj} pdej={8*pj} $ cen high pulls the pass gate up
-nnmir mir mir vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+nnmir mir mir vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ 4 fins, 1:1 with nnout: 5 ua/fin, gm/id about 15 (gmid_tt.csv); gate rests where the two sides' currents meet, at cen = vcm
 nnout gate mir vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} $ gate swings to near vss for the pass device's least vds
 cgate gate vdd {300f*cscale} $ dominant pole
 npass cen gate vdd vdd pmos_slvt l=21n nfin=320 asej={320*aj} adej={320*aj} psej={320*pj} pdej={320*pj} $ 1.7 ma at 65 mv vds (ss, vcm 0.6 v, code 0): 10.6 kohm a fin at vsg 0.63

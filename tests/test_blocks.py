@@ -450,6 +450,28 @@ def test_coarse_to_fine_refuses_a_grid_that_does_not_flip_once():
                              lambda r: {k: {i: int(4 <= i < 12) for i in v} for k, v in r.items()})
 
 
+def test_output_lows_read_the_lower_output_at_the_end_of_each_phase():
+    import demux
+    from lib import spice
+    period = 250e-12
+    t = np.arange(0, 4 * period, 0.5e-12)
+    # tracks in the first half of each period, holds in the second
+    clock = np.where(np.mod(t, period) < period / 2, 0.5, -0.5)
+    # q low at 0.12 V in track and 0.20 V in hold, 0.5 ps behind the clock; qb high; the second
+    # latch 10 mV higher
+    track = np.mod(t - 0.5e-12, period) < period / 2
+    q = [np.where(track, 0.12, 0.20), np.where(track, 0.13, 0.21)]
+    qb = [np.full(t.shape, 0.6), np.full(t.shape, 0.6)]
+    found = demux.output_lows(t, clock, q, qb, after=0.0)
+    assert found["demux_out_low_track_min_v"] == pytest.approx(0.12, abs=1e-3)
+    assert found["demux_out_low_track_max_v"] == pytest.approx(0.13, abs=1e-3)
+    # the hold's mean holds the 0.5 ps of track level after the crossing
+    assert found["demux_out_low_hold_min_v"] == pytest.approx(0.20, abs=1e-3)
+    assert found["demux_out_low_hold_max_v"] == pytest.approx(0.21, abs=1e-3)
+    with pytest.raises(spice.SimulationError):
+        demux.output_lows(t, clock, q, qb, after=t[-1] - period)
+
+
 def test_smooth_clocks_give_the_pulse_sources_waveforms_in_ngspice(tmp_path):
     import shutil
     import subprocess

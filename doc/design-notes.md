@@ -121,8 +121,9 @@ the front-end bench.
 **Uneven interpolator steps.** With 30 ps bench clock edges and no capacitance at the interpolator
 output, the worst step reached 7.3 ps. Edges shorter than the I-to-Q spacing make the summed currents
 switch one after the other instead of blending. The bench clocks have 50 ps ramps and each
-interpolator output carries 40 fF; the worst step is 2.4 ps at tt. With 30 ps edges it is still
-3.4 ps at tt and 4.2 ps at ff, so the 50 ps edges are kept for margin.
+interpolator output carried 40 fF; the worst step was 2.4 ps at tt. With 30 ps edges it was still
+3.4 ps at tt and 4.2 ps at ff, so the 50 ps edges are kept for margin. The outputs carry 60 fF
+since the 80-fin pairs of the second review's repairs (below), and clk_pi's comment says so.
 
 **Clock buffer duty cycle.** ckp stayed high for 64.3 ps of the 125 ps period with equal fins in the
 output inverter, whose rise and fall delays differ. A p:n ratio of 5:7 gives 62.4 ps.
@@ -219,6 +220,48 @@ the rest, held to exactly 1 at 0 Hz. Unbypassed, those resistors doubled the fit
 ladder (0.041 to 0.082 dB) by reflecting against the via stubs; a capacitor across each above 10 MHz
 restores 0.041 dB. scikit-rf's own DC constraint spoiled the in-band fit, so the fit is made without
 it and the lowest real pole's residue is moved to give exactly 1 at 0 Hz.
+
+## Third review: sampler figures and device comments
+
+**Device comments that the runs contradicted (design review R33).** demux4's output latches claimed
+to pull q to 0.12 V; cml_latch's cross pair claimed a weight of 0.23 to 0.28 and its header 3 sigma
+figures of 9.0 mV at ss and 8.9 mV at ff; clk_pi's output capacitor read "9 ps with the load",
+which is rp and cp alone, and the note on uneven interpolator steps (Clocks) still gave its first
+40 fF. Cause: each figure was written from the run of its day and not read again after later
+changes; no bench printed demux4's output levels at all. Fix: the demux bench's chain check now
+prints the output latches' low level, at the end of track and as the mean over each hold phase
+(output_lows, known-answer test in tests/test_blocks.py), and every comment gives a bench's figure:
+0.14 to 0.16 V at the end of track and 0.16 to 0.22 V in hold (chain, tt, ss, ff), a cross-pair weight of
+0.22 to 0.23 at tt, ss and ff and 0.20 to 0.31 at (a) to (e), 3 sigma 8.7, 9.1 and 8.6 mV (offset,
+tt, ss, ff; schematic, tree 9087a43 with this change's bench; the crossed corners from the committed
+table), and clk_pi's 60 fF, about 10 ps with the pairs' drains and clk_buf's input. No reason for a
+size changed: the output latches still pull lower than the slave for the rank's CMOS input, with no
+error in the chain at any corner, and the cross pair's share of the offset stays below the input
+pair's. term_replica's switches and legs, which had no reasons beside them, now carry rx_term's
+size over four and their share of each leg.
+
+**The sampler's offset is over its budget at (b) to (d) (design review R32).** The plan's decision
+band budgets 3 sigma of at most 10 mV (R4). The 40-seed offset bench reads 10.2 to 10.5 mV at (b)
+to (d) (doc/crossed-corners.md), while the demux bench's device weights, which the block runs give
+the model as offset_sigma, read 8.6 to 9.5 mV there and 8.7, 9.1 and 8.6 mV at tt, ss and ff.
+Cause: the cross pair's weight grows from 0.20 at (a) to 0.31 at (b), with fast, hot devices and
+the post-amplifier's output common mode at its lowest (0.435 V at (b)); the weights add three device
+pairs in quadrature, and the 40-seed bench draws every device. Not mended here, as no size changes
+in this part: the row (40 mV at tt) is met, the model's band takes the weights' figure, which lies
+0.7 to 1.3 mV under the 40 seeds at (b) to (d), and R30's bias moves the common mode that sets the
+weight (part 11.2 of the plan).
+
+**The sampler's aperture is not the budget's 0.03 UI (design review R32).** The plan's timing
+budget took 0.03 UI for the sampler's aperture. The window run (benches/demux.py aperture, 40 mV
+steps) gives 30, 40 and 22 ps from 10 to 90 % at tt, ss and ff and 20 to 38 ps at (a) to (e):
+0.32 to 0.64 UI. Its 90 % point sits 2.3 to 2.6 ps after the latch clock's crossing at every corner,
+while its 10 % point moves with device speed (-17 to -24 ps with ff devices, -28 ps at tt, -34 to
+-38 ps with ss devices): the tracking output keeps a memory of the input through its triode loads.
+A width of that size taken off the eye as a term would leave no margin, but the model does not
+take it so: it reads the front end's response averaged by the measured window (R24), so the
+aperture is in the eye the samplers see. Fix: the budget is re-derived from the runs in
+doc/datasheet.md (Timing budget), where the kernel costs EYE_COST UI of the eye's width at the band;
+no circuit change.
 
 ## Model and block runs
 
