@@ -305,13 +305,26 @@ transmitter, 11.5 the CI budget).
      - Sampler offset and aperture drift from the timing budget's terms.
      - low
      - Re-derive the aperture term with R30's bias.
-     - open: part 11.2
+     - aperture stated: the window run (``benches/demux.py aperture``, schematic) gives 30, 40
+       and 22 ps from 10 to 90 % at tt, ss and ff and 20 to 38 ps at (a) to (e), 0.32 to 0.64 UI
+       against the plan's 0.03 UI; the model carries it as its kernel, which takes 0.018, 0.042
+       and 0.009 UI off the width of its statistical eye at the decision band at tt, ss and ff;
+       the budget re-derived from the runs in doc/datasheet.md (Timing budget) leaves 0.487,
+       0.492 and 0.483 UI against the model's margins of 0.552, 0.557 and 0.548 UI. Open: the
+       offset's 3 sigma of 10.2 to 10.5 mV at (b) to (d) (40 seeds) over the band's 10 mV, and
+       both terms again with R30's bias: part 11.2
    * - R33
      - Device comments that the runs contradict (demux4, rx_ctle, clk_pi, cml_latch, clk_buf4,
        clk_buf).
      - low
      - Correct each; load clk_buf4's phases alike.
-     - open: part 11.2
+     - mended for demux4, cml_latch and clk_pi: demux4's output latches read 0.14 to 0.16 V at
+       the end of track and 0.16 to 0.22 V in hold (bench ``demux`` chain, which prints them now,
+       tt, ss, ff), cml_latch's cross-pair weight 0.20 to 0.31 and its 3 sigma figures (bench
+       ``demux`` offset and doc/crossed-corners.md), clk_pi's 60 fF with its time constant and
+       worst step (doc/design-notes.md); term_replica's switches and legs carry their reasons.
+       Open: rx_ctle's 780 Ohm branch and the design notes' 360 Ohm stage-2 degeneration,
+       clk_buf4's fin counts and unequal phase loads, clk_buf's duty-cycle error: part 11.2
    * - R34
      - The logic bench's committed case held clock_start and bias_settle from before the idle
        bench moved them, and nothing said when a case no longer matched its netlists.

@@ -98,7 +98,10 @@ fit never saw, the model bench at tt puts the model's width within 1.00 % of the
 The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
 added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
 decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-11.1 mV ss,
-+-9.1 mV ff).
++-9.1 mV ff). doc/datasheet.md (Timing budget) re-derives the plan's timing budget from the runs:
+the sampler's aperture, 22 to 40 ps from 10 to 90 % at tt, ss and ff (0.35 to 0.64 UI, against the
+plan's 0.03 UI), is carried in the model's window kernel and takes 0.009 to 0.042 UI off the width
+of the model's eye at the band; the terms no longer sum to the margin the model computes.
 The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.py --corner ss
 --stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, on the lone-bit
 model before the CTLE's degeneration code; 0.557 UI in the run above, on the fitted response; the

@@ -282,6 +282,79 @@ offset of +-200 ppm, each sampler's offset as a fixed shift drawn from its measu
 and no voltage noise, crosstalk or supply noise. Its parameters are plain figures of block runs at
 the same corner (model/README.md), and nothing is fitted by hand.
 
+## Timing budget
+
+The plan budgeted the timing margin at ss as widths taken off the eye (waldmx architecture:
+blocks, ports and budgets, section 3, "Timing margin at 1e-12"): an eye of 0.52 UI at the
+decision band, less random jitter 0.14, wander 0.14, duty-cycle and I/Q skew 0.06, the edge
+samplers' offset on the lock point 0.03 and the sampler's aperture 0.03, which left 0.12 UI
+against the row's 0.15. The sampler's aperture in the runs is 20 to 40 ps from 10 to 90 % of its
+window, 0.32 to 0.64 UI, not 0.03 UI (design review R32), so the budget is re-derived here from
+the runs.
+
+The model takes no aperture term off a width. It reads the front end's response averaged by the
+sampler's measured window (model/README.md, Response; design review R24): the window run steps the
+sampler's input by 40 mV at times around its clock and finds where a share of 10, 30, 50, 70 and
+90 % of the window's weight lies after the step; the derivative of that curve is the kernel. So the
+aperture is in the eye the samplers see, and the timing margin is the width of the bathtub of that
+eye at 1e-12 with the random jitter, each sampler's skew and the positions that the logic's loop
+held (its wander and the edge samplers' offsets on the lock point) as run, not a sum. The window is
+the small step's: with a 400 mV step the flips at ss span 12 ps, not 40 ps (model/README.md).
+
+The sampler's window (`python3 benches/demux.py --corner C aperture`, the block run that gives the
+model its kernel; schematic; tt, ss and ff on the tree of commit 9087a43, 22 to 26 CPU-s each;
+(a) to (e) from doc/crossed-corners.md, an earlier version of the run with the 10, 50 and 90 %
+points only, on the same circuits). Times in ps from the latch clock's falling crossing at the
+sampler:
+
+| corner | 10 % | 30 % | 50 % | 70 % | 90 % | aperture, 10 to 90 % |
+|---|---|---|---|---|---|---|
+| tt | -27.6 | -13.6 | -6.6 | -2.6 | +2.4 | 30 ps, 0.48 UI |
+| ss | -37.6 | -19.6 | -8.6 | -2.6 | +2.4 | 40 ps, 0.64 UI |
+| ff | -19.6 | -9.6 | -4.6 | -0.6 | +2.4 | 22 ps, 0.35 UI |
+| (a) ss, 0.665 V, 0 C, R x 1.2 | -33.5 | | -8.5 | | +2.5 | 36 ps, 0.58 UI |
+| (b) ff, 0.665 V, 100 C, R x 0.8 | -23.7 | | -4.7 | | +2.3 | 26 ps, 0.42 UI |
+| (c) ff, 0.735 V, 100 C, R x 0.8 | -21.7 | | -4.7 | | +2.3 | 24 ps, 0.38 UI |
+| (d) ss, 0.665 V, 100 C, R x 0.8 | -35.7 | | -8.7 | | +2.3 | 38 ps, 0.61 UI |
+| (e) ff, 0.735 V, 0 C, R x 1.2 | -17.4 | | -4.4 | | +2.6 | 20 ps, 0.32 UI |
+
+The budget from the runs, in UI. The eye rows are the model's statistical eye over every pattern
+its response holds (a table of 3-bit histories, 2 pre-cursors and 24 bits of memory), at the
+decision band B = 3 sigma of offset plus sensitivity of the same block runs; its width at 1e-12 and
+at the worst pattern are the same, as the model holds no voltage noise. "Read at a point" takes the
+waveform's response fitted on the same run without the window; the aperture's row is the
+difference. Eye rows: model on block runs at the corner (tt: the logic bench's case,
+tests/cases/model_tt.json, `make case`; ss and ff: `blockruns.block_runs` without the
+switching-point run and `write_params`, one core, on this change's tree, whose circuits differ
+from 9087a43's in comments only; the eye's width does not depend on the phases that run sets).
+Wander and margin: `signoff run` in `.ci/run` on the clean clone of 72e30d9 (model with the RTL).
+
+| term | plan, ss | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| decision band B | +-20 mV | +-9.7 mV | +-11.1 mV | +-9.1 mV | block runs: offset (device weights) and sensitivity |
+| eye width at B, read at a point | 0.52 | 0.777 | 0.777 | 0.771 | model |
+| aperture: the window as the model's kernel | -0.03 | -0.018 | -0.042 | -0.009 | model |
+| eye width at B that the samplers see | | 0.760 | 0.735 | 0.762 | model |
+| random jitter, 0.01 UI rms, 2 x 6.937 sigma at 1e-12 | -0.14 | -0.139 | -0.139 | -0.139 | assumed |
+| wander, peak to peak, the worse of +200 and -200 ppm (1 code = 1/32 UI) | -0.14 | -0.125 (3.99 codes) | -0.096 (3.08) | -0.131 (4.18) | model with the RTL |
+| duty-cycle and I/Q skew: spread of the four data samplers' instants | -0.06 | -0.009 | -0.009 | -0.010 | block runs (clock sweeps) |
+| edge samplers' offset on the lock point | -0.03 | in the loop's positions | | | model with the RTL |
+| sum | 0.12 | 0.487 | 0.492 | 0.483 | |
+| timing margin at 1e-12, computed by the model (row >= 0.15 UI at ss) | | 0.552 | 0.557 | 0.548 | model with the RTL |
+
+The budget no longer sums to the margin: the terms leave 0.487, 0.492 and 0.483 UI, the model's
+bathtub 0.552, 0.557 and 0.548 UI. The sum leaves out two things that the bathtub does, not
+separated here: the bathtub averages the BER over the positions that the loop held after lock, so
+the wander's peak to peak does not come off the width whole, and the pattern that sets each wall
+of the eye is one among many, so the jitter reaches 1e-12 nearer the wall than 6.937 sigma. Against
+the plan, the eye at the band is wider (0.735 to 0.762 UI against 0.52: the lane's eye at ss is 391.7
+mV, not 200 mV, and the band about half the plan's) and the skews are smaller. The aperture, 11 to 21
+times the plan's 0.03 UI as a time, takes 0.009 to 0.042 UI off the eye's width at the band; it
+costs more of the height: 40, 98 and 9 mV at tt, ss and ff (468 to 428, 379 to 281 and 399 to 390
+mV). The band's offset is the demux bench's device-weight figure (3 sigma 8.7, 9.1 and 8.6 mV at tt,
+ss and ff), which lies 0.5 to 1.3 mV under the 40-seed offset bench's at the crossed corners
+(doc/crossed-corners.md; design notes, Third review).
+
 ## Limits of this release
 
 Every binding row of the specification is met at every corner it is held at. The following are

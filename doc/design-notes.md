@@ -256,12 +256,12 @@ budget took 0.03 UI for the sampler's aperture. The window run (benches/demux.py
 steps) gives 30, 40 and 22 ps from 10 to 90 % at tt, ss and ff and 20 to 38 ps at (a) to (e):
 0.32 to 0.64 UI. Its 90 % point sits 2.3 to 2.6 ps after the latch clock's crossing at every corner,
 while its 10 % point moves with device speed (-17 to -24 ps with ff devices, -28 ps at tt, -34 to
--38 ps with ss devices): the tracking output keeps a memory of the input through its triode loads.
-A width of that size taken off the eye as a term would leave no margin, but the model does not
-take it so: it reads the front end's response averaged by the measured window (R24), so the
-aperture is in the eye the samplers see. Fix: the budget is re-derived from the runs in
-doc/datasheet.md (Timing budget), where the kernel costs EYE_COST UI of the eye's width at the band;
-no circuit change.
+-38 ps with ss devices), as the tracking output's memory of its input would, set by its triode
+loads (not shown apart). A width of that size taken off the eye as a term would leave no margin,
+but the model does not take it so: it reads the front end's response averaged by the measured
+window (R24), so the aperture is in the eye the samplers see. Fix: the budget is re-derived from
+the runs in doc/datasheet.md (Timing budget), where the kernel takes 0.018, 0.042 and 0.009 UI off
+the eye's width at the band at tt, ss and ff; no circuit change.
 
 ## Model and block runs
 
