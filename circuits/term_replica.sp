@@ -84,7 +84,7 @@ nnlsb4 off_lsb4 on_lsb4 vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} ps
 
 * trip divider
 rtop cen vtrip {2008*rscale} $ trips at 50.46 ohm a side against 201 ohm, 3 % above 50 ohm less half a step: the replica's switches carry 0.28 v, not the lane's 0.15, and read 0.3 to 2.2 % high, and ss code 0 (46.6 ohm) must stay below the trip with the comparator at -5 mV
-rbottom vtrip vss {2000*rscale}
+rbottom vtrip vss {2000*rscale} $ with rtop, the trip ratio; both resistors, so it holds over the resistor spread
 ctrip vtrip vss {200f*cscale} $ as vrep's pad, so both inputs see alike kickback
 
 * centre buffer: cen follows vcm, whose node sees only the gate of ninvcm

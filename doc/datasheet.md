@@ -352,7 +352,7 @@ mV, not 200 mV, and the band about half the plan's) and the skews are smaller. T
 times the plan's 0.03 UI as a time, takes 0.009 to 0.042 UI off the eye's width at the band; it
 costs more of the height: 40, 98 and 9 mV at tt, ss and ff (468 to 428, 379 to 281 and 399 to 390
 mV). The band's offset is the demux bench's device-weight figure (3 sigma 8.7, 9.1 and 8.6 mV at tt,
-ss and ff), which lies 0.5 to 1.3 mV under the 40-seed offset bench's at the crossed corners
+ss and ff), which lies 0.6 to 1.3 mV under the 40-seed offset bench's at the crossed corners
 (doc/crossed-corners.md; design notes, Third review).
 
 ## Limits of this release

@@ -231,10 +231,11 @@ which is rp and cp alone, and the note on uneven interpolator steps (Clocks) sti
 changes; no bench printed demux4's output levels at all. Fix: the demux bench's chain check now
 prints the output latches' low level, at the end of track and as the mean over each hold phase
 (output_lows, known-answer test in tests/test_blocks.py), and every comment gives a bench's figure:
-0.14 to 0.16 V at the end of track and 0.16 to 0.22 V in hold (chain, tt, ss, ff), a cross-pair weight of
-0.22 to 0.23 at tt, ss and ff and 0.20 to 0.31 at (a) to (e), 3 sigma 8.7, 9.1 and 8.6 mV (offset,
-tt, ss, ff; schematic, tree 9087a43 with this change's bench; the crossed corners from the committed
-table), and clk_pi's 60 fF, about 10 ps with the pairs' drains and clk_buf's input. No reason for a
+0.14 to 0.16 V at the end of track and 0.16 to 0.22 V in hold (chain, tt, ss, ff), a cross-pair
+weight of 0.22 to 0.23 at tt, ss and ff and 0.20 to 0.31 at (a) to (e), 3 sigma 8.7, 9.1 and 8.6 mV
+(offset, tt, ss, ff; schematic, tree 9087a43 with this change's bench; the crossed corners from the
+committed table), and clk_pi's 60 fF, about 10 ps with the pairs' drains and clk_buf's input. No
+reason for a
 size changed: the output latches still pull lower than the slave for the rank's CMOS input, with no
 error in the chain at any corner, and the cross pair's share of the offset stays below the input
 pair's. term_replica's switches and legs, which had no reasons beside them, now carry rx_term's
@@ -244,9 +245,10 @@ size over four and their share of each leg.
 band budgets 3 sigma of at most 10 mV (R4). The 40-seed offset bench reads 10.2 to 10.5 mV at (b)
 to (d) (doc/crossed-corners.md), while the demux bench's device weights, which the block runs give
 the model as offset_sigma, read 8.6 to 9.5 mV there and 8.7, 9.1 and 8.6 mV at tt, ss and ff.
-Cause: the cross pair's weight grows from 0.20 at (a) to 0.31 at (b), with fast, hot devices and
-the post-amplifier's output common mode at its lowest (0.435 V at (b)); the weights add three device
-pairs in quadrature, and the 40-seed bench draws every device. Not mended here, as no size changes
+Cause, as far as the runs show it: the cross pair's weight ranges from 0.20 at (a) to 0.31 at (b),
+highest with fast, hot devices and the lowest input common mode (the post-amplifier's 0.435 V at
+(b)); and the weights take three device pairs in quadrature where the 40-seed bench draws every
+device, so it reads 0.6 to 1.3 mV more at every crossed corner. Not mended here, as no size changes
 in this part: the row (40 mV at tt) is met, the model's band takes the weights' figure, which lies
 0.7 to 1.3 mV under the 40 seeds at (b) to (d), and R30's bias moves the common mode that sets the
 weight (part 11.2 of the plan).
