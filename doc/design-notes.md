@@ -231,15 +231,16 @@ which is rp and cp alone, and the note on uneven interpolator steps (Clocks) sti
 changes; no bench printed demux4's output levels at all. Fix: the demux bench's chain check now
 prints the output latches' low level, at the end of track and as the mean over each hold phase
 (output_lows, known-answer test in tests/test_blocks.py), and every comment gives a bench's figure:
-0.14 to 0.16 V at the end of track and 0.16 to 0.22 V in hold (chain, tt, ss, ff), a cross-pair
-weight of 0.22 to 0.23 at tt, ss and ff and 0.20 to 0.31 at (a) to (e), 3 sigma 8.7, 9.1 and 8.6 mV
-(offset, tt, ss, ff; schematic, tree 9087a43 with this change's bench; the crossed corners from the
-committed table), and clk_pi's 60 fF, about 10 ps with the pairs' drains and clk_buf's input. No
-reason for a
-size changed: the output latches still pull lower than the slave for the rank's CMOS input, with no
-error in the chain at any corner, and the cross pair's share of the offset stays below the input
-pair's. term_replica's switches and legs, which had no reasons beside them, now carry rx_term's
-size over four and their share of each leg.
+0.14 to 0.16 V at the end of track and 0.16 to 0.22 V in hold (`python3 benches/demux.py --corner
+C chain` at tt, ss and ff, schematic, on this change's trees ade71d2 and 1739b11; 556 to 686 CPU-s
+each), a cross-pair weight of 0.22 to 0.23 at tt, ss and ff and 0.20 to 0.31 at (a) to (e), 3 sigma
+8.7, 9.1 and 8.6 mV (the same bench's offset check at tt, ss and ff, tree 9087a43; the crossed
+corners from the committed table), and clk_pi's 60 fF, about 10 ps with the pairs' drains and
+clk_buf's input. No reason for a size changed: the output latches' 6-fin switches pull q low for
+the rank's CMOS input, with no error in the chain at any corner (the slave's level was not
+measured), and the cross pair's share of the offset (3.5 mV x 0.31 at most) stays below the input
+pair's (1.77 mV x 1). term_replica's switches and legs, which had no reasons beside them, now carry
+rx_term's size over four and their share of each leg.
 
 **The sampler's offset is over its budget at (b) to (d) (design review R32).** The plan's decision
 band budgets 3 sigma of at most 10 mV (R4). The 40-seed offset bench reads 10.2 to 10.5 mV at (b)

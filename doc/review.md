@@ -5,7 +5,7 @@ what shows each fix today. Figures come from `signoff run` in `.ci/run` on a cle
 72e30d9 unless named otherwise; where this release's cheaper benches moved a figure, README.md
 gives the tolerance it was held to against the run of 1ee6554. The last column names what still
 waits; signoff/pending holds CI's CPU (R37), the second board's model (R24).
-R28 to R33 and R40 to R44 are left for later parts of the plan
+R28 to R31, the open parts of R32 and R33, and R40 to R44 are left for later parts of the plan
 (doc/design_review.rst).
 
 | finding | shown by | figure (run, source) | waiting |
@@ -39,6 +39,8 @@ R28 to R33 and R40 to R44 are left for later parts of the plan
 | R25 the loop closed on transistors | `make closedloop CORNER=ss` and `CORNER=ff` (outside CI) | ss: released at 11, locked at code 4 against the logic's code 5 (tree d091eb3); ff: released at 61 from the old code 55, locked at 48 against the present code 49 (tree b35b742); 0 errors in 320 bits each (schematic with the RTL) | |
 | R26 the switching point through the channel | blockruns' crossing run, both sides, about the lock code, at every corner; own rows lock_code_error and edge_balance | 0, 1, 0 codes; balance 0.438, 0.531, 0.469 (bench lane, schematic) | |
 | R27 twice the nearer wall | the model bench prints twice_nearer_wall_ui beside the timing margin | 0.544, 0.550, 0.541 UI against 0.552, 0.557, 0.548 (bench model) | |
+| R32 sampler figures against the timing budget | the window run (benches/demux.py aperture) gives the model its kernel; doc/datasheet.md (Timing budget) re-derives the plan's budget from the runs | aperture 30, 40, 22 ps from 10 to 90 % at tt, ss, ff (bench demux aperture, schematic, tree 9087a43), 20 to 38 ps at (a) to (e) (doc/crossed-corners.md); the kernel takes 0.018, 0.042, 0.009 UI off the model's eye width at the band; the terms leave 0.487, 0.492, 0.483 UI against the model's margins of 0.552, 0.557, 0.548 UI | the offset's 3 sigma of 10.2 to 10.5 mV at (b) to (d) (40 seeds) over R4's 10 mV; both terms again with R30's bias (part 11.2) |
+| R33 device comments against the runs | each corrected comment names the bench run it comes from; the demux bench's chain check prints demux4's output levels | demux4's output latches 0.14 to 0.16 V at the end of track, 0.16 to 0.22 V in hold (bench demux chain, tt, ss, ff, schematic, trees ade71d2 and 1739b11); cml_latch's cross-pair weight 0.22 to 0.23 at tt, ss, ff (bench demux offset, tree 9087a43) and 0.20 to 0.31 at (a) to (e) (doc/crossed-corners.md); clk_pi's 60 fF with its time constant | rx_ctle's 780 Ohm branch, the design notes' 360 Ohm, clk_buf4's fin counts, clk_buf's duty-cycle error (part 11.2) |
 | R34 the logic bench's case against its netlists | every parameter file names the digest of the files that make it (`made_from`); `make case` renews tests/cases/model_tt.json | tests/test_logic.py fails when the case's digest is not the present files' | |
 | R35 no timed test | the model bench prints a model word's cost (`model_word_cpu_us`) | 346 to 387 us in the clean-clone run of 30c9d4c with every core busy, 200 us at tt run alone; no test in tests/ asserts on a time | |
 | R36 rebuilt check on any host | channel/board_fit.csv committed, board.sp written from it and compared byte for byte; a fresh fit held to the committed one's S21 (own row channel_refit, <= 0.1 %) | 0 % on this host; in a trial outside CI 0.000455 % (Haswell kernel), 0.000451 % (Prescott) and 0.000158 % (Haswell with AVX-512 off), the sizing tables the same to the byte under each (doc/design-notes.md) | |
