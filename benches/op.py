@@ -3,7 +3,10 @@
     python3 benches/op.py [--corner tt|ss|ff|a|b|c|d|e]
 
 Headroom is VDS less the saturation voltage that BSIM-CMG reports in its operating point,
-@device[vdssat].
+@device[vdssat]. The operating point is taken at each input common mode of COMMONS, forced on the
+pads through the transmitter's 50 ohm a side: the termination's centre tap holds no common mode
+of its own (design review R21). tail_headroom_min_mv is the least over every tail and every
+common mode; the currents, bias levels and the sampler's hold run are at the nominal 0.55 V.
 """
 import argparse
 import pathlib
@@ -23,6 +26,9 @@ CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_ctle", "rx_postamp", "cml_latch", "
 TRIM = 8
 LOGIC_OHMS = 100
 UNITS = 16
+# input common modes: a CML transmitter's vdd - 0.15 V over the supply's range, and the nominal
+COMMONS = frontend.COMMON_RANGE
+NOMINAL = frontend.TX_COMMON
 
 # front-end tails: (instance, devices)
 FRONT_TAILS = {"ctle1": ("xctle1", ["ntail1", "ntail2"]),
@@ -54,6 +60,19 @@ def headroom(vds, vdsat):
     if np.any(vdsat <= 0):
         raise ValueError("a saturation voltage is not positive")
     return vds - vdsat
+
+
+def least_headroom(points):
+    """Each group's least headroom over its devices and every common mode: points maps a common
+    mode to its groups, each with a list under "headroom"; fails when a common mode lacks a group
+    that another has."""
+    if not points:
+        raise ValueError("no operating points")
+    names = [set(groups) for groups in points.values()]
+    if any(found != names[0] for found in names):
+        raise ValueError("the common modes' operating points hold different tails")
+    return {group: min(min(groups[group]["headroom"]) for groups in points.values())
+            for group in next(iter(points.values()))}
 
 
 def hold_swings(t, clock, vdiff, level, signs):
@@ -102,11 +121,12 @@ def logic(node, level):
     return [f"v{node} {node}_s 0 {level:.6g}", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
 
 
-def dc_deck(corner, include):
-    """Front end as benches/frontend.py loads it, transmitter at rest, and one clk_pi a code."""
+def dc_deck(corner, include, common=NOMINAL):
+    """Front end as benches/frontend.py loads it, transmitter at rest at the input common mode
+    common, and one clk_pi a code."""
     vdd = corner["vdd"]
     lines = ["* tail operating point"] + include
-    lines += [f"vtxp txp 0 {frontend.TX_COMMON}", f"vtxn txn 0 {frontend.TX_COMMON}",
+    lines += [f"vtxp txp 0 {common}", f"vtxn txn 0 {common}",
               f"rtxp txp rxp {frontend.TX_OHMS}", f"rtxn txn rxn {frontend.TX_OHMS}"]
     lines += frontend.frontend_deck_lines(vdd, TRIM, frontend.code_of(TRIM))
     lines += [f"vclock{net} {net}_s 0 {clocks.COMMON}" for net in clocks.NETS]
@@ -134,10 +154,10 @@ def tails():
     return result
 
 
-def operating_point(folder, corner, include):
+def operating_point(folder, corner, include, common=NOMINAL):
     """Headroom (V), current a fin and current (A) of every tail, by group; the bias references
-    and the post-amp's output common mode (V)."""
-    lines = dc_deck(corner, include)
+    and the post-amp's output common mode (V), at the input common mode common (V)."""
+    lines = dc_deck(corner, include, common)
     lines += [".control", "op"]
     found_names = []
     for index, (_, instance, device, drain) in enumerate(tails()):
@@ -148,7 +168,7 @@ def operating_point(folder, corner, include):
         found_names += [f"vds{index}", f"vdsat{index}", f"ids{index}", f"fins{index}"]
     lines += ["let bias_vbn = v(vbn)", "let bias_vbl = v(vbl)", "let postamp_cm = (v(dp)+v(dn))/2",
               "print bias_vbn bias_vbl postamp_cm", ".endc", ".end"]
-    found = spice.run("\n".join(lines) + "\n", "op", folder)
+    found = spice.run("\n".join(lines) + "\n", f"op_{round(common * 1000)}mv", folder)
     missing = [name for name in found_names + ["bias_vbn", "bias_vbl", "postamp_cm"]
                if name not in found]
     if missing:
@@ -212,14 +232,22 @@ def main():
     include = includes(folder, base, override)
 
     # one run after the other: runs started together race on spice.py's shared .spiceinit
-    groups, levels = operating_point(folder, corner, include)
+    points = {common: operating_point(folder, corner, include, common) for common in COMMONS}
+    groups, levels = points[NOMINAL]
     swings, low = sampler_hold(folder, corner, include, levels["postamp_cm"])
+    least = least_headroom({common: point[0] for common, point in points.items()})
 
     print(f"# {corner['name']}: {corner['process']} devices, {corner['vdd']} V, "
           f"{corner['temp']} C, R x {corner['rscale']}, C x {corner['cscale']}, schematic")
-    print(f"tail_headroom_min_mv = {1e3 * min(min(g['headroom']) for g in groups.values()):.1f}")
-    for group, entry in groups.items():
-        print(f"tail_headroom_{group}_mv = {1e3 * min(entry['headroom']):.1f}")
+    print(f"# input common modes {', '.join(f'{c:.2f}' for c in COMMONS)} V through "
+          f"{frontend.TX_OHMS} ohm a side; a group's headroom is the least over the three")
+    print(f"tail_headroom_min_mv = {1e3 * min(least.values()):.1f}")
+    for group, room in least.items():
+        print(f"tail_headroom_{group}_mv = {1e3 * room:.1f}")
+    for common in COMMONS:
+        for group, entry in points[common][0].items():
+            print(f"tail_headroom_{group}_cm{round(common * 1000)}_mv = "
+                  f"{1e3 * min(entry['headroom']):.1f}")
     for group, entry in groups.items():
         print(f"tail_{group}_ua_per_fin = {1e6 * max(entry['density']):.2f}")
     units = np.concatenate([groups[f"pi_unit{k}"]["current"] for k in range(UNITS)])

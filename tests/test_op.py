@@ -45,6 +45,21 @@ def test_headroom_fails_on_missing_or_garbled_values(vds, vdsat):
         op.headroom(vds, vdsat)
 
 
+def test_least_headroom_over_tails_and_common_modes():
+    points = {0.50: {"ctle1": {"headroom": [-0.024, -0.020]}, "post": {"headroom": [0.01]}},
+              0.55: {"ctle1": {"headroom": [0.015]}, "post": {"headroom": [0.003, 0.004]}},
+              0.60: {"ctle1": {"headroom": [0.055]}, "post": {"headroom": [0.005]}}}
+    assert op.least_headroom(points) == pytest.approx({"ctle1": -0.024, "post": 0.003})
+
+
+def test_least_headroom_fails_on_a_missing_tail_or_no_point():
+    with pytest.raises(ValueError, match="different tails"):
+        op.least_headroom({0.50: {"ctle1": {"headroom": [0.1]}},
+                           0.60: {"post": {"headroom": [0.1]}}})
+    with pytest.raises(ValueError):
+        op.least_headroom({})
+
+
 # hold swing
 
 def test_hold_swings_read_each_hold_at_its_end():
