@@ -54,6 +54,11 @@ COMMON_RANGE = (0.50, 0.55, 0.60)
 COMMON_CORNERS = ("ss", "ff")
 WORKERS = 2
 
+# tail fins on each bias line: vbn feeds the termination replica's 4-fin tail; vbl the two CTLE
+# stages, the post-amp and both interpolator cores
+VBN_FINS = 4
+VBL_FINS = 2 * 320 + 2 * 344 + 2 * 344 + 2 * 16 * 37
+
 
 def _device(name, drain, gate, source, model, fins):
     return (f"{name} {drain} {gate} {source} 0 {model} l=21n nfin={fins} asej={{{fins}*aj}} "
@@ -130,8 +135,8 @@ def frontend_deck_lines(vdd, trim, ctle, load=True, en=True):
     lines += ["xpad rxp rxn pi ni vdd 0 rx_pad",
               "xterm pi ni t0 t1 t2 t3 vcm vdd 0 rx_term",
               "xbias en vbn vbl vdd 0 rx_bias",
-              "xctle1 pi ni vbn vdd vdd a1p a1n vdd 0 rx_ctle",
-              "xctle2 a1p a1n vbl g0 g1 a2p a2n vdd 0 rx_ctle ntail=344 degen=500",
+              "xctle1 pi ni vbl vdd vdd a1p a1n vdd 0 rx_ctle",
+              "xctle2 a1p a1n vbl g0 g1 a2p a2n vdd 0 rx_ctle ntail=344 npair=320 degen=500",
               "xpost a2p a2n vbl dp dn vdd 0 rx_postamp"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in NODES]
     if load:
@@ -249,13 +254,13 @@ def bias_start(folder, corner=None):
               "xbias en vbn vbl vdd 0 rx_bias",
               f"vramp vdd_ramp 0 pwl(0 0 2n 0 3n {vdd})",
               "xramp vdd_ramp vbn_ramp vbl_ramp vdd_ramp 0 rx_bias"]
-    # the tails on vbn: 2 x 86 fins in the first ctle; on vbl: 2 x 344 in the second ctle and
-    # the post-amp each, 2 x 16 x 37 in the interpolator cores
-    lines += ["vtail tail 0 0.25", _device("nload", "tail", "vbn", "0", "nmos_slvt", 172),
+    # the tails on vbn: 4 fins in the termination replica; on vbl: 2 x 320 in the first ctle,
+    # 2 x 344 in the second and in the post-amp each, 2 x 16 x 37 in the interpolator cores
+    lines += ["vtail tail 0 0.25", _device("nload", "tail", "vbn", "0", "nmos_slvt", VBN_FINS),
               "vtail_low tail_low 0 0.25",
-              _device("nlow", "tail_low", "vbl", "0", "nmos_slvt", 2560),
-              _device("nload_ramp", "vdd_ramp", "vbn_ramp", "0", "nmos_slvt", 172),
-              _device("nlow_ramp", "vdd_ramp", "vbl_ramp", "0", "nmos_slvt", 2560)]
+              _device("nlow", "tail_low", "vbl", "0", "nmos_slvt", VBL_FINS),
+              _device("nload_ramp", "vdd_ramp", "vbn_ramp", "0", "nmos_slvt", VBN_FINS),
+              _device("nlow_ramp", "vdd_ramp", "vbl_ramp", "0", "nmos_slvt", VBL_FINS)]
     lines += [f".tran 0.5p {tstop:.9g}", ".control", "run", "set wr_singlescale",
               "wrdata bias.txt v(vbn) v(vbl) v(vbn_ramp) v(vbl_ramp) i(vfront) i(vtail) "
               "i(vtail_low)",
@@ -275,8 +280,8 @@ def bias_start(folder, corner=None):
     return {"settle_ns": float(settle * 1e9), "vbn": float(vbn[-1]),
             "vbn_off": float(max(vbn[t < rise].max(), vbl[t < rise].max())),
             "vbn_ramped": float(min(ramped[-1], ramped_low[-1])), "power_mw": float(power * 1e3),
-            "tail_ua_per_fin": float(-load[-1] / 172 * 1e6),
-            "tail_low_ua_per_fin": float(-load_low[-1] / 2560 * 1e6)}
+            "tail_ua_per_fin": float(-load[-1] / VBN_FINS * 1e6),
+            "tail_low_ua_per_fin": float(-load_low[-1] / VBL_FINS * 1e6)}
 
 
 def latency(t, vdiff, bits, first):

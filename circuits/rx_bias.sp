@@ -3,7 +3,7 @@ npinv enb en vdd vdd pmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} p
 nninv enb en vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
 npa vbn vbp vdd vdd pmos_slvt l=21n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj} $ 6.0 ua/fin, |vgs| 0.32 at tt
 npb vbp vbp vdd vdd pmos_slvt l=21n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
-nref1 vbn vbn vss vss nmos_slvt l=21n nfin=14 asej={14*aj} adej={14*aj} psej={14*pj} pdej={14*pj} $ 10 ua/fin at vgs 0.34 (gmid_tt.csv): the first ctle stage's tails
+nref1 vbn vbn vss vss nmos_slvt l=21n nfin=14 asej={14*aj} adej={14*aj} psej={14*pj} pdej={14*pj} $ 10 ua/fin at vgs 0.34 (gmid_tt.csv): the termination replica's tail; every ctle and post-amp tail is on vbl
 npl vbl vbp vdd vdd pmos_slvt l=21n nfin=11 asej={11*aj} adej={11*aj} psej={11*pj} pdej={11*pj} $ half of npa's current, 70 ua at tt: one fin less, as vbl leaves it more vds
 nrefl vbl vbl vss vss nmos_slvt l=21n nfin=28 asej={28*aj} adej={28*aj} psej={28*pj} pdej={28*pj} $ 2.5 ua/fin, a quarter of nref1's: vdsat 0.13 v at (d), so the tails that sit low stay saturated (benches/op.py)
 nref2 vbp vbn src vss nmos_slvt l=21n nfin=56 asej={56*aj} adej={56*aj} psej={56*pj} pdej={56*pj} $ k = 4: 2.5 ua/fin, vgs 0.235 (gmid_tt.csv)

@@ -201,7 +201,8 @@ capacitors give 2.38 ps.
 
 **The second CTLE stage over-peaked once its tails were saturated.** It peaked 7.3 dB at 8 GHz at ss
 instead of 6.5 dB, and the front end's eye at ss narrowed from 0.791 to 0.765 UI. The second stage
-takes 360 Ohm of degeneration (rx_ctle's `degen`), which gives 6.5 dB and 0.794 UI.
+takes more degeneration (rx_ctle's `degen`): 500 Ohm in the slice and the benches' front end. This
+note said 360 Ohm, which no netlist holds (design review R33).
 
 **The review's R17 fixes lower the hold swing.** With 10-fin hold switches the swing at (d) fell from
 251 to 229 mV, and with 3-fin loads to 174 mV (benches/op.py's stimulus). A stronger hold pulls the
@@ -219,6 +220,40 @@ the rest, held to exactly 1 at 0 Hz. Unbypassed, those resistors doubled the fit
 ladder (0.041 to 0.082 dB) by reflecting against the via stubs; a capacitor across each above 10 MHz
 restores 0.041 dB. scikit-rf's own DC constraint spoiled the in-band fit, so the fit is made without
 it and the lowest real pole's residue is moved to give exactly 1 at 0 Hz.
+
+## Third review repairs
+
+**Tail headroom at (d) with a 0.50 V input common mode (R30, R44).** At (d) (ss devices, 0.665 V,
+100 C, R x 0.8) the op bench, now run at input common modes of 0.50, 0.55 and 0.60 V, read the first
+CTLE stage's tail 24.1 mV short at 0.50 V and the post-amplifier's 0.7 mV over (`python3
+benches/op.py --corner d`, tree 746a0fb, schematic). Cause: the first stage's tail ran on vbn at
+12.5 uA a fin, where its saturation voltage is 0.212 V; the second stage and the post-amplifier sat
+on vbl's 3.3 uA a fin (0.126 V), but their 160-fin pairs ran at 7 to 7.6 uA a fin, where a hot
+slow device needs 0.32 to 0.33 V of VGS, on inputs at 0.44 to 0.48 V. A bias I = dV/R changes the
+current, not these densities. Candidates, each an op run of benches/op.py's deck at (d) in a copy of
+746a0fb's tree with the change named; front-end tails' headroom in mV at 0.50 / 0.55 / 0.60 V:
+
+| candidate | CTLE 1 | CTLE 2 | post-amp |
+|---|---|---|---|
+| as built (vbn, 86 fins; pairs 160) | -24.1 / 15.4 / 55.0 | 23.3 / 13.7 / 7.4 | 0.7 / 3.4 / 5.4 |
+| CTLE 1 on vbl, 344 fins | 42.2 / 83.1 / 122.2 | -3.5 / -9.7 / -13.8 | 9.5 / 12.2 / 14.1 |
+| as above, pairs of CTLE 2 and post-amp 240 fins | 42.2 / 83.1 / 122.2 | 28.9 / 21.8 / 17.1 | 32.1 / 34.2 / 35.6 |
+| as above, pairs 320 fins | 42.2 / 83.1 / 122.2 | 49.9 / 42.4 / 37.4 | 48.2 / 49.8 / 51.0 |
+| CTLE 1 on vbl, 300 fins; pairs 240 | 56.8 / 99.6 / 141.2 | 50.7 / 45.0 / 41.0 | 27.1 / 28.3 / 29.2 |
+| CTLE 1 on vbl, 300 fins; pairs 320 | 56.8 / 99.6 / 141.2 | 72.5 / 66.6 / 62.5 | 44.0 / 45.0 / 45.7 |
+| CTLE 1 on vbl, 320 fins; pairs 280 | 50.1 / 92.0 / 132.6 | 52.4 / 45.9 / 41.5 | 38.2 / 39.6 / 40.6 |
+| CTLE 1 on vbl, 320 fins; pairs 320 (built) | 50.1 / 92.0 / 132.6 | 62.1 / 55.5 / 51.0 | 45.8 / 47.1 / 48.0 |
+
+vbl's reference gives 8 % more current a fin against vbn's at (d) than at tt, so 344 fins put 1.24 mA
+into CTLE 1 at (d) and pulled its output common mode down to 0.43 V, starving CTLE 2; 320 fins give
+0.81 mA at tt (0.86 before) and 1.16 mA at (d). Fix: every front-end tail on vbl (CTLE 1 320 fins),
+and the second stage's and the post-amplifier's pairs doubled to 320 fins (3.8 uA a fin and VGS
+0.264 V at (d) by gmid_ss.csv); the first stage keeps 160 fins for the pads' capacitance. Built, the
+front-end tails hold at least 45.8 mV at every locked and crossed corner and common mode (the
+post-amplifier at (d), 0.50 V); the least of all tails is 9.1 mV, the interpolator units' at (d),
+which run on vbl at the same density as before (`python3 benches/op.py --corner C`, schematic).
+The wider pairs raise gm at the same current: the pair's peaking at (d) at code 3 went from 10.65
+to 12.89 dB (`python3 benches/frontend.py --corner d --peaking`, candidate tree, schematic).
 
 ## Model and block runs
 
