@@ -43,9 +43,9 @@ NYQUIST = 8e9
 MATCHED = 0.95
 NODES = ["rxp", "rxn", "pi", "ni", "vcm", "vbn", "vbl", "a1p", "a1n", "a2p", "a2n", "dp", "dn"]
 
-# the pair's peaking at 8 GHz over DC, held by the degeneration code over every corner; the slow
-# corner needs more (architecture, section 4)
-PEAKING_WINDOW = (10.0, 16.0)
+# the pair's peaking at 8 GHz over DC, held by the degeneration code over every locked and crossed
+# corner (design review R31); the slow corner needs at least 12 dB (architecture, section 4)
+PEAKING_WINDOW = (12.0, 16.0)
 PEAKING_SLOW = 12.0
 CTLE_CODES = 4
 
@@ -136,7 +136,7 @@ def frontend_deck_lines(vdd, trim, ctle, load=True, en=True):
               "xterm pi ni t0 t1 t2 t3 vcm vdd 0 rx_term",
               "xbias en vbn vbl vdd 0 rx_bias",
               "xctle1 pi ni vbl vdd vdd a1p a1n vdd 0 rx_ctle",
-              "xctle2 a1p a1n vbl g0 g1 a2p a2n vdd 0 rx_ctle ntail=344 npair=320 degen=500",
+              "xctle2 a1p a1n vbl g0 g1 a2p a2n vdd 0 rx_ctle ntail=344 npair=320 degen=460",
               "xpost a2p a2n vbl dp dn vdd 0 rx_postamp"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in NODES]
     if load:

@@ -18,7 +18,7 @@ xbias en vbn vbl vdd vss rx_bias
 * every tail sits on vbl: vbn's density leaves the first stage's tail short of saturation at
 * (d) with a 0.50 v input common mode (design notes, tail headroom at (d))
 xctle1 pi ni vbl vdd vdd a1p a1n vdd vss rx_ctle
-xctle2 a1p a1n vbl g0 g1 a2p a2n vdd vss rx_ctle ntail=344 npair=320 degen=500
+xctle2 a1p a1n vbl g0 g1 a2p a2n vdd vss rx_ctle ntail=344 npair=320 degen=460
 xpost a2p a2n vbl dp dn vdd vss rx_postamp
 
 * interpolators: the q core's inputs turned by 90 degrees

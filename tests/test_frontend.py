@@ -144,8 +144,20 @@ def test_deck_codes_the_second_stage_and_holds_the_first_at_three():
     lines = frontend.frontend_deck_lines(0.7, 7, 0)
     first = [line for line in lines if line.startswith("xctle1 ")]
     second = [line for line in lines if line.startswith("xctle2 ")]
-    assert first == ["xctle1 pi ni vbn vdd vdd a1p a1n vdd 0 rx_ctle"]
+    assert first == ["xctle1 pi ni vbl vdd vdd a1p a1n vdd 0 rx_ctle"]
     assert len(second) == 1 and second[0].split()[4:6] == ["g0", "g1"]
+
+
+def test_deck_front_end_is_the_slices():
+    """The bench's CTLE and post-amp instances are rx_slice's, with vss as the ground node."""
+    slice_text = (frontend.ROOT / "circuits" / "rx_slice.sp").read_text()
+    in_slice = [line.split() for line in slice_text.splitlines()
+                if line.split()[:1] and line.split()[0] in ("xctle1", "xctle2", "xpost")]
+    lines = frontend.frontend_deck_lines(0.7, 7, 0)
+    in_bench = [line.split() for line in lines
+                if line.split()[:1] and line.split()[0] in ("xctle1", "xctle2", "xpost")]
+    assert len(in_slice) == 3
+    assert in_bench == [["0" if word == "vss" else word for word in words] for words in in_slice]
 
 
 @pytest.mark.parametrize("code", [None, -1, 4, 1.5, "2"])
