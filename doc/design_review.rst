@@ -294,13 +294,23 @@ transmitter, 11.5 the CI budget).
      - Tail headroom at (d) is structural: 3.4 mV for the post-amplifier, 24 mV short for the
        first CTLE stage at a 0.50 V common mode.
      - high
-     - Re-derive the tails from the (d) operating point at 0.50 V; op bench at 0.50 and 0.60 V.
-     - open: part 11.2
+     - Re-derived from the (d) operating point at 0.50 V, chosen by op runs of eight candidates
+       (design notes, third review repairs): every CTLE and post-amp tail on vbl (the first
+       stage's 320 fins), the second stage's and the post-amp's pairs of 320 fins. The op bench
+       runs at 0.50, 0.55 and 0.60 V and its least is over all three.
+     - bench ``op`` at every locked corner (row tail_headroom) and at (a) to (e) (``make
+       crossed``): the front-end tails hold at least 45.8 mV; the least tail, 9.1 mV, is the
+       interpolator's at (d)
    * - R31
      - The CTLE code has no range left at R x 0.8: 10.65 dB at (d).
      - medium
-     - Extend the code so that the pair gives 12 to 16 dB at every corner.
-     - open: part 11.2
+     - With R30's wider pairs the top code gives 12.9 dB at (d) and 16.1 dB at ff; the code,
+       set from the trim, cannot tell ff from (d) (both R x 0.8), so no further code would be
+       used there. The second stage's degeneration went from 500 to 460 Ohm to put both ends
+       inside 12 to 16 dB. The code stays 2 bits: no third bit and no code on the first stage
+       was built.
+     - bench ``frontend`` at tt, ss and ff and at (a) to (e) (``make crossed``): 12.44 dB (d) to
+       15.58 dB (ff), window 12 to 16 dB in ``--peaking-table``
    * - R32
      - Sampler offset and aperture drift from the timing budget's terms.
      - low
@@ -384,5 +394,5 @@ transmitter, 11.5 the CI budget).
    * - R44
      - A bias that tracks its loads (I = dV/R) leaves (d) almost unchanged.
      - medium
-     - As R30.
-     - open: part 11.2
+     - As R30: the densities changed, not the bias's law.
+     - as R30

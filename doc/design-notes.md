@@ -255,6 +255,18 @@ which run on vbl at the same density as before (`python3 benches/op.py --corner 
 The wider pairs raise gm at the same current: the pair's peaking at (d) at code 3 went from 10.65
 to 12.89 dB (`python3 benches/frontend.py --corner d --peaking`, candidate tree, schematic).
 
+**The CTLE's top code over-peaked at ff once the pairs were wider (R31).** With the pairs of R30's
+fix the pair's peaking at the logic's code 3 rose to 12.89 dB at (d), inside the 12 to 16 dB window
+without a further code, but to 16.14 dB at ff (`python3 benches/frontend.py --corner C --peaking`,
+candidate tree, schematic). Cause: ff, (b), (c) and (d) are all R x 0.8 and calibrate to trim codes
+12 to 13, so the logic sets them one code; the devices alone spread the pair 3.3 dB across them at
+code 3 (2.9 dB at code 2). A third bit or a code on the first stage would add codes that the trim
+cannot choose between these corners, so neither was built. Fix: the second stage's degeneration
+from 500 to 460 Ohm (the branches unchanged), which moves the top code down about 0.45 dB at both
+ends: 12.44 dB at (d) and 15.58 dB at ff, and 13.32 to 15.19 dB at the other corners at their codes
+(`python3 benches/frontend.py --corner C`, schematic). The window holds by 0.44 dB at (d) and
+0.42 dB at ff; 450 Ohm gave 12.32 and 15.43 dB, 470 Ohm 12.55 and 15.72 dB.
+
 ## Model and block runs
 
 **Bit slips at code wraps.** The bit-level sampler first placed each word's samples at the code's
