@@ -158,6 +158,31 @@ the sampler's decision on more than a sign at one instant (doc/design-notes.md, 
 runs). The run replaces the steep-step sweep straight into the pads, which left the edge samplers
 3.0 ps (ss) and at least 5.5 ps (ff) late and the balance at 0.969 and 1.000.
 
+### After the third review's front-end repairs
+
+The front end changed after the clean-clone run above (design review R30, R31, R44; doc/design-notes.md,
+third review repairs): every CTLE and post-amplifier tail runs on vbl, the second CTLE stage's and
+the post-amplifier's pairs have 320 fins, and the second stage's degeneration is 460 Ohm. These
+runs were made on that tree (commit dea355a's circuits and benches, schematic); the tables above
+still hold the clean-clone run, and the lane at ss and ff was not rerun on the new circuits.
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| PRBS7 errors, lane | 0 over >= 127 bits | 0 of 128 (0 before) | not rerun | not rerun | `signoff sim signoff/rx.toml lane model --corner tt` |
+| eye at the DEMUX input, lane | >= 80 mV, >= 0.5 UI at ss | 596.1 mV, 0.833 UI (478.3 mV, 0.843 UI before) | not rerun | not rerun | the same |
+| energy per bit, lane | <= 1.6 pJ/bit at tt | 0.543 pJ/bit (0.545 before) | not rerun | not rerun | the same |
+| model against transistors, eye height and width, lane | <= 20 %; own row <= 5 % on the width | 3.10 %, 1.07 % (2.86 %, 0.97 % before) | not rerun | not rerun | the same |
+| lock_code_error, edge_balance, lane | <= 1 code; 0.25 to 0.75 | 0, 0.453 (0, 0.438 before) | not rerun | not rerun | the same |
+| timing margin at 1e-12, +-200 ppm, model | >= 0.15 UI at ss | 0.553 UI (0.552 before) | 0.542 UI (0.557 before) | 0.565 UI (0.548 before) | `signoff sim signoff/rx.toml model --corner C` |
+| wake words, model | <= 64 | 35 | 35 | 35 | the same |
+| least tail headroom over input common modes 0.50, 0.55, 0.60 V; the front end's own tails | >= 0 mV | 117.8 mV; 129.2 mV | 75.4 mV; 85.1 mV | 127.2 mV; 136.2 mV | `signoff sim signoff/rx.toml op --corner C` |
+| sampler hold swing | >= 300 mV | 363.2 mV | 359.6 mV | 368.7 mV | the same |
+| CTLE pair peaking at 8 GHz at the logic's code | 12 to 16 dB (own window) | 14.39 dB (14.01 before) | 13.32 dB (12.58 before) | 15.58 dB (15.39 before) | `python3 benches/frontend.py --corner C` |
+| front end's PRBS7 eye at the post-amplifier, through the channel | | 605.5 mV, 0.821 UI | 514.2 mV, 0.805 UI | 568.0 mV, 0.820 UI | the same |
+
+At the crossings the CTLE pair holds 12.44 dB (d) to 15.19 dB (e) and the front-end tails at least
+45.8 mV (doc/crossed-corners.md). The before figures are the tables' above.
+
 ### Outside CI
 
 **The loop closed on transistors** (`make closedloop CORNER=ss|ff`, design review R25): rx_logic
@@ -189,18 +214,24 @@ rms. It stands in signoff/pending.
 
 Each block's shortest bench (op, pi, frontend, demux, term, rl and offset) also ran once at the
 crossings (a) to (e) of the specification's ranges, by `make crossed`, on the working tree that
-became commit e4a7b98 (schematic). No figure missed a row's limit there. The least margins were the
-post-amplifier's tail headroom at (d), 3.4 mV, the return loss at (e), 10.84 dB, and the
-termination at (a) with +5 mV of comparator offset, 53.38 Ohm; the CTLE pair's peaking stayed
-between 10.65 dB (d) and 15.55 dB (e). doc/crossed-corners.md has every figure.
+became commit e4a7b98 (schematic). No figure missed a row's limit there. After the third review's
+front-end repairs the benches they move, op, frontend and rl, ran again at (a) to (e)
+(`python3 benches/crossed.py --jobs 2 --benches op frontend rl --keep ...` on a17aee5, its circuits
+and benches unchanged since; schematic); the other sections are kept from the earlier run and
+marked so. The least margins now are the interpolator's tail headroom at (d), 9.1 mV (the front
+end's own tails at least 45.8 mV at every common mode of 0.50 to 0.60 V), the return loss at (e),
+10.85 dB, and the termination at (a) with +5 mV of comparator offset, 53.38 Ohm (earlier run); the
+CTLE pair's peaking lies between 12.44 dB (d) and 15.19 dB (e), and the front end's eye at (d)
+is 347.3 mV (203.2 mV before). doc/crossed-corners.md has every figure.
 
 The transmitter sets the receiver's input common mode, 0.50 to 0.60 V. `make cmrange` on the same
 tree gave front-end eyes at the post-amplifier of 440.3, 392.3 and 312.4 mV (0.832, 0.842 and 0.842
 UI) at 0.50, 0.55 and 0.60 V at ss, and 450.9, 433.2 and 402.5 mV (0.825, 0.826 and 0.833 UI) at ff
-(schematic, 127 bits through the channel, trim nearest 50 Ohm at each common mode). Two combined
-cases are stated in doc/datasheet.md as limits of this release: at (d) with a 0.50 V common mode
-the first CTLE stage's tail is 24 mV short of saturation, and at ss a 0.50 V common mode together
-with -5 mV of comparator offset (4.2 sigma) leaves no code below the replica's trip.
+(schematic, 127 bits through the channel, trim nearest 50 Ohm at each common mode). These eyes were not
+rerun after the third review's front-end repairs. A combined case is stated in doc/datasheet.md as
+a limit of this release: at ss a 0.50 V common mode together with -5 mV of comparator offset
+(4.2 sigma) leaves no code below the replica's trip. The first CTLE stage's tail, 24 mV short of
+saturation at (d) with a 0.50 V common mode before, now holds 50.1 mV there (op bench).
 
 On ASAP7 nothing analog is drawn, so the wire-load report stands in for a layout step: `make
 wireload` ran every bench at every corner it runs at with 0.3 fF on every local net, against the

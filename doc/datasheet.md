@@ -127,6 +127,9 @@ The project holds these figures to rows of its own as well:
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | least tail headroom (VDS less VDSAT), front end and interpolator | >= 0 mV | 113.5 mV | 43.6 mV | 119.8 mV | schematic, op |
+| the same at the input common modes 0.50, 0.55 and 0.60 V, the least over the three (tree 805ded0; the row above is the clean-clone run's, at 0.55 V alone) | >= 0 mV | 117.8 mV | 75.4 mV | 127.2 mV | schematic, op |
+| the front end's own tails alone at those common modes (the least over every locked and crossed corner: 45.8 mV, the post-amp at (d) and 0.50 V) | >= 0 mV, aim 40 mV | 129.2 mV | 85.1 mV | 136.2 mV | schematic, op |
+| CTLE pair peaking at 8 GHz over DC at the logic's code, every locked and crossed corner (tree 805ded0; 12.44 dB at (d), 15.19 dB at (e)) | 12 to 16 dB | 14.39 dB | 13.32 dB | 15.58 dB | schematic, frontend |
 | sampler's hold swing | >= 300 mV | 359.3 mV | 351.9 mV | 365.2 mV | schematic, op |
 | calibration comparator offset, mean + 3 sigma, 40 seeds | <= 5 mV at tt | 3.58 mV | | | schematic, offset |
 | phase after a wake less before the idle | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic, idle |
@@ -143,7 +146,7 @@ Other figures of the same run:
 |---|---|---|---|---|
 | interpolator code the logic found at 0 ppm | 12 | 5 | 49 | model with the RTL, lane |
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
-| CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
+| CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane (clean-clone run, before the third review's front-end repairs; the own row above has the present figures) |
 | rank setup before ck2 falls (data-to-edge gap 0.499, 0.498, 0.497 UI) | 196.9 ps | 177.7 ps | 208.0 ps | schematic, lane |
 | code wander once locked, +200 / -200 ppm, peak to peak | 3.42 / 3.99 codes | 2.51 / 3.08 codes | 3.86 / 4.18 codes | model with the RTL, model |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
@@ -178,8 +181,15 @@ e4a7b98 (schematic, 127 bits, trim nearest 50 Ohm at each common mode):
 | 0.55 V | 392.3 mV, 0.842 UI | 433.2 mV, 0.826 UI |
 | 0.60 V | 312.4 mV, 0.842 UI | 402.5 mV, 0.833 UI |
 
+The eyes above were not rerun after the third review's front-end repairs (wider pairs in the
+second CTLE stage and the post-amplifier, every tail on vbl). The op bench now takes every tail's
+headroom at 0.50, 0.55 and 0.60 V at each corner it runs at; the front end's tails hold at least
+45.8 mV at every locked and crossed corner (the post-amplifier at (d) and 0.50 V), and the least of
+all tails is the interpolator's 9.1 mV at (d), which does not depend on the input common mode
+(doc/crossed-corners.md, schematic).
+
 The term bench calibrates at both ends of the range at every corner, and every side lands within
-46 to 54 Ohm (Characteristics). Two combined cases lie outside what is guaranteed (Limits of this
+46 to 54 Ohm (Characteristics). A combined case lies outside what is guaranteed (Limits of this
 release).
 
 ## Idle and wake
@@ -291,7 +301,7 @@ stated as they stand.
 |---|---|---|
 | return loss to 10 GHz (stretch row, gates nothing) | 9.75 dB at tt, 9.22 dB at ss, 10.26 dB at ff, against 10 dB | the specification's 200 fF of pad and ESD capacitance a side, times cscale, alone leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss |
 | the model on a second board of the project's own design (125.6 mm, 3.6 mm via stubs, 16 dB at 8 GHz, notch at 10.4 GHz; `make board2`, outside CI) | eye width 41.2 % (tt), 35.0 % (ss) and 50.5 % (ff) from the transistors' there, against the 5 % the model holds on the first board (0 errors of 128 on transistors; eyes 0.408, 0.436, 0.385 UI) | the board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory, and the front end, over-equalised there at the trim's CTLE code, runs in large signal, where the fit's residual stays at 20 to 31 mV rms (channel/README.md); in signoff/pending |
-| crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
+| CTLE peaking at R x 0.8 | 12.44 dB at (d) and 15.58 dB at ff at the same code, 0.44 and 0.42 dB inside the 12 to 16 dB window | the code follows the trim code, which reads the resistors alone: ff, (b), (c) and (d) calibrate to trim 12 to 13 and get one code, and the devices spread the pair's peaking 3.1 dB across them (doc/design-notes.md, third review repairs) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
 | slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |
 | antenna check of the routed logic | 0 violations, with nothing to count against | the kit's LEFs carry no antenna rule and no gate area; the flow bench prints both counts (antenna_rule_layers 0) so that a kit with rules would be counted |

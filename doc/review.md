@@ -5,8 +5,8 @@ what shows each fix today. Figures come from `signoff run` in `.ci/run` on a cle
 72e30d9 unless named otherwise; where this release's cheaper benches moved a figure, README.md
 gives the tolerance it was held to against the run of 1ee6554. The last column names what still
 waits; signoff/pending holds CI's CPU (R37), the second board's model (R24).
-R28 to R33 and R40 to R44 are left for later parts of the plan
-(doc/design_review.rst).
+R28, R29, R32, R33 and R40 to R43 are left for later parts of the plan; R30, R31 and R44 are
+built (doc/design_review.rst), their figures in the rows of R15 and R16.
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
@@ -26,8 +26,8 @@ R28 to R33 and R40 to R44 are left for later parts of the plan
 | R12 fractional integral path | one phase accumulator, dead band 8 in tracking | wander at most 3.69 codes on the tt case (bench logic, held to 4) | |
 | R13 replica at the lane's gate-source voltage | term_replica's centre node driven to the lane's vcm by a buffer; trip at 50.46 Ohm in the replica's terms; bench `term` at both ends of the common-mode range | 49.39 to 51.86 Ohm at 0.50 and 0.60 V at tt, ss and ff (bench term, schematic); ss with 0.50 V and -5 mV of comparator offset together is stated in doc/datasheet.md (Limits of this release) | |
 | R14 CI time | logic bench on a committed case; model fault at ss only; the model bench leaves out the switching sweep; see R37 | 5.42 CPU-hours in 1ee6554's run; 3.92 in 30c9d4c's (R37) | CI's CPU (R37) |
-| R15 tails in triode | bench `op` | least headroom 113.5 mV tt, 43.6 mV ss, 119.8 mV ff (schematic); 3.4 to 186.6 mV over (a) to (e), 3.4 mV at (d) (doc/crossed-corners.md, schematic); (d) with a 0.50 V common mode is stated in doc/datasheet.md (Limits of this release) | |
-| R16 CTLE peaking spread | 2-bit degeneration code in the second stage, set by the logic from the trim code (thresholds 6, 8, 11); window 10 to 16 dB | pair peaking at 8 GHz 14.01 dB tt (code 1), 12.58 dB ss (code 0), 15.39 dB ff (code 3) (bench lane, schematic); 14.35, 12.59, 13.18, 10.65, 15.55 dB at (a) to (e) (doc/crossed-corners.md) | |
+| R15 tails in triode | bench `op`, at input common modes of 0.50, 0.55 and 0.60 V since R30 | least headroom over the three common modes 117.8 mV tt, 75.4 mV ss, 127.2 mV ff; 9.1 to 179.3 mV over (a) to (e), 9.1 mV at (d), the interpolator's; the front end's tails at least 45.8 mV (`python3 benches/op.py --corner C` and doc/crossed-corners.md, after R30's fix, schematic) | |
+| R16 CTLE peaking spread | 2-bit degeneration code in the second stage, set by the logic from the trim code (thresholds 6, 8, 11); window 12 to 16 dB since R31 | pair peaking at 8 GHz 14.39 dB tt (code 1), 13.32 dB ss (code 0), 15.58 dB ff (code 3) (`python3 benches/frontend.py --corner C`, schematic); 14.60, 13.58, 14.18, 12.44, 15.19 dB at (a) to (e) (doc/crossed-corners.md) | |
 | R17 sampler hold swing | bench `op` | 359.3 mV tt, 351.9 mV ss, 365.2 mV ff; 336.0 to 376.0 mV over (a) to (e) (doc/crossed-corners.md, schematic) | |
 | R18 one turn of the interpolator | pi bench fails unless each core goes round once | tests/test_measure.py on a two-turn list | |
 | R19 measurements with known answers | measure.energy_per_bit, the phase read, the latency | tests/test_measure.py, tests/test_pi.py, tests/test_frontend.py | |
