@@ -181,7 +181,9 @@ still hold the clean-clone run, and the lane at ss and ff was not rerun on the n
 | front end's PRBS7 eye at the post-amplifier, through the channel | | 605.5 mV, 0.821 UI | 514.2 mV, 0.805 UI | 568.0 mV, 0.820 UI | the same |
 
 At the crossings the CTLE pair holds 12.44 dB (d) to 15.19 dB (e) and the front-end tails at least
-45.8 mV (doc/crossed-corners.md). The before figures are the tables' above.
+45.8 mV; the model's timing margin is 0.545 UI at (d) and 0.532 UI at (e), its wake 59 and 35
+words, and the whole transistor lane at (d) gives 0 errors of 128 with an eye of 337.7 mV and
+0.850 UI at the DEMUX input, the model within 2.66 and 2.76 % of it (doc/crossed-corners.md). The before figures are the tables' above.
 
 ### Outside CI
 
