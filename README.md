@@ -229,8 +229,9 @@ is 347.3 mV (203.2 mV before). doc/crossed-corners.md has every figure.
 The transmitter sets the receiver's input common mode, 0.50 to 0.60 V. `make cmrange` on the same
 tree gave front-end eyes at the post-amplifier of 440.3, 392.3 and 312.4 mV (0.832, 0.842 and 0.842
 UI) at 0.50, 0.55 and 0.60 V at ss, and 450.9, 433.2 and 402.5 mV (0.825, 0.826 and 0.833 UI) at ff
-(schematic, 127 bits through the channel, trim nearest 50 Ohm at each common mode). These eyes were not
-rerun after the third review's front-end repairs. A combined case is stated in doc/datasheet.md as
+(schematic, 127 bits through the channel, trim nearest 50 Ohm at each common mode). After the third review's
+front-end repairs the same target on e811844 gave 554.7, 514.2 and 441.1 mV (0.793, 0.805 and 0.806
+UI) at ss and 577.7, 568.0 and 545.9 mV (0.818, 0.820 and 0.827 UI) at ff. A combined case is stated in doc/datasheet.md as
 a limit of this release: at ss a 0.50 V common mode together with -5 mV of comparator offset
 (4.2 sigma) leaves no code below the replica's trip. The first CTLE stage's tail, 24 mV short of
 saturation at (d) with a 0.50 V common mode before, now holds 50.1 mV there (op bench).

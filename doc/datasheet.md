@@ -172,17 +172,18 @@ estimate, the logic's part from the flow).
 The receiver's centre tap is held only weakly, so the transmitter sets the input common mode. A
 CML transmitter on the same supply gives vdd less 0.15 V, 0.50 to 0.60 V over the supply's range,
 and that is the specified input common-mode range. `make cmrange` ran the front end through the
-channel into the sampler load at 0.50, 0.55 and 0.60 V at ss and ff on the tree that became commit
-e4a7b98 (schematic, 127 bits, trim nearest 50 Ohm at each common mode):
+channel into the sampler load at 0.50, 0.55 and 0.60 V at ss and ff (schematic, 127 bits, trim
+nearest 50 Ohm at each common mode), on the tree that became commit e4a7b98 and again after the
+third review's front-end repairs (wider pairs in the second CTLE stage and the post-amplifier,
+every tail on vbl; commit e811844):
 
-| common mode | eye at ss | eye at ff |
-|---|---|---|
-| 0.50 V | 440.3 mV, 0.832 UI | 450.9 mV, 0.825 UI |
-| 0.55 V | 392.3 mV, 0.842 UI | 433.2 mV, 0.826 UI |
-| 0.60 V | 312.4 mV, 0.842 UI | 402.5 mV, 0.833 UI |
+| common mode | eye at ss, e4a7b98 | eye at ss, e811844 | eye at ff, e4a7b98 | eye at ff, e811844 |
+|---|---|---|---|---|
+| 0.50 V | 440.3 mV, 0.832 UI | 554.7 mV, 0.793 UI | 450.9 mV, 0.825 UI | 577.7 mV, 0.818 UI |
+| 0.55 V | 392.3 mV, 0.842 UI | 514.2 mV, 0.805 UI | 433.2 mV, 0.826 UI | 568.0 mV, 0.820 UI |
+| 0.60 V | 312.4 mV, 0.842 UI | 441.1 mV, 0.806 UI | 402.5 mV, 0.833 UI | 545.9 mV, 0.827 UI |
 
-The eyes above were not rerun after the third review's front-end repairs (wider pairs in the
-second CTLE stage and the post-amplifier, every tail on vbl). The op bench now takes every tail's
+The op bench now takes every tail's
 headroom at 0.50, 0.55 and 0.60 V at each corner it runs at; the front end's tails hold at least
 45.8 mV at every locked and crossed corner (the post-amplifier at (d) and 0.50 V), and the least of
 all tails is the interpolator's 9.1 mV at (d), which does not depend on the input common mode
