@@ -164,17 +164,17 @@ The front end changed after the clean-clone run above (design review R30, R31, R
 third review repairs): every CTLE and post-amplifier tail runs on vbl, the second CTLE stage's and
 the post-amplifier's pairs have 320 fins, and the second stage's degeneration is 460 Ohm. These
 runs were made on that tree (commit dea355a's circuits and benches, schematic); the tables above
-still hold the clean-clone run, and the lane at ss and ff was not rerun on the new circuits.
+still hold the clean-clone run.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| PRBS7 errors, lane | 0 over >= 127 bits | 0 of 128 (0 before) | not rerun | not rerun | `signoff sim signoff/rx.toml lane model --corner tt` |
-| eye at the DEMUX input, lane | >= 80 mV, >= 0.5 UI at ss | 596.1 mV, 0.833 UI (478.3 mV, 0.843 UI before) | not rerun | not rerun | the same |
-| energy per bit, lane | <= 1.6 pJ/bit at tt | 0.543 pJ/bit (0.545 before) | not rerun | not rerun | the same |
-| model against transistors, eye height and width, lane | <= 20 %; own row <= 5 % on the width | 3.10 %, 1.07 % (2.86 %, 0.97 % before) | not rerun | not rerun | the same |
-| lock_code_error, edge_balance, lane | <= 1 code; 0.25 to 0.75 | 0, 0.453 (0, 0.438 before) | not rerun | not rerun | the same |
+| PRBS7 errors, lane | 0 over >= 127 bits | 0 of 128 (0 before) | 0 of 128 (0 before) | 0 of 128 (0 before) | tt: `signoff sim signoff/rx.toml lane model --corner tt`; ss, ff: `python3 benches/lane.py --corner C --workers 1` (2 at ff) |
+| eye at the DEMUX input, lane | >= 80 mV, >= 0.5 UI at ss | 596.1 mV, 0.833 UI (478.3 mV, 0.843 UI before) | 514.5 mV, 0.821 UI (391.7 mV, 0.861 UI before) | 563.2 mV, 0.825 UI (429.1 mV, 0.830 UI before) | the same |
+| energy per bit, lane | <= 1.6 pJ/bit at tt | 0.543 pJ/bit (0.545 before) | 0.450 pJ/bit (0.446 before) | 0.740 pJ/bit (0.742 before) | the same |
+| model against transistors, eye height and width, lane | <= 20 %; own row <= 5 % on the width | 3.10 %, 1.07 % (2.86 %, 0.97 % before) | 2.76 %, 2.63 % (2.87 %, 0.58 % before) | 1.39 %, 1.17 % (0.98 %, 0.81 % before) | the same |
+| lock_code_error, edge_balance, lane | <= 1 code; 0.25 to 0.75 | 0, 0.453 (0, 0.438 before) | 1, 0.547 (1, 0.531 before) | 1, 0.484 (0, 0.469 before) | the same |
 | timing margin at 1e-12, +-200 ppm, model | >= 0.15 UI at ss | 0.553 UI (0.552 before) | 0.542 UI (0.557 before) | 0.565 UI (0.548 before) | `signoff sim signoff/rx.toml model --corner C` |
-| wake words, model | <= 64 | 35 | 35 | 35 | the same |
+| wake words, model | <= 64 | 35 (35 before) | 35 (35 before) | 35 (35 before) | the same |
 | least tail headroom over input common modes 0.50, 0.55, 0.60 V; the front end's own tails | >= 0 mV | 117.8 mV; 129.2 mV | 75.4 mV; 85.1 mV | 127.2 mV; 136.2 mV | `signoff sim signoff/rx.toml op --corner C` |
 | sampler hold swing | >= 300 mV | 363.2 mV | 359.6 mV | 368.7 mV | the same |
 | CTLE pair peaking at 8 GHz at the logic's code | 12 to 16 dB (own window) | 14.39 dB (14.01 before) | 13.32 dB (12.58 before) | 15.58 dB (15.39 before) | `python3 benches/frontend.py --corner C` |
