@@ -28,7 +28,7 @@ STEP = 0.5e-12
 # ss and ff, for about a third of the sensitivity deck's CPU
 DECISION_STEP = 2e-12
 LEAVES = ["cml_latch", "clk_buf4", "rank2", "clk_refdiv"]
-LEVELS = ["clk_div2", "demux4"]
+LEVELS = ["div_latch", "clk_div2", "demux4"]
 # rx_postamp's 233 ohm loads: the data's source impedance
 DATA_OHMS = 233
 DATA_SWING = 0.2  # the eye target at ss; the post-amp gives up to 0.5 Vppd
@@ -74,13 +74,15 @@ def wire(*nets, vss="0"):
 
 
 def lane_lines(tag, d, db, ckp, ckn, rst, rsto, cki, ck2, outputs, rank_rst=None,
-               supply=None, vss="0"):
+               supply=None, vss="0", idle=None):
     """SPICE lines of one lane: clk_div2, clk_buf4, demux4 and rank2, with wire loads on the
     nets between them (the caller loads the nets it passes in).
 
     The data lane takes rst = div_rst, gives rsto to the edge lane's rst, and its ck2 drives
-    cki of both lanes; the edge lane's ck2 is left unloaded. rank2's ck4 is the lane's k180.
-    supply maps div, buf, dmx, rank to supply nets ("vdd" by default).
+    cki of both lanes; the edge lane's ck2 is left unloaded. rank2's ck4 is the lane's k180, and
+    its reset rank_rst (default rst); rx_slice resets both ranks on the data lane's rsto.
+    supply maps div, buf, dmx, rank to supply nets ("vdd" by default). idle holds clk_buf4's
+    outputs low when high (default vss: never).
     """
     if len(outputs) != 8:
         raise ValueError("rank2 has eight outputs")
@@ -89,7 +91,7 @@ def lane_lines(tag, d, db, ckp, ckn, rst, rsto, cki, ck2, outputs, rank_rst=None
     k = [f"k{p}_{tag}" for p in (0, 90, 180, 270)]
     q = [f"q{i}_{tag}" for i in range(4)]
     return [f"xdiv_{tag} {ckp} {ckn} {rst} {rsto} {' '.join(c)} {supply['div']} {vss} clk_div2",
-            f"xbuf_{tag} {' '.join(c)} {' '.join(k)} {supply['buf']} {vss} clk_buf4",
+            f"xbuf_{tag} {' '.join(c)} {idle or vss} {' '.join(k)} {supply['buf']} {vss} clk_buf4",
             f"xdmx_{tag} {d} {db} {' '.join(k)} {' '.join(q)} {supply['dmx']} {vss} demux4",
             f"xrank_{tag} {' '.join(q)} {k[CK4]} {rank_rst or rst} {cki} {ck2} "
             f"{' '.join(outputs)} {supply['rank']} {vss} rank2"] + wire(*c, *k, *q, vss=vss)
@@ -529,6 +531,15 @@ def divider(folder, corner=None, releases=4):
                  f"{'vdd_div' if r == 0 else 'vdd'} 0 clk_div2",
                  f"xq{r} ckpq cknq rsto{r} rstq{r} q0_{r} q90_{r} q180_{r} q270_{r} vdd 0 clk_div2"]
         deck += wire(f"rst{r}", f"rsto{r}", f"rstq{r}")
+        # both ranks' resets on rsto, as rx_slice wires them: each takes 4 lvt fins of gate
+        # (its rstb inverter and the toggle's nor), here as two 1-fin inverters a rank
+        for g in range(4):
+            net = f"rsto{r}_rank{g}"
+            deck += [f"n{net}n {net} rsto{r} 0 0 nmos_lvt l=21n nfin=1 asej={{aj}} adej={{aj}} "
+                     f"psej={{pj}} pdej={{pj}}",
+                     f"n{net}p {net} rsto{r} vdd vdd pmos_lvt l=21n nfin=1 asej={{aj}} "
+                     f"adej={{aj}} psej={{pj}} pdej={{pj}}"]
+            deck += wire(net)
         for p in (0, 90, 180, 270):
             for side in ("i", "q"):
                 # clk_buf4's first inverter on each phase
@@ -585,6 +596,7 @@ def lane_deck(folder, corner, data):
         "vrank vdd vdd_rank 0", "vrst rst 0 pwl(0 {vdd} 200p {vdd} 210p 0)"]
     deck += data + clock_lines("ck", "ckp", "ckn")
     deck += lane_lines("d", "d", "db", "ckp", "ckn", "rst", "rsto", "ck2", "ck2", outputs,
+                       rank_rst="rsto",
                        supply={"div": "vdd_div", "buf": "vdd_buf", "dmx": "vdd_dmx",
                                "rank": "vdd_rank"})
     deck += wire("ckp", "ckn", "rst", "rsto", "ck2", "d", "db", *outputs)

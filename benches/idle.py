@@ -1,5 +1,6 @@
 """Idle on transistors: the slice's supply current in idle, the wake of its bias and clocks that
-the model takes, the sampling phase kept through an idle, and the codes the logic keeps."""
+the model takes, the sampling phase kept through an idle on the codes the logic holds and gives,
+and the codes the logic keeps and advances."""
 import argparse
 import pathlib
 import re
@@ -61,13 +62,16 @@ WAKE_AFTER = 1.0e-9
 # chain has settled as it has after rx_seq's bias wait and calibration (released 0.3 ns after
 # it, the dividers started an 8 GHz period away from their restart at ff); the clocks run a
 # period before the close and the idle lasts one more, which leaves the bias lines at 2 to 13 %
-# of their level
+# of their level. The code is the logic's: the one it holds through the idle until AFTER past
+# the release, where the crossings are read against those before the idle, then the one it gives
+# once the wake advance has landed, read ADVANCED later
 BRING_UP = RELEASE + REF_PERIOD
 ACTIVE = REF_PERIOD
 CHAIN_IDLE = REF_PERIOD
+ADVANCED = 1.5e-9
 
-# interpolator code held through the idle: eight units on each pair, where the phase leans most
-# on the tails' currents
+# interpolator code of the wake and slice decks: eight units on each pair, where the phase leans
+# most on the tails' currents (the phase deck takes the logic's codes)
 CODE = 8
 TRIM = logic.DEFAULT_TRIM
 
@@ -104,7 +108,15 @@ STARTED = 0.1
 
 TESTBENCH = ROOT / "benches" / "idle_tb.sv"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
-KEPT = ("trim", "ctle_g", "pi_t", "pi_s", "integral")
+# the logic's outputs and loop state that idle_tb prints before the idle and after the wake: the
+# loop's (kept, and its phase accumulator and code advanced) and the decoder's
+KEPT = ("trim", "ctle_g", "integral")
+LOOP = KEPT + ("phase", "code")
+DECODER = ("pi_t", "pi_s")
+PRINTED = LOOP + DECODER
+# rx_cdr's phase accumulator: a 6-bit code above a 12-bit fraction
+FRACTION = 12
+PHASE_BITS = FRACTION + 6
 
 
 class BenchError(RuntimeError):
@@ -139,14 +151,36 @@ CHAIN_SIGNALS = ["v(en)", "v(vbn)", "v(vbl)", "v(div_rst)", "v(ck2)", "v(k0_d,k1
                  "v(k90_d,k270_d)"]
 
 
-def chain_lines(bench, en, idle, div_rst, title):
-    """The data side's clock chain as the clock sweeps run it (Bench.data_side), at CODE, with
-    rx_bias and the slice's other tails on vbn and vbl; en, idle and div_rst are logic_source
-    arguments (level, edges)."""
+def code_levels(pi_t, pi_s):
+    """The interpolator's control nets (pi_t0..pi_t15, pi_si, pi_sq) as 0 or 1, from the logic's
+    outputs pi_t (unit k on bit k) and pi_s (bit 0 the i pair's sign, bit 1 the q pair's), as
+    rx_slice takes them."""
+    if not (0 <= pi_t < 1 << 16 and 0 <= pi_s < 4):
+        raise ValueError(f"pi_t {pi_t} or pi_s {pi_s} out of range")
+    levels = {f"pi_t{k}": (pi_t >> k) & 1 for k in range(16)}
+    return {**levels, "pi_si": pi_s & 1, "pi_sq": (pi_s >> 1) & 1}
+
+
+def logic_code(vdd, held, given=None):
+    """Sources of the interpolator's control nets: held = (pi_t, pi_s) from time 0, changing to
+    given = (time, pi_t, pi_s) when given."""
+    first = code_levels(*held)
+    second = code_levels(*given[1:]) if given else first
+    lines = []
+    for net, level in first.items():
+        edges = [(given[0], second[net])] if given else []
+        lines += logic_source(net, vdd, level, edges)
+    return lines
+
+
+def chain_lines(bench, en, idle, div_rst, title, code=None):
+    """The data side's clock chain as the clock sweeps run it (Bench.data_side), at CODE or on
+    the sources of code (logic_code), with rx_bias and the slice's other tails on vbn and vbl;
+    en, idle and div_rst are logic_source arguments (level, edges)."""
     vdd = bench.vdd
     lines = bench.head(title, channel=False) + ["vslice vdd 0 {vdd}"]
     lines += logic_source("en", vdd, *en) + logic_source("div_rst", vdd, *div_rst)
-    lines += bench.codes(CODE) + clocks.quadrature() + bias_lines()
+    lines += (bench.codes(CODE) if code is None else code) + clocks.quadrature() + bias_lines()
     # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
     lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
     return lines + bench.data_side(logic_source("idle", vdd, *idle))
@@ -245,18 +279,25 @@ def wake(bench, wait=WAKE_WAIT):
     return {"bias_wake": bias, "clock_wake": clock, **levels}
 
 
-def phase_run(bench, wait=WAKE_WAIT):
+def phase_run(bench, record, wait=WAKE_WAIT):
     """The clock chain brought up as rx_seq does it (en high from the operating point, idle and
     div_rst let go together at BRING_UP), closed into idle (en low, idle and div_rst high) ACTIVE
-    later, woken CHAIN_IDLE after that and released wait after en: each data sampler's settled
-    crossing before the close and at the end, and their largest last move."""
+    later, woken CHAIN_IDLE after that and released wait after en, on the logic's codes of record
+    (parse_sequence): the code it holds before the idle until AFTER past the release, then the
+    code it gives after the wake advance. Each data sampler's settled crossing before the close,
+    AFTER past the release (on the held code) and at the end (on the given code), and their
+    largest last move."""
     close = BRING_UP + ACTIVE
     wake_at = close + CHAIN_IDLE
     release = wake_at + wait
-    stop = release + AFTER
+    restarted = release + AFTER
+    stop = restarted + ADVANCED
+    held = tuple(record["before"][name] for name in DECODER)
+    given = (restarted,) + tuple(record["after"][name] for name in DECODER)
     controls = (1, [(BRING_UP, 0), (close, 1), (release, 0)])
     lines = chain_lines(bench, (1, [(close, 0), (wake_at, 1)]), controls, controls,
-                        "idle and wake, clock chain")
+                        "idle and wake, clock chain, the logic's codes",
+                        code=logic_code(bench.vdd, held, given))
     # the latch clocks' crossings, as in the clock sweeps: rank2's clock section alone
     lines = demux.rank_clock_section(lines)
     t, en, vbn, vbl, rst, ck2, first, second = transient(bench, lines, "phase", stop,
@@ -264,15 +305,18 @@ def phase_run(bench, wait=WAKE_WAIT):
     try:
         bias_wake(t, en, vbn, vbl, release, bench.vdd / 2)
         before, move_before = settled_crossings(t, first, second, close)
-        after, move_after = settled_crossings(t, first, second, stop)
+        after, move_after = settled_crossings(t, first, second, restarted - LOGIC_EDGE)
+        advanced, move_advanced = settled_crossings(t, first, second, stop)
     except ValueError as exc:
         raise spice.SimulationError(f"phase: {exc}") from None
-    return {"before": before, "after": after, "move": max(move_before, move_after)}
+    return {"before": before, "after": after, "advanced": advanced,
+            "move": max(move_before, move_after, move_advanced)}
 
 
 def phase_shift(before, after):
     """Each sampler's crossing after the wake less before the idle, modulo a UI into
-    [-UI/2, UI/2), and the whole UIs it moved by modulo a 4 GHz cycle; the worst by size."""
+    [-UI/2, UI/2), and the whole UIs it moved by modulo a 4 GHz cycle (a rotation of the
+    DEMUX's outputs); the worst shift by size and the largest rotation."""
     before = np.asarray(before, dtype=float)
     after = np.asarray(after, dtype=float)
     if before.shape != after.shape or before.size == 0:
@@ -283,7 +327,8 @@ def phase_shift(before, after):
     shifts = blocks.wrap(moved, UI)
     whole = np.rint((moved - shifts) / UI).astype(int)
     worst = int(np.argmax(np.abs(shifts)))
-    return {"shifts": shifts, "whole_ui": whole, "worst": float(shifts[worst])}
+    return {"shifts": shifts, "whole_ui": whole, "worst": float(shifts[worst]),
+            "rotation": int(np.max(np.abs(whole)))}
 
 
 # whole slice
@@ -342,7 +387,8 @@ def slice_run(bench):
 
 def parse_sequence(text):
     """The Icarus run's record: each control's edges as (level, ns), the idle and wake
-    requests in ns, and the kept outputs before the idle and after the wake."""
+    requests in ns, the loop's state and the decoder's outputs (PRINTED) before the idle and
+    after the wake, and the wake advance."""
     record = {"edges": {"en": [], "idle": [], "div_rst": []}, "before": {}, "after": {}}
     for line in text.splitlines():
         if line.startswith("error"):
@@ -356,16 +402,21 @@ def parse_sequence(text):
             record[found.group(1)] = float(found.group(2))
             continue
         found = re.fullmatch(r"(before|after) (\w+) = (-?\d+)", line.strip())
-        if found and found.group(2) in KEPT:
+        if found and found.group(2) in PRINTED:
             record[found.group(1)][found.group(2)] = int(found.group(3))
             continue
-        if re.match(r"(edge|before|after|idle_request|wake_request)\b", line.strip()):
+        found = re.fullmatch(r"wake_advance = (\d+)", line.strip())
+        if found:
+            record["wake_advance"] = int(found.group(1))
+            continue
+        if re.match(r"(edge|before|after|idle_request|wake_request|wake_advance)\b",
+                    line.strip()):
             raise BenchError(f"idle_tb printed a garbled line: {line!r}")
     for side in ("before", "after"):
-        missing = [name for name in KEPT if name not in record[side]]
+        missing = [name for name in PRINTED if name not in record[side]]
         if missing:
             raise BenchError(f"idle_tb printed no {side} value of {', '.join(missing)}")
-    for name in ("idle_request", "wake_request"):
+    for name in ("idle_request", "wake_request", "wake_advance"):
         if name not in record:
             raise BenchError(f"idle_tb printed no {name}")
     return record
@@ -396,9 +447,39 @@ def sequence_times(record):
             "release": release["idle"] * 1e-9}
 
 
-def changed(record):
-    """The kept outputs that differ between the word before the idle and the first after."""
-    return [name for name in KEPT if record["before"][name] != record["after"][name]]
+def expected_phase(record):
+    """rx_cdr's phase accumulator after the first word of the wake: the one before the idle, plus
+    that word's integral step and the wake advance, modulo its PHASE_BITS bits."""
+    before = record["before"]
+    step = before["integral"] + record["wake_advance"]
+    return (before["phase"] + step) % (1 << PHASE_BITS)
+
+
+def changed(record, decode):
+    """What the idle broke, by name: each kept output (KEPT) that differs between the word before
+    the idle and the first after; "code" when the loop's phase accumulator after that word is
+    not the one before plus the integral step and the wake advance (expected_phase), or its code
+    not the accumulator's top bits; "pi" when the decoder's outputs a word later are not
+    decode(code after), decode giving (pi_t, pi_s) of a code."""
+    before, after = record["before"], record["after"]
+    broken = [name for name in KEPT if before[name] != after[name]]
+    for side in (before, after):
+        if side["code"] != side["phase"] >> FRACTION:
+            broken.append("code")
+            break
+    else:
+        if after["phase"] != expected_phase(record):
+            broken.append("code")
+    if (after["pi_t"], after["pi_s"]) != decode(after["code"]):
+        broken.append("pi")
+    return broken
+
+
+def decoder_outputs(code, folder):
+    """(pi_t, pi_s) that rx_pi_dec gives for code (its Icarus listing, pi.code_levels)."""
+    levels = pi.code_levels(code, folder)
+    pi_t = sum(levels[f"pi_t{k}"] << k for k in range(16))
+    return pi_t, levels["pi_si"] | levels["pi_sq"] << 1
 
 
 def sequence(folder):
@@ -440,37 +521,48 @@ def main():
     # the decoder's listing, made here once for the runs to inherit
     pi.code_levels(CODE, bench.folder)
     runs = in_processes([(timed, (wake, bench, wait)),
-                              (timed, (phase_run, bench, wait)),
+                              (timed, (phase_run, bench, record, wait)),
                               (timed, (slice_run, bench))])
     woken, phases, currents = (result for result, _, _ in runs)
     shift = phase_shift(phases["before"], phases["after"])
-    kept = changed(record)
+    advanced = blocks.wrap(phases["advanced"] - phases["after"], CYCLE)
+    broken = changed(record, lambda code: decoder_outputs(code, bench.folder))
+    share = currents["idle"] / currents["active"]
 
     print(f"# {bench.corner['name']}, schematic; rx_seq in Icarus: close (en, idle and div_rst "
           f"together) {(times['close'] - record['idle_request'] * 1e-9) * 1e9:.0f} ns after the "
           f"idle request, en {(times['wake'] - record['wake_request'] * 1e-9) * 1e9:.0f} ns "
           f"after the wake request, idle and div_rst released {waited * 1e9:.0f} ns after en; "
           f"the decks release them {wait * 1e9:.0f} ns after en")
-    print(f"# clock chain at code {CODE}: bias woken to vbn {woken['vbn']:.4f} V and vbl "
-          f"{woken['vbl']:.4f} V; crossings move by {phases['move'] * 1e12:.3f} ps at most over "
-          f"the two cycles before each reading")
+    print(f"# wake and slice decks at code {CODE}: bias woken to vbn {woken['vbn']:.4f} V and "
+          f"vbl {woken['vbl']:.4f} V")
+    before, after = record["before"], record["after"]
+    print(f"# phase deck on the logic's codes: {before['code']} (pi_t {before['pi_t']}, pi_s "
+          f"{before['pi_s']}) held through the idle, {after['code']} (pi_t {after['pi_t']}, pi_s "
+          f"{after['pi_s']}) after the wake advance; crossings move by "
+          f"{phases['move'] * 1e12:.3f} ps at most over the two cycles before each reading")
     shifts = " ".join(f"{x * 1e12:+.3f}" for x in shift["shifts"])
     print(f"# phase after the wake less before the idle, data q0..q3: {shifts} ps; the dividers "
           f"restarted {', '.join(str(k) for k in shift['whole_ui'])} UI away")
+    moves = " ".join(f"{x * 1e12:+.2f}" for x in advanced)
+    print(f"# the wake advance's code step moved the crossings by {moves} ps")
     print(f"# whole slice: bias {currents['bias_on'][0]:.4f} and {currents['bias_on'][1]:.4f} V "
           f"before the close, {currents['bias_idle'][0] * 1e3:.2f} and "
-          f"{currents['bias_idle'][1] * 1e3:.2f} mV once idle; idle draws "
-          f"{100 * currents['idle'] / currents['active']:.1f} % of the active current")
+          f"{currents['bias_idle'][1] * 1e3:.2f} mV once idle")
     for deck, (_, wall, cpu) in zip(("wake", "phase", "slice"), runs):
         print(f"# {deck} deck: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
-    print("# kept outputs, before and after: " + ", ".join(
-        f"{k} {record['before'][k]} {record['after'][k]}" for k in KEPT))
+    print("# the logic before the idle and after the wake: " + ", ".join(
+        f"{k} {before[k]} {after[k]}" for k in PRINTED) + f"; wake advance "
+        f"{record['wake_advance']}, expected phase after {expected_phase(record)}; broken: "
+        f"{', '.join(broken) or 'none'}")
     print(f"idle_current_ua = {currents['idle'] * 1e6:.1f}")
     print(f"active_current_ua = {currents['active'] * 1e6:.1f}")
+    print(f"idle_share_pct = {100 * share:.2f}")
     print(f"bias_wake_ns = {woken['bias_wake'] * 1e9:.3f}")
     print(f"clock_wake_ns = {woken['clock_wake'] * 1e9:.3f}")
     print(f"phase_shift_ps = {abs(shift['worst']) * 1e12:.3f}")
-    print(f"codes_changed = {len(kept)}")
+    print(f"phase_rotation_ui = {shift['rotation']}")
+    print(f"codes_changed = {len(broken)}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

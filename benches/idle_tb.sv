@@ -9,12 +9,10 @@ module idle_tb;
   localparam real CLOCK_START = 2.0;
   localparam int LOCK_WORDS = 3000;
   localparam int TRACK_WORDS = 400;
-  localparam int MANUAL_WORDS = 64;
   localparam real IDLE_NS = 1000.0;
   localparam int AFTER_WORDS = 64;
 
-  localparam logic [5:0] CONTROL = 6'h00;
-  localparam logic [5:0] CODES = 6'h08;
+  localparam logic [5:0] WAKE = 6'h14;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
@@ -81,12 +79,14 @@ module idle_tb;
   always @(idle) $display("edge idle %0d %.3f", idle, $realtime);
   always @(div_rst) $display("edge div_rst %0d %.3f", div_rst, $realtime);
 
-  // the kept outputs after each word clock edge
+  // the kept outputs after each word clock edge, with the loop's phase accumulator and code
   logic [3:0]  kept_trim;
   logic [1:0]  kept_ctle_g;
   logic [15:0] kept_pi_t;
   logic [1:0]  kept_pi_s;
   logic signed [11:0] kept_integral;
+  logic [17:0] kept_phase;
+  logic [5:0]  kept_code;
   int          words = 0;
 
   always @(posedge clk_word) begin
@@ -96,29 +96,25 @@ module idle_tb;
     kept_pi_t = pi_t;
     kept_pi_s = pi_s;
     kept_integral = dut.cdr.integral;
+    kept_phase = dut.cdr.phase;
+    kept_code = dut.cdr.code;
     words++;
   end
 
-  task automatic show(input string label);
+  // before the idle: all of them after the last word; after the wake: the loop's state after the
+  // first word (the one that adds the wake advance), and the decoder's outputs a word later,
+  // when they show that word's code
+  task automatic show_loop(input string label);
     $display("%s trim = %0d", label, kept_trim);
     $display("%s ctle_g = %0d", label, kept_ctle_g);
-    $display("%s pi_t = %0d", label, kept_pi_t);
-    $display("%s pi_s = %0d", label, kept_pi_s);
     $display("%s integral = %0d", label, kept_integral);
+    $display("%s phase = %0d", label, kept_phase);
+    $display("%s code = %0d", label, kept_code);
   endtask
 
-  task automatic write(input logic [5:0] address, input logic [31:0] value);
-    @(posedge clk_ref);
-    psel <= 1'b1;
-    pwrite <= 1'b1;
-    paddr <= address;
-    pwdata <= value;
-    @(posedge clk_ref);
-    penable <= 1'b1;
-    @(posedge clk_ref);
-    psel <= 1'b0;
-    penable <= 1'b0;
-    pwrite <= 1'b0;
+  task automatic show_decoder(input string label);
+    $display("%s pi_t = %0d", label, kept_pi_t);
+    $display("%s pi_s = %0d", label, kept_pi_s);
   endtask
 
   task automatic read(input logic [5:0] address, output logic [31:0] value);
@@ -139,7 +135,7 @@ module idle_tb;
     wait (words >= start + count);
   endtask
 
-  logic [31:0] codes;
+  logic [31:0] advance;
   int          wake_words;
 
   initial begin
@@ -159,17 +155,13 @@ module idle_tb;
     disable fork;
     run_words(TRACK_WORDS);
 
-    // the loop's code held by the manual code, so that the wake advance leaves it
-    read(CODES, codes);
-    write(CONTROL, {18'd0, codes[5:0], 8'b0000_0100});
-    run_words(MANUAL_WORDS);
-
-    // idle request, 1 us of idle, wake
+    // idle request, 1 us of idle, wake; the loop runs on its own code (automatic mode)
     @(posedge clk_ref);
     idle_req <= 1'b1;
     $display("idle_request %.3f", $realtime);
     wait (idle);
-    show("before");
+    show_loop("before");
+    show_decoder("before");
     #(IDLE_NS);
     @(posedge clk_ref);
     idle_req <= 1'b0;
@@ -177,7 +169,13 @@ module idle_tb;
     wake_words = words;
     wait (words > wake_words);
     #0.1;
-    show("after");
+    show_loop("after");
+    wait (words > wake_words + 1);
+    #0.1;
+    show_decoder("after");
+    // the advance the sequencer gave, through the register file
+    read(WAKE, advance);
+    $display("wake_advance = %0d", advance[17:0]);
     run_words(AFTER_WORDS);
     $display("status = %b", status);
     $display("words = %0d", words);

@@ -19,7 +19,7 @@ from lib import spice  # noqa: E402
 PERIOD = clocks.PERIOD
 CODES = 64
 CELLS = ["rx_bias", "clk_pi", "clk_buf", "cml_latch"]
-LEVELS = ["circuits/clk_div2.sp"]
+LEVELS = ["circuits/div_latch.sp", "circuits/clk_div2.sp"]
 DECODER = ["rtl/rx_pi_dec.sv", "benches/pi_dec_list.sv"]
 
 # code steps: a code dwells 2.5 periods; its phase is the last output crossing before the next

@@ -4,14 +4,14 @@
 * the next divider's sync1 takes it on its own ckp 31.25 ps later, with 25.8 ps to spare at ss and
 * 49.6 ps at least on the early side (benches/demux.py divider, ss and ff); that core starts 4.5 ui
 * after this one: 0.5 ui on c0's 4 ui period (data_edge_gap_ui in the lane)
-xsync1 vdd vss ckp ckn rst s1 s1b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; smallest latch: passes one level change; d held high
-xsync2 s1 s1b ckn ckp rst s2 s2b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
-xsync3 s2 s2b ckp ckn rst s3 s3b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
-xsync4 s3 s3b ckn ckp rst s4 s4b vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
-xsync5 s4 s4b ckp ckn rst s5 rsto vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
-xsync6 s5 rsto ckn ckp rst s6 hold vdd vss cml_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
-xcore0 c270 c90 ckp ckn hold c0 c180 vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4 ; 8 ghz toggle, clk-q 6.9 ps (delay_tt.csv); 4-fin reset beats the pair
-xcore90 c0 c180 ckn ckp hold c90 c270 vdd vss cml_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4 ; as xcore0
+xsync1 vdd vss ckp ckn rst s1 s1b vdd vss div_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; smallest latch: passes one level change; d held high
+xsync2 s1 s1b ckn ckp rst s2 s2b vdd vss div_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync3 s2 s2b ckp ckn rst s3 s3b vdd vss div_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync4 s3 s3b ckn ckp rst s4 s4b vdd vss div_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync5 s4 s4b ckp ckn rst s5 rsto vdd vss div_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xsync6 s5 rsto ckn ckp rst s6 hold vdd vss div_latch nin=2 nx=2 nl=1 nt=2 nh=2 nr=2 ; as xsync1
+xcore0 c270 c90 ckp ckn hold c0 c180 vdd vss div_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4 ; 8 ghz toggle, clk-q 6.9 ps (delay_tt.csv); 4-fin reset beats the pair
+xcore90 c0 c180 ckn ckp hold c90 c270 vdd vss div_latch nin=4 nx=4 nl=2 nt=6 nh=6 nr=4 ; as xcore0
 cw_s1 s1 vss {cwire}
 cw_s1b s1b vss {cwire}
 cw_s2 s2 vss {cwire}

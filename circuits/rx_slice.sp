@@ -5,7 +5,7 @@
 * rxp rxn: pads; cip cin cqp cqn: the bench 8 ghz i and q clocks
 * t0..t3: termination trim, t0 the lsb; g0 g1: ctle degeneration code, g0 the lsb
 * pi_t0..pi_t15, pi_si, pi_sq: interpolator code, both cores
-* en: bias enable; idle: clock buffers off; div_rst: dividers and rank divide-by-2 held in reset
+* en: bias enable; idle: clock buffers off, the k phases held low; div_rst: dividers and rank divide-by-2 held in reset
 * d0..d7, e0..e7: data and edge words on ck2, d0 the earliest; clk_ref: 500 MHz, never gated
 * rext: the off-chip calibration resistor's pad; cal_en: replica and comparator on; cmp: on clk_ref
 
@@ -30,13 +30,15 @@ xbufi pip pin idle bip bin vdd vss clk_buf
 xbufq pqp pqn idle bqp bqn vdd vss clk_buf
 xdivi bip bin div_rst rsti ci0 ci90 ci180 ci270 vdd vss clk_div2
 xdivq bqp bqn rsti rstq cq0 cq90 cq180 cq270 vdd vss clk_div2
-xb4i ci0 ci90 ci180 ci270 ki0 ki90 ki180 ki270 vdd vss clk_buf4
-xb4q cq0 cq90 cq180 cq270 kq0 kq90 kq180 kq270 vdd vss clk_buf4
+xb4i ci0 ci90 ci180 ci270 idle ki0 ki90 ki180 ki270 vdd vss clk_buf4
+xb4q cq0 cq90 cq180 cq270 idle kq0 kq90 kq180 kq270 vdd vss clk_buf4
 
-* data and edge samplers, one ck2 from the data rank
+* data and edge samplers, one ck2 from the data rank. Both ranks leave reset on rsti, the data
+* divider's sync5, so that ki180 and kq180 rising as idle lets them go are not taken as ck4 edges;
+* each rank counts from its divider's first k180 rise after that
 xdmd dp dn ki0 ki90 ki180 ki270 qd0 qd1 qd2 qd3 vdd vss demux4
 xdme dp dn kq0 kq90 kq180 kq270 qe0 qe1 qe2 qe3 vdd vss demux4
-xrkd qd0 qd1 qd2 qd3 ki180 div_rst ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rank2
+xrkd qd0 qd1 qd2 qd3 ki180 rsti ck2 ck2 d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rank2
 xrke qe0 qe1 qe2 qe3 kq180 rsti ck2 ck2e e0 e1 e2 e3 e4 e5 e6 e7 vdd vss rank2
 xref cip cin clk_ref vdd vss clk_refdiv
 

@@ -27,8 +27,8 @@ def includes(lines):
 
 def test_the_default_deck_includes_the_first_board_as_before(tmp_path):
     bench = decks.Bench("tt", tmp_path)
-    levels = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp",
-              "channel/board.sp"]
+    levels = ["circuits/div_latch.sp", "circuits/clk_div2.sp", "circuits/demux4.sp",
+              "circuits/rx_slice.sp", "channel/board.sp"]
     assert bench.board == frontend.BOARD == FIRST
     assert includes(bench.head("x")) == [f'.include "{ROOT / level}"' for level in levels]
     assert includes(bench.head("x", channel=False)) == [f'.include "{ROOT / level}"'

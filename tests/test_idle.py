@@ -38,6 +38,16 @@ def test_phase_shift_takes_whole_cycles_and_uis_out():
     assert result["shifts"] == pytest.approx(np.array([0.5, 0.3, -0.2, -0.6]) * PS, abs=1e-15)
     assert list(result["whole_ui"]) == [0, 1, -1, -1]
     assert result["worst"] == pytest.approx(-0.6 * PS, abs=1e-15)
+    assert result["rotation"] == 1
+
+
+def test_phase_shift_judges_a_rotation_of_two_ui():
+    before = np.array([10.0, 72.5, 135.0, 197.5]) * PS
+    after = before + 2 * UI + np.array([0.1, 0.0, -0.1, 0.0]) * PS
+    result = idle.phase_shift(before, after)
+    assert result["rotation"] == 2
+    assert result["worst"] == pytest.approx(0.1 * PS, abs=1e-15)
+    assert idle.phase_shift(before, before)["rotation"] == 0
 
 
 def test_phase_shift_refuses_missing_or_garbled_crossings():
@@ -133,21 +143,74 @@ def test_bias_wake_fails_when_the_bias_stays_off_or_settles_late():
 
 # the logic's record
 
+# rx_pi_dec's outputs of the codes in the committed record: code 61 (three units, quadrant 3) and
+# code 31 (one unit, quadrant 1)
+RECORD_DECODER = {61: (7, 2), 31: (1, 1)}
+
+
+def decode(code):
+    return RECORD_DECODER.get(code, (0, 0))
+
+
 def test_record_of_the_icarus_run():
     record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
     times = idle.sequence_times(record)
-    assert times["close"] == pytest.approx(1391e-9)
+    assert times["close"] == pytest.approx(1265e-9)
     assert times["release"] - times["wake"] == pytest.approx(idle.RTL_WAIT)
     assert idle.RTL_WAIT == pytest.approx(34e-9)
-    assert idle.changed(record) == []
+    assert idle.changed(record, decode) == []
     assert record["before"]["integral"] == 752
+    assert record["before"]["code"] == 61 and record["after"]["code"] == 31
+    # the loop's phase after the wake's first word: before, plus the integral, plus the advance
+    assert record["wake_advance"] == 139424
+    assert idle.expected_phase(record) == (252904 + 752 + 139424) % (1 << 18) == 130936
+
+
+def test_the_record_decoder_outputs_are_rx_pi_dec_s(tmp_path):
+    for code, outputs in RECORD_DECODER.items():
+        assert idle.decoder_outputs(code, tmp_path) == outputs
 
 
 def test_changed_counts_each_output_that_moved():
     record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
     record["after"]["integral"] = 751
-    record["after"]["pi_t"] = 127
-    assert idle.changed(record) == ["pi_t", "integral"]
+    record["after"]["trim"] = 8
+    assert idle.changed(record, decode) == ["trim", "integral"]
+
+
+def test_changed_takes_a_lost_wake_advance_as_a_broken_code():
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    # the advance dropped: the phase moves by the integral step alone, and the code stays
+    record["after"]["phase"] = record["before"]["phase"] + record["before"]["integral"]
+    record["after"]["code"] = record["after"]["phase"] >> 12
+    record["after"]["pi_t"], record["after"]["pi_s"] = decode(record["after"]["code"])
+    assert record["after"]["code"] == 61
+    assert idle.changed(record, decode) == ["code"]
+    # an advance applied twice
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    twice = idle.expected_phase(record) + record["wake_advance"]
+    record["after"]["phase"] = twice % (1 << 18)
+    record["after"]["code"] = record["after"]["phase"] >> 12
+    assert "code" in idle.changed(record, decode)
+
+
+def test_changed_takes_a_code_off_its_accumulator_or_decoder():
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    record["before"]["code"] = 60
+    assert idle.changed(record, decode) == ["code"]
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    record["after"]["pi_t"] = 3
+    assert idle.changed(record, decode) == ["pi"]
+
+
+def test_code_levels_read_the_logic_s_outputs_as_rx_slice_takes_them(tmp_path):
+    levels = idle.code_levels(7, 2)
+    assert [levels[f"pi_t{k}"] for k in range(16)] == [1, 1, 1] + [0] * 13
+    assert (levels["pi_si"], levels["pi_sq"]) == (0, 1)
+    assert idle.code_levels(*idle.decoder_outputs(40, tmp_path)) == idle.pi.code_levels(40,
+                                                                                         tmp_path)
+    with pytest.raises(ValueError):
+        idle.code_levels(1 << 16, 0)
 
 
 def test_record_refuses_a_garbled_or_missing_value():
@@ -161,7 +224,7 @@ def test_record_refuses_a_garbled_or_missing_value():
 
 def test_release_apart_fails():
     record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
-    record["edges"]["div_rst"][-1] = (0, 2433.0)
+    record["edges"]["div_rst"][-1] = (0, 2307.0)
     with pytest.raises(idle.BenchError):
         idle.sequence_times(record)
 

@@ -16,7 +16,7 @@ from lib import measure, prbs, spice
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 UI = prbs.UI
 SEED = frontend.SEED
-LEVELS = ["circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp"]
+LEVELS = ["circuits/div_latch.sp", "circuits/clk_div2.sp", "circuits/demux4.sp", "circuits/rx_slice.sp"]
 STEP = "1p"
 # the whole lane's step control (benches/lane.py), which the switching-point run through the
 # channel shares: output step, largest internal step, relative tolerance. Against
@@ -107,7 +107,7 @@ class Bench:
         lines = [f"xpii cip cin cqp cqn {units} pi_si pi_sq vbl pip pin vdd 0 clk_pi",
                  "xbufi pip pin idle bip bin vdd 0 clk_buf"]
         lines += demux.lane_lines("d", "dp", "dn", "bip", "bin", "div_rst", "rsti", "ck2", "ck2",
-                                  outputs)
+                                  outputs, rank_rst="rsti", idle="idle")
         nets = ["cip", "cin", "cqp", "cqn", "pip", "pin", "bip", "bin", "rsti", "ck2"] + outputs
         lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
         lines += [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
@@ -137,7 +137,7 @@ class Bench:
         lines = [turned.replace(" pip pin ", " pqp pqn "),
                  "xbufq pqp pqn idle bqp bqn vdd 0 clk_buf"]
         lines += demux.lane_lines("e", "dp", "dn", "bqp", "bqn", "rsti", "rstq", "ck2", "ck2e",
-                                  outputs)
+                                  outputs, idle="idle")
         nets = ["pqp", "pqn", "bqp", "bqn", "rstq", "ck2e"] + outputs
         lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
         return lines + [f"cl_{net} {net} 0 {OUTPUT_LOAD}" for net in outputs]
