@@ -32,7 +32,7 @@ nrstb_n rstb rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pde
 nrstb_p rstb rst vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level
 ns3p_na s3p s2p stackp vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; 6 fins: the two-high stack pulls down as fast as the 4-fin pmos pulls up
 ns3p_nb stackp rstb vss vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
-ns3p_pa s3p s2p vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: drives the 14-fin output stage
+ns3p_pa s3p s2p vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: drives the 12-fin output stage
 ns3p_pb s3p rstb vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static pull-up in reset
 ns3n_na s3n s2n stackn vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
 ns3n_nb stackn rstb vss vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as ns3p_na
@@ -40,9 +40,9 @@ ns3n_pa s3n s2n vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*p
 ns3n_pb s3n rstb vdd vdd pmos_slvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as ns3p_pb
 
 * output
-nckp_n ckp s3p vss vss nmos_slvt l=21n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} ; 9 fins: p to n of 5 to 9 shortens the high time, too long by up to 2.4 ps at (e) with 5 to 7 (both outputs, codes near a quadrant's end)
+nckp_n ckp s3p vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; 7 fins: p to n of 5 to 7 evens the rise and fall delays, so the duty cycle
 nckp_p ckp s3p vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; 5 fins: the divider's clock gates in about 6 ps
-nckn_n ckn s3n vss vss nmos_slvt l=21n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} ; as nckp_n
+nckn_n ckn s3n vss vss nmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; as nckp_n
 nckn_p ckn s3n vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as nckp_p
 
 * wire loads
