@@ -99,6 +99,10 @@ SLICE_STOP = 7.7e-9
 # too small with steps up to 25 ps, and takes least CPU at 5 ps
 STEP = "2p"
 CHAIN_STEP = "10p"
+# the phase deck on the logic's codes (61, then 31 at the stub plant's lock) stopped on a time
+# step too small at ff 0.24 ns after the bring-up's release, with steps up to 10 ps and up to
+# 8 ps alike; up to 5 ps it runs (151 CPU-s at ff), and its crossings move by 0.013 ps at most
+PHASE_STEP = "5p"
 SLICE_STEP = "5p"
 INTEGRATION = ".options method=gear"
 
@@ -301,7 +305,7 @@ def phase_run(bench, record, wait=WAKE_WAIT):
     # the latch clocks' crossings, as in the clock sweeps: rank2's clock section alone
     lines = demux.rank_clock_section(lines)
     t, en, vbn, vbl, rst, ck2, first, second = transient(bench, lines, "phase", stop,
-                                                         CHAIN_SIGNALS, CHAIN_STEP)
+                                                         CHAIN_SIGNALS, PHASE_STEP)
     try:
         bias_wake(t, en, vbn, vbl, release, bench.vdd / 2)
         before, move_before = settled_crossings(t, first, second, close)
