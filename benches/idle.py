@@ -82,10 +82,12 @@ VBN_FINS = 176
 VBL_FINS = 1968
 TAIL_VOLTS = 0.25
 
-# slice deck: the current is read over the first whole clk_ref period from ACTIVE_FROM on, and
-# over the first from IDLE_SETTLE after the close on, once the bias has let go. clk_refdiv first
-# rises about 1.5 ns after its operating point, so the periods from 1.5 and 5.5 ns are read; at
-# ss the bias lines still hold 30 mV at 5.5 ns, and the current is 0.3 % above its level 2 ns on
+# slice deck: the current is read over the clk_ref period that ends at the close, after
+# ACTIVE_FROM, and over the one that ends at SLICE_STOP, IDLE_SETTLE or more after the close, once
+# the bias has let go. A window of a whole period takes out clk_refdiv's ripple at any phase: its
+# first rise after the operating point came at 1.5 ns at tt but at 2.17 ns at ss on the gated
+# clk_buf4, where windows from the first rises after 1.2 and 5.4 ns held no whole period. At ss
+# the bias lines still hold 30 mV at 5.5 ns, and the current is 0.3 % above its level 2 ns on
 ACTIVE_FROM = 1.2e-9
 SLICE_CLOSE = 3.7e-9
 IDLE_SETTLE = 1.7e-9
@@ -341,19 +343,23 @@ SLICE_SIGNALS = ["i(vslice)", "v(clk_ref)", "v(xslice.vbn)", "v(xslice.vbl)"]
 
 
 def average_current(t, current, clock, start, stop, half, periods=1):
-    """The supply's current, positive into the slice, averaged over the first `periods` whole
-    clock periods between rising crossings of clock through half from start on, ending by stop.
-    current is the supply source's branch current (negative while it feeds the slice)."""
+    """The supply's current, positive into the slice, averaged over the `periods` whole clock
+    periods that end at stop. The period is the clock's, the median spacing of its rising
+    crossings through half (two at least, anywhere in the trace); a window of whole periods takes
+    out the clock's ripple at any phase of the clock. Fails when the window would begin before
+    start. current is the supply source's branch current (negative while it feeds the slice)."""
     t, current = measure._trace(t, current)
     _, clock = measure._trace(t, clock)
     if periods < 1:
         raise ValueError("at least one period is needed")
     rises = measure.crossings(t, clock, half, "rise")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if len(rises) < periods + 1:
-        raise ValueError(f"{len(rises) - 1 if len(rises) else 0} whole clock periods between "
-                         f"{start:.4g} and {stop:.4g} s, {periods} needed")
-    first, last = rises[0], rises[periods]
+    if len(rises) < 2:
+        raise ValueError("the clock does not run: fewer than two rising crossings")
+    period = float(np.median(np.diff(rises)))
+    first, last = stop - periods * period, stop
+    if first < start or last > t[-1]:
+        raise ValueError(f"{periods} clock periods of {period:.4g} s do not fit between "
+                         f"{start:.4g} and {stop:.4g} s")
     grid = np.concatenate([[first], t[(t > first) & (t < last)], [last]])
     charge = np.trapezoid(np.interp(grid, t, current), grid)
     return float(-charge / (last - first))

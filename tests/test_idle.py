@@ -72,27 +72,31 @@ def clock_and_current(start=0.5e-9, period=2e-9, stop=10e-9):
 
 def test_average_current_over_one_whole_period():
     t, current, clock = clock_and_current()
-    # the window starts off a rise: the first whole period is 2.5 to 4.5 ns
-    assert idle.average_current(t, current, clock, 1.2e-9, 9e-9, 0.35) == pytest.approx(
-        1e-3, rel=1e-4)
-    # over the window itself the ripple does not cancel
-    keep = (t >= 1.2e-9) & (t <= 4.0e-9)
+    # the period that ends at the stop, whatever the clock's phase there
+    for stop in (9e-9, 8.3e-9, 6.5e-9):
+        assert idle.average_current(t, current, clock, 1.2e-9, stop, 0.35) == pytest.approx(
+            1e-3, rel=1e-4)
+    # over a window shorter than the period the ripple does not cancel
+    keep = (t >= 1.2e-9) & (t <= 2.5e-9)
     assert -np.mean(current[keep]) != pytest.approx(1e-3, rel=0.02)
 
 
 def test_average_current_over_whole_periods_follows_the_current():
     t, current, clock = clock_and_current()
     current = np.where(t < 4.5e-9, current, 3 * current)
+    assert idle.average_current(t, current, clock, 0.0, 4.5e-9, 0.35) == pytest.approx(
+        1e-3, rel=1e-3)
     assert idle.average_current(t, current, clock, 0.0, 9e-9, 0.35) == pytest.approx(
-        1e-3, rel=1e-4)
-    assert idle.average_current(t, current, clock, 0.0, 9e-9, 0.35, periods=3) == pytest.approx(
-        (2e-3 + 3e-3) / 3, rel=1e-3)
+        3e-3, rel=1e-3)
+    # 2.5 to 8.5 ns: one period at 1 mA and two at 3 mA
+    assert idle.average_current(t, current, clock, 0.0, 8.5e-9, 0.35, periods=3) == pytest.approx(
+        (2 * 1e-3 + 4 * 3e-3) / 6, rel=1e-3)
 
 
 def test_average_current_fails_without_a_whole_period():
     t, current, clock = clock_and_current()
     with pytest.raises(ValueError):
-        idle.average_current(t, current, clock, 1.0e-9, 3.0e-9, 0.35)
+        idle.average_current(t, current, clock, 1.0e-9, 2.9e-9, 0.35)
     with pytest.raises(ValueError):
         idle.average_current(t, current, np.zeros(len(t)), 0.0, 9e-9, 0.35)
 
