@@ -282,14 +282,19 @@ transmitter, 11.5 the CI budget).
        latches conduct through the pair the stopped clocks leave on.
      - high
      - clk_buf4 drives all four k low in idle, and the divider latch's q-side load goes to rsti.
-     - open: part 11.2
+     - mended: clk_buf4 gated at its output stages, clk_div2's latches (div_latch) with the load
+       off in reset, both ranks reset on rsti; idle draws 82.1 uA at tt, 0.67, 0.94 and
+       0.63 % of the active current at tt, ss and ff (own rows idle_current and idle_share,
+       bench idle, schematic); divider hand-off 9.6 ps at ss on the late side, 25.8 before (benches/demux.py divider, both ranks' resets now on rsto)
    * - R29
      - The idle rows can hardly fail: the phase deck drives a fixed code, the shift is taken modulo
        a UI, and the codes are read with the manual code register.
      - medium
      - The phase through the logic's code path with a rotation judged; the codes in automatic
        mode.
-     - open: part 11.2
+     - mended: the phase deck on the logic's held and advanced codes, own row idle_phase_rotation;
+       idle_codes_kept in automatic mode against the wake advance; the fault
+       ``cdr_drops_wake_advance`` (the advance dropped in rx_cdr) caught by idle_codes_kept
    * - R30
      - Tail headroom at (d) is structural: 3.4 mV for the post-amplifier, 24 mV short for the
        first CTLE stage at a 0.50 V common mode.
@@ -311,7 +316,11 @@ transmitter, 11.5 the CI budget).
        clk_buf).
      - low
      - Correct each; load clk_buf4's phases alike.
-     - open: part 11.2
+     - clk_buf4 and clk_buf mended: a dummy of rank2's ck4 inverter on k0 (43 fins each on k0 and
+       k180, 23 on k90 and k270, comments corrected), sampling-edge skew 0.19, 0.28 and 0.19 ps
+       at tt, ss and ff (0.50, 0.57, 0.51 before). Open: clk_buf's duty-cycle error, 2.47 ps at
+       (e) (a larger output n met (e) but took ss to 2.98 ps; doc/design-notes.md), and the other
+       items: part 11.2
    * - R34
      - The logic bench's committed case held clock_start and bias_settle from before the idle
        bench moved them, and nothing said when a case no longer matched its netlists.

@@ -127,9 +127,9 @@ Figures behind those rows, from the same runs:
 | least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
 | I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
-| slice current in idle, and before it with no data | 4.02 mA, 12.28 mA | 2.76 mA, 10.53 mA | 5.63 mA, 16.00 mA | schematic, idle |
-| bias wake and clock wake after an idle | 3.365 ns, 0.719 ns | 4.677 ns, 0.763 ns | 2.289 ns, 0.563 ns | schematic, idle (the model's wake case takes both) |
-| phase after a wake less before the idle (own row, <= 1 ps); kept outputs changed (own row, 0) | 0.000 ps; 0 | 0.000 ps; 0 | 0.000 ps; 0 | schematic and RTL, idle |
+| slice current in idle (own rows, <= 0.5 mA at tt and <= 5 % of active), and before it with no data | 82.1 uA (0.67 %), 12.30 mA | 98.7 uA (0.94 %), 10.55 mA | 101.1 uA (0.63 %), 16.03 mA | schematic, idle (trees of ee39f8a and 1340c7d) |
+| bias wake and clock wake after an idle | 3.365 ns, 0.722 ns | 4.677 ns, 0.770 ns | 2.289 ns, 0.567 ns | schematic, idle (trees of ee39f8a and 1340c7d; the model's wake case takes both) |
+| phase after a wake less before the idle on the logic's held code (own row, <= 1 ps); DEMUX rotation (own row, 0 UI); outputs broken across the idle in automatic mode (own row, 0) | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | schematic and RTL, idle (trees of ee39f8a and 1340c7d) |
 | logic power, the flow's estimate at default activity | 1.220 mW at the kit's slow library, 1.950 mW at its fast one | | | routed layout, flow |
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0 % | | | model of the board, channel |
 | antenna violations after detailed routing (own row, 0) | 0, with no antenna rule in the kit's LEFs to count against | | | routed layout, flow |

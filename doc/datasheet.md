@@ -57,7 +57,7 @@ The slice and the logic are joined by these signals:
 | cmp | slice, logic | calibration comparator on clk_ref |
 | trim[3:0], ctle_g[1:0] | logic, slice | termination trim (t0 to t3) and the second CTLE stage's degeneration code (g0, g1) |
 | pi_t[15:0], pi_s[1:0] | logic, slice | interpolator units and pair signs, shared by both cores |
-| en, idle, div_rst, cal_en | logic, slice | bias enable; clock buffers and interpolator tails off; dividers held; replica and comparator on |
+| en, idle, div_rst, cal_en | logic, slice | bias enable; clock buffers and interpolator tails off, the DEMUX clocks held low; dividers held; replica and comparator on |
 
 ## Registers
 
@@ -129,8 +129,11 @@ The project holds these figures to rows of its own as well:
 | least tail headroom (VDS less VDSAT), front end and interpolator | >= 0 mV | 113.5 mV | 43.6 mV | 119.8 mV | schematic, op |
 | sampler's hold swing | >= 300 mV | 359.3 mV | 351.9 mV | 365.2 mV | schematic, op |
 | calibration comparator offset, mean + 3 sigma, 40 seeds | <= 5 mV at tt | 3.58 mV | | | schematic, offset |
-| phase after a wake less before the idle | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic, idle |
-| kept outputs changed across an idle | 0 | 0 | 0 | 0 | RTL, idle |
+| slice current in idle | <= 0.5 mA at tt | 82.1 uA | | | schematic, idle (trees of ee39f8a and 1340c7d) |
+| slice current in idle over the active current | <= 5 % | 0.67 % | 0.94 % | 0.63 % | schematic, idle (trees of ee39f8a and 1340c7d) |
+| phase after a wake less before the idle, on the logic's held code | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic and RTL, idle (trees of ee39f8a and 1340c7d) |
+| DEMUX rotation at a wake | 0 UI | 0 | 0 | 0 | schematic and RTL, idle (trees of ee39f8a and 1340c7d) |
+| outputs broken across an idle (kept, and advanced by the wake advance) | 0 at tt | 0 | | | RTL, idle (trees of ee39f8a and 1340c7d) |
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0 % | | | model of the board, channel |
 | antenna violations after detailed routing (no rule in the kit to count against) | 0 | 0 | | | routed layout, flow |
 | the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 1 | 0 | model with the RTL and schematic, lane |
@@ -185,27 +188,39 @@ release).
 ## Idle and wake
 
 The idle bench (schematic, with rx_logic in Icarus for the sequence) takes the slice into idle and
-back at each corner. rx_logic locks on a stub plant, takes an idle request, sleeps 1 us and wakes;
-its recorded sequence (en, idle and div_rst fall and rise together on close, idle and div_rst are
-released the bias wait after en) drives the transistors through 100 Ohm with 20 ps edges. The
-clock chain's decks release the clocks 8 ns after en instead of the bias wait's 34 ns and idle for
-nanoseconds instead of 1 us; a run with the full wait at tt gave the same figures to within 1 fs.
+back at each corner. rx_logic locks on a stub plant, takes an idle request, sleeps 1 us and wakes,
+its loop in automatic mode throughout; its recorded sequence (en, idle and div_rst fall and rise
+together on close, idle and div_rst are released the bias wait after en) drives the transistors
+through 100 Ohm with 20 ps edges. The clock chain's decks release the clocks 8 ns after en instead
+of the bias wait's 34 ns and idle for nanoseconds instead of 1 us; a run with the full wait at tt
+gave the same figures to within 1 fs. The phase deck runs on the logic's own interpolator code: the
+pi_t and pi_s it holds through the idle (code 61 at the stub plant's lock), then those it gives once
+the wake advance has landed (code 31).
+
+In idle clk_buf4 holds all four k phases low at its output stages, so no DEMUX latch has a clock
+high, and clk_div2's latches switch their q-side load off while the reset holds q low. clk_refdiv
+keeps running on the bench clock through the idle; what is left was not broken down by block.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| slice supply current in idle (bench clocks running) | 4.02 mA | 2.76 mA | 5.63 mA |
-| slice supply current before the idle, no data | 12.28 mA | 10.53 mA | 16.00 mA |
+| slice supply current in idle (bench clocks running; row idle_current at most 0.5 mA at tt) | 82.1 uA | 98.7 uA | 101.1 uA |
+| slice supply current before the idle, no data | 12.30 mA | 10.55 mA | 16.03 mA |
+| idle over active current (row idle_share at most 5 %) | 0.67 % | 0.94 % | 0.63 % |
 | bias wake, en to vbn and vbl within 1 % | 3.365 ns | 4.677 ns | 2.289 ns |
-| clock wake, idle and div_rst released to the first ck2 rise | 0.719 ns | 0.763 ns | 0.563 ns |
-| data samplers' phase after the wake less before the idle (row at most 1 ps) | 0.000 ps | 0.000 ps | 0.000 ps |
-| kept outputs changed (trim, ctle_g, pi_t, pi_s, integral; row 0) | 0 | 0 | 0 |
+| clock wake, idle and div_rst released to the first ck2 rise | 0.722 ns | 0.770 ns | 0.567 ns |
+| data samplers' phase after the wake less before the idle, on the held code (row at most 1 ps) | 0.000 ps | 0.000 ps | 0.000 ps |
+| whole UIs the DEMUX rotated at the wake (row 0) | 0 | 0 | 0 |
+| outputs broken across the idle (trim, ctle_g, integral kept; phase accumulator advanced by the wake advance; pi_t, pi_s decoded; row 0) | 0 | 0 | 0 |
+| idle bench CPU (its printed cpu_s) | 445 CPU-s | 380 CPU-s | 480 CPU-s |
 
-The model's wake case takes its bias and clock wake times from the same wake deck, run by the
-model and lane benches at their corner. The kept outputs are checked with the loop's code held by
-the manual code register, because on a real wake the code advances by the integral path times the
-idle's length (the model bench's wake row covers that). In idle the current-sourceless latches of
-the dividers and DEMUXes keep conducting through the clocked pair that the stopped clocks leave on,
-so the idle current is about a third of the active current (Limits of this release).
+Figures from `signoff sim signoff/rx.toml idle --corner C` on the trees of commits ee39f8a (ss)
+and 1340c7d (tt, ff), which differ in a comment of clk_div2.sp (schematic), on a loaded machine;
+on the tree of 9087a43, before the idle gates, the idle current read 4.020 mA of 12.280 mA at tt
+(32.7 %), and the bench cost 340 CPU-s there. The phase deck now runs steps up to 5 ps and 1.5 ns
+longer (131 to 155 CPU-s against 92 at tt before). The model's wake case takes its bias and clock
+wake times from the same wake deck, run by the model and lane benches at their corner. The loop's
+code after the wake is the code before plus the integral path times the idle's length (the wake
+advance); the model bench's wake row covers the words until error-free data.
 
 ## Wire loads
 
@@ -293,7 +308,6 @@ stated as they stand.
 | the model on a second board of the project's own design (125.6 mm, 3.6 mm via stubs, 16 dB at 8 GHz, notch at 10.4 GHz; `make board2`, outside CI) | eye width 41.2 % (tt), 35.0 % (ss) and 50.5 % (ff) from the transistors' there, against the 5 % the model holds on the first board (0 errors of 128 on transistors; eyes 0.408, 0.436, 0.385 UI) | the board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory, and the front end, over-equalised there at the trim's CTLE code, runs in large signal, where the fit's residual stays at 20 to 31 mV rms (channel/README.md); in signoff/pending |
 | crossing (d) with a 0.50 V common mode | the first CTLE stage's tail 24 mV short of saturation | outside the operating-point bench, which runs at 0.55 V; the front end's eye there read 213.6 mV and 0.865 UI (schematic) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
-| slice current in idle | 4.02 mA at tt against 12.28 mA before the idle (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff) | the current-sourceless latches have no tail to turn off and conduct through the clocked pair that the stopped clocks leave on; holding both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it |
 | antenna check of the routed logic | 0 violations, with nothing to count against | the kit's LEFs carry no antenna rule and no gate area; the flow bench prints both counts (antenna_rule_layers 0) so that a kit with rules would be counted |
 | supply range of the flow's timing | the kit's libraries at 0.63 V and 0.77 V | the specified 0.665 to 0.735 V lies inside both, so the flow's slacks are the more demanding |
 

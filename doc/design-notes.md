@@ -583,23 +583,89 @@ clean.
 -corner; the flow's hook now writes each corner's worst setup and hold slack from `worst_slack
 -scene`, and the bench fails when a corner or a slack is missing from that report.
 
-**The slice draws a quarter to a third of its active current in idle.** The idle bench read 4.02 of
+**The slice drew a quarter to a third of its active current in idle.** The idle bench read 4.02 of
 12.28 mA at tt (2.76 of 10.53 mA at ss, 5.63 of 16.00 mA at ff; clean-clone run of 1ee6554,
-schematic). Idle stops the bias, the
-interpolator tails and clk_buf, but a current-sourceless latch has no tail to turn off: it conducts
-through whichever clocked pair the stopped clocks leave on, so every divider and DEMUX latch keeps
-its share (about 1.8 mA for one side's divider, DEMUX and rank in an early run). Not mended: holding
-both clock inputs of every latch low in idle, at clk_buf4's outputs, would remove it.
+schematic; 4.020 of 12.280 mA at tt again on the tree of 9087a43). Idle stops the bias, the
+interpolator tails and clk_buf, but a current-sourceless latch has no tail to turn off: the DEMUX
+latches conducted through whichever clocked pair the stopped k phases left on (about 3.0 mA), and
+each divider latch's reset pulled q low against its always-on PMOS load (about 0.8 mA for both
+dividers; design review R28). Mended: clk_buf4 holds all four k phases low in idle at its output
+stages (a header on idle over each output PMOS and a 1-fin clamp), so every DEMUX latch has both
+clocks low; the m nodes and their keepers are left alone, as the divider's reset holds them. The
+divider's latches are now div_latch, cml_latch's circuit with the q-side load's gate on rsti, so the
+load is off while the reset pulls q low. The idle bench reads 82.1 uA at tt, 0.67 % of the active
+current (98.7 uA, 0.94 % at ss; 101.1 uA, 0.63 % at ff; `signoff sim signoff/rx.toml idle --corner
+C` on the trees of ee39f8a and 1340c7d, schematic), against the own rows idle_current (0.5 mA at tt)
+and idle_share (5 % at every corner).
+
+**The first ck2 rise came 65 ps after the wake's release.** With clk_buf4 holding ki180 low in
+idle, ki180 rose to its reset level (high) as idle let go, at the instant the data rank's reset
+(div_rst) let go too, and the rank took it as a ck4 edge: the clock wake read 0.065 ns at tt
+against 0.719 ns (idle bench, first run of the gated clk_buf4). Both ranks now leave reset on
+rsti, the data divider's sync5, some 300 ps after div_rst; each then counts from its divider's first
+k180 rise, as before, and the clock wake reads 0.722 ns at tt.
+
+**The gated clk_buf4 skewed its sampling edges.** A header under each output PMOS and a dummy of
+rank2's ck4 inverter on k0 (k0 drove 39 fins of gate against k180's 43: design review R33) slowed k0
+and k180 more than k90 and k270: the falling k phases lay 0.86 ps apart at tt against 0.50 ps
+before (benches/demux.py sampling_edges on the lane deck, schematic). k90 and k270's output PMOS
+went from 3 to 4 fins with a 5-fin header, which loads m90 as m0 is loaded: 0.19, 0.28 and
+0.19 ps at tt, ss and ff, against 0.50, 0.57 and 0.51 ps before the change.
+
+**clk_buf's duty-cycle error is 2.47 ps at (e), against 2 ps.** At (e), fast devices with
+resistors +20 % and capacitors +10 %, both outputs stay high up to 2.4 ps too long on codes near a
+quadrant's end (codes 12 to 15 of either core, 2.39 ps on a run of codes 8 to 29 at (e), schematic).
+The output stage's n at 8 fins (p to n 5 to 8) left 1.95 ps on those
+codes; at 9 fins the whole pi bench read 1.56 ps at (e) but 1.85 ps at tt and 2.98 ps at ss
+(against 0.99 and 1.60 ps; `python3 benches/pi.py --corner e` and `signoff sim signoff/rx.toml pi`,
+tree of 9d17983, schematic). The output ratio moves every code and corner alike, and ss's error
+lies on the other side, so it is back at 5 to 7. A 14 kOhm feedback resistor (20 kOhm) moved no
+code's error by 0.01 ps, so the code step's settling is not the cause. The error grows where the
+interpolator's output is slow (larger R and C at (e) than at ff, 1.34 ps) and is largest at the
+ends of a quadrant. A likely cause, not shown by a run: the first stage's self-biased level, set
+through its header and footer, lying off the second stage's trip point. Not mended in this issue: the first and second
+stages' trip points are to be matched and shown by the pi bench at tt, ss, ff and (e).
 
 **The idle bench's decks stopped on "timestep too small" when the clocks were released.**
 Trapezoidal integration with steps up to 25 ps stalled at the release, and gear did too after the
 full 34 ns wait. The clock chain's decks run with gear and steps up to 10 ps, the whole slice with
 steps up to 5 ps.
 
+**The phase deck on the logic's codes stopped at ff.** On codes 61 and 31 (the stub plant's lock)
+the phase deck stopped on "timestep too small" 0.24 ns after the bring-up's release at ff, with
+steps up to 10 ps and up to 8 ps alike, at the same instant. Up to 5 ps it runs (151 CPU-s for that
+deck at ff) with its crossings settled to 0.013 ps; the wake deck keeps its 10 ps.
+
+**The slice deck's current windows held no whole clk_ref period at ss.** The currents were read
+over the first whole clk_ref period from 1.2 ns and from 1.7 ns after the close, which needs
+clk_refdiv's first rise within 0.5 ns of 1.2 ns. With the gated clk_buf4 its operating point put
+the first rise at 2.17 ns at ss, and the bench failed. The currents are now read over the period
+that ends at the close and the one that ends at the deck's end: a whole period takes out the
+ripple at any phase, and the same traces read 12.301 mA and 82.1 uA at tt against 12.305 mA and
+82.9 uA from the first whole periods.
+
 **The phase deck restarted the dividers 2 UI away at ff.** Releasing div_rst 0.3 ns after the
 operating point starts the dividers one 8 GHz period away from a release on a settled chain, so the
 phase before the idle and after the wake differed by 2 UI. The phase deck now brings the chain up a
 clk_ref period later, and the dividers restart in the same phase at every corner.
+
+**The idle rows could hardly fail.** The phase deck drove a fixed code from sources, so the code the
+logic keeps never entered it; its shift was taken modulo a UI, so a DEMUX rotation at wake was
+printed and not judged; and the codes were read with the manual code register, which forces the code
+and stops the integral path (design review R29). The logic now runs in automatic mode through the
+idle: idle_tb prints the loop's phase accumulator, code and integral after the last word before the
+idle and after the first word of the wake, the decoder's pi_t and pi_s a word later, and the wake
+advance through the WAKE register. idle_codes_kept counts the trim, CTLE code and integral that
+moved, the accumulator if it is not the one before plus the integral step and the wake advance, and
+pi_t and pi_s if they are not the decoder's outputs for the new code. The phase deck takes the
+logic's pi_t and pi_s: the code held through the idle (61 at the stub plant's lock) until 1.5 ns
+after the release, where the crossings are compared with those before the idle, then the code after
+the advance (31, 34 codes on, which moved the crossings by 65.9 to 66.1 ps at tt); the whole UIs of
+the comparison are the own row idle_phase_rotation. The planted fault
+tests/faults/cdr_drops_wake_advance.patch (rx_cdr no longer adds the advance) gives codes_changed =
+1 at tt (the loop's phase 253656 after the wake against 130936, code 61 held against 31; `signoff
+sim signoff/rx.toml idle --corner tt` on a copy of 1340c7d with the patch applied: row
+idle_codes_kept missed, the other idle rows met).
 
 **CI's CPU rose to 5.42 CPU-hours with the flow and the idle bench.** The clean-clone run of 1ee6554
 took 325.5 CPU-minutes against 200.8 for the run before it. The logic's flow costs about 28

@@ -5,8 +5,10 @@ what shows each fix today. Figures come from `signoff run` in `.ci/run` on a cle
 72e30d9 unless named otherwise; where this release's cheaper benches moved a figure, README.md
 gives the tolerance it was held to against the run of 1ee6554. The last column names what still
 waits; signoff/pending holds CI's CPU (R37), the second board's model (R24).
-R28 to R33 and R40 to R44 are left for later parts of the plan
-(doc/design_review.rst).
+R28 and R29 are mended and shown by the idle bench's own rows idle_current, idle_share,
+idle_phase_kept, idle_phase_rotation and idle_codes_kept and the fault cdr_drops_wake_advance; of
+R33, clk_buf4's loads and comments are mended and clk_buf's duty cycle at (e) is open. R30 to R33
+and R40 to R44 are otherwise left for later parts of the plan (doc/design_review.rst).
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
