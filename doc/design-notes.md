@@ -610,7 +610,11 @@ rank2's ck4 inverter on k0 (k0 drove 39 fins of gate against k180's 43: design r
 and k180 more than k90 and k270: the falling k phases lay 0.86 ps apart at tt against 0.50 ps
 before (benches/demux.py sampling_edges on the lane deck, schematic). k90 and k270's output PMOS
 went from 3 to 4 fins with a 5-fin header, which loads m90 as m0 is loaded: 0.19, 0.28 and
-0.19 ps at tt, ss and ff, against 0.50, 0.57 and 0.51 ps before the change.
+0.19 ps at tt, ss and ff, against 0.50, 0.57 and 0.51 ps before the change. Not mended: the rising
+k90 and k270 now lead k0's by 1.6 to 1.9 ps (0.57 ps before), and the block runs, which read the
+samplers at the crossings of the latch clock pairs, give a sampler skew of +-0.46 ps at tt against
++-0.29 ps before (the logic bench's case, make case's run on the tree of 1340c7d). The output
+stages are to be sized on both edges.
 
 **clk_buf's duty-cycle error is 2.47 ps at (e), against 2 ps.** At (e), fast devices with
 resistors +20 % and capacitors +10 %, both outputs stay high up to 2.4 ps too long on codes near a
