@@ -38,6 +38,16 @@ def test_phase_shift_takes_whole_cycles_and_uis_out():
     assert result["shifts"] == pytest.approx(np.array([0.5, 0.3, -0.2, -0.6]) * PS, abs=1e-15)
     assert list(result["whole_ui"]) == [0, 1, -1, -1]
     assert result["worst"] == pytest.approx(-0.6 * PS, abs=1e-15)
+    assert result["rotation"] == 1
+
+
+def test_phase_shift_judges_a_rotation_of_two_ui():
+    before = np.array([10.0, 72.5, 135.0, 197.5]) * PS
+    after = before + 2 * UI + np.array([0.1, 0.0, -0.1, 0.0]) * PS
+    result = idle.phase_shift(before, after)
+    assert result["rotation"] == 2
+    assert result["worst"] == pytest.approx(0.1 * PS, abs=1e-15)
+    assert idle.phase_shift(before, before)["rotation"] == 0
 
 
 def test_phase_shift_refuses_missing_or_garbled_crossings():
@@ -62,27 +72,31 @@ def clock_and_current(start=0.5e-9, period=2e-9, stop=10e-9):
 
 def test_average_current_over_one_whole_period():
     t, current, clock = clock_and_current()
-    # the window starts off a rise: the first whole period is 2.5 to 4.5 ns
-    assert idle.average_current(t, current, clock, 1.2e-9, 9e-9, 0.35) == pytest.approx(
-        1e-3, rel=1e-4)
-    # over the window itself the ripple does not cancel
-    keep = (t >= 1.2e-9) & (t <= 4.0e-9)
+    # the period that ends at the stop, whatever the clock's phase there
+    for stop in (9e-9, 8.3e-9, 6.5e-9):
+        assert idle.average_current(t, current, clock, 1.2e-9, stop, 0.35) == pytest.approx(
+            1e-3, rel=1e-4)
+    # over a window shorter than the period the ripple does not cancel
+    keep = (t >= 1.2e-9) & (t <= 2.5e-9)
     assert -np.mean(current[keep]) != pytest.approx(1e-3, rel=0.02)
 
 
 def test_average_current_over_whole_periods_follows_the_current():
     t, current, clock = clock_and_current()
     current = np.where(t < 4.5e-9, current, 3 * current)
+    assert idle.average_current(t, current, clock, 0.0, 4.5e-9, 0.35) == pytest.approx(
+        1e-3, rel=1e-3)
     assert idle.average_current(t, current, clock, 0.0, 9e-9, 0.35) == pytest.approx(
-        1e-3, rel=1e-4)
-    assert idle.average_current(t, current, clock, 0.0, 9e-9, 0.35, periods=3) == pytest.approx(
-        (2e-3 + 3e-3) / 3, rel=1e-3)
+        3e-3, rel=1e-3)
+    # 2.5 to 8.5 ns: one period at 1 mA and two at 3 mA
+    assert idle.average_current(t, current, clock, 0.0, 8.5e-9, 0.35, periods=3) == pytest.approx(
+        (2 * 1e-3 + 4 * 3e-3) / 6, rel=1e-3)
 
 
 def test_average_current_fails_without_a_whole_period():
     t, current, clock = clock_and_current()
     with pytest.raises(ValueError):
-        idle.average_current(t, current, clock, 1.0e-9, 3.0e-9, 0.35)
+        idle.average_current(t, current, clock, 1.0e-9, 2.9e-9, 0.35)
     with pytest.raises(ValueError):
         idle.average_current(t, current, np.zeros(len(t)), 0.0, 9e-9, 0.35)
 
@@ -133,21 +147,74 @@ def test_bias_wake_fails_when_the_bias_stays_off_or_settles_late():
 
 # the logic's record
 
+# rx_pi_dec's outputs of the codes in the committed record: code 61 (three units, quadrant 3) and
+# code 31 (one unit, quadrant 1)
+RECORD_DECODER = {61: (7, 2), 31: (1, 1)}
+
+
+def decode(code):
+    return RECORD_DECODER.get(code, (0, 0))
+
+
 def test_record_of_the_icarus_run():
     record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
     times = idle.sequence_times(record)
-    assert times["close"] == pytest.approx(1391e-9)
+    assert times["close"] == pytest.approx(1265e-9)
     assert times["release"] - times["wake"] == pytest.approx(idle.RTL_WAIT)
     assert idle.RTL_WAIT == pytest.approx(34e-9)
-    assert idle.changed(record) == []
+    assert idle.changed(record, decode) == []
     assert record["before"]["integral"] == 752
+    assert record["before"]["code"] == 61 and record["after"]["code"] == 31
+    # the loop's phase after the wake's first word: before, plus the integral, plus the advance
+    assert record["wake_advance"] == 139424
+    assert idle.expected_phase(record) == (252904 + 752 + 139424) % (1 << 18) == 130936
+
+
+def test_the_record_decoder_outputs_are_rx_pi_dec_s(tmp_path):
+    for code, outputs in RECORD_DECODER.items():
+        assert idle.decoder_outputs(code, tmp_path) == outputs
 
 
 def test_changed_counts_each_output_that_moved():
     record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
     record["after"]["integral"] = 751
-    record["after"]["pi_t"] = 127
-    assert idle.changed(record) == ["pi_t", "integral"]
+    record["after"]["trim"] = 8
+    assert idle.changed(record, decode) == ["trim", "integral"]
+
+
+def test_changed_takes_a_lost_wake_advance_as_a_broken_code():
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    # the advance dropped: the phase moves by the integral step alone, and the code stays
+    record["after"]["phase"] = record["before"]["phase"] + record["before"]["integral"]
+    record["after"]["code"] = record["after"]["phase"] >> 12
+    record["after"]["pi_t"], record["after"]["pi_s"] = decode(record["after"]["code"])
+    assert record["after"]["code"] == 61
+    assert idle.changed(record, decode) == ["code"]
+    # an advance applied twice
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    twice = idle.expected_phase(record) + record["wake_advance"]
+    record["after"]["phase"] = twice % (1 << 18)
+    record["after"]["code"] = record["after"]["phase"] >> 12
+    assert "code" in idle.changed(record, decode)
+
+
+def test_changed_takes_a_code_off_its_accumulator_or_decoder():
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    record["before"]["code"] = 60
+    assert idle.changed(record, decode) == ["code"]
+    record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
+    record["after"]["pi_t"] = 3
+    assert idle.changed(record, decode) == ["pi"]
+
+
+def test_code_levels_read_the_logic_s_outputs_as_rx_slice_takes_them(tmp_path):
+    levels = idle.code_levels(7, 2)
+    assert [levels[f"pi_t{k}"] for k in range(16)] == [1, 1, 1] + [0] * 13
+    assert (levels["pi_si"], levels["pi_sq"]) == (0, 1)
+    assert idle.code_levels(*idle.decoder_outputs(40, tmp_path)) == idle.pi.code_levels(40,
+                                                                                         tmp_path)
+    with pytest.raises(ValueError):
+        idle.code_levels(1 << 16, 0)
 
 
 def test_record_refuses_a_garbled_or_missing_value():
@@ -161,7 +228,7 @@ def test_record_refuses_a_garbled_or_missing_value():
 
 def test_release_apart_fails():
     record = idle.parse_sequence((CASES / "idle_tb_record.txt").read_text())
-    record["edges"]["div_rst"][-1] = (0, 2433.0)
+    record["edges"]["div_rst"][-1] = (0, 2307.0)
     with pytest.raises(idle.BenchError):
         idle.sequence_times(record)
 

@@ -5,8 +5,11 @@ what shows each fix today. Figures come from `signoff run` in `.ci/run` on a cle
 72e30d9 unless named otherwise; where this release's cheaper benches moved a figure, README.md
 gives the tolerance it was held to against the run of 1ee6554. The last column names what still
 waits; signoff/pending holds CI's CPU (R37), the second board's model (R24).
-R28, R29, the open parts of R32 and R33, and R40 to R43 are left for later parts of the plan; R30,
-R31 and R44 are built (doc/design_review.rst), their figures in the rows of R15 and R16.
+R28 and R29 are mended and shown by the idle bench's own rows idle_current, idle_share,
+idle_phase_kept, idle_phase_rotation and idle_codes_kept and the fault cdr_drops_wake_advance; R30,
+R31 and R44 are built (doc/design_review.rst), their figures in the rows of R15 and R16; of R32 the
+aperture is stated and the offset at (b) to (d) is open; of R33 every comment is mended and
+clk_buf's duty cycle at (e) is open. R40 to R43 are left for later parts of the plan.
 
 | finding | shown by | figure (run, source) | waiting |
 |---|---|---|---|
