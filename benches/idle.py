@@ -75,11 +75,11 @@ ADVANCED = 1.5e-9
 CODE = 8
 TRIM = logic.DEFAULT_TRIM
 
-# tails that rx_bias feeds beside the chain's own interpolator core, as loads: on vbn the first
-# CTLE stage (2 x 86 fins) and the replica's buffer (4); on vbl the second CTLE stage and the
-# post-amplifier (2 x 344 fins each) and the q interpolator core (16 x 37)
-VBN_FINS = 176
-VBL_FINS = 1968
+# tails that rx_bias feeds beside the chain's own interpolator core, as loads (rx_slice): on vbn
+# the replica's buffer (4 fins); on vbl the first CTLE stage (2 x 320), the second and the
+# post-amplifier (2 x 344 each) and the q interpolator core (16 x 37)
+VBN_FINS = 4
+VBL_FINS = 2 * 320 + 2 * 344 + 2 * 344 + 16 * 37
 TAIL_VOLTS = 0.25
 
 # slice deck: the current is read over the clk_ref period that ends at the close, after

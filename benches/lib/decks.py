@@ -30,8 +30,11 @@ RELTOL = 2e-3
 # and a 1e12 ohm shunt from every node to ground (1 pA at a volt, far under the devices'
 # leakage): at tt, code 12, KLU's operating point at that reltol found a singular matrix at
 # xslice.kq180 and failed through gmin and source stepping, where the shunt, SPARSE 1.3 or the
-# default reltol each converged to the same point (kq180 at 0.69999 V)
-RSHUNT = 1e12
+# default reltol each converged to the same point (kq180 at 0.69999 V). With the idle gating of
+# clk_buf4 (a header under each output pmos) the ff whole-lane deck's operating point failed the
+# same way at 1e12 (singular at xb4q's noup270 and xdivi's core); 1e11 (7 pA at 0.7 V), 1e10,
+# gmin 1e-11 and SPARSE 1.3 each converged
+RSHUNT = 1e11
 
 # logic inputs come from flops: 100 ohm, 20 ps edges; every output drives a flop input
 LOGIC_OHMS = 100
