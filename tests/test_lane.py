@@ -252,7 +252,7 @@ def test_fit_switching_fails_on_a_stuck_output():
 
 def test_tran_line_puts_the_largest_step_fourth():
     lines = lane.tran_lines(15e-9, step="1p", tmax=5e-12, reltol=3e-3)
-    assert lines == [".options klu", ".options reltol=0.003", ".options rshunt=1e+12",
+    assert lines == [".options klu", ".options reltol=0.003", ".options rshunt=1e+11",
                      ".tran 1p 1.5e-08 0 5e-12"]
 
 
