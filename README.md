@@ -47,7 +47,7 @@ moves the CTLE's peaking. The transmitter sets the input common mode, 0.50 to 0.
 ## Results
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
-72e30d9 (2026-12-21), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
+6defdca (2026-12-21), and says whether it is schematic (pre-layout transistors in ngspice, ASAP7
 models), model (the statistical or bit-level model on that corner's block runs), RTL, or the routed
 layout of the logic (the stock OpenROAD flow). Nothing analog is drawn, so no figure is extracted.
 doc/datasheet.md gives the same figures with the ports, registers, energy, common-mode range,
@@ -59,14 +59,14 @@ decision band, and no voltage noise, crosstalk or supply noise.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 478.3 mV | 391.7 mV | 429.1 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.843 UI | 0.861 UI | 0.830 UI | schematic, lane |
-| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.545 pJ/bit | 0.446 pJ/bit | 0.742 pJ/bit | schematic, lane |
-| interpolator worst step | <= 4.5 ps | 2.388 ps | 2.364 ps | 2.615 ps | schematic, pi |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 596.4 mV | 514.8 mV | 563.3 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.820 UI | 0.826 UI | schematic, lane |
+| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.450 pJ/bit | 0.741 pJ/bit | schematic, lane |
+| interpolator worst step | <= 4.5 ps | 2.388 ps | 2.368 ps | 2.615 ps | schematic, pi |
 | interpolator least step (monotonic) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
-| model against transistors, eye height | <= 20 % | 2.86 % | 2.87 % | 0.98 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.552 UI | 0.557 UI | 0.548 UI | model with the RTL, model |
+| model against transistors, eye height | <= 20 % | 3.03 % | 2.76 % | 1.36 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.555 UI | 0.542 UI | 0.559 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
 | logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
@@ -75,8 +75,8 @@ decision band, and no voltage noise, crosstalk or supply noise.
 | channel pulse against FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
 | termination per side after calibration, every side and case | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
 | differential return loss, 100 MHz to 8 GHz | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
-| differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
-| sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
+| differential return loss to 10 GHz | >= 10 dB (stretch) | 9.76 dB | 9.23 dB | 10.27 dB | schematic and RTL, rl |
+| sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.18 mV | | | schematic, offset |
 | logic: violations after detailed routing | 0 | 0 | | | routed layout, flow |
 | logic: worst setup and hold slack, kit's slow library, 5 % derate | >= 0 ns | 0.0468 ns, 0.0149 ns | | | routed layout, flow |
 | logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1941 ns, 0.0058 ns | | | routed layout, flow |
@@ -94,7 +94,7 @@ The model's eye is read, as the transistors' is, on the lane's own 128 bits thro
 response: an entry for each history of three bits and linear cursors beyond, at 64 phases a UI,
 fitted by least squares on the front end's PRBS7 run through the channel at the corner and averaged
 by the sampler's measured window (model/README.md; design review R24). On a PRBS15 stretch that the
-fit never saw, the model bench at tt puts the model's width within 1.00 % of the transistors'.
+fit never saw, the model bench at tt puts the model's width within 1.72 % of the transistors'.
 The timing margin is the width, at 1e-12, of the bathtub of the worst data sampler against an offset
 added to the sampling positions that the RTL's loop held over about 1650 words after lock; the
 decision band is 3 sigma of the sampler's offset plus its sensitivity (+-9.7 mV tt, +-11.1 mV ss,
@@ -104,35 +104,36 @@ plan's 0.03 UI), is carried in the model's window kernel and takes 0.009 to 0.04
 of the model's eye at the band; the terms no longer sum to the margin the model computes.
 The slow corner's bathtub, doc/bathtub_ss.png, comes from `python3 benches/lane.py --corner ss
 --stop model --bathtub doc/bathtub_ss.png` at commit b230063 (0.455 UI then, on the lone-bit
-model before the CTLE's degeneration code; 0.557 UI in the run above, on the fitted response; the
+model before the CTLE's degeneration code; 0.542 UI in the run above, on the fitted response and the
+third review's front end; the
 model bench draws it now, `python3
 benches/model_bench.py --corner ss --bathtub PATH`), and the loop's acquisition and a wake on the
 typical corner's case, doc/training_trace.png, from `python3 benches/logic.py --plot
 doc/training_trace.png` at commit b340ccb. The eye at the DEMUX input at tt, doc/eye_tt.png, comes
 from `python3 benches/lane.py --corner tt --plot doc/eye_tt.png` on the tree of 953c8ad
 (schematic, 128 bits at the logic's code 13 of that tree; 482.5 mV, 0.846 UI; the run above, at
-code 12, gives 478.3 mV and 0.843 UI). The routed logic,
+code 13 and the third review's front end, gives 596.4 mV and 0.833 UI). The routed logic,
 doc/rx_logic_routed.png, is the flow's own picture from a flow bench run on the tree of 1ee6554.
 
 Figures behind those rows, from the same runs:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm, mean code once locked | 12 (12.47) | 5 (4.71) | 49 (49.00) | model with the RTL, lane |
+| interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.00) | 5 (5.00) | 50 (49.51) | model with the RTL, lane |
 | trim and CTLE codes the logic set on the model's replica data | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
-| edge samplers' early/late balance at that code, on transistors (own row edge_balance) | 0.438 | 0.531 | 0.469 | schematic, lane |
-| data-to-edge gap, rank setup before ck2 falls | 0.499 UI, 196.9 ps | 0.498 UI, 177.7 ps | 0.497 UI, 208.0 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm (peak to peak) | 3.42 / 3.99 codes | 2.51 / 3.08 codes | 3.86 / 4.18 codes | model with the RTL, model |
-| CTLE pair peaking at 8 GHz over DC, at the logic's CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane |
+| edge samplers' early/late balance at that code, on transistors (own row edge_balance) | 0.469 | 0.469 | 0.484 | schematic, lane |
+| data-to-edge gap, rank setup before ck2 falls | 0.502 UI, 192.2 ps | 0.498 UI, 172.0 ps | 0.499 UI, 203.6 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm (peak to peak) | 3.66 / 3.79 codes | 3.09 / 3.28 codes | 3.92 / 3.99 codes | model with the RTL, model |
+| CTLE pair peaking at 8 GHz over DC, at the logic's CTLE code (own window 12 to 16 dB) | 14.39 dB | 13.32 dB | 15.58 dB | schematic, lane |
 | termination at the logic's trim code, +-50 mV about the centre tap (DC run), p and n | 49.03, 49.17 Ohm | 49.13, 49.39 Ohm | 49.99, 50.03 Ohm | schematic, lane |
 | calibration comparator offset, mean + 3 sigma, 40 seeds (own row, <= 5 mV) | 3.58 mV | | | schematic, offset |
-| sampler switching point from the sweeps' latch clock crossing through the channel, data and edge side, on the model's response (on the input itself) | 1.37, 1.36 ps (-1.59, -1.59) | 0.26, 0.76 ps (-4.12, -3.99) | 1.08, 0.59 ps (-0.80, -1.04) | schematic and model, lane |
-| least tail headroom (VDS less VDSAT), sampler hold swing | 113.5 mV, 359.3 mV | 43.6 mV, 351.9 mV | 119.8 mV, 365.2 mV | schematic, op |
-| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
+| sampler switching point from the sweeps' latch clock crossing through the channel, data and edge side, on the model's response (on the input itself) | 2.40, 2.00 ps (-0.22, -0.75) | 0.32, 0.24 ps (-2.81, -2.43) | 1.93, 1.33 ps (0.47, -0.29) | schematic and model, lane |
+| least tail headroom (VDS less VDSAT) over input common modes of 0.50, 0.55 and 0.60 V, sampler hold swing | 117.8 mV, 363.2 mV | 75.4 mV, 359.6 mV | 127.2 mV, 368.7 mV | schematic, op |
+| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.059 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
-| slice current in idle (own rows, <= 0.5 mA at tt and <= 5 % of active), and before it with no data | 82.1 uA (0.67 %), 12.30 mA | 98.7 uA (0.94 %), 10.55 mA | 101.1 uA (0.63 %), 16.03 mA | schematic, idle (trees of ee39f8a and 1340c7d) |
-| bias wake and clock wake after an idle | 3.365 ns, 0.722 ns | 4.677 ns, 0.770 ns | 2.289 ns, 0.567 ns | schematic, idle (trees of ee39f8a and 1340c7d; the model's wake case takes both) |
-| phase after a wake less before the idle on the logic's held code (own row, <= 1 ps); DEMUX rotation (own row, 0 UI); outputs broken across the idle in automatic mode (own row, 0) | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | schematic and RTL, idle (trees of ee39f8a and 1340c7d) |
+| slice current in idle (own rows, <= 0.5 mA at tt and <= 5 % of active), and before it with no data | 83.2 uA (0.68 %), 12.26 mA | 104.8 uA (0.98 %), 10.65 mA | 101.9 uA (0.64 %), 15.96 mA | schematic, idle |
+| bias wake and clock wake after an idle | 3.372 ns, 0.722 ns | 4.678 ns, 0.770 ns | 2.303 ns, 0.567 ns | schematic, idle (the model's wake case takes both) |
+| phase after a wake less before the idle on the logic's held code (own row, <= 1 ps); DEMUX rotation (own row, 0 UI); outputs broken across the idle in automatic mode (own row, 0) | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | schematic and RTL, idle |
 | logic power, the flow's estimate at default activity | 1.220 mW at the kit's slow library, 1.950 mW at its fast one | | | routed layout, flow |
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0 % | | | model of the board, channel |
 | antenna violations after detailed routing (own row, 0) | 0, with no antenna rule in the kit's LEFs to count against | | | routed layout, flow |
@@ -142,12 +143,12 @@ own, read by the lane bench at each corner from the runs it already makes:
 
 | own row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| lock_code_error: the logic's code on the model against the code that centres the data samplers between the crossings of the lane's own DEMUX input | <= 1 code | 0 (12 against 44, modulo 32) | 1 (5 against 36) | 0 (49 against 17) | model with the RTL and schematic, lane |
-| edge_balance: the edge DEMUX's share of transitions read late at that code | 0.25 to 0.75 | 0.438 | 0.531 | 0.469 | schematic, lane |
-| model_width_close: the model's eye width against the transistors' | <= 5 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
+| lock_code_error: the logic's code on the model against the code that centres the data samplers between the crossings of the lane's own DEMUX input | <= 1 code | 0 (13 against 45, modulo 32) | 0 (5 against 37) | 1 (50 against 17) | model with the RTL and schematic, lane |
+| edge_balance: the edge DEMUX's share of transitions read late at that code | 0.25 to 0.75 | 0.469 | 0.469 | 0.484 | schematic, lane |
+| model_width_close: the model's eye width against the transistors' | <= 5 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
 
 The model bench prints twice the distance from the lock point to the nearer wall of the 1e-12
-opening beside the timing margin (R27): 0.544, 0.550 and 0.541 UI at tt, ss and ff, against timing margins of 0.552, 0.557 and 0.548 UI.
+opening beside the timing margin (R27): 0.519, 0.512 and 0.546 UI at tt, ss and ff, against timing margins of 0.555, 0.542 and 0.559 UI.
 
 The switching points are taken through the channel (R26): a run of the front end on PRBS7 through
 the board with both DEMUX sides behind it, the edge side at the code that the fit run's eye puts on
@@ -155,38 +156,41 @@ the crossings and the data side 16 codes (half a UI) later, with the transmitter
 0.1875 ps so that the crossings slide 24 ps past the samplers over the 128 bits read. Each side's
 switching point is the offset from the clock sweeps' latch clock crossings at which the model,
 reading its own response on the run's bits, calls as many transitions early and late against the
-samplers as they do; it takes in the run's clocks crossing 0.36 to 0.84 ps after the sweeps' (its
+samplers as they do; it takes in the run's clocks crossing 0.50 to 0.72 ps after the sweeps' (its
 step control and pulse sources are the lane deck's), the fit run's stand-in load for the DEMUX, and
 the sampler's decision on more than a sign at one instant (doc/design-notes.md, Model and block
 runs). The run replaces the steep-step sweep straight into the pads, which left the edge samplers
 3.0 ps (ss) and at least 5.5 ps (ff) late and the balance at 0.969 and 1.000.
 
-### After the third review's front-end repairs
+### The third review's repairs against the run before
 
-The front end changed after the clean-clone run above (design review R30, R31, R44; doc/design-notes.md,
-third review repairs): every CTLE and post-amplifier tail runs on vbl, the second CTLE stage's and
-the post-amplifier's pairs have 320 fins, and the second stage's degeneration is 460 Ohm. These
-runs were made on that tree (commit dea355a's circuits and benches, schematic); the tables above
-still hold the clean-clone run.
+The circuits changed between the clean-clone runs of 72e30d9 and 6defdca (design review R28 to R33,
+R44; doc/design-notes.md, third review): every CTLE and post-amplifier tail runs on vbl, the second
+CTLE stage's and the post-amplifier's pairs have 320 fins and the second stage's degeneration is
+460 Ohm (R30, R31); clk_buf4 holds its four outputs low in idle and loads k0 as k180, and the
+dividers' latches turn their q-side load off in reset (R28). Both runs are schematic, from
+`signoff run` in `.ci/run`.
 
-| figure | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| PRBS7 errors, lane | 0 over >= 127 bits | 0 of 128 (0 before) | 0 of 128 (0 before) | 0 of 128 (0 before) | tt: `signoff sim signoff/rx.toml lane model --corner tt`; ss, ff: `python3 benches/lane.py --corner C --workers 1` (2 at ff) |
-| eye at the DEMUX input, lane | >= 80 mV, >= 0.5 UI at ss | 596.1 mV, 0.833 UI (478.3 mV, 0.843 UI before) | 514.5 mV, 0.821 UI (391.7 mV, 0.861 UI before) | 563.2 mV, 0.825 UI (429.1 mV, 0.830 UI before) | the same |
-| energy per bit, lane | <= 1.6 pJ/bit at tt | 0.543 pJ/bit (0.545 before) | 0.450 pJ/bit (0.446 before) | 0.740 pJ/bit (0.742 before) | the same |
-| model against transistors, eye height and width, lane | <= 20 %; own row <= 5 % on the width | 3.10 %, 1.07 % (2.86 %, 0.97 % before) | 2.76 %, 2.63 % (2.87 %, 0.58 % before) | 1.39 %, 1.17 % (0.98 %, 0.81 % before) | the same |
-| lock_code_error, edge_balance, lane | <= 1 code; 0.25 to 0.75 | 0, 0.453 (0, 0.438 before) | 1, 0.547 (1, 0.531 before) | 1, 0.484 (0, 0.469 before) | the same |
-| timing margin at 1e-12, +-200 ppm, model | >= 0.15 UI at ss | 0.553 UI (0.552 before) | 0.542 UI (0.557 before) | 0.565 UI (0.548 before) | `signoff sim signoff/rx.toml model --corner C` |
-| wake words, model | <= 64 | 35 (35 before) | 35 (35 before) | 35 (35 before) | the same |
-| least tail headroom over input common modes 0.50, 0.55, 0.60 V; the front end's own tails | >= 0 mV | 117.8 mV; 129.2 mV | 75.4 mV; 85.1 mV | 127.2 mV; 136.2 mV | `signoff sim signoff/rx.toml op --corner C` |
-| sampler hold swing | >= 300 mV | 363.2 mV | 359.6 mV | 368.7 mV | the same |
-| CTLE pair peaking at 8 GHz at the logic's code | 12 to 16 dB (own window) | 14.39 dB (14.01 before) | 13.32 dB (12.58 before) | 15.58 dB (15.39 before) | `python3 benches/frontend.py --corner C` |
-| front end's PRBS7 eye at the post-amplifier, through the channel | | 605.5 mV, 0.821 UI | 514.2 mV, 0.805 UI | 568.0 mV, 0.820 UI | the same |
+| figure | limit | tt, before -> after | ss | ff |
+|---|---|---|---|---|
+| eye at the DEMUX input (lane) | >= 80 mV, >= 0.5 UI at ss | 478.3 mV, 0.843 UI -> 596.4 mV, 0.833 UI | 391.7 mV, 0.861 UI -> 514.8 mV, 0.820 UI | 429.1 mV, 0.830 UI -> 563.3 mV, 0.826 UI |
+| model's eye width against the transistors' (lane) | <= 5 % (own) | 0.97 -> 1.10 % | 0.58 -> 2.71 % | 0.81 -> 1.14 % |
+| timing margin (model) | >= 0.15 UI at ss | 0.552 -> 0.555 UI | 0.557 -> 0.542 UI | 0.548 -> 0.559 UI |
+| least tail headroom (op; after: over 0.50, 0.55 and 0.60 V input common mode) | >= 0 mV (own) | 113.5 -> 117.8 mV | 43.6 -> 75.4 mV | 119.8 -> 127.2 mV |
+| CTLE pair peaking at 8 GHz at the logic's code (lane) | 12 to 16 dB (own window) | 14.01 -> 14.39 dB | 12.58 -> 13.32 dB | 15.39 -> 15.58 dB |
+| slice current in idle, share of active (idle) | <= 0.5 mA at tt, <= 5 % (own) | 4.02 mA, 32.7 % -> 83.2 uA, 0.68 % | 2.76 mA, 26.2 % -> 104.8 uA, 0.98 % | 5.63 mA, 35.2 % -> 101.9 uA, 0.64 % |
 
-At the crossings the CTLE pair holds 12.44 dB (d) to 15.19 dB (e) and the front-end tails at least
-45.8 mV; the model's timing margin is 0.545 UI at (d) and 0.532 UI at (e), its wake 59 and 35
-words, and the whole transistor lane at (d) gives 0 errors of 128 with an eye of 337.7 mV and
-0.850 UI at the DEMUX input, the model within 2.66 and 2.76 % of it (doc/crossed-corners.md). The before figures are the tables' above.
+The idle figures before come from a run of the idle bench on the tree of 9087a43 at tt and from the
+clean-clone run of 1ee6554 at ss and ff (the bench then printed no share; the share is the idle
+current over the active current it printed). At the crossed corners
+(a) to (e) the CTLE pair holds 12.44 dB (d) to 15.19 dB (e) and the front end's tails at least
+45.8 mV at the three common modes (the interpolator units 9.1 mV at (d)); the model's timing margin
+is 0.545 UI at (d) and 0.532 UI at (e), its wake 59 and 35 words, and the whole transistor lane at
+(d) gives 0 errors of 128 with an eye of 337.7 mV and 0.850 UI at the DEMUX input, the model within
+2.66 and 2.76 % of it (doc/crossed-corners.md, runs on the tree of dea355a, outside CI). The
+CTLE's code was not extended: the top step was placed again (460 Ohm), since ff and (b) to (d)
+calibrate to the same trim codes and the logic could not choose between more codes there; the
+margins at the window's ends are thin (0.44 dB at (d), 0.42 dB at ff).
 
 ### Outside CI
 

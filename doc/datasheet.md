@@ -81,7 +81,7 @@ Byte addresses on the register port. An unaligned address reads 0 and writes not
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of
-commit 72e30d9 (2026-12-21), unless a row names another run, and says whether it comes from the
+commit 6defdca (2026-12-21), unless a row names another run, and says whether it comes from the
 schematic (pre-layout transistors in ngspice on the ASAP7 models, with junction areas and the
 estimated wire loads), the model (the statistical or bit-level model on that corner's block runs),
 the RTL, or the routed layout of the logic. Nothing analog is drawn, so no figure is extracted.
@@ -95,19 +95,19 @@ and the board channel.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel, 16 Gb/s | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 478.3 mV | 391.7 mV | 429.1 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.843 UI | 0.861 UI | 0.830 UI | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 596.4 mV | 514.8 mV | 563.3 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.820 UI | 0.826 UI | schematic, lane |
 | differential return loss, 100 MHz to 8 GHz, calibrated trim | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
-| differential return loss to 10 GHz | >= 10 dB (stretch) | 9.75 dB | 9.22 dB | 10.26 dB | schematic and RTL, rl |
+| differential return loss to 10 GHz | >= 10 dB (stretch) | 9.76 dB | 9.23 dB | 10.27 dB | schematic and RTL, rl |
 | termination per side after calibration, every side of five cases | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
-| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.388 ps | 2.364 ps | 2.615 ps | schematic, pi |
+| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.388 ps | 2.368 ps | 2.615 ps | schematic, pi |
 | interpolator least step (monotonic above 0) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
-| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.545 pJ/bit | 0.446 pJ/bit | 0.742 pJ/bit | schematic, lane |
-| sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.20 mV | | | schematic, offset |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.552 UI | 0.557 UI | 0.548 UI | model with the RTL, model |
+| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.450 pJ/bit | 0.741 pJ/bit | schematic, lane |
+| sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.18 mV | | | schematic, offset |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.555 UI | 0.542 UI | 0.559 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
-| model against transistors, eye height | <= 20 % | 2.86 % | 2.87 % | 0.98 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
+| model against transistors, eye height | <= 20 % | 3.03 % | 2.76 % | 1.36 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
 | channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
 | channel ladder against its vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
 | channel pulse against an FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
@@ -126,36 +126,34 @@ The project holds these figures to rows of its own as well:
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| least tail headroom (VDS less VDSAT), front end and interpolator | >= 0 mV | 113.5 mV | 43.6 mV | 119.8 mV | schematic, op |
-| the same at the input common modes 0.50, 0.55 and 0.60 V, the least over the three (tree 805ded0; the row above is the clean-clone run's, at 0.55 V alone) | >= 0 mV | 117.8 mV | 75.4 mV | 127.2 mV | schematic, op |
+| least tail headroom (VDS less VDSAT), front end and interpolator, the least over input common modes of 0.50, 0.55 and 0.60 V | >= 0 mV | 117.8 mV | 75.4 mV | 127.2 mV | schematic, op |
 | the front end's own tails alone at those common modes (the least over every locked and crossed corner: 45.8 mV, the post-amp at (d) and 0.50 V) | >= 0 mV, aim 40 mV | 129.2 mV | 85.1 mV | 136.2 mV | schematic, op |
-| CTLE pair peaking at 8 GHz over DC at the logic's code, every locked and crossed corner (tree 805ded0; 12.44 dB at (d), 15.19 dB at (e)) | 12 to 16 dB | 14.39 dB | 13.32 dB | 15.58 dB | schematic, frontend |
-| sampler's hold swing | >= 300 mV | 359.3 mV | 351.9 mV | 365.2 mV | schematic, op |
+| CTLE pair peaking at 8 GHz over DC at the logic's code, every locked and crossed corner (crossed: tree 805ded0, 12.44 dB at (d), 15.19 dB at (e)) | 12 to 16 dB | 14.39 dB | 13.32 dB | 15.58 dB | schematic, lane |
+| sampler's hold swing | >= 300 mV | 363.2 mV | 359.6 mV | 368.7 mV | schematic, op |
 | calibration comparator offset, mean + 3 sigma, 40 seeds | <= 5 mV at tt | 3.58 mV | | | schematic, offset |
-| slice current in idle | <= 0.5 mA at tt | 82.1 uA | | | schematic, idle (trees of ee39f8a and 1340c7d) |
-| slice current in idle over the active current | <= 5 % | 0.67 % | 0.94 % | 0.63 % | schematic, idle (trees of ee39f8a and 1340c7d) |
-| phase after a wake less before the idle, on the logic's held code | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic and RTL, idle (trees of ee39f8a and 1340c7d) |
-| DEMUX rotation at a wake | 0 UI | 0 | 0 | 0 | schematic and RTL, idle (trees of ee39f8a and 1340c7d) |
-| outputs broken across an idle (kept, and advanced by the wake advance) | 0 at tt | 0 | | | RTL, idle (trees of ee39f8a and 1340c7d) |
+| slice current in idle | <= 0.5 mA at tt | 83.2 uA | | | schematic, idle |
+| slice current in idle over the active current | <= 5 % | 0.68 % | 0.98 % | 0.64 % | schematic, idle |
+| phase after a wake less before the idle, on the logic's held code | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic and RTL, idle |
+| DEMUX rotation at a wake | 0 UI | 0 | 0 | 0 | schematic and RTL, idle |
+| outputs broken across an idle (kept, and advanced by the wake advance) | 0 at tt | 0 | | | RTL, idle |
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0 % | | | model of the board, channel |
 | antenna violations after detailed routing (no rule in the kit to count against) | 0 | 0 | | | routed layout, flow |
-| the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 1 | 0 | model with the RTL and schematic, lane |
-| the edge samplers' early/late balance at that code (edge_balance) | 0.25 to 0.75 | 0.438 | 0.531 | 0.469 | schematic, lane |
-| the model's eye width against the transistors' (model_width_close) | <= 5 % | 0.97 % | 0.58 % | 0.81 % | model and schematic, lane |
+| the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 0 | 1 | model with the RTL and schematic, lane |
+| the edge samplers' early/late balance at that code (edge_balance) | 0.25 to 0.75 | 0.469 | 0.469 | 0.484 | schematic, lane |
+| the model's eye width against the transistors' (model_width_close) | <= 5 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm | 12 | 5 | 49 | model with the RTL, lane |
+| interpolator code the logic found at 0 ppm | 13 | 5 | 50 | model with the RTL, lane |
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
-| CTLE pair peaking at 8 GHz over DC, at that CTLE code | 14.01 dB | 12.58 dB | 15.39 dB | schematic, lane (clean-clone run, before the third review's front-end repairs; the own row above has the present figures) |
-| rank setup before ck2 falls (data-to-edge gap 0.499, 0.498, 0.497 UI) | 196.9 ps | 177.7 ps | 208.0 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm, peak to peak | 3.42 / 3.99 codes | 2.51 / 3.08 codes | 3.86 / 4.18 codes | model with the RTL, model |
-| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.063 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
-| sampler aperture (10 to 90 %), sensitivity | 30.0 ps, 1.0 mV | 40.0 ps, 2.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
-| interpolator settling after a code step | 215.9 ps | 244.6 ps | 173.6 ps | schematic, lane |
-| twice the distance from the lock point to the nearer wall at 1e-12 (beside the timing margin) | 0.544 UI | 0.550 UI | 0.541 UI | model with the RTL, model |
+| rank setup before ck2 falls (data-to-edge gap 0.502, 0.498, 0.499 UI) | 192.2 ps | 172.0 ps | 203.6 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm, peak to peak | 3.66 / 3.79 codes | 3.09 / 3.28 codes | 3.92 / 3.99 codes | model with the RTL, model |
+| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.059 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
+| sampler aperture (10 to 90 %), sensitivity | 32.0 ps, 1.0 mV | 42.0 ps, 3.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
+| interpolator settling after a code step | 217.1 ps | 246.0 ps | 200.7 ps | schematic, lane |
+| twice the distance from the lock point to the nearer wall at 1e-12 (beside the timing margin) | 0.519 UI | 0.512 UI | 0.546 UI | model with the RTL, model |
 
 ## Energy and power
 

@@ -510,6 +510,17 @@ or a 1e12 ohm shunt from every node to ground each converged to the same point (
 0.69999 V). Fix: the lane's step control carries `.options rshunt=1e12` (1 pA at a volt, far under
 the devices' leakage); the lane deck and the crossing run take it, the sweeps do not.
 
+**The ff lane deck's operating point failed again with clk_buf4's idle gate.** On the tree that
+merged the third review's repairs (the front end's tails on vbl, clk_buf4's headers and clamps on
+idle, clk_div2's reset-gated loads), the ff whole-lane deck stopped before its first step: singular
+matrix at xb4q's noup270 and xdivi's core under KLU, then "timestep too small" at the operating
+point, with the 1e12 ohm shunt. On that deck's operating point alone (ngspice outside the bench), a
+shunt of 1e11, 1e10 or 1e9 ohm, gmin 1e-11 or 1e-10, or SPARSE 1.3 each converged; `.options
+noopiter` did not. Fix: the shunt at 1e11 ohm (7 pA at 0.7 V, still far under the devices'
+leakage); the whole ff lane then ran on the merged tree with every row met (`signoff sim
+signoff/rx.toml lane --corner ff`, schematic: 0 errors of 128, 563.3 mV, 0.826 UI, lock_code_error
+1, balance 0.484, model width 1.14 %).
+
 **Result of the switching points through the channel.** In the clean-clone run of 72e30d9 the
 logic's codes on the model are 12, 5 and 49 at tt, ss and ff, against 12, 4 and 49 (modulo 32)
 from the lane's own eye middle: lock_code_error 0, 1 and 0; the edge DEMUX's balance 0.438, 0.531
