@@ -886,6 +886,13 @@ the bench: 5679 time points and 20786 iterations against 7033 and 24582, the wor
 eye 474.6 mV against 478.3 (-0.8 %), which would move the model's height error by 0.8 points against
 the 0.5 allowed, since the fit run keeps the PWL sources.
 
+**The CTLE fault's patch no longer applied.** The clean-clone run of 6defdca ended SIGNOFF FAIL at
+the faults check alone (40 of 40 rows met, 5 of 6 faults caught): tests/faults/ctle_cap_decimal.patch
+carried the lines around the degeneration capacitor from before the third review's repairs (the
+tails' comments on vbn and 500 Ohm), so its one hunk failed. Fix: the patch renewed on the present
+lines, planting the same bug (2.1p for 210f); every patch in tests/faults/ applies (`patch -p1
+--dry-run`). A circuit change near a planted line now carries a dry run of every patch.
+
 ## Closed loop on transistors (outside CI)
 
 **A counter in d_cosim seemed to count on the clock's falling edges.** A 4-bit counter on the rising
