@@ -267,10 +267,12 @@ The last release was checked by `signoff run signoff/rx.toml --release` on a cle
 rows and four of four faults, in 57 min 16 s; the one stretch row missed (return loss to 10 GHz at
 tt and ss) is printed as a note. Later releases added rows of the project's own: channel_refit and
 flow_antennas, then lock_code_error, edge_balance and model_width_close (above), with a fifth
-planted fault, the lone bit's pulse put back in the model, which model_width_close catches (5.13 %
-at tt; the loop still locks within a code with it, doc/design-notes.md). signoff/pending holds the
-items that signoff does not judge: CI's CPU (below), the model on the second board, and a
-circuit find for the third review's repairs.
+planted fault, the lone bit's pulse put back in the model, which model_width_close catches (10.82 %
+at tt in the run of 6defdca; the loop still locks within a code with it, doc/design-notes.md), then
+idle_current, idle_share and idle_phase_rotation with a sixth, the wake advance dropped in rx_cdr,
+which idle_codes_kept catches (one output broken at tt). signoff/pending holds the items that
+signoff does not judge: CI's CPU (below), the model on the second board, the interpolator's
+unequal steering, clk_buf's duty cycle at (e), and the sampler's offset at (b) to (d).
 
 ## Commands
 
