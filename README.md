@@ -302,39 +302,39 @@ whole sign-off run), and `make cmrange` runs the front end at transmitter common
 
 ### CI's cost
 
-The clean-clone run of 72e30d9 (empty HOME, 8 cores, `signoff run -j 8`) ended SIGNOFF PASS, with
-37 of 37 rows and the five planted faults caught, after 642 pytest tests. It
-took 80 min 27 s and 279.3 CPU-minutes (4.66 CPU-hours, user and system, printed at the end of
-`.ci/run`), against 235.1 for the run of 30c9d4c. It did not run alone: two closed-loop decks and a
-helper's diagnostic runs held 2 to 3 of the 8 cores throughout. Each bench's CPU, from the `cpu_s`
-it prints (its own process and every run it waited for):
+The clean-clone run of 6defdca (empty HOME, 8 cores, `signoff run -j 8`) met 40 of 40 rows after
+663 pytest tests and caught five of the six planted faults; the sixth, the CTLE's capacitor, did
+not apply (its patch held lines from before the third review's repairs) and the run ended SIGNOFF
+FAIL at the faults check alone. The patch was renewed on the present lines and caught at ss by the
+model bench on a patched copy (timing margin 0 UI; doc/design-notes.md). The run took 59 min 46 s
+and 245.6 CPU-minutes (4.09 CPU-hours, user and system, printed at the end of `.ci/run`), against
+279.3 for the run of 72e30d9; a helper's runs held up to 3 of the 8 cores for part of it. Each
+bench's CPU, from the `cpu_s` it prints (its own process and every run it waited for):
 
 | bench | tt | ss | ff | fault | sum |
 |---|---|---|---|---|---|
-| lane (the corner's block runs, 652 to 684 CPU-s with the switching-point run through the channel, and the whole-lane deck, 621 to 686) | 1320 | 1282 | 1379 | 563, 6, 636 | 5186 |
-| model (the block runs taken from the lane bench's run; at tt it makes the PRBS15 run; the fault makes its own at ss) | 74 | 36 | 36 | 379 (ss) | 525 |
-| flow (once; the fault runs it again) | 2743 | | | 2991 | 5734 |
-| idle | 425 | 385 | 447 | | 1257 |
-| pi | 286 | 284 | 312 | 232, 292, 298 | 1704 |
-| term | 328 | 297 | 358 | | 983 |
-| rl | 90 | 82 | 98 | | 270 |
-| offset | 451 | | | | 451 |
-| channel | 132 | | | | 132 |
-| logic | 50 | | | 49 | 99 |
-| op | 6 | 5 | 6 | | 17 |
-| set-up, sizing tables, the channel's build, pytest and signoff's own work (the rest of the total) | | | | | 402 |
-| total | | | | | 16759 (279.3 min) |
+| lane | 1101 | 1051 | 1118 | 477 (ff, model_lone_bit_pulse), 476 (ss, model_lone_bit_pulse), 466 (tt, model_lone_bit_pulse) | 4689 |
+| model | 63 | 31 | 33 |  | 127 |
+| flow | 2233 |  |  | 2650 (tt, sdc_crossing_in_ns) | 4883 |
+| idle | 395 | 364 | 425 | 364 (tt, cdr_drops_wake_advance) | 1548 |
+| pi | 250 | 245 | 262 | 244 (ff, clk_pi_steer_swap), 212 (ss, clk_pi_steer_swap), 216 (tt, clk_pi_steer_swap) | 1429 |
+| term | 294 | 273 | 308 |  | 875 |
+| rl | 87 | 78 | 94 |  | 259 |
+| offset | 383 |  |  |  | 383 |
+| channel | 108 |  |  |  | 108 |
+| logic | 41 |  |  | 34 (tt, termcal_keeps_last_code) | 75 |
+| op | 9 | 7 | 9 |  | 26 |
+| set-up, sizing tables, the channel's build, pytest and signoff's own work (the rest of the total) | | | | | 336 |
+| total | | | | | 14737 (245.6 min, 4.09 CPU-hours) |
 
-Against 30c9d4c's run the new work is the lane's switching-point run through the channel (308 to
-326 CPU-s a corner, in place of the steep-step sweep's 200 to 205) and the lone-bit fault, which
-takes the clean run's block runs and decks from the store and makes the decks again only at tt
-and ff, where its code moved (1205 CPU-s). The flow and its fault took 914 CPU-s more for the same
-work (the same figures), and the interpolator's fault 127 more: the machine was shared. That misses
-the 3.0 CPU-hours asked of issue 14's release and the 3.5 of the CI budget (design review R37), and
-it stands in signoff/pending. The whole-lane deck cost 2.78, 2.72 and 3.01 CPU-s a bit at tt, ss
-and ff (228 bits launched), against 2.48, 2.37 and 2.57 in 30c9d4c's run, on a deck that gained
-only a 1e12 ohm shunt on every node. Each bench's time limit in signoff/rx.toml is 1.5 times its
-CPU at its worst corner, as a 2-core host that gives it one core would need.
+The CTLE fault, not run there, took 379 CPU-s in the run of 72e30d9. Against that run the lane's
+deck starts its clocks while the first bits are in flight (about 8 % of the deck's iterations), the
+idle bench's phase deck runs on the logic's codes at steps up to 5 ps (131 to 155 CPU-s against 92
+at tt), and the wake-advance fault adds an idle run at tt. CI misses the 3.5 CPU-hours of the CI
+budget (design review R37), and it stands in signoff/pending: the flow and its SDC fault take a
+third of it. The whole-lane deck cost 2.04, 1.91 and 2.08 CPU-s a bit at tt, ss and ff (228 bits launched; 2.78, 2.72 and 3.01 in the run of 72e30d9, on a more loaded machine).
+Each bench's time limit in signoff/rx.toml is 1.5 times its CPU at its worst corner, as a 2-core
+host that gives it one core would need.
 
 Issue 14's cuts of CI's CPU held each figure of the clean-clone run of 1ee6554 to a tolerance, in
 the run of 30c9d4c (since then the lane's figures moved with the logic's codes, and the model's with
