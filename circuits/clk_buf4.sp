@@ -17,7 +17,7 @@ noup0 k0 m0 h0 vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pd
 nhead0 h0 idle vdd vdd pmos_slvt l=21n nfin=14 asej={14*aj} adej={14*aj} psej={14*pj} pdej={14*pj} ; 14 fins: header on idle, twice noup0, a static gate
 nclamp0 k0 idle vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; 1 fin: holds k0 low in idle, the header off; a static gate
 nout90 k90 m90 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: k90 and k270 each drive 23 fins of gate, fo11.5
-noup90 k90 m90 h90 vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: m90's load, 6 fins, slows it as m0's 12 do m0: the falling k within 0.3 ps of 1 ui apart (skew 0.19, 0.28, 0.19 ps at tt, ss, ff; benches/demux.py sampling_edges)
+noup90 k90 m90 h90 vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: m90's load, 6 fins, slows it as m0's 12 do m0: the falling k 0.19, 0.28, 0.19 ps off 1 ui apart at tt, ss, ff (benches/demux.py sampling_edges), but the samplers' instants spread 0.89 ps at ss (clean-clone run of 00ffe58, schematic, as read in the fourth design review)
 nhead90 h90 idle vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; 5 fins: header on idle; with noup90 as strong as 2.2 fins alone, the rising k90 1.6 to 1.9 ps ahead of k0's
 nclamp90 k90 idle vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as nclamp0
 nout180 k180 m180 vss vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as nout0

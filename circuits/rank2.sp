@@ -1,6 +1,8 @@
 .subckt rank2 q0 q1 q2 q3 ck4 rst cki ck2 o0 o1 o2 o3 o4 o5 o6 o7 vdd vss
-* all eight outputs move 28.9 to 56.3 ps after cki rises (ff least, ss most, 0.6 fF and wire on
-* each: benches/demux.py chain); the logic takes them on the falling edge of ck2, 250 ps on
+* all eight outputs move 28.9 to 56.3 ps after cki rises with 0.6 fF and wire on each (ff least,
+* ss most: benches/demux.py chain), and 32.4 to 62.1 ps at the lane's own loads (clean-clone run
+* of 00ffe58, schematic, as read in the fourth design review); the logic takes them on the
+* falling edge of ck2, 250 ps on
 * divide by 2
 nc4an c4n ck4 vss vss nmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: a light gate on the demux clock, fo2 6.2 ps (delay_tt.csv)
 nc4ap c4n ck4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as nc4an

@@ -6,7 +6,7 @@ nin2 outp inn sn vss nmos_slvt l=21n nfin={npair} asej={npair*aj} adej={npair*aj
 ntail1 sp bias vss vss nmos_slvt l=21n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={ntail*pj} pdej={ntail*pj} $ on vbl, 2.5 ua/fin at tt: vdsat 0.126 v at (d) against 0.212 v at vbn's 12.5 ua/fin (benches/op.py); 320 fins, 0.8 ma, in the first stage, 344 in the second
 ntail2 sn bias vss vss nmos_slvt l=21n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={ntail*pj} pdej={ntail*pj}
 rdegen sp sn {degen*rscale} $ the code's branches off (g = 3): in the first stage 1 + gm rs/2 = 3.4 with gm 11.1 ms at tt; the second stage takes 460 ohm, so that its top code gives the pair 12.4 db at (d) and 15.6 db at ff, the two ends at r x 0.8 (benches/frontend.py)
-cdegen sp sn {210f*cscale} $ zero 1.8 ghz, pole 6.2 ghz: >= 6 db at 8 ghz holds at ss
+cdegen sp sn {210f*cscale} $ zero 1.8 ghz, pole 6.2 ghz, placed for >= 6 db at 8 ghz at ss; the second stage gives 5.75 db at ss at code 0 (clean-clone run of 00ffe58, schematic, as read in the fourth design review)
 cw_sp sp vss {cwire}
 cw_sn sn vss {cwire}
 
