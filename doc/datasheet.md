@@ -250,9 +250,10 @@ of commits e4a7b98 to 9d27181). Every row met there stayed met, and no margin sh
 | timing margin | ss | 0.452 UI | 0.458 UI |
 
 The figures of these rows are the same in the clean-clone run of 1ee6554 as in the run of 570fa07.
-The cheaper benches of issue 14 moved some of them a little in the run of 30c9d4c (eye 391.8 mV and
-0.860 UI at ss, worst step 2.615 ps at ff, timing margin 0.447 UI at ss; README.md gives each
-figure's tolerance), and the fitted response and the switching points through the channel moved
+The cheaper benches of the clean-clone run of 30c9d4c (architecture section 11.5) moved some of
+them a little (eye 391.8 mV and 0.860 UI at ss, worst step 2.615 ps at ff, timing margin 0.447 UI
+at ss; doc/design-notes.md, Figures of earlier runs, gives each figure's tolerance), and the
+fitted response and the switching points through the channel moved
 the model's figures in the run of 72e30d9 (timing margin 0.557 UI at ss); the doubled-load runs
 were not repeated on this release's benches or model.
 The logic's flow does not depend on the analog wire load. The idle bench, run
