@@ -418,3 +418,157 @@ transmitter, 11.5 the CI budget).
      - medium
      - As R30: the densities changed, not the bias's law.
      - as R30
+
+Fourth round
+------------
+
+A fourth round followed the third review's repairs (the clean-clone run of 6defdca: 40 of 40 rows,
+five of six faults): runs outside CI on a second host (a clean-clone CI of 00ffe58; the lane at tt
+through two more boards of the channel generator's make and through the second board at every
+CTLE code), a review of the plan's section 12, and a read of the netlists and waveforms of that
+clean-clone run. Each finding's state is given in the last column, naming the part of the plan
+that carries it (the architecture's section 12: 12.1 CI on a 2-core host, 12.2 benches that take
+any board, 12.3 the equaliser trained on its channel, 12.4 margin scan, patterns, clocks and
+jitter).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - R45
+     - The lane and model benches share block runs and the lane's deck through a store under
+       build/blockruns, keyed by a digest of their inputs; the lone-bit fault changes model/,
+       outside the digest, so its reruns took the clean run's block runs (466 to 477 CPU-s
+       against 1101).
+     - high
+     - Benches share no results and write no cache: each bench makes every run it reads.
+     - open: being built, section 12.1
+   * - R46
+     - The lane bench stops in its block runs ("the model's trace needs bits past the run's") on
+       two more boards and on the second board at CTLE codes 0, 2 and 3: the crossing run writes
+       too few bits for what crossing_points reads. With six more bits both boards run, 0 errors
+       of 128, the model within 4.0 and 1.1 % in width.
+     - high
+     - Every bench's bit count derived from what its readings need; a test on boards of other
+       delays.
+     - open: section 12.2
+   * - R47
+     - 4.09 CPU-hours (6defdca) is at least 123 minutes on two cores against CI's 120; the faults
+       take 5500 CPU-s (the SDC fault reruns the flow, the lone-bit fault the lane at three
+       corners); removing R45's store adds about 1000 CPU-s; a CPU-hour is not a host-free
+       figure.
+     - high
+     - A budget for every bench; each fault aimed at a row of one corner on a short bench; the
+       landing shown by a clean-clone run confined to two cores.
+     - open: being built, section 12.1
+   * - R48
+     - Adapting on the model needs a response at each of eight CTLE codes (about 270 CPU-s a
+       corner) where one code is fitted today, and the switching-point run depends on the code.
+     - high
+     - One fit run that steps the code every stretch of bits, fitted piecewise; the
+       switching-point run at the adapted code; the every-code sweep on transistors outside CI.
+     - open: section 12.3
+   * - R49
+     - A low CTLE code by resistance alone raises stage 2's DC gain from 1.27 to about 3.8 and
+       cuts its linear input from +-0.32 to +-0.105 V while stage 1 delivers +-0.21 V.
+     - high
+     - Code the degeneration capacitor and hold the resistance; state each code's linear range
+       and the fit's residual there.
+     - open: section 12.3
+   * - R50
+     - A margin scan on the manual code stops the integral path: at +-200 ppm a 64-word count
+       sweeps 13 codes of the 17.3-code opening at ss; the checker counts nothing out of sync,
+       so an offset with 1 to 5 errors a word reads error-free.
+     - high
+     - The offset added to the phase accumulator once, the integral path kept; words out of sync
+       count as errored; the offset taken out and lock awaited.
+     - open: section 12.4
+   * - R51
+     - At an end code the adaptation's votes never reverse and the time-out restores the start
+       code; rx_termcal writes ctle_g every clk_ref cycle, so calibration puts the trim's code
+       back.
+     - medium
+     - Keep the end code with a flag; the adapted code in a register calibration does not
+       drive; adapt again after calibration; a logic-bench case for each.
+     - open: section 12.3
+   * - R52
+     - The README (371 lines) carries the figures of eight earlier runs and how each moved; the
+       design notes (1049 lines) run to whole pages a note.
+     - low
+     - The README as a reference manual; the history of figures in the design notes; each note a
+       failure, its cause, its fix and its run, in a few lines.
+     - open: being built beside section 12.1 (README.md, doc/design-notes.md)
+   * - R53
+     - On the second board at tt, CTLE codes 2 and 3: the logic locks on the model at code 13
+       while the transistors' eye middle gives 60 (lock_code_error 15); 32 errors in 128 bits
+       through an eye of 0.375 and 0.346 UI; the model 42 to 54 % off in width.
+     - high
+     - The model of section 12.3 held on the second board at every code the adaptation visits;
+       lock_code_error on that board.
+     - open: section 12.3
+   * - R54
+     - On the second board's model at code 2 the loop declares lock with its data samplers on the
+       crossings (code 13, balance 0.500, 32 errors in 128 bits on transistors); nothing
+       confirms a lock. The transistors' own loop locks at 28 (closed loop, outside CI).
+     - high
+     - Accept a lock only after the checker syncs and counts no error over a stated count of
+       words; otherwise restart half a UI away and count the retry; a logic-bench case.
+     - open: section 12.3
+   * - R55
+     - The response is fitted on the lane's own PRBS7 bits, so every model-against-transistor
+       row is in sample; the PRBS15 stretch at tt (1.72 %) is the only out-of-sample check (2.77
+       and 0.28 % at ss and ff outside CI on 00ffe58; 33.7 % on the second board).
+     - high
+     - Fit on a pattern the lane does not send (a PRBS15 stretch); the PRBS15 check at tt, ss and
+       ff.
+     - open: being built, section 12.1
+   * - R56
+     - The front end runs compressed: on a long run at ss the chain sits 5.1 dB below its
+       small-signal gain and the post-amplifier steers 84.5 % of its tail to one side; every
+       eye-middle sample lies outside its 0.5 Vppd linear range.
+     - high
+     - The long-run level at the DEMUX input near 150 mV; CTLE1's input devices saturated at full
+       swing; the model tested out of sample at 0.3 and 1.0 Vppd.
+     - open: section 12.3
+   * - R57
+     - The op bench holds both pads at the common mode: with signal at ss the low-side tails keep
+       48.6, 51.3 and 66.6 mV against 144.5, 94.7 and 85.8 mV in the op row; at 0.50 V CTLE1
+       would keep about 5 mV (an estimate).
+     - medium
+     - The op bench solves with the transmitter at both full-swing levels at each common mode.
+     - open: section 12.3
+   * - R58
+     - The bench clocks (0.40 to 0.70 V, above the 0.665 V supply at ss, ideal quadrature, 50 ps
+       ramps) are chosen to suit the interpolator, and the datasheet specifies no clock port.
+     - medium
+     - Specify the clock port; the pi bench and a lane at 25 and 50 ps edges, vdd - 0.15 V and
+       +-1 ps of I/Q error.
+     - open: section 12.4
+   * - R59
+     - The compared bits carry the all-ones start: at ss bit k less bit k + 127 is +0.6 to
+       +6.2 mV for k = 40 to 59, and crossings move up to +-0.92 ps a PRBS period later, while
+       switching points and the lock are quoted to 0.01 ps.
+     - low
+     - A whole PRBS7 period before the first fitted or compared bit, or the residue measured and
+       stated beside the figures it bounds.
+     - open: being built, section 12.1
+   * - R60
+     - 90 % of the slice's current at tt is static (11.24 mA with the clocks stopped against
+       12.43 mA); clk_div2's synchroniser is 12 of the dividers' 16 latches, clocked at 8 GHz to
+       hold a level; the edge rank's toggle drives a bare wire.
+     - low
+     - Clock the synchroniser only until release; an edge rank without the divider.
+     - open: later, in no section of the plan yet
+
+The same round listed device and document comments that the runs contradict. Corrected, each
+citing the clean-clone run of 00ffe58 (schematic) as the round read it: rx_ctle's degeneration
+capacitor (the second stage gives 5.75 dB at 8 GHz at ss at code 0, not 6 dB or more), rank2's
+header (32.4 to 62.1 ps at the lane's loads beside 28.9 to 56.3 ps at the chain run's), clk_buf4's
+noup90 (the samplers' instants spread 0.89 ps at ss), and README.md's block diagram (every CTLE
+tail on vbl; vbn feeds term_replica alone) and the sampler's aperture (up to 42.0 ps at ss). Open:
+clk_buf's nckp_n, "evens the rise and fall" (6.83 and 4.14 ps at tt).
