@@ -371,8 +371,9 @@ transmitter, 11.5 the CI budget).
      - Block runs, the lane deck, the interpolator bench and the idle decks cut with every figure
        held to a stated tolerance; a bench-by-bench CPU table in README.md.
      - open: 3.92 CPU-hours in the clean-clone run of 30c9d4c on this machine, from 5.42 in
-       1ee6554's (README.md's CPU table; signoff/pending); the lane deck 2.37 to 2.57 CPU-s a bit,
-       the block runs 564 to 603 CPU-s a corner, made once a corner
+       1ee6554's (doc/design-notes.md, Figures of earlier runs; signoff/pending); the lane deck
+       2.37 to 2.57 CPU-s a bit, the block runs 564 to 603 CPU-s a corner, made once a corner;
+       carried on by R47
    * - R38
      - The flow bench never read the antenna report.
      - low

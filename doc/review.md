@@ -51,7 +51,7 @@ R54 and R56 to R58 wait for sections 12.2 to 12.4, and R60 for a later part.
 | R34 the logic bench's case against its netlists | every parameter file names the digest of the files that make it (`made_from`); `make case` renews tests/cases/model_tt.json | tests/test_logic.py fails when the case's digest is not the present files' | |
 | R35 no timed test | the model bench prints a model word's cost (`model_word_cpu_us`) | 346 to 387 us in the clean-clone run of 30c9d4c with every core busy, 200 us at tt run alone; no test in tests/ asserts on a time | |
 | R36 rebuilt check on any host | channel/board_fit.csv committed, board.sp written from it and compared byte for byte; a fresh fit held to the committed one's S21 (own row channel_refit, <= 0.1 %) | 0 % on this host; in a trial outside CI 0.000455 % (Haswell kernel), 0.000451 % (Prescott) and 0.000158 % (Haswell with AVX-512 off), the sizing tables the same to the byte under each (doc/design-notes.md) | |
-| R37 CI's CPU | block runs, the lane deck, the interpolator bench, the idle decks and the flow cut; the block runs kept and shared by the lane and model benches | 3.92 CPU-hours and 66 min 9 s on 8 cores (clean-clone run of 30c9d4c); each bench's share in README.md | 3.0 CPU-hours not met on this host (signoff/pending) |
+| R37 CI's CPU | block runs, the lane deck, the interpolator bench, the idle decks and the flow cut; the block runs kept and shared by the lane and model benches (a store that R45 removes) | 3.92 CPU-hours and 66 min 9 s on 8 cores (clean-clone run of 30c9d4c); 4.09 in the run of 6defdca, each bench's share in doc/design-notes.md (Figures of earlier runs) | 3.0 CPU-hours not met on this host (signoff/pending); carried on by R47 |
 | R38 antenna report | the flow bench reads the check after detailed routing (own row flow_antennas) | 0 violations; the kit's LEFs carry no antenna rule, so the count is 0 by construction (antenna_rule_layers 0 printed beside it) | |
 | R39 documents | README.md and doc/datasheet.md | the bench transmitter's 0.6 Vppd stated into a matched 100 Ohm load (1.2 V open circuit); the model's extra width stated by corner (0.093, 0.053, 0.101 UI); doc/eye_tt.png redrawn from a named run | |
 | R45 benches share no results | each bench makes every run it reads; no store under build/ | the lone-bit fault's reruns read the clean run's block runs from the store (466 to 477 CPU-s against 1101 at tt; clean-clone run of 6defdca) | being built: architecture section 12.1 |
