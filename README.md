@@ -138,7 +138,7 @@ The plots name their runs:
 
 | plot | command | run, source |
 |---|---|---|
-| doc/channel_loss.png | `python3 benches/channel.py --plot doc/channel_loss.png` | model of the board |
+| doc/channel_loss.png | `python3 benches/channel.py --plot doc/channel_loss.png` | commit ecaf207, model of the board (both models' loss) |
 | doc/eye_tt.png | `python3 benches/lane.py --corner tt --plot doc/eye_tt.png` | tree of 953c8ad, schematic, 128 bits at code 13 (482.5 mV, 0.846 UI then) |
 | doc/bathtub_ss.png | `python3 benches/lane.py --corner ss --stop model --bathtub doc/bathtub_ss.png`; the model bench draws it now (`--bathtub PATH`) | commit b230063, model (0.455 UI then, on the lone-bit model) |
 | doc/training_trace.png | `python3 benches/logic.py --plot doc/training_trace.png` | commit b340ccb, model with the RTL |
@@ -233,7 +233,7 @@ columns, filled from the final clean-clone run of this release, name their host.
 | fault model_lone_bit_pulse, model at tt | 320 | - | | | - |
 | fault ctle_cap_decimal, model at ss | 320 | | - | | - |
 | fault cdr_drops_wake_advance, idle at tt | 380 | - | | | - |
-| fault clk_pi_steer_swap, pi | 250 | - | - | - | - |
+| fault clk_pi_steer_swap, pi at one corner | 250 | | | | - |
 | fault termcal_keeps_last_code, logic | 45 | - | | | - |
 | set-up, sizing tables, the channel's build, pytest and signoff's own work | 300 | | | | - |
 | total | 10770 (2.99 CPU-hours) | | | | - |
