@@ -187,12 +187,13 @@ term_replica's switches and legs carry rx_term's size over four and their share 
 
 **Comments contradicted again (fourth design review).** rx_ctle's degeneration capacitor claimed 6
 dB or more at 8 GHz at ss, rank2's header 28.9 to 56.3 ps, clk_buf4's noup90 falling phases within
-0.3 ps, and the README's diagram vbn for the first CTLE stage and an aperture of 22 to 40 ps. Cause:
-each was read on another run or load (the chain run's loads, the clock buffer's own pins) or before
-the tails moved to vbl. Fix: each now gives the clean-clone run of 00ffe58 as the fourth review read
-it: 5.75 dB for the second stage at ss at code 0, 32.4 to 62.1 ps at the lane's loads, the
-samplers' instants 0.89 ps apart at ss, every CTLE tail on vbl (vbn feeds term_replica alone), and
-42.0 ps at ss. Open: clk_buf's nckp_n, "evens the rise and fall", against 6.83 and 4.14 ps at tt.
+0.3 ps, and the README's diagram vbn for the first CTLE stage and an aperture of 22 to 40 ps. Cause,
+as for R33: each figure came from an earlier run or another load (rank2's from the chain run's, the
+phases' from the buffer's outputs) and was not read again. Fix: each now gives the clean-clone run
+of 00ffe58 as the fourth review read it: 5.75 dB for the second stage at ss at code 0, 32.4 to 62.1
+ps at the lane's loads, the samplers' instants 0.89 ps apart at ss, every CTLE tail on vbl (vbn
+feeds term_replica alone), and 42.0 ps at ss. Open: clk_buf's nckp_n, "evens the rise and fall",
+against 6.83 and 4.14 ps at tt.
 
 **The sampler's offset is over its budget at (b) to (d) (design review R32).** The 40-seed offset
 bench reads 3 sigma 10.2 to 10.5 mV at (b) to (d) against the 10 mV the decision band budgets
@@ -312,9 +313,9 @@ edge instant.
 
 **The edge samplers read late at ss and ff.** With the fitted response the logic's codes were 13, 7
 and 55 against 12, 4 and 54 from the lane's eye middle, balance 0.484, 0.969 and 1.000 (lane bench,
-94e07fc). Causes: the sampler is not linear (its window at ss is 40 ps wide on a 40 mV step and 12 ps
-on a 400 mV step), and the switching point taken on steep over-equalised steps grows from -1.0 ps at
-tt to -8.75 ps at ff. Mended by the switching point through the channel (below).
+94e07fc). Causes: the sampler is not linear (its window at ss is 40 ps wide on a 40 mV step and 12
+ps on a 400 mV step), and the switching point taken on steep over-equalised steps grows from -1.0 ps
+at tt to -8.75 ps at ff. Mended by the switching point through the channel (below).
 
 **A run through the channel at one code bounded the switching point from one side only.** Held at
 one code, every transition of the ss run read late. Fix: the transmitter's UI is longer by
@@ -326,15 +327,15 @@ CPU-s a corner; with the lane's step control and pulse clocks from 1 ns before t
 326 CPU-s, against 200 to 205 for the sweep it replaces.
 
 **The offset that matched most readings left the model's edges early.** At ss the logic's code
-became 6 with a balance of 0.781 where the model read 0.59. Causes: the fit run's stand-in DEMUX load
-(crossings 0.77 ps earlier at ss with the DEMUX itself), the sweeps' smooth clocks crossing 0.36 to
-0.83 ps before the lane's pulse clocks, and a sampler that decides on more than the sign at one
-instant. Fix: each side's point is fitted on the model's own response at the offset where it calls
-as many transitions early and late as the samplers do, taken from the sweeps' crossings. In the
-clean-clone run of 72e30d9 the logic's codes were 12, 5 and 49 against 12, 4 and 49 from the lane's
-eye middle (lock_code_error 0, 1 and 0), the edge balance 0.438, 0.531 and 0.469, and the model's
-width 0.97, 0.58 and 0.81 % from the transistors' (lane bench); the two sides' points differ by 0.00,
-0.50 and -0.49 ps (switching_sides_ps), which the model bench leaves out.
+became 6 with a balance of 0.781 where the model read 0.59. Causes: the fit run's stand-in DEMUX
+load (crossings 0.77 ps earlier at ss with the DEMUX itself), the sweeps' smooth clocks crossing
+0.36 to 0.83 ps before the lane's pulse clocks, and a sampler that decides on more than the sign at
+one instant. Fix: each side's point is fitted on the model's own response at the offset where it
+calls as many transitions early and late as the samplers do, taken from the sweeps' crossings. In
+the clean-clone run of 72e30d9 the logic's codes were 12, 5 and 49 against 12, 4 and 49 from the
+lane's eye middle (lock_code_error 0, 1 and 0), the edge balance 0.438, 0.531 and 0.469, and the
+model's width 0.97, 0.58 and 0.81 % from the transistors' (lane bench); the two sides' points differ
+by 0.00, 0.50 and -0.49 ps (switching_sides_ps), which the model bench leaves out.
 
 **The lane deck's operating point failed at tt, code 12.** A singular matrix at xslice.kq180 under
 KLU at reltol 2e-3. Fix: `.options rshunt=1e12` in the lane's step control.
@@ -406,8 +407,8 @@ preamplifier's 25 kOhm loads and the pair's Miller capacitance were too slow for
 period. Half the load at twice the current fixed it.
 
 **The comparator's preamplifier had no gain at (c).** The slvt pair sat in triode at 0.22 V input
-(gain 0.6). An lvt pair with 10 kOhm loads gives 3.9 to 6.5, and a 64-fin StrongARM pair with
-16-fin cross pairs brought the 3 sigma offset from 4.08 to 3.58 mV (benches/offset.py, 40 seeds, tt).
+(gain 0.6). An lvt pair with 10 kOhm loads gives 3.9 to 6.5, and a 64-fin StrongARM pair with 16-fin
+cross pairs brought the 3 sigma offset from 4.08 to 3.58 mV (benches/offset.py, 40 seeds, tt).
 
 **The offset bench stopped with "time step too small".** The comparator's NOR latch started
 metastable at a 5 ps largest step. The latch starts set and the largest step is 1 ps.
@@ -422,9 +423,9 @@ read 1. The trip is 50.46 Ohm a side in the replica's terms, from its DC margins
 corners and both ends of the common-mode range.
 
 **The calibration transient stopped on "timestep too small" around the comparator.** Trapezoidal
-steps of 10 ps, a bias starting at time zero and a metastable NOR latch (q and qb at 0.349 V) stalled
-ngspice. It runs with gear, a tight charge tolerance, the bias on from the operating point and the
-latch set; every case at the eight corners ran the first time.
+steps of 10 ps, a bias starting at time zero and a metastable NOR latch (q and qb at 0.349 V)
+stalled ngspice. It runs with gear, a tight charge tolerance, the bias on from the operating point
+and the latch set; every case at the eight corners ran the first time.
 
 **The calibration transient cost 70 to 120 CPU-s and the term bench five of them.** The +5 and -5 mV
 comparators now decide on the nominal run's replica and the reset wait is 4 cycles (margins moved
@@ -470,9 +471,10 @@ reset on rsti some 300 ps later: 0.722 ns at tt.
 **The gated clk_buf4 skewed its sampling edges.** The headers and k0's dummy slowed k0 and k180: the
 falling phases lay 0.86 ps apart at tt against 0.50 before (benches/demux.py sampling_edges). 4-fin
 output PMOS with a 5-fin header on k90 and k270 give 0.19, 0.28 and 0.19 ps at tt, ss and ff. Not
-mended: the rising k90 and k270 lead k0's by 1.6 to 1.9 ps, the block runs' sampler skew is +-0.46 ps
-at tt against +-0.29 ps (make case, 1340c7d), and the samplers' instants spread 0.89 ps at ss in the
-clean-clone run of 00ffe58 (fourth design review). The output stages are to be sized on both edges.
+mended: the rising k90 and k270 lead k0's by 1.6 to 1.9 ps, the block runs' sampler skew is +-0.46
+ps at tt against +-0.29 ps (make case, 1340c7d), and the samplers' instants spread 0.89 ps at ss in
+the clean-clone run of 00ffe58 (fourth design review). The output stages are to be sized on both
+edges.
 
 **clk_buf's duty-cycle error is 2.47 ps at (e), against 2 ps.** Both outputs stay high up to 2.4 ps
 too long near a quadrant's end at (e). A 9-fin output n read 1.56 ps at (e) but 2.98 ps at ss and
@@ -545,8 +547,8 @@ with two closed-loop runs.
 
 **The whole-lane deck ran the slice fully clocked while its first bits were in flight.** The bench
 clocks started at 0 though the first comparable bit reaches the samplers about 5 ns later. Fix: the
-clocks start 2 ns late, a whole number of clk_ref periods (`signoff sim signoff/rx.toml lane`, 9087a43
-before, 686195c after, two at a time on two cores):
+clocks start 2 ns late, a whole number of clk_ref periods (`signoff sim signoff/rx.toml lane`,
+9087a43 before, 686195c after, two at a time on two cores):
 
 | corner | time points | iterations | deck CPU-s |
 |---|---|---|---|
@@ -576,17 +578,17 @@ inputs apart from outputs, each vector most significant bit first, so the wrappe
 315 ns before acquisition at the reset values. The wrapper sets the bias wait to 2, the trim wait to
 0 and a 2-word alignment window (129 ns) and stops AFTER_WORDS word clocks after lock.
 
-**ngspice lowered its truncation tolerance for the whole lane.** With any XSPICE device ngspice takes
-trtol from 7 to 1 for every device. The deck sets `xtrtol=7`, and the bench fails when the log does
-not say so.
+**ngspice lowered its truncation tolerance for the whole lane.** With any XSPICE device ngspice
+takes trtol from 7 to 1 for every device. The deck sets `xtrtol=7`, and the bench fails when the log
+does not say so.
 
 **The ff deck stopped on a time step of 6e-24 s at 80.195 ns.** Two ff runs (trees fcd563e and
-6ccbe60) stopped there, "trouble with node rxp", as rank2's first bytes reached the logic. Trials
-on tree ec01e18 showed neither the bridges, d_cosim nor the DEMUX events in it (the logic's outputs
-replayed as 20 ps ramps stopped alike), and the failing points follow the Q clock's corner breakpoint at
-80.1875 ns; with the bench clocks as behavioural trapezoids (lib/clocks.py smooth) the deck ran on.
-Why Newton fails there was not found. Fix: the closed loop drives smooth bench clocks at every
-corner; `benches/closedloop.py --until NS` keeps the vectors and events for such a stop.
+6ccbe60) stopped there, "trouble with node rxp", as rank2's first bytes reached the logic. Trials on
+tree ec01e18 showed neither the bridges, d_cosim nor the DEMUX events in it (the logic's outputs
+replayed as 20 ps ramps stopped alike), and the failing points follow the Q clock's corner
+breakpoint at 80.1875 ns; with the bench clocks as behavioural trapezoids (lib/clocks.py smooth) the
+deck ran on. Why Newton fails there was not found. Fix: the closed loop drives smooth bench clocks
+at every corner; `benches/closedloop.py --until NS` keeps the vectors and events for such a stop.
 
 **The Makefile's closed-loop printout overwrote ngspice's log.** Both wrote closedloop.log. The
 printout goes to closedloop.out.
@@ -603,14 +605,15 @@ run on tree d091eb3, released at 11, locked at 4. Figures of the runs in Figures
 **The model does not hold on the second board.** Its eye is 41.19, 34.97 and 50.54 % wider than the
 transistors' at tt, ss and ff (0.576 against 0.408 UI at tt; `make board2`, trees 0a254be and
 e387410), against 0.64 % on the first board at tt on the same tree; the fit leaves 24 to 29 mV rms.
-Causes, seen in the block runs at tt through exploration scripts that are not committed: the echo between the board's ends returns about 27 UI after the main
-cursor, past the fit's 24 bits of memory (30 bits bring the width error to 27.6, 21.9 and 31.5 %,
-40 bits to 22.0, 16.3 and 25.8 %); and the front end, over-equalised on this board at the trim's
-CTLE code, runs in large signal. With 30 bits of memory the fit leaves 25 mV rms at tt but 2.9 mV at
-a quarter of the swing, and fits of 3 to 7 bits of history and 24 to 56 bits of memory on a 760-bit
-PRBS15 run left 14.6 to 26.7 mV rms on their own bits and 20.3 to 30.7 mV on 170 held out. Not mended: a longer memory would move
-the first board's figures, and the model's form on other boards is the work of the architecture's
-section 12.3 (design review R53). channel/README.md has the bench figures on this board.
+Causes, seen in the block runs at tt through exploration scripts that are not committed: the echo
+between the board's ends returns about 27 UI after the main cursor, past the fit's 24 bits of memory
+(30 bits bring the width error to 27.6, 21.9 and 31.5 %, 40 bits to 22.0, 16.3 and 25.8 %); and the
+front end, over-equalised on this board at the trim's CTLE code, runs in large signal. With 30 bits
+of memory the fit leaves 25 mV rms at tt but 2.9 mV at a quarter of the swing, and fits of 3 to 7
+bits of history and 24 to 56 bits of memory on a 760-bit PRBS15 run left 14.6 to 26.7 mV rms on
+their own bits and 20.3 to 30.7 mV on 170 held out. Not mended: a longer memory would move the first
+board's figures, and the model's form on other boards is the work of the architecture's section 12.3
+(design review R53). channel/README.md has the bench figures on this board.
 
 ## Figures of earlier runs
 
@@ -687,7 +690,8 @@ The whole-lane deck cost 2.04, 1.91 and 2.08 CPU-s a bit at tt, ss and ff (228 b
 against 2.78, 2.72 and 3.01 in the run of 72e30d9 on a more loaded host.
 
 **The plots' own figures.** doc/eye_tt.png (tree 953c8ad, code 13): 482.5 mV, 0.846 UI.
-doc/bathtub_ss.png (commit b230063, the lone-bit model before the CTLE's degeneration code): 0.455 UI.
+doc/bathtub_ss.png (commit b230063, the lone-bit model before the CTLE's degeneration code): 0.455
+UI.
 
 **The loop closed on transistors** (`make closedloop`, schematic with the RTL, one core each, 10
 words compared after lock with 0 errors in 320 bits and 0 checker errors in every run):
@@ -709,8 +713,8 @@ doc/closedloop.png draws the ff run and the ss run on the present model.
 (a) to (e) on the tree that became e4a7b98, and op, frontend and rl again after the third review's
 repairs on a17aee5. Least margins: the interpolator's tail headroom 9.1 mV at (d), the return loss
 10.85 dB at (e), the termination 53.38 Ohm at (a) with +5 mV of comparator offset; the CTLE pair
-12.44 dB (d) to 15.19 dB (e); the front end's eye at (d) 347.3 mV (203.2 before). On tree dea355a the
-model's timing margin is 0.545 UI at (d) and 0.532 UI at (e), and the whole lane at (d) gives 0
+12.44 dB (d) to 15.19 dB (e); the front end's eye at (d) 347.3 mV (203.2 before). On tree dea355a
+the model's timing margin is 0.545 UI at (d) and 0.532 UI at (e), and the whole lane at (d) gives 0
 errors of 128 with 337.7 mV and 0.850 UI, the model within 2.66 and 2.76 %.
 
 **The input common-mode range** (`make cmrange`, 127 bits, trim nearest 50 Ohm): the front end's eye
