@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup tools build tables channel case lane model logic op pi flow crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
+.PHONY: setup tools build tables channel case lane model logic op pi flow sta crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
 
 setup: build/.setup
 
@@ -58,6 +58,11 @@ pi: setup tools
 # rx_logic through the stock flow, and the routed block's picture for doc/
 flow: setup tools
 	$(PYTHON) benches/flow.py --image doc/rx_logic_routed.png
+
+# rx_logic synthesised by the flow's synthesis step and timed by OpenSTA before placement, at the
+# kit's slow and fast libraries
+sta: setup tools
+	$(PYTHON) benches/sta.py
 
 # outside CI: each block's shortest bench at the crossings, into doc/crossed-corners.md;
 # CROSSED="tt ss ff a b c d e" adds the locked corners
