@@ -140,7 +140,8 @@ def corner_slacks(text, corners=CORNERS):
 
 
 def corner_power(text, corners=CORNERS):
-    """{corner: total power in W} from the final report's report_power of each corner."""
+    """{corner: total power in W} from rx_logic.tcl's report_power of each corner, made in the
+    final report on its extracted parasitics."""
     found = {}
     corner = None
     for line in text.splitlines():
@@ -197,7 +198,7 @@ def main():
         violations = route_violations(read_report(reports / "5_route_drc.rpt"))
         antenna_nets, antenna_pins, rules = antenna_check(reports)
         slacks = corner_slacks(read_report(reports / "6_corners.rpt"))
-        power = corner_power(read_report(reports / "6_finish.rpt"))
+        power = corner_power(read_report(reports / "6_power.rpt"))
         metrics = json.loads(read_report(logs / "6_report.json"))
         cells = metrics["finish__design__instance__count__stdcell"]
         area = metrics["finish__design__instance__area__stdcell"]

@@ -34,3 +34,10 @@ export POST_FINAL_REPORT_TCL = $(FLOW_ROOT)/rx_logic.tcl
 # to the byte); the other arguments are those the stock flow gives this design (its default of
 # 64 iterations, verbose 1, a DRC report every 5 iterations)
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# the stock flow's metric reports after each step (timing paths, clock skew, design rules and
+# power at both corners) are read by nothing here: skipped at every step. In a trial they cost
+# about 220 CPU-s, 97 of them after the clock tree, and the routed design came out the same to
+# the byte without them. rx_logic.tcl makes what the bench reads of the final one: the power at
+# each corner and the cells' count and area
+export SKIP_REPORT_METRICS = 1

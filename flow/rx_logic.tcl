@@ -46,4 +46,17 @@ if {![file exists $::env(RESULTS_DIR)/6_final.odb]} {
   puts $file "antenna rules on $ruled of $layers routing layers"
   puts $file "gate area on $gated of $pins input pins of the cells used"
   close $file
+
+  # the stock flow's metric reports are skipped at every step (SKIP_REPORT_METRICS); of the
+  # final one the bench reads the power at each corner and the cells' count and area, made here
+  # on the final report's extracted parasitics
+  set name $::env(REPORTS_DIR)/6_power.rpt
+  close [open $name w]
+  foreach corner $::env(CORNERS) {
+    set file [open $name a]
+    puts $file "Corner: $corner"
+    close $file
+    report_power -corner $corner >> $name
+  }
+  report_design_area_metrics
 }

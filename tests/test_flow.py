@@ -120,3 +120,16 @@ def test_antenna_check_of_a_run(tmp_path):
     (tmp_path / "6_antenna_rules.rpt").write_text(RULES_ASAP7)
     (tmp_path / "drt_antennas.log").write_text("")
     assert flow.antenna_check(tmp_path) == (0, 0, (0, 10, 0, 179))
+
+
+# flow_power.rpt is rx_logic.tcl's power report of the routed rx_logic (the final report step of
+# the flow bench's run of 00ffe58, rerun with the metric reports skipped)
+def test_power_report_of_the_hook():
+    assert flow.corner_power(read("flow_power.rpt")) == {"slow": 1.22e-3, "fast": 1.95e-3}
+
+
+def test_power_report_without_its_total_fails():
+    text = "\n".join(line for line in read("flow_power.rpt").splitlines()
+                     if not line.startswith("Total"))
+    with pytest.raises(flow.FlowError):
+        flow.corner_power(text)
