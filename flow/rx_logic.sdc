@@ -18,9 +18,11 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# rank2 launches d and e on ck2's rise; the gearbox takes them on the fall
+# rank2 launches d and e on ck2's rise; the gearbox takes them on the fall. Least 28.9 ps (ff,
+# the DEMUX chain run's loads), most 62.1 ps (ss at the whole lane's own loads, clean-clone run of
+# 00ffe58, schematic, as read in the fourth design review; the chain run's 56.3 ps fell short)
 set_input_delay -clock ck2 -min 28.9 [get_ports {d[*] e[*]}]
-set_input_delay -clock ck2 -max 56.3 [get_ports {d[*] e[*]}]
+set_input_delay -clock ck2 -max 62.1 [get_ports {d[*] e[*]}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs]
 set_load 4 [all_outputs]

@@ -150,7 +150,7 @@ range. flow/rx_logic.sdc is in ps and fF:
 |---|---|
 | clk_ref, ck2 | 2000 ps and 500 ps at their ports |
 | clk_word | ck2 divided by four on its falling edges, made on the gate's output |
-| d, e | 28.9 ps least and 56.3 ps most after ck2 rises at the port (rank2 at ff and ss, benches/demux.py chain) |
+| d, e | 28.9 ps least (rank2 at ff, benches/demux.py chain) and 62.1 ps most (ss at the whole lane's loads, clean-clone run of 00ffe58) after ck2 rises at the port |
 | cmp | 0 to 400 ps after clk_ref at the port |
 | register port, analog controls, word, pi_t, pi_s | 0 to 400 ps, counted from the mean clock arrival at the registers once the tree is built |
 | rst_n, idle_req | at most 500 ps, no hold check (synchronised) |
