@@ -33,7 +33,10 @@ SAMPLER_RANGE = 40e-3  # the row's limit: a flip outside is a failure
 SAMPLER_BISECTIONS = 8  # 80 mV / 2^8: brackets of 0.31 mV
 SAMPLER_CLOCK_DELAY = 30e-12
 SAMPLER_READ = 110e-12  # after the clock's fall, inside the 125 ps hold
-SAMPLER_STEP = 0.5e-12
+# largest step: 1 ps gave every seed's decisions of 0.5 ps at tt (the same offsets to 1 uV) for
+# 298 against 327 CPU-s of the whole bench; 2 ps moved some seeds' flips by a bracket (mean
+# + 3 sigma 9.194 against 9.182 mV)
+SAMPLER_STEP = 1e-12
 
 # cal_cmp: both inputs behind the replica's highest source impedance, at the middle of its range
 COMPARATOR_RANGE = 10e-3  # twice the row's limit
