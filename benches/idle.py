@@ -204,10 +204,18 @@ def core_lines(bench, en, title):
     """The bias and what it feeds on the clock chain: rx_bias on en (logic_source arguments),
     the slice's other tails, and the data side's interpolator core at CODE with its clk_buf
     held in idle (Bench.data_side's first two blocks and their wires); the dividers and the
-    DEMUX lane behind clk_buf, which idle and div_rst hold still, are left out."""
+    DEMUX lane behind clk_buf, which idle and div_rst hold still, are left out.
+
+    The bench clocks are behavioural sources of the same trapezoids (clocks.smooth): the pulse
+    sources' eight breakpoints a period held this deck, whose bias lines move over nanoseconds,
+    to 2399 time points and 7955 Newton iterations at tt; the smooth ones take 846 and 3196
+    (6.6 against 14.0 s at ss) and moved the bias wake by +0.09, +0.14 and +0.07 % at tt, ss and
+    ff. The clock chain's decks keep the pulse sources: with smooth ones gear stopped on a time
+    step too small once the dividers ran."""
     vdd = bench.vdd
     lines = bench.head(title, channel=False) + ["vslice vdd 0 {vdd}"]
-    lines += logic_source("en", vdd, *en) + bench.codes(CODE) + clocks.quadrature()
+    lines += logic_source("en", vdd, *en) + bench.codes(CODE)
+    lines += clocks.smooth(clocks.quadrature())
     lines += bias_lines()
     side = bench.data_side(logic_source("idle", vdd, 1, []))
     cells = [line for line in side if line.split()[0] in ("xpii", "xbufi")]

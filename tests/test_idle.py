@@ -259,6 +259,14 @@ def test_wake_runs_the_bias_on_the_core_and_the_clocks_on_the_rank_clock_section
     assert cells == {"xbias", "xpii", "xbufi"}
     assert bias["tstop"] == pytest.approx(idle.RELEASE + idle.WAKE_WAIT)
     assert bias["signals"] == ["v(en)", "v(vbn)", "v(vbl)"]
+    # the bias deck's bench clocks are behavioural trapezoids without breakpoints; the clock
+    # chain's are the pulse sources, on which gear runs
+    nets = ("cip", "cin", "cqp", "cqn")
+    behavioural = {line.split()[0] for line in bias["lines"] if line.startswith("b")}
+    assert behavioural == {f"b{net}" for net in nets}
+    assert not any("pulse(" in line for line in bias["lines"])
+    assert sum(line.startswith(tuple(f"v{net} " for net in nets)) and "pulse(" in line
+               for line in clocks["lines"]) == 4
     ranks = [line for line in clocks["lines"] if line.startswith("xrank")]
     assert ranks and all(line.endswith(" rank2_clock") for line in ranks)
     assert clocks["signals"] == ["v(div_rst)", "v(ck2)"]
