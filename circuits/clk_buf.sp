@@ -16,17 +16,17 @@ ns1n_n s1n in1n foot1n vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={
 ns1n_f foot1n rstb vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns1p_h
 nidlep s1p rstb vdd vdd pmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; static level; holds the two sides opposite, as the keepers want
 nidlen s1n rst vss vss nmos_rvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nidlep
-ns2p_n s2p s1p vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: fanout 2 from stage 1; 58 ua at s1's 0.43 v peak against the 2-fin keeper pmos's 44 ua (ss, gmid_ss.csv), so each side still falls alone
-ns2p_p s2p s1p vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: 53 ua at s1's 0.185 v low, under the keeper nmos's 59 ua (ss): a side rises once the other side's fall lets its keeper go
-ns2n_n s2n s1n vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns2p_n
-ns2n_p s2n s1n vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as ns2p_p
+ns2p_n s2p s1p vss vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; 5 fins: 72 ua at s1's 0.43 v peak (ss, gmid_ss.csv) against the keeper pmos's 44 ua, so each side turns alone; with 4 fins the keepers held the sides late after a code step, 2.51 ps at (d)
+ns2p_p s2p s1p vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; 5 fins: 67 ua at s1's 0.185 v low against the keeper nmos's 59 ua (ss)
+ns2n_n s2n s1n vss vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as ns2p_n
+ns2n_p s2n s1n vdd vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as ns2p_p
 
 * cross-coupled keepers hold the two sides opposite and switch them together, at the crossing of
 * s1p and s1n: each side alone crosses where its own input passes that input's mean, and the
 * interpolator's single-ended outputs are not symmetric about their mean (a common-mode ripple at
 * twice the clock, largest at a quadrant's ends, where one pair carries it all), while their
 * difference is
-nkeepp_n s2n s2p vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: 44 ua at full drive, three quarters of stage 2's pull-down at s1's peak (ss, gmid_ss.csv): the two sides turn together, at the crossing; 1 fin left each side to its own crossing, 2.39 ps of duty error at (e)
+nkeepp_n s2n s2p vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: 44 ua (p) and 59 ua (n) at full drive, 0.6 and 0.9 of stage 2's drive at s1's peaks (ss, gmid_ss.csv): the two sides turn together, at the crossing; 1 fin left each side to its own crossing, 2.39 ps of duty error at (e)
 nkeepp_p s2n s2p vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as nkeepp_n
 nkeepn_n s2p s2n vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as nkeepp_n
 nkeepn_p s2p s2n vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as nkeepp_n
