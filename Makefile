@@ -92,7 +92,7 @@ closedloop-plot: setup
 
 # outside CI: the second board (channel/README.md, its second board's section) into build/board2,
 # then the lane and the model bench through it at CORNER, each into build/board2/CORNER: its
-# block runs are kept apart from the first board's, and its model is built from them
+# block runs go through it, each bench making its own, and its model is built from them
 BOARD2 ?= build/board2/$(CORNER)
 board2: setup tools
 	$(PYTHON) channel/board.py --second --out build/board2 --work build/board2/work

@@ -1,17 +1,16 @@
 """Block runs on transistors at one corner, and the model's parameters they give: the
-termination and replica codes, the front end's response fitted on its own PRBS run, each
+termination and replica codes, the front end's response fitted on its own PRBS15 run, each
 interpolator code's latch clock crossings, the sampler's switching point, offset, sensitivity
-and window, and the bias and clock wake."""
+and window, and the bias and clock wake.
+
+Each bench that calls block_runs makes every run it reads, from the netlists it is given: nothing
+is kept for another bench, another corner or a planted fault's rerun (design review R45)."""
 import collections
 import concurrent.futures
-import fcntl
 import hashlib
 import json
-import os
 import pathlib
 import multiprocessing
-import pickle
-import subprocess
 import sys
 
 import numpy as np
@@ -42,31 +41,39 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
            "benches/pi_dec_list.sv", "benches/termcal.py", "benches/lib/*.py",
            "model/response.py", "model/window.py")
 
-# the front end's response (model/response.py): a PRBS7 run through the channel at the corner's
-# trim and CTLE codes, loaded by the samplers' input pairs as the DEMUX loads them. Bits from
-# FIT_FIRST on are fitted, FIT_BITS of them (a whole period, so every run of up to 7 bits is
-# there once); the run has settled from its DC start by then (the lane's eye is settled from
-# bit 36). Each bit's window starts FIT_LEAD before half a UI ahead of the middle of the run's eye,
-# so that each crossing lies about a quarter UI into the window of the bit it leads to, where the
-# transition and the bit before it are in the table: at tt, against windows centred on the eye,
-# the model's eye on the fit's own bits came 2.8 % wider than the run's instead of 4.2 %, and on
-# the PRBS15 stretch 1.2 % instead of 2.3 %. FIT_PRECURSORS and FIT_MEMORY bits after and before
-# reach a sample: the lone bit's pulse fell below 0.1 % of its peak 17 UI after its middle at tt;
-# 24 bits of memory against 20 took the residual from 6.50 to 5.74 mV rms and the eye's width
-# error to 1.8 % (1.0 % on PRBS15), 30 bits no further. FIT_TAIL covers the flight to the DEMUX
-# input (2.50 ns at tt) and the window after the last fitted bit. The run takes time steps of
-# FIT_STEP, as the pulse runs did: against 1 ps at tt the fitted tables moved by under 0.6 mV and
-# the run's eye by 0.3 mV and 0.0005 UI, for 34 CPU-s against 50
+# the front end's response (model/response.py): a PRBS15 run through the channel at the corner's
+# trim and CTLE codes, loaded by the samplers' input pairs as the DEMUX loads them. The lane sends
+# PRBS7 (seed frontend.SEED), so no bit the lane compares is of the fit's pattern and every
+# model-against-transistor row is out of sample (design review R55). FIT_SEED's stretches from
+# FIT_FIRST each hold every pattern of five bits and runs of up to seven equal bits, as the
+# lane's PRBS7 period does; the all-ones seed's bits 40 to 293 are three quarters zeros, in runs
+# of up to 13. Bits from FIT_FIRST on are fitted, FIT_BITS of them; the next FIT_BITS bits of the
+# same run (CHECK_FIRST on) are the check stretch, which the fit never sees: the model bench
+# scores the model against the transistors there at every corner. The run has settled from its
+# DC start by FIT_FIRST (the lane's eye is settled from bit 36); the residue of that start is
+# measured on the fit's residual, bit k against bit k + 127 in the check stretch
+# (period_residue). Each bit's window starts FIT_LEAD before half a UI ahead of the middle of the
+# run's eye, so that each crossing lies about a quarter UI into the window of the bit it leads to,
+# where the transition and the bit before it are in the table: at tt, against windows centred on
+# the eye, the model's eye on the fit's own bits came 2.8 % wider than the run's instead of 4.2 %,
+# and on a PRBS15 stretch 1.2 % instead of 2.3 % (fitted on PRBS7 then). FIT_PRECURSORS and
+# FIT_MEMORY bits after and before reach a sample: the lone bit's pulse fell below 0.1 % of its
+# peak 17 UI after its middle at tt; 24 bits of memory against 20 took the residual from 6.50 to
+# 5.74 mV rms and the eye's width error to 1.8 % (1.0 % on PRBS15), 30 bits no further (PRBS7
+# fit). FIT_TAIL covers the flight to the DEMUX input (2.50 ns at tt) and the window after the
+# last checked bit. The run takes time steps of FIT_STEP, as the pulse runs did: against 1 ps at
+# tt the fitted tables moved by under 0.6 mV and the run's eye by 0.3 mV and 0.0005 UI
+FIT_SEED = 0x4B1D
 FIT_FIRST = 40
 FIT_BITS = prbs.PERIOD
+CHECK_FIRST = FIT_FIRST + FIT_BITS
 FIT_LEAD = UI / 4
 FIT_PRECURSORS = 2
 FIT_MEMORY = 24
+FIT_HISTORY = 5
+DRIFT_BITS = 20
 FIT_TAIL = 3.2e-9
 FIT_STEP = "2p"
-# the model is checked at tt on a PRBS15 stretch that the fit never saw, as long, from a run of
-# its own (model_bench.py)
-UNSEEN_SEED = 0x7FFF
 
 # clock chain: codes step once both dividers and the rank have left reset; each sampler's
 # instant at a code is its last crossing before the next code's step plus CODE_LAG, which is
@@ -127,20 +134,6 @@ CROSSING_VERNIER = CROSSING_SLIDE / CROSSING_BITS
 CROSSING_TAIL = 0.2e-9
 CROSSING_CLOCKS = 1.0e-9
 
-# the block runs are kept, each under the digest of all that makes it (KEPT_FILES' contents, the
-# corner's settings, the header and leaf netlist that signoff or the bench writes, ngspice's,
-# Python's and NumPy's versions), so that the lane and the model bench at one corner make them
-# once: the first to start makes the runs it needs while it holds the store's lock, the second
-# waits and makes only those still missing. The model bench leaves the switching-point run out
-# (block_runs' lane) and takes the others as the lane bench made them, and the reverse. The
-# model's files are not among KEPT_FILES: the runs hold traces and figures read from ngspice, and
-# the model is made from them afterwards, each time, so a change in model/ (a planted fault
-# among them) takes the runs as they are; the lane bench keeps its deck here too (lane.py)
-KEPT = ROOT / "build" / "blockruns"
-KEPT_FILES = ("circuits/*", "channel/*", "signoff/*.toml", "rtl/*.sv", "benches/*.py",
-              "benches/*.sv", "benches/lib/*.py")
-
-
 # the comparator as the model carries it: its nominal offset is its mismatch alone, and the term
 # bench runs the calibration with +-5 mV of it
 CMP_OFFSET = 0.0
@@ -164,8 +157,8 @@ def trim_codes(bench):
 
 def prbs_run(bench, trim, bits, name):
     """dp - dn of the front end through the channel, loaded by the samplers' input pairs, on
-    bits launched at TX_DELAY + n UI, up to the window after the last fitted bit."""
-    tstop = frontend.TX_DELAY + (FIT_FIRST + FIT_BITS) * UI + FIT_TAIL
+    bits launched at TX_DELAY + n UI, up to the window after the last checked bit."""
+    tstop = frontend.TX_DELAY + (CHECK_FIRST + FIT_BITS) * UI + FIT_TAIL
     bits = np.asarray(bits)[:int(np.ceil(tstop / UI)) + 1]
     lines = bench.head(f"front end, {name} bits")
     lines += frontend.transmitter(bits)
@@ -175,14 +168,8 @@ def prbs_run(bench, trim, bits, name):
 
 
 def fit_bits():
-    """The PRBS7 bits of the fit run, long enough for it."""
-    return prbs.prbs7(FIT_FIRST + FIT_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=SEED)
-
-
-def unseen_bits():
-    """The PRBS15 bits of the check run: its stretch from FIT_FIRST holds none of the fit's
-    pattern."""
-    return prbs.prbs15(FIT_FIRST + FIT_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=UNSEEN_SEED)
+    """The PRBS15 bits of the fit run, long enough for its fitted and checked stretches."""
+    return prbs.prbs15(CHECK_FIRST + FIT_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=FIT_SEED)
 
 
 def run_eye(run, first=FIT_FIRST, count=FIT_BITS):
@@ -194,6 +181,142 @@ def run_eye(run, first=FIT_FIRST, count=FIT_BITS):
     eye = measure.eye(t, vdiff, UI, t0, count, bits=bits, lag=first)
     middle = launch + UI * (0.5 * (eye["left_ui"] + eye["right_ui"]) - 0.5)
     return eye, middle
+
+
+def period_residue(t, v, bits, first, count, middle, period=prbs.PERIOD, reference=None,
+                   delay=frontend.TX_DELAY):
+    """The start-up residue of a run (design review R59): bit k against bit k + period.
+
+    Bit n is launched at delay + n UI and its eye middle lies middle after that. For each k from
+    first to first + count - 1 whose partner k + period has its middle, and the crossing after
+    it, within the trace: the value of v at bit k's middle less that at bit k + period's, and
+    where both k and k + period are followed by a transition, the crossing (the one of v through
+    0 nearest the boundary, half a UI after the middle, within half a UI of it) of k's less that
+    of k + period's, each from its own boundary. On a periodic pattern (PRBS7, period 127) the
+    two bits carry the same history, so what differs is the run's start. With reference (a
+    trace on t of the same bits, a model's), v less reference is taken at the middles, and each
+    crossing is taken from the reference's nearest the same boundary instead: the part of the
+    run that the reference does not explain, early against late, whatever the pattern.
+
+    Returns the pairs counted and, over them, the least and greatest value difference and the
+    largest crossing difference in magnitude (V, s; None with no pair)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bits = np.asarray(bits)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("period_residue: the trace needs equal lists of times and values")
+    if reference is not None:
+        reference = np.asarray(reference, dtype=float)
+        if reference.shape != t.shape:
+            raise ValueError("period_residue: the reference is not on the trace's times")
+    if count < 1 or first < 0 or period < 1:
+        raise ValueError("period_residue: first, count and period must be counts")
+    residual = v if reference is None else v - reference
+    crossings = measure.crossings(t, v)
+    references = None if reference is None else measure.crossings(t, reference)
+
+    def crossing(at, times):
+        """the crossing nearest the boundary at, within half a UI, from the boundary"""
+        if times is None or len(times) == 0:
+            return None
+        nearest = times[np.argmin(np.abs(times - at))]
+        return float(nearest - at) if abs(nearest - at) <= UI / 2 else None
+
+    values, shifts = [], []
+    for k in range(first, first + count):
+        partner = k + period
+        late = delay + partner * UI + middle
+        if partner + 1 >= len(bits) or late + UI >= t[-1] or delay + k * UI + middle < t[0]:
+            continue
+        early = delay + k * UI + middle
+        values.append(float(np.interp(early, t, residual) - np.interp(late, t, residual)))
+        if bits[k] != bits[k + 1] and bits[partner] != bits[partner + 1]:
+            found = [crossing(at + UI / 2, crossings) for at in (early, late)]
+            if reference is not None:
+                base = [crossing(at + UI / 2, references) for at in (early, late)]
+                if None in base or None in found:
+                    continue
+                found = [f - b for f, b in zip(found, base)]
+            if None not in found:
+                shifts.append(found[0] - found[1])
+    return {"pairs": len(values), "crossing_pairs": len(shifts),
+            "value_low": min(values) if values else None,
+            "value_high": max(values) if values else None,
+            "crossing_worst": float(np.max(np.abs(shifts))) if shifts else None}
+
+
+def drift_residue(t, v, reference, bits, first, count, middle, span=DRIFT_BITS,
+                  delay=frontend.TX_DELAY):
+    """The start-up residue of a run that is not periodic (the fit run's PRBS15, design review
+    R59): the run less a reference of the same bits (the model's waveform), at the eye middles of
+    bits first to first + count - 1 and at the crossings after those followed by a transition
+    (v's crossing through 0 nearest the boundary less the reference's, each within half a UI),
+    averaged over the first span bits and over the last span bits, early less late. A start that
+    has not settled moves every bit the same way and stays in the means; the pattern's part of
+    the residual, of either sign bit by bit, averages out. The crossings give two means: the
+    shift itself (a delay that has not settled) and the shift with the falling crossings' sign
+    turned (a level offset, which moves rises early and falls late). Returns the differences
+    (V, s, s) and the bits and transitions in each mean."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    bits = np.asarray(bits)
+    if t.ndim != 1 or t.shape != v.shape or t.shape != reference.shape or t.size < 2:
+        raise ValueError("drift_residue: the trace and the reference need the same times")
+    if span < 1 or count < 2 * span or first < 0:
+        raise ValueError(f"drift_residue: {count} bits do not hold two spans of {span}")
+    if first + count >= len(bits) or delay + (first + count) * UI + middle + UI >= t[-1] \
+            or delay + first * UI + middle < t[0]:
+        raise ValueError("drift_residue: the trace does not hold the bits")
+    crossings = measure.crossings(t, v)
+    references = measure.crossings(t, reference)
+
+    def crossing(at, times):
+        if len(times) == 0:
+            return None
+        nearest = times[np.argmin(np.abs(times - at))]
+        return float(nearest - at) if abs(nearest - at) <= UI / 2 else None
+
+    groups = []
+    for start in (first, first + count - span):
+        k = np.arange(start, start + span)
+        at = delay + k * UI + middle
+        values = np.interp(at, t, v) - np.interp(at, t, reference)
+        shifts, split = [], []
+        for n, time in zip(k, at):
+            if bits[n] != bits[n + 1]:
+                found = crossing(time + UI / 2, crossings)
+                base = crossing(time + UI / 2, references)
+                if found is not None and base is not None:
+                    shifts.append(found - base)
+                    # a level offset moves rising and falling crossings opposite ways
+                    split.append((found - base) * (1 if bits[n + 1] else -1))
+        if not shifts:
+            raise ValueError("drift_residue: no crossing in a span")
+        groups.append((float(np.mean(values)), float(np.mean(shifts)), float(np.mean(split)),
+                       len(shifts)))
+    return {"value": groups[0][0] - groups[1][0], "crossing": groups[0][1] - groups[1][1],
+            "crossing_split": groups[0][2] - groups[1][2],
+            "bits": span, "transitions": (groups[0][3], groups[1][3])}
+
+
+def residue_text(residue):
+    """A residue's figures for a printed line."""
+    if not residue["pairs"]:
+        return "no bit has a partner a period later in the run"
+    text = (f"{residue['pairs']} bits: value {residue['value_low'] * 1e3:+.2f} to "
+            f"{residue['value_high'] * 1e3:+.2f} mV")
+    if residue["crossing_pairs"]:
+        text += (f", crossings within {residue['crossing_worst'] * 1e12:.2f} ps over "
+                 f"{residue['crossing_pairs']} transitions")
+    return text
+
+
+def residue_worst(residue):
+    """The largest value difference in magnitude (V), or None with no pair."""
+    if not residue["pairs"]:
+        return None
+    return max(abs(residue["value_low"]), abs(residue["value_high"]))
 
 
 def window_of(figures):
@@ -214,8 +337,9 @@ def fit_response(run, window):
         args = (run["t"], run["vdiff"], run["bits"], launches, middle - UI / 2 - FIT_LEAD,
                 FIT_PRECURSORS, FIT_MEMORY, FIT_FIRST)
         last = FIT_FIRST + FIT_BITS - 1
-        sampled, sampled_fit = model_response.fit(*args, window=window, last=last)
-        raw, raw_fit = model_response.fit(*args, last=last)
+        sampled, sampled_fit = model_response.fit(*args, window=window, last=last,
+                                                  history=FIT_HISTORY)
+        raw, raw_fit = model_response.fit(*args, last=last, history=FIT_HISTORY)
     except ValueError as exc:
         raise spice.SimulationError(f"the response's fit: {exc}") from None
     return {"response": sampled, "waveform": raw, "fit": sampled_fit, "waveform_fit": raw_fit,
@@ -425,43 +549,6 @@ def fit_switching(t, vdiff, edges, outputs, half, output_t=None, start=0.0, span
     return offset, matched
 
 
-def kept_digest(bench, edge):
-    """SHA-256 over all that makes the block runs at bench's corner (see KEPT)."""
-    digest = hashlib.sha256()
-    files = sorted({path for pattern in KEPT_FILES for path in ROOT.glob(pattern)
-                    if path.is_file()})
-    for path in files:
-        digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
-    # the board the runs go through, which may lie outside the tree (benches' --board)
-    digest.update(b"board\0" + pathlib.Path(bench.board).read_bytes() + b"\0")
-    # each bench's run has its own copy of these two: the same at one corner but for a comment
-    # line that names the bench, so comment lines are left out. The project's own folder is
-    # named in them as $ROOT, for the files under it are hashed above: a copy of the project
-    # elsewhere (a planted fault's) then finds the runs that its build holds
-    def portable(text):
-        return text.replace(str(ROOT), "$ROOT")
-
-    for path in (bench.header, bench.netlist):
-        lines = pathlib.Path(path).read_text().splitlines()
-        text = "\n".join(l for l in lines if not l.startswith("*"))
-        digest.update(portable(text).encode() + b"\0")
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    settings = {"corner": bench.corner, "edge": edge, "ngspice": version,
-                "python": sys.version, "numpy": np.__version__,
-                "signoff": {k: portable(v) for k, v in sorted(os.environ.items())
-                            if k.startswith("SIGNOFF_")
-                            and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}}
-    digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
-    return digest.hexdigest()
-
-
-def _keep(store, runs):
-    """Write the store whole, through a file of this process's own that replaces it."""
-    temporary = store.with_suffix(f".{os.getpid()}")
-    temporary.write_bytes(pickle.dumps(runs))
-    temporary.replace(store)
-
-
 def _make_runs(bench, names, trim, groups, workers, edge):
     """The named block runs, `workers` ngspice runs at a time, each in a process of its own so
     that its CPU time is its own: {name: (result, wall, cpu)}."""
@@ -473,7 +560,6 @@ def _make_runs(bench, names, trim, groups, workers, edge):
     calls = {f"clocks_{group[0]}": (clock_sweep, bench, group, edge) for group in groups}
     calls.update({
         "fit": (prbs_run, bench, trim, fit_bits(), "fit"),
-        "unseen": (prbs_run, bench, trim, unseen_bits(), "unseen"),
         "aperture": (demux.aperture, folder("aperture"), bench.name),
         "offset": (demux.offset_budget, folder("offset"), bench.name),
         "sensitivity": (demux.sensitivity, folder("sensitivity"), bench.name),
@@ -488,40 +574,26 @@ def _make_runs(bench, names, trim, groups, workers, edge):
     return made
 
 
-def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False):
-    """Every block run at the bench's corner and the figures the lane and the model take, the runs
-    that the store under KEPT already holds for the same inputs taken from it.
+def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True):
+    """Every block run at the bench's corner, each made here, and the figures the lane and the
+    model take.
 
     With lane, the switching points through the channel (crossing_run) are made once the runs
     that place them are there, and each side's phases carry its own. Without lane, that run is
     left out and the phases are the latch clocks' crossings: a shift common to every code's data
     and edge phase moves only the code on which the loop settles, not the model's margin or wake
     figures (the lane bench prints the two sides' switching points, whose difference such a
-    shift leaves out). With unseen, the front end's run on PRBS15 bits that the fit never sees
-    is made too.
+    shift leaves out).
     """
     groups = np.array_split(np.arange(SWEPT_CODES), CODE_RUNS)
-    names = ["term"] + [f"clocks_{g[0]}" for g in groups]
-    names += ["fit"] + (["unseen"] if unseen else [])
-    names += ["aperture", "offset", "sensitivity", "wake"]
+    names = [f"clocks_{g[0]}" for g in groups]
+    names += ["fit", "aperture", "offset", "sensitivity", "wake"]
     # the decoder's listing, made here once for the workers to inherit
     pi.code_levels(0, bench.folder)
-    KEPT.mkdir(parents=True, exist_ok=True)
-    key = kept_digest(bench, edge)
-    store = KEPT / f"{bench.corner['name']}_{key[:16]}.pickle"
-    lock_path = KEPT / f"{bench.corner['name']}_{key[:16]}.lock"
-    with open(lock_path, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = pickle.loads(store.read_bytes()) if store.exists() else {}
-        made = {}
-        if "term" not in kept:
-            made["term"] = timed(trim_codes, bench)
-        trim = (kept.get("term") or made["term"])[0][2]
-        missing = [name for name in names if name not in kept and name not in made]
-        made.update(_make_runs(bench, missing, trim, groups, workers, edge))
-        if made:
-            _keep(store, {**kept, **made})
-    results = {name: (made.get(name) or kept[name])[0] for name in names}
+    made = {"term": timed(trim_codes, bench)}
+    trim = made["term"][0][2]
+    made.update(_make_runs(bench, names, trim, groups, workers, edge))
+    results = {name: made[name][0] for name in made}
     window = window_of(results["aperture"])
     response = fit_response(results["fit"], window)
     sweeps = [results[f"clocks_{group[0]}"] for group in groups]
@@ -529,19 +601,11 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
     instants = np.concatenate([instants, instants + UI])
     phases = np.array([circular_mean(row) for row in instants[:, :4]])
     if lane:
-        # made outside the store's lock, which the model bench, needing no such run, may be
-        # waiting on; kept under it
-        names.append("crossing")
-        if "crossing" not in kept:
-            code = crossing_code(phases, results["aperture"]["aperture_p50_ps"] * 1e-12,
-                                 response["middle"])
-            made["crossing"] = timed(crossing_run, bench, trim, code, response["middle"])
-            with open(lock_path, "w") as lock:
-                fcntl.flock(lock, fcntl.LOCK_EX)
-                now = pickle.loads(store.read_bytes()) if store.exists() else {}
-                _keep(store, {**now, "crossing": made["crossing"]})
-    results = {name: (made.get(name) or kept[name])[0] for name in names}
-    runs = {name: (made.get(name) or kept[name])[1:] for name in names}
+        code = crossing_code(phases, results["aperture"]["aperture_p50_ps"] * 1e-12,
+                             response["middle"])
+        made["crossing"] = timed(crossing_run, bench, trim, code, response["middle"])
+        results["crossing"] = made["crossing"][0]
+    runs = {name: made[name][1:] for name in made}
     ohms, margins, trim = results["term"]
 
     if lane:
@@ -557,7 +621,7 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
             "edge_offset": edge_point, "edge_offset_raw": points["edge"]["raw"][0],
             "points": points if lane else None,
             "crossing_code": results["crossing"]["code"] if lane else None,
-            "response": response, "unseen": results.get("unseen"),
+            "response": response, "fit_run": results["fit"],
             "phases": phases,
             "data_phase": blocks.side_phases(instants[:, :4], data, frontend.TX_DELAY),
             "edge_phase": blocks.side_phases(instants[:, 4:], edge_point, frontend.TX_DELAY),
@@ -570,22 +634,18 @@ def block_runs(bench, workers=BLOCK_WORKERS, edge=False, lane=True, unseen=False
             "pi_settle": max(sweep["settle"] for sweep in sweeps),
             "clock_start": results["wake"]["clock_wake"],
             "bias_settle": results["wake"]["bias_wake"],
-            "runs": runs, "kept": [name for name in names if name not in made],
-            "store": store, "block_cpu": sum(made[name][2] for name in made)}
+            "runs": runs, "block_cpu": sum(made[name][2] for name in made)}
 
 
 def print_blocks(bench, blocks):
     """Each block run's times and the model's figures from them."""
     for name, (wall, cpu) in blocks["runs"].items():
-        if name in blocks["kept"]:
-            print(f"# block run {name}: taken from {blocks['store'].relative_to(ROOT)}, made by "
-                  f"an earlier run on the same inputs in {wall:.0f} s, ngspice {cpu:.0f} cpu s")
-        else:
-            print(f"# block run {name}: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
+        print(f"# block run {name}: {wall:.0f} s, ngspice {cpu:.0f} cpu s")
     response = blocks["response"]
     fit, raw = response["fit"], response["waveform_fit"]
-    print(f"# {bench.corner['name']}, schematic: the response fitted on the front end's PRBS7 run "
-          f"over bits {fit['first']} to {fit['last']} ({fit['bits']}), {FIT_PRECURSORS} "
+    print(f"# {bench.corner['name']}, schematic: the response fitted on the front end's PRBS15 "
+          f"run (seed {FIT_SEED:#x}) over bits {fit['first']} to {fit['last']} ({fit['bits']}), "
+          f"a table of {FIT_HISTORY} bits' history, {FIT_PRECURSORS} "
           f"pre-cursors and {FIT_MEMORY} bits of memory; residual {fit['rms'] * 1e3:.2f} mV rms, "
           f"{fit['worst'] * 1e3:.2f} mV worst, averaged by the window ({raw['rms'] * 1e3:.2f} "
           f"and {raw['worst'] * 1e3:.2f} mV without); the run's eye "
@@ -665,7 +725,8 @@ def write_params(bench, blocks, path):
         "source": (f"generated by `{command}` from block runs at {bench.corner['name']}, "
                    f"schematic, through the board {board} (sha256 "
                    f"{hashlib.sha256(pathlib.Path(bench.board).read_bytes()).hexdigest()[:16]} of "
-                   f"its netlist); the responses fitted on the front end's PRBS7 run, bits "
+                   f"its netlist); the responses fitted on the front end's PRBS15 run (seed "
+                   f"{FIT_SEED:#x}), bits "
                    f"{response['fit']['first']} to {response['fit']['last']}, the samplers' "
                    f"averaged by the window run's window; sampler_offset is a normal draw of "
                    f"offset_sigma, seed "

@@ -1,16 +1,18 @@
 """The receiver lane: block runs on transistors, the model they give, the logic trained on the
-model, and the whole transistor deck on the code the logic found.
+model, and the whole transistor deck on the code the logic found. The bench makes every run it
+reads (design review R45): its own block runs, then the whole deck; the model bench at the same
+corner makes its own. The model's response is fitted on a PRBS15 run and the lane sends PRBS7, so
+the model-against-transistor figures here are out of sample (R55); the start-up residue of the
+compared bits (bit k against bit k + 127) is printed beside them (R59).
 
     python3 benches/lane.py [--corner tt] [--plot doc/eye_tt.png] [--write-params PATH]
                             [--edge-side] [--workers 3] [--board PATH] [--workdir DIR]
 
 --board runs the lane through another board's netlist (channel/board.py --second writes one):
-its block runs are kept apart from the first board's and its parameter file names it.
+its block runs go through it and its parameter file names it.
 """
 import argparse
-import os
 import pathlib
-import pickle
 import re
 import sys
 import time
@@ -267,26 +269,13 @@ def plot_eye(path, t, vdiff, t0, count, sample, title):
 
 
 def whole_lane(bench, blocks, trim, ctle, code, plot=None):
-    """Run the whole lane, or take its run from the store beside the block runs, and take its
-    figures, the front end's eye among them; the fit run's latency stands for the lane's until
-    the lane's own trace gives it. Returns the figures, the deck's CPU seconds (those of the run
-    that made it) and whether the run was taken from the store.
-
-    The deck is kept under the block runs' digest (blockruns.KEPT) and its codes, so a run whose
-    sources are the same and whose logic sets the same codes (a planted fault in the model, say)
-    reads the same traces instead of making them again."""
+    """Run the whole lane and take its figures, the front end's eye among them; the fit run's
+    latency stands for the lane's until the lane's own trace gives it. Returns the figures and
+    the deck's CPU seconds."""
     peak = blocks["response"]["middle"]
-    path = blocks["store"].with_name(f"{blocks['store'].stem}_lane_{code}_{trim}_{ctle}.pickle")
-    kept = path.exists()
-    if kept:
-        bits, waves, counts, cpu = pickle.loads(path.read_bytes())
-    else:
-        (bits, waves, counts), _, cpu = timed(run_lane, bench, code, trim, ctle, peak)
-        temporary = path.with_suffix(f".{os.getpid()}")
-        temporary.write_bytes(pickle.dumps((bits, waves, counts, cpu)))
-        temporary.replace(path)
+    (bits, waves, counts), _, cpu = timed(run_lane, bench, code, trim, ctle, peak)
     figures = lane_figures(bench, bits, waves, peak, blocks, code, plot, blocks["edge_phase"][code])
-    return {**figures, "counts": counts}, cpu, kept
+    return {**figures, "counts": counts}, cpu
 
 
 def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0.0):
@@ -341,6 +330,9 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0
                                first, balance["shift"], expected)
     except ValueError as exc:
         raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
+    # the start-up residue (R59): each compared bit against the same bit a PRBS7 period later,
+    # where the deck holds it
+    residue = blockruns.period_residue(t, vdiff, bits, first, count, middle)
     if plot:
         sample = np.mod(blocks["phases"][code] + blocks["offset_raw"] - t0, UI) / UI
         title = f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits"
@@ -350,7 +342,7 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0
     return {"errors": result["errors"], "bits": result["bits"], "eye": eye, "energy": energy,
             "sent": bits, "launched": len(bits), "front": front, "sampled": sampled,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
-            "edge_at": edge_at, "edge_expected": expected,
+            "edge_at": edge_at, "edge_expected": expected, "residue": residue,
             "rank_setup": min(data_setup[-COMPARE_WORDS:].min(), edge_setup[-COMPARE_WORDS:].min())}
 
 
@@ -364,7 +356,7 @@ def main():
                         help="block runs at once (default %(default)s)")
     parser.add_argument("--board", default=None, metavar="PATH",
                         help="the channel's netlist, as channel/board.py writes it (default "
-                             "channel/board.sp); its block runs are kept apart")
+                             "channel/board.sp)")
     parser.add_argument("--workdir", default=None, metavar="DIR",
                         help="the run's folder (default build/run/lane/CORNER)")
     parser.add_argument("--edge-side", action="store_true",
@@ -399,7 +391,7 @@ def main():
                                     f"the block runs took trim {blocks['trim']}")
     peaking = frontend.ctle_peaking(bench.folder, bench.name, trim, ctle)
     trained = time.time()
-    lane, deck_cpu, deck_kept = whole_lane(bench, blocks, trim, ctle, code, args.plot)
+    lane, deck_cpu = whole_lane(bench, blocks, trim, ctle, code, args.plot)
     front, sampled = lane["front"], lane["sampled"]
     # the data samplers' instants: on the input itself for its eye middle, on the input averaged
     # by the window for the averaged eye's
@@ -433,6 +425,26 @@ def main():
     print(f"model_eye_width_ui = {model['width_ui']:.3f}")
     print(f"eye_height_error_pct = {height_error:.2f}")
     print(f"eye_width_error_pct = {width_error:.2f}")
+    residue = lane["residue"]
+    last = lane["first"] + residue["pairs"] - 1
+    print(f"# the model's response was fitted on PRBS15 bits {blockruns.FIT_FIRST} to "
+          f"{blockruns.CHECK_FIRST - 1} of the fit run (seed {blockruns.FIT_SEED:#x}): none of "
+          f"the lane's PRBS7 bits, so the errors above are out of sample")
+    if residue["pairs"]:
+        print(f"# start-up residue of the compared bits, bit k less bit k + 127 on the lane's own "
+              f"DEMUX input (k = {lane['first']} to {last}, the compared bits whose partner the "
+              f"deck holds): {blockruns.residue_text(residue)}; beside the eye of "
+              f"{lane['eye']['height'] * 1e3:.1f} mV and {lane['eye']['width_ui'] * UI * 1e12:.2f} "
+              f"ps, the model's errors of {abs(model['height'] - lane['eye']['height']) * 1e3:.1f} "
+              f"mV and {abs(model['width_ui'] - lane['eye']['width_ui']) * UI * 1e12:.2f} ps, and "
+              f"a code of {UI / CODES_PER_UI * 1e12:.2f} ps")
+        print(f"lane_residue_mv = {blockruns.residue_worst(residue) * 1e3:.2f}")
+        print(f"lane_residue_crossing_ps = {residue['crossing_worst'] * 1e12:.2f}")
+        print(f"lane_residue_bits = {residue['pairs']}")
+    else:
+        print("# start-up residue: no compared bit has a partner a PRBS7 period later in the deck")
+    model_bench.print_unseen(model_bench.unseen_check(params, blocks["fit_run"]),
+                             bench.corner["name"])
     print(f"energy_pj_per_bit = {lane['energy'] * 1e12:.3f}")
     print(f"rank_setup_ps = {lane['rank_setup'] * 1e12:.1f}")
     print(f"data_edge_gap_ui = {lane['gap'] / UI:.3f}")
@@ -481,9 +493,7 @@ def main():
     print(f"# the deck: {lane['launched']} bits launched, {counts['points']} time points "
           f"({counts['accepted']} accepted, {counts['rejected']} rejected), "
           f"{counts['iterations']} iterations, {deck_cpu:.0f} cpu s, the bench clocks from "
-          f"{clock_start(blocks['response']['middle']) * 1e9:.1f} ns"
-          + (f" (taken from {blocks['store'].relative_to(ROOT).parent}, made by an earlier run on "
-             f"the same inputs and codes)" if deck_kept else ""))
+          f"{clock_start(blocks['response']['middle']) * 1e9:.1f} ns")
     print(f"deck_bits_launched = {lane['launched']}")
     print(f"deck_time_points = {counts['points']}")
     print(f"deck_iterations = {counts['iterations']}")

@@ -1,6 +1,8 @@
-"""The model bench: block runs on transistors at one corner, the model they give, and the RTL
-trained on it: the timing margin at 1e-12 at +-200 ppm and the words from a wake to error-free
-words; at tt, the model against the transistors on a PRBS15 stretch that its fit never saw.
+"""The model bench: block runs on transistors at one corner, each made here, the model they give,
+and the RTL trained on it: the timing margin at 1e-12 at +-200 ppm and the words from a wake to
+error-free words; and the model against the transistors on the fit run's check stretch, PRBS15
+bits that the response's fit never saw (design review R55), with the run's start-up residue
+(R59).
 
     python3 benches/model_bench.py [--corner tt] [--bathtub doc/bathtub_ss.png] [--board PATH]
                                    [--workdir DIR]
@@ -16,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import blockruns  # noqa: E402
+import frontend  # noqa: E402
 import logic  # noqa: E402
 from lib import measure, spice  # noqa: E402
 from lib.decks import Bench, in_processes  # noqa: E402
@@ -33,8 +36,6 @@ TRAIN_SEED = 1
 COST_WORDS = 500
 # the model's waveform of a run's bits is taken on a grid of EYE_STEP
 EYE_STEP = 0.5e-12
-# the corner at which the model is checked on a stretch its fit never saw
-UNSEEN_CORNER = "tt"
 
 
 def model_eye(params, bits, first, count, middle):
@@ -47,30 +48,53 @@ def model_eye(params, bits, first, count, middle):
 
 
 def unseen_check(params, run):
-    """The transistors' eye and the model's over the PRBS15 run's stretch from
-    blockruns.FIT_FIRST, and the model's width against the transistors' (%)."""
+    """The transistors' eye and the model's over the fit run's check stretch (FIT_BITS bits from
+    blockruns.CHECK_FIRST, after the fitted ones), the model's width and height against the
+    transistors' (%), and the run's start-up residue: the run less the model's waveform over the
+    fit's first DRIFT_BITS bits against its last (blockruns.drift_residue)."""
+    first, count = blockruns.CHECK_FIRST, blockruns.FIT_BITS
     try:
-        eye, middle = blockruns.run_eye(run)
-        model = model_eye(params, run["bits"], blockruns.FIT_FIRST, blockruns.FIT_BITS, middle)
+        eye, middle = blockruns.run_eye(run, first, count)
+        model = model_eye(params, run["bits"], first, count, middle)
+        fitted = blockruns.run_eye(run)[1]
+        trace = stateye.waveform(params, run["bits"], run["t"], delay=frontend.TX_DELAY)
+        residue = blockruns.drift_residue(run["t"], run["vdiff"], trace, run["bits"],
+                                          blockruns.FIT_FIRST, blockruns.FIT_BITS, fitted)
     except ValueError as exc:
-        raise spice.SimulationError(f"the unseen stretch: {exc}") from None
+        raise spice.SimulationError(f"the check stretch: {exc}") from None
     error = 100 * abs(model["width_ui"] - eye["width_ui"]) / eye["width_ui"]
-    return {"eye": eye, "model": model, "width_error": error, "middle": middle}
+    height = 100 * abs(model["height"] - eye["height"]) / eye["height"]
+    return {"eye": eye, "model": model, "width_error": error, "height_error": height,
+            "middle": middle, "residue": residue}
 
 
-def print_unseen(check):
-    eye, model = check["eye"], check["model"]
-    last = blockruns.FIT_FIRST + blockruns.FIT_BITS - 1
-    print(f"# the model against the transistors on PRBS15 bits {blockruns.FIT_FIRST} to {last} "
-          f"(seed {blockruns.UNSEEN_SEED:#x}) of a front-end run of their own, through the "
-          f"channel: a stretch that the response's fit never used (it saw PRBS7 alone); the "
-          f"transistors' eye {eye['height'] * 1e3:.1f} mV, {eye['width_ui']:.3f} UI, the model's "
-          f"{model['height'] * 1e3:.1f} mV, {model['width_ui']:.3f} UI (schematic)")
+def print_unseen(check, corner):
+    eye, model, residue = check["eye"], check["model"], check["residue"]
+    first = blockruns.CHECK_FIRST
+    last = first + blockruns.FIT_BITS - 1
+    span = residue["bits"]
+    print(f"# {corner}, schematic: the model against the transistors on PRBS15 bits {first} to "
+          f"{last} (seed {blockruns.FIT_SEED:#x}) of the fit run, through the channel: the "
+          f"stretch after the fitted one, which the response's fit never used; the transistors' "
+          f"eye {eye['height'] * 1e3:.1f} mV, {eye['width_ui']:.3f} UI, the model's "
+          f"{model['height'] * 1e3:.1f} mV, {model['width_ui']:.3f} UI")
+    print(f"# the fit run's start-up residue: the run less the model's waveform, averaged over "
+          f"fitted bits {blockruns.FIT_FIRST} to {blockruns.FIT_FIRST + span - 1} less over bits "
+          f"{first - span} to {first - 1}: {residue['value'] * 1e3:+.2f} mV at the eye middles, "
+          f"{residue['crossing'] * 1e12:+.2f} ps at the crossings, "
+          f"{residue['crossing_split'] * 1e12:+.2f} ps with the falls' sign turned "
+          f"({residue['transitions'][0]} and {residue['transitions'][1]} transitions); against "
+          f"the check's eye "
+          f"{eye['height'] * 1e3:.1f} mV and {eye['width_ui'] * blockruns.UI * 1e12:.2f} ps wide")
     print(f"unseen_eye_height_mv = {eye['height'] * 1e3:.1f}")
     print(f"unseen_eye_width_ui = {eye['width_ui']:.3f}")
     print(f"unseen_model_eye_height_mv = {model['height'] * 1e3:.1f}")
     print(f"unseen_model_eye_width_ui = {model['width_ui']:.3f}")
     print(f"unseen_width_error_pct = {check['width_error']:.2f}")
+    print(f"unseen_height_error_pct = {check['height_error']:.2f}")
+    print(f"fit_residue_mv = {residue['value'] * 1e3:.2f}")
+    crossing = max(abs(residue["crossing"]), abs(residue["crossing_split"]))
+    print(f"fit_residue_crossing_ps = {crossing * 1e12:.2f}")
 
 
 def lane_code(bench, path):
@@ -164,7 +188,7 @@ def main():
     parser.add_argument("--bathtub", default=None, help="bathtub plot of the worst ppm")
     parser.add_argument("--board", default=None, metavar="PATH",
                         help="the channel's netlist, as channel/board.py writes it (default "
-                             "channel/board.sp); its block runs are kept apart")
+                             "channel/board.sp)")
     parser.add_argument("--workdir", default=None, metavar="DIR",
                         help="the run's folder (default build/run/model/CORNER)")
     parser.add_argument("--edge-side", action="store_true",
@@ -179,8 +203,7 @@ def main():
         folder = spice.workdir("model", None if spice.under_signoff() else name)
     bench = Bench(name, folder, board=args.board)
     start = time.time()
-    unseen = bench.corner["name"] == UNSEEN_CORNER
-    blocks = blockruns.block_runs(bench, edge=args.edge_side, lane=False, unseen=unseen)
+    blocks = blockruns.block_runs(bench, edge=args.edge_side, lane=False)
     middle = time.time()
     print(f"# board {blockruns.board_name(bench.board)}")
     blockruns.print_blocks(bench, blocks)
@@ -190,8 +213,7 @@ def main():
     params = model_params.load(path)
     figures = model_figures(bench, path, params)
     print_model(bench, params, figures, args.bathtub)
-    if unseen:
-        print_unseen(unseen_check(params, blocks["unseen"]))
+    print_unseen(unseen_check(params, blocks["fit_run"]), bench.corner["name"])
     print(f"model_word_cpu_us = {word_cost(params) * 1e6:.1f}")
     print(f"# {bench.corner['name']}: block runs {middle - start:.0f} s, model and logic "
           f"{time.time() - middle:.0f} s")

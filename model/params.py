@@ -17,8 +17,9 @@ NUMBERS = ("ui", "response_reference", "offset_sigma", "sensitivity", "pi_settle
            "bias_settle", "clock_start", "cmp_offset")
 LISTS = {"window": WINDOW_POINTS, "data_phase": CODES, "edge_phase": CODES,
          "sampler_skew": SAMPLERS, "sampler_offset": SAMPLERS, "replica_margin": TRIM_CODES}
-# the two responses (model/response.py): each a table of PHASES rows of ENTRIES, and PHASES rows
-# of pre-cursors and of post-cursors, each at least one a row
+# the two responses (model/response.py): each a table of PHASES rows of 2^L entries (L, the
+# history, at least 3: the fit takes 5, a pulse's response 3), and PHASES rows of pre-cursors and
+# of post-cursors, each at least one a row
 RESPONSES = ("response", "waveform")
 POSITIVE = ("ui",)
 NOT_NEGATIVE = ("offset_sigma", "sensitivity", "pi_settle", "bias_settle", "clock_start")
@@ -111,8 +112,11 @@ def check(fields):
         values[key] = _numbers(key, fields[key], length)
 
     for name in RESPONSES:
-        values[f"{name}_table"] = _rows(f"{name}_table", fields[f"{name}_table"],
-                                        model_response.ENTRIES)
+        values[f"{name}_table"] = _rows(f"{name}_table", fields[f"{name}_table"])
+        width = len(values[f"{name}_table"][0])
+        if width < model_response.ENTRIES or width & (width - 1):
+            raise ValueError(f"{name}_table: rows of {width}, not 2^L with L at least "
+                             f"{model_response.HISTORY}")
         for part in ("pre", "post"):
             values[f"{name}_{part}"] = _rows(f"{name}_{part}", fields[f"{name}_{part}"])
     if any(b < a for a, b in zip(values["window"], values["window"][1:])):

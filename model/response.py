@@ -4,23 +4,25 @@ Bit n is launched at n T on the transmitter's grid. Bit m's window is the UI fro
 at an instant t in it, tau = t - (m T + reference) lies in [0, T), and on the grid of PHASES
 phases a UI, at phase j (tau = j T / PHASES),
 
-    v = H[j][b_m b_(m-1) b_(m-2)]  +  sum_{k=1..P} a_k[j] b_(m+k)  +  sum_{k=3..K} c_k[j] b_(m-k)
+    v = H[j][b_m b_(m-1) .. b_(m-L+1)]  +  sum_{k=1..P} a_k[j] b_(m+k)  +  sum_{k=L..K} c_k[j] b_(m-k)
 
-H holds an entry for each history of the window's bit and the two before it (the three bits
-read as a binary number, b_m the most significant), so that the edges after short and long runs
-and the levels of ones and zeros are each the transistors' own; the pre-cursors a_k and the
-post-cursors c_k beyond are linear. Between grid phases v is interpolated linearly; after the
-last phase comes phase 0 of window m + 1.
+H holds an entry for each history of the window's bit and the L - 1 before it (the L bits read as
+a binary number, b_m the most significant; L is the table's history, 2^L entries a phase), so that
+the edges after short and long runs and the levels of ones and zeros are each the transistors'
+own; the pre-cursors a_k and the post-cursors c_k beyond are linear. Between grid phases v is
+interpolated linearly; after the last phase comes phase 0 of window m + 1. A Response reads L
+from its table's width: 8 entries are a history of 3 bits, 32 of 5.
 
-The response is fitted at each phase by least squares over the bits of a transistor run (fit), or
-made from a lone bit's pulse by superposition (from_pulse), which is linear in every bit and so
-cannot hold a saturating front end.
+The response is fitted at each phase by least squares over the bits of a transistor run (fit,
+with a history of its own), or made from a lone bit's pulse by superposition (from_pulse, a
+history of HISTORY bits), which is linear in every bit and so cannot hold a saturating front end.
 """
 import dataclasses
 
 import numpy as np
 
 PHASES = 64
+# the history of a response made from a pulse, and the least a fit takes
 HISTORY = 3
 ENTRIES = 2 ** HISTORY
 # the entries' bits, b_m first: entry h holds b_(m-i) = (h >> (HISTORY - 1 - i)) & 1
@@ -30,8 +32,9 @@ HISTORIES = np.array([[(h >> (HISTORY - 1 - i)) & 1 for i in range(HISTORY)]
 
 @dataclasses.dataclass(frozen=True, eq=False)
 class Response:
-    """H (PHASES x 8), a (PHASES x P, a_1 first) and c (PHASES x (K - 2), c_3 first), volts;
-    reference in seconds from a bit's launch to the start of its window."""
+    """H (PHASES x 2^L), a (PHASES x P, a_1 first) and c (PHASES x (K - L + 1), c_L first),
+    volts; reference in seconds from a bit's launch to the start of its window. L, the
+    history, is read from H's width (history)."""
     ui: float
     reference: float
     table: np.ndarray
@@ -47,8 +50,12 @@ class Response:
                 raise ValueError(f"response {name}: a value is not finite")
             value.setflags(write=False)
             object.__setattr__(self, name, value)
-        if self.table.shape[1] != ENTRIES:
-            raise ValueError(f"response table: {ENTRIES} entries a phase are needed")
+        width = self.table.shape[1]
+        history = width.bit_length() - 1
+        if history < HISTORY or width != 2 ** history:
+            raise ValueError(f"response table: {width} entries a phase, not 2^L with L at least "
+                             f"{HISTORY}")
+        object.__setattr__(self, "history", history)
         if self.pre.shape[1] < 1 or self.post.shape[1] < 1:
             raise ValueError("response: at least one pre-cursor and one post-cursor are needed")
         if not (np.isfinite(self.ui) and self.ui > 0 and np.isfinite(self.reference)):
@@ -63,7 +70,7 @@ class Response:
     @property
     def memory(self):
         """K, the last post-cursor"""
-        return self.post.shape[1] + HISTORY - 1
+        return self.post.shape[1] + self.history - 1
 
     def phase(self, t, launch_ui=None):
         """(m, j, fraction) of the instants t: the bit whose window holds each, the grid phase
@@ -79,9 +86,9 @@ class Response:
         """v at grid phase j of bit m's window; bit(n) gives the bits n (integer arrays)."""
         m = np.asarray(m, dtype=np.int64)
         j = np.asarray(j, dtype=np.int64)
-        history = sum(bit(m - i) * 2 ** (HISTORY - 1 - i) for i in range(HISTORY))
+        history = sum(bit(m - i) * 2 ** (self.history - 1 - i) for i in range(self.history))
         ahead = bit(m[..., None] + np.arange(1, self.precursors + 1))
-        behind = bit(m[..., None] - np.arange(HISTORY, self.memory + 1))
+        behind = bit(m[..., None] - np.arange(self.history, self.memory + 1))
         return (self.table[j, history] + np.sum(self.pre[j] * ahead, axis=-1)
                 + np.sum(self.post[j] * behind, axis=-1))
 
@@ -91,7 +98,7 @@ class Response:
         memory = self.memory
         laid = np.zeros((PHASES, memory + self.precursors + 2))
         laid[:, memory + shift + 1:memory + shift + 1 + self.precursors] = self.pre
-        post = memory + shift - np.arange(HISTORY, memory + 1)
+        post = memory + shift - np.arange(self.history, memory + 1)
         keep = post >= 0
         laid[:, post[keep]] = self.post[:, keep]
         return laid
@@ -104,13 +111,13 @@ class Response:
         m, j, fraction = self.phase(np.ravel(t), launch_ui)
         memory = self.memory
         bits = bit(m[:, None] + np.arange(-memory, self.precursors + 2)[None, :])
-        weights = 2 ** np.arange(HISTORY - 1, -1, -1)
-        history = bits[:, memory - HISTORY + 1:memory + 2][:, ::-1]
+        weights = 2 ** np.arange(self.history - 1, -1, -1)
+        history = bits[:, memory - self.history + 1:memory + 2][:, ::-1]
         here = self.table[j, history[:, 1:] @ weights] + \
             np.einsum("ij,ij->i", self._laid[0][j], bits)
         following = (j + 1) % PHASES
         wrapped = j == PHASES - 1
-        later_history = np.where(wrapped, history[:, :HISTORY] @ weights,
+        later_history = np.where(wrapped, history[:, :self.history] @ weights,
                                  history[:, 1:] @ weights)
         later_cursors = np.where(wrapped[:, None], self._laid[1][following],
                                  self._laid[0][following])
@@ -126,7 +133,7 @@ class Response:
         parts = [(1 - fraction, 0, j)]
         if fraction > 0:
             parts.append((fraction, 1 if j == PHASES - 1 else 0, (j + 1) % PHASES))
-        offsets = sorted({shift - i for _, shift, _ in parts for i in range(HISTORY)},
+        offsets = sorted({shift - i for _, shift, _ in parts for i in range(self.history)},
                          reverse=True)
         size = 2 ** len(offsets)
         digits = np.array([[(h >> (len(offsets) - 1 - i)) & 1 for i in range(len(offsets))]
@@ -134,14 +141,14 @@ class Response:
         table = np.zeros(size)
         cursors = {}
         for weight, shift, phase in parts:
-            index = sum(digits[:, offsets.index(shift - i)] * 2 ** (HISTORY - 1 - i)
-                        for i in range(HISTORY))
+            index = sum(digits[:, offsets.index(shift - i)] * 2 ** (self.history - 1 - i)
+                        for i in range(self.history))
             table += weight * self.table[phase, index]
             for k in range(1, self.precursors + 1):
                 cursors[shift + k] = cursors.get(shift + k, 0.0) + weight * self.pre[phase, k - 1]
-            for k in range(HISTORY, self.memory + 1):
+            for k in range(self.history, self.memory + 1):
                 cursors[shift - k] = cursors.get(shift - k, 0.0) + \
-                    weight * self.post[phase, k - HISTORY]
+                    weight * self.post[phase, k - self.history]
         # a cursor on a bit of the table goes into the table
         for offset in list(cursors):
             if offset in offsets:
@@ -166,20 +173,22 @@ def bits_from_list(bits):
     return bit
 
 
-def design(bit, m, precursors, memory):
-    """The fit's regressors for the bits m: the history's entry (one of 8 columns), then
-    b_(m+1) .. b_(m+P), then b_(m-3) .. b_(m-K)."""
+def design(bit, m, precursors, memory, history=HISTORY):
+    """The fit's regressors for the bits m: the history's entry (one of 2^L columns, L =
+    history), then b_(m+1) .. b_(m+P), then b_(m-L) .. b_(m-K)."""
     m = np.asarray(m, dtype=np.int64)
-    history = sum(bit(m - i) * 2 ** (HISTORY - 1 - i) for i in range(HISTORY))
-    columns = [(history[:, None] == np.arange(ENTRIES)[None, :]).astype(float)]
+    entry = sum(bit(m - i) * 2 ** (history - 1 - i) for i in range(history))
+    columns = [(entry[:, None] == np.arange(2 ** history)[None, :]).astype(float)]
     columns.append(bit(m[:, None] + np.arange(1, precursors + 1)).astype(float))
-    columns.append(bit(m[:, None] - np.arange(HISTORY, memory + 1)).astype(float))
+    columns.append(bit(m[:, None] - np.arange(history, memory + 1)).astype(float))
     return np.concatenate(columns, axis=1)
 
 
-def fit(t, v, bits, launches, reference, precursors, memory, first, window=None, last=None):
+def fit(t, v, bits, launches, reference, precursors, memory, first, window=None, last=None,
+        history=HISTORY):
     """The response by least squares at each grid phase over bits first to last (default the
-    last whose window and pre-cursors lie in the run).
+    last whose window and pre-cursors lie in the run), its table over histories of `history`
+    bits.
 
     t, v: the trace at the DEMUX input (s, V); bits[n] launched at launches[n] (s), one UI
     apart; reference: the start of a bit's window after its launch (s); precursors P, memory K;
@@ -206,8 +215,10 @@ def fit(t, v, bits, launches, reference, precursors, memory, first, window=None,
     ui = float(spacing.mean())
     if not np.isfinite(reference):
         raise ValueError("fit: reference must be finite")
-    if precursors < 1 or memory < HISTORY:
-        raise ValueError(f"fit: at least 1 pre-cursor and a memory of {HISTORY} are needed")
+    if history < HISTORY:
+        raise ValueError(f"fit: a history of at least {HISTORY} bits is needed")
+    if precursors < 1 or memory < history:
+        raise ValueError(f"fit: at least 1 pre-cursor and a memory of {history} are needed")
     if first < memory:
         raise ValueError(f"fit: first bit {first} is reached by bits before the run (memory "
                          f"{memory})")
@@ -223,7 +234,8 @@ def fit(t, v, bits, launches, reference, precursors, memory, first, window=None,
     elif last > reached:
         raise ValueError(f"fit: the run ends before bit {last}'s window or its pre-cursors")
     m = np.arange(first, last + 1)
-    unknowns = ENTRIES + precursors + memory - HISTORY + 1
+    entries = 2 ** history
+    unknowns = entries + precursors + memory - history + 1
     if m.size < unknowns:
         raise ValueError(f"fit: {max(m.size, 0)} bits for {unknowns} unknowns")
     start = launches[first] + reference + (window.times[0] if window is not None else 0.0)
@@ -235,7 +247,7 @@ def fit(t, v, bits, launches, reference, precursors, memory, first, window=None,
         samples = np.interp(instants, t, v)
     else:
         samples = window.average(t, v, instants)
-    matrix = design(bits_from_list(bits), m, precursors, memory)
+    matrix = design(bits_from_list(bits), m, precursors, memory, history)
     rank = np.linalg.matrix_rank(matrix)
     if rank < unknowns:
         raise ValueError(f"fit: the bits leave {unknowns - rank} of {unknowns} unknowns "
@@ -243,9 +255,9 @@ def fit(t, v, bits, launches, reference, precursors, memory, first, window=None,
     solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
     solution = solution.T
     residual = samples - matrix @ solution.T
-    result = Response(ui, float(reference), solution[:, :ENTRIES],
-                      solution[:, ENTRIES:ENTRIES + precursors],
-                      solution[:, ENTRIES + precursors:])
+    result = Response(ui, float(reference), solution[:, :entries],
+                      solution[:, entries:entries + precursors],
+                      solution[:, entries + precursors:])
     return result, {"bits": int(m.size), "first": int(first), "last": int(last),
                     "rms": float(np.sqrt(np.mean(residual ** 2))),
                     "worst": float(np.max(np.abs(residual))),

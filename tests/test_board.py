@@ -1,5 +1,5 @@
-"""The benches' --board option: the decks include the board given, its block runs are kept under
-a digest of their own, and the parameter file names it."""
+"""The benches' --board option: the decks include the board given and the parameter file names it;
+the block runs are made by each bench that reads them, whatever the board (nothing is kept)."""
 import json
 import pathlib
 import subprocess
@@ -52,17 +52,16 @@ def test_the_front_end_bench_includes_the_board_given(tmp_path):
     assert len(frontend._head("x", "h.sp", "n.sp", channel=False, board=board)) == 3
 
 
-def test_the_kept_digest_differs_between_boards_and_follows_the_contents(tmp_path):
-    for name in ("first", "other_run", "copy_run"):
-        (tmp_path / name).mkdir()
-    first = decks.Bench("tt", tmp_path / "first")
-    other = decks.Bench("tt", tmp_path / "other_run", board=other_board(tmp_path))
-    copy = tmp_path / "copy" / "board.sp"
-    copy.parent.mkdir()
-    copy.write_bytes(FIRST.read_bytes())
-    same = decks.Bench("tt", tmp_path / "copy_run", board=copy)
-    assert blockruns.kept_digest(first, False) != blockruns.kept_digest(other, False)
-    assert blockruns.kept_digest(first, False) == blockruns.kept_digest(same, False)
+def test_the_block_runs_and_the_lane_keep_no_store():
+    # design review R45: no store under build/ that another bench, corner or fault's rerun reads
+    import lane
+    for name in ("KEPT", "KEPT_FILES", "kept_digest", "_keep"):
+        assert not hasattr(blockruns, name)
+    for path in ("benches/blockruns.py", "benches/lane.py", "benches/model_bench.py"):
+        text = (ROOT / path).read_text()
+        assert "pickle" not in text and "fcntl" not in text and "build/blockruns" not in text
+    assert "unseen" not in blockruns.block_runs.__code__.co_varnames
+    assert callable(lane.whole_lane)
 
 
 def test_the_parameter_file_names_its_board(tmp_path):

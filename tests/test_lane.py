@@ -394,3 +394,135 @@ def test_edge_instant_needs_transitions():
     t, vdiff, box, edges, data, first, shift, expected = edge_case(0.0)
     with pytest.raises(ValueError):
         lane.edge_instant(t, vdiff, box, edges[:4], data[:5], first, shift, expected)
+
+
+# the start-up residue, bit k against bit k + 127 (design review R59)
+
+RAMP = 15e-12 / 0.8  # the 0 to 100 % time of received()'s edges, 0.4 V
+
+
+def with_startup(t, v, cut, offset):
+    """v with offset added before cut: a start that has not settled."""
+    return v + np.where(t < cut, offset, 0.0)
+
+
+def test_period_residue_of_a_settled_stream_is_nil():
+    bits = prbs.prbs7(400, seed=frontend.SEED)
+    delay = 2501.0e-12
+    t, v = received(bits, delay)
+    found = blockruns.period_residue(t, v, bits, 44, 128, delay + UI / 2)
+    assert found["pairs"] == 128 and found["crossing_pairs"] > 50
+    assert abs(found["value_low"]) < 1e-9 and abs(found["value_high"]) < 1e-9
+    assert found["crossing_worst"] < 1e-15
+
+
+def test_period_residue_reads_a_start_offset_and_the_crossings_it_moves():
+    # 3 mV on every bit whose middle falls before the cut: against its partner 127 bits later,
+    # +3 mV, or 0 where both lie after the cut; each crossing moves by 3 mV over the edge's slope
+    bits = prbs.prbs7(400, seed=frontend.SEED)
+    delay = 2501.0e-12
+    t, v = received(bits, delay)
+    cut = frontend.TX_DELAY + 100 * UI + delay + UI / 2
+    found = blockruns.period_residue(t, with_startup(t, v, cut, 3e-3), bits, 44, 128,
+                                     delay + UI / 2)
+    assert found["value_high"] == pytest.approx(3e-3, abs=1e-9)
+    assert found["value_low"] == pytest.approx(0.0, abs=1e-9)
+    assert found["crossing_worst"] == pytest.approx(3e-3 / (0.4 / RAMP), rel=1e-3)
+    assert "128 bits: value +0.00 to +3.00 mV" in blockruns.residue_text(found)
+
+
+def test_period_residue_counts_only_bits_whose_partner_the_trace_holds():
+    # 260 bits launched: bits from 44 with a partner whose middle and crossing lie in the trace
+    bits = prbs.prbs7(260, seed=frontend.SEED)
+    delay = 1234.4e-12
+    t, v = received(bits, delay)
+    t, v = t[t < frontend.TX_DELAY + 200 * UI + delay], v[t < frontend.TX_DELAY + 200 * UI + delay]
+    found = blockruns.period_residue(t, v, bits, 44, 128, delay + UI / 2)
+    # the partner k + 127 must have its middle plus a UI before the trace's end: k + 127 <= 198
+    assert found["pairs"] == 198 - 127 - 44 + 1
+    none = blockruns.period_residue(t, v, bits, 150, 10, delay + UI / 2)
+    assert none["pairs"] == 0 and none["value_low"] is None and none["crossing_worst"] is None
+    assert "no bit has a partner" in blockruns.residue_text(none)
+
+
+def test_period_residue_against_a_reference_takes_out_any_pattern():
+    # PRBS15 bits, not periodic in 127: the run less a reference of the same bits leaves the
+    # start-up offset alone, and the crossings are taken from the reference's
+    bits = prbs.prbs15(400, seed=blockruns.FIT_SEED)
+    delay = 2501.0e-12
+    t, reference = received(bits, delay, isi=0.1)
+    cut = frontend.TX_DELAY + 60 * UI + delay + UI / 2
+    run = with_startup(t, reference, cut, -2e-3)
+    found = blockruns.period_residue(t, run, bits, 40, 127, delay + UI / 2, reference=reference)
+    assert found["pairs"] == 127
+    assert found["value_low"] == pytest.approx(-2e-3, abs=1e-9)
+    assert found["value_high"] == pytest.approx(0.0, abs=1e-9)
+    assert 0 < found["crossing_pairs"] < 127
+    # the edge after an isi-raised level is steeper or slower, so bound it by the bare edge
+    assert found["crossing_worst"] == pytest.approx(2e-3 / (0.4 / RAMP), rel=0.2)
+    plain = blockruns.period_residue(t, run, bits, 40, 127, delay + UI / 2)
+    assert plain["value_high"] - plain["value_low"] > 0.1
+
+
+def test_period_residue_refuses_a_garbled_trace():
+    t = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        blockruns.period_residue(t, np.zeros(5), [0, 1] * 100, 0, 10, 0.0)
+    with pytest.raises(ValueError):
+        blockruns.period_residue(t, np.zeros_like(t), [0, 1] * 100, 0, 10, 0.0,
+                                 reference=np.zeros(5))
+    with pytest.raises(ValueError):
+        blockruns.period_residue(t, np.zeros_like(t), [0, 1] * 100, 0, 0, 0.0)
+
+
+# the response's fit run (R55)
+
+def test_the_fit_run_sends_no_prbs7_and_each_stretch_holds_every_five_bit_pattern():
+    bits = blockruns.fit_bits()
+    for start in (blockruns.FIT_FIRST, blockruns.CHECK_FIRST):
+        stretch = bits[start:start + blockruns.FIT_BITS]
+        assert len(stretch) == blockruns.FIT_BITS
+        patterns = {tuple(stretch[k:k + 5]) for k in range(len(stretch) - 4)}
+        assert len(patterns) == 32
+        # not PRBS7 (b[n] = b[n-6] xor b[n-7]) anywhere in the stretch
+        assert np.mean(stretch[7:] == stretch[1:-6] ^ stretch[:-7]) < 0.75
+    assert blockruns.CHECK_FIRST == blockruns.FIT_FIRST + blockruns.FIT_BITS
+    assert np.array_equal(bits, prbs.prbs15(len(bits), seed=blockruns.FIT_SEED))
+
+
+def test_drift_residue_reads_a_start_offset_whatever_the_pattern():
+    # the run is the reference plus 3 mV until bit 50's middle: the first 20 fitted bits (40 to
+    # 59) carry it on 11 of 20, the last 20 none; each crossing moves by 3 mV over the edge's slope
+    bits = prbs.prbs15(400, seed=blockruns.FIT_SEED)
+    delay = 2501.0e-12
+    t, reference = received(bits, delay, isi=0.1)
+    middle = delay + UI / 2
+    cut = frontend.TX_DELAY + 50.5 * UI + middle
+    run = with_startup(t, reference, cut, 3e-3)
+    found = blockruns.drift_residue(t, run, reference, bits, 40, 127, middle)
+    assert found["bits"] == blockruns.DRIFT_BITS == 20
+    assert found["value"] == pytest.approx(3e-3 * 11 / 20, abs=1e-9)
+    # a level offset: rises early, falls late, so the plain mean nearly cancels and the split
+    # mean reads it (the early span holds the offset on part of its transitions)
+    assert abs(found["crossing"]) < 0.05e-12
+    assert 0 > found["crossing_split"] > -3e-3 / (0.4 / RAMP) * 1.2
+    settled = blockruns.drift_residue(t, reference + 5e-3, reference, bits, 40, 127, middle)
+    assert settled["value"] == pytest.approx(0.0, abs=1e-9)
+    assert settled["crossing"] == pytest.approx(0.0, abs=0.05e-12)
+    assert settled["crossing_split"] == pytest.approx(0.0, abs=0.05e-12)
+    # a delay that has not settled: the trace 1 ps late until the cut, every crossing with it
+    late = np.interp(t - np.where(t < cut, 1e-12, 0.0), t, reference)
+    delayed = blockruns.drift_residue(t, late, reference, bits, 40, 127, middle)
+    assert 0 < delayed["crossing"] <= 1e-12 + 0.05e-12
+
+
+def test_drift_residue_refuses_too_few_bits_or_a_short_trace():
+    bits = prbs.prbs15(400, seed=blockruns.FIT_SEED)
+    t, v = received(bits, 2501.0e-12)
+    middle = 2501.0e-12 + UI / 2
+    with pytest.raises(ValueError):
+        blockruns.drift_residue(t, v, v, bits, 40, 30, middle)
+    with pytest.raises(ValueError):
+        blockruns.drift_residue(t, v, v[:-1], bits, 40, 127, middle)
+    with pytest.raises(ValueError):
+        blockruns.drift_residue(t, v, v, bits, 300, 127, middle)

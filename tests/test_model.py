@@ -8,7 +8,7 @@ import pytest
 from scipy import optimize, special
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from lib import measure  # noqa: E402
+from lib import measure, prbs  # noqa: E402
 from model import params, pulse, sampler, stateye  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -106,6 +106,7 @@ def test_garbled_case_fails_naming_the_key(name, key):
     ("term_ohms", [[50.0, 50.0]] * 15), ("term_ohms", [[50.0]] * 16), ("response_pre", []),
     ("ui", 0.0), ("ui", -UI), ("response_reference", float("inf")),
     ("response_table", [[0.0] * 7] * 64), ("response_table", [[0.0] * 8] * 63),
+    ("response_table", [[0.0] * 12] * 64), ("waveform_table", [[0.0] * 4] * 64),
     ("waveform_post", [[0.0]] * 63 + [[0.0, 0.0]]), ("waveform_pre", [[]] * 64),
     ("response_post", [[0.1]] * 63 + [[float("nan")]]), ("window", [0.0] * 4),
     ("window", [0.0, 1e-12, 0.0, 0.0, 0.0]),
@@ -460,3 +461,24 @@ def test_nearer_wall_sees_an_off_centre_lock():
     assert stateye.nearer_wall(offsets, ber) == pytest.approx(0.2, abs=1e-9)
     assert stateye.timing_walls(offsets, ber) == pytest.approx((-0.1, 0.2), abs=1e-9)
     assert stateye.nearer_wall(offsets, np.full(offsets.size, 1e-6)) == 0.0
+
+
+def test_a_table_of_a_five_bit_history_loads_and_reads_as_its_entries():
+    # the fit's responses (benches/blockruns.py FIT_HISTORY): 32 entries a phase, the cursors
+    # from b_(m-5) on; a table whose entries copy a three-bit one gives the same waveform
+    fields = params.as_dict(triangle())
+    three = np.array(fields["waveform_table"])
+    five = np.repeat(three, 4, axis=1)
+    post = np.array(fields["waveform_post"])
+    # the triangle's few cursors, carried on with zeros so that some lie beyond b_(m-4)
+    post = np.concatenate([post, np.zeros((len(post), 3))], axis=1)
+    bits = prbs.prbs7(200)
+    t = np.arange(20 * UI, 150 * UI, UI / 7)
+    before = stateye.waveform(params.check(fields), bits, t)
+    # the cursors c_3 and c_4 go into the table: entry h adds them for its bits b_(m-3), b_(m-4)
+    for h in range(32):
+        five[:, h] += post[:, 0] * ((h >> 1) & 1) + post[:, 1] * (h & 1)
+    fields.update(waveform_table=five.tolist(), waveform_post=post[:, 2:].tolist())
+    loaded = params.check(fields)
+    assert len(loaded.waveform_table[0]) == 32
+    assert np.allclose(stateye.waveform(loaded, bits, t), before, rtol=0, atol=1e-12)

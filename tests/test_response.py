@@ -240,3 +240,57 @@ def test_a_window_from_five_points_follows_them():
         window.Window.measured({0.1: -20e-12, 0.9: 4e-12})
     with pytest.raises(ValueError):
         window.Window.measured({0.1: -2e-12, 0.5: -5e-12, 0.9: 4e-12})
+
+
+# a history of five bits (the fit of benches/blockruns.py, FIT_HISTORY)
+
+def known_five(precursors=2, memory=12, seed=5):
+    """A response whose table holds a history of five bits: 32 entries a phase."""
+    rng = np.random.default_rng(seed)
+    table = rng.uniform(-0.3, 0.3, (response.PHASES, 32))
+    pre = rng.uniform(-0.02, 0.02, (response.PHASES, precursors))
+    post = rng.uniform(-0.03, 0.03, (response.PHASES, memory - 4))
+    return response.Response(UI, REFERENCE, table, pre, post)
+
+
+def test_the_history_is_read_from_the_table_and_the_memory_from_it():
+    made = known_five()
+    assert made.history == 5 and made.memory == 12 and made.precursors == 2
+    assert known().history == response.HISTORY == 3 and known().memory == 12
+
+
+def test_a_five_bit_history_is_fitted_back_exactly_and_three_bits_cannot_hold_it():
+    made = known_five()
+    bits = prbs.prbs15(400, seed=0x4B1D)
+    t, v = trace_of(made, bits)
+    fitted, info = response.fit(t, v, bits, launches(len(bits)), REFERENCE, 2, 12, first=20,
+                                history=5)
+    assert fitted.history == 5 and fitted.table.shape == (response.PHASES, 32)
+    assert np.max(np.abs(fitted.table - made.table)) < 1e-9
+    assert np.max(np.abs(fitted.post - made.post)) < 1e-9
+    assert info["worst"] < 1e-9
+    _, three = response.fit(t, v, bits, launches(len(bits)), REFERENCE, 2, 12, first=20)
+    assert three["rms"] > 0.05
+
+
+def test_the_equation_with_a_five_bit_history_term_by_term():
+    made = known_five()
+    bits = prbs.prbs15(80, seed=0x4B1D)
+    bit = response.bits_from_list(bits)
+    m, j = 40, 23
+    entry = sum(bits[m - i] << (4 - i) for i in range(5))
+    expected = (made.table[j, entry] + made.pre[j] @ bits[m + 1:m + 3]
+                + made.post[j] @ bits[m - 5:m - 13:-1])
+    assert made.at(m, j, bit) == pytest.approx(expected, abs=1e-12)
+    t = m * UI + REFERENCE + j * UI / response.PHASES
+    assert made.voltage(np.array([t]), bit)[0] == pytest.approx(expected, abs=1e-12)
+
+
+def test_a_table_that_is_not_a_whole_history_fails():
+    for width in (4, 12, 24):
+        with pytest.raises(ValueError):
+            response.Response(UI, 0.0, np.zeros((64, width)), np.zeros((64, 1)),
+                              np.zeros((64, 1)))
+    with pytest.raises(ValueError):
+        response.fit(np.arange(10.0), np.zeros(10), [0, 1] * 5, launches(10), REFERENCE, 2, 12,
+                     first=12, history=2)

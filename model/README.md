@@ -54,10 +54,11 @@ so that each of the 8 histories of the last three bits has its own levels and ed
 beyond add linearly. Between grid phases v is interpolated linearly; after phase 63 comes phase 0
 of window m + 1.
 
-The lane and the model bench fit it (`model.response.fit`) on the front end's own PRBS7 run
-through the channel at the corner's trim and CTLE codes, loaded by the samplers' input pairs
-(benches/blockruns.py): at each phase, least squares over the 127 bits from bit 40 of the run
-(every history is there), with P = 2 and K = 24, each bit's window starting three quarters of
+The lane and the model bench each fit it (`model.response.fit`) on a front-end run of their own,
+PRBS15 (seed 0x4B1D) through the channel at the corner's trim and CTLE codes, loaded by the
+samplers' input pairs (benches/blockruns.py): at each phase, least squares over the 127 bits from
+bit 40 of the run (every history is there, and every pattern of five bits), with P = 2 and
+K = 24, each bit's window starting three quarters of
 a UI before the middle of the run's eye: each crossing then lies a quarter UI into the window of
 the bit it leads to, where the transition and the bit before it are in the table. The samplers'
 response is fitted on the run averaged by the sampler's window (`model.window`): the window run (benches/demux.py `aperture`)
@@ -67,6 +68,16 @@ the step: the window's cumulative weight at 10, 30, 50, 70 and 90 %. The curve t
 segments' slopes to 0 and 100 %, is piecewise linear; its derivative, a piecewise-constant
 weight, is the kernel, placed with its 50 % point at the sampling instant. The waveform's response
 is fitted on the run itself, to compare with a waveform probed at the DEMUX input.
+
+The lane sends PRBS7, so no bit it compares is of the fit's pattern: the lane's model-against-
+transistor figures (eye height and width, the lock code) are predictions (design review R55). The
+model bench scores the model at every corner on the same run's next 127 bits, 167 to 293, which
+the fit never saw (`unseen_width_error_pct`). Beside those figures both benches print the start-up
+residue of the run they compare (R59): in the lane each compared bit's eye-middle value and
+crossing against the same bit a PRBS7 period (127 bits) later, where the deck holds it; in the
+fit run, which is not periodic in 127 bits, the run less the model's waveform at each fitted bit
+against the same at bit k + 127 in the checked stretch, the residual's drift from the first
+fitted bits to the settled ones (benches/blockruns.py `period_residue`).
 
 The sampler is not linear: with a 400 mV step the window run's flips at ss span 12 ps from 10 to
 90 % with the 50 % point 4.5 ps before the latch clock's crossing, against 40 ps and 8.6 ps with
