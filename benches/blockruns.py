@@ -62,7 +62,12 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
 # 5.74 mV rms and the eye's width error to 1.8 % (1.0 % on PRBS15), 30 bits no further (PRBS7
 # fit). FIT_TAIL covers the flight to the DEMUX input (2.50 ns at tt) and the window after the
 # last checked bit. The run takes time steps of FIT_STEP, as the pulse runs did: against 1 ps at
-# tt the fitted tables moved by under 0.6 mV and the run's eye by 0.3 mV and 0.0005 UI
+# tt the fitted tables moved by under 0.6 mV and the run's eye by 0.3 mV and 0.0005 UI. The table
+# holds FIT_HISTORY bits of history (model/response.py): on this run at tt a table of three bits
+# missed the eye width on the check stretch by 6.29 % (residual 7.80 mV rms on the fitted bits,
+# averaged by the window), four bits by 5.2 % (a refit of the same trace), five by 2.73 %
+# (5.80 mV rms): the front end's edges depend on the run before them beyond three bits, which
+# the linear cursors cannot hold. On the lane's own PRBS7 period three bits had sufficed, in sample
 FIT_SEED = 0x4B1D
 FIT_FIRST = 40
 FIT_BITS = prbs.PERIOD

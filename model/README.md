@@ -8,7 +8,7 @@ the run that made it. Nothing is fitted by hand.
 
 One JSON object per corner, in SI units (seconds, volts, ohms). `model.params.load` rejects a file
 with a key missing or unknown, a list of the wrong length, a response table whose rows are not 64
-of 8 numbers, cursor lists that are not 64 rows of one length of at least one, window points that
+of 2^L numbers (L, the history, at least 3), cursor lists that are not 64 rows of one length of at least one, window points that
 fall, or a value that is not a finite number, and `ui` that is not positive or a settling time or
 sigma that is negative. Its ValueError names the key. It returns a frozen `model.params.Params` whose
 fields are the keys, lists as tuples; `model.params.save` writes one back, one key a line.
@@ -19,10 +19,10 @@ fields are the keys, lists as tuples; `model.params.save` writes one back, one k
 | `source` | string | the command and run that made the file, and "schematic" |
 | `ui` | number | unit interval, 62.5e-12 |
 | `response_reference` | number | start of a bit's window after its launch at the transmitter (s): the fit run's eye middle less three quarters of a UI, so that each crossing lies a quarter UI into a window |
-| `response_table` | 64 rows of 8 | H[j][h], volts: dp - dn at the DEMUX input as the samplers read it (averaged by their window) at phase j (j UI / 64 into the window) for history h = 4 b_m + 2 b_(m-1) + b_(m-2) of the window's bit m and the two before it; the baseline is in it |
+| `response_table` | 64 rows of 2^L | H[j][h], volts: dp - dn at the DEMUX input as the samplers read it (averaged by their window) at phase j (j UI / 64 into the window) for history h = 2^(L-1) b_m + ... + b_(m-L+1) of the window's bit m and the L - 1 before it; the baseline is in it. The fit takes L = 5 (32 entries), a pulse's response L = 3 (8) |
 | `response_pre` | 64 rows of P | a_k[j], volts: the linear pre-cursors on b_(m+1) to b_(m+P), a_1 first |
-| `response_post` | 64 rows of K - 2 | c_k[j], volts: the linear post-cursors on b_(m-3) to b_(m-K), c_3 first |
-| `waveform_table` | 64 rows of 8 | the same as `response_table` without the samplers' window: the waveform probed at the DEMUX input, for the deterministic eye |
+| `response_post` | 64 rows of K - L + 1 | c_k[j], volts: the linear post-cursors on b_(m-L) to b_(m-K), c_L first |
+| `waveform_table` | 64 rows of 2^L | the same as `response_table` without the samplers' window: the waveform probed at the DEMUX input, for the deterministic eye |
 | `waveform_pre` | 64 rows | the same as `response_pre`, without the window |
 | `waveform_post` | 64 rows | the same as `response_post`, without the window |
 | `window` | 5 numbers | the sampler's window that the fit applied: the times (s) of its 0, 10, 50, 90 and 100 % points from its 50 % point; all zero for a point sample |
@@ -48,11 +48,15 @@ review R24). The model instead holds a response that depends on the data (`model
 Bit n is launched at n UI; bit m's window is the UI from m UI + `response_reference`. At an
 instant t with tau = t - (m UI + reference) in [0, UI), at grid phase j = 64 tau / UI,
 
-    v(t) = H[j][b_m b_(m-1) b_(m-2)] + sum_{k=1..P} a_k[j] b_(m+k) + sum_{k=3..K} c_k[j] b_(m-k)
+    v(t) = H[j][b_m .. b_(m-L+1)] + sum_{k=1..P} a_k[j] b_(m+k) + sum_{k=L..K} c_k[j] b_(m-k)
 
-so that each of the 8 histories of the last three bits has its own levels and edges, and the bits
-beyond add linearly. Between grid phases v is interpolated linearly; after phase 63 comes phase 0
-of window m + 1.
+so that each of the 2^L histories of the last L bits has its own levels and edges, and the bits
+beyond add linearly. The fit takes L = 5: on a PRBS15 stretch a table of three bits' history
+missed the transistors' eye width on the run's next, unseen stretch by 6.29 % at tt, five bits
+by 2.73 % (the model bench at tt, schematic, before and at 74345e6): the front end's large-signal edges
+depend on the run length before them beyond the last three bits, which a linear cursor cannot
+hold. (Fitted on the lane's own PRBS7 period, three bits sufficed in sample.) Between grid
+phases v is interpolated linearly; after phase 63 comes phase 0 of window m + 1.
 
 The lane and the model bench each fit it (`model.response.fit`) on a front-end run of their own,
 PRBS15 (seed 0x4B1D) through the channel at the corner's trim and CTLE codes, loaded by the
@@ -138,7 +142,7 @@ At a position tau after the main bit's launch (`model.stateye.cursors`), the res
 table over the bits of the window that holds tau and linear cursors c_j for the others; between
 two grid phases the two phases' tables and cursors are mixed, and where the window is the next
 or the last bit's, the main bit is one of its table's bits or its linear pre-cursor. Each entry of
-the table is as likely as another, so each history of three bits has probability 1/8; the linear
+the table is as likely as another, so each history of L bits has probability 1/2^L; the linear
 cursors add 0 or c_j with probability 1/2 each, and their sum S has the distribution of the
 convolution of those two-point distributions, on a voltage grid of 0.1 mV
 (`model.stateye.isi`). With the decision band B = 3 `offset_sigma` + `sensitivity`, the BER at tau is
