@@ -331,8 +331,12 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0
     except ValueError as exc:
         raise spice.SimulationError(f"the edge samplers' instant on the lane: {exc}") from None
     # the start-up residue (R59): each compared bit against the same bit a PRBS7 period later,
-    # where the deck holds it
+    # where the deck holds it (the first few: the deck ends about 5 bits past the compared bits'
+    # first partner); and, as a bound on it, every bit from SETTLE_BITS on, since the start's
+    # residue falls as the bits go on
     residue = blockruns.period_residue(t, vdiff, bits, first, count, middle)
+    settle = blockruns.period_residue(t, vdiff, bits, SETTLE_BITS, first + count - SETTLE_BITS,
+                                      middle)
     if plot:
         sample = np.mod(blocks["phases"][code] + blocks["offset_raw"] - t0, UI) / UI
         title = f"benches/lane.py, {bench.corner['name']}, schematic, {count} bits"
@@ -343,6 +347,7 @@ def lane_figures(bench, bits, waves, peak, blocks, code, plot=None, edge_phase=0
             "sent": bits, "launched": len(bits), "front": front, "sampled": sampled,
             "gap": gap, "balance": balance, "first": first, "pipeline": word_time - t0,
             "edge_at": edge_at, "edge_expected": expected, "residue": residue,
+            "residue_settle": settle,
             "rank_setup": min(data_setup[-COMPARE_WORDS:].min(), edge_setup[-COMPARE_WORDS:].min())}
 
 
@@ -443,6 +448,12 @@ def main():
         print(f"lane_residue_bits = {residue['pairs']}")
     else:
         print("# start-up residue: no compared bit has a partner a PRBS7 period later in the deck")
+    settle = lane["residue_settle"]
+    if settle["pairs"]:
+        print(f"# the same from bit {SETTLE_BITS}, the first that may be compared, a bound on the "
+              f"compared bits' as the start's residue falls: {blockruns.residue_text(settle)}")
+        print(f"lane_residue_settle_mv = {blockruns.residue_worst(settle) * 1e3:.2f}")
+        print(f"lane_residue_settle_crossing_ps = {settle['crossing_worst'] * 1e12:.2f}")
     model_bench.print_unseen(model_bench.unseen_check(params, blocks["fit_run"]),
                              bench.corner["name"])
     print(f"energy_pj_per_bit = {lane['energy'] * 1e12:.3f}")
