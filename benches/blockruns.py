@@ -45,14 +45,14 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
 # trim and CTLE codes, loaded by the samplers' input pairs as the DEMUX loads them. The lane sends
 # PRBS7 (seed frontend.SEED), so no bit the lane compares is of the fit's pattern and every
 # model-against-transistor row is out of sample (design review R55). FIT_SEED's stretches from
-# FIT_FIRST each hold every pattern of five bits and runs of up to seven equal bits, as the
-# lane's PRBS7 period does; the all-ones seed's bits 40 to 293 are three quarters zeros, in runs
-# of up to 13. Bits from FIT_FIRST on are fitted, FIT_BITS of them; the next FIT_BITS bits of the
-# same run (CHECK_FIRST on) are the check stretch, which the fit never sees: the model bench
-# scores the model against the transistors there at every corner. The run has settled from its
-# DC start by FIT_FIRST (the lane's eye is settled from bit 36); the residue of that start is
-# measured on the fit's residual, bit k against bit k + 127 in the check stretch
-# (period_residue). Each bit's window starts FIT_LEAD before half a UI ahead of the middle of the
+# FIT_FIRST each hold every pattern of five bits and runs of up to seven equal bits, as the lane's
+# PRBS7 period does; the all-ones seed's bits 40 to 293 are two thirds zeros, with runs of up to
+# 13. Bits from FIT_FIRST on are fitted, FIT_BITS of them; the next FIT_BITS bits of the same run
+# (CHECK_FIRST on) are the check stretch, which the fit never sees: the model bench scores the
+# model against the transistors there at every corner. The run has settled from its DC start by
+# FIT_FIRST (the lane's eye is settled from bit 36); the residue of that start is measured on the
+# fit's residual, its mean over the first DRIFT_BITS fitted bits against that over the last
+# (drift_residue). Each bit's window starts FIT_LEAD before half a UI ahead of the middle of the
 # run's eye, so that each crossing lies about a quarter UI into the window of the bit it leads to,
 # where the transition and the bit before it are in the table: at tt, against windows centred on
 # the eye, the model's eye on the fit's own bits came 2.8 % wider than the run's instead of 4.2 %,
@@ -65,9 +65,9 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
 # tt the fitted tables moved by under 0.6 mV and the run's eye by 0.3 mV and 0.0005 UI. The table
 # holds FIT_HISTORY bits of history (model/response.py): on this run at tt a table of three bits
 # missed the eye width on the check stretch by 6.29 % (residual 7.80 mV rms on the fitted bits,
-# averaged by the window), four bits by 5.2 % (a refit of the same trace), five by 2.73 %
-# (5.80 mV rms): the front end's edges depend on the run before them beyond three bits, which
-# the linear cursors cannot hold. On the lane's own PRBS7 period three bits had sufficed, in sample
+# averaged by the window), four bits by 5.2 % (a refit of the same trace), five by 2.73 % (5.80 mV
+# rms): the front end's edges depend on the run before them beyond three bits, which the linear
+# cursors cannot hold. On the lane's own PRBS7 period three bits had sufficed, in sample
 FIT_SEED = 0x4B1D
 FIT_FIRST = 40
 FIT_BITS = prbs.PERIOD
@@ -188,9 +188,10 @@ def run_eye(run, first=FIT_FIRST, count=FIT_BITS):
     return eye, middle
 
 
-def period_residue(t, v, bits, first, count, middle, period=prbs.PERIOD, reference=None,
+def period_residue(t, v, bits, first, count, middle, period=prbs.PERIOD,
                    delay=frontend.TX_DELAY):
-    """The start-up residue of a run (design review R59): bit k against bit k + period.
+    """The start-up residue of a run on a periodic pattern (design review R59): bit k against
+    bit k + period.
 
     Bit n is launched at delay + n UI and its eye middle lies middle after that. For each k from
     first to first + count - 1 whose partner k + period has its middle, and the crossing after
@@ -198,10 +199,7 @@ def period_residue(t, v, bits, first, count, middle, period=prbs.PERIOD, referen
     where both k and k + period are followed by a transition, the crossing (the one of v through
     0 nearest the boundary, half a UI after the middle, within half a UI of it) of k's less that
     of k + period's, each from its own boundary. On a periodic pattern (PRBS7, period 127) the
-    two bits carry the same history, so what differs is the run's start. With reference (a
-    trace on t of the same bits, a model's), v less reference is taken at the middles, and each
-    crossing is taken from the reference's nearest the same boundary instead: the part of the
-    run that the reference does not explain, early against late, whatever the pattern.
+    two bits carry the same history, so what differs is the run's start.
 
     Returns the pairs counted and, over them, the least and greatest value difference and the
     largest crossing difference in magnitude (V, s; None with no pair)."""
@@ -210,21 +208,15 @@ def period_residue(t, v, bits, first, count, middle, period=prbs.PERIOD, referen
     bits = np.asarray(bits)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise ValueError("period_residue: the trace needs equal lists of times and values")
-    if reference is not None:
-        reference = np.asarray(reference, dtype=float)
-        if reference.shape != t.shape:
-            raise ValueError("period_residue: the reference is not on the trace's times")
     if count < 1 or first < 0 or period < 1:
         raise ValueError("period_residue: first, count and period must be counts")
-    residual = v if reference is None else v - reference
     crossings = measure.crossings(t, v)
-    references = None if reference is None else measure.crossings(t, reference)
 
-    def crossing(at, times):
+    def crossing(at):
         """the crossing nearest the boundary at, within half a UI, from the boundary"""
-        if times is None or len(times) == 0:
+        if len(crossings) == 0:
             return None
-        nearest = times[np.argmin(np.abs(times - at))]
+        nearest = crossings[np.argmin(np.abs(crossings - at))]
         return float(nearest - at) if abs(nearest - at) <= UI / 2 else None
 
     values, shifts = [], []
@@ -234,14 +226,9 @@ def period_residue(t, v, bits, first, count, middle, period=prbs.PERIOD, referen
         if partner + 1 >= len(bits) or late + UI >= t[-1] or delay + k * UI + middle < t[0]:
             continue
         early = delay + k * UI + middle
-        values.append(float(np.interp(early, t, residual) - np.interp(late, t, residual)))
+        values.append(float(np.interp(early, t, v) - np.interp(late, t, v)))
         if bits[k] != bits[k + 1] and bits[partner] != bits[partner + 1]:
-            found = [crossing(at + UI / 2, crossings) for at in (early, late)]
-            if reference is not None:
-                base = [crossing(at + UI / 2, references) for at in (early, late)]
-                if None in base or None in found:
-                    continue
-                found = [f - b for f, b in zip(found, base)]
+            found = [crossing(at + UI / 2) for at in (early, late)]
             if None not in found:
                 shifts.append(found[0] - found[1])
     return {"pairs": len(values), "crossing_pairs": len(shifts),

@@ -4,7 +4,7 @@ Bit n is launched at n T on the transmitter's grid. Bit m's window is the UI fro
 at an instant t in it, tau = t - (m T + reference) lies in [0, T), and on the grid of PHASES
 phases a UI, at phase j (tau = j T / PHASES),
 
-    v = H[j][b_m b_(m-1) .. b_(m-L+1)]  +  sum_{k=1..P} a_k[j] b_(m+k)  +  sum_{k=L..K} c_k[j] b_(m-k)
+    v = H[j][b_m .. b_(m-L+1)]  +  sum_{k=1..P} a_k[j] b_(m+k)  +  sum_{k=L..K} c_k[j] b_(m-k)
 
 H holds an entry for each history of the window's bit and the L - 1 before it (the L bits read as
 a binary number, b_m the most significant; L is the table's history, 2^L entries a phase), so that

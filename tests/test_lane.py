@@ -445,32 +445,10 @@ def test_period_residue_counts_only_bits_whose_partner_the_trace_holds():
     assert "no bit has a partner" in blockruns.residue_text(none)
 
 
-def test_period_residue_against_a_reference_takes_out_any_pattern():
-    # PRBS15 bits, not periodic in 127: the run less a reference of the same bits leaves the
-    # start-up offset alone, and the crossings are taken from the reference's
-    bits = prbs.prbs15(400, seed=blockruns.FIT_SEED)
-    delay = 2501.0e-12
-    t, reference = received(bits, delay, isi=0.1)
-    cut = frontend.TX_DELAY + 60 * UI + delay + UI / 2
-    run = with_startup(t, reference, cut, -2e-3)
-    found = blockruns.period_residue(t, run, bits, 40, 127, delay + UI / 2, reference=reference)
-    assert found["pairs"] == 127
-    assert found["value_low"] == pytest.approx(-2e-3, abs=1e-9)
-    assert found["value_high"] == pytest.approx(0.0, abs=1e-9)
-    assert 0 < found["crossing_pairs"] < 127
-    # the edge after an isi-raised level is steeper or slower, so bound it by the bare edge
-    assert found["crossing_worst"] == pytest.approx(2e-3 / (0.4 / RAMP), rel=0.2)
-    plain = blockruns.period_residue(t, run, bits, 40, 127, delay + UI / 2)
-    assert plain["value_high"] - plain["value_low"] > 0.1
-
-
 def test_period_residue_refuses_a_garbled_trace():
     t = np.arange(0.0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
         blockruns.period_residue(t, np.zeros(5), [0, 1] * 100, 0, 10, 0.0)
-    with pytest.raises(ValueError):
-        blockruns.period_residue(t, np.zeros_like(t), [0, 1] * 100, 0, 10, 0.0,
-                                 reference=np.zeros(5))
     with pytest.raises(ValueError):
         blockruns.period_residue(t, np.zeros_like(t), [0, 1] * 100, 0, 0, 0.0)
 

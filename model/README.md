@@ -78,10 +78,12 @@ transistor figures (eye height and width, the lock code) are predictions (design
 model bench scores the model at every corner on the same run's next 127 bits, 167 to 293, which
 the fit never saw (`unseen_width_error_pct`). Beside those figures both benches print the start-up
 residue of the run they compare (R59): in the lane each compared bit's eye-middle value and
-crossing against the same bit a PRBS7 period (127 bits) later, where the deck holds it; in the
-fit run, which is not periodic in 127 bits, the run less the model's waveform at each fitted bit
-against the same at bit k + 127 in the checked stretch, the residual's drift from the first
-fitted bits to the settled ones (benches/blockruns.py `period_residue`).
+crossing against the same bit a PRBS7 period (127 bits) later, where the deck holds it, and from
+bit 40 on as a bound (benches/blockruns.py `period_residue`); in the fit run, which is not
+periodic in 127 bits, the run less the model's waveform, at the eye middles and at the
+crossings, averaged over the first 20 fitted bits less over the last 20: a start that has not
+settled moves every bit alike and stays in the means, where the pattern's part of the residual
+averages out (`drift_residue`).
 
 The sampler is not linear: with a 400 mV step the window run's flips at ss span 12 ps from 10 to
 90 % with the 50 % point 4.5 ps before the latch clock's crossing, against 40 ps and 8.6 ps with
