@@ -44,34 +44,41 @@ SOURCES = ("circuits/*.sp", "channel/board.sp", "signoff/rx.limits.toml", "rtl/r
 # the front end's response (model/response.py): a PRBS15 run through the channel at the corner's
 # trim and CTLE codes, loaded by the samplers' input pairs as the DEMUX loads them. The lane sends
 # PRBS7 (seed frontend.SEED), so no bit the lane compares is of the fit's pattern and every
-# model-against-transistor row is out of sample (design review R55). FIT_SEED's stretches from
-# FIT_FIRST each hold every pattern of five bits and runs of up to seven equal bits, as the lane's
-# PRBS7 period does; the all-ones seed's bits 40 to 293 are two thirds zeros, with runs of up to
-# 13. Bits from FIT_FIRST on are fitted, FIT_BITS of them; the next FIT_BITS bits of the same run
-# (CHECK_FIRST on) are the check stretch, which the fit never sees: the model bench scores the
-# model against the transistors there at every corner. The run has settled from its DC start by
-# FIT_FIRST (the lane's eye is settled from bit 36); the residue of that start is measured on the
-# fit's residual, its mean over the first DRIFT_BITS fitted bits against that over the last
-# (drift_residue). Each bit's window starts FIT_LEAD before half a UI ahead of the middle of the
-# run's eye, so that each crossing lies about a quarter UI into the window of the bit it leads to,
-# where the transition and the bit before it are in the table: at tt, against windows centred on
-# the eye, the model's eye on the fit's own bits came 2.8 % wider than the run's instead of 4.2 %,
-# and on a PRBS15 stretch 1.2 % instead of 2.3 % (fitted on PRBS7 then). FIT_PRECURSORS and
-# FIT_MEMORY bits after and before reach a sample: the lone bit's pulse fell below 0.1 % of its
-# peak 17 UI after its middle at tt; 24 bits of memory against 20 took the residual from 6.50 to
-# 5.74 mV rms and the eye's width error to 1.8 % (1.0 % on PRBS15), 30 bits no further (PRBS7
-# fit). FIT_TAIL covers the flight to the DEMUX input (2.50 ns at tt) and the window after the
-# last checked bit. The run takes time steps of FIT_STEP, as the pulse runs did: against 1 ps at
-# tt the fitted tables moved by under 0.6 mV and the run's eye by 0.3 mV and 0.0005 UI. The table
-# holds FIT_HISTORY bits of history (model/response.py): on this run at tt a table of three bits
-# missed the eye width on the check stretch by 6.29 % (residual 7.80 mV rms on the fitted bits,
-# averaged by the window), four bits by 5.2 % (a refit of the same trace), five by 2.73 % (5.80 mV
-# rms): the front end's edges depend on the run before them beyond three bits, which the linear
-# cursors cannot hold. On the lane's own PRBS7 period three bits had sufficed, in sample
+# model-against-transistor row is out of sample (design review R55). Bits from FIT_FIRST on are
+# fitted, FIT_BITS of them; the next CHECK_BITS bits of the same run (CHECK_FIRST on) are the
+# check stretch, which the fit never sees: the model bench scores the model against the
+# transistors there at every corner. FIT_SEED's fitted stretch holds every pattern of six bits and
+# runs of up to seven equal bits, as the lane's PRBS7 period does, and its check stretch 31 of the
+# 32 patterns of five bits and runs of up to six; the all-ones seed's bits 40 to 293 are two
+# thirds zeros, with runs of up to 13. Fitted on 127 bits (a table of five bits' history, 54
+# unknowns a phase), the model at ff locked two codes from the transistors' eye middle in the lane
+# (lock_code_error 2, run of ee388c1's tree), where 254 bits put it one code off in a refit of
+# that run's block runs (the check stretch's width error 1.31 % and 1.99 %): fewer bits a unknown
+# left the fit's crossings to the noise of the few transitions after each history. The run has
+# settled from its DC start by FIT_FIRST (the lane's eye is settled from bit 36); the residue of
+# that start is measured on the fit's residual, its mean over the first DRIFT_BITS fitted bits
+# against that over the last (drift_residue). Each bit's window starts FIT_LEAD before half a UI
+# ahead of the middle of the run's eye, so that each crossing lies about a quarter UI into the
+# window of the bit it leads to, where the transition and the bit before it are in the table: at
+# tt, against windows centred on the eye, the model's eye on the fit's own bits came 2.8 % wider
+# than the run's instead of 4.2 %, and on a PRBS15 stretch 1.2 % instead of 2.3 % (fitted on PRBS7
+# then). FIT_PRECURSORS and FIT_MEMORY bits after and before reach a sample: the lone bit's pulse
+# fell below 0.1 % of its peak 17 UI after its middle at tt; 24 bits of memory against 20 took the
+# residual from 6.50 to 5.74 mV rms and the eye's width error to 1.8 % (1.0 % on PRBS15), 30 bits
+# no further (PRBS7 fit). FIT_TAIL covers the flight to the DEMUX input (2.50 ns at tt) and the
+# window after the last checked bit. The run takes time steps of FIT_STEP, as the pulse runs did:
+# against 1 ps at tt the fitted tables moved by under 0.6 mV and the run's eye by 0.3 mV and
+# 0.0005 UI. The table holds FIT_HISTORY bits of history (model/response.py): on this run at tt a
+# table of three bits missed the eye width on the check stretch by 6.29 % (residual 7.80 mV rms on
+# the fitted bits, averaged by the window), four bits by 5.2 % (a refit of the same trace), five
+# by 2.73 % (5.80 mV rms): the front end's edges depend on the run before them beyond three bits,
+# which the linear cursors cannot hold. On the lane's own PRBS7 period three bits had sufficed, in
+# sample
 FIT_SEED = 0x4B1D
 FIT_FIRST = 40
-FIT_BITS = prbs.PERIOD
+FIT_BITS = 2 * prbs.PERIOD
 CHECK_FIRST = FIT_FIRST + FIT_BITS
+CHECK_BITS = prbs.PERIOD
 FIT_LEAD = UI / 4
 FIT_PRECURSORS = 2
 FIT_MEMORY = 24
@@ -163,7 +170,7 @@ def trim_codes(bench):
 def prbs_run(bench, trim, bits, name):
     """dp - dn of the front end through the channel, loaded by the samplers' input pairs, on
     bits launched at TX_DELAY + n UI, up to the window after the last checked bit."""
-    tstop = frontend.TX_DELAY + (CHECK_FIRST + FIT_BITS) * UI + FIT_TAIL
+    tstop = frontend.TX_DELAY + (CHECK_FIRST + CHECK_BITS) * UI + FIT_TAIL
     bits = np.asarray(bits)[:int(np.ceil(tstop / UI)) + 1]
     lines = bench.head(f"front end, {name} bits")
     lines += frontend.transmitter(bits)
@@ -174,7 +181,7 @@ def prbs_run(bench, trim, bits, name):
 
 def fit_bits():
     """The PRBS15 bits of the fit run, long enough for its fitted and checked stretches."""
-    return prbs.prbs15(CHECK_FIRST + FIT_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=FIT_SEED)
+    return prbs.prbs15(CHECK_FIRST + CHECK_BITS + int(np.ceil(FIT_TAIL / UI)) + 2, seed=FIT_SEED)
 
 
 def run_eye(run, first=FIT_FIRST, count=FIT_BITS):

@@ -48,11 +48,11 @@ def model_eye(params, bits, first, count, middle):
 
 
 def unseen_check(params, run):
-    """The transistors' eye and the model's over the fit run's check stretch (FIT_BITS bits from
+    """The transistors' eye and the model's over the fit run's check stretch (CHECK_BITS bits from
     blockruns.CHECK_FIRST, after the fitted ones), the model's width and height against the
     transistors' (%), and the run's start-up residue: the run less the model's waveform over the
     fit's first DRIFT_BITS bits against its last (blockruns.drift_residue)."""
-    first, count = blockruns.CHECK_FIRST, blockruns.FIT_BITS
+    first, count = blockruns.CHECK_FIRST, blockruns.CHECK_BITS
     try:
         eye, middle = blockruns.run_eye(run, first, count)
         model = model_eye(params, run["bits"], first, count, middle)
@@ -71,7 +71,7 @@ def unseen_check(params, run):
 def print_unseen(check, corner):
     eye, model, residue = check["eye"], check["model"], check["residue"]
     first = blockruns.CHECK_FIRST
-    last = first + blockruns.FIT_BITS - 1
+    last = first + blockruns.CHECK_BITS - 1
     span = residue["bits"]
     print(f"# {corner}, schematic: the model against the transistors on PRBS15 bits {first} to "
           f"{last} (seed {blockruns.FIT_SEED:#x}) of the fit run, through the channel: the "

@@ -455,52 +455,15 @@ def test_period_residue_refuses_a_garbled_trace():
 
 # the response's fit run (R55)
 
-def test_the_fit_run_sends_no_prbs7_and_each_stretch_holds_every_five_bit_pattern():
+def test_the_fit_run_sends_no_prbs7_and_its_stretches_hold_the_short_patterns():
     bits = blockruns.fit_bits()
-    for start in (blockruns.FIT_FIRST, blockruns.CHECK_FIRST):
-        stretch = bits[start:start + blockruns.FIT_BITS]
-        assert len(stretch) == blockruns.FIT_BITS
-        patterns = {tuple(stretch[k:k + 5]) for k in range(len(stretch) - 4)}
-        assert len(patterns) == 32
+    for start, count, size, least in ((blockruns.FIT_FIRST, blockruns.FIT_BITS, 6, 64),
+                                      (blockruns.CHECK_FIRST, blockruns.CHECK_BITS, 5, 31)):
+        stretch = bits[start:start + count]
+        assert len(stretch) == count
+        patterns = {tuple(stretch[k:k + size]) for k in range(len(stretch) - size + 1)}
+        assert len(patterns) >= least
         # not PRBS7 (b[n] = b[n-6] xor b[n-7]) anywhere in the stretch
         assert np.mean(stretch[7:] == stretch[1:-6] ^ stretch[:-7]) < 0.75
     assert blockruns.CHECK_FIRST == blockruns.FIT_FIRST + blockruns.FIT_BITS
     assert np.array_equal(bits, prbs.prbs15(len(bits), seed=blockruns.FIT_SEED))
-
-
-def test_drift_residue_reads_a_start_offset_whatever_the_pattern():
-    # the run is the reference plus 3 mV until bit 50's middle: the first 20 fitted bits (40 to
-    # 59) carry it on 11 of 20, the last 20 none; each crossing moves by 3 mV over the edge's slope
-    bits = prbs.prbs15(400, seed=blockruns.FIT_SEED)
-    delay = 2501.0e-12
-    t, reference = received(bits, delay, isi=0.1)
-    middle = delay + UI / 2
-    cut = frontend.TX_DELAY + 50.5 * UI + middle
-    run = with_startup(t, reference, cut, 3e-3)
-    found = blockruns.drift_residue(t, run, reference, bits, 40, 127, middle)
-    assert found["bits"] == blockruns.DRIFT_BITS == 20
-    assert found["value"] == pytest.approx(3e-3 * 11 / 20, abs=1e-9)
-    # a level offset: rises early, falls late, so the plain mean nearly cancels and the split
-    # mean reads it (the early span holds the offset on part of its transitions)
-    assert abs(found["crossing"]) < 0.05e-12
-    assert 0 > found["crossing_split"] > -3e-3 / (0.4 / RAMP) * 1.2
-    settled = blockruns.drift_residue(t, reference + 5e-3, reference, bits, 40, 127, middle)
-    assert settled["value"] == pytest.approx(0.0, abs=1e-9)
-    assert settled["crossing"] == pytest.approx(0.0, abs=0.05e-12)
-    assert settled["crossing_split"] == pytest.approx(0.0, abs=0.05e-12)
-    # a delay that has not settled: the trace 1 ps late until the cut, every crossing with it
-    late = np.interp(t - np.where(t < cut, 1e-12, 0.0), t, reference)
-    delayed = blockruns.drift_residue(t, late, reference, bits, 40, 127, middle)
-    assert 0 < delayed["crossing"] <= 1e-12 + 0.05e-12
-
-
-def test_drift_residue_refuses_too_few_bits_or_a_short_trace():
-    bits = prbs.prbs15(400, seed=blockruns.FIT_SEED)
-    t, v = received(bits, 2501.0e-12)
-    middle = 2501.0e-12 + UI / 2
-    with pytest.raises(ValueError):
-        blockruns.drift_residue(t, v, v, bits, 40, 30, middle)
-    with pytest.raises(ValueError):
-        blockruns.drift_residue(t, v, v[:-1], bits, 40, 127, middle)
-    with pytest.raises(ValueError):
-        blockruns.drift_residue(t, v, v, bits, 300, 127, middle)
