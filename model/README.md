@@ -51,17 +51,18 @@ instant t with tau = t - (m UI + reference) in [0, UI), at grid phase j = 64 tau
     v(t) = H[j][b_m .. b_(m-L+1)] + sum_{k=1..P} a_k[j] b_(m+k) + sum_{k=L..K} c_k[j] b_(m-k)
 
 so that each of the 2^L histories of the last L bits has its own levels and edges, and the bits
-beyond add linearly. The fit takes L = 5: on a PRBS15 stretch a table of three bits' history
-missed the transistors' eye width on the run's next, unseen stretch by 6.29 % at tt, five bits
-by 2.73 % (the model bench at tt, schematic, before and at 74345e6): the front end's large-signal edges
-depend on the run length before them beyond the last three bits, which a linear cursor cannot
-hold. (Fitted on the lane's own PRBS7 period, three bits sufficed in sample.) Between grid
-phases v is interpolated linearly; after phase 63 comes phase 0 of window m + 1.
+beyond add linearly. The fit takes L = 5: fitted on 127 PRBS15 bits, a table of three bits'
+history missed the transistors' eye width on the run's next, unseen stretch by 6.29 % at tt, five
+bits by 2.73 % (the model bench at tt, schematic, before and at 74345e6): the front end's
+large-signal edges depend on the run length before them beyond the last three bits, which a
+linear cursor cannot hold. (Fitted on the lane's own PRBS7 period, three bits sufficed in
+sample.) The fit then took 254 bits, as 127 left the lock at ff two codes off (benches/blockruns.py).
+Between grid phases v is interpolated linearly; after phase 63 comes phase 0 of window m + 1.
 
 The lane and the model bench each fit it (`model.response.fit`) on a front-end run of their own,
 PRBS15 (seed 0x4B1D) through the channel at the corner's trim and CTLE codes, loaded by the
-samplers' input pairs (benches/blockruns.py): at each phase, least squares over the 127 bits from
-bit 40 of the run (every history is there, and every pattern of five bits), with P = 2 and
+samplers' input pairs (benches/blockruns.py): at each phase, least squares over the 254 bits from
+bit 40 of the run (every history is there, and every pattern of six bits), with P = 2 and
 K = 24, each bit's window starting three quarters of
 a UI before the middle of the run's eye: each crossing then lies a quarter UI into the window of
 the bit it leads to, where the transition and the bit before it are in the table. The samplers'
@@ -75,7 +76,7 @@ is fitted on the run itself, to compare with a waveform probed at the DEMUX inpu
 
 The lane sends PRBS7, so no bit it compares is of the fit's pattern: the lane's model-against-
 transistor figures (eye height and width, the lock code) are predictions (design review R55). The
-model bench scores the model at every corner on the same run's next 127 bits, 167 to 293, which
+model bench scores the model at every corner on the same run's next 127 bits, 294 to 420, which
 the fit never saw (`unseen_width_error_pct`). Beside those figures both benches print the start-up
 residue of the run they compare (R59): in the lane each compared bit's eye-middle value and
 crossing against the same bit a PRBS7 period (127 bits) later, where the deck holds it, and from
