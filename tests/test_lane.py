@@ -394,3 +394,76 @@ def test_edge_instant_needs_transitions():
     t, vdiff, box, edges, data, first, shift, expected = edge_case(0.0)
     with pytest.raises(ValueError):
         lane.edge_instant(t, vdiff, box, edges[:4], data[:5], first, shift, expected)
+
+
+# the start-up residue, bit k against bit k + 127 (design review R59)
+
+RAMP = 15e-12 / 0.8  # the 0 to 100 % time of received()'s edges, 0.4 V
+
+
+def with_startup(t, v, cut, offset):
+    """v with offset added before cut: a start that has not settled."""
+    return v + np.where(t < cut, offset, 0.0)
+
+
+def test_period_residue_of_a_settled_stream_is_nil():
+    bits = prbs.prbs7(400, seed=frontend.SEED)
+    delay = 2501.0e-12
+    t, v = received(bits, delay)
+    found = blockruns.period_residue(t, v, bits, 44, 128, delay + UI / 2)
+    assert found["pairs"] == 128 and found["crossing_pairs"] > 50
+    assert abs(found["value_low"]) < 1e-9 and abs(found["value_high"]) < 1e-9
+    assert found["crossing_worst"] < 1e-15
+
+
+def test_period_residue_reads_a_start_offset_and_the_crossings_it_moves():
+    # 3 mV on every bit whose middle falls before the cut: against its partner 127 bits later,
+    # +3 mV, or 0 where both lie after the cut; each crossing moves by 3 mV over the edge's slope
+    bits = prbs.prbs7(400, seed=frontend.SEED)
+    delay = 2501.0e-12
+    t, v = received(bits, delay)
+    cut = frontend.TX_DELAY + 100 * UI + delay + UI / 2
+    found = blockruns.period_residue(t, with_startup(t, v, cut, 3e-3), bits, 44, 128,
+                                     delay + UI / 2)
+    assert found["value_high"] == pytest.approx(3e-3, abs=1e-9)
+    assert found["value_low"] == pytest.approx(0.0, abs=1e-9)
+    assert found["crossing_worst"] == pytest.approx(3e-3 / (0.4 / RAMP), rel=1e-3)
+    assert "128 bits: value +0.00 to +3.00 mV" in blockruns.residue_text(found)
+
+
+def test_period_residue_counts_only_bits_whose_partner_the_trace_holds():
+    # 260 bits launched: bits from 44 with a partner whose middle and crossing lie in the trace
+    bits = prbs.prbs7(260, seed=frontend.SEED)
+    delay = 1234.4e-12
+    t, v = received(bits, delay)
+    t, v = t[t < frontend.TX_DELAY + 200 * UI + delay], v[t < frontend.TX_DELAY + 200 * UI + delay]
+    found = blockruns.period_residue(t, v, bits, 44, 128, delay + UI / 2)
+    # the partner k + 127 must have its middle plus a UI before the trace's end: k + 127 <= 198
+    assert found["pairs"] == 198 - 127 - 44 + 1
+    none = blockruns.period_residue(t, v, bits, 150, 10, delay + UI / 2)
+    assert none["pairs"] == 0 and none["value_low"] is None and none["crossing_worst"] is None
+    assert "no bit has a partner" in blockruns.residue_text(none)
+
+
+def test_period_residue_refuses_a_garbled_trace():
+    t = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        blockruns.period_residue(t, np.zeros(5), [0, 1] * 100, 0, 10, 0.0)
+    with pytest.raises(ValueError):
+        blockruns.period_residue(t, np.zeros_like(t), [0, 1] * 100, 0, 0, 0.0)
+
+
+# the response's fit run (R55)
+
+def test_the_fit_run_sends_no_prbs7_and_its_stretches_hold_the_short_patterns():
+    bits = blockruns.fit_bits()
+    for start, count, size, least in ((blockruns.FIT_FIRST, blockruns.FIT_BITS, 6, 64),
+                                      (blockruns.CHECK_FIRST, blockruns.CHECK_BITS, 5, 31)):
+        stretch = bits[start:start + count]
+        assert len(stretch) == count
+        patterns = {tuple(stretch[k:k + size]) for k in range(len(stretch) - size + 1)}
+        assert len(patterns) >= least
+        # not PRBS7 (b[n] = b[n-6] xor b[n-7]) anywhere in the stretch
+        assert np.mean(stretch[7:] == stretch[1:-6] ^ stretch[:-7]) < 0.75
+    assert blockruns.CHECK_FIRST == blockruns.FIT_FIRST + blockruns.FIT_BITS
+    assert np.array_equal(bits, prbs.prbs15(len(bits), seed=blockruns.FIT_SEED))
