@@ -341,9 +341,9 @@ transmitter, 11.5 the CI budget).
        their reasons; rx_ctle's branch reads 760 Ohm and the design notes' stage-2 degeneration
        500 Ohm (now 460 Ohm, R31); clk_buf4: a dummy of rank2's ck4 inverter on k0 (43 fins each
        on k0 and k180, 23 on k90 and k270, comments corrected), sampling-edge skew 0.19, 0.28 and
-       0.19 ps at tt, ss and ff (0.50, 0.57, 0.51 before). Open: clk_buf's duty-cycle error, 2.47
-       ps at (e) (a larger output n met (e) but took ss to 2.98 ps; doc/design-notes.md): part
-       11.2
+       0.19 ps at tt, ss and ff (0.50, 0.57, 0.51 before). clk_buf's duty-cycle error 1.313 ps at
+       (e) with 2-fin keepers and stage 2 at 5 fins (bench ``pi`` at (e), schematic, 9617c65;
+       2.47 ps before)
    * - R34
      - The logic bench's committed case held clock_start and bias_settle from before the idle
        bench moved them, and nothing said when a case no longer matched its netlists.

@@ -392,9 +392,7 @@ stated as they stand.
 | CTLE peaking at R x 0.8 | 12.44 dB at (d) and 15.58 dB at ff at the same code, 0.44 and 0.42 dB inside the 12 to 16 dB window | the code follows the trim code, which reads the resistors alone: ff, (b), (c) and (d) calibrate to trim 12 to 13 and get one code, and the devices spread the pair's peaking 3.1 dB across them (doc/design-notes.md, third review repairs) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
 | CI's CPU | 4.09 CPU-hours in the clean-clone run of 6defdca (without the CTLE fault's ~300 CPU-s) against the 3.5 of the CI budget | the flow and its SDC fault take a third of it; README.md (CI's cost); in signoff/pending |
-| clk_buf's duty-cycle error at the crossed corner (e) | 2.47 ps against 2 ps (pi bench at (e), schematic, outside CI) | a larger output n met (e) but took ss to 2.98 ps; cause not shown by a run; in signoff/pending |
 | the sampler's offset at the crossed corners (b) to (d) | 10.2 to 10.5 mV (3 sigma, 40 seeds) against the 10 mV the model's decision band assumes | from a run before the front end's tails moved to vbl; in signoff/pending |
-| the interpolator's steering | codes 16 to 31 up to 0.27 ps off codes 0 to 15 plus half a UI | each unit's i-side steering gate is driven through an inverter, the q side straight from pi_t; in signoff/pending |
 | the interpolator units' tail headroom at (d) | 9.1 mV at a 0.50 V input common mode (>= 0 met; the third review's aim is 40 mV) | the units sit on vbl at their earlier density; the front end's tails hold 45.8 mV or more |
 | antenna check of the routed logic | 0 violations, with nothing to count against | the kit's LEFs carry no antenna rule and no gate area; the flow bench prints both counts (antenna_rule_layers 0) so that a kit with rules would be counted |
 | supply range of the flow's timing | the kit's libraries at 0.63 V and 0.77 V | the specified 0.665 to 0.735 V lies inside both, so the flow's slacks are the more demanding |

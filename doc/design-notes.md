@@ -134,6 +134,31 @@ Not taken: 3 ps (phases spread 0.27 ps) and one run instead of three (5 % saved,
 0.02 ps). duty_error_ps still holds edges of the code step in its window (a 4-period dwell reads
 0.59 ps at tt against 0.99), so it overstates the settled duty error.
 
+**clk_buf's duty-cycle error was 2.39 ps at (e).** The interpolator's differential output holds its
+duty within 0.04 ps at every code, but its common mode ripples at twice the clock: 3 mV at codes 8
+and 24, 19 mV at code 16, where one pair carries all the current. Each side of clk_buf is
+AC-coupled and self-biased at its own input's mean, so at code 16 the crossings lie 15 mV above it
+and each side turns on its own: pip stays high 5.5 ps too long, in1p 7.6 ps. The second stage's
+trip point (326 to 358 mV) follows the first stage's level and is not the cause. Cause: 1-fin
+keepers too weak to turn the two sides together. Fix: keepers of 2 fins, and stage 2 at 5 fins so
+that it still turns each side at ss (72 and 67 uA at s1's peaks against the keepers' 44 and 59 uA,
+gmid_ss.csv). Pi bench, schematic, 00ffe58 against 9617c65, duty error at tt, ss, ff, (e), (d):
+0.987, 1.604, 1.337, 2.391, 1.614 ps against 0.922, 1.414, 0.978, 1.313, 1.607 ps; clk_buf's delay
+rose about 3 ps and its power from 0.150 to 0.183 mW at tt. Not taken: stage 2 at 3 fins ((e)
+1.245 ps, ss 1.819 ps), at 4 fins ((e) 1.610, (d) 2.505 ps: the keeper nmos outdrove stage 2's pmos
+after a code step), a cross-coupled pair on the first stage (it latched; step_min 0.936 ps), a
+10 kOhm feedback resistor (no output crossing at ss). The earlier attempts, a 9-fin output n ((e)
+1.56 ps, ss 2.98 ps) and a 14 kOhm resistor (no change), are those of 9d17983.
+
+**The interpolator's two pairs were driven unlike.** Each unit's i-side steering gate came through
+a 1-fin inverter and its q-side gate straight from pi_t, so codes 16 to 31 sat -0.31 to +0.17 ps off
+codes 0 to 15 plus a quarter period (tt, 00ffe58). A second inverter before the q gate gave -0.07
+to +0.14 ps at tt but at ss an I-to-Q gap of 0.902 ps and step_min 0.633 ps (the q gate then two
+delays after pi_t, the i gate one: not shown by a run). Fix: an always-on 1-fin pass gate before
+each q gate: -0.05 to +0.17, -0.17 to +0.19 and -0.07 to +0.15 ps at tt, ss, ff (pi bench,
+schematic, 9617c65). The steering fault was renewed on these lines and now reruns at tt alone, on
+the own row pi_monotonic_tt (step_min -2.382 ps on a patched copy of 9617c65, 222 CPU-s).
+
 ## Lane
 
 **Switching-point sweep stopped at ss and ff.** The sweep asked for 8 crossings of each DEMUX
@@ -359,6 +384,32 @@ codes at ss then), and the windowed code is printed beside it.
 **The response cost twice the pulse's CPU a model word.** Fancy indexing took 660 us a word against
 292 us; the cursors laid out once on the bits that reach a sample take 334 us.
 
+**The model was scored on the waveform it was fitted on (design review R55).** The response was
+fitted on the front end's PRBS7 run whose bits the lane compares, so the lane's model rows were in
+sample. Fix: the fit run is PRBS15 (seed 0x4B1D; the all-ones seed's stretch was two thirds zeros
+with runs up to 13), bits 40 to 293 fitted and bits 294 to 420 checked by the model bench at every
+corner (own rows model_unseen_width and model_unseen_width_tt); the lane keeps PRBS7.
+
+**A three-bit table missed an unseen PRBS15 stretch by 6.29 % at tt.** Fitted on 127 PRBS15 bits,
+the table of three bits' history left 7.80 mV rms and missed the check stretch's width by 6.29 %;
+four bits 5.2 %, five 2.73 % (model bench at tt, 74345e6). Cause: the front end's large-signal
+edges depend on the run before them beyond three bits, which linear cursors cannot hold; on the
+lane's own PRBS7 period three bits had sufficed in sample. Fix: five bits of history.
+
+**With five bits on 127 fitted bits the loop locked two codes off at ff.** lock_code_error 2 (code 51
+against 17, balance 0.609; lane at ff, ee388c1): 54 unknowns a phase on 127 bits left the fitted
+crossings noisy. Refits of that run: three bits 0 codes but tt's check fails; four bits 0 codes,
+5.2 % at tt; a lead of UI/8 or 3UI/8 and a memory of 16 still 2; a lead of 0, 1 code but 4.36 %.
+Fix: 254 fitted bits: 1 code, balance 0.484, check 1.99 % (lane at ff, d21e467).
+
+**Start-up residue (design review R59).** In the lane only 7 or 8 compared bits have a partner one
+PRBS7 period later before the deck ends: at most 5.04 mV and 0.76 ps at tt, 5.05 mV and 0.72 ps at
+ff; from bit 40 as a bound, 6.33 mV and 0.92 ps at tt (lane, d21e467 and c429602). The fit run's
+drift (run less model, bits 40 to 59 against 274 to 293) is +1.35, +2.36, +1.56 mV at tt, ss, ff,
+within 1.09 ps at the crossings. Each is below the figures it bounds (a code is 1.95 ps, 5 % of the
+width about 2.6 ps), so the compared bits were not moved a period later (about 250 CPU-s a deck);
+sub-picosecond error figures are within its reach.
+
 ## Logic
 
 **Acquisition never locked at +-200 ppm with a wider dead band.** Lock waited for a vote reversal
@@ -476,11 +527,11 @@ ps at tt against +-0.29 ps (make case, 1340c7d), and the samplers' instants spre
 the clean-clone run of 00ffe58 (fourth design review). The output stages are to be sized on both
 edges.
 
-**clk_buf's duty-cycle error is 2.47 ps at (e), against 2 ps.** Both outputs stay high up to 2.4 ps
-too long near a quadrant's end at (e). A 9-fin output n read 1.56 ps at (e) but 2.98 ps at ss and
-1.85 ps at tt (`python3 benches/pi.py --corner e`, tree 9d17983), so 5 to 7 stays; a 20 kOhm
-feedback resistor moved nothing. Likely cause, not shown by a run: the first stage's self-biased
-level off the second stage's trip point. Not mended; in signoff/pending.
+**clk_buf's duty-cycle error was 2.47 ps at (e), against 2 ps.** Both outputs stayed high up to
+2.4 ps too long near a quadrant's end at (e). A 9-fin output n read 1.56 ps at (e) but 2.98 ps at ss
+and 1.85 ps at tt (`python3 benches/pi.py --corner e`, tree 9d17983), so 5 to 7 stays; a 14 kOhm
+feedback resistor (for 20 kOhm) moved nothing. The cause and the fix, stronger keepers, are under
+Clocks above (1.313 ps at (e) on 9617c65).
 
 **The idle bench's decks stopped on "timestep too small" at the clocks' release.** The clock chain's
 decks run with gear and steps up to 10 ps, the whole slice with steps up to 5 ps.
@@ -507,6 +558,12 @@ signoff/rx.toml idle --corner tt` on a patched copy of 1340c7d).
 took 325.5 CPU-minutes against 200.8 before: the flow about 28 (detailed routing 20), its fault the
 same again, the idle bench about 20, and the other benches a fifth to a quarter more on a busy
 host. Cut in the next runs (CI).
+
+**The SDC bounded rank2's outputs at 56.3 ps after ck2 rises.** That was the DEMUX chain run's
+latest; at the whole lane's own loads rank2's outputs move up to 62.1 ps after ck2 at ss (clean-clone
+run of 00ffe58, schematic, as read in the fourth design review). Fix: set_input_delay -max 62.1 on d
+and e; the routed flow still meets every row (setup 0.0468 and 0.1883 ns at the slow and fast
+libraries, flow bench on 3957282's tree).
 
 ## CI
 
@@ -565,6 +622,45 @@ the faults check alone (40 of 40 rows, 5 of 6 faults): tests/faults/ctle_cap_dec
 the lines from before the third review's repairs. The patch was renewed on the present lines (the
 same bug), and a circuit change near a planted line carries a dry run of every patch. Caught at ss
 by the model bench on a patched copy (timing margin 0 UI).
+
+**The idle bench's bias and phase decks were held by the bench clocks' breakpoints.** Eight pulse
+corners a 125 ps period held the decks to about 385 time points a ns through idle and wait; the
+wake's bias deck took 2399 points for bias lines that move over nanoseconds. Fix: the same
+trapezoids as behavioural sources on those two decks (846 points against 2399; phase deck 63 to 67
+against 104 CPU-s at tt); every idle row the same at tt, ss, ff, the bias wake +0.09, +0.15, +0.09 %
+(idle bench, schematic, 00ffe58 against 04d895d). Not taken: the wake's clock-chain deck on smooth
+clocks (gear stopped on a time step too small at 1.345 ns) and the slice deck on smooth clocks
+(12.270 against 12.265 mA, the tables' last digit moved).
+
+**The offset bench's sampler decks stepped at 0.5 ps.** At 1 ps every seed decides as at 0.5 ps
+(298 to 305 against 327 CPU-s at tt, 5e1b1e0). Not taken: 2 ps (3 sigma 9.194 against 9.182 mV).
+
+**The whole-lane deck stays at about 2 CPU-s a bit (open).** At tt it spends 417 of 459 s in the
+devices' evaluation at about 3.5 Newton iterations a point; about 28 % of its points sit at the
+bench clocks' corners. On a 3-word deck (tt, code 13): reltol 3e-3 cut iterations 10 % and moved the
+Q clock's crossings 0.54 ps and ck2's 0.76 ps; trtol 14, 12 % and the I-to-Q gap 0.29 ps; smooth
+bench clocks, 20 % and ck2 1.57 ps. None reaches the 25 % that 1.5 CPU-s a bit needs without
+moving the clocks past the data-to-edge gap's tolerance; not taken. The clock sweeps hold 4620
+points a run at their fixed 2 ps, none rejected (steps up to 4 ps failed the settle check at
+code 1), and the calibration deck of term and rl stopped on a time step too small at reltol 2e-3.
+
+**The flow wrote metric reports that nothing read.** The stock flow's report after each step
+(timing paths, skew, design rules, power at both corners) cost about 220 CPU-s; its clock-tree step
+took 129 CPU-s. Fix: SKIP_REPORT_METRICS, with the power and cell figures the bench reads made in
+rx_logic.tcl: 2221 against 2092 CPU-s, the routed DEF the same to the byte (flow bench, 00ffe58 and
+1f947b6). Not taken: a site of cell padding in detailed placement (pin access 238 to 32 CPU-s, but
+2 violations left after 5 routing iterations).
+
+**The SDC fault reran the whole flow (design review R47).** Fix: a timing bench before placement
+(benches/sta.py: the flow's own synthesis step, OpenSTA at the kit's slow and fast libraries, the
+SDC's 5 % derate, ideal clocks, no wire load). The fault fails sta_setup_fast at -0.1084 ns for
+about 93 CPU-s, against 2650 for the flow's rerun (sta bench, edf4310 and a patched copy).
+
+**The logic misses setup at the slow library before placement.** The timing bench reads -0.6945 ns
+at cdr.integral[10], a 2.66 ns chain of FAx1 cells on clk_word's 2 ns period; reset recovery and the
+wake advance's bound miss too. Cause: synthesis maps to small cells unbuffered, and the repair before
+placement (sizing and pin swaps) reaches -0.644 ns; the repair after placement closes it (routed
++0.0468 ns). The timing bench judges setup at the fast library, and prints the slow figure.
 
 ## Closed loop on transistors (outside CI)
 

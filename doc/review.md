@@ -10,7 +10,7 @@ R28 and R29 are mended and shown by the idle bench's own rows idle_current, idle
 idle_phase_kept, idle_phase_rotation and idle_codes_kept and the fault cdr_drops_wake_advance; R30,
 R31 and R44 are built (doc/design_review.rst), their figures in the rows of R15 and R16; of R32 the
 aperture is stated and the offset at (b) to (d) is open; of R33 every comment is mended and
-clk_buf's duty cycle at (e) is open. R40 to R43 are left for later parts of the plan. Of the fourth
+clk_buf's duty cycle at (e) is 1.31 ps (pi bench at (e), schematic, 9617c65). R40 to R43 are left for later parts of the plan. Of the fourth
 round (R45 to R60, read on the clean-clone run of 00ffe58 and runs outside CI), R45, R47, R52, R55
 and R59 are being built in the architecture's section 12.1 and its documents; R46, R48 to R51, R53,
 R54 and R56 to R58 wait for sections 12.2 to 12.4, and R60 for a later part.
