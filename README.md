@@ -160,11 +160,11 @@ corner or a fault's rerun. The planted faults (tests/faults/) are slips a design
 
 | fault | slip | row that catches it, bench |
 |---|---|---|
-| clk_pi_steer_swap | the gates of one interpolator unit's steering pair swapped | pi_monotonic, pi |
+| clk_pi_steer_swap | the gates of one interpolator unit's steering pair swapped | pi_monotonic_tt at tt, pi |
 | ctle_cap_decimal | the CTLE's degeneration capacitor written 2.1p for 210f | timing_margin at ss, model |
 | termcal_keeps_last_code | after a failed search rx_termcal keeps the last code swept, not the default | logic_bench, logic |
-| sdc_crossing_in_ns | the bound on the crossings from clk_ref into ck2 written as if in ns, where the SDC is in ps | setup slack of the synthesised logic at the kit's slow library, sta (before placement) |
-| model_lone_bit_pulse | the model's lone-bit pulse put back in place of the fitted response | the model against the transistors on an unseen PRBS15 stretch at tt, model |
+| sdc_crossing_in_ns | the bound on the crossings from clk_ref into ck2 written as if in ns, where the SDC is in ps | sta_setup_fast: setup slack of the synthesised logic before placement at the kit's fast library, sta |
+| model_lone_bit_pulse | the model's lone-bit pulse put back in place of the fitted response | model_unseen_width_tt: the model against the transistors on an unseen PRBS15 stretch at tt, model |
 | cdr_drops_wake_advance | rx_cdr drops the wake advance | idle_codes_kept at tt, idle |
 
 The last release run, `signoff run signoff/rx.toml --release` on a clean clone of commit 190af62,
@@ -233,7 +233,7 @@ columns, filled from the final clean-clone run of this release, name their host.
 | fault model_lone_bit_pulse, model at tt | 320 | - | | | - |
 | fault ctle_cap_decimal, model at ss | 320 | | - | | - |
 | fault cdr_drops_wake_advance, idle at tt | 380 | - | | | - |
-| fault clk_pi_steer_swap, pi at one corner | 250 | | | | - |
+| fault clk_pi_steer_swap, pi at tt | 250 | | | | - |
 | fault termcal_keeps_last_code, logic | 45 | - | | | - |
 | set-up, sizing tables, the channel's build, pytest and signoff's own work | 300 | | | | - |
 | total | 10770 (2.99 CPU-hours) | | | | - |
