@@ -103,13 +103,7 @@ STEP = "2p"
 CHAIN_STEP = "10p"
 # the phase deck on the logic's codes (61, then 31 at the stub plant's lock) stopped on a time
 # step too small at ff 0.24 ns after the bring-up's release, with steps up to 10 ps and up to
-# 8 ps alike; up to 5 ps it runs (151 CPU-s at ff), and its crossings move by 0.013 ps at most.
-# Its bench clocks are behavioural sources of the same trapezoids (clocks.smooth): the pulse
-# sources' breakpoints held it to 385 time points a nanosecond through the idle and the wait as
-# through the clocked stretches; the smooth ones took 63 to 67 CPU-s against 104 at tt, the
-# phase after the wake less before the idle 0.000 ps and no rotation at tt, ss and ff as before
-# (the wake advance's step moved the crossings by up to 0.7 ps from the pulse deck's, which that
-# difference takes out on the held code)
+# 8 ps alike; up to 5 ps it runs (151 CPU-s at ff), and its crossings move by 0.013 ps at most
 PHASE_STEP = "5p"
 SLICE_STEP = "5p"
 INTEGRATION = ".options method=gear"
@@ -185,17 +179,14 @@ def logic_code(vdd, held, given=None):
     return lines
 
 
-def chain_lines(bench, en, idle, div_rst, title, code=None, smooth=False):
+def chain_lines(bench, en, idle, div_rst, title, code=None):
     """The data side's clock chain as the clock sweeps run it (Bench.data_side), at CODE or on
     the sources of code (logic_code), with rx_bias and the slice's other tails on vbn and vbl;
-    en, idle and div_rst are logic_source arguments (level, edges). With smooth, the bench
-    clocks are behavioural sources of the pulse sources' trapezoids (clocks.smooth)."""
+    en, idle and div_rst are logic_source arguments (level, edges)."""
     vdd = bench.vdd
     lines = bench.head(title, channel=False) + ["vslice vdd 0 {vdd}"]
     lines += logic_source("en", vdd, *en) + logic_source("div_rst", vdd, *div_rst)
-    bench_clocks = clocks.quadrature()
-    lines += (bench.codes(CODE) if code is None else code)
-    lines += (clocks.smooth(bench_clocks) if smooth else bench_clocks) + bias_lines()
+    lines += (bench.codes(CODE) if code is None else code) + clocks.quadrature() + bias_lines()
     # the DEMUX input at the post-amp's output common mode, 20 mV apart, through its loads
     lines += ["vdp dp_s 0 0.51", "rdp dp_s dp 233", "vdn dn_s 0 0.49", "rdn dn_s dn 233"]
     return lines + bench.data_side(logic_source("idle", vdd, *idle))
@@ -320,7 +311,7 @@ def phase_run(bench, record, wait=WAKE_WAIT):
     controls = (1, [(BRING_UP, 0), (close, 1), (release, 0)])
     lines = chain_lines(bench, (1, [(close, 0), (wake_at, 1)]), controls, controls,
                         "idle and wake, clock chain, the logic's codes",
-                        code=logic_code(bench.vdd, held, given), smooth=True)
+                        code=logic_code(bench.vdd, held, given))
     # the latch clocks' crossings, as in the clock sweeps: rank2's clock section alone
     lines = demux.rank_clock_section(lines)
     t, en, vbn, vbl, rst, ck2, first, second = transient(bench, lines, "phase", stop,
