@@ -632,6 +632,14 @@ against 104 CPU-s at tt); every idle row the same at tt, ss, ff, the bias wake +
 clocks (gear stopped on a time step too small at 1.345 ns) and the slice deck on smooth clocks
 (12.270 against 12.265 mA, the tables' last digit moved).
 
+**The phase deck on smooth clocks stopped at ff on the merged clocks.** On the tree of 900dc74 (the
+smooth phase deck with clk_buf's 2-fin keepers and clk_pi's pass gates) the two-core clean-clone run
+stopped the idle bench at ff: "timestep too small" at 16.04 ns on node en. The smooth deck had run
+at tt, ss and ff on the clocks before that merge only. Fix: the phase deck back on the pulse
+sources (62eea90); the idle bench then met every row at tt, ss and ff (`python3 benches/idle.py
+--corner C`, schematic: 83.3, 104.9, 101.9 uA; 0.68, 0.98, 0.64 %; phase 0.000 ps, no rotation,
+0 codes; 358, 326, 378 CPU-s). The bias deck keeps its smooth sources.
+
 **The offset bench's sampler decks stepped at 0.5 ps.** At 1 ps every seed decides as at 0.5 ps
 (298 to 305 against 327 CPU-s at tt, 5e1b1e0). Not taken: 2 ps (3 sigma 9.194 against 9.182 mV).
 
