@@ -47,11 +47,13 @@ transmitter over the supply's range).
 ## Results
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of commit
-6defdca (2026-12-21). Each says whether it is schematic (pre-layout transistors in ngspice on the
+900dc74 confined to two CPUs (2026-12-22), except the idle bench's: that run stopped the idle bench
+at ff (doc/design-notes.md, CI), and its figures come from `python3 benches/idle.py --corner C` on
+62eea90, which mended it. Each figure says whether it is schematic (pre-layout transistors in ngspice on the
 ASAP7 models), model (on that corner's block runs), RTL, or the routed layout of the logic (the
-stock OpenROAD flow). Nothing analog is drawn, so no figure is extracted. In that run the model's
-response was fitted on the bits that the lane compares, so its rows against the transistors were in
-sample (design review R55). doc/datasheet.md adds the ports, registers and limits of this release.
+stock OpenROAD flow). Nothing analog is drawn, so no figure is extracted. The model's response is
+fitted on a PRBS15 run, so its rows against the lane's PRBS7 bits are out of sample at every corner
+(design review R55). doc/datasheet.md adds the ports, registers and limits of this release.
 
 A lane run compares 128 bits after settling with noiseless devices, so zero errors there is a
 functional result, not an error rate. The model's BER is an estimate that assumes 0.01 UI rms
@@ -60,14 +62,14 @@ random jitter, +-200 ppm, and no voltage noise, crosstalk or supply noise.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 596.4 mV | 514.8 mV | 563.3 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.820 UI | 0.826 UI | schematic, lane |
-| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.450 pJ/bit | 0.741 pJ/bit | schematic, lane |
-| interpolator worst step | <= 4.5 ps | 2.388 ps | 2.368 ps | 2.615 ps | schematic, pi |
-| interpolator least step (monotonic) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
-| model against transistors, eye height | <= 20 % | 3.03 % | 2.76 % | 1.36 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.555 UI | 0.542 UI | 0.559 UI | model with the RTL, model |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 596.3 mV | 515.2 mV | 564.2 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.821 UI | 0.825 UI | schematic, lane |
+| energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.547 pJ/bit | 0.452 pJ/bit | 0.742 pJ/bit | schematic, lane |
+| interpolator worst step | <= 4.5 ps | 2.382 ps | 2.275 ps | 2.550 ps | schematic, pi |
+| interpolator least step (monotonic) | >= 0 ps | 1.431 ps | 1.593 ps | 1.305 ps | schematic, pi |
+| model against transistors, eye height | <= 20 % | 2.48 % | 1.64 % | 0.74 % | model and schematic, lane |
+| model against transistors, eye width | <= 20 % | 0.36 % | 0.08 % | 1.22 % | model and schematic, lane |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.545 UI | 0.523 UI | 0.553 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
 | logic bench failures, cases run | 0, >= 6 | 0 of 18 cases | | | RTL on the tt case, logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
@@ -80,7 +82,7 @@ random jitter, +-200 ppm, and no voltage noise, crosstalk or supply noise.
 | sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.18 mV | | | schematic, offset |
 | logic: violations after detailed routing | 0 | 0 | | | routed layout, flow |
 | logic: worst setup and hold slack, kit's slow library, 5 % derate | >= 0 ns | 0.0468 ns, 0.0149 ns | | | routed layout, flow |
-| logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1941 ns, 0.0058 ns | | | routed layout, flow |
+| logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1883 ns, 0.0058 ns | | | routed layout, flow |
 
 The term bench calibrates at each corner nominally, with the comparator's offset at +5 and -5 mV,
 and with the transmitter's common mode at 0.50 and 0.60 V (replica and cal_cmp on transistors,
@@ -88,9 +90,15 @@ rx_termcal in Icarus). The return-loss stretch row is missed at tt and ss, becau
 capacitance alone (200 fF a side times cscale) leaves 10.5 dB at 10 GHz at tt and 9.7 dB at ss.
 
 The model's eye is read, as the transistors' is, on the lane's own 128 bits. Its response holds an
-entry for each history of three bits and linear cursors beyond, at 64 phases a UI, averaged by the
-sampler's measured window (design review R24). On a PRBS15 stretch that the fit never saw, the
-model bench at tt puts the model's width within 1.72 % of the transistors'. The timing margin is the
+entry for each history of five bits and linear cursors beyond, at 64 phases a UI, averaged by the
+sampler's measured window (design review R24), fitted on PRBS15 bits 40 to 293 (seed 0x4B1D) of a
+front-end run through the channel that each of the lane and model benches makes itself. On that
+run's next 127 bits, which the fit never saw, the model bench puts the model's width within 1.57,
+1.09 and 1.69 % of the transistors' at tt, ss and ff (own rows model_unseen_width at every corner
+and model_unseen_width_tt, the lone-bit fault's). The start-up residue (design review R59), bit k
+against bit k + 127 from the lane's first comparable bit, is up to 6.3 mV and 0.92 ps; the fit run's
+drift from its first to its last fitted bits is 1.35, 2.36 and 1.56 mV at tt, ss and ff (lane and
+model benches, d21e467); both lie below every figure they bound (a code is 1.95 ps). The timing margin is the
 width at 1e-12 of the worst data sampler's bathtub about the positions that the RTL's loop held
 after lock, at a decision band of 3 sigma of offset plus sensitivity (+-9.7, +-11.1 and +-9.1 mV at
 tt, ss and ff). The sampler's aperture is 22.0 to 42.0 ps from 10 to 90 %, 0.35 to 0.67 UI against
@@ -102,23 +110,24 @@ Figures behind those rows, from the same run:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm, mean code once locked | 13 (13.00) | 5 (5.00) | 50 (49.51) | model with the RTL, lane |
+| interpolator code the logic found at 0 ppm | 11 | 5 | 17 | model with the RTL, lane |
 | trim and CTLE codes the logic set on the model's replica data | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
-| data-to-edge gap, rank setup before ck2 falls | 0.502 UI, 192.2 ps | 0.498 UI, 172.0 ps | 0.499 UI, 203.6 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm (peak to peak) | 3.66 / 3.79 codes | 3.09 / 3.28 codes | 3.92 / 3.99 codes | model with the RTL, model |
-| twice the distance from the lock point to the nearer wall at 1e-12 (design review R27) | 0.519 UI | 0.512 UI | 0.546 UI | model with the RTL, model |
+| data-to-edge gap, rank setup before ck2 falls | 0.501 UI, 192.4 ps | 0.502 UI, 171.7 ps | 0.500 UI, 203.6 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm (peak to peak) | 3.49 / 3.55 codes | 3.02 / 3.01 codes | 3.74 / 3.96 codes | model with the RTL, model |
+| twice the distance from the lock point to the nearer wall at 1e-12 (design review R27) | 0.507 UI | 0.510 UI | 0.536 UI | model with the RTL, model |
 | CTLE pair peaking at 8 GHz over DC, at the logic's CTLE code (own window 12 to 16 dB) | 14.39 dB | 13.32 dB | 15.58 dB | schematic, lane |
 | termination at the logic's trim code, +-50 mV about the centre tap (DC run), p and n | 49.03, 49.17 Ohm | 49.13, 49.39 Ohm | 49.99, 50.03 Ohm | schematic, lane |
 | calibration comparator offset, mean + 3 sigma, 40 seeds (own row, <= 5 mV) | 3.58 mV | | | schematic, offset |
-| sampler switching point from the sweeps' latch clock crossing through the channel, data and edge side, on the model's response (on the input itself) | 2.40, 2.00 ps (-0.22, -0.75) | 0.32, 0.24 ps (-2.81, -2.43) | 1.93, 1.33 ps (0.47, -0.29) | schematic and model, lane |
+| sampler switching point from the sweeps' latch clock crossing through the channel, data and edge side, on the model's response | 3.02, 3.01 ps | -1.29, -1.29 ps | 1.27, 1.26 ps | schematic and model, lane |
 | least tail headroom (VDS less VDSAT) over input common modes of 0.50, 0.55 and 0.60 V, sampler hold swing | 117.8 mV, 363.2 mV | 75.4 mV, 359.6 mV | 127.2 mV, 368.7 mV | schematic, op |
-| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.059 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
+| I-to-Q gap error against 0.5 UI, duty-cycle error (1.313 ps at the crossed corner (e), doc/crossed-corners.md) | 0.057 ps, 0.92 ps | 0.225 ps, 1.41 ps | 0.147 ps, 0.98 ps | schematic, pi |
 | channel fit's DC current against the ladder's | 9.7255 mA against 9.7255 mA | | | model of the board, channel |
-| slice current in idle (own rows, <= 0.5 mA at tt and <= 5 % of active), and before it with no data | 83.2 uA (0.68 %), 12.26 mA | 104.8 uA (0.98 %), 10.65 mA | 101.9 uA (0.64 %), 15.96 mA | schematic, idle |
-| bias wake and clock wake after an idle | 3.372 ns, 0.722 ns | 4.678 ns, 0.770 ns | 2.303 ns, 0.567 ns | schematic, idle |
-| phase after a wake less before the idle (own row, <= 1 ps); DEMUX rotation (own row, 0 UI); outputs broken across the idle (own row, 0) | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | schematic and RTL, idle |
+| slice current in idle (own rows, <= 0.5 mA at tt and <= 5 % of active), and before it with no data | 83.3 uA (0.68 %), 12.32 mA | 104.9 uA (0.98 %), 10.70 mA | 101.9 uA (0.64 %), 16.03 mA | schematic, idle (62eea90) |
+| bias wake and clock wake after an idle | 3.385 ns, 0.726 ns | 4.685 ns, 0.772 ns | 2.315 ns, 0.699 ns | schematic, idle (62eea90) |
+| phase after a wake less before the idle (own row, <= 1 ps); DEMUX rotation (own row, 0 UI); outputs broken across the idle (own row, 0) | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | schematic and RTL, idle (62eea90) |
 | logic power, the flow's estimate at default activity | 1.220 mW at the kit's slow library, 1.950 mW at its fast one | | | routed layout, flow |
-| a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0 % | | | model of the board, channel |
+| a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz (own row, <= 0.1 %) | 0.000158 % | | | model of the board, channel |
+| the synthesised logic before placement (sta): setup slack at the kit's fast library (own row, >= 0), at its slow library (printed), unconstrained endpoints (own row, <= 3) | 0.1523 ns, -0.6945 ns, 3 | | | synthesised netlist, sta |
 | antenna violations after detailed routing (own row, 0) | 0, with no antenna rule in the kit's LEFs to count against | | | routed layout, flow |
 
 The loop locks where the transistors' eye is (design review R24 to R27), as three rows of the
@@ -126,9 +135,10 @@ project's own show at each corner:
 
 | own row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| lock_code_error: the logic's code on the model against the code that centres the data samplers between the crossings of the lane's own DEMUX input | <= 1 code | 0 (13 against 45, modulo 32) | 0 (5 against 37) | 1 (50 against 17) | model with the RTL and schematic, lane |
-| edge_balance: the edge DEMUX's share of transitions read late at that code | 0.25 to 0.75 | 0.469 | 0.469 | 0.484 | schematic, lane |
-| model_width_close: the model's eye width against the transistors' | <= 5 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
+| lock_code_error: the logic's code on the model against the code that centres the data samplers between the crossings of the lane's own DEMUX input | <= 1 code | 0 | 1 | 1 | model with the RTL and schematic, lane |
+| edge_balance: the edge DEMUX's share of transitions read late at that code | 0.25 to 0.75 | 0.469 | 0.641 | 0.531 | schematic, lane |
+| model_width_close: the model's eye width against the transistors', out of sample | <= 5 % | 0.36 % | 0.08 % | 1.22 % | model and schematic, lane |
+| model_unseen_width (and model_unseen_width_tt): the same on the model bench's unseen PRBS15 stretch | <= 5 % | 1.57 % | 1.09 % | 1.69 % | model and schematic, model |
 
 The switching points are taken through the channel (design review R26). A run of the front end
 with both DEMUX sides behind it slides the crossings 24 ps past the samplers, and each side's point
@@ -170,9 +180,10 @@ corner or a fault's rerun. The planted faults (tests/faults/) are slips a design
 The last release run, `signoff run signoff/rx.toml --release` on a clean clone of commit 190af62,
 ended SIGNOFF PASS with 32 of 32 rows and four of four faults, before the rows and faults added since.
 
-signoff/pending holds what sign-off does not judge yet, each with its reason. At the clean-clone run
-of 6defdca these were CI's CPU (below), the model on the second board, the interpolator's unequal
-steering, clk_buf's duty cycle at the crossed corner (e), and the sampler's offset at (b) to (d).
+signoff/pending holds what sign-off does not judge yet, each with its reason: the whole-lane deck's
+CPU a bit against the budget of section 12.1 (below), the model on the second board, and the
+sampler's offset at (b) to (d). clk_buf's duty cycle at the crossed corner (e) (1.313 ps) and the
+interpolator's steering are mended (doc/design-notes.md, Clocks).
 doc/datasheet.md (Limits of this release) states each, and doc/review.md gives every finding of
 the design review with what shows it.
 
