@@ -81,7 +81,9 @@ Byte addresses on the register port. An unaligned address reads 0 and writes not
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone of
-commit 6defdca (2026-12-21), unless a row names another run, and says whether it comes from the
+commit 900dc74 confined to two CPUs (2026-12-22), unless a row names another run (the idle bench's
+figures come from `python3 benches/idle.py --corner C` on 62eea90, as that run stopped the idle
+bench at ff before the phase deck's revert), and says whether it comes from the
 schematic (pre-layout transistors in ngspice on the ASAP7 models, with junction areas and the
 estimated wire loads), the model (the statistical or bit-level model on that corner's block runs),
 the RTL, or the routed layout of the logic. Nothing analog is drawn, so no figure is extracted.
@@ -95,19 +97,19 @@ and the board channel.
 | specification row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel, 16 Gb/s | 0 over >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | schematic, lane |
-| eye at the DEMUX input, height | >= 80 mVppd at ss | 596.4 mV | 514.8 mV | 563.3 mV | schematic, lane |
-| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.820 UI | 0.826 UI | schematic, lane |
+| eye at the DEMUX input, height | >= 80 mVppd at ss | 596.3 mV | 515.2 mV | 564.2 mV | schematic, lane |
+| eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.821 UI | 0.825 UI | schematic, lane |
 | differential return loss, 100 MHz to 8 GHz, calibrated trim | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
 | differential return loss to 10 GHz | >= 10 dB (stretch) | 9.76 dB | 9.23 dB | 10.27 dB | schematic and RTL, rl |
 | termination per side after calibration, every side of five cases | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
-| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.388 ps | 2.368 ps | 2.615 ps | schematic, pi |
-| interpolator least step (monotonic above 0) | >= 0 ps | 1.393 ps | 1.588 ps | 1.348 ps | schematic, pi |
-| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.544 pJ/bit | 0.450 pJ/bit | 0.741 pJ/bit | schematic, lane |
+| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.382 ps | 2.275 ps | 2.550 ps | schematic, pi |
+| interpolator least step (monotonic above 0) | >= 0 ps | 1.431 ps | 1.593 ps | 1.305 ps | schematic, pi |
+| energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.547 pJ/bit | 0.452 pJ/bit | 0.742 pJ/bit | schematic, lane |
 | sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.18 mV | | | schematic, offset |
-| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.555 UI | 0.542 UI | 0.559 UI | model with the RTL, model |
+| timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.545 UI | 0.523 UI | 0.553 UI | model with the RTL, model |
 | words from a 1 us idle to error-free words, +-200 ppm | <= 64 | 35 | 35 | 35 | model with the RTL, model |
-| model against transistors, eye height | <= 20 % | 3.03 % | 2.76 % | 1.36 % | model and schematic, lane |
-| model against transistors, eye width | <= 20 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
+| model against transistors, eye height (out of sample: fitted on PRBS15) | <= 20 % | 2.48 % | 1.64 % | 0.74 % | model and schematic, lane |
+| model against transistors, eye width (out of sample) | <= 20 % | 0.36 % | 0.08 % | 1.22 % | model and schematic, lane |
 | channel loss at 8 GHz, pads excluded | 15.5 to 16.5 dB | 15.994 dB | | | model of the board, channel |
 | channel ladder against its vector fit, 10 MHz to 16 GHz | <= 0.5 dB | 0.041 dB | | | model of the board, channel |
 | channel pulse against an FFT of S21 | <= 5 % | 0.674 % | | | model of the board, channel |
@@ -115,7 +117,7 @@ and the board channel.
 | logic outputs unknown after reset in Icarus | 0 | 0 | | | RTL, logic |
 | logic: violations after detailed routing | 0 | 0 | | | routed layout, flow |
 | logic: worst setup and hold slack, kit's slow library, 5 % derate | >= 0 ns | 0.0468 ns, 0.0149 ns | | | routed layout, flow |
-| logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1941 ns, 0.0058 ns | | | routed layout, flow |
+| logic: worst setup and hold slack, kit's fast library, 5 % derate | >= 0 ns | 0.1883 ns, 0.0058 ns | | | routed layout, flow |
 
 Corners: tt is 0.70 V and 25 C; ss is 0.665 V, 100 C, resistors +20 % and capacitors +10 %; ff is
 0.735 V, 0 C, resistors -20 % and capacitors -10 %. Every local net carries 0.15 fF of estimated
@@ -131,34 +133,38 @@ The project holds these figures to rows of its own as well:
 | CTLE pair peaking at 8 GHz over DC at the logic's code, every locked and crossed corner (crossed: tree 805ded0, 12.44 dB at (d), 15.19 dB at (e)) | 12 to 16 dB | 14.39 dB | 13.32 dB | 15.58 dB | schematic, lane |
 | sampler's hold swing | >= 300 mV | 363.2 mV | 359.6 mV | 368.7 mV | schematic, op |
 | calibration comparator offset, mean + 3 sigma, 40 seeds | <= 5 mV at tt | 3.58 mV | | | schematic, offset |
-| slice current in idle | <= 0.5 mA at tt | 83.2 uA | | | schematic, idle |
-| slice current in idle over the active current | <= 5 % | 0.68 % | 0.98 % | 0.64 % | schematic, idle |
+| slice current in idle | <= 0.5 mA at tt | 83.3 uA | | | schematic, idle (62eea90) |
+| slice current in idle over the active current | <= 5 % | 0.68 % | 0.98 % | 0.64 % | schematic, idle (62eea90) |
 | phase after a wake less before the idle, on the logic's held code | <= 1 ps | 0.000 ps | 0.000 ps | 0.000 ps | schematic and RTL, idle |
 | DEMUX rotation at a wake | 0 UI | 0 | 0 | 0 | schematic and RTL, idle |
 | outputs broken across an idle (kept, and advanced by the wake advance) | 0 at tt | 0 | | | RTL, idle |
-| a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0 % | | | model of the board, channel |
+| a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0.000158 % | | | model of the board, channel |
+| setup slack of the synthesised logic before placement, kit's fast library, 5 % derate, ideal clocks (sta_setup_fast; slow library printed: -0.6945 ns, closed after placement) | >= 0 ns | 0.1523 ns | | | synthesised netlist, sta |
+| unconstrained endpoints of the synthesised logic (sta_unconstrained) | <= 3 | 3 | | | synthesised netlist, sta |
+| the interpolator's least step at tt (pi_monotonic_tt, the steering fault's row) | >= 0 ps | 1.431 ps | | | schematic, pi |
 | antenna violations after detailed routing (no rule in the kit to count against) | 0 | 0 | | | routed layout, flow |
-| the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 0 | 1 | model with the RTL and schematic, lane |
-| the edge samplers' early/late balance at that code (edge_balance) | 0.25 to 0.75 | 0.469 | 0.469 | 0.484 | schematic, lane |
-| the model's eye width against the transistors' (model_width_close) | <= 5 % | 1.10 % | 2.71 % | 1.14 % | model and schematic, lane |
+| the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 1 | 1 | model with the RTL and schematic, lane |
+| the edge samplers' early/late balance at that code (edge_balance) | 0.25 to 0.75 | 0.469 | 0.641 | 0.531 | schematic, lane |
+| the model's eye width against the transistors' (model_width_close), out of sample | <= 5 % | 0.36 % | 0.08 % | 1.22 % | model and schematic, lane |
+| the same on the model bench's unseen PRBS15 stretch (model_unseen_width, model_unseen_width_tt) | <= 5 % | 1.57 % | 1.09 % | 1.69 % | model and schematic, model |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff | source, bench |
 |---|---|---|---|---|
-| interpolator code the logic found at 0 ppm | 13 | 5 | 50 | model with the RTL, lane |
+| interpolator code the logic found at 0 ppm | 11 | 5 | 17 | model with the RTL, lane |
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
-| rank setup before ck2 falls (data-to-edge gap 0.502, 0.498, 0.499 UI) | 192.2 ps | 172.0 ps | 203.6 ps | schematic, lane |
-| code wander once locked, +200 / -200 ppm, peak to peak | 3.66 / 3.79 codes | 3.09 / 3.28 codes | 3.92 / 3.99 codes | model with the RTL, model |
-| I-to-Q gap error against 0.5 UI, duty-cycle error | 0.059 ps, 0.99 ps | 0.208 ps, 1.60 ps | 0.075 ps, 1.34 ps | schematic, pi |
+| rank setup before ck2 falls (data-to-edge gap 0.501, 0.502, 0.500 UI) | 192.4 ps | 171.7 ps | 203.6 ps | schematic, lane |
+| code wander once locked, +200 / -200 ppm, peak to peak | 3.49 / 3.55 codes | 3.02 / 3.01 codes | 3.74 / 3.96 codes | model with the RTL, model |
+| I-to-Q gap error against 0.5 UI, duty-cycle error (1.313 ps at (e)) | 0.057 ps, 0.92 ps | 0.225 ps, 1.41 ps | 0.147 ps, 0.98 ps | schematic, pi |
 | sampler aperture (10 to 90 %), sensitivity | 32.0 ps, 1.0 mV | 42.0 ps, 3.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
-| interpolator settling after a code step | 217.1 ps | 246.0 ps | 200.7 ps | schematic, lane |
-| twice the distance from the lock point to the nearer wall at 1e-12 (beside the timing margin) | 0.519 UI | 0.512 UI | 0.546 UI | model with the RTL, model |
+| interpolator settling after a code step | 213.7 ps | 229.2 ps | 194.4 ps | schematic, lane |
+| twice the distance from the lock point to the nearer wall at 1e-12 (beside the timing margin) | 0.507 UI | 0.510 UI | 0.536 UI | model with the RTL, model |
 
 ## Energy and power
 
 The slice's energy is measured on its whole supply over the lane's settled PRBS window (bench
-lane, schematic): 0.544 pJ/bit at tt (0.446 at ss, 0.746 at ff), against the row's 1.6
+lane, schematic): 0.547 pJ/bit at tt (0.452 at ss, 0.742 at ff), against the row's 1.6
 pJ/bit and the stretch row's 1.0. Bench sources and the transmitter's power in the termination are
 not counted.
 
