@@ -448,7 +448,9 @@ jitter).
        against 1101).
      - high
      - Benches share no results and write no cache: each bench makes every run it reads.
-     - open: being built, section 12.1
+     - mended: no store; the lane and the model bench each make their block runs and the lane its
+       deck, and a fault's rerun makes every run it reads (benches ``lane`` and ``model``, two-core
+       clean-clone run of 900dc74; tests/test_board.py checks that no bench keeps a store)
    * - R46
      - The lane bench stops in its block runs ("the model's trace needs bits past the run's") on
        two more boards and on the second board at CTLE codes 0, 2 and 3: the crossing run writes
@@ -466,7 +468,9 @@ jitter).
      - high
      - A budget for every bench; each fault aimed at a row of one corner on a short bench; the
        landing shown by a clean-clone run confined to two cores.
-     - open: being built, section 12.1
+     - mended in part: each fault on one corner of a short bench (``sta`` for the SDC fault,
+       ``model`` at tt, ``pi`` at tt); a clean-clone run confined to two CPUs (README.md, CI's
+       cost); the whole-lane deck's 1.5 CPU-s a bit is missed (signoff/pending)
    * - R48
      - Adapting on the model needs a response at each of eight CTLE codes (about 270 CPU-s a
        corner) where one code is fitted today, and the switching-point run depends on the code.
@@ -503,7 +507,7 @@ jitter).
      - low
      - The README as a reference manual; the history of figures in the design notes; each note a
        failure, its cause, its fix and its run, in a few lines.
-     - open: being built beside section 12.1 (README.md, doc/design-notes.md)
+     - mended: README.md as a reference manual; earlier runs' figures in doc/design-notes.md
    * - R53
      - On the second board at tt, CTLE codes 2 and 3: the logic locks on the model at code 13
        while the transistors' eye middle gives 60 (lock_code_error 15); 32 errors in 128 bits
@@ -527,7 +531,8 @@ jitter).
      - high
      - Fit on a pattern the lane does not send (a PRBS15 stretch); the PRBS15 check at tt, ss and
        ff.
-     - open: being built, section 12.1
+     - mended: the response fitted on PRBS15 with five bits of history; lane rows out of sample at
+       tt, ss, ff; own rows model_unseen_width and model_unseen_width_tt (bench ``model``)
    * - R56
      - The front end runs compressed: on a long run at ss the chain sits 5.1 dB below its
        small-signal gain and the post-amplifier steers 84.5 % of its tail to one side; every
@@ -557,7 +562,8 @@ jitter).
      - low
      - A whole PRBS7 period before the first fitted or compared bit, or the residue measured and
        stated beside the figures it bounds.
-     - open: being built, section 12.1
+     - mended: the residue stated (bench ``lane`` and ``model``; up to 6.3 mV and 0.92 ps, below
+       every figure it bounds)
    * - R60
      - 90 % of the slice's current at tt is static (11.24 mA with the clocks stopped against
        12.43 mA); clk_div2's synchroniser is 12 of the dividers' 16 latches, clocked at 8 GHz to

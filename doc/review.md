@@ -12,7 +12,7 @@ R31 and R44 are built (doc/design_review.rst), their figures in the rows of R15 
 aperture is stated and the offset at (b) to (d) is open; of R33 every comment is mended and
 clk_buf's duty cycle at (e) is 1.31 ps (pi bench at (e), schematic, 9617c65). R40 to R43 are left for later parts of the plan. Of the fourth
 round (R45 to R60, read on the clean-clone run of 00ffe58 and runs outside CI), R45, R47, R52, R55
-and R59 are being built in the architecture's section 12.1 and its documents; R46, R48 to R51, R53,
+and R59 are built (architecture section 12.1; the whole-lane deck's CPU a bit stays open); R46, R48 to R51, R53,
 R54 and R56 to R58 wait for sections 12.2 to 12.4, and R60 for a later part.
 
 | finding | shown by | figure (run, source) | waiting |
@@ -54,19 +54,19 @@ R54 and R56 to R58 wait for sections 12.2 to 12.4, and R60 for a later part.
 | R37 CI's CPU | block runs, the lane deck, the interpolator bench, the idle decks and the flow cut; the block runs kept and shared by the lane and model benches (a store that R45 removes) | 3.92 CPU-hours and 66 min 9 s on 8 cores (clean-clone run of 30c9d4c); 4.09 in the run of 6defdca, each bench's share in doc/design-notes.md (Figures of earlier runs) | 3.0 CPU-hours not met on this host (signoff/pending); carried on by R47 |
 | R38 antenna report | the flow bench reads the check after detailed routing (own row flow_antennas) | 0 violations; the kit's LEFs carry no antenna rule, so the count is 0 by construction (antenna_rule_layers 0 printed beside it) | |
 | R39 documents | README.md and doc/datasheet.md | the bench transmitter's 0.6 Vppd stated into a matched 100 Ohm load (1.2 V open circuit); the model's extra width stated by corner (0.093, 0.053, 0.101 UI); doc/eye_tt.png redrawn from a named run | |
-| R45 benches share no results | each bench makes every run it reads; no store under build/ | the lone-bit fault's reruns read the clean run's block runs from the store (466 to 477 CPU-s against 1101 at tt; clean-clone run of 6defdca) | being built: architecture section 12.1 |
+| R45 benches share no results | each bench makes every run it reads; no store under build/ | the lone-bit fault's reruns read the clean run's block runs from the store (466 to 477 CPU-s against 1101 at tt; clean-clone run of 6defdca) | mended: no store; each bench makes every run it reads (two-core clean-clone run of 900dc74) |
 | R46 benches on any board | every run's bit count derived from what its readings need; a test on boards of other delays | the lane stops on two more boards and on the second board at codes 0, 2 and 3; with six more bits 0 errors of 128 and the model within 4.0 and 1.1 % (runs outside CI, schematic) | section 12.2 |
-| R47 CI on a 2-core host | a budget for every bench in README.md; each fault at a row of one corner on a short bench; a clean-clone run confined to two cores | 4.09 CPU-hours on the developers' host (clean-clone run of 6defdca), 1.97 on an 8-core host of another kind (clean-clone run of 00ffe58) | being built: section 12.1 |
+| R47 CI on a 2-core host | a budget for every bench in README.md; each fault at a row of one corner on a short bench; a clean-clone run confined to two cores | 4.09 CPU-hours on the developers' host (clean-clone run of 6defdca), 1.97 on an 8-core host of another kind (clean-clone run of 00ffe58) | mended in part: each fault on one corner of a short bench; the two-core clean-clone run in README.md (CI's cost); the whole-lane deck's CPU a bit open (signoff/pending) |
 | R48 a response at every CTLE code | one fit run stepping the code, fitted piecewise | | section 12.3 |
 | R49 a low CTLE code in the linear range | the degeneration capacitor coded, the resistance held | | section 12.3 |
 | R50 margin scan with the frequency offset and the checker | the offset added to the phase accumulator once; words out of sync counted as errored | | section 12.4 |
 | R51 the adapted code kept at a code end and at recalibration | an end code kept with a flag; a register calibration does not write | | section 12.3 |
-| R52 README and design notes as references | README.md as a reference manual; the figures of earlier runs in doc/design-notes.md; each note a failure, cause, fix and run | | being built beside section 12.1 |
+| R52 README and design notes as references | README.md as a reference manual; the figures of earlier runs in doc/design-notes.md; each note a failure, cause, fix and run | | mended: README.md (258 lines) and doc/design-notes.md |
 | R53 the model's lock code on the second board | the model of section 12.3 held at every code the adaptation visits | lock_code_error 15 at codes 2 and 3 at tt, 32 errors in 128 bits (second board, outside CI, schematic) | section 12.3 |
 | R54 a lock confirmed by the checker | lock accepted only after the checker counts no error over a stated count of words | on the second board's model at code 2 the loop locks at 13 on the crossings; the transistors' own loop locks at 28 (closed loop, outside CI, 3103 CPU-s) | section 12.3 |
-| R55 the model's rows out of sample | the response fitted on a PRBS15 stretch the lane does not send; the PRBS15 check at tt, ss and ff | 1.72 % at tt on the PRBS15 stretch (clean-clone run of 6defdca); 2.77 and 0.28 % at ss and ff outside CI on 00ffe58; 33.7 % on the second board | being built: section 12.1 |
+| R55 the model's rows out of sample | the response fitted on a PRBS15 stretch the lane does not send; the PRBS15 check at tt, ss and ff | 1.72 % at tt on the PRBS15 stretch (clean-clone run of 6defdca); 2.77 and 0.28 % at ss and ff outside CI on 00ffe58; 33.7 % on the second board | mended: PRBS15 fit, five bits of history; 1.57, 1.09, 1.69 % on the unseen stretch and 0.36, 0.08, 1.22 % in the lane at tt, ss, ff (900dc74) |
 | R56 a linear front end | the long-run level at the DEMUX input near 150 mV; the model tested at 0.3 and 1.0 Vppd | the chain 5.1 dB below its small-signal gain on a long run at ss (5.5 tt, 4.1 ff) | section 12.3 |
 | R57 tail headroom with signal | the op bench at both full-swing levels at each common mode | 48.6, 51.3, 66.6 mV with signal at ss against 144.5, 94.7, 85.8 mV in the op row | section 12.3 |
 | R58 the clock port specified | swing, common mode, edge rate, duty cycle and quadrature error; pi bench and a lane at 25 and 50 ps edges | | section 12.4 |
-| R59 the start-up residue | a whole PRBS7 period before the first fitted or compared bit, or the residue stated | bit k less bit k + 127 +0.6 to +6.2 mV at ss for k = 40 to 59; crossings up to +-0.92 ps | being built: section 12.1 |
+| R59 the start-up residue | a whole PRBS7 period before the first fitted or compared bit, or the residue stated | bit k less bit k + 127 +0.6 to +6.2 mV at ss for k = 40 to 59; crossings up to +-0.92 ps | mended: stated by the lane and model benches (up to 6.3 mV and 0.92 ps), below the figures it bounds |
 | R60 static current | the synchroniser clocked until release; an edge rank without the divider | 90 % of 12.43 mA static at tt | later |
