@@ -404,8 +404,8 @@ def main():
     centre_code, _ = choose_code(blocks["phases"] + blocks["offset"], sampled["centre"])
     model = model_bench.model_eye(params, lane["sent"], lane["first"], lane["bits"],
                                   front["middle"])
-    height_error = 100 * abs(model["height"] - lane["eye"]["height"]) / lane["eye"]["height"]
-    width_error = 100 * abs(model["width_ui"] - lane["eye"]["width_ui"]) / lane["eye"]["width_ui"]
+    height_error = model_bench.error_pct(model["height"], lane["eye"]["height"])
+    width_error = model_bench.error_pct(model["width_ui"], lane["eye"]["width_ui"])
 
     print(f"# {bench.corner['name']}, schematic: block runs {middle - start:.0f} s, logic on the "
           f"model {trained - middle:.0f} s, whole lane {time.time() - trained:.0f} s")

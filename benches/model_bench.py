@@ -47,6 +47,16 @@ def model_eye(params, bits, first, count, middle):
     return measure.eye(t, v, ui, first * ui + middle - ui / 2, count, bits=bits, lag=first)
 
 
+def error_pct(model, transistors):
+    """The model's figure against the transistors', in % of the transistors'. Where the
+    transistors' eye is shut (0) the model's own opening is all error: 100 % if it opens, 0 % if
+    it is shut too, so that a closed eye fails the rows that read this instead of stopping the
+    bench."""
+    if transistors > 0:
+        return 100 * abs(model - transistors) / transistors
+    return 100.0 if model > 0 else 0.0
+
+
 def unseen_check(params, run):
     """The transistors' eye and the model's over the fit run's check stretch (CHECK_BITS bits from
     blockruns.CHECK_FIRST, after the fitted ones), the model's width and height against the
@@ -62,8 +72,8 @@ def unseen_check(params, run):
                                           blockruns.FIT_FIRST, blockruns.FIT_BITS, fitted)
     except ValueError as exc:
         raise spice.SimulationError(f"the check stretch: {exc}") from None
-    error = 100 * abs(model["width_ui"] - eye["width_ui"]) / eye["width_ui"]
-    height = 100 * abs(model["height"] - eye["height"]) / eye["height"]
+    error = error_pct(model["width_ui"], eye["width_ui"])
+    height = error_pct(model["height"], eye["height"])
     return {"eye": eye, "model": model, "width_error": error, "height_error": height,
             "middle": middle, "residue": residue}
 

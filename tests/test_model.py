@@ -482,3 +482,11 @@ def test_a_table_of_a_five_bit_history_loads_and_reads_as_its_entries():
     loaded = params.check(fields)
     assert len(loaded.waveform_table[0]) == 32
     assert np.allclose(stateye.waveform(loaded, bits, t), before, rtol=0, atol=1e-12)
+
+
+def test_a_shut_eye_is_an_error_not_a_stop():
+    import model_bench
+    assert model_bench.error_pct(0.82, 0.80) == pytest.approx(2.5)
+    assert model_bench.error_pct(0.3, 0.0) == 100.0
+    assert model_bench.error_pct(0.0, 0.0) == 0.0
+    assert model_bench.error_pct(0.2, -0.01) == 100.0

@@ -397,7 +397,7 @@ stated as they stand.
 | the model on a second board of the project's own design (125.6 mm, 3.6 mm via stubs, 16 dB at 8 GHz, notch at 10.4 GHz; `make board2`, outside CI) | eye width 41.2 % (tt), 35.0 % (ss) and 50.5 % (ff) from the transistors' there, against the 5 % the model holds on the first board (0 errors of 128 on transistors; eyes 0.408, 0.436, 0.385 UI) | the board's echo returns about 27 UI after the main cursor, past the fit's 24 bits of memory, and the front end, over-equalised there at the trim's CTLE code, runs in large signal, where the fit's residual stays at 20 to 31 mV rms (channel/README.md); in signoff/pending |
 | CTLE peaking at R x 0.8 | 12.44 dB at (d) and 15.58 dB at ff at the same code, 0.44 and 0.42 dB inside the 12 to 16 dB window | the code follows the trim code, which reads the resistors alone: ff, (b), (c) and (d) calibrate to trim 12 to 13 and get one code, and the devices spread the pair's peaking 3.1 dB across them (doc/design-notes.md, third review repairs) |
 | ss with a 0.50 V common mode and -5 mV of comparator offset together | no code below the replica's trip: the calibration would fail to its default code | -5 mV is 4.2 sigma of the comparator's offset (3 sigma 3.58 mV); the term bench runs each condition alone |
-| CI's CPU | 4.09 CPU-hours in the clean-clone run of 6defdca (without the CTLE fault's ~300 CPU-s) against the 3.5 of the CI budget | the flow and its SDC fault take a third of it; README.md (CI's cost); in signoff/pending |
+| the whole-lane deck's CPU a bit | 1.77 to 2.05 CPU-s a bit launched against the 1.5 of the CI budget (architecture section 12.1); CI in all 2.65 CPU-hours against 3.0, 81 min 51 s on two CPUs (clean-clone run of 900dc74) | about 90 % of the deck is the devices' evaluation; the step-control cuts tried moved the clocks past their tolerance; README.md (CI's cost); in signoff/pending |
 | the sampler's offset at the crossed corners (b) to (d) | 10.2 to 10.5 mV (3 sigma, 40 seeds) against the 10 mV the model's decision band assumes | from a run before the front end's tails moved to vbl; in signoff/pending |
 | the interpolator units' tail headroom at (d) | 9.1 mV at a 0.50 V input common mode (>= 0 met; the third review's aim is 40 mV) | the units sit on vbl at their earlier density; the front end's tails hold 45.8 mV or more |
 | antenna check of the routed logic | 0 violations, with nothing to count against | the kit's LEFs carry no antenna rule and no gate area; the flow bench prints both counts (antenna_rule_layers 0) so that a kit with rules would be counted |
