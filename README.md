@@ -219,7 +219,10 @@ two items, both mended since and not rerun on two CPUs: the idle bench stopped a
 phase deck (62eea90 put the pulse clocks back; 378 CPU-s at ff run alone), and the CTLE fault's
 model bench stopped on a division by the transistors' shut eye instead of printing a timing margin
 of 0 (the bench now reads a shut eye as a 100 % error; 44 of the 45 rows and 5 of the 6 faults
-passed). The 8-core clean-clone run of 6defdca took 4.09 CPU-hours and 59 min 46 s on this host
+passed). A clean clone of a7c7659, with both mended, on six CPUs (`JOBS=6 taskset -c 2-7`) passed
+45 of 45 rows in 41 min 8 s and 3.03 CPU-hours (more CPU a bench than on two, six benches sharing
+the host), and caught 4 of the 6 faults: the logic and sta faults' reruns ran past time limits of
+1 and 2 minutes, now at least 5 (e912555). The 8-core clean-clone run of 6defdca took 4.09 CPU-hours and 59 min 46 s on this host
 kind; the fourth review's 8-core run of 00ffe58 took 1.97 CPU-hours and 31 min on a faster host.
 
 | bench, corners | budget, CPU-s | two-core run: tt | ss | ff | sum |
