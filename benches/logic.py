@@ -4,6 +4,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -260,8 +261,8 @@ def reset_test(workdir):
     """Icarus reset test: outputs of rx_logic X or Z during and after reset."""
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES), str(RESET_TEST)],
-                   check=True, capture_output=True, text=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), *map(str, SOURCES),
+                    str(RESET_TEST)], check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
                          text=True).stdout
     (workdir / "reset.log").write_text(out)
@@ -347,6 +348,431 @@ def judge(cases, results, params):
     return checks
 
 
+# ---- the transmitter's logic: tx_logic in Icarus on a script of register operations, and
+# tx_cal's searches through benches/txcal_logic.py
+
+TX_WORKS = {7: (6, 127), 15: (14, 32767), 31: (28, 2 ** 31 - 1)}
+TX_PATTERNS = {"fixed": 0, 7: 1, 15: 2, 31: 3}
+TX_CONTROL, TX_FFE, TX_CAL, TX_STATUS, TX_WORD = 0x00, 0x04, 0x08, 0x0C, 0x10
+# tx_regs' reset values
+TX_RESETS = {TX_CONTROL: 1, TX_FFE: 0, TX_CAL: (8 << 20) | (8 << 16) | (32 << 8) | 15,
+             TX_WORD: 0xAAAAAAAA}
+TX_SLICES = 10
+TX_PRE_MAX = 2
+TX_POST_MAX = 3
+# the fixed word of the gearbox case: four different bytes
+TX_GEAR_WORD = 0x8C4A2E17
+# words captured: PRBS7 and PRBS31 well past their seed, PRBS15 past one whole period
+TX_CAPTURE_WORDS = {7: 64, 15: 1040, 31: 64}
+# words a pattern written takes to reach the pins, at most: the generator changes pattern on
+# the next word edge and the gearbox sends the word it took there
+TX_SWITCH_WORDS = 3
+# script operations of the testbench (one 48-bit line each: op, address, data)
+TX_OPS = {"write": 1, "read": 2, "selects": 3, "capture": 4, "idle": 5, "done": 6}
+TX_POLL_LIMIT = 20000
+
+TX_TESTBENCH = """`timescale 1ns / 1ps
+
+// tx_logic on a script of register operations: writes, reads, the FFE select pins, a capture of
+// bytes (each with cal_clk as it launched), idle cycles and a wait for calibration done. The
+// replica's comparator is a table of decisions, clocked by cal_clk and enabled by cal_en: it
+// answers for the codes it saw on its clock edge. rx_prbs7_chk runs on the words the captured
+// bytes make, bit 0 first.
+module tx_test;
+  logic        ck2 = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        cmp = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic [7:0]  b;
+  logic [19:0] s;
+  logic [3:0]  u;
+  logic [3:0]  d;
+  logic        cal_clk;
+  logic        cal_en;
+  logic        cal_phase;
+  logic [15:0] up_table;
+  logic [15:0] dn_table;
+  logic [47:0] script [0:4095];
+  int          steps;
+  int          unknown;
+  logic [31:0] chk_word = '0;
+  logic        chk_clk = 1'b0;
+  logic        chk_rst_n = 1'b1;
+  logic        synced;
+  logic [5:0]  word_errors;
+  logic [31:0] total_errors;
+
+  tx_logic dut (.*);
+  rx_prbs7_chk prbs_check (.clk(chk_clk), .rst_n(chk_rst_n), .data(chk_word), .reseed(1'b0),
+                        .synced(synced), .word_errors(word_errors), .total_errors(total_errors));
+
+  always #0.25 ck2 = ~ck2;
+
+  always @(posedge cal_clk) cmp <= cal_en && (cal_phase ? dn_table[d] : up_table[u]);
+
+  task automatic count(input string name, input logic [31:0] value, input int width);
+    for (int k = 0; k < width; k++)
+      if (value[k] === 1'bx || value[k] === 1'bz) unknown++;
+  endtask
+
+  task automatic write(input logic [5:0] address, input logic [31:0] data);
+    @(negedge ck2);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = address; pwdata = data;
+    @(negedge ck2) penable = 1'b1;
+    @(negedge ck2);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic read(input logic [5:0] address, output logic [31:0] data);
+    @(negedge ck2);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = address;
+    @(negedge ck2) penable = 1'b1;
+    data = prdata;
+    @(negedge ck2);
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // bytes as they leave, sampled on the ck2 rise after their launch; every four make a word
+  // for the checker, bit 0 first, from the first byte launched after a cal_clk rise
+  task automatic capture(input int words);
+    int n;
+    @(posedge cal_clk);
+    chk_rst_n = 1'b0;
+    #0.01 chk_rst_n = 1'b1;
+    for (n = 0; n < 4 * words; n++) begin
+      @(posedge ck2);
+      $display("byte %02x %0d", b, cal_clk);
+      chk_word[8 * (n % 4) +: 8] = b;
+      if (n % 4 == 3) begin
+        #0.05 chk_clk = 1'b1;
+        #0.05 chk_clk = 1'b0;
+      end
+    end
+    $display("checker %0d %0d", synced, total_errors);
+  endtask
+
+  initial begin
+    logic [31:0] value;
+    int polls;
+    if (!$value$plusargs("up=%b", up_table) || !$value$plusargs("dn=%b", dn_table)
+        || !$value$plusargs("steps=%d", steps)) begin
+      $display("error: a plusarg is missing");
+      $fatal(1);
+    end
+    $readmemh("script.hex", script, 0, steps - 1);
+    repeat (4) @(posedge ck2);
+    @(negedge ck2) rst_n = 1'b1;
+    repeat (4) @(posedge ck2);
+    #0.1;
+    count("prdata", prdata, 32); count("pready", 32'(pready), 1); count("b", 32'(b), 8);
+    count("s", 32'(s), 20); count("u", 32'(u), 4); count("d", 32'(d), 4);
+    count("cal_clk", 32'(cal_clk), 1); count("cal_en", 32'(cal_en), 1);
+    count("cal_phase", 32'(cal_phase), 1);
+    $display("unknown %0d", unknown);
+    for (int k = 0; k < steps; k++) begin
+      case (script[k][47:40])
+        8'd1: write(script[k][37:32], script[k][31:0]);
+        8'd2: begin
+          read(script[k][37:32], value);
+          $display("read %02x %08x", script[k][37:32], value);
+        end
+        8'd3: $display("selects %05x", s);
+        8'd4: capture(int'(script[k][31:0]));
+        8'd5: repeat (int'(script[k][31:0])) @(posedge ck2);
+        8'd6: begin
+          polls = 0;
+          value = '0;
+          while (!value[9]) begin
+            read(6'h0c, value);
+            polls++;
+            if (polls > int'(script[k][31:0])) begin
+              $display("error: calibration not done after %0d reads", polls);
+              $fatal(1);
+            end
+          end
+          $display("done %0d", polls);
+        end
+        default: begin
+          $display("error: script line %0d", k);
+          $fatal(1);
+        end
+      endcase
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+class TxScript:
+    """Register operations for the testbench, in order."""
+
+    def __init__(self):
+        self.lines = []
+
+    def add(self, op, address=0, data=0):
+        self.lines.append(f"{TX_OPS[op]:02x}{address:02x}{data:08x}")
+        return self
+
+    def write(self, address, data):
+        return self.add("write", address, data)
+
+    def read(self, address):
+        return self.add("read", address)
+
+
+def tx_run(folder, script, up=(0,) * 16, dn=(0,) * 16):
+    """tx_logic in Icarus on a script; its printed lines, parsed: unknown outputs, reads, select
+    words, captures (bytes with cal_clk, then the checker) and polls. Any other line fails."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "tx_test.sv"
+    bench.write_text(TX_TESTBENCH)
+    (folder / "script.hex").write_text("\n".join(script.lines) + "\n")
+    image = folder / "tx_test.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "tx_test", "-o", str(image),
+                            *map(str, SOURCES), str(bench)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog: {build.stderr.strip()[-400:]}")
+    bits = lambda table: "".join(str(int(v)) for v in reversed(table))
+    run = subprocess.run(["vvp", "-n", str(image), f"+up={bits(up)}", f"+dn={bits(dn)}",
+                          f"+steps={len(script.lines)}"], capture_output=True, text=True,
+                         cwd=folder)
+    (folder / "tx_test.log").write_text(run.stdout)
+    if run.returncode != 0 or "error" in run.stdout:
+        raise BenchError(f"tx_test: exit {run.returncode}: {run.stdout[-400:]}")
+    return parse_tx(run.stdout)
+
+
+def parse_tx(text):
+    found = {"unknown": None, "reads": [], "selects": [], "captures": [], "done": []}
+    capture = None
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if words[:1] == ["unknown"] and len(words) == 2 and found["unknown"] is None:
+                found["unknown"] = int(words[1])
+            elif words[:1] == ["read"] and len(words) == 3:
+                found["reads"].append((int(words[1], 16), int(words[2], 16)))
+            elif words[:1] == ["selects"] and len(words) == 2:
+                found["selects"].append(int(words[1], 16))
+            elif words[:1] == ["byte"] and len(words) == 3 and words[2] in ("0", "1"):
+                if capture is None:
+                    capture = {"bytes": [], "cal_clk": []}
+                capture["bytes"].append(int(words[1], 16))
+                capture["cal_clk"].append(int(words[2]))
+            elif words[:1] == ["checker"] and len(words) == 3 and capture is not None:
+                capture.update(synced=int(words[1]), errors=int(words[2]))
+                found["captures"].append(capture)
+                capture = None
+            elif words[:1] == ["done"] and len(words) == 2:
+                found["done"].append(int(words[1]))
+            elif re.fullmatch(r"\S+:\d+: \$finish called at \d+ \(\w+\)", line):
+                found["finished"] = True
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"tx_test printed an unparsed line: {line!r}") from None
+    if found["unknown"] is None or capture is not None or not found.get("finished"):
+        raise BenchError("tx_test's output is cut short")
+    return found
+
+
+def tx_reference(order, count):
+    """The first count bits of x^order + x^tap + 1 from the all-ones seed, serially:
+    b[n] = b[n - tap] ^ b[n - order], the seed's ones first."""
+    tap, _ = TX_WORKS[order]
+    bits = [1] * order
+    while len(bits) < count:
+        n = len(bits)
+        bits.append(bits[n - tap] ^ bits[n - order])
+    return bits[:count]
+
+
+def tx_serial(capture):
+    """Bytes into serial bits, b0 of each byte first."""
+    return [(byte >> k) & 1 for byte in capture["bytes"] for k in range(8)]
+
+
+def tx_word_start(capture):
+    """The byte index of slot 0 as the gearbox case finds it: where its first 0x17 byte lies,
+    modulo 4, against the first cal_clk rise of the capture."""
+    return capture["bytes"].index(TX_GEAR_WORD & 0xFF) % 4
+
+
+def tx_selects(pre, post):
+    """The driver's select word for pre and post slices: slice k's two bits, 0 main, 1 pre,
+    2 post; everything main beyond the driver's range."""
+    if pre > TX_PRE_MAX or post > TX_POST_MAX:
+        return 0
+    word = 0
+    for k in range(TX_SLICES):
+        tap = 1 if k < pre else 2 if k >= TX_SLICES - post else 0
+        word |= tap << (2 * k)
+    return word
+
+
+def tx_search_tables():
+    """Decision tables for tx_cal's search cases: (name, up table, dn(up) callable, options).
+    A table reads 1 from its trip code up; the pull-down's trip follows the pull-up's code."""
+    def trip(code):
+        return [int(k >= code) for k in range(16)]
+
+    def dn_after(shift):
+        return lambda up: trip(min(max(up + shift, 0), 15))
+
+    return [("crossing", trip(11), dn_after(-2), {}),
+            ("crossing from above", trip(5), dn_after(3), {}),
+            ("offset-shifted", trip(10), dn_after(-2), {}),
+            ("no sign change, always 0", [0] * 16, dn_after(0), {}),
+            ("no sign change, always 1", [1] * 16, dn_after(0), {}),
+            ("pull-down always 0", trip(9), lambda up: [0] * 16, {}),
+            ("time-out", trip(14), dn_after(-2), {"max_steps": 3}),
+            ("time-out at 0 steps", trip(11), dn_after(-2), {"max_steps": 0}),
+            ("short wait", trip(11), dn_after(-2), {"wait_cycles": 0})]
+
+
+def tx_cases(workdir):
+    """Every tx check: (label, check, passed, detail), and the figures printed."""
+    import txcal_logic
+    checks = []
+
+    def check(label, name, passed, detail=""):
+        checks.append((label, name, bool(passed), detail))
+
+    figures = {}
+    workdir = pathlib.Path(workdir)
+
+    # reset, registers and the gearbox's order on a fixed word
+    script = TxScript()
+    for address in TX_RESETS:
+        script.read(address)
+    script.write(TX_CAL, 0x00A5_1F07).read(TX_CAL).write(TX_CAL, TX_RESETS[TX_CAL])
+    script.write(TX_WORD, TX_GEAR_WORD).write(TX_CONTROL, 0).read(TX_WORD).read(TX_CONTROL)
+    script.add("idle", data=4 * TX_SWITCH_WORDS).add("capture", data=16)
+    result = tx_run(workdir / "tx_gearbox", script)
+    figures["tx_unknown_outputs"] = result["unknown"]
+    label = "tx registers"
+    check(label, "outputs known after reset", result["unknown"] == 0, f"{result['unknown']}")
+    reads = result["reads"]
+    for (address, value), expected in zip(reads, list(TX_RESETS.values())):
+        check(label, f"reset {address:#04x}", value == expected, f"{value:#x}")
+    written = dict(zip(("cal", "word", "control"), (v for _, v in reads[len(TX_RESETS):])))
+    check(label, "write cal", written["cal"] == 0x00A5_1F07, f"{written['cal']:#x}")
+    check(label, "write word", written["word"] == TX_GEAR_WORD, f"{written['word']:#x}")
+    check(label, "write control", written["control"] == 0, f"{written['control']:#x}")
+    capture = result["captures"][0]
+    order = [(TX_GEAR_WORD >> (8 * k)) & 0xFF for k in range(4)]
+    first = capture["bytes"].index(order[0])
+    sent = capture["bytes"][first:]
+    label = "tx gearbox"
+    check(label, "bytes in order, byte 0 first", first < 4 and
+          sent == (order * 16)[:len(sent)], " ".join(f"{v:02x}" for v in capture["bytes"][:8]))
+    check(label, "bits in order, b0 first", tx_serial({"bytes": sent})[:32] ==
+          [(TX_GEAR_WORD >> k) & 1 for k in range(32)])
+    start = tx_word_start(capture)
+
+    # each generator from its seed, after a stretch of the fixed word 0
+    for order, words in TX_CAPTURE_WORDS.items():
+        script = TxScript().write(TX_WORD, 0).write(TX_CONTROL, TX_PATTERNS["fixed"])
+        script.add("idle", data=4 * TX_SWITCH_WORDS).add("capture", data=1)
+        script.write(TX_CONTROL, TX_PATTERNS[order]).add("capture", data=words)
+        result = tx_run(workdir / f"tx_prbs{order}", script)
+        label = f"tx PRBS{order}"
+        capture = result["captures"][-1]
+        check(label, "fixed word 0 before", set(result["captures"][0]["bytes"]) == {0})
+        bits = tx_serial(capture)
+        seed = bits.index(1) if 1 in bits else len(bits)
+        check(label, "starts on a word's bit 0", seed % 32 == 8 * start and
+              seed < 32 * TX_SWITCH_WORDS + 8 * start, f"bit {seed}")
+        sent = bits[seed:]
+        reference = tx_reference(order, len(sent))
+        wrong = sum(a != r for a, r in zip(sent, reference))
+        check(label, "known answer from the seed", wrong == 0 and len(sent) > 32 * (words - 4),
+              f"{wrong} of {len(sent)} bits differ")
+        figures[f"tx_prbs{order}_bits"] = len(sent)
+        tap, period = TX_WORKS[order]
+        if period < len(sent):
+            again = [k for k in range(1, len(sent) - order + 1) if sent[k:k + order] == [1] * order]
+            check(label, "wraps at its period", again[:1] == [period] and
+                  sent[period:] == sent[:len(sent) - period], f"seed again at {again[:1]}")
+        if order == 7:
+            check(label, "rx_prbs7_chk synchronised, no error",
+                  capture["synced"] == 1 and capture["errors"] == 0,
+                  f"synced {capture['synced']}, errors {capture['errors']}")
+
+    # the FFE assignment of each legal setting and the flag on the others
+    settings = [(pre, post) for pre in range(TX_PRE_MAX + 1) for post in range(TX_POST_MAX + 1)]
+    settings += [(3, 0), (0, 4), (3, 3), (15, 15), (2, 8)]
+    script = TxScript()
+    for pre, post in settings:
+        script.write(TX_FFE, (post << 4) | pre).add("idle", data=2).add("selects")
+        script.read(TX_STATUS).read(TX_FFE)
+    result = tx_run(workdir / "tx_ffe", script)
+    for k, (pre, post) in enumerate(settings):
+        label = f"tx FFE pre {pre} post {post}"
+        bad = pre > TX_PRE_MAX or post > TX_POST_MAX
+        selects = result["selects"][k]
+        status, ffe = result["reads"][2 * k][1], result["reads"][2 * k + 1][1]
+        check(label, "select bits", selects == tx_selects(pre, post),
+              f"{selects:05x} against {tx_selects(pre, post):05x}")
+        check(label, "invalid flag" if bad else "no flag", (status >> 13 & 1) == bad)
+        check(label, "read back", ffe == (post << 4) | pre, f"{ffe:#x}")
+    figures["tx_ffe_settings"] = len(settings)
+
+    # calibration through tx_logic: after reset, then on a start with other defaults
+    up, dn = [int(k >= 10) for k in range(16)], [int(k >= 6) for k in range(16)]
+    script = TxScript().add("done", data=TX_POLL_LIMIT).read(TX_STATUS)
+    script.write(TX_CAL, (3 << 20) | (12 << 16) | (32 << 8) | 15).write(TX_CONTROL, 0x101)
+    script.add("idle", data=4).add("done", data=TX_POLL_LIMIT).read(TX_STATUS)
+    result = tx_run(workdir / "tx_calibration", script, up, dn)
+    for (label, defaults), (_, status) in zip((("tx calibration after reset", (8, 8)),
+                                               ("tx calibration on start", (12, 3))),
+                                              result["reads"]):
+        want = txcal_logic.expected(up, lambda code: dn, default_up=defaults[0],
+                                    default_dn=defaults[1])
+        check(label, "codes", (status & 0xF, status >> 4 & 0xF) == (want["up_code"],
+                                                                   want["dn_code"]),
+              f"{status & 0xF} {status >> 4 & 0xF}")
+        check(label, "done, no flag", status >> 8 & 0x7F == 0b0000010, f"{status:#x}")
+
+    # tx_cal's searches on decision tables
+    searches = 0
+    for name, up, dn_of, options in tx_search_tables():
+        label = f"tx_cal {name}"
+        got = txcal_logic.search(up, dn_of, workdir / "txcal", **options)
+        want = txcal_logic.expected(up, dn_of, **{k: v for k, v in options.items()
+                                                 if k != "wait_cycles"})
+        for key in ("up_code", "dn_code", "up_failed", "dn_failed", "timed_out", "up_tried",
+                    "dn_tried"):
+            check(label, key, got[key] == want[key], f"{got[key]} against {want[key]}")
+        searches += 1
+    # the interface's own words, case by case
+    named = {name: txcal_logic.search(up, dn_of, workdir / "txcal", **options)
+             for name, up, dn_of, options in tx_search_tables()}
+    defaults = (txcal_logic.DEFAULT_UP, txcal_logic.DEFAULT_DN)
+    stated = [("crossing", (11, 9, 0, 0, 0)), ("crossing from above", (5, 8, 0, 0, 0)),
+              ("offset-shifted", (10, 8, 0, 0, 0)),
+              ("no sign change, always 0", (*defaults, 1, 0, 0)),
+              ("no sign change, always 1", (*defaults, 1, 0, 0)),
+              ("pull-down always 0", (9, defaults[1], 0, 1, 0)),
+              ("time-out", (defaults[0], 6, 0, 0, 1)), ("time-out at 0 steps", (*defaults, 0, 0, 1)),
+              ("short wait", (11, 9, 0, 0, 0))]
+    for name, values in stated:
+        got = named[name]
+        row = (got["up_code"], got["dn_code"], got["up_failed"], got["dn_failed"],
+               got["timed_out"])
+        check(f"tx_cal {name}", "as the interface states", row == values, f"{row}")
+    figures["tx_searches"] = searches
+    return checks, figures
+
+
 def plot(path, params_path, workdir):
     """Code against words: acquisition from reset and a wake at +200 ppm."""
     import matplotlib
@@ -421,6 +847,17 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(results)}")
     print(f"failures = {failures}")
+
+    # the transmitter's logic: figures of their own, so the rows above keep their meaning
+    tx_checks, tx_figures = tx_cases(workdir / "tx")
+    for label, name, passed, detail in tx_checks:
+        if not passed:
+            print(f"FAILED {label}: {name} {detail}")
+    for name, value in tx_figures.items():
+        print(f"{name} = {value}")
+    print(f"tx_cases = {len({label for label, _, _, _ in tx_checks})}")
+    print(f"tx_checks = {len(tx_checks)}")
+    print(f"tx_failures = {sum(not passed for _, _, passed, _ in tx_checks)}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
