@@ -601,9 +601,11 @@ def tx_serial(capture):
 
 
 def tx_word_start(capture):
-    """The byte index of slot 0 as the gearbox case finds it: where its first 0x17 byte lies,
-    modulo 4, against the first cal_clk rise of the capture."""
-    return capture["bytes"].index(TX_GEAR_WORD & 0xFF) % 4
+    """The first byte of a word in the gearbox case's capture, which starts after a cal_clk
+    rise: where the fixed word's byte 0 first lies within the first four bytes; None when it
+    does not."""
+    first = TX_GEAR_WORD & 0xFF
+    return capture["bytes"].index(first) if first in capture["bytes"][:4] else None
 
 
 def tx_selects(pre, post):
@@ -669,14 +671,13 @@ def tx_cases(workdir):
     check(label, "write control", written["control"] == 0, f"{written['control']:#x}")
     capture = result["captures"][0]
     order = [(TX_GEAR_WORD >> (8 * k)) & 0xFF for k in range(4)]
-    first = capture["bytes"].index(order[0])
-    sent = capture["bytes"][first:]
+    start = tx_word_start(capture)
+    sent = capture["bytes"][start:] if start is not None else []
     label = "tx gearbox"
-    check(label, "bytes in order, byte 0 first", first < 4 and
+    check(label, "bytes in order, byte 0 first", start is not None and
           sent == (order * 16)[:len(sent)], " ".join(f"{v:02x}" for v in capture["bytes"][:8]))
     check(label, "bits in order, b0 first", tx_serial({"bytes": sent})[:32] ==
           [(TX_GEAR_WORD >> k) & 1 for k in range(32)])
-    start = tx_word_start(capture)
 
     # each generator from its seed, after a stretch of the fixed word 0
     for order, words in TX_CAPTURE_WORDS.items():
@@ -689,7 +690,7 @@ def tx_cases(workdir):
         check(label, "fixed word 0 before", set(result["captures"][0]["bytes"]) == {0})
         bits = tx_serial(capture)
         seed = bits.index(1) if 1 in bits else len(bits)
-        check(label, "starts on a word's bit 0", seed % 32 == 8 * start and
+        check(label, "starts on a word's bit 0", start is not None and seed % 32 == 8 * start and
               seed < 32 * TX_SWITCH_WORDS + 8 * start, f"bit {seed}")
         sent = bits[seed:]
         reference = tx_reference(order, len(sent))
@@ -697,7 +698,7 @@ def tx_cases(workdir):
         check(label, "known answer from the seed", wrong == 0 and len(sent) > 32 * (words - 4),
               f"{wrong} of {len(sent)} bits differ")
         figures[f"tx_prbs{order}_bits"] = len(sent)
-        tap, period = TX_WORKS[order]
+        _, period = TX_WORKS[order]
         if period < len(sent):
             again = [k for k in range(1, len(sent) - order + 1) if sent[k:k + order] == [1] * order]
             check(label, "wraps at its period", again[:1] == [period] and
@@ -762,7 +763,8 @@ def tx_cases(workdir):
               ("no sign change, always 0", (*defaults, 1, 0, 0)),
               ("no sign change, always 1", (*defaults, 1, 0, 0)),
               ("pull-down always 0", (9, defaults[1], 0, 1, 0)),
-              ("time-out", (defaults[0], 6, 0, 0, 1)), ("time-out at 0 steps", (*defaults, 0, 0, 1)),
+              ("time-out", (defaults[0], 6, 0, 0, 1)),
+              ("time-out at 0 steps", (*defaults, 0, 0, 1)),
               ("short wait", (11, 9, 0, 0, 0))]
     for name, values in stated:
         got = named[name]

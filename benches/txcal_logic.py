@@ -142,7 +142,8 @@ def search(up_decisions, dn_decisions, folder, wait_cycles=WAIT_CYCLES, max_step
         raise CalibrationError(f"txcal_tb: calibration ended with {result}")
     up_reads = [(code, cmp) for phase, code, cmp in reads if phase == 0]
     dn_reads = [(code, cmp) for phase, code, cmp in reads if phase == 1]
-    if reads != sorted(reads, key=lambda r: r[0]) or [r for r in first_reads if r[0] == 0] != reads[:len(up_reads)]:
+    alone = [r for r in first_reads if r[0] == 0]
+    if reads != sorted(reads, key=lambda r: r[0]) or alone != reads[:len(up_reads)]:
         raise CalibrationError("txcal_tb: the two runs' pull-up searches differ")
     for table, searched in ((up, up_reads), (dn, dn_reads)):
         if any(table[code] != cmp for code, cmp in searched):
