@@ -2,7 +2,12 @@
 comparator's decisions at each code, as a bench takes them on transistors. The pull-up's table is
 taken against rext; the pull-down's against a copy of the calibrated pull-up, so it is asked for
 once, at the pull-up code that tx_cal found: a first run stops when the pull-up search ends, a
-second runs both searches with that table."""
+second runs both searches with that table.
+
+In tx_logic, tx_cal runs on ck2 (2 GHz) and the replica's comparator on cal_clk (ck2 / 4, enabled
+by cal_en, phase on cal_phase); each code is held wait_cycles + 1 ck2 periods and read on the
+last: at the reset wait of 15, 8 ns a code, after four of the comparator's decisions on it. Here
+the testbench's comparator is the table itself, so the clock's period does not matter."""
 import operator
 import pathlib
 import re
@@ -13,7 +18,7 @@ TESTBENCH = ROOT / "benches" / "txcal_tb.sv"
 RTL = ROOT / "rtl" / "tx_cal.sv"
 CODES = 16
 # tx_regs' reset values
-WAIT_CYCLES = 4
+WAIT_CYCLES = 15
 MAX_STEPS = 32
 DEFAULT_UP = 8
 DEFAULT_DN = 8

@@ -38,11 +38,11 @@ module txcal_tb;
     .timed_out(timed_out), .up_code(up_code), .dn_code(dn_code)
   );
 
-  // the word clock, 500 MHz
-  always #1 clk = ~clk;
+  // ck2, 2 GHz, on which tx_logic runs tx_cal; on a table the period does not matter
+  always #0.25 clk = ~clk;
 
   // the comparator's decision on the codes at the replica's pins
-  assign #0.1 cmp = phase ? dn_table[dn_code] : up_table[up_code];
+  assign #0.05 cmp = phase ? dn_table[dn_code] : up_table[up_code];
 
   initial begin
     if (!$value$plusargs("up=%b", up_table) || !$value$plusargs("dn=%b", dn_table)
@@ -63,7 +63,7 @@ module txcal_tb;
     if (up_only) wait (phase || done);
     else wait (done);
     repeat (2) @(posedge clk);
-    #0.5;
+    #0.1;
     $display("busy = %0d", busy);
     $display("done = %0d", done);
     $display("up_code = %0d", up_code);
