@@ -88,7 +88,8 @@ module tx_cal (
     end else begin
       waited <= '0;
       if (reversal || stuck || steps == max_steps) begin
-        // this search ends; the pull-down search follows the pull-up's
+        // this search ends; the pull-down search follows the pull-up's. A rail reached with
+        // no reversal is a failure even where the steps have run out too
         if (phase) dn_code <= reversal ? found : fallback;
         else up_code <= reversal ? found : fallback;
         if (!reversal && stuck) begin

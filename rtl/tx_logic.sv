@@ -3,8 +3,10 @@
 // the transmitter's logic, all on ck2 (the serializer's 2 GHz CMOS clock): the pattern generator
 // and 32:8 gearbox (a word every four ck2 periods), the FFE segment assignment, the pull-up and
 // pull-down calibration searches and the registers. A byte b leaves on each ck2 rise, b[0] sent
-// first. The replica's comparator is clocked by cal_clk (ck2 / 4) and enabled by cal_en; tx_cal
-// reads its cmp on ck2. A calibration runs once after reset and again on each start written.
+// first. The replica's comparator is clocked by cal_clk (ck2 / 4, a flop's output) and enabled by
+// cal_en; tx_cal reads its cmp on ck2 with no synchroniser, as cmp comes from a clock made from
+// ck2 and holds each decision a whole cal_clk period. A calibration runs once after reset and
+// again on each start written. The register port is on ck2 too.
 module tx_logic (
   input  logic        ck2,
   input  logic        rst_n,

@@ -3,7 +3,7 @@
 // apb-like register file of the transmitter, on ck2 like the rest of tx_logic (a host on another
 // clock crosses to ck2 outside); read data is registered in the setup phase.
 //   0x00 control  [1:0] pattern (0 fixed word, 1 PRBS7, 2 PRBS15, 3 PRBS31); [8] write 1 to
-//                 start a calibration (reads 0)
+//                 start a calibration (reads 0); a write sets both
 //   0x04 ffe      [3:0] pre slices (0 to 2), [7:4] post slices (0 to 3)
 //   0x08 cal      [7:0] wait cycles, [15:8] max steps, [19:16] default pull-up code,
 //                 [23:20] default pull-down code
