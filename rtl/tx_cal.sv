@@ -33,8 +33,11 @@ module tx_cal (
   logic       sign;
   logic       first;
   logic       last_sign;
-  logic [7:0] waited;
-  logic [7:0] steps;
+  // clocks left of a code's hold and steps left of a search, counted down to a zero test: a
+  // shorter path at ck2 than a comparison with the registers; each is loaded from its register
+  // when its count starts
+  logic [7:0] hold;
+  logic [7:0] steps_left;
   logic [3:0] code;
   logic [3:0] fallback;
   logic       reversal;
@@ -63,8 +66,8 @@ module tx_cal (
       dn_code <= RESET_CODE;
       first <= 1'b1;
       last_sign <= 1'b0;
-      waited <= '0;
-      steps <= '0;
+      hold <= '0;
+      steps_left <= '0;
     end else if (!busy) begin
       if (start) begin
         busy <= 1'b1;
@@ -76,18 +79,18 @@ module tx_cal (
         up_code <= default_up;
         dn_code <= default_dn;
         first <= 1'b1;
-        waited <= '0;
-        steps <= '0;
+        hold <= wait_cycles;
+        steps_left <= max_steps;
       end else if (!done) begin
         // not yet calibrated: the registers' defaults drive the legs
         up_code <= default_up;
         dn_code <= default_dn;
       end
-    end else if (waited < wait_cycles) begin
-      waited <= waited + 8'd1;
+    end else if (hold != '0) begin
+      hold <= hold - 8'd1;
     end else begin
-      waited <= '0;
-      if (reversal || stuck || steps == max_steps) begin
+      hold <= wait_cycles;
+      if (reversal || stuck || steps_left == '0) begin
         // this search ends; the pull-down search follows the pull-up's. A rail reached with
         // no reversal is a failure even where the steps have run out too
         if (phase) dn_code <= reversal ? found : fallback;
@@ -99,7 +102,7 @@ module tx_cal (
           timed_out <= 1'b1;
         end
         first <= 1'b1;
-        steps <= '0;
+        steps_left <= max_steps;
         if (phase) begin
           busy <= 1'b0;
           done <= 1'b1;
@@ -110,7 +113,7 @@ module tx_cal (
       end else begin
         first <= 1'b0;
         last_sign <= sign;
-        steps <= steps + 8'd1;
+        steps_left <= steps_left - 8'd1;
         if (phase) dn_code <= sign ? dn_code - 4'd1 : dn_code + 4'd1;
         else up_code <= sign ? up_code - 4'd1 : up_code + 4'd1;
       end
