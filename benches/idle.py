@@ -506,8 +506,9 @@ def sequence(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "idle_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(TESTBENCH),
-                            *map(str, SOURCES)], capture_output=True, text=True)
+    # -s: rtl/ holds the transmitter's logic too, which would otherwise be a second top
+    build = subprocess.run(["iverilog", "-g2012", "-s", "idle_tb", "-o", str(image),
+                            str(TESTBENCH), *map(str, SOURCES)], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog: {build.stderr.strip()[-400:]}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
