@@ -33,8 +33,15 @@ def run_flow(workdir, cores=CORES):
     workdir.mkdir(parents=True)
     command = ["make", "-f", str(pathlib.Path(home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={workdir}", f"NUM_CORES={cores}"]
+    # OpenROAD's threads wait for each other passively: with the OpenMP runtime's default spin,
+    # a thread whose partner has lost its CPU to another bench burns its own. Run alone on two
+    # threads the flow took 959 CPU-s with the same figures as the 1686 of the two-core clean-clone
+    # run of 900dc74, where it shared two CPUs with other benches (architecture section 12.1); the
+    # wait policy changes no result
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     with open(workdir / "flow.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=ROOT, env=env, stdout=log,
+                                stderr=subprocess.STDOUT)
     if result.returncode:
         raise FlowError(f"the flow stopped with exit code {result.returncode}; "
                         f"see {workdir / 'flow.log'}")
