@@ -504,7 +504,8 @@ cw_g15 g15 vss {cwire}
 cw_p15m p15m vss {cwire}
 .ends
 
-.subckt tx_replica rext u0 u1 u2 u3 d0 d1 d2 d3 clk en phase cmp vdd vss
+.subckt tx_replica_core rext u0 u1 u2 u3 d0 d1 d2 d3 en phase sense vtrip vdd vss
+* the legs, the sense mux and the trip divider
 xgeu u0 u1 u2 u3 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 vdd vss tx_replica_ge
 xged d0 d1 d2 d3 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_replica_ge
 * leg enables, static: a0 = en and not phase, a1 = en and phase, a1b its complement
@@ -531,23 +532,14 @@ nsn0 sense phb rext vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*p
 nsp0 sense phase rext vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 nsn1 sense phase y vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
 nsp1 sense phb y vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-* trip divider at vdd/2: 10 kohm thevenin, the source cal_cmp's preamp is drawn for
-rtop vdd vtrip {20k*rscale} $ with rbot and nen, vdd/2
-rbot vtrip vcut {19.84k*rscale} $ 160 ohm below rtop: nen's 32 fins at a few mv of vds (5.1k ohm x fin at tt, 4.1k to 6.9k over the corners: the trip within 0.4 mV)
-nen vcut en vss vss nmos_slvt l=21n nfin=32 asej={32*aj} adej={32*aj} psej={32*pj} pdej={32*pj} ; en low cuts the divider
+* trip divider at vdd/2, 1 kohm thevenin: with ctrip, a 0.2 ns time constant, so cal_cmp's kickback
+* is gone before its next decision (at 10 kohm the trip read 0.5 mV high). en cuts it at both ends,
+* with switches of equal ohms at tt, so their spread moves the trip by under 0.1 % (0.35 mV at ss)
+nent vtop enb vdd vdd pmos_slvt l=21n nfin=170 asej={170*aj} adej={170*aj} psej={170*pj} pdej={170*pj} ; 170 fins: 40 ohm at tt (6.8k ohm x fin at 50 mV, txdrv_tt.csv), 59 at ss, 31 at ff
+rtop vtop vtrip {2k*rscale} $ rtop = rbot: vdd/2
+rbot vtrip vbot {2k*rscale}
+nenb vbot en vss vss nmos_slvt l=21n nfin=128 asej={128*aj} adej={128*aj} psej={128*pj} pdej={128*pj} ; 128 fins: 40 ohm at tt (5.1k ohm x fin), 54 at ss, 32 at ff
 ctrip vtrip vss {200f*cscale} $ as rext's pad, so both inputs see alike kickback
-xcmp sense vtrip clk en c vdd vss cal_cmp
-* cmp = c in phase 0, not c in phase 1: a pass-gate mux on the static phase, then two inverters
-ncin cb c vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ncip cb c vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxn0 x phb c vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxp0 x phase c vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxn1 x phase cb vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxp1 x phb cb vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxo1n xb x vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxo1p xb x vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nxo2n cmp xb vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nxo2p cmp xb vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: cmp into the logic, as cal_cmp's own output
 cw_enb enb vss {cwire}
 cw_phb phb vss {cwire}
 cw_a0 a0 vss {cwire}
@@ -556,12 +548,8 @@ cw_a1b a1b vss {cwire}
 cw_a0gm a0gm vss {cwire}
 cw_a1gm a1gm vss {cwire}
 cw_y y vss {cwire}
-cw_sense sense vss {cwire}
-cw_vcut vcut vss {cwire}
-cw_c c vss {cwire}
-cw_cb cb vss {cwire}
-cw_x x vss {cwire}
-cw_xb xb vss {cwire}
+cw_vtop vtop vss {cwire}
+cw_vbot vbot vss {cwire}
 cw_tu1 tu1 vss {cwire}
 cw_tu2 tu2 vss {cwire}
 cw_tu3 tu3 vss {cwire}
@@ -592,4 +580,33 @@ cw_tdb12 tdb12 vss {cwire}
 cw_tdb13 tdb13 vss {cwire}
 cw_tdb14 tdb14 vss {cwire}
 cw_tdb15 tdb15 vss {cwire}
+.ends
+
+.subckt tx_replica_out c phase cmp vdd vss
+* cmp = c in phase 0, not c in phase 1: a pass-gate mux on the static phase, then two inverters
+nphin phb phase vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nphip phb phase vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+ncin cb c vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+ncip cb c vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxn0 x phb c vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxp0 x phase c vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxn1 x phase cb vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxp1 x phb cb vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxo1n xb x vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxo1p xb x vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+nxo2n cmp xb vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
+nxo2p cmp xb vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; 2 fins: cmp into the logic, as cal_cmp's own output
+cw_phb phb vss {cwire}
+cw_cb cb vss {cwire}
+cw_x x vss {cwire}
+cw_xb xb vss {cwire}
+.ends
+
+.subckt tx_replica rext u0 u1 u2 u3 d0 d1 d2 d3 clk en phase cmp vdd vss
+xcore rext u0 u1 u2 u3 d0 d1 d2 d3 en phase sense vtrip vdd vss tx_replica_core
+xcmp sense vtrip clk en c vdd vss cal_cmp
+xout c phase cmp vdd vss tx_replica_out
+cw_sense sense vss {cwire}
+cw_vtrip vtrip vss {cwire}
+cw_c c vss {cwire}
 .ends
