@@ -41,8 +41,9 @@ CLOCK_DELAY = 1e-9
 # tx_cal holds a code wait_cycles + 1 ck2 periods (tx_regs' reset wait of 15: 8 ns, four of the
 # comparator's decisions) and reads the last. Here each code is held one comparator period and its
 # one decision read: it comes 1.0 ns after the code changes, against a settling of about 0.05 ns at
-# rext's pad (200 fF behind 250 ohm) and 0.25 ns in cal_cmp's preamp. At tt, the four-decision run
-# and this one gave the same decisions (see the file's end notes).
+# rext's pad (200 fF behind 250 ohm), 0.2 ns at the trip divider and 0.25 ns in cal_cmp's preamp.
+# At tt, a run at four decisions a code (8 ns) and this one gave the same decisions, and margins
+# within 0.1 mV from code 1 on (1.4 mV at code 0, where the enable still settles).
 HOLD = CLOCK_PERIOD
 # codes change between the comparator's rising edges; the last decision on a code is read this
 # long before the next code
