@@ -375,12 +375,17 @@ def driver(folder, corner, up, dn, sweep=True):
     found = spice.run(port_deck(c, header, netlist, up, dn, sweep), "port", folder)
     freq, zp, zn = port_impedances(spice.read_data(folder / "port.txt", columns=9))
     loss, at = return_loss(freq, zp + zn) if sweep else (float("nan"), float("nan"))
+    # the driver's capacitance at the pads: each side's susceptance at the top frequency, less
+    # tx_pad's 200 fF x cscale
+    pad = 200e-15 * c["cscale"]
+    cap = max(float(np.imag(1 / z[-1])) / (2 * np.pi * freq[-1]) - pad for z in (zp, zn))
     for key in ("vp_op", "vn_op"):
         if key not in found:
             raise spice.SimulationError(f"port: no value {key}")
     return {"high_ohm": float(zp[0].real), "low_ohm": float(zn[0].real),
             "return_loss_db": loss, "return_loss_ghz": at / 1e9,
-            "pad_high_v": found["vp_op"], "pad_low_v": found["vn_op"]}
+            "pad_high_v": found["vp_op"], "pad_low_v": found["vn_op"],
+            "driver_cap_ff": cap * 1e15 if sweep else float("nan")}
 
 
 WORKERS = 2
@@ -406,6 +411,7 @@ def figures(folder, corner=None):
         if r is not results[0]:
             drive.pop("return_loss_db")
             drive.pop("return_loss_ghz")
+            drive.pop("driver_cap_ff")
         drives.append(drive)
     out = {"cases": []}
     ohms = []
@@ -416,6 +422,7 @@ def figures(folder, corner=None):
     out.update({"tx_impedance_min_ohm": min(ohms), "tx_impedance_max_ohm": max(ohms),
                 "tx_return_loss_db": nominal["return_loss_db"],
                 "tx_return_loss_ghz": nominal["return_loss_ghz"],
+                "tx_driver_cap_ff": nominal["driver_cap_ff"],
                 "up_code": nominal["up_code"], "dn_code": nominal["dn_code"],
                 "up_failed": max(r["up_failed"] for r in results),
                 "dn_failed": max(r["dn_failed"] for r in results),
@@ -442,7 +449,7 @@ def main():
         print(f"tx_impedance_ohm = {case['high_ohm']:.2f}")
         print(f"tx_impedance_ohm = {case['low_ohm']:.2f}")
     for key in ("tx_impedance_min_ohm", "tx_impedance_max_ohm", "tx_return_loss_db",
-                "tx_return_loss_ghz"):
+                "tx_return_loss_ghz", "tx_driver_cap_ff"):
         print(f"{key} = {found[key]:.2f}")
     for key in ("up_code", "dn_code", "up_failed", "dn_failed", "timed_out"):
         print(f"{key} = {found[key]}")

@@ -3,13 +3,17 @@
 * Technology", section III.B calibrates against a reference resistor, with the pull-up and pull-down
 * searched apart by code (the design review's R41).
 * The bench ties rext: 500 ohm from the rext pad to vss (the external resistor, one slice's ohms).
-* phase 0: the pull-up at code u, its series resistance 12 ohm x rscale below the slice's, into rext;
+* phase 0: the pull-up at code u, its series resistance 22 ohm x rscale below the slice's, into rext;
 *   the pad node rext is sensed apart from the current path (no current in the sense line).
 * phase 1: a copy of the pull-up at code u, 12 ohm x rscale above the slice's, against the pull-down
 *   at code d; their joint node y is sensed.
 * 12 ohm is half a code step (the steps are 3 to 5.4 % of the leg where a calibration lands,
 * sizing/txdrv.py --segments): tx_cal ends on the weakest code that reads 1, so each leg lands
-* within half a step either side of its target rather than up to a whole step strong.
+* within half a step either side of its target rather than up to a whole step strong. The pull-up
+* has 10 ohm more: the replica reads the leg's chord with vdd/2 across it, and tx_drv's side at
+* a matched link's levels (its incremental resistance with vdd/4 across the leg) came out 1 ohm
+* a side below it (benches/txdrv.py at tt with 12 ohm: the trip between codes 7 and 8 at 50.2 ohm
+* against 51.2), so the codes landed 47.7 to 50.2 ohm rather than about 50.
 * The comparator's inputs stay in place in both phases (inp the sensed node through a pass-gate
 * mux, inn the trip), and cmp is its output inverted in phase 1: its offset moves the pull-up's
 * trip by -4 Vos / vdd and the pull-down's, against that pull-up, back by the same amount, so the
@@ -523,7 +527,7 @@ na1gn1 a1b en a1gm vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj
 na1gn2 a1gm phase vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 na1in a1 a1b vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 na1ip a1 a1b vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-xup0 rext a0 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 vdd vss tx_replica_up ohms={260-12} ; phase 0 pull-up into rext
+xup0 rext a0 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 vdd vss tx_replica_up ohms={260-22} ; phase 0 pull-up into rext
 cpad rext vss {200f*cscale} $ rext's pad and esd, as tx_pad
 xup1 y a1 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 vdd vss tx_replica_up ohms={260+12} ; phase 1 pull-up copy
 xdn1 y a1b tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_replica_dn ohms=260 ; phase 1 pull-down, as the slice's
