@@ -23,9 +23,14 @@
 * Data path: mp/ep/lp pins -> one select stage (tristate inverters on static tap lines) -> one
 * pre-driver stage (nand / nor of the data and the segment's code line) -> the leg. Every pin of
 * mn, ep, lp (side p) and mp, en, ln (side n) drives a 12-fin pmos and a 12-fin nmos gate in each
-* of the ten slices of its side: 240 fins, about 16 fF at tt, plus wire.
+* of the ten slices of its side: 240 fins, about 16 fF at tt, plus wire. Delay, mp's 50 % to the
+* pads' differential crossing, 33 ps rising and falling (tt, codes 7 / 7, every slice on main, mp and
+* mn from 16-fin inverters, each pad into 50 ohm to vdd/2; transient, schematic): about 20 ps to the
+* slice's d node, 13 ps on to the pads; 0.712 V differential between the levels.
 * Capacitance at the pad: only the series resistors' nodes; each slice's legs (about 110 fins of
-* drain, 6 fF) sit behind 250 ohm, about 1.5 fF seen at the pad at 8 GHz, 15 fF a side.
+* drain, 6 fF) sit behind 250 ohm. benches/txdrv.py's ac runs (schematic, susceptance at 8 GHz less
+* tx_pad's 200 fF x cscale) read 13 fF a side at tt, 9.7 at ss, 19 at ff, 21 at (d), 9.2 at (e):
+* inside the 60 fF that 10 dB of return loss to 8 GHz leaves beside the pad.
 * Control pins: static CMOS levels; u and d decode once here, shared by all twenty slices.
 .subckt tx_drv_ge c0 c1 c2 c3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vss
 * thermometer decode, static: t(k) = (code >= k), built as code >= k = c3 | ge3(k) below 8,
