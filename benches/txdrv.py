@@ -11,6 +11,18 @@ codes against rext, then the pull-down codes against a copy of each comparator's
 pull-up; then, for each comparator's codes, one op and one ac run of tx_drv and tx_pad.
 cal_cmp is a clocked strongarm: a decision needs its clock, so the codes are stepped in a
 transient, every code of a phase in one run for all three comparators, not one run a code.
+
+The side's impedance is the real part of its ac impedance at 100 MHz at the operating point of
+each pad into 50 ohm to vdd/2 (txp high, txn low: the pull-up of one side and the pull-down of the
+other conducting), tx_pad's metal included: its incremental resistance, what a reflected wave
+sees. A failed or timed-out search exits non-zero after the figures.
+
+Runs of be12291's circuits (schematic), codes as pull-up / pull-down, nominal comparator:
+tt 7 / 7, 47.96 to 50.52 ohm, 11.69 dB, 134.9 CPU-s; ss 14 / 14, 49.99 to 53.05 ohm, 11.15 dB,
+140.7 CPU-s; ff 2 / 2, 48.09 to 50.60 ohm, 12.46 dB, 131.5 CPU-s; crossings (d) 10 / 10, 47.46 to
+49.86 ohm, 12.31 dB, 130.9 CPU-s; (e) 6 / 6, 50.52 to 52.67 ohm, 11.10 dB, 163.2 CPU-s. The
+pull-down search with its sign swapped ends at its default code with dn_failed: at tx_regs'
+reset default 8 that reads 47.96 ohm at tt (inside the row), 62.14 at ss and 37.93 at ff.
 """
 import argparse
 import pathlib
@@ -392,7 +404,9 @@ WORKERS = 2
 
 
 def figures(folder, corner=None):
-    """The calibration at each comparator offset and the driver at its codes."""
+    """The calibration at each comparator offset and the driver at its codes; cpu_s is this
+    call's CPU, its ngspice and Icarus runs included."""
+    start = spice.cpu_seconds()
     folder = pathlib.Path(folder).resolve()
     results = calibrate(folder / "calibration", corner)
     # one driver run for each pair of codes; the nominal comparator's codes also sweep the
@@ -427,7 +441,7 @@ def figures(folder, corner=None):
                 "up_failed": max(r["up_failed"] for r in results),
                 "dn_failed": max(r["dn_failed"] for r in results),
                 "timed_out": max(r["timed_out"] for r in results),
-                "cpu_s": spice.cpu_seconds()})
+                "cpu_s": spice.cpu_seconds() - start})
     return out
 
 
