@@ -37,12 +37,18 @@ RELEASE = 0.3e-9
 LOAD_OHMS = 100
 # ck2 rises after this are taken as settled (clocks-only run's end)
 CLOCK_SETTLE = 1.6e-9
-CLOCK_STOP = 2.6e-9
-# bytes sent; the bits compared and the jitter span start SETTLE_BITS after the first
-BYTES = 20
-SETTLE_BITS = 16
+CLOCK_STOP = 2.45e-9
+# the pads carry the first byte's bits by this long after its ck2 rise (0.65 ns at tt); the
+# eye, jitter and bit check take one PRBS7 period and a bit from there, the main tap alone
+LATENCY = 0.9e-9
 ENERGY_WORDS = 2
+# then the select bits move to pre -0.2 and post -0.3, and a word from FFE_SETTLE on
+FFE = (2, 3)
+FFE_SETTLE = 0.3e-9
 FFE_WORDS = 1
+# largest time step: with 3 ps the zero crossings sit 1.1 ps later than with 0.5 ps, the same
+# on every crossing of a 4 ns tt run (0.05 ps spread), at a third of the CPU
+STEP = 3e-12
 CELLS = ["clk_buf", "div_latch", "clk_div2", "tx_ck2cmos", "tx_mux2", "tx_ser", "tx_slice"]
 SLICES = 10
 
@@ -55,45 +61,54 @@ cpn padn vss {200f*cscale}
 .ends"""
 
 
-def _dev(name, d, g, s, model, fins):
-    return (f"{name} {d} {g} {s} {s} {model} l=21n nfin={fins} asej={{{fins}*aj}} "
+def _dev(name, d, g, s, model, fins, bulk=None):
+    return (f"{name} {d} {g} {s} {bulk or s} {model} l=21n nfin={fins} asej={{{fins}*aj}} "
             f"adej={{{fins}*aj}} psej={{{fins}*pj}} pdej={{{fins}*pj}}")
 
 
-def _inv(name, a, y, n, p):
-    return [_dev(f"n{name}n", y, a, "vss", "nmos_lvt", n), _dev(f"n{name}p", y, a, "vdd",
+def _inv(name, a, y, n, p, supply="vdd"):
+    return [_dev(f"n{name}n", y, a, "vss", "nmos_lvt", n), _dev(f"n{name}p", y, a, supply,
                                                                "pmos_lvt", p)]
 
 
-def standin_drv(taps):
-    """A bench stand-in of tx_drv with taps = {'m': n, 'e': n, 'l': n} slices per tap."""
+def standin_drv():
+    """A bench stand-in of tx_drv: five slices on main, two that s0 moves from main to pre and
+    three that s5 moves from main to post (the bench's select codes), a transmission-gate 2:1
+    ahead of each switchable group's pre-driver."""
     pins = " ".join(f"s{k}" for k in range(20))
     lines = [f".subckt tx_drv mp mn ep en lp ln {pins} u0 u1 u2 u3 d0 d1 d2 d3 txp txn vdd vss",
-             "* bench stand-in, not the driver: 10 slices a side grouped by tap"]
+             "* bench stand-in, not the driver: 10 slices a side grouped by tap, on its own",
+             "* ammeter vmeas so the bench can tell the serializer and clocks' share",
+             "vmeas vdd vdrv 0"]
     # txp legs from mp, en, ln; txn legs from mn, ep, lp (pre and post drive the complement)
     sides = {"txp": {"m": "mp", "e": "en", "l": "ln"}, "txn": {"m": "mn", "e": "ep", "l": "lp"}}
-    for pin in ("mp", "mn", "ep", "en", "lp", "ln"):
-        idle = SLICES - taps[pin[0]]
-        if idle:
-            lines += _inv(f"idle_{pin}", pin, f"i_{pin}", idle, idle)  # unselected slices' inputs
+    groups = (("m", 5, None), ("e", 2, "s0"), ("l", 3, "s5"))
+    for pin in ("mp", "mn"):
+        lines += _inv(f"idle_{pin}", pin, f"i_{pin}", 5, 5, "vdrv")  # the other slices' inputs
+    for pin in ("ep", "en", "lp", "ln"):
+        lines += _inv(f"idle_{pin}", pin, f"i_{pin}", 10, 10, "vdrv")
+    for sel in ("s0", "s5"):
+        lines += _inv(f"sel_{sel}", sel, f"{sel}b", 1, 1, "vdrv")
     for side, pins_ in sides.items():
-        for tap, pin in pins_.items():
-            n = taps[tap]
-            if not n:
-                continue
+        for tap, n, sel in groups:
             k = f"{side}_{tap}"
-            lines += _inv(f"a_{k}", pin, f"a_{k}", n, n)          # 1-fin input a slice
-            lines += _inv(f"b_{k}", f"a_{k}", f"b_{k}", 4 * n, 4 * n)
-            lines += _inv(f"c_{k}", f"b_{k}", f"g_{k}", 16 * n, 16 * n)
-            lines += [_dev(f"nup_{k}", f"o_{k}", f"g_{k}", "vdd", "pmos_lvt", 35 * n),
+            if sel is None:
+                src = pins_["m"]
+            else:
+                src = f"t_{k}"
+                main, other = pins_["m"], pins_[tap]
+                lines += [_dev(f"ntgmn_{k}", src, f"{sel}b", main, "nmos_lvt", 2 * n, "vss"),
+                          _dev(f"ntgmp_{k}", src, sel, main, "pmos_lvt", 2 * n, "vdrv"),
+                          _dev(f"ntgon_{k}", src, sel, other, "nmos_lvt", 2 * n, "vss"),
+                          _dev(f"ntgop_{k}", src, f"{sel}b", other, "pmos_lvt", 2 * n, "vdrv")]
+            lines += _inv(f"a_{k}", src, f"a_{k}", n, n, "vdrv")          # 1-fin input a slice
+            lines += _inv(f"b_{k}", f"a_{k}", f"b_{k}", 4 * n, 4 * n, "vdrv")
+            lines += _inv(f"c_{k}", f"b_{k}", f"g_{k}", 16 * n, 16 * n, "vdrv")
+            lines += [_dev(f"nup_{k}", f"o_{k}", f"g_{k}", "vdrv", "pmos_lvt", 35 * n),
                       _dev(f"ndn_{k}", f"o_{k}", f"g_{k}", "vss", "nmos_lvt", 27 * n),
                       f"rleg_{k} o_{k} {side} {{{250 / n:.6g}*rscale}}"]
     lines.append(".ends")
     return "\n".join(lines)
-
-
-def taps_of(pre, post):
-    return {"m": SLICES - pre - post, "e": pre, "l": post}
 
 
 def select_bits(pre, post):
@@ -106,22 +121,33 @@ def _logic(node, level):
     return [f"v{node} {node}_s 0 {level:.6g}", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
 
 
-def _cells(folder):
+def _step(node, before, after, at):
+    """A logic source from before to after at time at (30 ps edge), through LOGIC_OHMS."""
+    if at is None or before == after:
+        return _logic(node, before)
+    return [f"v{node} {node}_s 0 pwl(0 {before:.6g} {at:.6g} {before:.6g} "
+            f"{at + LOGIC_EDGE:.6g} {after:.6g})", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
+
+
+def _cells():
     have = [c for c in ("tx_drv", "tx_pad") if (ROOT / "circuits" / f"{c}.sp").exists()]
     return CELLS + have, [c for c in ("tx_drv", "tx_pad") if c not in have]
 
 
-def deck(folder, c, up, dn, pre, post, byte_times, bits, tstop, saved):
-    cells, standins = _cells(folder)
+def deck(folder, c, up, dn, byte_times, bits, switch, tstop, saved):
+    """The slice from reset: bytes launched at byte_times (None: held at 0), the main tap
+    alone until switch, then pre -0.2 and post -0.3 (switch None: main alone throughout)."""
+    cells, standins = _cells()
     vdd = c["vdd"]
     lines = [f"* tx slice, {c['name']}", f".include {spice.header(folder, name=c['name'])}",
              f".include {spice.netlist(folder, cells=cells)}"]
     if "tx_drv" in standins:
-        lines.append(standin_drv(taps_of(pre, post)))
+        lines.append(standin_drv())
     if "tx_pad" in standins:
         lines.append(STANDIN_PAD)
     lines += ["vslice vdd 0 {vdd}"]
-    lines += [x for x in clocks.quadrature() if x.split()[1].startswith(("cip", "cin"))]
+    lines += clocks.smooth([x for x in clocks.quadrature()
+                            if x.split()[1].startswith(("cip", "cin"))])
     lines += [f"vrst rst_s 0 pwl(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + LOGIC_EDGE:.6g} 0)",
               f"rrst rst_s rst {LOGIC_OHMS}"]
     for b in range(8):
@@ -137,26 +163,26 @@ def deck(folder, c, up, dn, pre, post, byte_times, bits, tstop, saved):
                 level = new
         text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
         lines += [f"vb{b} b{b}_s 0 pwl({text})", f"rb{b} b{b}_s b{b} {LOGIC_OHMS}"]
-    for k, s in enumerate(select_bits(pre, post)):
-        lines += _logic(f"s{k}", s * vdd)
+    for k, (main, ffe) in enumerate(zip(select_bits(0, 0), select_bits(*FFE))):
+        lines += _step(f"s{k}", main * vdd, ffe * vdd, switch)
     for bit in range(4):
         lines += _logic(f"u{bit}", vdd * ((up >> bit) & 1)) + _logic(f"d{bit}",
                                                                      vdd * ((dn >> bit) & 1))
     pins = ("cip cin rst " + " ".join(f"b{k}" for k in range(8)) + " ck2 " +
             " ".join(f"s{k}" for k in range(20)) + " u0 u1 u2 u3 d0 d1 d2 d3 padp padn vdd 0")
     lines += [f"xslice {pins} tx_slice", f"rload padp padn {LOAD_OHMS}"]
-    lines += _inv("ck2load", "ck2", "ck2l", 2, 2)
-    lines = [x.replace(" vss ", " 0 ").replace(" vss", " 0") if x.startswith("nck2load") else x
-             for x in lines]
-    lines += ["cw_ck2 ck2 0 {cwire}", "cw_rst rst 0 {cwire}"]
-    lines += [f".tran 0.5p {tstop:.9g}", ".control", "run", "set wr_singlescale",
+    # the logic's clock pin on ck2
+    lines += [_dev("nck2ln", "ck2l", "ck2", "0", "nmos_lvt", 2),
+              _dev("nck2lp", "ck2l", "ck2", "vdd", "pmos_lvt", 2)]
+    lines += ["cw_ck2 ck2 0 {cwire}", "cw_ck2l ck2l 0 {cwire}", "cw_rst rst 0 {cwire}"]
+    lines += [f".tran {STEP:.3g} {tstop:.9g}", ".control", "run", "set wr_singlescale",
               f"wrdata tx.dat {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ck2_rises(folder, c, up, dn):
-    """ck2's rising crossings after CLOCK_SETTLE from a short run with the bytes at 0."""
-    text = deck(folder, c, up, dn, 0, 0, None, None, CLOCK_STOP, ["v(ck2)"])
+def ck2_rise(folder, c, up, dn):
+    """ck2's first rising crossing after CLOCK_SETTLE, from a short run with the bytes at 0."""
+    text = deck(folder, c, up, dn, None, None, None, CLOCK_STOP, ["v(ck2)"])
     spice.run(text, "clocks", folder, tstop=CLOCK_STOP, data="tx.dat")
     d = spice.read_data(folder / "tx.dat", columns=2)
     rises = measure.crossings(d[:, 0], d[:, 1], c["vdd"] / 2, "rise")
@@ -166,73 +192,87 @@ def ck2_rises(folder, c, up, dn):
     return rises[0]
 
 
-def data_run(folder, c, up, dn, pre, post, first, nbytes, name):
-    """The slice on PRBS7 bytes launched on ck2 rises from first; returns t, vdiff, supply
-    current, ck2 and the bits sent."""
-    bits = prbs.prbs7(8 * nbytes)
-    times = first + BYTE * np.arange(nbytes)
-    tstop = times[-1] + BYTE + 1.6e-9
-    saved = ["v(padp,padn)", "i(vslice)", "v(ck2)"]
-    text = deck(folder, c, up, dn, pre, post, times, bits, tstop, saved)
-    spice.run(text, name, folder, tstop=tstop, data="tx.dat")
-    d = spice.read_data(folder / "tx.dat", columns=4)
-    return d[:, 0], d[:, 1], d[:, 2], d[:, 3], bits, times
-
-
-def eye_figures(t, v, bits, times):
-    """Bits in order, swing at the eye centre and the crossings' spread against the UI grid."""
-    start = times[0] + 1.0e-9 + SETTLE_BITS * UI
-    stop = times[-1] + BYTE
+def eye_figures(t, v, bits, start, stop):
+    """Bits in order, swing at the eye centre and the crossings' spread against the UI grid,
+    over the UIs whose centres lie in [start, stop]."""
     cross = measure.crossings(t, v, 0.0)
     cross = cross[(cross > start) & (cross < stop)]
     if len(cross) < 30:
         raise spice.SimulationError(f"{len(cross)} zero crossings at the pads")
-    # best-fit grid: the circular mean of the crossings' phase in the UI
+    # best-fit grid of period UI: the circular mean of the crossings' phase
     phase = np.angle(np.mean(np.exp(2j * np.pi * cross / UI))) / (2 * np.pi) * UI
     resid = cross - phase - UI * np.round((cross - phase) / UI)
-    jitter = (resid.max() - resid.min()) / UI
-    centres = phase + resid.mean() + UI * (np.arange(np.ceil((start - phase) / UI),
-                                                    np.floor((stop - phase) / UI)) + 0.5)
+    phase += resid.mean()
+    resid -= resid.mean()
+    centres = phase + UI * (np.arange(np.ceil((start - phase) / UI - 0.5),
+                                      np.floor((stop - phase) / UI - 0.5) + 1) + 0.5)
     received = measure.sample_bits(t, v, centres)
     check = measure.compare_bits(received, bits[:prbs.PERIOD])
     levels = np.interp(centres, t, v)
     ones, zeros = levels[received == 1], levels[received == 0]
-    return {"errors": check["errors"], "bits": check["bits"], "jitter_ui": jitter,
-            "swing_vppd": ones.mean() - zeros.mean(), "eye_height_v": ones.min() - zeros.max(),
-            "first_centre": centres[0], "lag": check["lag"], "short": check["short"]}
+    return {"errors": check["errors"], "bits": check["bits"], "short": check["short"],
+            "lag": check["lag"], "jitter_ui": float(np.ptp(resid) / UI),
+            "swing_vppd": float(ones.mean() - zeros.mean()),
+            "eye_height_v": float(ones.min() - zeros.max())}
 
 
 def figures(folder, corner, up=8, dn=8):
+    """The slice's figures at corner (None: signoff's), from two runs: clocks, then data."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     c = spice.corner(corner)
-    _, standins = _cells(folder)
+    vdd = c["vdd"]
+    standins = _cells()[1]
     out = {"standin": " ".join(standins) or "none"}
     cpu = spice.cpu_seconds()
-    first = ck2_rises(folder, c, up, dn)
+    first = ck2_rise(folder, c, up, dn)
     out["cpu_clocks_s"] = spice.cpu_seconds() - cpu
+
+    # launch plan on ck2's period (the run's own ck2 rises are checked against it below)
+    start = first + LATENCY
+    stop = start + (prbs.PERIOD + 1) * UI
+    w_main = first + BYTE * np.ceil((start - first) / BYTE)
+    switch = stop + 50e-12
+    w_ffe = first + BYTE * np.ceil((switch + FFE_SETTLE - first) / BYTE)
+    tstop = w_ffe + FFE_WORDS * WORD + 20e-12
+    nbytes = int(np.ceil((tstop - first) / BYTE))
+    bits = prbs.prbs7(8 * nbytes)
+    times = first + BYTE * np.arange(nbytes)
+    saved = ["v(padp,padn)", "i(vslice)", "v(ck2)"]
+    if "tx_drv" in standins:
+        saved.append("i(v.xslice.xdrv.vmeas)")
     cpu = spice.cpu_seconds()
-    t, v, i, ck2, bits, times = data_run(folder, c, up, dn, 0, 0, first, BYTES, "main")
-    out["cpu_main_s"] = spice.cpu_seconds() - cpu
-    eye = eye_figures(t, v, bits, times)
+    text = deck(folder, c, up, dn, times, bits, switch, tstop, saved)
+    spice.run(text, "slice", folder, tstop=tstop, data="tx.dat")
+    out["cpu_slice_s"] = spice.cpu_seconds() - cpu
+    d = spice.read_data(folder / "tx.dat", columns=1 + len(saved))
+    t, v, i, ck2 = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+    rises = measure.crossings(t, ck2, vdd / 2, "rise")
+    lag = np.abs(rises[:, None] - times[None, :]).min(axis=0)
+    if lag[times < tstop - BYTE].max() > 2e-12:
+        raise spice.SimulationError("ck2 moved from the clocks run's phase")
+
+    eye = eye_figures(t, v, bits, start, stop)
     if eye["short"] or eye["bits"] < prbs.PERIOD:
         raise spice.SimulationError(f"only {eye['bits']} bits compared")
-    # whole words on ck2 rises after the pipeline has filled
-    rises = measure.crossings(t, ck2, c["vdd"] / 2, "rise")
-    w0 = rises[rises > times[0] + 1.5e-9][0]
-    energy = measure.energy_per_bit(t, i, c["vdd"], w0, w0 + ENERGY_WORDS * WORD,
-                                    bits=32 * ENERGY_WORDS)
-    cpu = spice.cpu_seconds()
-    nffe = int(round((w0 + FFE_WORDS * WORD - first) / BYTE)) + 1
-    t2, v2, i2, ck22, _, _ = data_run(folder, c, up, dn, 2, 3, first, nffe, "ffe")
-    out["cpu_ffe_s"] = spice.cpu_seconds() - cpu
-    energy_ffe = measure.energy_per_bit(t2, i2, c["vdd"], w0, w0 + FFE_WORDS * WORD,
-                                        bits=32 * FFE_WORDS)
-    out.update({"tx_swing_vppd": eye["swing_vppd"], "tx_eye_height_v": eye["eye_height_v"],
-                "tx_jitter_ui": eye["jitter_ui"], "tx_energy_pj_bit": energy * 1e12,
-                "tx_energy_ffe_pj_bit": energy_ffe * 1e12, "tx_bit_errors": eye["errors"],
-                "tx_bits_compared": eye["bits"], "ck2_first_rise_ps": first * 1e12})
-    out["cpu_s"] = out["cpu_clocks_s"] + out["cpu_main_s"] + out["cpu_ffe_s"]
+    for key, value in eye.items():
+        if key not in ("short", "lag"):
+            out[f"tx_{key}" if not key.startswith("tx") else key] = value
+    out["tx_bit_errors"] = out.pop("tx_errors")
+    out["tx_bits_compared"] = out.pop("tx_bits")
+
+    def energy(current, w0, words):
+        return measure.energy_per_bit(t, current, vdd, w0, w0 + words * WORD,
+                                      bits=32 * words) * 1e12
+    out["tx_energy_pj_bit"] = energy(i, w_main, ENERGY_WORDS)
+    out["tx_energy_ffe_pj_bit"] = energy(i, w_ffe, FFE_WORDS)
+    if "tx_drv" in standins:
+        # vmeas carries the stand-in's current out of its + node: the opposite sign of vslice's
+        out["standin_drv_pj_bit"] = energy(-d[:, 4], w_main, ENERGY_WORDS)
+        # pJ a bit at 16 Gb/s is 16 mW a pJ
+        out["ser_clock_mw"] = (out["tx_energy_pj_bit"] - out["standin_drv_pj_bit"]) * 16
+    out["ck2_first_rise_ps"] = first * 1e12
+    out["cpu_s"] = out["cpu_clocks_s"] + out["cpu_slice_s"]
     return out
 
 
