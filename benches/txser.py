@@ -1,21 +1,22 @@
 """The transmitter slice's transient at a corner, on transistors (schematic): swing, deterministic
-jitter and energy at the pads, and every bit in order.
+jitter and energy at the pads, every bit in order, and the serializer's setup and hold.
 
-    python3 benches/txser.py --corner tt
+    python3 benches/txser.py --corner tt [--up 8 --dn 8]
 
 The bench 8 GHz I pair (Q unused) drives tx_slice; its dividers leave reset as rx benches let go
-of div_rst. A first short run with the bytes held at 0 finds ck2's rising edges (the run's own,
-not a computed phase); the second launches PRBS7 bytes on them, each bit from a 100 ohm source
-with 30 ps edges LAUNCH after ck2's rise (a flop's clock-to-output), b0 the earliest bit of the
-sequence. The driver runs at fixed codes (u = d = 8 unless given), the main tap alone, into a
-100 ohm resistor across the pads; a third run sets pre -0.2 and post -0.3 (2 and 3 of the 10
-slices) for the energy with FFE. ck2 drives a 2-fin inverter, the logic's clock pin.
+of div_rst (100 ohm, 30 ps). A first short run with the bytes held at 0 finds ck2's first rise
+after CLOCK_SETTLE (the run's own phase, not a computed one); the data run launches PRBS7 bytes
+on ck2's rises, each bit from a 100 ohm source with 30 ps edges LAUNCH after the rise (a flop's
+clock-to-output), b0 the earliest bit of the sequence, and checks that its own ck2 rises sit on
+the clocks run's. The driver runs at fixed codes (u = d = 8 unless given), the main tap alone
+for one PRBS7 period (eye, jitter, bits, energy over whole words), then the select bits move to
+pre -0.2 and post -0.3 (2 and 3 of the 10 slices) for a word's energy with FFE. The pads see
+100 ohm across them; ck2 drives a 2-fin inverter, the logic's clock pin.
 
-Until the driver's own tx_drv and tx_pad are on this branch, the deck holds a stand-in of each
-(STANDIN_DRV, STANDIN_PAD) and the figures say so: ten 500 ohm slices a side, each a 1-fin
-inverter input on all six tap pins (the pre-driver's input), a three-inverter pre-driver and a
-pmos/nmos leg in series with 250 ohm; slices grouped by tap from the s code the bench sets (the
-stand-in reads no pins but the taps), codes ignored (nominal legs).
+Until the driver helper's tx_drv and tx_pad are in circuits/, the deck holds a stand-in of each
+and prints standin = ...: ten 500 ohm slices a side (a 1-fin inverter input on every tap pin for
+each slice, a three-inverter pre-driver, a pmos/nmos leg in series with 250 ohm), five on main,
+two that s0 moves to pre and three that s5 moves to post, codes ignored (nominal legs).
 """
 import argparse
 import pathlib
@@ -40,15 +41,17 @@ CLOCK_SETTLE = 1.6e-9
 CLOCK_STOP = 2.45e-9
 # the pads carry the first byte's bits by this long after its ck2 rise (0.65 ns at tt); the
 # eye, jitter and bit check take one PRBS7 period and a bit from there, the main tap alone
-LATENCY = 0.9e-9
+LATENCY = 0.8e-9
 ENERGY_WORDS = 2
 # then the select bits move to pre -0.2 and post -0.3, and a word from FFE_SETTLE on
 FFE = (2, 3)
-FFE_SETTLE = 0.3e-9
+FFE_SETTLE = 0.1e-9
 FFE_WORDS = 1
-# largest time step: with 3 ps the zero crossings sit 1.1 ps later than with 0.5 ps, the same
-# on every crossing of a 4 ns tt run (0.05 ps spread), at a third of the CPU
+# largest time step: with 3 ps the zero crossings sit 1.03 to 1.13 ps later than with 0.5 ps in
+# a 4 ns tt run, at a third of the CPU; 5 ps took the tt jitter from 0.055 to 0.070 UI. The
+# clocks run reads ck2's phase alone, to within 3 ps of the data run's (checked there)
 STEP = 3e-12
+CLOCK_STEP = 5e-12
 CELLS = ["clk_buf", "div_latch", "clk_div2", "tx_ck2cmos", "tx_mux2", "tx_ser", "tx_slice"]
 SLICES = 10
 
@@ -134,16 +137,18 @@ def _cells():
     return CELLS + have, [c for c in ("tx_drv", "tx_pad") if c not in have]
 
 
-def deck(folder, c, up, dn, byte_times, bits, switch, tstop, saved):
+def deck(folder, c, up, dn, byte_times, bits, switch, tstop, saved, step, clocks_only=False):
     """The slice from reset: bytes launched at byte_times (None: held at 0), the main tap
     alone until switch, then pre -0.2 and post -0.3 (switch None: main alone throughout)."""
     cells, standins = _cells()
     vdd = c["vdd"]
     lines = [f"* tx slice, {c['name']}", f".include {spice.header(folder, name=c['name'])}",
              f".include {spice.netlist(folder, cells=cells)}"]
-    if "tx_drv" in standins:
+    if clocks_only:
+        lines.append(clocks_cell())
+    if "tx_drv" in standins and not clocks_only:
         lines.append(standin_drv())
-    if "tx_pad" in standins:
+    if "tx_pad" in standins and not clocks_only:
         lines.append(STANDIN_PAD)
     lines += ["vslice vdd 0 {vdd}"]
     lines += clocks.smooth([x for x in clocks.quadrature()
@@ -170,19 +175,47 @@ def deck(folder, c, up, dn, byte_times, bits, switch, tstop, saved):
                                                                      vdd * ((dn >> bit) & 1))
     pins = ("cip cin rst " + " ".join(f"b{k}" for k in range(8)) + " ck2 " +
             " ".join(f"s{k}" for k in range(20)) + " u0 u1 u2 u3 d0 d1 d2 d3 padp padn vdd 0")
-    lines += [f"xslice {pins} tx_slice", f"rload padp padn {LOAD_OHMS}"]
+    lines += [f"xslice {pins} tx_slice{'_clocks' if clocks_only else ''}",
+              f"rload padp padn {LOAD_OHMS}"]
+    if clocks_only:
+        # the pads hang on the slice's pins alone there: held at 0 through the load
+        lines += [f"rpadp padp 0 {LOAD_OHMS}", f"rpadn padn 0 {LOAD_OHMS}"]
     # the logic's clock pin on ck2
     lines += [_dev("nck2ln", "ck2l", "ck2", "0", "nmos_lvt", 2),
               _dev("nck2lp", "ck2l", "ck2", "vdd", "pmos_lvt", 2)]
     lines += ["cw_ck2 ck2 0 {cwire}", "cw_ck2l ck2l 0 {cwire}", "cw_rst rst 0 {cwire}"]
-    lines += [f".tran {STEP:.3g} {tstop:.9g}", ".control", "run", "set wr_singlescale",
+    lines += [f".tran {step:.3g} {tstop:.9g}", ".control", "run",
+              "set wr_singlescale",
               f"wrdata tx.dat {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def clocks_cell():
+    """tx_slice's own netlist without the driver and the pads, as tx_slice_clocks: ck2 does not
+    depend on them, and the driver is most of the slice's CPU."""
+    text = (ROOT / "circuits" / "tx_slice.sp").read_text()
+    body, skip = [], False
+    for line in text.splitlines():
+        # the driver's and pads' instances, with their continuation lines
+        if line.split()[:1] in (["xdrv"], ["xpad"]) or (skip and line.startswith("+")):
+            skip = True
+            continue
+        if line.split()[:1] in (["cw_txp"], ["cw_txn"]):  # the driver's outputs, else afloat
+            skip = True
+            continue
+        skip = False
+        body.append(line)
+    text = "\n".join(body)
+    if "tx_drv" in text.replace("tx_drv's", "") or " tx_pad" in text:
+        raise ValueError("tx_slice: the driver or the pads left in the clocks cell")
+    return text.replace(".subckt tx_slice ", ".subckt tx_slice_clocks ", 1)
+
+
 def ck2_rise(folder, c, up, dn):
-    """ck2's first rising crossing after CLOCK_SETTLE, from a short run with the bytes at 0."""
-    text = deck(folder, c, up, dn, None, None, None, CLOCK_STOP, ["v(ck2)"])
+    """ck2's first rising crossing after CLOCK_SETTLE, from a short run of tx_slice without its
+    driver and pads (clocks_cell), the bytes at 0."""
+    text = deck(folder, c, up, dn, None, None, None, CLOCK_STOP, ["v(ck2)"], CLOCK_STEP,
+                clocks_only=True)
     spice.run(text, "clocks", folder, tstop=CLOCK_STOP, data="tx.dat")
     d = spice.read_data(folder / "tx.dat", columns=2)
     rises = measure.crossings(d[:, 0], d[:, 1], c["vdd"] / 2, "rise")
@@ -212,8 +245,48 @@ def eye_figures(t, v, bits, start, stop):
     ones, zeros = levels[received == 1], levels[received == 0]
     return {"errors": check["errors"], "bits": check["bits"], "short": check["short"],
             "lag": check["lag"], "jitter_ui": float(np.ptp(resid) / UI),
-            "swing_vppd": float(ones.mean() - zeros.mean()),
+            "swing_vppd": float(ones.mean() - zeros.mean()), "phase": float(phase),
             "eye_height_v": float(ones.min() - zeros.max())}
+
+
+# the serializer's stages: clock, its inputs sent while it is high (mux) and its inputs taken
+# as it falls (latch). A mux input must not move while its clock is high; a latch input not
+# across its clock's fall. The byte's stage is the setup of architecture section 11.3
+STAGES = {
+    "byte": ("xslice.k2p", ["b0", "b1", "b2", "b3"], ["b4", "b5", "b6", "b7"]),
+    "4g": ("xslice.k4p", ["xslice.xser.p0", "xslice.xser.p1"],
+           ["xslice.xser.p2", "xslice.xser.p3"]),
+    "8g": ("xslice.ck8n", [], ["xslice.xser.xa", "xslice.xser.xb"]),
+}
+
+
+def margins(t, waves, vdd, start, stop):
+    """Setup and hold of each stage in STAGES over its clock's high windows in [start, stop]:
+    setup from an input's last move before the window (mux) or the fall (latch), hold from the
+    fall to the input's next move."""
+    result = {}
+    for stage, (clock, muxed, latched) in STAGES.items():
+        rises = measure.crossings(t, waves[clock], vdd / 2, "rise")
+        falls = measure.crossings(t, waves[clock], vdd / 2, "fall")
+        setups, holds = [], []
+        for kind, nets in (("mux", muxed), ("latch", latched)):
+            for net in nets:
+                moves = measure.crossings(t, waves[net], vdd / 2)
+                for r in rises[(rises > start) & (rises < stop)]:
+                    later = falls[falls > r]
+                    if not len(later):
+                        continue
+                    f = later[0]
+                    before, after = moves[moves < f], moves[moves > f]
+                    if len(before):
+                        setups.append((r if kind == "mux" else f) - before[-1])
+                    if len(after):
+                        holds.append(after[0] - f)
+        if not setups or not holds:
+            raise spice.SimulationError(f"stage {stage}: no input moves in the window")
+        result[f"ser_{stage}_setup_ps"] = min(setups) * 1e12
+        result[f"ser_{stage}_hold_ps"] = min(holds) * 1e12
+    return result
 
 
 def figures(folder, corner, up=8, dn=8):
@@ -241,20 +314,33 @@ def figures(folder, corner, up=8, dn=8):
     saved = ["v(padp,padn)", "i(vslice)", "v(ck2)"]
     if "tx_drv" in standins:
         saved.append("i(v.xslice.xdrv.vmeas)")
+    nets = sorted({"xslice.ck8p"} | {n for clock, a, b in STAGES.values() for n in [clock, *a, *b]})
+    saved += [f"v({n})" for n in nets]
     cpu = spice.cpu_seconds()
-    text = deck(folder, c, up, dn, times, bits, switch, tstop, saved)
+    text = deck(folder, c, up, dn, times, bits, switch, tstop, saved, STEP)
     spice.run(text, "slice", folder, tstop=tstop, data="tx.dat")
     out["cpu_slice_s"] = spice.cpu_seconds() - cpu
     d = spice.read_data(folder / "tx.dat", columns=1 + len(saved))
     t, v, i, ck2 = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     rises = measure.crossings(t, ck2, vdd / 2, "rise")
     lag = np.abs(rises[:, None] - times[None, :]).min(axis=0)
-    if lag[times < tstop - BYTE].max() > 2e-12:
+    if lag[times < tstop - BYTE].max() > 3e-12:
         raise spice.SimulationError("ck2 moved from the clocks run's phase")
 
+    first_net = len(saved) - len(nets) + 1
+    waves = {n: d[:, first_net + k] for k, n in enumerate(nets)}
+    out.update(margins(t, waves, vdd, times[0], stop))
+    # the 8 ghz clock's high time less half its period, after tx_ck2cmos (budget 1 ps)
+    rises = measure.crossings(t, waves["xslice.ck8p"], vdd / 2, "rise")
+    falls = measure.crossings(t, waves["xslice.ck8p"], vdd / 2, "fall")
+    rises = rises[(rises > start) & (rises < stop)]
+    high = np.array([falls[falls > r][0] - r for r in rises[:-1]])
+    out["ck8_duty_error_ps"] = float(np.max(np.abs(high - clocks.PERIOD / 2))) * 1e12
     eye = eye_figures(t, v, bits, start, stop)
     if eye["short"] or eye["bits"] < prbs.PERIOD:
         raise spice.SimulationError(f"only {eye['bits']} bits compared")
+    out["eye_start_ps"] = start * 1e12
+    out["eye_phase_ps"] = eye.pop("phase") * 1e12
     for key, value in eye.items():
         if key not in ("short", "lag"):
             out[f"tx_{key}" if not key.startswith("tx") else key] = value
@@ -272,8 +358,31 @@ def figures(folder, corner, up=8, dn=8):
         # pJ a bit at 16 Gb/s is 16 mW a pJ
         out["ser_clock_mw"] = (out["tx_energy_pj_bit"] - out["standin_drv_pj_bit"]) * 16
     out["ck2_first_rise_ps"] = first * 1e12
+    np.save(folder / "eye.npy", np.stack([t, v]))
     out["cpu_s"] = out["cpu_clocks_s"] + out["cpu_slice_s"]
     return out
+
+
+def plot_eye(folder, result, name, path):
+    """The pads' differential eye over two UIs from this run's waveform (eye.npy)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, v = np.load(pathlib.Path(folder) / "eye.npy")
+    start = result["eye_start_ps"] * 1e-12
+    stop = start + (prbs.PERIOD + 1) * UI
+    keep = (t >= start) & (t <= stop)
+    phase = ((t[keep] - result["eye_phase_ps"] * 1e-12) % (2 * UI)) / UI
+    fig, ax = plt.subplots(figsize=(4.5, 3), dpi=100)
+    order = np.argsort(t[keep])
+    ax.plot(phase[order], v[keep][order], ",", color="tab:blue")
+    ax.set_xlabel("UI")
+    ax.set_ylabel("padp - padn (V)")
+    ax.set_title(f"tx_slice at {name}, main tap, {result['standin']} stand-in\n"
+                 f"{result['tx_swing_vppd']:.3f} Vppd, {result['tx_jitter_ui']:.3f} UI pp "
+                 f"(schematic)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
 
 
 def main():
@@ -281,11 +390,14 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--up", type=int, default=8)
     parser.add_argument("--dn", type=int, default=8)
+    parser.add_argument("--plot", help="write the pads' eye over the PRBS7 period to this PNG")
     args = parser.parse_args()
     name = args.corner or spice.corner()["name"]
     result = figures(spice.workdir("txser", name), args.corner, args.up, args.dn)
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    if args.plot:
+        plot_eye(spice.workdir("txser", name), result, name, args.plot)
     if result["tx_bit_errors"]:
         sys.exit(1)
 

@@ -1,10 +1,11 @@
-.subckt tx_mux2 a b ck8p ck8n q qb vdd vss ns=4 no=8
+.subckt tx_mux2 a b ck8p ck8n q qb vdd vss ns=4 nm=6 no=24
 * CMOS 2:1 on both clock edges: q follows a while ck8p is high and b while ck8n is high; qb is
 * its complement. Two clocked-inverter muxes, one on a and b, one on their complements, each
-* followed by an inverter: q and qb pass the same clock-to-output path, and keepers across the
+* followed by two inverters: q and qb pass the same clock-to-output path, and keepers across the
 * two mux nodes turn them together. With b tied to q it is a static latch, transparent while
 * ck8p is high (the serializer's retiming latches).
-* ns: clocked inverters (data device and clock device alike); no: output inverters
+* ns: clocked inverters (data device and clock device alike); nm, no: the two output inverters.
+* Defaults: a tap, into tx_drv's 240 fins of gate a pin and their wire
 nian ab a vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; complement of a: off the clock path, a settles a half period ahead
 niap ab a vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
 nibn bb b vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
@@ -32,15 +33,21 @@ nkxn y x vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ;
 nkxp y x vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkxn
 nkyn x y vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkxn
 nkyp x y vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkxn
-* outputs
-noqn q x vss vss nmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; no fins: the next stage's gates at about fo3
-noqp q x vdd vdd pmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; as noqn
-noqbn qb y vss vss nmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; as noqn
-noqbp qb y vdd vdd pmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; as noqn
+* outputs: y = a or b, so q = y twice inverted, and qb = x twice inverted
+nmqn qm y vss vss nmos_lvt l=21n nfin={nm} asej={nm*aj} adej={nm*aj} psej={nm*pj} pdej={nm*pj} ; nm fins: the stack's fo4 to 6 (6: 2 in series of 4 into 12 fins and the keepers)
+nmqp qm y vdd vdd pmos_lvt l=21n nfin={nm} asej={nm*aj} adej={nm*aj} psej={nm*pj} pdej={nm*pj} ; as nmqn
+nmqbn qbm x vss vss nmos_lvt l=21n nfin={nm} asej={nm*aj} adej={nm*aj} psej={nm*pj} pdej={nm*pj} ; as nmqn
+nmqbp qbm x vdd vdd pmos_lvt l=21n nfin={nm} asej={nm*aj} adej={nm*aj} psej={nm*pj} pdej={nm*pj} ; as nmqn
+noqn q qm vss vss nmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; no fins: 24 into the driver's 240 fins and wire, fo5; 12 into 48, fo4
+noqp q qm vdd vdd pmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; as noqn
+noqbn qb qbm vss vss nmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; as noqn
+noqbp qb qbm vdd vdd pmos_lvt l=21n nfin={no} asej={no*aj} adej={no*aj} psej={no*pj} pdej={no*pj} ; as noqn
 cw_ab ab vss {cwire}
 cw_bb bb vss {cwire}
 cw_x x vss {cwire}
 cw_y y vss {cwire}
+cw_qm qm vss {cwire}
+cw_qbm qbm vss {cwire}
 cw_xap xap vss {cwire}
 cw_xan xan vss {cwire}
 cw_xbp xbp vss {cwire}

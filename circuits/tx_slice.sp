@@ -17,9 +17,9 @@ xc2 c2_90 c2_270 k2p k2n vdd vss tx_ck2cmos ni=2 pi=4 nk=1 no=4 ; 4 fins: 8 cell
 
 * serializer and taps
 xser b0 b1 b2 b3 b4 b5 b6 b7 k2p k2n k4p k4n ck8p ck8n ck2 ea eb ma mb la lb vdd vss tx_ser
-xmain ma mb ck8p ck8n mp mn vdd vss tx_mux2 ns=4 no=8 ; 8 fins: the driver's main-tap inputs, 10 slices
-xpre ea eb ck8p ck8n ep en vdd vss tx_mux2 ns=4 no=8 ; as xmain
-xpost la lb ck8p ck8n lp ln vdd vss tx_mux2 ns=4 no=8 ; as xmain
+xmain ma mb ck8p ck8n mp mn vdd vss tx_mux2 ns=4 nm=6 no=24 ; 24 fins: tx_drv's 240 fins of gate a pin (ten slices), fo5
+xpre ea eb ck8p ck8n ep en vdd vss tx_mux2 ns=4 nm=6 no=24 ; as xmain
+xpost la lb ck8p ck8n lp ln vdd vss tx_mux2 ns=4 nm=6 no=24 ; as xmain
 
 * driver and pads
 xdrv mp mn ep en lp ln s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 
