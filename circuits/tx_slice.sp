@@ -5,6 +5,10 @@
 * sync chain (as rx_slice's div_rst); b0..b7: the byte, launched by the logic on ck2's rise, b0
 * sent first; ck2 (out): 2 ghz; s0..s19: tap select, slice k from s(2k+1)s(2k); u0..u3, d0..d3:
 * pull-up and pull-down codes; padp padn: the pads
+* benches/txser.py (schematic, codes 8/8, main tap, 128 PRBS7 bits, 0 errors at tt, ss and ff):
+* 0.725 / 0.596 / 0.849 Vppd, 0.108 / 0.189 / 0.073 UI pp, 0.292 / 0.229 / 0.373 pJ/bit (0.388 /
+* 0.281 / 0.530 at pre -0.2, post -0.3). The jitter is pattern-borne: a crossing after a single bit
+* comes 5 to 6 ps (tt) early, and mp already moves 26.9 to 31.7 ps after ck8p with the data (open)
 
 * 8 ghz: clk_buf always on (its rst at vss), its cmos pair buffered for the 8 ghz stages
 xbuf cip cin vss bp bn vdd vss clk_buf
