@@ -54,8 +54,10 @@ xq2 p2 q2 k4p k4n q2 vdd vss tx_ser_cell ns=1 no=1 ; 8 gb/s, as xl4
 xq3 p3 q3 k4p k4n q3 vdd vss tx_ser_cell ns=1 no=1 ; as xq2
 xxa p0 q2 k4p k4n xa0 vdd vss tx_ser_cell ns=1 no=1 ; as xq2
 xxb p1 q3 k4p k4n xb0 vdd vss tx_ser_cell ns=1 no=1 ; as xq2
-* xa and xb move 25 to 47 ps after an 8 ghz rise (ck8p to k4 through the divider, then the 4:2);
-* two inverters more put them near the middle of the 125 ps up to the rise that takes them
+* xa and xb move a divider, a converter and a 4:2 cell after an 8 ghz rise; two inverters more
+* put them near the middle of the 125 ps up to the fall of ck8n that takes them: setup and hold
+* 76/39 ps at tt, 60/51 at ss, 86/31 at ff (benches/txser.py, schematic; the byte's 170/79,
+* 167/83, 172/77, the 4:2's 78/35, 63/47, 87/28)
 ndan xam xa0 vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; 1 fin: delay, about 10 ps each at tt (delay_tt.csv fo2 lvt)
 ndap xam xa0 vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as ndan
 ndbn xa xam vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as ndan; drives a 2-fin stack pair
