@@ -170,10 +170,10 @@ def trim_codes(bench):
 def prbs_run(bench, trim, bits, name):
     """dp - dn of the front end through the channel, loaded by the samplers' input pairs, on
     bits launched at TX_DELAY + n UI, up to the window after the last checked bit."""
-    tstop = frontend.TX_DELAY + (CHECK_FIRST + CHECK_BITS) * UI + FIT_TAIL
+    tstop = frontend.TX_DELAY + (CHECK_FIRST + CHECK_BITS) * UI + FIT_TAIL + bench.lead
     bits = np.asarray(bits)[:int(np.ceil(tstop / UI)) + 1]
     lines = bench.head(f"front end, {name} bits")
-    lines += frontend.transmitter(bits)
+    lines += bench.drive(bits)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim))
     t, vdiff = bench.run(lines, name, tstop, ["v(dp,dn)"], FIT_STEP)
     return {"t": t, "vdiff": vdiff, "bits": bits}
@@ -411,7 +411,7 @@ def crossing_run(bench, trim, code, middle):
     data_side = [line.replace(" pi_si pi_sq ", " pd_si pd_sq ").replace(" pi_t", " pd_t")
                  for line in bench.data_side()]
     lines = bench.head("sampler switching point through the channel")
-    lines += frontend.transmitter(bits, ui=ui, delay=delay)
+    lines += bench.drive(bits, ui=ui, delay=delay)
     lines += frontend.frontend_deck_lines(bench.vdd, trim, logic.ctle_code(trim), load=False)
     lines += bench.codes(code) + bench.codes((code + CROSSING_SHIFT) % CODES, prefix="pd")
     # the clocks start CROSSING_CLOCKS before the first bit reaches the DEMUX input, a whole

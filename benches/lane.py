@@ -93,11 +93,12 @@ def run_lane(bench, code, trim, ctle, peak):
     bits = prbs.prbs7(int(np.ceil(tstop / UI)) + 1, seed=SEED)
     late = clock_start(peak)
     controls = bench.reset(late + RELEASE) + bench.logic("en", 1) + bench.logic("idle", 0)
-    lines = bench.head("whole lane") + frontend.transmitter(bits)
+    lines = bench.head("whole lane") + bench.drive(bits)
     lines += clocks.quadrature(delay=late) + bench.slice(code, trim, ctle, controls)
     signals = ["v(xslice.dp,xslice.dn)", "v(ck2)"]
     signals += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
     signals += ["v(xslice.ci0,xslice.ci180)", "v(xslice.cq0,xslice.cq180)", "i(vslice)"]
+    signals += bench.probes
     waves, counts = run_deck(bench, lines, "lane", tstop, signals)
     return bits, waves, counts
 

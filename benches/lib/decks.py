@@ -44,10 +44,22 @@ RELEASE = 0.3e-9
 
 
 class Bench:
-    def __init__(self, corner_name, folder, board=None):
-        """board: the channel's netlist (default frontend.BOARD, channel/board.sp)."""
+    def __init__(self, corner_name, folder, board=None, transmitter=None):
+        """board: the channel's netlist (default frontend.BOARD, channel/board.sp).
+
+        transmitter: what drives rxp and rxn in the runs through the channel (the front end's
+        fit run, the switching-point run, the whole lane); default None, the bench transmitter
+        and the board (frontend.transmitter). Otherwise a picklable callable that, given the
+        bits and their launch timing (bits, ui, delay; bit n launched at delay + n ui), returns
+        the deck lines from the transmitter through the channel to rxp and rxn. Its attributes,
+        where it has them: `lead`, the time its bits take from launch to its pads beyond the
+        bench transmitter's (s, added to the fit run's stop time), and `probes`, the signals
+        that the whole lane's run writes after its own."""
         self.folder = pathlib.Path(folder)
         self.board = frontend.BOARD if board is None else pathlib.Path(board).resolve()
+        self.transmitter = transmitter
+        self.lead = getattr(transmitter, "lead", 0.0)
+        self.probes = list(getattr(transmitter, "probes", []))
         self.name = None if spice.under_signoff() else corner_name
         self.corner = spice.corner(self.name)
         self.vdd = self.corner["vdd"]
@@ -60,6 +72,12 @@ class Bench:
                  f".include {self.netlist}"]
         lines += [f'.include "{ROOT / level}"' for level in LEVELS]
         return lines + ([f'.include "{self.board}"'] if channel else [])
+
+    def drive(self, bits, ui=UI, delay=frontend.TX_DELAY):
+        """The transmitter's lines to rxp and rxn, bit n launched at delay + n ui."""
+        if self.transmitter is None:
+            return frontend.transmitter(bits, ui=ui, delay=delay)
+        return self.transmitter(bits, ui=ui, delay=delay)
 
     def logic(self, node, value):
         return [f"v{node} {node}_s 0 {self.vdd if value else 0.0}",
