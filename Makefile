@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup tools build tables channel case lane model logic op pi flow sta crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
+.PHONY: setup tools build tables channel case lane link model logic op pi flow sta crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
 
 setup: build/.setup
 
@@ -42,6 +42,13 @@ case: setup tools
 
 lane: setup tools
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+# the link: the project's transmitter, the board AC-coupled and the receiver slice on the codes
+# its logic found on the model from the link's own block runs (tt in CI; CORNER=ss or ff recorded);
+# TX=behavioural runs the architecture's behavioural first step, an SST's levels, instead
+TX ?= slice
+link: setup tools
+	$(PYTHON) benches/link.py --corner $(CORNER) --transmitter $(TX)
 
 model: setup tools
 	$(PYTHON) benches/model_bench.py --corner $(CORNER)
