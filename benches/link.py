@@ -160,7 +160,10 @@ class Behavioural:
 # with 20 ps edges. Its clock starts TX_CLOCK_BASE after the grid's origin and moves with the
 # grid's delay, so that bit n leaves the pads a fixed time after its launch on the grid at any UI
 # (the switching-point run's UI is longer by its vernier: Slice.clock_delay)
-TX_CIRCUITS = ("tx_pad", "tx_drv", "tx_mux2", "tx_ser", "tx_slice")
+TX_CIRCUITS = ("tx_ck2cmos", "tx_mux2", "tx_ser", "tx_slice")
+# the driver's own cells; until they are in this tree the deck holds a bench stand-in of each
+# (standin_drv, STANDIN_PAD) and every figure says so
+TX_DRIVER = ("tx_drv", "tx_pad")
 TX_RELEASE = 2.4
 TX_CLOCK_TO_Q = 30e-12
 TX_CLOCK_BASE = 125e-12
@@ -169,18 +172,87 @@ TX_CLOCK_BASE = 125e-12
 TX_MID_CODE = 8
 # the timing runs: the transmitter alone, its pads AC-coupled into 50 ohm a side to a source at
 # the receiver's common mode, long enough for its divider to start and TIMING_BYTES bytes to
-# leave the pads
-TIMING_BYTES = 24
+# leave the pads (136 bits, every PRBS7 pattern and a byte more); with its
+# bytes held the run stops HELD_STOP after the clock's start: at tt ck2 first rose 1.87 ns after
+# it and ran at 8 UI from there, so the run holds six or more of its rises
+TIMING_BYTES = 17
 TIMING_COMMON = frontend.TX_COMMON
+HELD_STOP = 5.5e-9
+TIMING_TAIL = 1.5e-9
 
 
-def tx_includes():
-    """The transmitter's circuit files, each once; a missing one fails."""
+STANDIN_PAD = """.subckt tx_pad txp txn padp padn vdd vss
+* bench stand-in for the driver's pad: 200 fF a side x cscale, the specification's pad, 1 ohm of wire
+rwp txp padp {1*rscale}
+rwn txn padn {1*rscale}
+cpp padp vss {200f*cscale}
+cpn padn vss {200f*cscale}
+.ends"""
+
+
+def standin_missing():
+    """The driver's cells not in the tree, for which the deck holds a stand-in."""
+    return [cell for cell in TX_DRIVER if not (ROOT / "circuits" / f"{cell}.sp").is_file()]
+
+
+def _device(name, drain, gate, source, model, fins):
+    return (f"{name} {drain} {gate} {source} {source} {model} l=21n nfin={fins} "
+            f"asej={{{fins}*aj}} adej={{{fins}*aj}} psej={{{fins}*pj}} pdej={{{fins}*pj}}")
+
+
+def _inverter(name, a, y, fins):
+    return [_device(f"n{name}n", y, a, "vss", "nmos_lvt", fins),
+            _device(f"n{name}p", y, a, "vdd", "pmos_lvt", fins)]
+
+
+def standin_drv(pre, post):
+    """A bench stand-in of tx_drv on transistors, not the driver: the slices of each tap grouped,
+    each a 1-fin inverter input, a pre-driver of 4 and 16 fins a slice and a pmos and nmos leg
+    (35 and 27 fins a slice) in series with 250 ohm, a nominal 500 ohm slice; the select and
+    code pins are read by no device (the taps are laid out from the bench's setting, the legs
+    nominal), and the inputs of the slices on other taps load each tap pin as inverters."""
+    pins = " ".join(f"s{k}" for k in range(2 * SLICES))
+    taps = {"m": SLICES - pre - post, "e": pre, "l": post}
+    lines = [f".subckt tx_drv mp mn ep en lp ln {pins} u0 u1 u2 u3 d0 d1 d2 d3 txp txn vdd vss",
+             "* bench stand-in (benches/link.py), not the driver: the slices grouped by tap"]
+    # txp's legs take mp and the complements of the pre and post taps, en and ln
+    sides = {"txp": {"m": "mp", "e": "en", "l": "ln"}, "txn": {"m": "mn", "e": "ep", "l": "lp"}}
+    for pin in ("mp", "mn", "ep", "en", "lp", "ln"):
+        idle = SLICES - taps[pin[0]]
+        if idle:
+            lines += _inverter(f"idle_{pin}", pin, f"i_{pin}", idle)
+    for side, tap_pins in sides.items():
+        for tap, pin in tap_pins.items():
+            n = taps[tap]
+            if not n:
+                continue
+            k = f"{side}_{tap}"
+            lines += _inverter(f"a_{k}", pin, f"a_{k}", n)
+            lines += _inverter(f"b_{k}", f"a_{k}", f"b_{k}", 4 * n)
+            lines += _inverter(f"c_{k}", f"b_{k}", f"g_{k}", 16 * n)
+            lines += [_device(f"nup_{k}", f"o_{k}", f"g_{k}", "vdd", "pmos_lvt", 35 * n),
+                      _device(f"ndn_{k}", f"o_{k}", f"g_{k}", "vss", "nmos_lvt", 27 * n),
+                      f"rleg_{k} o_{k} {side} {{{250 / n:.6g}*rscale}}"]
+    return lines + [".ends"]
+
+
+def tx_includes(pre=0, post=0):
+    """The transmitter's circuit files, each once (a missing one fails), and a stand-in of each
+    of the driver's cells not in the tree."""
     paths = [ROOT / "circuits" / f"{cell}.sp" for cell in TX_CIRCUITS]
     missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
     if missing:
         raise spice.SimulationError(f"the transmitter's circuits are missing: {', '.join(missing)}")
-    return [f'.include "{path}"' for path in paths]
+    lines = []
+    for cell in TX_DRIVER:
+        path = ROOT / "circuits" / f"{cell}.sp"
+        if path.is_file():
+            lines.append(f'.include "{path}"')
+        elif cell == "tx_drv":
+            lines += standin_drv(pre, post)
+        else:
+            lines += STANDIN_PAD.splitlines()
+    return lines + [f'.include "{path}"' for path in paths]
 
 
 def tx_clock(delay, ui):
@@ -204,8 +276,11 @@ def flop(node, vdd, times, values):
     for at, before, after in zip(times[1:], values[:-1], values[1:]):
         if after != before:
             points += [(at, before), (at + LOGIC_EDGE, after)]
-    text = " ".join(f"{t:.10g} {v * vdd:.6g}" for t, v in points)
-    return [f"v{node} {node}_s 0 pwl({text})", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
+    if len(points) == 1:
+        wave = f"{values[0] * vdd:.6g}"
+    else:
+        wave = "pwl(" + " ".join(f"{t:.10g} {v * vdd:.6g}" for t, v in points) + ")"
+    return [f"v{node} {node}_s 0 {wave}", f"r{node} {node}_s {node} {LOGIC_OHMS}"]
 
 
 class Slice:
@@ -245,7 +320,7 @@ class Slice:
     def lines(self, bits, ui, delay, timing):
         """The transmitter's deck lines with bytes of bits launched from timing's ck2 rise on."""
         start = self.clock_delay(ui, delay)
-        lines = tx_includes() + ["vtx tx_vdd 0 {vdd}"] + tx_clock(start, ui)
+        lines = tx_includes(self.pre, self.post) + ["vtx tx_vdd 0 {vdd}"] + tx_clock(start, ui)
         release = start + TX_RELEASE * 2 * ui
         lines += [f"vtx_rst tx_rst_s 0 pwl(0 {self.vdd} {release:.6g} {self.vdd} "
                   f"{release + LOGIC_EDGE:.6g} 0)", f"rtx_rst tx_rst_s tx_rst {LOGIC_OHMS}"]
@@ -285,8 +360,12 @@ class Slice:
         return extra[3], extra[4]
 
     def describe(self):
-        return (f"tx_slice on transistors (pre -{self.pre / SLICES:.1f}, post "
-                f"-{self.post / SLICES:.1f}, pull-up code {self.up}, pull-down code {self.down})")
+        standins = standin_missing()
+        text = (f"tx_slice on transistors (pre -{self.pre / SLICES:.1f}, post "
+                f"-{self.post / SLICES:.1f}, pull-up code {self.up}, pull-down code {self.down}")
+        if standins:
+            text += f"; {' and '.join(standins)} are bench stand-ins, not the driver's cells"
+        return text + ")"
 
 
 def timing_run(bench, tx, name, bits=None, timing=None):
@@ -294,9 +373,11 @@ def timing_run(bench, tx, name, bits=None, timing=None):
     and pads. Without timing the bytes are held at 0 (the run reads ck2)."""
     ui, delay = UI, frontend.TX_DELAY
     start = tx.clock_delay(ui, delay)
-    tstop = start + TX_RELEASE * 2 * ui + (TIMING_BYTES + 6) * 8 * ui
     if bits is None:
         bits = np.zeros(8, dtype=int)
+        tstop = start + HELD_STOP
+    else:
+        tstop = start + timing["ck2_first"] + len(bits) * ui + TIMING_TAIL
     lines = bench.head(f"transmitter alone, {name}", channel=False) + tx.lines(bits, ui, delay,
                                                                                timing)
     lines += [f"ccoupp txp loadp {COUPLING:g}", f"ccoupn txn loadn {COUPLING:g}",
@@ -318,9 +399,13 @@ def measure_timing(bench, tx):
     rises = measure.crossings(held["t"], held["ck2"], tx.vdd / 2, "rise")
     release = held["start"] + TX_RELEASE * 2 * UI
     rises = rises[rises > release]
-    if len(rises) < 4 or np.max(np.abs(np.diff(rises[1:]) - 8 * UI)) > 2e-12:
+    # the first rise from which ck2 runs at 8 UI to the run's end; the byte is launched on the
+    # one after it
+    steady = np.abs(np.diff(rises) - 8 * UI) <= 2e-12
+    late = [k for k in range(len(steady)) if steady[k:].all()]
+    if not late or len(rises) - late[0] < 4:
         raise spice.SimulationError("the transmitter's ck2 does not run at 8 UI after its reset")
-    timing = {"ck2_first": float(rises[1] - held["start"]), "pad_delay": 0.0}
+    timing = {"ck2_first": float(rises[late[0] + 1] - held["start"]), "pad_delay": 0.0}
     bits = prbs.prbs7(TIMING_BYTES * 8, seed=frontend.SEED)
     run = timing_run(bench, tx, "tx_pads", bits, timing)
     first = run["start"] + timing["ck2_first"] + TX_CLOCK_TO_Q
@@ -402,7 +487,7 @@ def print_link(prefix, run, bench):
     energy = run["energy"] + run["tx_energy"]
     print(f"# {prefix}: bits compared from launch {run['first']}, the receiver slice "
           f"{run['energy'] * 1e12:.3f} pJ/bit and the transmitter {run['tx_energy'] * 1e12:.3f} "
-          f"pJ/bit over {run['bits']} bits ({run['bits'] // 8} whole words), the common mode at "
+          f"pJ/bit over {run["bits"]} bits ({run["bits"] // 8} whole DEMUX words of 8 bits), the common mode at "
           f"rxp and rxn {low:.4f} to {high:.4f} V over them")
     print(f"{prefix}_errors = {run['errors']}")
     print(f"{prefix}_bits = {run['bits']}")
