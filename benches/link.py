@@ -487,7 +487,7 @@ def print_link(prefix, run, bench):
     energy = run["energy"] + run["tx_energy"]
     print(f"# {prefix}: bits compared from launch {run['first']}, the receiver slice "
           f"{run['energy'] * 1e12:.3f} pJ/bit and the transmitter {run['tx_energy'] * 1e12:.3f} "
-          f"pJ/bit over {run["bits"]} bits ({run["bits"] // 8} whole DEMUX words of 8 bits), the common mode at "
+          f"pJ/bit over {run['bits']} bits ({run['bits'] // 8} whole DEMUX words of 8 bits), the common mode at "
           f"rxp and rxn {low:.4f} to {high:.4f} V over them")
     print(f"{prefix}_errors = {run['errors']}")
     print(f"{prefix}_bits = {run['bits']}")
