@@ -146,6 +146,9 @@ class Behavioural:
     def receiver_pads(self, extra):
         return extra[4], extra[5]
 
+    def short(self):
+        return "behavioural SST levels, main tap"
+
     def describe(self):
         pre, post = self.pre / SLICES, self.post / SLICES
         return (f"behavioural SST levels (0 to vdd behind {TX_OHMS} ohm, {SLICES} slices: "
@@ -182,7 +185,7 @@ TIMING_TAIL = 1.5e-9
 
 
 STANDIN_PAD = """.subckt tx_pad txp txn padp padn vdd vss
-* bench stand-in for the driver's pad: 200 fF a side x cscale, the specification's pad, 1 ohm of wire
+* bench stand-in for the driver's pad: 200 fF a side x cscale (the specification's pad), 1 ohm
 rwp txp padp {1*rscale}
 rwn txn padn {1*rscale}
 cpp padp vss {200f*cscale}
@@ -359,6 +362,10 @@ class Slice:
     def receiver_pads(self, extra):
         return extra[3], extra[4]
 
+    def short(self):
+        standins = standin_missing()
+        return "tx_slice, main tap" + (f", stand-in {' and '.join(standins)}" if standins else "")
+
     def describe(self):
         standins = standin_missing()
         text = (f"tx_slice on transistors (pre -{self.pre / SLICES:.1f}, post "
@@ -475,8 +482,8 @@ def link_run(bench, blocks, trim, ctle, code, plot=None, label=""):
     low, high = common_mode(t, rxp, rxn, t0, stop)
     if plot:
         sample = np.mod(blocks["phases"][code] + blocks["offset_raw"] - t0, UI) / UI
-        title = (f"benches/link.py, {bench.corner['name']}, schematic receiver, "
-                 f"{label}, {count} bits")
+        title = (f"benches/link.py, {bench.corner['name']}, schematic receiver, {count} bits\n"
+                 f"{label}")
         lane.plot_eye(plot, t, waves[1], t0, count, sample, title)
     return {**figures, "counts": counts, "tx_energy": tx_energy, "common": (low, high),
             "window": (t0, stop)}, cpu
@@ -487,8 +494,8 @@ def print_link(prefix, run, bench):
     energy = run["energy"] + run["tx_energy"]
     print(f"# {prefix}: bits compared from launch {run['first']}, the receiver slice "
           f"{run['energy'] * 1e12:.3f} pJ/bit and the transmitter {run['tx_energy'] * 1e12:.3f} "
-          f"pJ/bit over {run['bits']} bits ({run['bits'] // 8} whole DEMUX words of 8 bits), the common mode at "
-          f"rxp and rxn {low:.4f} to {high:.4f} V over them")
+          f"pJ/bit over {run['bits']} bits ({run['bits'] // 8} whole DEMUX words of 8 bits), "
+          f"the common mode at rxp and rxn {low:.4f} to {high:.4f} V over them")
     print(f"{prefix}_errors = {run['errors']}")
     print(f"{prefix}_bits = {run['bits']}")
     print(f"{prefix}_eye_height_mv = {run['eye']['height'] * 1e3:.1f}")
@@ -566,7 +573,7 @@ def main():
     print(f"pi_code = {code}")
 
     main_run, main_cpu = link_run(bench, blocks, trim, ctle, code, args.plot,
-                                  bench.transmitter.describe())
+                                  bench.transmitter.short())
     print(f"# the link's deck, main tap alone: {main_cpu:.0f} cpu s, {main_run['launched']} bits "
           f"launched, {main_run['counts']['points']} time points, "
           f"{main_run['counts']['iterations']} iterations")
