@@ -28,6 +28,7 @@ checks that the common mode at rxp and rxn holds within 0.50 to 0.60 V.
 """
 import argparse
 import pathlib
+import pickle
 import sys
 import time
 
@@ -43,7 +44,8 @@ import logic  # noqa: E402
 import model_bench  # noqa: E402
 from lib import clocks, measure, prbs, spice  # noqa: E402
 from lib import decks as lib_decks  # noqa: E402
-from lib.decks import LOGIC_EDGE, LOGIC_OHMS, OUTPUT_LOAD, Bench, timed  # noqa: E402
+from lib.decks import (LOGIC_EDGE, LOGIC_OHMS, OUTPUT_LOAD, Bench, in_processes,  # noqa: E402
+                       timed)
 from model import params as model_params  # noqa: E402
 
 UI = prbs.UI
@@ -170,8 +172,9 @@ TX_DRIVER = ("tx_drv", "tx_pad")
 TX_RELEASE = 2.4
 TX_CLOCK_TO_Q = 30e-12
 TX_CLOCK_BASE = 125e-12
-# without the driver bench's calibrated codes (benches/txdrv.py is not in this tree), the pull-up
-# and pull-down take the middle of their 16 codes
+# without the driver bench's calibrated codes (its bench is not in this tree), the pull-up and the
+# pull-down take the middle of their 16 codes, 37.5 and 27.5 fins a leg (tx_drv's table); the
+# driver's own op at tt put code 7 at 50.5 ohm a side
 TX_MID_CODE = 8
 # the timing runs: the transmitter alone, its pads AC-coupled into 50 ohm a side to a source at
 # the receiver's common mode, long enough for its divider to start and TIMING_BYTES bytes to
@@ -572,13 +575,6 @@ def main():
     print(f"ctle_code = {ctle}")
     print(f"pi_code = {code}")
 
-    main_run, main_cpu = link_run(bench, blocks, trim, ctle, code, args.plot,
-                                  bench.transmitter.short())
-    print(f"# the link's deck, main tap alone: {main_cpu:.0f} cpu s, {main_run['launched']} bits "
-          f"launched, {main_run['counts']['points']} time points, "
-          f"{main_run['counts']['iterations']} iterations")
-    print_link("link", main_run, bench)
-
     cursors = lone_bit_cursors(params, blocks["response"]["middle"])
     margins = {setting: ffe_margin(cursors, setting) for setting in FFE}
     setting = args.ffe
@@ -592,8 +588,19 @@ def main():
     how = "the largest of those among the three" if args.ffe == "auto" else "given"
     print(f"# the FFE deck: {setting} ({how}), on the codes the logic found on the main tap's "
           f"model")
+    # the two decks at once, each in a process of its own (its CPU its own), given what of the
+    # block runs lane_figures reads
     ffe_bench = Bench(name, folder / "ffe", transmitter=make(setting))
-    ffe_run, ffe_cpu = link_run(ffe_bench, blocks, trim, ctle, code)
+    read = {"response": {key: blocks["response"][key] for key in ("middle", "window")},
+            **{key: blocks[key] for key in ("phases", "offset_raw", "edge_phase")}}
+    pickle.dumps(read)
+    (main_run, main_cpu), (ffe_run, ffe_cpu) = in_processes([
+        (link_run, (bench, read, trim, ctle, code, args.plot, bench.transmitter.short())),
+        (link_run, (ffe_bench, read, trim, ctle, code))])
+    print(f"# the link's deck, main tap alone: {main_cpu:.0f} cpu s, {main_run['launched']} bits "
+          f"launched, {main_run['counts']['points']} time points, "
+          f"{main_run['counts']['iterations']} iterations")
+    print_link("link", main_run, bench)
     print(f"# the link's deck, FFE {setting}: {ffe_cpu:.0f} cpu s, {ffe_run['launched']} bits "
           f"launched, {ffe_run['counts']['points']} time points")
     print(f"link_ffe_setting = {setting}")
