@@ -517,7 +517,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--plot", default=None, help="eye plot to write (main tap alone)")
     parser.add_argument("--workers", type=int, default=2,
-                        help="block runs at once (default %(default)s)")
+                        help="block runs at once, and with 2 or more the two decks at once "
+                             "(default %(default)s)")
     parser.add_argument("--transmitter", default="slice", choices=["slice", "behavioural"],
                         help="tx_slice on transistors (default), or the architecture's behavioural "
                              "first step, an SST's levels")
@@ -594,9 +595,12 @@ def main():
     read = {"response": {key: blocks["response"][key] for key in ("middle", "window")},
             **{key: blocks[key] for key in ("phases", "offset_raw", "edge_phase")}}
     pickle.dumps(read)
-    (main_run, main_cpu), (ffe_run, ffe_cpu) = in_processes([
-        (link_run, (bench, read, trim, ctle, code, args.plot, bench.transmitter.short())),
-        (link_run, (ffe_bench, read, trim, ctle, code))])
+    calls = [(link_run, (bench, read, trim, ctle, code, args.plot, bench.transmitter.short())),
+             (link_run, (ffe_bench, read, trim, ctle, code))]
+    if args.workers > 1:
+        (main_run, main_cpu), (ffe_run, ffe_cpu) = in_processes(calls)
+    else:
+        (main_run, main_cpu), (ffe_run, ffe_cpu) = [function(*call) for function, call in calls]
     print(f"# the link's deck, main tap alone: {main_cpu:.0f} cpu s, {main_run['launched']} bits "
           f"launched, {main_run['counts']['points']} time points, "
           f"{main_run['counts']['iterations']} iterations")
