@@ -8,11 +8,19 @@ logic trained on it (Icarus) and the codes are the link's own, made here. The bi
 the lane, and the figures are the lane's (lane_figures) with the transmitter's supply added to the
 energy and the receiver's common mode read at its pads.
 
-The transmitter is the architecture's behavioural first step, an SST's levels: each pad a PWL
-source from 0 to vdd behind 50 ohm with a 200 fF pad (x cscale, as the specification's pad), its
-FFE as the segmented driver's: ten slices, each on the main tap, the pre-cursor tap (the next bit,
-turned) or the post-cursor tap (the bit before, turned), so that the source's level is vdd times
-the share of slices pulling up. The transistor slice (tx_slice) is not in this tree yet.
+The transmitter is tx_slice on transistors (Slice, the default), its timing measured first in two
+runs of it alone; or, with --transmitter behavioural, the architecture's behavioural first step, an
+SST's levels: each pad a PWL source from 0 to vdd behind 50 ohm with a 200 fF pad (x cscale, as
+the specification's pad), its FFE as the segmented driver's: ten slices, each on the main tap, the
+pre-cursor tap (the next bit, turned) or the post-cursor tap (the bit before, turned), so that the
+source's level is vdd times the share of slices pulling up.
+
+What was run (schematic receiver): the behavioural first step at tt, ss and ff, each whole (0 of
+128 bits in error at each, main tap and pre -0.2; 928, 917 and 1021 cpu s). With tx_slice the
+transmitter's timing runs at tt sent every bit of 17 bytes (the driver's cells of the driver's
+branch at code 8), but its fit run through the transmitter (32.8 ns simulated) was stopped
+unfinished after 45 minutes: tx_drv's netlist is about 14000 equations, 43 cpu s a simulated ns
+alone, so no link through it has run whole.
 
 AC coupling (design review R40): a capacitor of COUPLING a side between the transmitter's pad and
 the board. Its corner with the 100 ohm of a side's loop (the source's 50 ohm and the termination's
