@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup tools build tables channel case lane link model logic op pi flow sta crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
+.PHONY: setup tools build tables channel case lane tx txslice link model logic op pi flow sta crossed wireload cmrange closedloop closedloop-plot board2 test signoff clean
 
 setup: build/.setup
 
@@ -43,8 +43,17 @@ case: setup tools
 lane: setup tools
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
-# the link: the project's transmitter, the board AC-coupled and the receiver slice on the codes
-# its logic found on the model from the link's own block runs (tt in CI; CORNER=ss or ff recorded);
+# the transmitter's own bench (calibration, impedance, return loss; in CI at every corner)
+tx: setup tools
+	$(PYTHON) benches/tx.py --corner $(CORNER)
+
+# outside CI for now: the transmitter slice's transient (swing, jitter, energy), about 1000 CPU-s
+# a corner on transistors (signoff/pending)
+txslice: setup tools
+	$(PYTHON) benches/txser.py --corner $(CORNER)
+
+# outside CI for now: the link, the project's transmitter, the board AC-coupled and the receiver
+# slice on the codes its logic found on the model from the link's own block runs (signoff/pending);
 # TX=behavioural runs the architecture's behavioural first step, an SST's levels, instead
 TX ?= slice
 link: setup tools
