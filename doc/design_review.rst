@@ -393,13 +393,17 @@ transmitter, 11.5 the CI budget).
      - high
      - The link is AC-coupled on the board; the receiver's centre-tap divider sets its common
        mode.
-     - open: part 11.3
+     - in part: benches/link.py couples the board through 100 nF a side started charged; the
+       receiver's common mode reads 0.551, 0.523 and 0.579 V at tt, ss and ff on the behavioural
+       link (outside CI); the link on the transistor transmitter is open (signoff/pending)
    * - R41
      - A regulated pre-driver supply cannot calibrate the driver at 0.7 V.
      - high
      - Pull-up and pull-down segment codes searched apart against rext; rail-to-rail
        pre-drivers.
-     - open: part 11.3
+     - fixed: tx_drv's thermometer pull-up and pull-down codes, tx_replica with cal_cmp, and
+       tx_cal's two searches; rows ``tx_impedance``, ``tx_impedance_ss`` and ``tx_return_loss``
+       (bench ``tx``, every corner) and the fault ``txcal_dn_sign_swap``
    * - R42
      - CI cannot hold 3.5 CPU-hours by the lane deck alone, and a link bench at three corners adds
        about 110 CPU-minutes.
@@ -407,13 +411,17 @@ transmitter, 11.5 the CI budget).
      - Block runs at most 600 CPU-s a corner; the link at tt in CI, the transmitter's own short
        bench at every corner; a bench-by-bench CPU table.
      - open: the block runs are 564 to 603 CPU-s a corner, made once a corner, and README.md has
-       the CPU table, but CI took 3.92 CPU-hours (R37); the link's share waits for part 11.3
+       the CPU table, but CI took 3.92 CPU-hours (R37); the transmitter's own bench is in CI at
+       every corner; the link is not in CI: on the transistor transmitter it costs about 6000
+       CPU-s at tt (signoff/pending)
    * - R43
      - With FFE taps the SST's opposing slices conduct: 1.5 times the driver's power on random
        data.
      - medium
      - Budget the driver at the FFE setting the link uses and state the energy there.
-     - open: part 11.3
+     - in part: the slice prints its energy at pre -0.2 and post -0.3, 0.388 pJ/bit at tt
+       against 0.292 with the main tap alone (outside CI); the link's FFE setting, pre -0.2,
+       prints its energy on the behavioural link
    * - R44
      - A bias that tracks its loads (I = dV/R) leaves (d) almost unchanged.
      - medium

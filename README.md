@@ -149,6 +149,46 @@ The plots name their runs:
 | doc/closedloop.png | `make closedloop-plot` | trees d091eb3 (ss) and b35b742 (ff), schematic with the RTL, outside CI |
 | doc/rx_logic_routed.png | `make flow` | tree of 1ee6554, routed layout |
 
+## Transmitter (first cut, architecture section 11.3)
+
+```
+tx_logic (RTL, on ck2): registers; PRBS7/15/31 32 bits a word; gearbox 32:8; FFE slice select s[19:0];
+                        tx_cal: pull-up, then pull-down code search on cmp, with time-outs
+   b[7:0] on ck2's rise ----+                   s[19:0], u[3:0], d[3:0] ----------------------+
+bench 8 GHz I -- clk_buf -- tx_ck2cmos (8 GHz CMOS) -------------------------+                |
+                   +------ clk_div2 (4 GHz) -- clk_div2 (2 GHz) -> ck2        |                |
+                   tx_ser: 8:4 on 2 GHz, 4:2 on 4 GHz, 8 GHz latch chain     |                |
+                     main (ma mb), pre (ea eb, 1 UI early), post (la lb)     |                |
+                   3 x tx_mux2 (CMOS 2:1 on both 8 GHz edges) -- mp/mn ep/en lp/ln             |
+                   tx_drv: 10 SST slices a side, 500 Ohm each (250 Ohm x rscale + PMOS/NMOS legs of
+                     15 thermometer segments), slice k on main/pre/post by s[2k+1:2k] -- tx_pad
+                     (200 fF) -- padp padn -- 100 nF (AC coupling, R40) -- board -- receiver
+tx_replica: one slice's pull-up against rext (500 Ohm), then its pull-down against a copy of the
+            calibrated pull-up, read by the project's cal_cmp --> cmp --> tx_cal
+```
+
+The driver is source-series terminated after Rhim and Choi, "A 5-Gb/s Low-Power Transmitter with
+Voltage-Mode Output Driver in 90nm CMOS Technology", sections II and III, except where design review
+R41 changed it: their regulated pre-driver supply does not fit a 0.7 V supply, so the pull-up and
+the pull-down are calibrated apart by segment codes, searched against the external resistor, with
+rail-to-rail pre-drivers. The link is AC-coupled (R40). The figures below are schematic runs of the
+transmitter's benches; only the first two rows are in CI so far (bench `tx`, every corner).
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| impedance a side after calibration, comparator offset 0 and +-5 mV | 45 to 55 Ohm | 47.96 to 50.52 | 49.99 to 53.05 | 48.09 to 50.60 | `python3 benches/txdrv.py --corner C`, the bench's code before its merge (tt by `signoff sim` too, the same figures) |
+| return loss at the pads, 100 MHz to 8 GHz | >= 10 dB | 11.69 | 11.15 | 12.46 | as above |
+| calibrated codes, pull-up / pull-down | | 7 / 7 | 14 / 14 | 2 / 2 | as above |
+| swing into 100 Ohm, main tap alone (codes 8/8) | >= 0.6 Vppd | 0.725 | 0.596 | 0.849 | `make txslice`, outside CI |
+| deterministic jitter at the pads, 128 PRBS7 bits | <= 0.1 UI pp | 0.108 | 0.189 | 0.073 | as above; unmet, signoff/pending |
+| energy, main tap alone; at pre -0.2, post -0.3 | <= 0.35 pJ/bit (tt) | 0.292; 0.388 | 0.229; 0.281 | 0.373; 0.530 | as above |
+| link errors, behavioural SST and receiver on transistors | 0 of >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | `make link TX=behavioural`, outside CI |
+| link energy, receiver slice + behavioural transmitter | <= 1.0 pJ/bit (tt) | 0.733 | 0.620 | 0.947 | as above |
+
+The slice's transient and the link on the transistor transmitter are not in CI: tx_drv's 4712
+devices make the slice's transient about 1000 CPU-s a corner, and a link through it about 6000 at
+tt, which the two-core budget cannot take; signoff/pending holds these rows with their figures.
+
 ## Sign-off
 
 `signoff run signoff/rx.toml` (the sign-off command installed on the project's machines) runs
@@ -170,6 +210,7 @@ corner or a fault's rerun. The planted faults (tests/faults/) are slips a design
 | sdc_crossing_in_ns | the bound on the crossings from clk_ref into ck2 written as if in ns, where the SDC is in ps | sta_setup_fast: setup slack of the synthesised logic before placement at the kit's fast library, sta |
 | model_lone_bit_pulse | the model's lone-bit pulse put back in place of the fitted response | model_unseen_width_tt: the model against the transistors on an unseen PRBS15 stretch at tt, model |
 | cdr_drops_wake_advance | rx_cdr drops the wake advance | idle_codes_kept at tt, idle |
+| txcal_dn_sign_swap | tx_cal's pull-down search reads the comparator's sign the wrong way round | tx_impedance_ss: the driver's impedance at ss after calibration (the search falls back to its default code), tx |
 
 signoff/pending holds what sign-off does not judge yet, each with its reason: the whole-lane deck's
 CPU a bit against the budget of section 12.1 (below), the model on the second board, and the
@@ -191,7 +232,8 @@ machine, and the Makefile stops at once if one is missing.
 `.ci/run` calls `make test` and prints the run's CPU time at its end. The two-core landing is run
 as `JOBS=2 taskset -c 0,1 .ci/run`. While designing, one bench at one corner runs as `signoff sim
 signoff/rx.toml BENCH --corner tt`. Other targets are `make model` (the model bench at `CORNER`),
-`make logic`, `make op`, `make pi`, `make sta` (the timing bench), `make channel` (the board's netlists into build/channel),
+`make logic`, `make op`, `make pi`, `make sta` (the timing bench), `make tx` (the transmitter's
+calibration, impedance and return loss), `make channel` (the board's netlists into build/channel),
 `make flow` (rx_logic through the stock flow, which also redraws doc/rx_logic_routed.png), and
 `make case`, which renews the logic bench's parameter case tests/cases/model_tt.json from the
 typical corner's block runs.
@@ -205,6 +247,8 @@ Targets outside CI record their results (doc/design-notes.md, Figures of earlier
 | `make cmrange` | the front end at transmitter common modes of 0.50, 0.55 and 0.60 V at ss and ff | doc/datasheet.md (Input common-mode range) |
 | `make closedloop CORNER=ss` or `ff` | rx_logic in Icarus inside ngspice's d_cosim with the whole transistor lane, released 6 codes above the logic's code | doc/closedloop.png |
 | `make board2 CORNER=...` | the lane and the model bench through the project's second board | channel/README.md |
+| `make txslice CORNER=...` | the transmitter slice's transient: swing, jitter and energy at the pads | README.md (Transmitter) |
+| `make link CORNER=...` (`TX=behavioural` for the behavioural SST) | the link: transmitter, AC-coupled board, receiver on the codes its logic found | README.md (Transmitter) |
 
 ## CI's cost
 

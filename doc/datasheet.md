@@ -386,6 +386,52 @@ mV). The band's offset is the demux bench's device-weight figure (3 sigma 8.7, 9
 ss and ff), which lies 0.6 to 1.3 mV under the 40-seed offset bench's at the crossed corners
 (doc/crossed-corners.md; design notes, Third review).
 
+## Transmitter (first cut)
+
+A 16 Gb/s SST transmitter slice that matches the receiver (architecture section 11.3): tx_logic
+(SystemVerilog) and tx_slice (transistors). Its figures are in README.md (Transmitter); only the
+calibration, impedance and return loss are signed off in CI so far (bench tx, every corner).
+
+| port | direction | function |
+|---|---|---|
+| cip, cin | in | 8 GHz clock (the receiver's I pair, CML levels) |
+| rst | in | the dividers' reset, let go as the receiver's div_rst |
+| b0 to b7 | in | byte from tx_logic, launched on ck2's rise; b0 is sent first |
+| ck2 | out | 2 GHz CMOS clock, tx_logic's only clock |
+| s0 to s19 | in | FFE select: slice k takes s(2k+1)s(2k): 0 main, 1 pre, 2 post, 3 main; pre and post drive the complement of their tap |
+| u0 to u3, d0 to d3 | in | pull-up and pull-down segment codes, 16 each, higher is stronger; every slice takes the same codes |
+| padp, padn | out | the pads, 50 Ohm a side after calibration, 200 fF; AC-coupled to the board |
+| rext | in | tx_replica's off-chip 500 Ohm to vss |
+| vdd, vss | supply | 0.7 V +-5 % |
+
+tx_logic runs on ck2 alone (its word enable is ck2 divided by four inside the gearbox, with no
+crossing). Ports: ck2, rst_n, cmp, psel, penable, pwrite, paddr[5:0], pwdata[31:0] in; prdata[31:0],
+pready, b[7:0], s[19:0], u[3:0], d[3:0], cal_clk (ck2 / 4 from a flop, the comparator's clock),
+cal_en and cal_phase out. A calibration runs once after reset and on each start written. Its
+register port is on ck2: a host on another clock needs its own crossing.
+
+| address | name | access | fields (reset) |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | [1:0] pattern: 0 the fixed word, 1 PRBS7, 2 PRBS15, 3 PRBS31 (1); [8] write 1 to start a calibration |
+| 0x04 | FFE | rw | [3:0] pre slices, 0 to 2; [7:4] post slices, 0 to 3 (0, 0); more falls back to the main tap alone with the invalid flag |
+| 0x08 | CAL | rw | [7:0] ck2 cycles a code less one (15), [15:8] most steps (32), [19:16] default pull-up code (8), [23:20] default pull-down code (8) |
+| 0x0C | STATUS | r | [3:0] pull-up code, [7:4] pull-down code, [8] busy, [9] done, [10] pull-up failed, [11] pull-down failed, [12] timed out, [13] FFE setting invalid, [14] phase |
+| 0x10 | WORD | rw | the fixed word (0xAAAAAAAA) |
+
+The generators are PRBS7 (x^7 + x^6 + 1, the sequence rx_prbs7_chk checks), PRBS15
+(x^15 + x^14 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a word, bit 0 sent first, seeded with ones
+and again on a pattern change or an all-zero state. Each calibration search starts at its default
+code, holds each code, steps up on a 0 from the comparator and down on a 1, and ends at the first
+reversal on the weakest code that read 1; no reversal by code 15 or 0 gives the default code and
+the failed flag, more steps than allowed the default code and the time-out flag. The pull-down is
+searched against a copy of the calibrated pull-up, and the comparator's inputs stay in place across
+the two phases (its output is inverted in the second), so its offset does not add.
+
+Not yet signed off: the slice's swing, jitter and energy (about 1000 CPU-s a corner on transistors;
+the jitter is over its 0.1 UI at tt and ss) and the link on the transistor transmitter (signoff/
+pending). tx_logic is lint-clean and synthesises (1047 generic cells); it has no SDC or flow yet,
+and its timing at 2 GHz is not signed off.
+
 ## Limits of this release
 
 Every binding row of the specification is met at every corner it is held at. The following are

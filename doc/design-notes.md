@@ -565,6 +565,67 @@ run of 00ffe58, schematic, as read in the fourth design review). Fix: set_input_
 and e; the routed flow still meets every row (setup 0.0468 and 0.1883 ns at the slow and fast
 libraries, flow bench on 3957282's tree).
 
+## Transmitter (architecture section 11.3)
+
+Runs on the transmitter's blocks alone, schematic, at the corner named; none of them is yet in CI
+but the bench tx (calibration, impedance, return loss).
+
+**Binary-weighted driver segments.** A 4-bit binary code over the leg's 3:1 range of fins steps
+13 % of the fins at the weak end, more than the 45 to 55 ohm window leaves for the comparator's
+offset. tx_drv's legs are a base and 15 thermometer segments in half-fin units with near-geometric
+steps: 5.4 % (pull-up) and 5.1 % (pull-down) at most (sizing/txdrv.py --segments).
+
+**Replica trip divider too slow.** With a 10 kohm Thevenin divider and 200 fF, the trip recovered
+from the comparator's kickback in 2 ns: one comparator read 0.5 mV high, three sharing the node
+2.5 mV. The divider is now 1 kohm (0.2 ns), cut at both ends by switches of equal ohms.
+
+**Calibration landing off centre.** With a half step's shift alone the tt landing was 47.7 to
+50.2 ohm: the replica reads the leg's chord with vdd/2 across it, and the side's resistance at the
+link's levels came out 1 ohm lower. The phase 0 pull-up sits 22 ohm below a slice (12 for the half
+step, 10 for the chord), the phase 1 copy 12 ohm above: 47.96 to 50.52 ohm at tt, 49.99 to 53.05 at
+ss, 48.09 to 50.60 at ff over the comparator's nominal offset and +-5 mV (benches/txdrv.py).
+
+**Transmitter bench cost.** 730 CPU-s at tt at first (three replicas, 8 ns a code, three 80-point
+ac runs). Shared comparators per replica, one decision a code, KLU, impedance-only runs for the
+offset codes and 40 ac points: about 135 CPU-s. tx_drv's operating point took 20 s of gmin
+stepping without `.options klu`, 5 s with it.
+
+**Serializer's 8 GHz sampling.** The first tx_ser took its two streams on ck8p's fall: 2 ps of
+setup at tt and none at ss (jitter 0.105 and 0.21 UI), its 1-fin cells slowed to 43 to 66 ps by
+keepers as strong as their stacks. The present cell is keeper-free and samples on ck8n's fall
+behind two delay inverters: 76/39 ps setup/hold at tt, 60/51 at ss, 86/31 at ff.
+
+**Mux output too small.** tx_mux2's one 8-fin inverter drove tx_drv's 240 fins a pin at a fanout
+of 15; two output inverters (6, then 24 fins) drive it now.
+
+**Pattern-dependent delay (open).** A crossing after a lone bit comes 5 to 6 ps early at tt: the
+slice's deterministic jitter is 0.108, 0.189 and 0.073 UI at tt, ss and ff against 0.1 (128 PRBS7
+bits, codes 8/8). The main tap's mux output already moves 26.9 to 31.7 ps after ck8p with the data,
+so the cause lies at or before tx_mux2. Without tx_mux2's keepers tt read 0.103 UI (one run, not
+taken). In signoff/pending.
+
+**Slice and link too slow on transistors (open).** tx_drv is 4712 devices (20 legs of 15 gated
+segments), about 14000 equations: 43 CPU-s a simulated ns at tt. The slice's transient takes about
+1000 CPU-s a corner (166 with a 100-device bench stand-in of the driver), and the link's first
+block run through it was unfinished after 2680 CPU-s. Both stay outside CI (signoff/pending).
+
+**Slice start-up.** The driver-less clocks run, which finds ck2's phase, failed its operating
+point with txp and txn floating on their wire capacitors; that run drops them. `.options klu` with
+the smooth bench clocks failed the slice's operating point; the slice runs without it.
+
+**Link bench's lost figures.** The FFE deck's Bench wrote its header before its folder existed,
+so the first tt link stopped after the main deck; the folders are made first and each deck's
+figures print as soon as they exist.
+
+**FFE on this board.** On the behavioural link (an SST's levels, receiver on transistors) every
+FFE setting costs more main cursor than the ISI it removes: the CTLE already equalises the board,
+whose lone-bit pre- and post-cursors are 2 to 5 % of the main one. Pre -0.2 is the least harmful:
+-95 mV and -0.086 UI of eye at tt (`make link TX=behavioural`).
+
+**tx_cal's slowest path.** Hold and step counters compared with the registers missed 500 ps by
+3.5 ps on the kit's slow library (an unplaced repair, outside the flow); counting down to a zero
+test gives +1.2 ps.
+
 ## CI
 
 **The flow's detailed routing is two full passes, not a repeated one.** Iterations 0 and 1 each
