@@ -148,6 +148,7 @@ The plots name their runs:
 | doc/training_trace.png | `python3 benches/logic.py --plot doc/training_trace.png` | commit b340ccb, model with the RTL |
 | doc/closedloop.png | `make closedloop-plot` | trees d091eb3 (ss) and b35b742 (ff), schematic with the RTL, outside CI |
 | doc/rx_logic_routed.png | `make flow` | tree of 1ee6554, routed layout |
+| doc/eye_link_tt.png | `python3 benches/link.py --corner tt --transmitter behavioural --plot doc/eye_link_tt.png` | tree of 5fb3a2f, schematic receiver behind the behavioural SST (636.0 mV, 0.848 UI, 0 errors in 128 bits), outside CI |
 
 ## Transmitter (first cut, architecture section 11.3)
 
