@@ -20,23 +20,9 @@ def main():
     name = None if spice.under_signoff() else (args.corner or "tt")
     folder = spice.workdir("tx", name).resolve()
     found = txdrv.figures(folder / "calibration", name)
-    for case in found["cases"]:
-        up = "".join(str(d) for d in case["up_decisions"])
-        dn = "".join(str(d) for d in case["dn_decisions"])
-        print(f"# comparator offset {case['offset_mv']:+g} mV: up code {case['up_code']} "
-              f"(decisions from code 0 {up}), dn code {case['dn_code']} (decisions {dn} against "
-              f"up {case['dn_against']}); side high {case['high_ohm']:.2f} ohm at "
-              f"{case['pad_high_v']:.3f} V, side low {case['low_ohm']:.2f} ohm at "
-              f"{case['pad_low_v']:.3f} V")
-        print(f"tx_impedance_ohm = {case['high_ohm']:.2f}")
-        print(f"tx_impedance_ohm = {case['low_ohm']:.2f}")
-    for key in ("tx_impedance_min_ohm", "tx_impedance_max_ohm", "tx_return_loss_db",
-                "tx_return_loss_ghz", "tx_driver_cap_ff"):
-        print(f"{key} = {found[key]:.2f}")
-    for key in ("up_code", "dn_code", "up_failed", "dn_failed", "timed_out"):
-        print(f"{key} = {found[key]}")
+    passed = txdrv.print_figures(found)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    if found["up_failed"] or found["dn_failed"] or found["timed_out"]:
+    if not passed:
         print("error: a calibration search failed or timed out", file=sys.stderr)
         sys.exit(1)
 

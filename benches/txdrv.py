@@ -445,13 +445,9 @@ def figures(folder, corner=None):
     return out
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None, choices=spice.CORNERS)
-    args = parser.parse_args()
-    name = None if spice.under_signoff() else (args.corner or "tt")
-    folder = spice.workdir("txdrv", name)
-    found = figures(folder, name)
+def print_figures(found):
+    """Print the figures of figures() as 'name = value' lines; False when a search failed or
+    timed out."""
     for case in found["cases"]:
         up = "".join(str(d) for d in case["up_decisions"])
         dn = "".join(str(d) for d in case["dn_decisions"])
@@ -467,8 +463,19 @@ def main():
         print(f"{key} = {found[key]:.2f}")
     for key in ("up_code", "dn_code", "up_failed", "dn_failed", "timed_out"):
         print(f"{key} = {found[key]}")
+    return not (found["up_failed"] or found["dn_failed"] or found["timed_out"])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None, choices=spice.CORNERS)
+    args = parser.parse_args()
+    name = None if spice.under_signoff() else (args.corner or "tt")
+    folder = spice.workdir("txdrv", name)
+    found = figures(folder, name)
+    passed = print_figures(found)
     print(f"cpu_s = {found['cpu_s']:.1f}")
-    if found["up_failed"] or found["dn_failed"] or found["timed_out"]:
+    if not passed:
         print("error: a calibration search failed or timed out", file=sys.stderr)
         sys.exit(1)
 
