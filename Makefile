@@ -30,6 +30,7 @@ build: tables channel
 tables: setup tools
 	$(PYTHON) sizing/gmid.py --out build/sizing/tables
 	$(PYTHON) sizing/delay.py --out build/sizing/tables
+	$(PYTHON) sizing/txdrv.py --out build/sizing/tables
 
 # board.sp is written from the committed fit data, channel/board_fit.csv, without fitting;
 # after a change of the channel, python3 channel/board.py --fit refits and rewrites channel/
