@@ -34,7 +34,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from lib import spice  # noqa: E402
+from lib import prbs, spice  # noqa: E402
 import txcal_logic  # noqa: E402
 
 CELLS = ["tx_drv", "tx_pad", "tx_replica", "cal_cmp"]
@@ -400,6 +400,69 @@ def driver(folder, corner, up, dn, sweep=True):
             "driver_cap_ff": cap * 1e15 if sweep else float("nan")}
 
 
+# transient: tx_drv and tx_pad sending PRBS7 at 16 Gb/s, each pad into 50 ohm to vdd/2; mp and mn
+# from 16-fin inverters (as tx_mux2's output stage), each fed from a source of 100 ohm with 15 ps
+# edges; every slice on main, ep en lp ln static. The run's length and step are the same for any
+# driver netlist, so its CPU a simulated ns compares netlists.
+TRAN_BITS = 64
+TRAN_STEP = 1e-12
+TRAN_DELAY = 100e-12
+
+
+def transient_deck(c, header, netlist, up=8, dn=8):
+    vdd = c["vdd"]
+    bits = prbs.prbs7(TRAN_BITS)
+    # the inverters invert: their sources carry the complement
+    text_n, text_p = prbs.pwl(bits, 2 * vdd, vdd / 2, delay=TRAN_DELAY)
+    stop = TRAN_DELAY + TRAN_BITS * prbs.UI
+    lines = ["* tx_drv and tx_pad, PRBS7 at 16 Gb/s", f".include {header}", f".include {netlist}",
+             "vsupply vdd 0 {vdd}"]
+    for pin, text in (("mp", text_p), ("mn", text_n)):
+        lines += [f"v{pin} {pin}_s 0 {text}", f"r{pin} {pin}_s {pin}_i {LOGIC_OHMS}",
+                  _device(f"n{pin}n", pin, f"{pin}_i", "0", "0", "nmos_slvt", 16),
+                  _device(f"n{pin}p", pin, f"{pin}_i", "vdd", "vdd", "pmos_slvt", 16)]
+    for pin, value in (("ep", 1), ("en", 0), ("lp", 1), ("ln", 0)):
+        lines += [f"v{pin} {pin}_s 0 {vdd * value:.6g}", f"r{pin} {pin}_s {pin} {LOGIC_OHMS}"]
+    lines += [f"vs{k} s{k} 0 0" for k in range(20)]
+    for name, code in (("u", up), ("d", dn)):
+        lines += [f"v{name}{b} {name}{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(4)]
+    lines += ["xdrv mp mn ep en lp ln " + " ".join(f"s{k}" for k in range(20)) +
+              " u0 u1 u2 u3 d0 d1 d2 d3 txp txn vdd 0 tx_drv",
+              "xpad txp txn padp padn vdd 0 tx_pad",
+              f"vterm term 0 {vdd / 2:.6g}",
+              f"rloadp padp term {LOAD_OHMS:g}", f"rloadn padn term {LOAD_OHMS:g}",
+              INTEGRATION, ".options klu", f".tran {TRAN_STEP:g} {stop:.9g}",
+              ".control", "run", "set wr_singlescale",
+              "wrdata tran.txt v(mp) v(mn) v(padp) v(padn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, bits
+
+
+def transient(folder, corner=None, netlist=None, up=8, dn=8):
+    """The PRBS7 transient: CPU a simulated ns, the differential swing at the pads and the delay
+    from mp's crossing to the pads' crossing."""
+    folder, c, header, cells = setup(folder, corner, ["tx_drv", "tx_pad"])
+    deck, stop, bits = transient_deck(c, header, netlist or cells, up, dn)
+    start = spice.cpu_seconds()
+    spice.run(deck, "tran", folder, tstop=stop, data="tran.txt")
+    cpu = spice.cpu_seconds() - start
+    t, mp, mn, vp, vn = spice.read_data(folder / "tran.txt").T
+    din, dout = mp - mn, vp - vn
+    late = t > TRAN_DELAY + 8 * prbs.UI
+    swing = dout[late].max() - dout[late].min()
+    delays = []
+    for k in np.nonzero((np.sign(din[1:]) != np.sign(din[:-1])) & late[1:])[0]:
+        t0 = t[k] + (t[k + 1] - t[k]) * din[k] / (din[k] - din[k + 1])
+        after = np.nonzero((np.sign(dout[k + 1:-1]) != np.sign(dout[k + 2:])))[0]
+        if after.size:
+            j = k + 1 + after[0]
+            t1 = t[j] + (t[j + 1] - t[j]) * dout[j] / (dout[j] - dout[j + 1])
+            if t1 - t0 < prbs.UI:
+                delays.append(t1 - t0)
+    return {"cpu_s": cpu, "simulated_ns": stop * 1e9, "cpu_s_per_ns": cpu / (stop * 1e9),
+            "swing_vppd": swing, "delay_ps": 1e12 * float(np.mean(delays)),
+            "delay_spread_ps": 1e12 * float(np.ptp(delays))}
+
+
 WORKERS = 2
 
 
@@ -469,8 +532,18 @@ def print_figures(found):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None, choices=spice.CORNERS)
+    parser.add_argument("--transient", action="store_true",
+                        help="the PRBS7 transient of tx_drv and tx_pad only: its CPU a simulated ns")
+    parser.add_argument("--netlist", default=None,
+                        help="with --transient: a netlist file holding tx_drv and tx_pad")
     args = parser.parse_args()
     name = None if spice.under_signoff() else (args.corner or "tt")
+    if args.transient:
+        found = transient(spice.workdir("txdrv_tran", name), name,
+                          pathlib.Path(args.netlist).resolve() if args.netlist else None)
+        for key, value in found.items():
+            print(f"{key} = {value:.3f}")
+        return
     folder = spice.workdir("txdrv", name)
     found = figures(folder, name)
     passed = print_figures(found)

@@ -4,34 +4,35 @@
 * R41 asks: P-over-N legs at full rail-to-rail gate drive, the pull-up and the pull-down each set by
 * its own 4-bit segment code searched against the external resistor (tx_replica, tx_cal).
 *
-* A slice's leg: 250 ohm x rscale (shared by both legs, on the pad side) and the code's fins.
+* A slice's leg, from its rail: one data switch, gated by the slice's one pre-driver; a bank of
+* code-selected devices whose gates sit on static code lines; then 250 ohm x rscale (shared by both
+* legs, on the pad side). The code does not gate the data: a data edge moves two gates a slice, not
+* a pre-driver and a leg device a segment, so the netlist carries about a third of the devices of
+* the segment-gated driver it replaces (1604 against 4712).
 * sizing/txdrv.py (tables/txdrv_CORNER.csv) gives slvt's triode resistance per fin at full drive:
 * pmos 6.8k / 7.9k / 10.4k ohm x fins at vds 50 / 175 / 350 mV at tt, 10.0k / 11.7k / 15.5k at ss,
-* 5.2k / 5.8k / 7.5k at ff; nmos 5.1k / 6.1k / 8.4k, 6.9k / 8.3k / 11.7k, 4.1k / 4.8k / 6.3k. With
-* rscale 0.8 to 1.2 a leg of 500 ohm at vdd/2 needs 21.3 (ff, r 0.8) to 58.8 (ss, r 1.2) pmos fins
-* and 17.6 to 41.3 nmos fins, and with the comparator's -+5 mV 20.4 to 63.4 and 16.8 to 44.4.
+* 5.2k / 5.8k / 7.5k at ff; nmos 5.1k / 6.1k / 8.4k, 6.9k / 8.3k / 11.7k, 4.1k / 4.8k / 6.3k.
+* Switches of 120 pmos and 90 nmos fins (57 ohm each at tt, 84 / 77 at ss, 43 / 46 at ff) take 40 mV
+* of the leg's 0.35 V at the replica's trip: the bank's sources stay within 50 mV of the rail, so
+* its static gates keep nearly full drive (the stack's headroom at ss's 0.665 V). With them, a leg of
+* 500 ohm at vdd/2, rscale 0.8 to 1.2 and the comparator's -+5 mV needs 22.6 to 115 pmos fins of
+* bank and 18.7 to 74 nmos fins (sizing/txdrv.py --segments).
 *
-* Segments: thermometer, 15 of them on a base, sized for near-geometric steps. Binary weights give
-* equal steps in fins: a 3:1 range in 15 equal steps is 13 % of the fins at the weak end (8 % of the
-* leg), too coarse for 45 to 55 ohm with a +-5 mV comparator offset (-+2.9 % of the pull-up). The
-* thermometer code is monotonic by construction (a code only adds fins) and its largest step where a
-* calibration can land is 5.4 % of the leg (pull-up) and 5.1 % (pull-down), from sizing/txdrv.py
-* --segments; fins come in half-fin units (a half fin: two 1-fin devices in series).
-*   pull-up fins by code   19 20 21.5 23 24.5 26.5 28.5 31 34 37.5 40 43 46.5 50 56 63.5
-*   pull-down fins by code 15.5 16.5 17.5 18.5 19.5 21 22.5 24 26 27.5 29 31 33 35.5 39.5 44.5
+* Bank segments: thermometer, 15 on a base, in whole fins, each the largest that keeps the leg's step
+* within 5.6 % where a calibration can land (the segment-gated driver: 5.4 % and 5.1 % in half fins);
+* a code only adds fins, so the leg is monotonic by construction. A half step (2.8 %) and the +-5 mV
+* comparator offset (-+2.9 % of the pull-up) stay inside 45 to 55 ohm.
+*   pull-up bank fins by code   21 22 24 26 29 33 37 42 46 51 57 64 73 86 102 121
+*   pull-down bank fins by code 17 18 19 20 22 24 26 29 32 35 39 44 50 59 69 81
 *
 * Data path: mp/ep/lp pins -> one select stage (tristate inverters on static tap lines) -> one
-* pre-driver stage (nand / nor of the data and the segment's code line) -> the leg. Every pin of
-* mn, ep, lp (side p) and mp, en, ln (side n) drives a 12-fin pmos and a 12-fin nmos gate in each
-* of the ten slices of its side: 240 fins, about 16 fF at tt, plus wire. Delay, mp's 50 % to the
-* pads' differential crossing, 33 ps rising and falling (tt, codes 7 / 7, every slice on main, mp and
-* mn from 16-fin inverters, each pad into 50 ohm to vdd/2; transient, schematic): about 20 ps to the
-* slice's d node, 13 ps on to the pads; 0.712 V differential between the levels.
-* Capacitance at the pad: only the series resistors' nodes; each slice's legs (about 110 fins of
-* drain, 6 fF) sit behind 250 ohm. benches/txdrv.py's ac runs (schematic, susceptance at 8 GHz less
-* tx_pad's 200 fF x cscale) read 13 fF a side at tt, 9.7 at ss, 19 at ff, 21 at (d), 9.2 at (e):
-* inside the 60 fF that 10 dB of return loss to 8 GHz leaves beside the pad.
-* Control pins: static CMOS levels; u and d decode once here, shared by all twenty slices.
+* pre-driver inverter -> both data switches. Every pin of mn, ep, lp (side p) and mp, en, ln (side n)
+* drives a 12-fin pmos and a 12-fin nmos gate in each of the ten slices of its side: 240 fins,
+* about 16 fF at tt, plus wire (as the segment-gated driver: tx_mux2's sizes hold).
+* Capacitance at the pad: only the series resistors' nodes; each slice's switches and banks sit
+* behind 250 ohm.
+* Control pins: static CMOS levels; u and d decode once here, shared by all twenty slices: the
+* pull-up banks take the complement lines tub(k) (low: in), the pull-down banks t(k) (high: in).
 .subckt tx_drv_ge c0 c1 c2 c3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vss
 * thermometer decode, static: t(k) = (code >= k), built as code >= k = c3 | ge3(k) below 8,
 * c3 & ge3(k - 8) from 9, with ge3 and ge2 the same over the lower bits; each or / and is a
@@ -213,11 +214,11 @@ cw_at14m at14m vss {cwire}
 cw_at15m at15m vss {cwire}
 .ends
 
-.subckt tx_drv_slice out im ip il s0 s1 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss
-* one slice of one side: tap select, code-gated pre-drivers, legs, series resistor.
+.subckt tx_drv_slice out im ip il s0 s1 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss
+* one slice of one side: tap select, one pre-driver, the two legs, series resistor.
 * im, ip, il: the complement of the data this slice sends on main, pre and post; s1 s0 its
-* tap (0 main, 1 pre, 2 post, 3 main); tu(k) high and tdb(k) low enable segment k
-rser out m {250*rscale} ; 250 of the leg's 500 ohm: the device part stays linear (vds 0.1 to 0.2 V at vdd/2 across the leg) and the 15 codes span the device corners x rscale 0.8 to 1.2 (sizing/txdrv.py)
+* tap (0 main, 1 pre, 2 post, 3 main); tub(k) low and td(k) high put bank segment k in
+rser out m {250*rscale} ; 250 of the leg's 500 ohm: the device part (switch and bank) stays linear, vds 0.04 V and 0.06 to 0.16 V at vdd/2 across the leg, and the 15 codes span the device corners x rscale 0.8 to 1.2 (sizing/txdrv.py)
 * tap decode, static, 1 fin: one of main, pre, post high
 ns0in s0b s0 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 ns0ip s0b s0 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
@@ -242,8 +243,8 @@ nmann2 manm postb vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1
 nmain main mainb vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 nmaip main mainb vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 * select: three tristate inverters onto d, the enabled one inverts its input; 12-fin
-* devices in series act as a 6-fin inverter into d's 88 fins of pre-driver input and wire
-* (fanout 15, about 24 ps at tt from delay_tt.csv's slvt fo4 of 7.6 to 9.1 ps, 2-stack scaled)
+* devices in series act as a 6-fin inverter into d's 42 fins of pre-driver input and wire
+* (fanout 7, about 12 ps at tt from delay_tt.csv's slvt fo4 of 7.6 to 9.1 ps, 2-stack scaled)
 ntmpe tmp mainb vdd vdd pmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
 ntmpd d im tmp vdd pmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
 ntmnd d im tmn vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
@@ -256,231 +257,55 @@ ntope top postb vdd vdd pmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={
 ntopd d il top vdd pmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
 ntond d il ton vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
 ntone ton post vss vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj}
-* pre-drivers: one static gate per segment, nand (pull-up) or nor (pull-down) of d and the
-* segment's code line; series devices g/3 fins, the others g/6, for g fins of leg gate (fanout
-* about 6, 10 to 15 ps at tt); the bases' inverters g/5. Half fins are two 1-fin devices in series
-* pull-up base, on for every code: 19 fins
-nbupn gup0 d vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 
-nbupp gup0 d vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-nupb m gup0 vdd vdd pmos_slvt l=21n nfin=19 asej={19*aj} adej={19*aj} psej={19*pj} pdej={19*pj}
-* pull-down base, on for every code: 15.5 fins
-nbdnn gdn0 d vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-nbdnp gdn0 d vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-ndnb m gdn0 vss vss nmos_slvt l=21n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
-ndnbh1 m gdn0 dnbh vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndnbh2 dnbh gdn0 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 1, on from code 1: 1 fins; nand: series nmos 1, pmos 1
-npu1p1 gup1 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu1p2 gup1 tu1 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu1n1 gup1 d pu1m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu1n2 pu1m tu1 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup1 m gup1 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 1, on from code 1: 1 fins; nor: series pmos 1, nmos 1
-npd1n1 gdn1 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd1n2 gdn1 tdb1 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd1p1 gdn1 d pd1m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd1p2 pd1m tdb1 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn1 m gdn1 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 2, on from code 2: 1.5 fins; nand: series nmos 1, pmos 1
-npu2p1 gup2 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu2p2 gup2 tu2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu2n1 gup2 d pu2m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu2n2 pu2m tu2 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup2 m gup2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup2h1 m gup2 up2h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup2h2 up2h gup2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 2, on from code 2: 1 fins; nor: series pmos 1, nmos 1
-npd2n1 gdn2 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd2n2 gdn2 tdb2 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd2p1 gdn2 d pd2m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd2p2 pd2m tdb2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn2 m gdn2 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 3, on from code 3: 1.5 fins; nand: series nmos 1, pmos 1
-npu3p1 gup3 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu3p2 gup3 tu3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu3n1 gup3 d pu3m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu3n2 pu3m tu3 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup3 m gup3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup3h1 m gup3 up3h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup3h2 up3h gup3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 3, on from code 3: 1 fins; nor: series pmos 1, nmos 1
-npd3n1 gdn3 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd3n2 gdn3 tdb3 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd3p1 gdn3 d pd3m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd3p2 pd3m tdb3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn3 m gdn3 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 4, on from code 4: 1.5 fins; nand: series nmos 1, pmos 1
-npu4p1 gup4 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu4p2 gup4 tu4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu4n1 gup4 d pu4m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu4n2 pu4m tu4 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup4 m gup4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup4h1 m gup4 up4h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup4h2 up4h gup4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 4, on from code 4: 1 fins; nor: series pmos 1, nmos 1
-npd4n1 gdn4 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd4n2 gdn4 tdb4 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd4p1 gdn4 d pd4m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd4p2 pd4m tdb4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn4 m gdn4 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 5, on from code 5: 2 fins; nand: series nmos 1, pmos 1
-npu5p1 gup5 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu5p2 gup5 tu5 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu5n1 gup5 d pu5m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu5n2 pu5m tu5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup5 m gup5 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* pull-down segment 5, on from code 5: 1.5 fins; nor: series pmos 1, nmos 1
-npd5n1 gdn5 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd5n2 gdn5 tdb5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd5p1 gdn5 d pd5m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd5p2 pd5m tdb5 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn5 m gdn5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn5h1 m gdn5 dn5h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn5h2 dn5h gdn5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 6, on from code 6: 2 fins; nand: series nmos 1, pmos 1
-npu6p1 gup6 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu6p2 gup6 tu6 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu6n1 gup6 d pu6m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu6n2 pu6m tu6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup6 m gup6 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* pull-down segment 6, on from code 6: 1.5 fins; nor: series pmos 1, nmos 1
-npd6n1 gdn6 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd6n2 gdn6 tdb6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd6p1 gdn6 d pd6m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd6p2 pd6m tdb6 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn6 m gdn6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn6h1 m gdn6 dn6h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn6h2 dn6h gdn6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 7, on from code 7: 2.5 fins; nand: series nmos 2, pmos 1
-npu7p1 gup7 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu7p2 gup7 tu7 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu7n1 gup7 d pu7m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu7n2 pu7m tu7 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup7 m gup7 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup7h1 m gup7 up7h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup7h2 up7h gup7 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 7, on from code 7: 1.5 fins; nor: series pmos 1, nmos 1
-npd7n1 gdn7 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd7n2 gdn7 tdb7 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd7p1 gdn7 d pd7m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd7p2 pd7m tdb7 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn7 m gdn7 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn7h1 m gdn7 dn7h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn7h2 dn7h gdn7 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 8, on from code 8: 3 fins; nand: series nmos 1, pmos 1
-npu8p1 gup8 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu8p2 gup8 tu8 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu8n1 gup8 d pu8m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu8n2 pu8m tu8 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup8 m gup8 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-* pull-down segment 8, on from code 8: 2 fins; nor: series pmos 1, nmos 1
-npd8n1 gdn8 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd8n2 gdn8 tdb8 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd8p1 gdn8 d pd8m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd8p2 pd8m tdb8 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn8 m gdn8 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* pull-up segment 9, on from code 9: 3.5 fins; nand: series nmos 2, pmos 1
-npu9p1 gup9 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu9p2 gup9 tu9 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu9n1 gup9 d pu9m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu9n2 pu9m tu9 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup9 m gup9 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-nup9h1 m gup9 up9h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup9h2 up9h gup9 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 9, on from code 9: 1.5 fins; nor: series pmos 1, nmos 1
-npd9n1 gdn9 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd9n2 gdn9 tdb9 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd9p1 gdn9 d pd9m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd9p2 pd9m tdb9 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn9 m gdn9 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn9h1 m gdn9 dn9h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn9h2 dn9h gdn9 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 10, on from code 10: 2.5 fins; nand: series nmos 2, pmos 1
-npu10p1 gup10 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu10p2 gup10 tu10 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu10n1 gup10 d pu10m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu10n2 pu10m tu10 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup10 m gup10 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup10h1 m gup10 up10h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup10h2 up10h gup10 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 10, on from code 10: 1.5 fins; nor: series pmos 1, nmos 1
-npd10n1 gdn10 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd10n2 gdn10 tdb10 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd10p1 gdn10 d pd10m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd10p2 pd10m tdb10 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn10 m gdn10 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn10h1 m gdn10 dn10h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn10h2 dn10h gdn10 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 11, on from code 11: 3 fins; nand: series nmos 1, pmos 1
-npu11p1 gup11 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu11p2 gup11 tu11 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu11n1 gup11 d pu11m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu11n2 pu11m tu11 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup11 m gup11 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-* pull-down segment 11, on from code 11: 2 fins; nor: series pmos 1, nmos 1
-npd11n1 gdn11 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd11n2 gdn11 tdb11 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd11p1 gdn11 d pd11m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd11p2 pd11m tdb11 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn11 m gdn11 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* pull-up segment 12, on from code 12: 3.5 fins; nand: series nmos 2, pmos 1
-npu12p1 gup12 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu12p2 gup12 tu12 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu12n1 gup12 d pu12m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu12n2 pu12m tu12 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup12 m gup12 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-nup12h1 m gup12 up12h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup12h2 up12h gup12 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 12, on from code 12: 2 fins; nor: series pmos 1, nmos 1
-npd12n1 gdn12 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd12n2 gdn12 tdb12 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd12p1 gdn12 d pd12m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd12p2 pd12m tdb12 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn12 m gdn12 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* pull-up segment 13, on from code 13: 3.5 fins; nand: series nmos 2, pmos 1
-npu13p1 gup13 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu13p2 gup13 tu13 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu13n1 gup13 d pu13m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu13n2 pu13m tu13 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup13 m gup13 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-nup13h1 m gup13 up13h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup13h2 up13h gup13 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 13, on from code 13: 2.5 fins; nor: series pmos 2, nmos 1
-npd13n1 gdn13 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd13n2 gdn13 tdb13 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd13p1 gdn13 d pd13m vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npd13p2 pd13m tdb13 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ndn13 m gdn13 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ndn13h1 m gdn13 dn13h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ndn13h2 dn13h gdn13 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-up segment 14, on from code 14: 6 fins; nand: series nmos 2, pmos 1
-npu14p1 gup14 d vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu14p2 gup14 tu14 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npu14n1 gup14 d pu14m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu14n2 pu14m tu14 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-nup14 m gup14 vdd vdd pmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-* pull-down segment 14, on from code 14: 4 fins; nor: series pmos 2, nmos 1
-npd14n1 gdn14 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd14n2 gdn14 tdb14 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd14p1 gdn14 d pd14m vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npd14p2 pd14m tdb14 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ndn14 m gdn14 vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-* pull-up segment 15, on from code 15: 7.5 fins; nand: series nmos 3, pmos 2
-npu15p1 gup15 d vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu15p2 gup15 tu15 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npu15n1 gup15 d pu15m vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-npu15n2 pu15m tu15 vss vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-nup15 m gup15 vdd vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
-nup15h1 m gup15 up15h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nup15h2 up15h gup15 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* pull-down segment 15, on from code 15: 5 fins; nor: series pmos 2, nmos 1
-npd15n1 gdn15 d vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd15n2 gdn15 tdb15 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-npd15p1 gdn15 d pd15m vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-npd15p2 pd15m tdb15 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ndn15 m gdn15 vss vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj}
+* pre-driver: one inverter, g = not d, drives both data switches (210 fins of gate, fanout 5,
+* about 10 ps at tt from delay_tt.csv's slvt fo4); pmos 4:3 over nmos as the switches' ratio
+npdn g d vss vss nmos_slvt l=21n nfin=18 asej={18*aj} adej={18*aj} psej={18*pj} pdej={18*pj} ; 210 / 5 fins in all, split as the switches
+npdp g d vdd vdd pmos_slvt l=21n nfin=24 asej={24*aj} adej={24*aj} psej={24*pj} pdej={24*pj}
+* legs: each a data switch at its rail, then a bank of code-selected devices whose gates are
+* static code lines (no switching, no pre-driver of their own), into m; the code sets the
+* bank's fins, thermometer: a code only adds fins, so the leg is monotonic by construction.
+* sizing/txdrv.py --segments: the largest step where a calibration lands 5.6 % of the leg (both).
+*   pull-up bank fins by code   21 22 24 26 29 33 37 42 46 51 57 64 73 86 102 121
+*   pull-down bank fins by code 17 18 19 20 22 24 26 29 32 35 39 44 50 59 69 81
+nswu xu g vdd vdd pmos_slvt l=21n nfin=120 asej={120*aj} adej={120*aj} psej={120*pj} pdej={120*pj} ; data switch at the rail, full drive: 57 ohm at tt (6.8k ohm x fin at 50 mV, txdrv_tt.csv), 84 ss, 43 ff; below a tenth of the leg's drop falls here, so the bank keeps its drive
+nbu0 m vss xu vdd pmos_slvt l=21n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj} ; bank base, gate static at vss: 21 fins, the weakest code (ff, rscale 0.8, comparator -5 mV)
+nbu1 m tub1 xu vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; code >= 1: 22 fins in all
+nbu2 m tub2 xu vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; code >= 2: 24 fins in all
+nbu3 m tub3 xu vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; code >= 3: 26 fins in all
+nbu4 m tub4 xu vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; code >= 4: 29 fins in all
+nbu5 m tub5 xu vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; code >= 5: 33 fins in all
+nbu6 m tub6 xu vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; code >= 6: 37 fins in all
+nbu7 m tub7 xu vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; code >= 7: 42 fins in all
+nbu8 m tub8 xu vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; code >= 8: 46 fins in all
+nbu9 m tub9 xu vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; code >= 9: 51 fins in all
+nbu10 m tub10 xu vdd pmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; code >= 10: 57 fins in all
+nbu11 m tub11 xu vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; code >= 11: 64 fins in all
+nbu12 m tub12 xu vdd pmos_slvt l=21n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} ; code >= 12: 73 fins in all
+nbu13 m tub13 xu vdd pmos_slvt l=21n nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj} ; code >= 13: 86 fins in all
+nbu14 m tub14 xu vdd pmos_slvt l=21n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} ; code >= 14: 102 fins in all
+nbu15 m tub15 xu vdd pmos_slvt l=21n nfin=19 asej={19*aj} adej={19*aj} psej={19*pj} pdej={19*pj} ; code 15: 121 fins, the strongest (ss, rscale 1.2, comparator +5 mV)
+nswd xd g vss vss nmos_slvt l=21n nfin=90 asej={90*aj} adej={90*aj} psej={90*pj} pdej={90*pj} ; data switch at the rail: 57 ohm at tt (5.1k ohm x fin at 50 mV), 77 ss, 46 ff, as the pull-up's
+nbd0 m vdd xd vss nmos_slvt l=21n nfin=17 asej={17*aj} adej={17*aj} psej={17*pj} pdej={17*pj} ; bank base, gate static at vdd: 17 fins, the weakest code
+nbd1 m td1 xd vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; code >= 1: 18 fins in all
+nbd2 m td2 xd vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; code >= 2: 19 fins in all
+nbd3 m td3 xd vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; code >= 3: 20 fins in all
+nbd4 m td4 xd vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; code >= 4: 22 fins in all
+nbd5 m td5 xd vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; code >= 5: 24 fins in all
+nbd6 m td6 xd vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; code >= 6: 26 fins in all
+nbd7 m td7 xd vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; code >= 7: 29 fins in all
+nbd8 m td8 xd vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; code >= 8: 32 fins in all
+nbd9 m td9 xd vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; code >= 9: 35 fins in all
+nbd10 m td10 xd vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; code >= 10: 39 fins in all
+nbd11 m td11 xd vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; code >= 11: 44 fins in all
+nbd12 m td12 xd vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; code >= 12: 50 fins in all
+nbd13 m td13 xd vss nmos_slvt l=21n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} ; code >= 13: 59 fins in all
+nbd14 m td14 xd vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; code >= 14: 69 fins in all
+nbd15 m td15 xd vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; code 15: 81 fins, the strongest
 cw_m m vss {cwire}
 cw_d d vss {cwire}
+cw_g g vss {cwire}
+cw_xu xu vss {cwire}
+cw_xd xd vss {cwire}
 cw_s0b s0b vss {cwire}
 cw_s1b s1b vss {cwire}
 cw_preb preb vss {cwire}
@@ -498,83 +323,6 @@ cw_trp trp vss {cwire}
 cw_trn trn vss {cwire}
 cw_top top vss {cwire}
 cw_ton ton vss {cwire}
-cw_gup0 gup0 vss {cwire}
-cw_gdn0 gdn0 vss {cwire}
-cw_gup1 gup1 vss {cwire}
-cw_pu1m pu1m vss {cwire}
-cw_gdn1 gdn1 vss {cwire}
-cw_pd1m pd1m vss {cwire}
-cw_gup2 gup2 vss {cwire}
-cw_pu2m pu2m vss {cwire}
-cw_up2h up2h vss {cwire}
-cw_gdn2 gdn2 vss {cwire}
-cw_pd2m pd2m vss {cwire}
-cw_gup3 gup3 vss {cwire}
-cw_pu3m pu3m vss {cwire}
-cw_up3h up3h vss {cwire}
-cw_gdn3 gdn3 vss {cwire}
-cw_pd3m pd3m vss {cwire}
-cw_gup4 gup4 vss {cwire}
-cw_pu4m pu4m vss {cwire}
-cw_up4h up4h vss {cwire}
-cw_gdn4 gdn4 vss {cwire}
-cw_pd4m pd4m vss {cwire}
-cw_gup5 gup5 vss {cwire}
-cw_pu5m pu5m vss {cwire}
-cw_gdn5 gdn5 vss {cwire}
-cw_pd5m pd5m vss {cwire}
-cw_dn5h dn5h vss {cwire}
-cw_gup6 gup6 vss {cwire}
-cw_pu6m pu6m vss {cwire}
-cw_gdn6 gdn6 vss {cwire}
-cw_pd6m pd6m vss {cwire}
-cw_dn6h dn6h vss {cwire}
-cw_gup7 gup7 vss {cwire}
-cw_pu7m pu7m vss {cwire}
-cw_up7h up7h vss {cwire}
-cw_gdn7 gdn7 vss {cwire}
-cw_pd7m pd7m vss {cwire}
-cw_dn7h dn7h vss {cwire}
-cw_gup8 gup8 vss {cwire}
-cw_pu8m pu8m vss {cwire}
-cw_gdn8 gdn8 vss {cwire}
-cw_pd8m pd8m vss {cwire}
-cw_gup9 gup9 vss {cwire}
-cw_pu9m pu9m vss {cwire}
-cw_up9h up9h vss {cwire}
-cw_gdn9 gdn9 vss {cwire}
-cw_pd9m pd9m vss {cwire}
-cw_dn9h dn9h vss {cwire}
-cw_gup10 gup10 vss {cwire}
-cw_pu10m pu10m vss {cwire}
-cw_up10h up10h vss {cwire}
-cw_gdn10 gdn10 vss {cwire}
-cw_pd10m pd10m vss {cwire}
-cw_dn10h dn10h vss {cwire}
-cw_gup11 gup11 vss {cwire}
-cw_pu11m pu11m vss {cwire}
-cw_gdn11 gdn11 vss {cwire}
-cw_pd11m pd11m vss {cwire}
-cw_gup12 gup12 vss {cwire}
-cw_pu12m pu12m vss {cwire}
-cw_up12h up12h vss {cwire}
-cw_gdn12 gdn12 vss {cwire}
-cw_pd12m pd12m vss {cwire}
-cw_gup13 gup13 vss {cwire}
-cw_pu13m pu13m vss {cwire}
-cw_up13h up13h vss {cwire}
-cw_gdn13 gdn13 vss {cwire}
-cw_pd13m pd13m vss {cwire}
-cw_dn13h dn13h vss {cwire}
-cw_gup14 gup14 vss {cwire}
-cw_pu14m pu14m vss {cwire}
-cw_gdn14 gdn14 vss {cwire}
-cw_pd14m pd14m vss {cwire}
-cw_gup15 gup15 vss {cwire}
-cw_pu15m pu15m vss {cwire}
-cw_up15h up15h vss {cwire}
-cw_gdn15 gdn15 vss {cwire}
-cw_pd15m pd15m vss {cwire}
 .ends
 
 .subckt tx_drv mp mn ep en lp ln s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 u0 u1 u2 u3 d0 d1 d2 d3 txp txn vdd vss
@@ -582,57 +330,57 @@ cw_pd15m pd15m vss {cwire}
 xgeu u0 u1 u2 u3 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 vdd vss tx_drv_ge
 xged d0 d1 d2 d3 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_ge
 * side p: a slice on main sends mp, on pre en, on post ln (its tristate inverts mn, ep, lp)
-xp0 txp mn ep lp s0 s1 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp1 txp mn ep lp s2 s3 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp2 txp mn ep lp s4 s5 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp3 txp mn ep lp s6 s7 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp4 txp mn ep lp s8 s9 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp5 txp mn ep lp s10 s11 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp6 txp mn ep lp s12 s13 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp7 txp mn ep lp s14 s15 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp8 txp mn ep lp s16 s17 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xp9 txp mn ep lp s18 s19 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
+xp0 txp mn ep lp s0 s1 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp1 txp mn ep lp s2 s3 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp2 txp mn ep lp s4 s5 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp3 txp mn ep lp s6 s7 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp4 txp mn ep lp s8 s9 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp5 txp mn ep lp s10 s11 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp6 txp mn ep lp s12 s13 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp7 txp mn ep lp s14 s15 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp8 txp mn ep lp s16 s17 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xp9 txp mn ep lp s18 s19 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
 * side n: the complements
-xn0 txn mp en ln s0 s1 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn1 txn mp en ln s2 s3 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn2 txn mp en ln s4 s5 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn3 txn mp en ln s6 s7 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn4 txn mp en ln s8 s9 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn5 txn mp en ln s10 s11 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn6 txn mp en ln s12 s13 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn7 txn mp en ln s14 s15 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn8 txn mp en ln s16 s17 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-xn9 txn mp en ln s18 s19 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_drv_slice
-cw_tu1 tu1 vss {cwire}
-cw_tu2 tu2 vss {cwire}
-cw_tu3 tu3 vss {cwire}
-cw_tu4 tu4 vss {cwire}
-cw_tu5 tu5 vss {cwire}
-cw_tu6 tu6 vss {cwire}
-cw_tu7 tu7 vss {cwire}
-cw_tu8 tu8 vss {cwire}
-cw_tu9 tu9 vss {cwire}
-cw_tu10 tu10 vss {cwire}
-cw_tu11 tu11 vss {cwire}
-cw_tu12 tu12 vss {cwire}
-cw_tu13 tu13 vss {cwire}
-cw_tu14 tu14 vss {cwire}
-cw_tu15 tu15 vss {cwire}
-cw_tdb1 tdb1 vss {cwire}
-cw_tdb2 tdb2 vss {cwire}
-cw_tdb3 tdb3 vss {cwire}
-cw_tdb4 tdb4 vss {cwire}
-cw_tdb5 tdb5 vss {cwire}
-cw_tdb6 tdb6 vss {cwire}
-cw_tdb7 tdb7 vss {cwire}
-cw_tdb8 tdb8 vss {cwire}
-cw_tdb9 tdb9 vss {cwire}
-cw_tdb10 tdb10 vss {cwire}
-cw_tdb11 tdb11 vss {cwire}
-cw_tdb12 tdb12 vss {cwire}
-cw_tdb13 tdb13 vss {cwire}
-cw_tdb14 tdb14 vss {cwire}
-cw_tdb15 tdb15 vss {cwire}
+xn0 txn mp en ln s0 s1 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn1 txn mp en ln s2 s3 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn2 txn mp en ln s4 s5 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn3 txn mp en ln s6 s7 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn4 txn mp en ln s8 s9 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn5 txn mp en ln s10 s11 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn6 txn mp en ln s12 s13 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn7 txn mp en ln s14 s15 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn8 txn mp en ln s16 s17 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+xn9 txn mp en ln s18 s19 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_drv_slice
+cw_tub1 tub1 vss {cwire}
+cw_tub2 tub2 vss {cwire}
+cw_tub3 tub3 vss {cwire}
+cw_tub4 tub4 vss {cwire}
+cw_tub5 tub5 vss {cwire}
+cw_tub6 tub6 vss {cwire}
+cw_tub7 tub7 vss {cwire}
+cw_tub8 tub8 vss {cwire}
+cw_tub9 tub9 vss {cwire}
+cw_tub10 tub10 vss {cwire}
+cw_tub11 tub11 vss {cwire}
+cw_tub12 tub12 vss {cwire}
+cw_tub13 tub13 vss {cwire}
+cw_tub14 tub14 vss {cwire}
+cw_tub15 tub15 vss {cwire}
+cw_td1 td1 vss {cwire}
+cw_td2 td2 vss {cwire}
+cw_td3 td3 vss {cwire}
+cw_td4 td4 vss {cwire}
+cw_td5 td5 vss {cwire}
+cw_td6 td6 vss {cwire}
+cw_td7 td7 vss {cwire}
+cw_td8 td8 vss {cwire}
+cw_td9 td9 vss {cwire}
+cw_td10 td10 vss {cwire}
+cw_td11 td11 vss {cwire}
+cw_td12 td12 vss {cwire}
+cw_td13 td13 vss {cwire}
+cw_td14 td14 vss {cwire}
+cw_td15 td15 vss {cwire}
 cw_txp txp vss {cwire}
 cw_txn txn vss {cwire}
 .ends

@@ -201,311 +201,60 @@ cw_at14m at14m vss {cwire}
 cw_at15m at15m vss {cwire}
 .ends
 
-.subckt tx_replica_up out a t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss ohms=260
+.subckt tx_replica_up out a tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vss ohms=260
 rser out m {ohms*rscale} ; tx_drv_slice's 250 ohm and the slice's 10 ohm share of tx_pad's metal, less or more the half step that tx_replica sets
-* base, on for every code: 19 fins, as tx_drv_slice
-nbn g0 a vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-nbp g0 a vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-nb m g0 vdd vdd pmos_slvt l=21n nfin=19 asej={19*aj} adej={19*aj} psej={19*pj} pdej={19*pj}
-* segment 1, on from code 1: 1 fins, as tx_drv_slice
-np1p1 g1 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np1p2 g1 t1 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np1n1 g1 a p1m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np1n2 p1m t1 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns1 m g1 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 2, on from code 2: 1.5 fins, as tx_drv_slice
-np2p1 g2 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np2p2 g2 t2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np2n1 g2 a p2m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np2n2 p2m t2 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns2 m g2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns2h1 m g2 s2h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns2h2 s2h g2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 3, on from code 3: 1.5 fins, as tx_drv_slice
-np3p1 g3 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np3p2 g3 t3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np3n1 g3 a p3m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np3n2 p3m t3 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns3 m g3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns3h1 m g3 s3h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns3h2 s3h g3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 4, on from code 4: 1.5 fins, as tx_drv_slice
-np4p1 g4 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np4p2 g4 t4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np4n1 g4 a p4m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np4n2 p4m t4 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns4 m g4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns4h1 m g4 s4h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns4h2 s4h g4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 5, on from code 5: 2 fins, as tx_drv_slice
-np5p1 g5 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np5p2 g5 t5 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np5n1 g5 a p5m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np5n2 p5m t5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns5 m g5 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* segment 6, on from code 6: 2 fins, as tx_drv_slice
-np6p1 g6 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np6p2 g6 t6 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np6n1 g6 a p6m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np6n2 p6m t6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns6 m g6 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* segment 7, on from code 7: 2.5 fins, as tx_drv_slice
-np7p1 g7 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np7p2 g7 t7 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np7n1 g7 a p7m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np7n2 p7m t7 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns7 m g7 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns7h1 m g7 s7h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns7h2 s7h g7 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 8, on from code 8: 3 fins, as tx_drv_slice
-np8p1 g8 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np8p2 g8 t8 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np8n1 g8 a p8m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np8n2 p8m t8 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns8 m g8 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-* segment 9, on from code 9: 3.5 fins, as tx_drv_slice
-np9p1 g9 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np9p2 g9 t9 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np9n1 g9 a p9m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np9n2 p9m t9 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns9 m g9 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-ns9h1 m g9 s9h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns9h2 s9h g9 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 10, on from code 10: 2.5 fins, as tx_drv_slice
-np10p1 g10 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np10p2 g10 t10 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np10n1 g10 a p10m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np10n2 p10m t10 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns10 m g10 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns10h1 m g10 s10h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns10h2 s10h g10 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 11, on from code 11: 3 fins, as tx_drv_slice
-np11p1 g11 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np11p2 g11 t11 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np11n1 g11 a p11m vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np11n2 p11m t11 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns11 m g11 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-* segment 12, on from code 12: 3.5 fins, as tx_drv_slice
-np12p1 g12 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np12p2 g12 t12 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np12n1 g12 a p12m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np12n2 p12m t12 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns12 m g12 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-ns12h1 m g12 s12h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns12h2 s12h g12 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 13, on from code 13: 3.5 fins, as tx_drv_slice
-np13p1 g13 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np13p2 g13 t13 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np13n1 g13 a p13m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np13n2 p13m t13 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns13 m g13 vdd vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-ns13h1 m g13 s13h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns13h2 s13h g13 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 14, on from code 14: 6 fins, as tx_drv_slice
-np14p1 g14 a vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np14p2 g14 t14 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np14n1 g14 a p14m vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np14n2 p14m t14 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns14 m g14 vdd vdd pmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj}
-* segment 15, on from code 15: 7.5 fins, as tx_drv_slice
-np15p1 g15 a vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np15p2 g15 t15 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np15n1 g15 a p15m vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-np15n2 p15m t15 vss vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj}
-ns15 m g15 vdd vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj}
-ns15h1 m g15 s15h vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns15h2 s15h g15 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
+* enable inverter: a static level, 4 fins settle the switch's gate within a nanosecond
+nen g a vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+nep g a vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+* the slice's pull-up leg, device for device: data switch, then the code bank (tx_drv_slice)
+nswu xu g vdd vdd pmos_slvt l=21n nfin=120 asej={120*aj} adej={120*aj} psej={120*pj} pdej={120*pj} ; as tx_drv_slice's nswu
+nbu0 m vss xu vdd pmos_slvt l=21n nfin=21 asej={21*aj} adej={21*aj} psej={21*pj} pdej={21*pj} ; as tx_drv_slice's nbu0
+nbu1 m tb1 xu vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as tx_drv_slice's nbu1: 22 fins from code 1
+nbu2 m tb2 xu vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as tx_drv_slice's nbu2: 24 fins from code 2
+nbu3 m tb3 xu vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as tx_drv_slice's nbu3: 26 fins from code 3
+nbu4 m tb4 xu vdd pmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as tx_drv_slice's nbu4: 29 fins from code 4
+nbu5 m tb5 xu vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as tx_drv_slice's nbu5: 33 fins from code 5
+nbu6 m tb6 xu vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as tx_drv_slice's nbu6: 37 fins from code 6
+nbu7 m tb7 xu vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as tx_drv_slice's nbu7: 42 fins from code 7
+nbu8 m tb8 xu vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as tx_drv_slice's nbu8: 46 fins from code 8
+nbu9 m tb9 xu vdd pmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as tx_drv_slice's nbu9: 51 fins from code 9
+nbu10 m tb10 xu vdd pmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as tx_drv_slice's nbu10: 57 fins from code 10
+nbu11 m tb11 xu vdd pmos_slvt l=21n nfin=7 asej={7*aj} adej={7*aj} psej={7*pj} pdej={7*pj} ; as tx_drv_slice's nbu11: 64 fins from code 11
+nbu12 m tb12 xu vdd pmos_slvt l=21n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} ; as tx_drv_slice's nbu12: 73 fins from code 12
+nbu13 m tb13 xu vdd pmos_slvt l=21n nfin=13 asej={13*aj} adej={13*aj} psej={13*pj} pdej={13*pj} ; as tx_drv_slice's nbu13: 86 fins from code 13
+nbu14 m tb14 xu vdd pmos_slvt l=21n nfin=16 asej={16*aj} adej={16*aj} psej={16*pj} pdej={16*pj} ; as tx_drv_slice's nbu14: 102 fins from code 14
+nbu15 m tb15 xu vdd pmos_slvt l=21n nfin=19 asej={19*aj} adej={19*aj} psej={19*pj} pdej={19*pj} ; as tx_drv_slice's nbu15: 121 fins from code 15
+cw_xu xu vss {cwire}
 cw_m m vss {cwire}
-cw_g0 g0 vss {cwire}
-cw_g1 g1 vss {cwire}
-cw_p1m p1m vss {cwire}
-cw_g2 g2 vss {cwire}
-cw_p2m p2m vss {cwire}
-cw_s2h s2h vss {cwire}
-cw_g3 g3 vss {cwire}
-cw_p3m p3m vss {cwire}
-cw_s3h s3h vss {cwire}
-cw_g4 g4 vss {cwire}
-cw_p4m p4m vss {cwire}
-cw_s4h s4h vss {cwire}
-cw_g5 g5 vss {cwire}
-cw_p5m p5m vss {cwire}
-cw_g6 g6 vss {cwire}
-cw_p6m p6m vss {cwire}
-cw_g7 g7 vss {cwire}
-cw_p7m p7m vss {cwire}
-cw_s7h s7h vss {cwire}
-cw_g8 g8 vss {cwire}
-cw_p8m p8m vss {cwire}
-cw_g9 g9 vss {cwire}
-cw_p9m p9m vss {cwire}
-cw_s9h s9h vss {cwire}
-cw_g10 g10 vss {cwire}
-cw_p10m p10m vss {cwire}
-cw_s10h s10h vss {cwire}
-cw_g11 g11 vss {cwire}
-cw_p11m p11m vss {cwire}
-cw_g12 g12 vss {cwire}
-cw_p12m p12m vss {cwire}
-cw_s12h s12h vss {cwire}
-cw_g13 g13 vss {cwire}
-cw_p13m p13m vss {cwire}
-cw_s13h s13h vss {cwire}
-cw_g14 g14 vss {cwire}
-cw_p14m p14m vss {cwire}
-cw_g15 g15 vss {cwire}
-cw_p15m p15m vss {cwire}
-cw_s15h s15h vss {cwire}
+cw_g g vss {cwire}
 .ends
 
 .subckt tx_replica_dn out a t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss ohms=260
 rser out m {ohms*rscale} ; tx_drv_slice's 250 ohm and the slice's 10 ohm share of tx_pad's metal, less or more the half step that tx_replica sets
-* base, on for every code: 15.5 fins, as tx_drv_slice
-nbn g0 a vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-nbp g0 a vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-nb m g0 vss vss nmos_slvt l=21n nfin=15 asej={15*aj} adej={15*aj} psej={15*pj} pdej={15*pj}
-nbh1 m g0 bh vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-nbh2 bh g0 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 1, on from code 1: 1 fins, as tx_drv_slice
-np1n1 g1 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np1n2 g1 t1 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np1p1 g1 a p1m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np1p2 p1m t1 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns1 m g1 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 2, on from code 2: 1 fins, as tx_drv_slice
-np2n1 g2 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np2n2 g2 t2 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np2p1 g2 a p2m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np2p2 p2m t2 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns2 m g2 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 3, on from code 3: 1 fins, as tx_drv_slice
-np3n1 g3 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np3n2 g3 t3 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np3p1 g3 a p3m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np3p2 p3m t3 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns3 m g3 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 4, on from code 4: 1 fins, as tx_drv_slice
-np4n1 g4 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np4n2 g4 t4 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np4p1 g4 a p4m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np4p2 p4m t4 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns4 m g4 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 5, on from code 5: 1.5 fins, as tx_drv_slice
-np5n1 g5 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np5n2 g5 t5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np5p1 g5 a p5m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np5p2 p5m t5 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns5 m g5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns5h1 m g5 s5h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns5h2 s5h g5 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 6, on from code 6: 1.5 fins, as tx_drv_slice
-np6n1 g6 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np6n2 g6 t6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np6p1 g6 a p6m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np6p2 p6m t6 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns6 m g6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns6h1 m g6 s6h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns6h2 s6h g6 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 7, on from code 7: 1.5 fins, as tx_drv_slice
-np7n1 g7 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np7n2 g7 t7 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np7p1 g7 a p7m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np7p2 p7m t7 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns7 m g7 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns7h1 m g7 s7h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns7h2 s7h g7 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 8, on from code 8: 2 fins, as tx_drv_slice
-np8n1 g8 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np8n2 g8 t8 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np8p1 g8 a p8m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np8p2 p8m t8 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns8 m g8 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* segment 9, on from code 9: 1.5 fins, as tx_drv_slice
-np9n1 g9 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np9n2 g9 t9 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np9p1 g9 a p9m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np9p2 p9m t9 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns9 m g9 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns9h1 m g9 s9h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns9h2 s9h g9 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 10, on from code 10: 1.5 fins, as tx_drv_slice
-np10n1 g10 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np10n2 g10 t10 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np10p1 g10 a p10m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np10p2 p10m t10 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns10 m g10 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns10h1 m g10 s10h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns10h2 s10h g10 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 11, on from code 11: 2 fins, as tx_drv_slice
-np11n1 g11 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np11n2 g11 t11 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np11p1 g11 a p11m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np11p2 p11m t11 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns11 m g11 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* segment 12, on from code 12: 2 fins, as tx_drv_slice
-np12n1 g12 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np12n2 g12 t12 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np12p1 g12 a p12m vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np12p2 p12m t12 vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns12 m g12 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-* segment 13, on from code 13: 2.5 fins, as tx_drv_slice
-np13n1 g13 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np13n2 g13 t13 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np13p1 g13 a p13m vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np13p2 p13m t13 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns13 m g13 vss vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns13h1 m g13 s13h vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-ns13h2 s13h g13 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-* segment 14, on from code 14: 4 fins, as tx_drv_slice
-np14n1 g14 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np14n2 g14 t14 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np14p1 g14 a p14m vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np14p2 p14m t14 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns14 m g14 vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
-* segment 15, on from code 15: 5 fins, as tx_drv_slice
-np15n1 g15 a vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np15n2 g15 t15 vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-np15p1 g15 a p15m vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-np15p2 p15m t15 vdd vdd pmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj}
-ns15 m g15 vss vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj}
+* enable inverter: a static level, 4 fins settle the switch's gate within a nanosecond
+nen g a vss vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+nep g a vdd vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
+* the slice's pull-down leg, device for device: data switch, then the code bank (tx_drv_slice)
+nswd xd g vss vss nmos_slvt l=21n nfin=90 asej={90*aj} adej={90*aj} psej={90*pj} pdej={90*pj} ; as tx_drv_slice's nswd
+nbd0 m vdd xd vss nmos_slvt l=21n nfin=17 asej={17*aj} adej={17*aj} psej={17*pj} pdej={17*pj} ; as tx_drv_slice's nbd0
+nbd1 m t1 xd vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as tx_drv_slice's nbd1: 18 fins from code 1
+nbd2 m t2 xd vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as tx_drv_slice's nbd2: 19 fins from code 2
+nbd3 m t3 xd vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj} ; as tx_drv_slice's nbd3: 20 fins from code 3
+nbd4 m t4 xd vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as tx_drv_slice's nbd4: 22 fins from code 4
+nbd5 m t5 xd vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as tx_drv_slice's nbd5: 24 fins from code 5
+nbd6 m t6 xd vss nmos_slvt l=21n nfin=2 asej={2*aj} adej={2*aj} psej={2*pj} pdej={2*pj} ; as tx_drv_slice's nbd6: 26 fins from code 6
+nbd7 m t7 xd vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as tx_drv_slice's nbd7: 29 fins from code 7
+nbd8 m t8 xd vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as tx_drv_slice's nbd8: 32 fins from code 8
+nbd9 m t9 xd vss nmos_slvt l=21n nfin=3 asej={3*aj} adej={3*aj} psej={3*pj} pdej={3*pj} ; as tx_drv_slice's nbd9: 35 fins from code 9
+nbd10 m t10 xd vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; as tx_drv_slice's nbd10: 39 fins from code 10
+nbd11 m t11 xd vss nmos_slvt l=21n nfin=5 asej={5*aj} adej={5*aj} psej={5*pj} pdej={5*pj} ; as tx_drv_slice's nbd11: 44 fins from code 11
+nbd12 m t12 xd vss nmos_slvt l=21n nfin=6 asej={6*aj} adej={6*aj} psej={6*pj} pdej={6*pj} ; as tx_drv_slice's nbd12: 50 fins from code 12
+nbd13 m t13 xd vss nmos_slvt l=21n nfin=9 asej={9*aj} adej={9*aj} psej={9*pj} pdej={9*pj} ; as tx_drv_slice's nbd13: 59 fins from code 13
+nbd14 m t14 xd vss nmos_slvt l=21n nfin=10 asej={10*aj} adej={10*aj} psej={10*pj} pdej={10*pj} ; as tx_drv_slice's nbd14: 69 fins from code 14
+nbd15 m t15 xd vss nmos_slvt l=21n nfin=12 asej={12*aj} adej={12*aj} psej={12*pj} pdej={12*pj} ; as tx_drv_slice's nbd15: 81 fins from code 15
+cw_xd xd vss {cwire}
 cw_m m vss {cwire}
-cw_g0 g0 vss {cwire}
-cw_g1 g1 vss {cwire}
-cw_p1m p1m vss {cwire}
-cw_g2 g2 vss {cwire}
-cw_p2m p2m vss {cwire}
-cw_g3 g3 vss {cwire}
-cw_p3m p3m vss {cwire}
-cw_g4 g4 vss {cwire}
-cw_p4m p4m vss {cwire}
-cw_g5 g5 vss {cwire}
-cw_p5m p5m vss {cwire}
-cw_s5h s5h vss {cwire}
-cw_g6 g6 vss {cwire}
-cw_p6m p6m vss {cwire}
-cw_s6h s6h vss {cwire}
-cw_g7 g7 vss {cwire}
-cw_p7m p7m vss {cwire}
-cw_s7h s7h vss {cwire}
-cw_g8 g8 vss {cwire}
-cw_p8m p8m vss {cwire}
-cw_g9 g9 vss {cwire}
-cw_p9m p9m vss {cwire}
-cw_s9h s9h vss {cwire}
-cw_g10 g10 vss {cwire}
-cw_p10m p10m vss {cwire}
-cw_s10h s10h vss {cwire}
-cw_g11 g11 vss {cwire}
-cw_p11m p11m vss {cwire}
-cw_g12 g12 vss {cwire}
-cw_p12m p12m vss {cwire}
-cw_g13 g13 vss {cwire}
-cw_p13m p13m vss {cwire}
-cw_s13h s13h vss {cwire}
-cw_g14 g14 vss {cwire}
-cw_p14m p14m vss {cwire}
-cw_g15 g15 vss {cwire}
-cw_p15m p15m vss {cwire}
+cw_g g vss {cwire}
 .ends
 
 .subckt tx_replica_core rext u0 u1 u2 u3 d0 d1 d2 d3 en phase sense vtrip vdd vss
@@ -527,10 +276,10 @@ na1gn1 a1b en a1gm vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj
 na1gn2 a1gm phase vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 na1in a1 a1b vss vss nmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
 na1ip a1 a1b vdd vdd pmos_slvt l=21n nfin=1 asej={1*aj} adej={1*aj} psej={1*pj} pdej={1*pj}
-xup0 rext a0 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 vdd vss tx_replica_up ohms={260-22} ; phase 0 pull-up into rext
+xup0 rext a0 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 vdd vss tx_replica_up ohms={260-22} ; phase 0 pull-up into rext
 cpad rext vss {200f*cscale} $ rext's pad and esd, as tx_pad
-xup1 y a1 tu1 tu2 tu3 tu4 tu5 tu6 tu7 tu8 tu9 tu10 tu11 tu12 tu13 tu14 tu15 vdd vss tx_replica_up ohms={260+12} ; phase 1 pull-up copy
-xdn1 y a1b tdb1 tdb2 tdb3 tdb4 tdb5 tdb6 tdb7 tdb8 tdb9 tdb10 tdb11 tdb12 tdb13 tdb14 tdb15 vdd vss tx_replica_dn ohms=260 ; phase 1 pull-down, as the slice's
+xup1 y a1 tub1 tub2 tub3 tub4 tub5 tub6 tub7 tub8 tub9 tub10 tub11 tub12 tub13 tub14 tub15 vdd vss tx_replica_up ohms={260+12} ; phase 1 pull-up copy
+xdn1 y a1b td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15 vdd vss tx_replica_dn ohms=260 ; phase 1 pull-down, as the slice's
 * sense mux: pass gates on static phase lines, no dc current, so no drop
 nsn0 sense phb rext vss nmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj} ; 4 fins: settles the comparator input's 50 fF of preamp gate and wire within a nanosecond
 nsp0 sense phase rext vdd pmos_slvt l=21n nfin=4 asej={4*aj} adej={4*aj} psej={4*pj} pdej={4*pj}
@@ -554,36 +303,36 @@ cw_a1gm a1gm vss {cwire}
 cw_y y vss {cwire}
 cw_vtop vtop vss {cwire}
 cw_vbot vbot vss {cwire}
-cw_tu1 tu1 vss {cwire}
-cw_tu2 tu2 vss {cwire}
-cw_tu3 tu3 vss {cwire}
-cw_tu4 tu4 vss {cwire}
-cw_tu5 tu5 vss {cwire}
-cw_tu6 tu6 vss {cwire}
-cw_tu7 tu7 vss {cwire}
-cw_tu8 tu8 vss {cwire}
-cw_tu9 tu9 vss {cwire}
-cw_tu10 tu10 vss {cwire}
-cw_tu11 tu11 vss {cwire}
-cw_tu12 tu12 vss {cwire}
-cw_tu13 tu13 vss {cwire}
-cw_tu14 tu14 vss {cwire}
-cw_tu15 tu15 vss {cwire}
-cw_tdb1 tdb1 vss {cwire}
-cw_tdb2 tdb2 vss {cwire}
-cw_tdb3 tdb3 vss {cwire}
-cw_tdb4 tdb4 vss {cwire}
-cw_tdb5 tdb5 vss {cwire}
-cw_tdb6 tdb6 vss {cwire}
-cw_tdb7 tdb7 vss {cwire}
-cw_tdb8 tdb8 vss {cwire}
-cw_tdb9 tdb9 vss {cwire}
-cw_tdb10 tdb10 vss {cwire}
-cw_tdb11 tdb11 vss {cwire}
-cw_tdb12 tdb12 vss {cwire}
-cw_tdb13 tdb13 vss {cwire}
-cw_tdb14 tdb14 vss {cwire}
-cw_tdb15 tdb15 vss {cwire}
+cw_tub1 tub1 vss {cwire}
+cw_tub2 tub2 vss {cwire}
+cw_tub3 tub3 vss {cwire}
+cw_tub4 tub4 vss {cwire}
+cw_tub5 tub5 vss {cwire}
+cw_tub6 tub6 vss {cwire}
+cw_tub7 tub7 vss {cwire}
+cw_tub8 tub8 vss {cwire}
+cw_tub9 tub9 vss {cwire}
+cw_tub10 tub10 vss {cwire}
+cw_tub11 tub11 vss {cwire}
+cw_tub12 tub12 vss {cwire}
+cw_tub13 tub13 vss {cwire}
+cw_tub14 tub14 vss {cwire}
+cw_tub15 tub15 vss {cwire}
+cw_td1 td1 vss {cwire}
+cw_td2 td2 vss {cwire}
+cw_td3 td3 vss {cwire}
+cw_td4 td4 vss {cwire}
+cw_td5 td5 vss {cwire}
+cw_td6 td6 vss {cwire}
+cw_td7 td7 vss {cwire}
+cw_td8 td8 vss {cwire}
+cw_td9 td9 vss {cwire}
+cw_td10 td10 vss {cwire}
+cw_td11 td11 vss {cwire}
+cw_td12 td12 vss {cwire}
+cw_td13 td13 vss {cwire}
+cw_td14 td14 vss {cwire}
+cw_td15 td15 vss {cwire}
 .ends
 
 .subckt tx_replica_out c phase cmp vdd vss
