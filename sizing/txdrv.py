@@ -119,10 +119,15 @@ PAD_SHARE_OHMS = 10.0
 CASES = [("ff", 0.8), ("ff", 1.2), ("tt", 1.0), ("ss", 0.8), ("ss", 1.2)]
 # the comparator's +-5 mV moves the pull-up's trip by -+4 x 5 mV / vdd: the codes cover it
 OFFSET_SHARE = 4 * 5e-3 / 0.665
-# fins come in half-fin units: a half fin is two 1-fin devices in series
-UNIT = 0.5
+# the bank's fins come in whole fins: its static gates need no pre-driver, so a segment is one
+# device, and whole fins keep the step within about 5.6 %
+UNIT = 1.0
 CODES = 16
 DEVICES = {"up": "pmos_slvt", "dn": "nmos_slvt"}
+# each leg's data switch, at its rail in series with the bank: 57 ohm at tt a side (6.8k and 5.1k
+# ohm x fin at 50 mV), a tenth of the leg, so the bank's sources stay near the rail; larger
+# switches narrow the bank's range (5.1 : 1 for the pull-up here) but load the pre-driver more
+SWITCH_FINS = {"pmos_slvt": 120, "nmos_slvt": 90}
 
 
 VDD = {}
@@ -135,22 +140,28 @@ def chord(tables, corner_name, model, vds):
     return float(np.interp(vds * 1000, xs, ys))
 
 
+def device_vds(tables, corner_name, model, fins, current):
+    """Drain voltage of fins of model at full gate drive carrying current (A)."""
+    return brentq(lambda v: v - current * chord(tables, corner_name, model, v) / fins, 1e-12, 50.0)
+
+
 def leg_ohms(tables, corner_name, model, fins, rscale):
     """The leg's chord resistance with vdd/2 across it (the replica's trip): series resistance
-    x rscale, then fins of model at full gate drive."""
+    x rscale, the data switch (SWITCH_FINS) and the bank's fins of model, all at full gate drive."""
     vleg = VDD[corner_name] / 2
     series = (SERIES_OHMS + PAD_SHARE_OHMS) * rscale
+    switch = SWITCH_FINS[model]
 
     def residue(current):
-        vds = vleg - current * series
-        return vds - current * chord(tables, corner_name, model, vds) / fins
+        return (current * series + device_vds(tables, corner_name, model, switch, current)
+                + device_vds(tables, corner_name, model, fins, current) - vleg)
 
     current = brentq(residue, 1e-9, vleg / series * (1 - 1e-9))
     return vleg / current
 
 
 def fins_for(tables, corner_name, model, rscale, ohms):
-    return brentq(lambda g: leg_ohms(tables, corner_name, model, g, rscale) - ohms, 1.0, 1000.0)
+    return brentq(lambda g: leg_ohms(tables, corner_name, model, g, rscale) - ohms, 1.0, 5000.0)
 
 
 def sequence(tables, model, step):
@@ -167,8 +178,8 @@ def sequence(tables, model, step):
                      for c, r in CASES
                      if leg_ohms(tables, c, model, new, r) > 0.85 * LEG_OHMS
                      and leg_ohms(tables, c, model, now, r) < 1.15 * LEG_OHMS]
-            # where no case lands, the device's share of the leg (0.4 or more) bounds the step
-            if any(s > step for s in steps) or new / now - 1 > step / 0.4:
+            # where no case lands, the bank's share of the leg (0.3 or more) bounds the step
+            if any(s > step for s in steps) or new / now - 1 > step / 0.3:
                 break
             k += 1
         fins.append(now + k * UNIT)
@@ -203,6 +214,7 @@ def print_segments():
     for leg, found in segments(tables).items():
         fins = found["fins"]
         print(f"# {leg}: {found['model']}, series {SERIES_OHMS:g} + {PAD_SHARE_OHMS:g} ohm x rscale, "
+              f"switch {SWITCH_FINS[found['model']]} fins, "
               f"largest leg step {found['step'] * 100:.2f} % where a calibration can land")
         print(f"{leg}_fins = " + " ".join(f"{g:g}" for g in fins))
         print(f"{leg}_segments = " + " ".join(f"{b - a:g}" for a, b in zip(fins, fins[1:])))
