@@ -8,7 +8,7 @@
 * code-selected devices whose gates sit on static code lines; then 250 ohm x rscale (shared by both
 * legs, on the pad side). The code does not gate the data: a data edge moves two gates a slice, not
 * a pre-driver and a leg device a segment, so the netlist carries about a third of the devices of
-* the segment-gated driver it replaces (1604 against 4712).
+* the segment-gated driver it replaces (1672 against 4712).
 * sizing/txdrv.py (tables/txdrv_CORNER.csv) gives slvt's triode resistance per fin at full drive:
 * pmos 6.8k / 7.9k / 10.4k ohm x fins at vds 50 / 175 / 350 mV at tt, 10.0k / 11.7k / 15.5k at ss,
 * 5.2k / 5.8k / 7.5k at ff; nmos 5.1k / 6.1k / 8.4k, 6.9k / 8.3k / 11.7k, 4.1k / 4.8k / 6.3k.
