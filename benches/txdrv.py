@@ -17,12 +17,23 @@ each pad into 50 ohm to vdd/2 (txp high, txn low: the pull-up of one side and th
 other conducting), tx_pad's metal included: its incremental resistance, what a reflected wave
 sees. A failed or timed-out search exits non-zero after the figures.
 
-Runs of be12291's circuits (schematic), codes as pull-up / pull-down, nominal comparator:
+Runs of fdf8f61's circuits (schematic; each leg a data switch and a bank of code devices on static
+gates), codes as pull-up / pull-down, impedance over the three comparators: tt 7 / 8, 49.37 to
+52.50 ohm, 11.44 dB, 123.6 CPU-s; ss 14 / 13, 50.40 to 52.54 ohm, 10.82 dB, 103.2 CPU-s; ff 2 / 3,
+47.50 to 49.67 ohm, 11.86 dB, 89.9 CPU-s. The segment-gated driver before it (be12291's circuits):
 tt 7 / 7, 47.96 to 50.52 ohm, 11.69 dB, 134.9 CPU-s; ss 14 / 14, 49.99 to 53.05 ohm, 11.15 dB,
 140.7 CPU-s; ff 2 / 2, 48.09 to 50.60 ohm, 12.46 dB, 131.5 CPU-s; crossings (d) 10 / 10, 47.46 to
-49.86 ohm, 12.31 dB, 130.9 CPU-s; (e) 6 / 6, 50.52 to 52.67 ohm, 11.10 dB, 163.2 CPU-s. The
-pull-down search with its sign swapped ends at its default code with dn_failed: at tx_regs'
-reset default 8 that reads 47.96 ohm at tt (inside the row), 62.14 at ss and 37.93 at ff.
+49.86 ohm, 12.31 dB, 130.9 CPU-s; (e) 6 / 6, 50.52 to 52.67 ohm, 11.10 dB, 163.2 CPU-s; its
+pull-down search with the sign swapped ended at its default code with dn_failed (at tx_regs' reset
+default 8: 47.96 ohm at tt, 62.14 at ss, 37.93 at ff; not rerun on the new driver).
+
+    python3 benches/txdrv.py --transient [--corner tt] [--netlist FILE]
+
+runs only the PRBS7 transient (TRAN_BITS bits at 16 Gb/s, step TRAN_STEP, codes 8 / 8) of tx_drv
+and tx_pad and prints its CPU a simulated ns, the pads' differential swing and the delay from mp
+and mn's crossing to the pads'. At tt (schematic), the same deck: fdf8f61's driver 39.5 CPU-s a
+simulated ns (162.0 CPU-s for 4.1 ns), 0.724 Vppd, 35.5 ps; the segment-gated driver (be12291's
+tx_drv.sp through --netlist) 94.3 CPU-s a ns (386.8 CPU-s), 0.730 Vppd, 31.3 ps.
 """
 import argparse
 import pathlib
