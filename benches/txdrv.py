@@ -20,7 +20,8 @@ sees. A failed or timed-out search exits non-zero after the figures.
 Runs of fdf8f61's circuits (schematic; each leg a data switch and a bank of code devices on static
 gates), codes as pull-up / pull-down, impedance over the three comparators: tt 7 / 8, 49.37 to
 52.50 ohm, 11.44 dB, 123.6 CPU-s; ss 14 / 13, 50.40 to 52.54 ohm, 10.82 dB, 103.2 CPU-s; ff 2 / 3,
-47.50 to 49.67 ohm, 11.86 dB, 89.9 CPU-s. The segment-gated driver before it (be12291's circuits):
+47.50 to 49.67 ohm, 11.86 dB, 89.9 CPU-s; crossings (d) 10 / 10, 47.48 to 49.99 ohm, 11.71 dB,
+85.0 CPU-s; (e) 6 / 7, 50.34 to 52.86 ohm, 10.91 dB, 105.3 CPU-s. The segment-gated driver before it (be12291's circuits):
 tt 7 / 7, 47.96 to 50.52 ohm, 11.69 dB, 134.9 CPU-s; ss 14 / 14, 49.99 to 53.05 ohm, 11.15 dB,
 140.7 CPU-s; ff 2 / 2, 48.09 to 50.60 ohm, 12.46 dB, 131.5 CPU-s; crossings (d) 10 / 10, 47.46 to
 49.86 ohm, 12.31 dB, 130.9 CPU-s; (e) 6 / 6, 50.52 to 52.67 ohm, 11.10 dB, 163.2 CPU-s; its
