@@ -12,8 +12,9 @@
 * sizing/txdrv.py (tables/txdrv_CORNER.csv) gives slvt's triode resistance per fin at full drive:
 * pmos 6.8k / 7.9k / 10.4k ohm x fins at vds 50 / 175 / 350 mV at tt, 10.0k / 11.7k / 15.5k at ss,
 * 5.2k / 5.8k / 7.5k at ff; nmos 5.1k / 6.1k / 8.4k, 6.9k / 8.3k / 11.7k, 4.1k / 4.8k / 6.3k.
-* Switches of 120 pmos and 90 nmos fins (57 ohm each at tt, 84 / 77 at ss, 43 / 46 at ff) take 40 mV
-* of the leg's 0.35 V at the replica's trip: the bank's sources stay within 50 mV of the rail, so
+* Switches of 120 pmos and 90 nmos fins (57 ohm each at tt, 84 / 77 at ss, 43 / 46 at ff) take 38 (tt)
+* to 56 mV (ss) of the leg's 0.33 to 0.37 V at the replica's trip: the bank's sources stay that
+* close to the rail, so
 * its static gates keep nearly full drive (the stack's headroom at ss's 0.665 V). With them, a leg of
 * 500 ohm at vdd/2, rscale 0.8 to 1.2 and the comparator's -+5 mV needs 22.6 to 115 pmos fins of
 * bank and 18.7 to 74 nmos fins (sizing/txdrv.py --segments).
@@ -29,8 +30,19 @@
 * pre-driver inverter -> both data switches. Every pin of mn, ep, lp (side p) and mp, en, ln (side n)
 * drives a 12-fin pmos and a 12-fin nmos gate in each of the ten slices of its side: 240 fins,
 * about 16 fF at tt, plus wire (as the segment-gated driver: tx_mux2's sizes hold).
+* Delay, mp and mn's crossing to the pads' (benches/txdrv.py --transient at tt, codes 8 / 8, every
+* slice on main, PRBS7, each pad into 50 ohm to vdd/2; schematic): 35.5 ps, 36.4 with mp rising and
+* 34.5 falling; the segment-gated driver on the same deck 31.3 ps (30.4 to 32.3). That deck costs
+* 39.5 CPU-s a simulated ns against the segment-gated driver's 94.3. In tx_slice (benches/txser.py
+* at tt, codes 7 / 8, schematic): 0 errors in 128 PRBS7 bits, 0.706 Vppd, 0.105 UI pp of jitter,
+* 0.332 pJ/bit, 0.415 with FFE, 395 CPU-s (the segment-gated driver at codes 8 / 8: 0.725 Vppd,
+* 0.108 UI, 0.292 and 0.388 pJ/bit, 1030 CPU-s); the switches' 210 fins of gate a slice cost the
+* 0.04 pJ/bit.
 * Capacitance at the pad: only the series resistors' nodes; each slice's switches and banks sit
-* behind 250 ohm.
+* behind 250 ohm, but more diffusion than the segment-gated legs (the bank's and the switch's both
+* hang on m): benches/txdrv.py reads 24 fF a side at tt, 18.7 at ss, 32.9 at ff, 38.0 at (d), 15.5
+* at (e) beside tx_pad's 200 fF x cscale (the segment-gated driver: 13, 9.7, 19, 21, 9.2); the
+* return loss stays at 10.82 dB or more to 8 GHz.
 * Control pins: static CMOS levels; u and d decode once here, shared by all twenty slices: the
 * pull-up banks take the complement lines tub(k) (low: in), the pull-down banks t(k) (high: in).
 .subckt tx_drv_ge c0 c1 c2 c3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vss

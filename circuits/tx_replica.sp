@@ -7,7 +7,7 @@
 *   the pad node rext is sensed apart from the current path (no current in the sense line).
 * phase 1: a copy of the pull-up at code u, 12 ohm x rscale above the slice's, against the pull-down
 *   at code d; their joint node y is sensed.
-* 12 ohm is half a code step (the steps are 3 to 5.4 % of the leg where a calibration lands,
+* 12 ohm is about half a code step (the steps are up to 5.6 % of the leg where a calibration lands,
 * sizing/txdrv.py --segments): tx_cal ends on the weakest code that reads 1, so each leg lands
 * within half a step either side of its target rather than up to a whole step strong. The pull-up
 * has 10 ohm more: the replica reads the leg's chord with vdd/2 across it, and tx_drv's side at
