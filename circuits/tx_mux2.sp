@@ -10,24 +10,30 @@ nian ab a vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} 
 niap ab a vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
 nibn bb b vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
 nibp bb b vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
-* x = not a (ck8p high), not b (ck8n high); the clock devices sit next to x
-nxap1 xap a vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; ns fins: two in series drive the output inverter at about fo4
-nxap2 x ck8n xap vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8n is low
-nxan2 x ck8p xan vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8p is high
-nxan1 xan a vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
-nxbp1 xbp b vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
-nxbp2 x ck8p xbp vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8p is low
-nxbn2 x ck8n xbn vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8n is high
-nxbn1 xbn b vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+* x = not a (ck8p high), not b (ck8n high). The data devices sit next to x and the clock devices
+* on the rails: with the clock devices next to x, the open stack's off data device left its inner
+* node where that stack's window two UIs before had put it, and x shared that charge; x's crossing
+* after a lone bit came 3 ps early at tt (benches: tx_slice without the driver, its tap pins on
+* tx_drv's select-stage gates; 0.057 UI pp across y and x). Data next to x, an inner node is
+* either cut off from x or held at x's own previous level: 0.009 UI pp across y and x, the
+* crossing 5 ps later (the same run)
+nxap1 x a xap vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; ns fins: two in series drive the output inverter at about fo4
+nxap2 xap ck8n vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; clock at the rail: on while ck8n is low
+nxan2 xan ck8p vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8p is high
+nxan1 x a xan vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+nxbp1 x b xbp vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+nxbp2 xbp ck8p vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8p is low
+nxbn2 xbn ck8n vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8n is high
+nxbn1 x b xbn vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
 * y = not ab, not bb: the complement mux
-nyap1 yap ab vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
-nyap2 y ck8n yap vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap2
-nyan2 y ck8p yan vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxan2
-nyan1 yan ab vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
-nybp1 ybp bb vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
-nybp2 y ck8p ybp vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxbp2
-nybn2 y ck8n ybn vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxbn2
-nybn1 ybn bb vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+nyap1 y ab yap vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+nyap2 yap ck8n vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap2
+nyan2 yan ck8p vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxan2
+nyan1 y ab yan vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+nybp1 y bb ybp vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
+nybp2 ybp ck8p vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxbp2
+nybn2 ybn ck8n vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxbn2
+nybn1 y bb ybn vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; as nxap1
 * keepers: hold x and y opposite between the clock phases and turn them together
 nkxn y x vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; 1 fin: a quarter or less of the clocked stack's drive
 nkxp y x vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nkxn
