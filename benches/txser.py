@@ -13,6 +13,12 @@ for one PRBS7 period (eye, jitter, bits, energy over whole words), then the sele
 pre -0.2 and post -0.3 (2 and 3 of the 10 slices) for a word's energy with FFE. The pads see
 100 ohm across them; ck2 drives a 2-fin inverter, the logic's clock pin.
 
+With --taps the deck is tx_slice without its driver and pads (the clocks cell), each tap pin on
+a stand-in of tx_drv's select-stage inputs (ten slices' 12-fin pmos and nmos gates as one 120-fin
+two-stack, enables on, into the ten slices' pre-driver gates), for one PRBS7 period: the main tap
+mux's nodes' delays after ck8p's last edge, split by the level two UIs before, and the spread of
+the crossings of y - x, mp - mn and the select stage's outputs (about 90 CPU-s a corner, step 3 ps).
+
 Until the driver helper's tx_drv and tx_pad are in circuits/, the deck holds a stand-in of each
 and prints standin = ...: ten 500 ohm slices a side (a 1-fin inverter input on every tap pin for
 each slice, a three-inverter pre-driver, a pmos/nmos leg in series with 250 ohm), five on main,
@@ -363,6 +369,75 @@ def figures(folder, corner, up=8, dn=8):
     return out
 
 
+TAP_NODES = ["xslice.ck8p", "xslice.xmain.x", "xslice.xmain.y", "xslice.mp", "xslice.mn",
+             "xslice.dmp", "xslice.dmn"]
+
+
+def tap_load(pin):
+    """A stand-in of tx_drv's select stage on a tap pin, inside the slice: ten slices' 12-fin
+    gates as one 120-fin two-stack (enables on), into the ten slices' 88 fins of pre-driver."""
+    return [f"nlp1_{pin} lpm_{pin} vss vdd vdd pmos_slvt l=21n nfin=120",
+            f"nlp2_{pin} d{pin} {pin} lpm_{pin} vdd pmos_slvt l=21n nfin=120",
+            f"nln2_{pin} d{pin} {pin} lnm_{pin} vss nmos_slvt l=21n nfin=120",
+            f"nln1_{pin} lnm_{pin} vdd vss vss nmos_slvt l=21n nfin=120",
+            f"nlq_{pin} dd{pin} d{pin} vss vss nmos_slvt l=21n nfin=440",
+            f"nlqp_{pin} dd{pin} d{pin} vdd vdd pmos_slvt l=21n nfin=440",
+            f"cw_d{pin} d{pin} vss {{cwire}}"]
+
+
+def spread(t, v, level, start, stop):
+    """Peak-to-peak of v's crossings of level about their best-fit UI grid (s)."""
+    cross = measure.crossings(t, v, level)
+    cross = cross[(cross > start) & (cross < stop)]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * cross / UI))) / (2 * np.pi) * UI
+    resid = cross - phase - UI * np.round((cross - phase) / UI)
+    return float(np.ptp(resid - resid.mean()))
+
+
+def tap_figures(folder, corner):
+    """The main tap mux's pattern dependence without the driver (see the module's text)."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    c = spice.corner(corner)
+    vdd = c["vdd"]
+    cpu = spice.cpu_seconds()
+    first = ck2_rise(folder, c, 8, 8)
+    start = first + LATENCY
+    stop = start + (prbs.PERIOD + 1) * UI
+    tstop = stop + 0.1e-9
+    nbytes = int(np.ceil((tstop - first) / BYTE)) + 1
+    bits = prbs.prbs7(8 * nbytes)
+    times = first + BYTE * np.arange(nbytes)
+    text = deck(folder, c, 8, 8, times, bits, None, tstop, [f"v({n})" for n in TAP_NODES],
+                STEP, clocks_only=True)
+    load = [line for pin in ("mp", "mn", "ep", "en", "lp", "ln") for line in tap_load(pin)]
+    i = text.index(".subckt tx_slice_clocks")
+    j = text.index(".ends", i)
+    text = text[:j] + "\n".join(load) + "\n" + text[j:]
+    spice.run(text, "taps", folder, tstop=tstop, data="tx.dat")
+    d = spice.read_data(folder / "tx.dat", columns=1 + len(TAP_NODES))
+    t = d[:, 0]
+    w = {n.split(".")[-1]: d[:, k + 1] for k, n in enumerate(TAP_NODES)}
+    edges = measure.crossings(t, w["ck8p"], vdd / 2)
+    out = {}
+    for node in ("x", "mp", "dmp"):
+        v = w[node]
+        cross = measure.crossings(t, v, vdd / 2)
+        cross = cross[(cross > start) & (cross < stop)]
+        delay = np.array([x - edges[edges < x - 2e-12][-1] for x in cross])
+        after = np.interp(cross + 5e-12, t, v) > vdd / 2
+        before2 = np.interp(cross - 2 * UI + 5e-12, t, v) > vdd / 2
+        out[f"{node}_delay_ps"] = float(delay.mean()) * 1e12
+        out[f"{node}_delay_pp_ps"] = float(np.ptp(delay)) * 1e12
+        # a lone bit before the crossing (its level two UIs back is the new one) less the rest
+        out[f"{node}_lone_bit_ps"] = float(delay[after == before2].mean()
+                                           - delay[after != before2].mean()) * 1e12
+    for name, p, n in (("y_x", "y", "x"), ("mp_mn", "mp", "mn"), ("select", "dmn", "dmp")):
+        out[f"{name}_jitter_ui"] = spread(t, w[p] - w[n], 0.0, start, stop) / UI
+    out["cpu_s"] = spice.cpu_seconds() - cpu
+    return out
+
+
 def plot_eye(folder, result, name, path):
     """The pads' differential eye over two UIs from this run's waveform (eye.npy)."""
     import matplotlib
@@ -390,9 +465,15 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--up", type=int, default=8)
     parser.add_argument("--dn", type=int, default=8)
+    parser.add_argument("--taps", action="store_true",
+                        help="the tap muxes without the driver (see the module's text)")
     parser.add_argument("--plot", help="write the pads' eye over the PRBS7 period to this PNG")
     args = parser.parse_args()
     name = args.corner or spice.corner()["name"]
+    if args.taps:
+        for key, value in tap_figures(spice.workdir("txtaps", name), args.corner).items():
+            print(f"{key} = {value:.6g}")
+        return
     result = figures(spice.workdir("txser", name), args.corner, args.up, args.dn)
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

@@ -11,12 +11,11 @@ niap ab a vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} 
 nibn bb b vss vss nmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
 nibp bb b vdd vdd pmos_lvt l=21n nfin=1 asej={aj} adej={aj} psej={pj} pdej={pj} ; as nian
 * x = not a (ck8p high), not b (ck8n high). The data devices sit next to x and the clock devices
-* on the rails: with the clock devices next to x, the open stack's off data device left its inner
-* node where that stack's window two UIs before had put it, and x shared that charge; x's crossing
-* after a lone bit came 3 ps early at tt (benches: tx_slice without the driver, its tap pins on
-* tx_drv's select-stage gates; 0.057 UI pp across y and x). Data next to x, an inner node is
-* either cut off from x or held at x's own previous level: 0.009 UI pp across y and x, the
-* crossing 5 ps later (the same run)
+* on the rails. With the clock devices next to x, the open stack's off data device left its inner
+* node where that stack's window two UIs before had put it, and x shared that charge: x crossed
+* 3.0 ps early after a lone bit, 0.057 UI pp across y and x (benches/txser.py --taps, tt,
+* schematic). Data next to x, an inner node is either cut off from x or held at x's own last
+* level: +0.2 ps, 0.009 UI pp at tt, 0.011 at ss; mp 5 ps later after ck8p (29.4 to 34.8 ps at tt)
 nxap1 x a xap vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; ns fins: two in series drive the output inverter at about fo4
 nxap2 xap ck8n vdd vdd pmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; clock at the rail: on while ck8n is low
 nxan2 xan ck8p vss vss nmos_lvt l=21n nfin={ns} asej={ns*aj} adej={ns*aj} psej={ns*pj} pdej={ns*pj} ; on while ck8p is high
