@@ -5,10 +5,13 @@
 * sync chain (as rx_slice's div_rst); b0..b7: the byte, launched by the logic on ck2's rise, b0
 * sent first; ck2 (out): 2 ghz; s0..s19: tap select, slice k from s(2k+1)s(2k); u0..u3, d0..d3:
 * pull-up and pull-down codes; padp padn: the pads
-* benches/txser.py (schematic, codes 8/8, main tap, 128 PRBS7 bits, 0 errors at tt, ss and ff):
-* 0.725 / 0.596 / 0.849 Vppd, 0.108 / 0.189 / 0.073 UI pp, 0.292 / 0.229 / 0.373 pJ/bit (0.388 /
-* 0.281 / 0.530 at pre -0.2, post -0.3). The jitter is pattern-borne: a crossing after a single bit
-* comes 5 to 6 ps (tt) early, and mp already moves 26.9 to 31.7 ps after ck8p with the data (open)
+* benches/txser.py (schematic, main tap, 128 PRBS7 bits, 0 errors at each corner), at the
+* transmitter bench's calibrated codes tt 7/7, ss 14/14, ff 2/2: 0.710 / 0.668 / 0.768 Vppd,
+* jitter 0.055 / 0.116 / 0.035 UI pp, 0.286 / 0.274 / 0.330 pJ/bit (0.373 / 0.352 / 0.431 at pre
+* -0.2, post -0.3); 1027 / 2515 / 1177 CPU-s. tt at 7/7 with the previous tx_mux2: 0.107 UI.
+* ss's jitter is over its 0.1 UI (open): the pads cross 4.9 ps early after a lone bit at ss
+* (2.2 ps at tt, 1.3 at ff), while the tap muxes' own lone-bit shift is 0.3 ps (benches/txser.py
+* --taps): the rest comes after mp, in the driver
 
 * 8 ghz: clk_buf always on (its rst at vss), its cmos pair buffered for the 8 ghz stages
 xbuf cip cin vss bp bn vdd vss clk_buf
