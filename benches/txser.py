@@ -56,6 +56,9 @@ FFE_WORDS = 1
 # largest time step: with 3 ps the zero crossings sit 1.03 to 1.13 ps later than with 0.5 ps in
 # a 4 ns tt run, at a third of the CPU; 5 ps took the tt jitter from 0.055 to 0.070 UI. The
 # clocks run reads ck2's phase alone, to within 3 ps of the data run's (checked there)
+# With .options reltol=3e-3 a tt run (codes 7/7) took 909 against 1018 CPU-s with the same
+# jitter, swing and energy to 6 digits; not taken, as no 0.5 ps reference was run against it.
+# The driver and pads are about nine tenths of the CPU (--taps: 87 CPU-s for 10 ns without them)
 STEP = 3e-12
 CLOCK_STEP = 5e-12
 CELLS = ["clk_buf", "div_latch", "clk_div2", "tx_ck2cmos", "tx_mux2", "tx_ser", "tx_slice"]

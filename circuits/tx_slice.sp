@@ -11,7 +11,9 @@
 * -0.2, post -0.3); 1027 / 2515 / 1177 CPU-s. tt at 7/7 with the previous tx_mux2: 0.107 UI.
 * ss's jitter is over its 0.1 UI (open): the pads cross 4.9 ps early after a lone bit at ss
 * (2.2 ps at tt, 1.3 at ff), while the tap muxes' own lone-bit shift is 0.3 ps (benches/txser.py
-* --taps): the rest comes after mp, in the driver
+* --taps): the rest comes after mp. A tt run at 7/7 with reltol 3e-3 and the driver's nodes saved
+* (same jitter to 6 digits): mp - mn 0.55 ps pp, a lone bit -0.14 ps; tx_drv's select-stage
+* output d (slice 0 a side) 3.3 ps pp, -1.9 ps; the pads -2.2 ps: the driver's select stage
 
 * 8 ghz: clk_buf always on (its rst at vss), its cmos pair buffered for the 8 ghz stages
 xbuf cip cin vss bp bn vdd vss clk_buf
