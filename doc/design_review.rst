@@ -412,15 +412,15 @@ transmitter, 11.5 the CI budget).
        bench at every corner; a bench-by-bench CPU table.
      - open: the block runs are 564 to 603 CPU-s a corner, made once a corner, and README.md has
        the CPU table, but CI took 3.92 CPU-hours (R37); the transmitter's own bench is in CI at
-       every corner; the link is not in CI: on the transistor transmitter it costs about 6000
-       CPU-s at tt (signoff/pending)
+       every corner; the link is not in CI: on the first transistor driver it cost about 6000
+       CPU-s at tt, and the present driver is 2.4 times faster (signoff/pending)
    * - R43
      - With FFE taps the SST's opposing slices conduct: 1.5 times the driver's power on random
        data.
      - medium
      - Budget the driver at the FFE setting the link uses and state the energy there.
-     - in part: the slice prints its energy at pre -0.2 and post -0.3, 0.388 pJ/bit at tt
-       against 0.292 with the main tap alone (outside CI); the link's FFE setting, pre -0.2,
+     - in part: the slice prints its energy at pre -0.2 and post -0.3, 0.373 pJ/bit at tt
+       against 0.286 with the main tap alone (the earlier driver, outside CI); the link's FFE setting, pre -0.2,
        prints its energy on the behavioural link
    * - R44
      - A bias that tracks its loads (I = dV/R) leaves (d) almost unchanged.

@@ -161,8 +161,9 @@ bench 8 GHz I -- clk_buf -- tx_ck2cmos (8 GHz CMOS) -------------------------+  
                    tx_ser: 8:4 on 2 GHz, 4:2 on 4 GHz, 8 GHz latch chain     |                |
                      main (ma mb), pre (ea eb, 1 UI early), post (la lb)     |                |
                    3 x tx_mux2 (CMOS 2:1 on both 8 GHz edges) -- mp/mn ep/en lp/ln             |
-                   tx_drv: 10 SST slices a side, 500 Ohm each (250 Ohm x rscale + PMOS/NMOS legs of
-                     15 thermometer segments), slice k on main/pre/post by s[2k+1:2k] -- tx_pad
+                   tx_drv: 10 SST slices a side, 500 Ohm each (250 Ohm x rscale + a data switch and
+                     a thermometer bank on static code gates a leg), slice k on main/pre/post by
+                     s[2k+1:2k] -- tx_pad
                      (200 fF) -- padp padn -- 100 nF (AC coupling, R40) -- board -- receiver
 tx_replica: one slice's pull-up against rext (500 Ohm), then its pull-down against a copy of the
             calibrated pull-up, read by the project's cal_cmp --> cmp --> tx_cal
@@ -177,18 +178,22 @@ transmitter's benches; only the first two rows are in CI so far (bench `tx`, eve
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| impedance a side after calibration, comparator offset 0 and +-5 mV | 45 to 55 Ohm | 47.96 to 50.52 | 49.99 to 53.05 | 48.09 to 50.60 | `python3 benches/txdrv.py --corner C`, the bench's code before its merge (tt by `signoff sim` too, the same figures) |
-| return loss at the pads, 100 MHz to 8 GHz | >= 10 dB | 11.69 | 11.15 | 12.46 | as above |
-| calibrated codes, pull-up / pull-down | | 7 / 7 | 14 / 14 | 2 / 2 | as above |
-| swing into 100 Ohm, main tap alone (codes 8/8) | >= 0.6 Vppd | 0.725 | 0.596 | 0.849 | `make txslice`, outside CI |
-| deterministic jitter at the pads, 128 PRBS7 bits | <= 0.1 UI pp | 0.108 | 0.189 | 0.073 | as above; unmet, signoff/pending |
-| energy, main tap alone; at pre -0.2, post -0.3 | <= 0.35 pJ/bit (tt) | 0.292; 0.388 | 0.229; 0.281 | 0.373; 0.530 | as above |
+| impedance a side after calibration, comparator offset 0 and +-5 mV | 45 to 55 Ohm | 49.37 to 52.50 | 50.40 to 52.54 | 47.50 to 49.67 | `signoff sim signoff/rx.toml tx --corner tt`, `python3 benches/tx.py --corner ss` and `ff` on the tree of 147b992 |
+| return loss at the pads, 100 MHz to 8 GHz | >= 10 dB | 11.44 | 10.82 | 11.86 | as above |
+| calibrated codes, pull-up / pull-down | | 7 / 8 | 14 / 13 | 2 / 3 | as above |
+| swing into 100 Ohm, main tap alone | >= 0.6 Vppd | 0.710 | 0.668 | 0.768 | `make txslice` at the calibrated codes of the earlier driver (7/7, 14/14, 2/2) with the present tx_mux2, outside CI |
+| deterministic jitter at the pads, 128 PRBS7 bits | <= 0.1 UI pp | 0.055 | 0.116 | 0.035 | as above; ss unmet, signoff/pending |
+| energy, main tap alone; at pre -0.2, post -0.3 | <= 0.35 pJ/bit (tt) | 0.286; 0.373 | 0.274; 0.352 | 0.330; 0.431 | as above |
 | link errors, behavioural SST and receiver on transistors | 0 of >= 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | `make link TX=behavioural`, outside CI |
 | link energy, receiver slice + behavioural transmitter | <= 1.0 pJ/bit (tt) | 0.733 | 0.620 | 0.947 | as above |
 
-The slice's transient and the link on the transistor transmitter are not in CI: tx_drv's 4712
-devices make the slice's transient about 1000 CPU-s a corner, and a link through it about 6000 at
-tt, which the two-core budget cannot take; signoff/pending holds these rows with their figures.
+The slice's transient and the link on the transistor transmitter are not in CI. The first driver,
+4712 devices with a gated pre-driver on every segment, made the slice's transient about 1000 CPU-s
+a corner and a link through it about 6000 at tt; the present one, 1672 devices, runs a transient
+2.4 times faster (39.5 against 94.3 CPU-s a simulated ns on the same deck), which is still more
+than the two-core budget takes. signoff/pending holds these rows with their figures. The slice's
+figures above come from the earlier driver; the present driver's run at tt is in doc/design-notes.md
+(Transmitter).
 
 ## Sign-off
 

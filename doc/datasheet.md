@@ -427,8 +427,11 @@ the failed flag, more steps than allowed the default code and the time-out flag.
 searched against a copy of the calibrated pull-up, and the comparator's inputs stay in place across
 the two phases (its output is inverted in the second), so its offset does not add.
 
-Not yet signed off: the slice's swing, jitter and energy (about 1000 CPU-s a corner on transistors;
-the jitter is over its 0.1 UI at tt and ss) and the link on the transistor transmitter (signoff/
+Each driver leg is 250 Ohm x rscale in series with a data switch at the rail, driven by the slice's
+one pre-driver, and a thermometer bank of whole-fin devices on the static code lines (pull-up 21
+to 121 fins, pull-down 17 to 81; at most 5.6 % a code where a calibration lands). Not yet signed
+off: the slice's swing, jitter and energy (several hundred CPU-s a corner on transistors; the
+jitter is over its 0.1 UI at ss) and the link on the transistor transmitter (signoff/
 pending). tx_logic is lint-clean and synthesises (1047 generic cells); it has no SDC or flow yet,
 and its timing at 2 GHz is not signed off.
 

@@ -583,7 +583,8 @@ from the comparator's kickback in 2 ns: one comparator read 0.5 mV high, three s
 50.2 ohm: the replica reads the leg's chord with vdd/2 across it, and the side's resistance at the
 link's levels came out 1 ohm lower. The phase 0 pull-up sits 22 ohm below a slice (12 for the half
 step, 10 for the chord), the phase 1 copy 12 ohm above: 47.96 to 50.52 ohm at tt, 49.99 to 53.05 at
-ss, 48.09 to 50.60 at ff over the comparator's nominal offset and +-5 mV (benches/txdrv.py).
+ss, 48.09 to 50.60 at ff over the comparator's nominal offset and +-5 mV (benches/txdrv.py, the first
+driver; the present one: README.md, Transmitter).
 
 **Transmitter bench cost.** 730 CPU-s at tt at first (three replicas, 8 ns a code, three 80-point
 ac runs). Shared comparators per replica, one decision a code, KLU, impedance-only runs for the
@@ -598,16 +599,33 @@ behind two delay inverters: 76/39 ps setup/hold at tt, 60/51 at ss, 86/31 at ff.
 **Mux output too small.** tx_mux2's one 8-fin inverter drove tx_drv's 240 fins a pin at a fanout
 of 15; two output inverters (6, then 24 fins) drive it now.
 
-**Pattern-dependent delay (open).** A crossing after a lone bit comes 5 to 6 ps early at tt: the
-slice's deterministic jitter is 0.108, 0.189 and 0.073 UI at tt, ss and ff against 0.1 (128 PRBS7
-bits, codes 8/8). The main tap's mux output already moves 26.9 to 31.7 ps after ck8p with the data,
-so the cause lies at or before tx_mux2. Without tx_mux2's keepers tt read 0.103 UI (one run, not
-taken). In signoff/pending.
+**Charge sharing in tx_mux2.** The slice's deterministic jitter was 0.108, 0.189 and 0.073 UI at
+tt, ss and ff (codes 8/8). In tx_mux2's clocked-inverter stacks the clock device sat next to the
+mux node: in a stack's driving half-cycle its off data device left an inner node with the charge of
+that stack's window two UIs earlier, which the node shared, so it crossed 3.0 ps early after a lone
+bit (`benches/txser.py --taps` at tt, the tap muxes on a stand-in of the driver's select-stage
+gates: 0.057 UI pp). Fix: the data device next to the mux node and the clock device at the rail in
+all 16 stack devices: 0.009 UI in that deck at tt, and the slice at the calibrated codes 0.055,
+0.116 and 0.035 UI (7/7, 14/14, 2/2, the earlier driver), about 5 ps more clock-to-output.
 
-**Slice and link too slow on transistors (open).** tx_drv is 4712 devices (20 legs of 15 gated
-segments), about 14000 equations: 43 CPU-s a simulated ns at tt. The slice's transient takes about
-1000 CPU-s a corner (166 with a 100-device bench stand-in of the driver), and the link's first
-block run through it was unfinished after 2680 CPU-s. Both stay outside CI (signoff/pending).
+**ss jitter (open).** After that fix the pads still cross 2.2, 4.9 and 1.3 ps early after a lone bit
+at tt, ss and ff: mp - mn is clean (0.55 ps pp at tt) but tx_drv's select-stage output already
+moves 1.9 ps. The suspected cause, not run: the disabled pre and post tristates keep their data
+devices next to the select node with their enable devices off, so their inner nodes carry the
+data's history. 0.116 UI at ss against 0.1: signoff/pending.
+
+**Driver too heavy to simulate.** The first tx_drv, a gated NAND or NOR pre-driver on each of the
+15 segments of every leg, had 4712 devices (about 14000 equations): 94.3 CPU-s a simulated ns in a
+64-bit PRBS7 run of tx_drv and tx_pad at tt (`benches/txdrv.py --transient`), the slice's transient
+about 1000 CPU-s a corner, and the link's first block run through it unfinished after 2680 CPU-s.
+Fix: each leg one data switch at the rail (pmos 120, nmos 90 fins) from the slice's one pre-driver,
+then a bank of whole-fin devices on the static code lines: 1672 devices, 39.5 CPU-s a simulated ns
+on the same deck, the same calibration figures, 4 ps more delay (35.5 against 31.3 ps), the step
+at most 5.6 % where a calibration lands; the slice at tt (codes 7/8, the earlier tx_mux2) took 395
+CPU-s against 1030, at 0.332 against 0.292 pJ/bit (the switches' gates). Two lighter variants were
+not taken: a pass-gate tap select (1352 devices) loaded each data pin with 44 fF against the 16 fF
+tx_mux2 drives (38.8 ps), and tristates enabled straight from the tap bits (1482 devices) made rise
+and fall 39.5 and 35.5 ps with 0.246 UI of jitter. Still too costly for CI: signoff/pending.
 
 **Slice start-up.** The driver-less clocks run, which finds ck2's phase, failed its operating
 point with txp and txn floating on their wire capacitors; that run drops them. `.options klu` with

@@ -57,9 +57,9 @@ R54 and R56 to R58 wait for sections 12.2 to 12.4, and R60 for a later part.
 | R38 antenna report | the flow bench reads the check after detailed routing (own row flow_antennas) | 0 violations; the kit's LEFs carry no antenna rule, so the count is 0 by construction (antenna_rule_layers 0 printed beside it) | |
 | R39 documents | README.md and doc/datasheet.md | the bench transmitter's 0.6 Vppd stated into a matched 100 Ohm load (1.2 V open circuit); the model's extra width stated by corner (0.093, 0.053, 0.101 UI); doc/eye_tt.png redrawn from a named run | |
 | R40 AC coupling | benches/link.py: 100 nF a side, started charged | receiver common mode 0.551, 0.523, 0.579 V at tt, ss, ff (`make link TX=behavioural`, schematic receiver, behavioural transmitter) | the link on the transistor transmitter |
-| R41 driver calibration | tx_drv, tx_replica, cal_cmp, tx_cal; bench tx | 47.96 to 50.52, 49.99 to 53.05, 48.09 to 50.60 Ohm at tt, ss, ff with the comparator at 0 and +-5 mV (schematic and RTL) | |
-| R42 CI with a link | bench tx at every corner in CI; the link outside CI | the link through tx_drv about 6000 CPU-s at tt (estimate from its first runs) | a cheaper driver netlist or run |
-| R43 FFE energy | benches/txser.py | 0.388 pJ/bit at pre -0.2, post -0.3 against 0.292 main tap alone at tt (schematic, outside CI) | in CI with the slice |
+| R41 driver calibration | tx_drv, tx_replica, cal_cmp, tx_cal; bench tx | 49.37 to 52.50, 50.40 to 52.54, 47.50 to 49.67 Ohm at tt, ss, ff with the comparator at 0 and +-5 mV (bench tx on the tree of 147b992, schematic and RTL) | |
+| R42 CI with a link | bench tx at every corner in CI; the link outside CI | the link through the first tx_drv about 6000 CPU-s at tt (estimate from its first runs); the present driver runs 2.4 times faster | a cheaper run still |
+| R43 FFE energy | benches/txser.py | 0.373 pJ/bit at pre -0.2, post -0.3 against 0.286 main tap alone at tt (schematic, the earlier driver, outside CI) | in CI with the slice |
 | R45 benches share no results | each bench makes every run it reads; no store under build/ | the lone-bit fault's reruns read the clean run's block runs from the store (466 to 477 CPU-s against 1101 at tt; clean-clone run of 6defdca) | mended: no store; each bench makes every run it reads (two-core clean-clone run of 900dc74) |
 | R46 benches on any board | every run's bit count derived from what its readings need; a test on boards of other delays | the lane stops on two more boards and on the second board at codes 0, 2 and 3; with six more bits 0 errors of 128 and the model within 4.0 and 1.1 % (runs outside CI, schematic) | section 12.2 |
 | R47 CI on a 2-core host | a budget for every bench in README.md; each fault at a row of one corner on a short bench; a clean-clone run confined to two cores | 4.09 CPU-hours on the developers' host (clean-clone run of 6defdca), 1.97 on an 8-core host of another kind (clean-clone run of 00ffe58) | mended in part: each fault on one corner of a short bench; the two-core clean-clone run in README.md (CI's cost); the whole-lane deck's CPU a bit open (signoff/pending) |
