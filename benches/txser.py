@@ -19,7 +19,7 @@ two-stack, enables on, into the ten slices' pre-driver gates), for one PRBS7 per
 mux's nodes' delays after ck8p's last edge, split by the level two UIs before, and the spread of
 the crossings of y - x, mp - mn and the select stage's outputs (about 90 CPU-s a corner, step 3 ps).
 
-Until the driver helper's tx_drv and tx_pad are in circuits/, the deck holds a stand-in of each
+Where tx_drv or tx_pad is missing from circuits/, the deck holds a stand-in of each
 and prints standin = ...: ten 500 ohm slices a side (a 1-fin inverter input on every tap pin for
 each slice, a three-inverter pre-driver, a pmos/nmos leg in series with 250 ohm), five on main,
 two that s0 moves to pre and three that s5 moves to post, codes ignored (nominal legs).
@@ -65,7 +65,7 @@ CELLS = ["clk_buf", "div_latch", "clk_div2", "tx_ck2cmos", "tx_mux2", "tx_ser", 
 SLICES = 10
 
 STANDIN_PAD = """.subckt tx_pad txp txn padp padn vdd vss
-* bench stand-in for the driver helper's pad: 200 fF a side x cscale, 1 ohm of wire
+* bench stand-in for tx_pad where it is missing: 200 fF a side x cscale, 1 ohm of wire
 rwp txp padp 1
 rwn txn padn 1
 cpp padp vss {200f*cscale}
