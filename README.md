@@ -192,8 +192,10 @@ The slice's transient and the link on the transistor transmitter are not in CI. 
 a corner and a link through it about 6000 at tt; the present one, 1672 devices, runs a transient
 2.4 times faster (39.5 against 94.3 CPU-s a simulated ns on the same deck), which is still more
 than the two-core budget takes. signoff/pending holds these rows with their figures. The slice's
-figures above come from the earlier driver; the present driver's run at tt is in doc/design-notes.md
-(Transmitter).
+figures above come from the earlier driver; on the present one at tt (codes 7/8, `python3
+benches/txser.py --corner tt --up 7 --dn 8` on the tree of 567aa19) it sends 128 PRBS7 bits with
+0 errors at 0.707 Vppd, 0.057 UI pp of jitter and 0.333 pJ/bit (0.415 at pre -0.2, post -0.3),
+for 340 CPU-s.
 
 ## Sign-off
 
