@@ -640,6 +640,11 @@ FFE setting costs more main cursor than the ISI it removes: the CTLE already equ
 whose lone-bit pre- and post-cursors are 2 to 5 % of the main one. Pre -0.2 is the least harmful:
 -95 mV and -0.086 UI of eye at tt (`make link TX=behavioural`).
 
+**The sign-swap fault gave no value.** In the two-core clean-clone run of 68f4837 the transmitter
+bench exited non-zero on the failed pull-down search, so tx_impedance_ss had no value to go from
+pass to fail and signoff counted the fault as missed. The bench now prints the searches' flags for
+a row of their own, tx_cal_flags, and the impedance the failed search left, and exits 0.
+
 **tx_cal's slowest path.** Hold and step counters compared with the registers missed 500 ps by
 3.5 ps on the kit's slow library (an unplaced repair, outside the flow); counting down to a zero
 test gives +1.2 ps.
