@@ -261,51 +261,50 @@ Targets outside CI record their results (doc/design-notes.md, Figures of earlier
 ## CI's cost
 
 The architecture's section 12.1 sets CI's budget at 3.0 CPU-hours (10800 CPU-s) on the developers'
-host, a budget for every bench, and a clean-clone `.ci/run` confined to two CPUs that ends within
-100 minutes. Each bench prints its `cpu_s` (its own process and every run it waited for), and each
-bench's time limit in signoff/rx.toml is twice its CPU at its worst corner in the two-core run
-below. A CPU-hour is not a host-free figure (design review R47). The two-core run: a clean clone of 900dc74 on this project's 8-core developers' host, `JOBS=2
-taskset -c 0,1 .ci/run` with an empty HOME and nothing else on those two CPUs: 81 min 51 s, 158.9
-CPU-minutes (2.65 CPU-hours, user and system, as `.ci/run` prints them). It ended SIGNOFF FAIL on
-two items, both mended since and not rerun on two CPUs: the idle bench stopped at ff on its smooth
-phase deck (62eea90 put the pulse clocks back; 378 CPU-s at ff run alone), and the CTLE fault's
-model bench stopped on a division by the transistors' shut eye instead of printing a timing margin
-of 0 (the bench now reads a shut eye as a 100 % error; 44 of the 45 rows and 5 of the 6 faults
-passed). A clean clone of a7c7659, with both mended, on six CPUs (`JOBS=6 taskset -c 2-7`) passed
-45 of 45 rows in 41 min 8 s and 3.03 CPU-hours (more CPU a bench than on two, six benches sharing
-the host), and caught 4 of the 6 faults: the logic and sta faults' reruns ran past time limits of
-1 and 2 minutes, now at least 5 (e912555). The 8-core clean-clone run of 6defdca took 4.09 CPU-hours and 59 min 46 s on this host
-kind; the fourth review's 8-core run of 00ffe58 took 1.97 CPU-hours and 31 min on a faster host.
+host for the receiver's rows, a budget for every bench, and a clean-clone `.ci/run` confined to two
+CPUs that ends within 100 minutes, the transmitter's rows included. Each bench prints its `cpu_s`
+(its own process and every run it waited for). A CPU-hour is not a host-free figure (design review
+R47). The two-core run: a clean clone of 68f4837 on this project's 8-core developers' host, `JOBS=2
+taskset -c 0,1 .ci/run` with an empty HOME, other work on the other six CPUs: 63 min 32 s and
+7513 CPU-s (2.09 CPU-hours, user and system). 49 of 49 rows passed and 6 of the 7 faults were
+caught; the sign-swap fault was missed because the transmitter bench then exited non-zero on the
+failed search, leaving its row no value (mended in 049576a: the row tx_cal_flags; doc/design-notes.md,
+Transmitter). That run's transmitter bench had the first driver; the present one takes 76 to 95 CPU-s
+a corner run alone. The flow took 961 CPU-s against 1686 in the two-core run of 900dc74 (81 min
+51 s, 9535 CPU-s) with its OpenMP threads now waiting passively (benches/flow.py). The benches'
+time limits in signoff/rx.toml still come from that earlier run (twice its CPU, at least 5
+minutes), each above twice its CPU in this one.
 
 | bench, corners | budget, CPU-s | two-core run: tt | ss | ff | sum |
 |---|---|---|---|---|---|
-| flow (routed logic), tt | 1800 | 1686 | | | 1686 |
-| sta (synthesised logic before placement, the kit's slow and fast libraries), tt | 100 | 60 | | | 60 |
-| lane, tt ss ff (its block runs, its switching-point run, the logic, the deck) | 2900 | 921 | 896 | 1008 | 2825 |
-| model, tt ss ff (its own block runs <= 300 a corner: 270, 271, 272) | 960 | 299 | 296 | 297 | 892 |
-| idle, tt ss ff (ff on 62eea90, run alone) | 1000 | 270 | 231 | 378 | 879 |
-| pi, tt ss ff | 750 | 233 | 227 | 218 | 678 |
-| term, tt ss ff | 700 | 202 | 179 | 236 | 616 |
-| rl, tt ss ff | 200 | 68 | 53 | 58 | 179 |
-| offset, tt | 300 | 243 | | | 243 |
-| channel, tt | 100 | 76 | | | 76 |
-| logic, tt | 40 | 24 | | | 24 |
-| op, tt ss ff | 30 | 7 | 6 | 8 | 20 |
-| fault sdc_crossing_in_ns, sta at tt | 100 | 74 | | | 74 |
-| fault model_lone_bit_pulse, model at tt (model_unseen_width_tt 16.71 %) | 350 | 323 | | | 323 |
-| fault ctle_cap_decimal, model at ss | 350 | | about 300 (stopped, see above) | | - |
-| fault cdr_drops_wake_advance, idle at tt | 350 | 272 | | | 272 |
-| fault clk_pi_steer_swap, pi at tt (step_min -2.382 ps) | 250 | 227 | | | 227 |
-| fault termcal_keeps_last_code, logic | 40 | 34 | | | 34 |
-| set-up, sizing tables, the channel's build, pytest, signoff's own work, the CTLE fault and the idle bench's stopped ff run | 400 | | | | 807 |
-| total | 10720 (within 10800, 3.0 CPU-hours) | | | | 9535 (2.65 CPU-hours) |
-| two-core clean-clone run, wall time | <= 100 min | | | | 81 min 51 s |
+| flow (routed logic), tt | 1800 | 961 | | | 961 |
+| sta (synthesised logic before placement, the kit's slow and fast libraries), tt | 100 | 44 | | | 44 |
+| lane, tt ss ff (its block runs, its switching-point run, the logic, the deck) | 2900 | 773 | 734 | 771 | 2278 |
+| model, tt ss ff (its own block runs) | 960 | 212 | 229 | 209 | 650 |
+| idle, tt ss ff | 1000 | 195 | 210 | 212 | 617 |
+| pi, tt ss ff | 750 | 171 | 174 | 160 | 505 |
+| term, tt ss ff | 700 | 162 | 138 | 154 | 454 |
+| rl, tt ss ff | 200 | 40 | 35 | 43 | 118 |
+| offset, tt | 300 | 223 | | | 223 |
+| channel, tt | 100 | 46 | | | 46 |
+| logic, tt | 40 | 16 | | | 16 |
+| op, tt ss ff | 30 | 5 | 4 | 5 | 13 |
+| tx, tt ss ff (the first driver) | 500 | 155 | 130 | 132 | 417 |
+| fault sdc_crossing_in_ns, sta at tt | 100 | 48 | | | 48 |
+| fault model_lone_bit_pulse, model at tt | 350 | 209 | | | 209 |
+| fault ctle_cap_decimal, model at ss | 350 | | 179 | | 179 |
+| fault cdr_drops_wake_advance, idle at tt | 350 | 229 | | | 229 |
+| fault clk_pi_steer_swap, pi at tt | 250 | 140 | | | 140 |
+| fault termcal_keeps_last_code, logic | 40 | 16 | | | 16 |
+| fault txcal_dn_sign_swap, tx at ss (missed, see above) | 200 | | 133 | | 133 |
+| set-up, sizing tables, the channel's build, pytest, signoff's own work | 400 | | | | 217 |
+| total | 11420 | | | | 7513 (2.09 CPU-hours) |
+| two-core clean-clone run, wall time | <= 100 min | | | | 63 min 32 s |
 
-Against section 12.1's finer budgets: the model bench's block runs take 270 to 272 CPU-s a corner
-(<= 300); the lane's take 485 to 533, of which its switching-point run through the channel is about
-250; the whole-lane deck takes 1.77 to 2.05 CPU-s a bit launched (228 bits) against 1.5, which stays
-in signoff/pending with the attempts of doc/design-notes.md (CI); every fault costs 340 CPU-s or
-less.
+Against section 12.1's finer budgets, in that run: the lane's block runs took 430, 425 and 401
+CPU-s at tt, ss and ff, and the whole-lane deck 1.48, 1.33 and 1.60 CPU-s a bit launched (228
+bits) against 1.5, which stays in signoff/pending at ff (doc/design-notes.md, CI); every fault
+costs 340 CPU-s or less.
 
 ## Repository
 

@@ -651,6 +651,14 @@ test gives +1.2 ps.
 
 ## CI
 
+**The flow's CPU doubled when it shared two CPUs.** Run alone on two threads the flow took 959 CPU-s
+with the same figures as the 1686 of the two-core clean-clone run of 900dc74. Five trials of
+placement density, utilisation, cell padding and routing layers saved nothing (959 to 1333 CPU-s,
+every flow row met). Cause: OpenROAD's OpenMP threads spin while they wait, and a thread whose
+partner has lost its CPU to another bench burns its own. Fix: OMP_WAIT_POLICY=PASSIVE in the flow's
+environment, which changes no result: 961 CPU-s in the two-core run of 68f4837, whose whole run
+took 63 min 32 s and 7513 CPU-s against 81 min 51 s and 9535.
+
 **The flow's detailed routing is two full passes, not a repeated one.** Iterations 0 and 1 each
 route every net (1166, then 59 violations left; 643 and 686 CPU-s on one core, tree 953c8ad), and no
 setting drops iteration 1. The repeated pin-access analysis went (`-no_pin_access`, about 250 CPU-s,
