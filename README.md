@@ -273,7 +273,9 @@ Transmitter). That run's transmitter bench had the first driver; the present one
 a corner run alone. The flow took 961 CPU-s against 1686 in the two-core run of 900dc74 (81 min
 51 s, 9535 CPU-s) with its OpenMP threads now waiting passively (benches/flow.py). The benches'
 time limits in signoff/rx.toml still come from that earlier run (twice its CPU, at least 5
-minutes), each above twice its CPU in this one.
+minutes), each above twice its CPU in this one. A clean clone of 049576a, with the mend and the
+present driver, on six CPUs (`JOBS=6 taskset -c 2-7`) ended SIGNOFF PASS: 50 of 50 rows, 7 of 7
+faults, 26 min 34 s, 7332 CPU-s.
 
 | bench, corners | budget, CPU-s | two-core run: tt | ss | ff | sum |
 |---|---|---|---|---|---|
