@@ -562,7 +562,8 @@ jitter).
      - medium
      - Specify the clock port; the pi bench and a lane at 25 and 50 ps edges, vdd - 0.15 V and
        +-1 ps of I/Q error.
-     - open: section 12.4
+     - in part: the datasheet's Ports give the clock the interpolator figures hold with; the
+       rest open: section 12.4
    * - R59
      - The compared bits carry the all-ones start: at ss bit k less bit k + 127 is +0.6 to
        +6.2 mV for k = 40 to 59, and crossings move up to +-0.92 ps a PRBS period later, while

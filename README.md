@@ -65,8 +65,8 @@ random jitter, +-200 ppm, and no voltage noise, crosstalk or supply noise.
 | eye at the DEMUX input, height | >= 80 mVppd at ss | 596.3 mV | 515.2 mV | 564.2 mV | schematic, lane |
 | eye at the DEMUX input, width | >= 0.5 UI at ss | 0.833 UI | 0.821 UI | 0.825 UI | schematic, lane |
 | energy per bit | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.547 pJ/bit | 0.452 pJ/bit | 0.742 pJ/bit | schematic, lane |
-| interpolator worst step | <= 4.5 ps | 2.382 ps | 2.275 ps | 2.550 ps | schematic, pi |
-| interpolator least step (monotonic) | >= 0 ps | 1.431 ps | 1.593 ps | 1.305 ps | schematic, pi |
+| interpolator worst step (bench clocks as in the datasheet's Ports) | <= 4.5 ps | 2.382 ps | 2.275 ps | 2.550 ps | schematic, pi |
+| interpolator least step (monotonic; bench clocks as in the datasheet's Ports) | >= 0 ps | 1.431 ps | 1.593 ps | 1.305 ps | schematic, pi |
 | model against transistors, eye height | <= 20 % | 2.48 % | 1.64 % | 0.74 % | model and schematic, lane |
 | model against transistors, eye width | <= 20 % | 0.36 % | 0.08 % | 1.22 % | model and schematic, lane |
 | timing margin at 1e-12, +-200 ppm, 0.01 UI rms | >= 0.15 UI at ss | 0.545 UI | 0.523 UI | 0.553 UI | model with the RTL, model |
@@ -119,7 +119,7 @@ Figures behind those rows, from the same run:
 | calibration comparator offset, mean + 3 sigma, 40 seeds (own row, <= 5 mV) | 3.58 mV | | | schematic, offset |
 | sampler switching point from the sweeps' latch clock crossing through the channel, data and edge side, on the model's response | 3.02, 3.01 ps | -1.29, -1.29 ps | 1.27, 1.26 ps | schematic and model, lane |
 | least tail headroom (VDS less VDSAT) over input common modes of 0.50, 0.55 and 0.60 V, sampler hold swing | 117.8 mV, 363.2 mV | 75.4 mV, 359.6 mV | 127.2 mV, 368.7 mV | schematic, op |
-| I-to-Q gap error against 0.5 UI, duty-cycle error (1.313 ps at the crossed corner (e), doc/crossed-corners.md) | 0.057 ps, 0.92 ps | 0.225 ps, 1.41 ps | 0.147 ps, 0.98 ps | schematic, pi |
+| I-to-Q gap error against 0.5 UI, duty-cycle error (1.313 ps at the crossed corner (e), doc/crossed-corners.md; bench clocks as in the datasheet's Ports) | 0.057 ps, 0.92 ps | 0.225 ps, 1.41 ps | 0.147 ps, 0.98 ps | schematic, pi |
 | slice current in idle (own rows, <= 0.5 mA at tt and <= 5 % of active), and before it with no data | 83.3 uA (0.68 %), 12.32 mA | 104.9 uA (0.98 %), 10.70 mA | 101.9 uA (0.64 %), 16.03 mA | schematic, idle (62eea90) |
 | bias wake and clock wake after an idle | 3.385 ns, 0.726 ns | 4.685 ns, 0.772 ns | 2.315 ns, 0.699 ns | schematic, idle (62eea90) |
 | phase after a wake less before the idle (own row, <= 1 ps); DEMUX rotation (own row, 0 UI); outputs broken across the idle (own row, 0) | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | 0.000 ps; 0; 0 | schematic and RTL, idle (62eea90) |

@@ -36,7 +36,7 @@ The slice (rx_slice, transistors) and the logic (rx_logic, SystemVerilog) togeth
 | port | direction | function |
 |---|---|---|
 | rxp, rxn | in | line input, 50 Ohm a side to the centre tap; common mode set by the transmitter, 0.50 to 0.60 V |
-| cip, cin, cqp, cqn | in | 8 GHz quadrature clocks (I and Q, differential) |
+| cip, cin, cqp, cqn | in | 8 GHz quadrature clocks (I and Q, differential). The interpolator figures hold with the pi bench's clocks: each side a trapezoid from 0.40 to 0.70 V (0.3 V swing about 0.55 V), 50 Ohm a side, 50 ps ramps (0 to 100 %), I and Q in ideal quadrature. With sharper edges the steps grow uneven, and with 10 ps (10 to 90 %) edges the worst step at ff fails the 4.5 ps row; the pi bench runs only the 50 ps ramps. |
 | rext | in | off-chip 200 Ohm calibration resistor to vss |
 | vdd, vss | supply | 0.7 V +-5 % |
 | rst_n | in | asynchronous reset, active low |
@@ -102,8 +102,8 @@ and the board channel.
 | differential return loss, 100 MHz to 8 GHz, calibrated trim | >= 10 dB | 11.53 dB | 10.97 dB | 12.08 dB | schematic and RTL, rl |
 | differential return loss to 10 GHz | >= 10 dB (stretch) | 9.76 dB | 9.23 dB | 10.27 dB | schematic and RTL, rl |
 | termination per side after calibration, every side of five cases | 46 to 54 Ohm | 48.15 to 52.22 Ohm | 48.59 to 52.53 Ohm | 48.93 to 52.97 Ohm | schematic and RTL, term |
-| interpolator worst step, 64 codes and the wrap | <= 4.5 ps | 2.382 ps | 2.275 ps | 2.550 ps | schematic, pi |
-| interpolator least step (monotonic above 0) | >= 0 ps | 1.431 ps | 1.593 ps | 1.305 ps | schematic, pi |
+| interpolator worst step, 64 codes and the wrap (bench clocks as in Ports) | <= 4.5 ps | 2.382 ps | 2.275 ps | 2.550 ps | schematic, pi |
+| interpolator least step (monotonic above 0; bench clocks as in Ports) | >= 0 ps | 1.431 ps | 1.593 ps | 1.305 ps | schematic, pi |
 | energy per bit, slice supply | <= 1.6 pJ/bit at tt (stretch 1.0) | 0.547 pJ/bit | 0.452 pJ/bit | 0.742 pJ/bit | schematic, lane |
 | sampler offset, mean + 3 sigma, 40 seeds | <= 40 mV at tt | 9.18 mV | | | schematic, offset |
 | timing margin at 1e-12, +-200 ppm, 0.01 UI rms random jitter | >= 0.15 UI at ss | 0.545 UI | 0.523 UI | 0.553 UI | model with the RTL, model |
@@ -141,7 +141,7 @@ The project holds these figures to rows of its own as well:
 | a fresh vector fit's S21 against the committed fit's, 10 MHz to 16 GHz | <= 0.1 % | 0.000158 % | | | model of the board, channel |
 | setup slack of the synthesised logic before placement, kit's fast library, 5 % derate, ideal clocks (sta_setup_fast; slow library printed: -0.6945 ns, closed after placement) | >= 0 ns | 0.1523 ns | | | synthesised netlist, sta |
 | unconstrained endpoints of the synthesised logic (sta_unconstrained) | <= 3 | 3 | | | synthesised netlist, sta |
-| the interpolator's least step at tt (pi_monotonic_tt, the steering fault's row) | >= 0 ps | 1.431 ps | | | schematic, pi |
+| the interpolator's least step at tt (pi_monotonic_tt, the steering fault's row; bench clocks as in Ports) | >= 0 ps | 1.431 ps | | | schematic, pi |
 | antenna violations after detailed routing (no rule in the kit to count against) | 0 | 0 | | | routed layout, flow |
 | the logic's code on the model against the code that centres the data samplers in the lane's own eye (lock_code_error) | <= 1 code | 0 | 1 | 1 | model with the RTL and schematic, lane |
 | the edge samplers' early/late balance at that code (edge_balance) | 0.25 to 0.75 | 0.469 | 0.641 | 0.531 | schematic, lane |
@@ -156,7 +156,7 @@ Other figures of the same run:
 | trim and CTLE codes the logic set | 7, 1 | 2, 0 | 13, 3 | model with the RTL, lane |
 | rank setup before ck2 falls (data-to-edge gap 0.501, 0.502, 0.500 UI) | 192.4 ps | 171.7 ps | 203.6 ps | schematic, lane |
 | code wander once locked, +200 / -200 ppm, peak to peak | 3.49 / 3.55 codes | 3.02 / 3.01 codes | 3.74 / 3.96 codes | model with the RTL, model |
-| I-to-Q gap error against 0.5 UI, duty-cycle error (1.313 ps at (e)) | 0.057 ps, 0.92 ps | 0.225 ps, 1.41 ps | 0.147 ps, 0.98 ps | schematic, pi |
+| I-to-Q gap error against 0.5 UI, duty-cycle error (1.313 ps at (e); bench clocks as in Ports) | 0.057 ps, 0.92 ps | 0.225 ps, 1.41 ps | 0.147 ps, 0.98 ps | schematic, pi |
 | sampler aperture (10 to 90 %), sensitivity | 32.0 ps, 1.0 mV | 42.0 ps, 3.0 mV | 22.0 ps, 0.5 mV | schematic, lane |
 | interpolator settling after a code step | 213.7 ps | 229.2 ps | 194.4 ps | schematic, lane |
 | twice the distance from the lock point to the nearer wall at 1e-12 (beside the timing margin) | 0.507 UI | 0.510 UI | 0.536 UI | model with the RTL, model |
