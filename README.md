@@ -275,10 +275,10 @@ a corner run alone. The flow took 961 CPU-s against 1686 in the two-core run of 
 time limits in signoff/rx.toml still come from that earlier run (twice its CPU, at least 5
 minutes), each above twice its CPU in this one. A clean clone of 049576a, with the mend and the
 present driver, on six CPUs (`JOBS=6 taskset -c 2-7`) ended SIGNOFF PASS: 50 of 50 rows, 7 of 7
-faults, 26 min 34 s, 7332 CPU-s. A two-core clean-clone run of c7b7d50, on a host whose
-receiver benches each took 1.4 to 2.5 times the CPU they took in the run of 68f4837 with no receiver bench
-changed, ended SIGNOFF PASS (50 of 50 rows, 7 of 7 faults) after 111 min 53 s and 13215 CPU-s,
-over the 100 minutes and the 3.0 CPU-hours (signoff/pending).
+faults, 26 min 34 s, 7332 CPU-s. A two-core clean-clone run of c7b7d50 on a slower host ended
+SIGNOFF PASS (50 of 50 rows, 7 of 7 faults) after 111 min 53 s and 13215 CPU-s, over the 100
+minutes and the 3.0 CPU-hours; signoff/pending gives each receiver bench's rise against the run of
+68f4837, with none of those benches changed between the two.
 
 | bench, corners | budget, CPU-s | two-core run: tt | ss | ff | sum |
 |---|---|---|---|---|---|
